@@ -1,0 +1,57 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CELLS := hvst_tap_1 hvst_c2_1 hvst_g2_1
+PACKAGE := $(wildcard hvst/*.py)
+GDS := $(CELLS:%=build/gds/%.gds)
+
+stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all venv gds views template test signoff check clean
+.DELETE_ON_ERROR:
+
+all: gds build/lef/hvst.lef build/verilog/hvst.v
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/cells/%.py cells/%.spice $(PACKAGE) $(VENV)/.done
+	$(PY) -m hvst.layout $* layout/cells/$*.py cells/$*.spice $@
+
+build/lef/hvst.lef: $(GDS) cells $(PACKAGE) $(VENV)/.done
+	$(PY) -m hvst.lef $@ $(CELLS)
+
+build/verilog/hvst.v: $(PACKAGE) $(VENV)/.done
+	$(PY) -m hvst.verilog $@
+
+# copy the rebuilt views over the committed ones
+views: build/lef/hvst.lef build/verilog/hvst.v
+	cp build/lef/hvst.lef lef/hvst.lef
+	cp build/verilog/hvst.v verilog/hvst.v
+
+template: $(VENV)/.done
+	$(PY) -m hvst.template
+
+test: $(VENV)/.done
+	$(call stage,$(PY) -m pytest -q tests,unit tests)
+
+signoff: all
+	$(call stage,signoff run signoff/hvst.toml,signoff run)
+
+check: $(VENV)/.done
+	$(call stage,$(MAKE) --no-print-directory all,views of $(words $(CELLS)) cells)
+	$(call stage,$(PY) -m pytest -q tests,unit tests)
+	$(call stage,signoff run signoff/hvst.toml,signoff run)
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+* switching of the C-elements when the last input arrives
+.param tedge=0.1n
+
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* I1 leads, I2 arrives last in both directions
+V1 I1 0 PWL(0 0 5n 0 {5n+tedge} {vdd} 45n {vdd} {45n+tedge} 0)
+V2 I2 0 PWL(0 0 25n 0 {25n+tedge} {vdd} 65n {vdd} {65n+tedge} 0)
+XC2 I1 I2 Y2 VDD VSS hvst_c2_1
+CY2 Y2 0 10f
+
+.tran 10p 100n
+
+.control
+run
+let half = v(VDD)[0] / 2
+meas tran c2_rise TRIG v(I2) VAL=$&half RISE=1 TARG v(Y2) VAL=$&half RISE=1
+meas tran c2_fall TRIG v(I2) VAL=$&half FALL=1 TARG v(Y2) VAL=$&half FALL=1
+let c2_rise_ns = 1e9 * c2_rise
+let c2_fall_ns = 1e9 * c2_fall
+echo "c2_switch_ns = $&c2_rise_ns"
+echo "c2_switch_ns = $&c2_fall_ns"
+.endc
+.end

@@ -1,0 +1,6 @@
+KIND = "tap"
+SITES = 2
+
+
+def build(cell):
+    pass

@@ -1,0 +1,25 @@
+# hvst
+
+hvst is a library of completion-detection cells for self-timed control logic on the 3.3 V thick-oxide devices of IHP SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`), and a study of which indication topology disturbs the supply least for the speed it gives, measured after extraction. The cells are drawn on the project's own thick-oxide row template by klayout.db scripts that read the kit's rule table. The circuits follow *Advanced Indication of the Self-Timed Circuits*, sections II to IV.
+
+| Cell | Function | Transistors | Status |
+| --- | --- | --- | --- |
+| hvst_c2_1 | semi-static C-element, Y+ = I1·I2 + Y·(I1 + I2) | 8 | built |
+| hvst_g2_1 | static H-trigger, same function | 12 | built |
+| hvst_tap_1 | ntap1 under VDD, ptap1 under VSS | 0 | built |
+| hvst_c3_1, hvst_g3_1, hvst_gm9_1, hvst_inv_1, hvst_buf_1, hvst_nand2_1, hvst_tie_1, hvst_fill_1 | | | not built yet |
+
+## Use
+
+On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`):
+
+    make          # GDS, LEF and Verilog of every cell, into build/
+    make check    # unit tests and signoff run signoff/hvst.toml, with each stage's time
+
+`make views` copies the rebuilt LEF and Verilog over the committed `lef/hvst.lef` and `verilog/hvst.v`, and `make template` prints the row template's derivation. CI runs `.ci/run`, which installs what the machine lacks and calls `make check`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. `signoff run signoff/hvst.toml` judges the cells (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows, rebuilt views). Its last line gives the verdict, and only `SIGNOFF PASS` is signed off. Until then the run ends in `SIGNOFF OPEN`, and every item that is not met yet, and every part of the plan that is not built yet, stands as a row in `signoff/pending`, which CI prints.
+
+The reference manual is in `doc/`.
