@@ -5,13 +5,14 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := hvst_tap_1 hvst_c2_1 hvst_g2_1
+CENTRAL := hvst_c2_1 hvst_c3_1 hvst_g2_1 hvst_g3_1 hvst_gm9_1
+CELLS := hvst_tap_1 $(CENTRAL)
 PACKAGE := $(wildcard hvst/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template test signoff check clean
+.PHONY: all venv gds views template test extract count signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -39,6 +40,12 @@ views: build/lef/hvst.lef build/verilog/hvst.v
 	cp build/lef/hvst.lef lef/hvst.lef
 	cp build/verilog/hvst.v verilog/hvst.v
 
+extract: gds
+	signoff extract signoff/hvst.toml $(CENTRAL)
+
+count: extract
+	$(PY) -m hvst.count $(CENTRAL)
+
 template: $(VENV)/.done
 	$(PY) -m hvst.template
 
@@ -50,6 +57,7 @@ signoff: all
 
 check: $(VENV)/.done
 	$(call stage,$(MAKE) --no-print-directory all,views of $(words $(CELLS)) cells)
+	$(call stage,$(MAKE) --no-print-directory count,extraction and transistor count)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
 

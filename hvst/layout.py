@@ -41,6 +41,7 @@ class Cell:
         self.trunks = []
         self.pins = []
         self.risers = []
+        self.forced = {}
         self.sites = 0
         self.nets = {}
         self.poly_nets = {}
@@ -68,6 +69,9 @@ class Cell:
 
     def pin(self, net, track, m1_track):
         self.pins.append((net, track, m1_track))
+
+    def gate(self, slot, net):
+        self.forced[slot] = net
 
     def riser(self, net, track, m1_tracks):
         self.risers.append((net, track, tuple(m1_tracks)))
@@ -102,6 +106,9 @@ class Cell:
                 if {left, right} != {dev.drain, dev.source}:
                     raise LayoutError(f"{self.name}: {dev.name} joins {dev.drain} and {dev.source}, "
                                       f"placed between {left} and {right}")
+        others = [d.name for d in self.circuit.devices.values() if d.kind not in ("nmos", "pmos")]
+        if others:
+            raise LayoutError(f"{self.name}: the generator draws only MOS devices here, not {', '.join(others)}")
         placed = [s.items[r] for s in self.slots if s.kind == "gate" for r in s.items]
         for dev in self.circuit.mos():
             if placed.count(dev.name) != 1:
@@ -272,6 +279,9 @@ class Cell:
         slot.strap[row] = (strap_bottom, strap_top)
         self.box("Metal1", cx - t.contact / 2, strap_bottom, cx + t.contact / 2, strap_top, net)
 
+    def gate_net(self, slot, row):
+        return self.forced.get(slot.index, self.device(slot, row).gate)
+
     def terminals(self, net):
         found = []
         for slot in self.slots:
@@ -280,7 +290,7 @@ class Cell:
                     if item == net and net != POWER.get(row) and self.contacted(net):
                         found.append(("diffusion", slot, row))
             elif slot.kind == "gate":
-                rows = [r for r in slot.items if self.device(slot, r).gate == net]
+                rows = [r for r in slot.items if self.gate_net(slot, r) == net]
                 if rows:
                     found.append(("gate", slot, tuple(rows)))
         return found
@@ -307,6 +317,8 @@ class Cell:
             vias = [(k, m) for n_, k, m in self.pins if n_ == net]
             vias += [(k, m) for n_, k, tracks in self.risers if n_ == net for m in tracks]
             for via_track, m1_track in vias:
+                if columns is not None and ("m2", via_track) not in columns:
+                    continue
                 if m1_track == track:
                     px = via_track * t.m2_pitch
                     xs += [px - t.via / 2 - t.via_metal1_end, px + t.via / 2 + t.via_metal1_end]
@@ -334,18 +346,19 @@ class Cell:
                 if contacts:
                     spans[row] = (min([spans[row][0]] + [y - half_pad for y in contacts]),
                                   max([spans[row][1]] + [y + half_pad for y in contacts]))
-            shared = len(devs) == 2 and devs["n"].gate == devs["p"].gate
+            nets = {row: self.gate_net(slot, row) for row in devs}
+            shared = len(devs) == 2 and nets["n"] == nets["p"]
             for row, dev in devs.items():
                 y1, y2 = spans[row]
-                self.box("GatPoly", slot.centre - dev.l / 2, y1, slot.centre + dev.l / 2, y2, dev.gate)
+                self.box("GatPoly", slot.centre - dev.l / 2, y1, slot.centre + dev.l / 2, y2, nets[row])
             if shared:
                 neck = min(d.l for d in devs.values())
                 self.box("GatPoly", slot.centre - neck / 2, spans["n"][1], slot.centre + neck / 2, spans["p"][0],
-                         devs["n"].gate)
+                         nets["n"])
             for row, dev in devs.items():
                 for y in self.gate_contacts.get((slot.index, row), []):
-                    pad = max(half_pad, 0)
-                    self.box("GatPoly", slot.centre - pad, y - pad, slot.centre + pad, y + pad, dev.gate)
+                    pad = half_pad
+                    self.box("GatPoly", slot.centre - pad, y - pad, slot.centre + pad, y + pad, nets[row])
                     self.box("Cont", slot.centre - t.contact / 2, y - t.contact / 2,
                              slot.centre + t.contact / 2, y + t.contact / 2)
                     if shared:
@@ -356,6 +369,11 @@ class Cell:
         for net, track, m1_track in self.pins:
             if not 1 <= track <= self.sites - 1:
                 raise LayoutError(f"{self.name}: pin {net} on Metal2 track {track} is outside the cell")
+            if net not in self.circuit.ports:
+                raise LayoutError(f"{self.name}: pin {net} is no port of the schematic")
+            if not any(n_ == net and t_ == m1_track for n_, t_, _ in self.trunks):
+                raise LayoutError(f"{self.name}: pin {net} lands on Metal1 track {m1_track}, "
+                                  f"where {net} has no trunk")
             x, y = round(track * t.m2_pitch, 6), t.track_y(m1_track)
             self.box("Via1", x - t.via / 2, y - t.via / 2, x + t.via / 2, y + t.via / 2)
             half = t.pin_width / 2
@@ -368,6 +386,8 @@ class Cell:
         t = self.t
         half = t.pin_width / 2
         for net, track, m1_tracks in self.risers:
+            if not 1 <= track <= self.sites - 1:
+                raise LayoutError(f"{self.name}: riser of {net} on Metal2 track {track} is outside the cell")
             x = round(track * t.m2_pitch, 6)
             ys = [t.track_y(m) for m in m1_tracks]
             for y in ys:
@@ -385,7 +405,7 @@ class Cell:
             merged = {net: store[net].merged() for net in nets}
             for i, a in enumerate(nets):
                 for b in nets[i + 1:]:
-                    touching = merged[a].sized(limit // 2) & merged[b].sized(limit // 2)
+                    touching = merged[a].sized(limit // 2) & merged[b].sized(limit - limit // 2)
                     if not touching.is_empty():
                         box = touching.bbox()
                         raise LayoutError(f"{self.name}: {name} of {a} and {b} come within {limit * dbu} um "

@@ -7,6 +7,7 @@ from hvst import kit
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 MOS = {kit.DEVICES["nmos"]: "nmos", kit.DEVICES["pmos"]: "pmos"}
 TIES = {kit.DEVICES["ntap"]: "ntap", kit.DEVICES["ptap"]: "ptap"}
+PASSIVES = {"c": "capacitor", "r": "resistor"}
 
 
 class SchematicError(Exception):
@@ -95,6 +96,8 @@ def parse(text, source="netlist"):
             continue
         if head.startswith(".") or current is None:
             continue
+        if words[0] in current.devices:
+            raise SchematicError(f"{source}: .subckt {current.name} names {words[0]} twice")
         current.devices[words[0]] = device(words, source)
     if current is not None:
         raise SchematicError(f"{source}: .subckt {current.name} has no .ends")
@@ -113,6 +116,12 @@ def device(words, source):
             except ValueError:
                 raise SchematicError(f"{source}: {name}: parameter {word} is not a number") from None
     model = positional[-1] if positional else ""
+    if name[0].lower() in PASSIVES and len(positional) == 3:
+        try:
+            params["value"] = number(positional[2])
+        except ValueError:
+            raise SchematicError(f"{source}: {name}: value {positional[2]} is not a number") from None
+        return Device(name, PASSIVES[name[0].lower()], tuple(positional[:2]), params)
     if name[0].lower() not in "xm" or len(positional) < 2:
         raise SchematicError(f"{source}: cannot read device line '{' '.join(words)}'")
     if model in MOS:

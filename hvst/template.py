@@ -114,7 +114,7 @@ class Template:
         self.trunk_width = self.derive("Metal1 trunk width", r["V1.a"] + 2 * r["V1.c"], "V1.a + 2 V1.c",
                                        ["V1.a", "V1.c"])
         self.pin_width = self.derive("Metal2 pin width", max(r["V1.a"] + 2 * r["Mn.c"], r["Mn.a"]),
-                                     "V1.a + 2 M2.c, at least Mn.a", ["Mn.c", "Mn.a"])
+                                     "V1.a + 2 Mn.c, at least Mn.a", ["Mn.c", "Mn.a"])
         self.check()
 
     def fixed(self, name, value, reason):

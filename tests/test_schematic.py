@@ -118,3 +118,22 @@ def test_subckt_not_in_the_file(cases):
 def test_continuation_line_opening_the_file():
     with pytest.raises(schematic.SchematicError, match="cell.spice: a continuation line opens the file"):
         schematic.parse("+ w=1u\n.subckt cell A\n.ends\n", "cell.spice")
+
+
+def test_parasitic_capacitor_and_resistor_are_read():
+    cells = schematic.parse(".subckt a x y\nCw0 x y 2.0845e-16\nR1 x y 12.5\n.ends\n", "extracted")
+    capacitor, resistor = cells["a"].devices["Cw0"], cells["a"].devices["R1"]
+    assert (capacitor.kind, capacitor.nets, capacitor.params["value"]) == ("capacitor", ("x", "y"), 2.0845e-16)
+    assert (resistor.kind, resistor.params["value"]) == ("resistor", 12.5)
+    assert cells["a"].mos() == []
+
+
+def test_device_named_twice_is_refused():
+    text = ".subckt a d g s b\nXM1 d g s b sg13_hv_nmos w=1u l=0.45u\nXM1 d g s b sg13_hv_nmos w=1u l=0.45u\n.ends\n"
+    with pytest.raises(schematic.SchematicError, match="names XM1 twice"):
+        schematic.parse(text, "twice.spice")
+
+
+def test_capacitor_value_that_is_not_a_number_is_refused():
+    with pytest.raises(schematic.SchematicError, match="Cw0: value"):
+        schematic.parse(".subckt a x y\nCw0 x y big\n.ends\n", "bad.spice")

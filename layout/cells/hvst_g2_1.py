@@ -5,9 +5,9 @@ def build(cell):
     )
 
     # x joins its n and p diffusions through a Metal2 riser
-    cell.trunk("x", 5, columns=[(2, "n"), (8, "n")])
-    cell.trunk("x", 10, columns=[(2, "p"), (8, "p")])
-    cell.trunk("x", 8, columns=[13])
+    cell.trunk("x", 5, columns=[(2, "n"), (8, "n"), ("m2", 6)])
+    cell.trunk("x", 10, columns=[(2, "p"), (8, "p"), ("m2", 6)])
+    cell.trunk("x", 8, columns=[13, ("m2", 6)])
     cell.riser("x", 6, [5, 8, 10])
 
     cell.trunk("n", 6)

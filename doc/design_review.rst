@@ -1,0 +1,145 @@
+Design review
+=============
+
+The architecture of hvst went through a design review by three reviewers who
+saw only the requirements and the architecture. One looked for faults in
+ordinary operation, one at limits, errors and mode changes, and one at the CI
+budgets. Each finding was worked as a concrete case, most of them with short
+ngspice runs on the kit's hv models, and the architecture was changed as the
+fix says. The status gives the test or run that checks the fix today, or
+"open" with the key in ``signoff/pending`` under which the part that will
+check it stands.
+
+First design review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - ID
+     - Finding
+     - Fix
+     - Status
+   * - R1
+     - The bound on the weak inverter of ``hvst_gm9_1`` is set at fs and sf,
+       not at the slow corner. A weak device just past the bound still holds
+       at every sign-off corner, so a widening fault sized against the bound
+       would pass ``gm9_hold``.
+     - The widening fault takes the weak device 1.3 times past the slow
+       corner's own critical L/W in ``reports/sizing.csv`` and states that
+       factor in its first lines. The spec rows run at -40 and 125 C at every
+       corner. The order bench also runs at the two conditions that set K.
+     - Partly. The spec rows run at -40 and 125 C at every corner
+       (``signoff/hvst.toml``). Open: the widening fault
+       (``plan:fault:gm9_weak_widened``), the sizing rerun in CI
+       (``plan:study:sizing``) and the order bench
+       (``plan:study:order_bench``).
+   * - R2
+     - A fault's build step decides whether its patch reaches the layout that
+       is judged. Without a build the old GDS is judged and the fault passes.
+       With a full ``make`` each copy reroutes the block and reruns the study.
+     - Both faults build only ``make build/gds/hvst_gm9_1.gds``.
+     - Open (``plan:fault:gm9_weak_gate_on_i1``,
+       ``plan:fault:gm9_weak_widened``).
+   * - R3
+     - With the kit's ``.spiceinit`` alone each ngspice run keeps two threads
+       busy, so parallel runs on every core take about 2.5 times their
+       budget.
+     - Each run folder's ``.spiceinit`` is the kit's plus
+       ``set num_threads=1``.
+     - ``tests/test_ngspice.py``. Every ngspice run that the project starts
+       goes through ``hvst.ngspice.run_folder``. The only such run so far is
+       in that test. ``signoff`` runs its own simulations.
+   * - R4
+     - CI had no budget for 2 cores, where the stages came to about 117
+       minutes against CI's limit of 120.
+     - Budgets for 8 and 2 cores (44 and 92 minutes), with each stage's time
+       printed. The full sizing sweep and the whole-block ring run leave CI.
+       One ngspice process runs all table points of an arc.
+     - Partly. ``make check`` prints each stage's time. Most budget stages do
+       not exist yet: characterisation (``plan:views:liberty``), the sizing
+       check (``plan:study:sizing``), the order bench
+       (``plan:study:order_bench``), the rings block and the ring study
+       (``plan:study:rings``).
+   * - R5
+     - A transient of the whole rings block (about 2,750 hv devices) at the
+       20 ps step that the peak current needs takes 12 to 30 minutes a run.
+     - Each ring is simulated on its own netlist, cut from the block's
+       extraction by connectivity, with coupling to the other rings grounded
+       and its total reported. The step is 20 ps, and a run lasts one
+       start-up period and five periods, counted.
+     - Open (``plan:study:rings``).
+   * - R6
+     - Metal2 pins at x = 0.24 + 0.48k sit between the routing tracks of the
+       kit's technology LEF (pitch 0.48 um, offset 0), so each pin blocks two
+       tracks. ORFS's stock ihp-sg13g2 track script uses a Metal2 pitch of
+       0.42 um.
+     - Pins at x = 0.48k inside the cell. The platform makes its own tracks
+       at the pitches and offsets of the technology LEF.
+     - For the built cells, the lef check of ``signoff run`` and
+       ``tests/test_layout.py`` (pins on x = 0.48k). Open for the platform's
+       tracks (``plan:views:platform``).
+   * - R7
+     - The sizing bisection had no bracket check, and at W 0.3 um no L makes
+       the weak pMOS fail. A bisection by count would then return its end
+       point and a K about four times too large.
+     - Below L/W = Lmin/0.3 the sweep varies W at the least L, above it L at
+       W 0.3 um, within the model range. Both ends are simulated first, and a
+       bracket without a failure inside it is an error.
+     - Open (``plan:study:sizing``).
+   * - R8
+     - The charge drawn with IN first grew with the bench's input spacing
+       (0.54 pC per ns at typical, against about 0.1 pC for the cell's own
+       switching), so it measured the bench and not the cell.
+     - The order bench reports the static fight current while IN alone
+       disagrees, and the charge at a stated spacing of 1 ns.
+     - Open (``plan:study:order_bench``, and the datasheets,
+       ``plan:doc:datasheets``).
+
+The design review also raised one risk without a failing case. ORFS's repair
+steps could buffer the fanout-16 nets of the rings, which would change the
+topologies under comparison. Ring instances and nets are therefore marked
+``dont_touch``. This is open with the rings block (``plan:study:rings``).
+
+Second design review
+--------------------
+
+A second design review of the changed architecture raised two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 32 28
+
+   * - Case
+     - Finding
+     - Fix
+     - Status
+   * - 1
+     - The ring comparison drives all inputs of a segment from one net, so
+       all nine inputs of each ``hvst_gm9_1`` switch together, and the
+       short-circuit fight that spread inputs cause never flows.
+     - The comparison table adds, for each topology, the peak current and
+       charge of one extracted 16-input segment with stated input spreads, IN
+       first and IN last. The conclusion draws on both the ring figures and
+       the segment figures.
+     - Not built yet (``plan:study:segment_spread``).
+   * - 2
+     - No gating check holds ``hvst_gm9_1`` to the bound set at fs and sf, so
+       a weak device just past that bound passes ``gm9_hold`` at tt, ss and
+       ff and the order bench at 1 ns spacing.
+     - CI runs the 100 ns hold on the extracted ``hvst_gm9_1`` at both
+       conditions that set K, in both polarities, and fails any cell whose
+       schematic L/W keeps less than the margin of 1.5 over the derived K.
+     - Not built yet (``plan:study:gm9_hold_k``,
+       ``plan:study:sizing_margin``).
+
+The data of the first design review supports case 2. In its runs a weak nMOS
+at L 0.80 um, past the fs bound of 0.94 um, moved Y by only 2.8% at the slow
+corner. No simulation of case 2 has been run in this project.
+
+Later changes
+-------------
+
+Each later change of the architecture gets a row on this page, from one
+reviewer who sees only the requirements and the architecture as changed.

@@ -1,0 +1,231 @@
+Layout generator
+================
+
+Each cell's GDS is drawn by ``hvst/layout.py`` with klayout.db from three
+sources: the schematic ``cells/NAME.spice``, the recipe
+``layout/cells/NAME.py`` and the row template (:doc:`row_template`). No PCell
+of the kit is called. The Makefile builds each cell as its own target::
+
+   make build/gds/hvst_c2_1.gds
+
+which runs ``python -m hvst.layout CELL RECIPE SCHEMATIC OUT.gds``.
+
+Sources
+-------
+
+The schematic is the source of every device and its size. It is written by
+hand with the kit's device names (``sg13_hv_nmos``, ``sg13_hv_pmos``,
+``ntap1``, ``ptap1``), and every MOS line gives ``w`` and ``l``. Internal nets
+carry the same names in every schematic (``x``, ``p``, ``n``, and ``s1``,
+``s2`` inside series stacks), so a testbench can probe them as
+``v(xdut.x)``.
+
+The recipe says where each device sits and how its nets are wired. It names
+devices by their schematic instance names and never states a size. A recipe
+is a Python module with one function, ``build(cell)``, which calls the
+methods in the table below.
+
+.. list-table:: Recipe interface
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Call
+     - Effect
+   * - ``rows(n=[...], p=[...])``
+     - Lists the slots of the nMOS and pMOS rows, left to right. Each item
+       is a diffusion net, a device name, or ``'|'`` for a break between
+       Activ strips. Items at the same index form one slot and must be of the
+       same kind. A shorter list is padded with empty slots.
+   * - ``trunk(net, track, columns=None)``
+     - Draws a horizontal Metal1 trunk of ``net`` on Metal1 track ``track``
+       (y = 0.42 x track) and pulls each contacted diffusion strap and each
+       gate of the net onto it. ``columns`` limits the trunk to some slots,
+       given as slot indices or as ``(index, 'n')`` and ``(index, 'p')`` for
+       one row of a slot.
+   * - ``pin(net, track, m1_track)``
+     - Places a Metal2 pin of ``net`` on Metal2 track ``track``
+       (x = 0.48 x track), with a Via1 on Metal1 track ``m1_track``. The
+       net's trunk on that track is stretched to the via.
+   * - ``riser(net, track, m1_tracks)``
+     - Joins the trunks of one net on the Metal1 tracks ``m1_tracks`` by a
+       Metal2 wire on Metal2 track ``track``, with a Via1 on each.
+   * - ``width(sites)``
+     - Sets the cell width in sites. Without it the least width that holds
+       the slots is used. Fewer sites than needed is an error.
+   * - ``KIND = "tap"`` and ``SITES = N``
+     - Module constants of a physical cell. ``"tap"`` draws the ties of the
+       row template, ``"fill"`` draws the frame only.
+
+Slots and devices
+-----------------
+
+A gate slot holds up to one nMOS and one pMOS. Gates in the same slot share
+their x centre, and the slot is as wide as the longer gate. When the two
+gates in a slot are driven by the same net, one GatPoly runs from the nMOS to
+the pMOS, with a neck as wide as the shorter gate. Otherwise each gate has its
+own GatPoly, ending Gat.c past its Activ.
+
+A diffusion slot between two gates of a row must carry the drain on one side
+and the source on the other, as the schematic gives them. A diffusion net is
+contacted when it appears in more than one diffusion slot, is a port of the
+cell, or has a trunk. Otherwise it is a series node (``s1``) and carries no
+contact. A break slot ends the Activ strips of both rows and is Act.b wide.
+
+Widths come from the row template:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 15 25
+
+   * - Diffusion slot
+     - um
+     - Rule
+   * - contacted, between two gates of the column's full height
+     - 0.38
+     - 2 Cnt.f + Cnt.a
+   * - contacted, beside a narrower neighbour's gate
+     - 0.14 on that side
+     - Cnt.c + Gat.d
+   * - contacted, at the end of a strip
+     - 0.07 on that side
+     - Cnt.c
+   * - uncontacted, between two gates in series
+     - 0.25
+     - Gat.b1
+   * - uncontacted, at the end of a strip
+     - 0.23
+     - Act.c
+
+A contact column takes the height of the wider of its two neighbouring
+devices. Beside a narrower device the Activ steps down, and the narrower
+device's GatPoly end cap runs alongside the column's Activ, so its gate keeps
+Cnt.c + Gat.d (0.14 um) from the contact instead of Cnt.f. Contacts are
+placed in one column at a pitch of Cnt.a + Cnt.b (0.34 um), as many as fit
+inside the Activ with Cnt.c at both ends, and a Metal1 strap covers them with
+M1.c1 at its ends. A strap of the row's own supply (VSS in the nMOS row, VDD
+in the pMOS row) runs on to its rail.
+
+The n and p rows of a slot take the wider of their two widths, so both rows
+keep one column grid. nMOS Activ starts at y = 0.58 um and pMOS Activ ends at
+y = 6.98 um. The slots are packed from the left, the cell is made wide enough
+for them and for the side distances of the row template (nMOS Activ 0.11 um,
+pMOS Activ 0.34 um, pMOS gate 0.56 um), and the spare width is shared equally
+between both sides.
+
+Wiring
+------
+
+All wiring inside a cell is horizontal Metal1 on the Metal1 tracks, vertical
+Metal1 straps over the contact columns, and vertical Metal2 on the Metal2
+tracks. A trunk is 0.21 um wide and runs from its leftmost to its rightmost
+terminal and via. A trunk shorter than M1.d allows is lengthened at both ends.
+A gate on a trunk receives a poly contact on the trunk's centre line with a
+GatPoly pad around it, and a GatPoly shared by an nMOS and a pMOS gets one
+contact. The recipe chooses gate tracks that lie clear of the slot's Activ.
+
+Where a net has to join trunks across tracks that other nets' trunks occupy,
+Metal1 would cross them, and the recipe uses a riser on Metal2 instead.
+``hvst_g2_1`` joins its node ``x`` this way. Its rows are::
+
+   n: n XMNK2 x | VSS XMN2 s1 XMN1 x XMNK1 n XMNF VSS XMNO Y
+   p: p XMPK2 x | VDD XMP2 s2 XMP1 x XMPK1 p XMPF VDD XMPO Y
+
+The ``x`` diffusions of the nMOS row meet on Metal1 track 5, those of the
+pMOS row on track 10, and the output inverter's gates on track 8. Between them
+lie the trunks of ``n`` (track 6), of ``I1``, ``I2`` and ``Y`` (track 7) and
+of ``p`` (track 9), so a riser on Metal2 track 6 joins tracks 5, 8 and 10.
+The break ends the first Activ strip of each row, which holds ``XMNK2`` or
+``XMPK2`` alone.
+
+A pin is a Metal2 rectangle 0.20 um wide and 0.84 um long, centred on its
+Via1, with a Metal2 pin shape and a label of the net's name. The rails carry
+Metal1 pin shapes and labels for VDD and VSS.
+
+Tap and filler cells
+--------------------
+
+A recipe with ``KIND = "tap"`` draws the frame and, when the schematic holds
+the tie devices, the ties of the row template: one tie Activ centred on each
+rail and inset 0.11 um from the sides, a contact on each site line inside the
+cell on each rail, and the tie pSD across the full width at the VSS rail.
+``hvst_tap_1`` is 2 sites wide. ``KIND = "fill"`` draws the frame only
+(``hvst_fill_1`` is not built yet).
+
+Layers
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Layer
+     - GDS
+     - Drawn for
+   * - Activ
+     - 1/0
+     - device and tie diffusion
+   * - GatPoly
+     - 5/0
+     - gates, poly contact pads
+   * - Cont
+     - 6/0
+     - diffusion, tie and poly contacts
+   * - pSD
+     - 14/0
+     - cell pSD, tie pSD
+   * - Metal1, Metal1.pin, Metal1.text
+     - 8/0, 8/2, 8/25
+     - rails, straps, trunks, rail pins and labels
+   * - Via1
+     - 19/0
+     - pins and risers
+   * - Metal2, Metal2.pin, Metal2.text
+     - 10/0, 10/2, 10/25
+     - pins, risers, pin labels
+   * - NWell
+     - 31/0
+     - upper part of every cell
+   * - ThickGateOx
+     - 44/0
+     - whole cell
+   * - prBoundary
+     - 189/4
+     - cell outline
+
+Checks before writing
+---------------------
+
+The generator writes a GDS only when these checks pass. Otherwise it prints
+``error:`` with the cell and the cause, and exits with status 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Check
+     - Fails when
+   * - row template
+     - the rule table breaks one of its conditions (:doc:`row_template`)
+   * - schematic
+     - the file cannot be read, the subcircuit is missing, or a MOS lacks a
+       terminal, ``w`` or ``l``
+   * - rows against schematic
+     - a slot mixes kinds, an nMOS is placed in the p row or a pMOS in the n
+       row, a gate's neighbours are not its drain and source, a MOS is placed
+       other than exactly once, or a diffusion has no gate beside it
+   * - width
+     - the recipe gives fewer sites than the slots need
+   * - wiring
+     - a trunk reaches no terminal, or a pin lies outside tracks 1 to
+       width less 1
+   * - spacing
+     - Metal1 of two different nets comes within M1.b (0.18 um), or GatPoly of
+       two different nets within Gat.b1 (0.25 um)
+
+Everything else is judged by ``signoff``. Its drc check runs the kit's full
+rule deck, which includes the rules the generator does not look at (contact,
+Via1 and Metal2 spacing, Cnt.e for poly contacts, implant and well rules, and
+device widths beyond the zones of the row template). Its abutment check places
+the cells side by side in every pair and flip. Its lvs check compares the
+extracted wiring, device kinds and sizes with the schematic, which the
+generator's own row check does only for the order of the slots.

@@ -1,0 +1,355 @@
+hvst
+====
+
+hvst is a library of completion-detection cells for self-timed control logic,
+drawn for the 3.3 V thick-oxide devices of IHP SG13G2 (``sg13_hv_nmos`` and
+``sg13_hv_pmos`` only). Its central cells combine indication signals into one
+phase signal, as described in *Advanced Indication of the Self-Timed
+Circuits*, sections II and III. The row cells around them are the ones that
+OpenROAD needs to place and route a block of these cells. Every cell is drawn
+on the project's own thick-oxide row template (:doc:`row_template`) by a
+klayout.db generator that reads the kit's rule table (:doc:`generator`).
+
+With the library comes a study that measures, after extraction, which of
+three indication topologies disturbs the supply least for the speed it gives
+(:doc:`study`). The kit's lv cell ``sg13g2_nand2_1`` at 1.2 V appears there
+only as context.
+
+Circuits
+--------
+
+Every central cell implements Y+ = I1·I2···IN + Y·(I1 + I2 + ... + IN), with
+Y non-inverting, so Y changes only after every input has taken the new value.
+Cell names carry the notation of the paper (C, G, GM) and the input count.
+
+The semi-static C-element (``hvst_c2_1``) has a series stack of N pMOS and N
+nMOS driven by the inputs into node ``x``, a strong output inverter from ``x``
+to Y, and a weak inverter from Y back to ``x``. The stack must overcome the
+weak inverter, which is inequality (2) of *Advanced Indication of the
+Self-Timed Circuits*, section III. It has 2(N+2) transistors.
+
+The static hysteretic trigger, or H-trigger (``hvst_g2_1``), has the same
+series stacks into ``x``. Its keeper is a pMOS driven by Y from VDD to node
+``p``, in series with N parallel pMOS driven by the inputs from ``p`` to
+``x``, and the dual nMOS path through node ``n``. A keeper path is cut
+whenever all inputs disagree with the stored state, so the keeper sizes are
+free. It has 4(N+1) transistors.
+
+The multi-input H-trigger (``hvst_gm9_1``, not built yet) has its weak
+inverter driven by I9 (IN) on node ``x``. I1 to I8 each drive one pMOS from
+``p`` to ``x`` and one nMOS from ``x`` to ``n``, all in parallel, and feedback
+devices driven by Y join ``p`` to VDD and ``n`` to VSS. While the inputs
+disagree, the input devices in series with the feedback device hold ``x``, and
+the weak inverter must not overcome them, which is inequality (1). When IN
+switches first, a short-circuit current flows until the last input arrives.
+
+Cells
+-----
+
+Every cell has VDD and VSS on its Metal1 rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 16 12 16
+
+   * - Cell
+     - Function
+     - Pins
+     - Transistors
+     - Status
+   * - ``hvst_c2_1``
+     - semi-static C-element, weak inverter on the output
+     - I1 I2, Y
+     - 8
+     - built, 12 sites
+   * - ``hvst_c3_1``
+     - semi-static C-element
+     - I1 I2 I3, Y
+     - 10
+     - not yet
+   * - ``hvst_g2_1``
+     - static H-trigger
+     - I1 I2, Y
+     - 12
+     - built, 14 sites
+   * - ``hvst_g3_1``
+     - static H-trigger
+     - I1 I2 I3, Y
+     - 16
+     - not yet
+   * - ``hvst_gm9_1``
+     - multi-input H-trigger, weak inverter driven by I9 (IN)
+     - I1 ... I9, Y
+     - 22
+     - not yet
+   * - ``hvst_inv_1``
+     - inverter
+     - A, Y
+     - 2
+     - not yet
+   * - ``hvst_buf_1``
+     - buffer
+     - A, X
+     - 4
+     - not yet
+   * - ``hvst_nand2_1``
+     - 2-input NAND, ring enable
+     - A B, Y
+     - 4
+     - not yet
+   * - ``hvst_tie_1``
+     - tie high and low
+     - HI, LO
+     - 4 or fewer
+     - not yet
+   * - ``hvst_tap_1``
+     - well and substrate tie (ntap1 under VDD, ptap1 under VSS)
+     - none
+     - 0
+     - built, 2 sites
+   * - ``hvst_fill_1``
+     - one-site filler
+     - none
+     - 0
+     - not yet
+
+The device sizes of the built cells are provisional until the sizing study
+(:doc:`study`). A site is 0.48 x 7.56 um.
+
+Views
+-----
+
+Every view is built from source by ``make``. The schematic
+``cells/NAME.spice`` is the source of every device and its size, and the
+recipe ``layout/cells/NAME.py`` places and wires them. A schematic is never
+derived from a layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 26 22
+
+   * - View
+     - Source
+     - Built into
+     - Committed
+   * - GDS
+     - schematic, recipe, rule table
+     - ``build/gds/NAME.gds``
+     - no
+   * - LEF
+     - GDS
+     - ``build/lef/hvst.lef``
+     - ``lef/hvst.lef``
+   * - extracted netlist
+     - GDS (``signoff extract``)
+     - ``build/extracted/NAME.spice``
+     - no
+   * - Liberty
+     - extracted netlist, own ngspice runs
+     - ``build/lib/hvst_CORNER.lib``
+     - ``lib/hvst_CORNER.lib``
+   * - Verilog
+     - cell functions in ``hvst/verilog.py``, delays from the typical
+       Liberty
+     - ``build/verilog/hvst.v``
+     - ``verilog/hvst.v``
+   * - ORFS platform
+     - LEF, Liberty, GDS
+     - ``flow/platform``
+     - sources only
+   * - routed block
+     - ``flow/rings``
+     - ``build/rings``
+     - no
+   * - reports
+     - study runs
+     - ``build/reports``
+     - ``reports/*.csv``, short
+
+Today the GDS of the three built cells, the LEF and the Verilog are built.
+The extracted netlists, Liberty, platform, routed block and reports are not
+built yet. ``signoff`` extracts the cells itself for its own checks. Committed
+views must equal the rebuilt ones, and generated files say so in their first
+line and name their generator.
+
+``lef/hvst.lef`` is generated from the GDS by ``python -m hvst.lef``. It
+defines ``hvst_site`` and, for each built cell, its size, ``SYMMETRY X Y``,
+its pins and its obstructions. Pins are taken from the Metal1 and Metal2 pin
+shapes under their labels and must equal the schematic's ports. The rails are
+Metal1 pins with ``SHAPE ABUTMENT``, and every other Metal1 and Metal2 shape
+is an obstruction. ``hvst_tap_1`` has ``CLASS CORE WELLTAP``.
+
+``verilog/hvst.v`` is generated by ``python -m hvst.verilog`` and holds models
+of all eleven cells, including those not built yet. The central cells are
+user-defined primitives (``hvst_muller2``, ``hvst_muller3``, ``hvst_muller9``),
+the row cells are gate primitives, and the tap and filler are empty modules.
+The models have no ``specify`` delays yet. Yosys cannot read user-defined
+primitives, so the models serve simulation only. The unit tests run them in
+Icarus Verilog.
+
+Building and checking
+---------------------
+
+The kit must lie under ``$PDK_ROOT`` (default ``/opt/pdk``), and ``signoff``,
+``ngspice``, ``magic``, ``netgen``, ``klayout`` and ``iverilog`` must be on
+the path. The Makefile sets up its own Python environment in ``build/venv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Command
+     - Effect
+   * - ``make``
+     - builds the GDS of every built cell, the LEF and the Verilog into
+       ``build/``
+   * - ``make check``
+     - builds the views, runs the unit tests and ``signoff run
+       signoff/hvst.toml``, and prints each stage's time
+   * - ``make views``
+     - copies the rebuilt LEF and Verilog over ``lef/hvst.lef`` and
+       ``verilog/hvst.v``
+   * - ``make template``
+     - prints every coordinate of the row template with its derivation
+   * - ``make test``
+     - runs the unit tests only
+   * - ``make venv``
+     - makes the Python environment alone
+   * - ``make clean``
+     - removes ``build/``
+
+After a change to a schematic, recipe or generator, ``make views`` must be run
+before the change is committed, because the rebuilt check of ``signoff``
+compares the committed LEF and Verilog with the ones just built. CI runs
+``.ci/run``, which installs what the machine lacks, calls ``make check``, and
+prints ``signoff/pending``.
+
+Sign-off
+--------
+
+The library is signed off by ``signoff run signoff/hvst.toml``, whose last
+line must be ``SIGNOFF PASS``. Today the run ends in ``SIGNOFF OPEN``, which
+means that everything that fails is listed in ``signoff/pending``. That file
+also holds a row for each part of the library that is not built yet.
+
+``signoff/hvst.toml`` lists the cells, views, tap cell, benches and
+specification rows. It includes ``signoff/hvst.limits.toml``, the
+specification's part, which gives the kind (cells), the kit and the corners,
+and is kept as a locked copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+   * - ``typ_3p30V_25C``
+     - tt
+     - 3.3 V
+     - 25 C
+   * - ``slow_3p00V_125C``
+     - ss
+     - 3.0 V
+     - 125 C
+   * - ``fast_3p60V_m40C``
+     - ff
+     - 3.6 V
+     - -40 C
+
+Every specification row runs at the process and VDD of each corner, at -40 C
+and at 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 40 28
+
+   * - Row
+     - Bench
+     - Limit
+     - Status
+   * - ``c2_switch``
+     - ``benches/switch.sp``
+     - Y of ``hvst_c2_1`` switches within 20 ns after the last input arrives
+     - met in the run below
+   * - ``c3_switch``
+     - ``benches/switch.sp``
+     - Y of ``hvst_c3_1`` switches within 20 ns after the last input arrives
+     - open, ``hvst_c3_1`` is not built
+   * - ``gm9_hold``
+     - ``benches/hold.sp``
+     - Y of ``hvst_gm9_1`` stays within 10% of its rail for 100 ns with IN
+       switched and I1 opposite
+     - open, ``hvst_gm9_1`` and the bench are not built
+
+In the switch bench I1 rises at 5 ns and falls at 45 ns, and I2 follows 20 ns
+later in both directions, with 0.1 ns edges and 10 fF on Y. The delay is
+measured from I2 to Y at half of VDD. A ``signoff sim`` of the switch bench at
+``slow_3p00V_125C`` measured ``c2_switch`` at 0.20 to 0.35 ns in its four
+runs (rise and fall, at -40 C and 125 C). The full figures come from
+``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Check
+     - Judges
+     - Today
+   * - lock
+     - the locked limits file is unchanged and included
+     - passes
+   * - drc
+     - each layout against the kit's rules, row cells between taps
+     - passes
+   * - abutment
+     - row cells side by side in every pair and flip, in rows sharing rails
+     - passes
+   * - lvs
+     - each layout against its schematic
+     - passes
+   * - pex
+     - the extracted netlist that the other checks simulate
+     - passes
+   * - lef
+     - each LEF abstract against its layout
+     - passes
+   * - original
+     - no cell equals a kit cell
+     - passes
+   * - logic
+     - each cell's transistors against its Verilog model in ngspice
+     - passes
+   * - rebuilt
+     - committed LEF and Verilog equal the rebuilt ones
+     - passes
+   * - routed
+     - a routed block using every row cell
+     - open (``hvst:routed``)
+   * - liberty
+     - the Liberty files
+     - open (``hvst:liberty``)
+   * - arcs
+     - Liberty figures against fresh ngspice runs
+     - open (``hvst:arcs``)
+   * - spec
+     - the specification rows after extraction
+     - ``c2_switch`` met, ``c3_switch`` and ``gm9_hold`` open
+   * - goals, faults
+     - goals and planted faults
+     - nothing to judge yet
+
+The faults (a rewired weak-inverter gate and a widened weak inverter in
+``hvst_gm9_1``) arrive with that cell and with the sizing study. The next
+release adds ``hvst_gm16_1`` and ``hvst_gm27_1``, a temperature sweep from
+-63 to 127 C, and indication trees for a dual-rail adder.
+
+.. toctree::
+   :maxdepth: 2
+   :caption: Manual
+
+   row_template
+   generator
+   study
+   design_review

@@ -1,0 +1,33 @@
+# the weak inverter's gate is wired here and nowhere else
+WEAK_INVERTER_GATE = "I9"
+
+TRACKS = {"I1": 7, "I2": 9, "I3": 7, "I4": 9, "I5": 7, "I6": 9, "I7": 7, "I8": 9, "I9": 9, "Y": 7}
+PINS = {"I9": 3, "I1": 5, "I2": 7, "I3": 9, "I4": 11, "I5": 13, "I6": 14, "I7": 16, "I8": 17, "Y": 23}
+
+# Metal2 risers beside the x columns, which interleave with n and p
+RISERS = {2: 4, 6: 8, 10: 12, 14: 15, 18: 18}
+
+
+def build(cell):
+    n = ["VSS", "XMNW", "x"]
+    p = ["VDD", "XMPW", "x"]
+    for k in range(1, 9):
+        n += [f"XMN{k}", "n" if k % 2 else "x"]
+        p += [f"XMP{k}", "p" if k % 2 else "x"]
+    n += ["|", "n", "XMNF", "VSS", "XMNO", "Y"]
+    p += ["|", "p", "XMPF", "VDD", "XMPO", "Y"]
+    cell.rows(n=n, p=p)
+
+    cell.gate(1, WEAK_INVERTER_GATE)
+
+    cell.trunk("n", 6)
+    cell.trunk("p", 10)
+    for column, track in RISERS.items():
+        cell.trunk("x", 5, columns=[(column, "n"), ("m2", track)])
+        cell.trunk("x", 11, columns=[(column, "p"), ("m2", track)])
+        cell.riser("x", track, [5, 8, 11])
+    cell.trunk("x", 8, columns=[23] + [("m2", track) for track in RISERS.values()])
+
+    for net, track in TRACKS.items():
+        cell.trunk(net, track)
+        cell.pin(net, PINS[net], track)

@@ -1,0 +1,5 @@
+* inverter: thick-oxide inverter for the layout tests
+.subckt inverter A Y VDD VSS
+XMN Y A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMP Y A VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+.ends

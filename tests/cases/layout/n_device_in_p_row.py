@@ -1,0 +1,6 @@
+def build(cell):
+    cell.rows(n=["VSS", "XMN", "Y"], p=["VDD", "XMN", "Y"])
+    cell.trunk("A", 7)
+    cell.trunk("Y", 9)
+    cell.pin("A", 1, 7)
+    cell.pin("Y", 2, 9)

@@ -1,0 +1,109 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hvst import count
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests/cases/count"
+
+
+def check(schematics, extracted, cell="hvst_c2_1"):
+    return count.check(cell, CASES / schematics, CASES / extracted)
+
+
+def netlist(case):
+    return CASES / case / "hvst_c2_1.spice"
+
+
+def columns(text):
+    return [re.split(r"\s{2,}", line) for line in text.splitlines()]
+
+
+@pytest.mark.parametrize("case, found, side", [("short", 7, "1 below"), ("over", 9, "1 above")])
+def test_count_off_the_formula(case, found, side):
+    row = check(case, case)
+    assert (row.schematic, row.extracted) == (found, found)
+    assert row.problems == [f"{netlist(case)} lists {found} MOS devices, {side} 2(N+2) = 8"] * 2
+
+
+def test_extracted_short_of_the_schematic():
+    row = check("full", "extracted_short")
+    assert (row.schematic, row.extracted) == (8, 7)
+    assert row.problems == [
+        f"{netlist('extracted_short')} lists 7 MOS devices, 1 below 2(N+2) = 8",
+        f"{netlist('full')} (8) and {netlist('extracted_short')} (7) disagree",
+    ]
+
+
+def test_schematic_short_of_the_extracted():
+    row = check("short", "extracted")
+    assert (row.schematic, row.extracted) == (7, 8)
+    assert row.problems == [
+        f"{netlist('short')} lists 7 MOS devices, 1 below 2(N+2) = 8",
+        f"{netlist('short')} (7) and {netlist('extracted')} (8) disagree",
+    ]
+
+
+def test_missing_netlist(tmp_path):
+    row = count.check("hvst_c2_1", CASES / "full", tmp_path)
+    assert (row.schematic, row.extracted) == (8, None)
+    assert row.status == (f"{tmp_path / 'hvst_c2_1.spice'} is missing "
+                          "(run signoff extract signoff/hvst.toml hvst_c2_1)")
+
+
+@pytest.mark.parametrize("schematics, extracted, garbled, message", [
+    ("full", "no_w", "no_w", "X3: no w"),
+    ("no_body", "extracted", "no_body", "XMN2: a MOS device needs drain, gate, source and body"),
+    ("unknown_model", "extracted", "unknown_model", "XMNW: model u is not a MOS device, tie or parasitic of the kit"),
+])
+def test_garbled_device_line(schematics, extracted, garbled, message):
+    assert check(schematics, extracted).problems == [f"{netlist(garbled)}: {message}"]
+
+
+def test_unknown_cell():
+    row = check("full", "extracted", cell="hvst_nosuch_1")
+    assert row.formula is None and row.schematic is None and row.extracted is None
+    assert row.status.startswith("unknown cell hvst_nosuch_1, the topology table holds hvst_c2_1")
+
+
+def test_multiplied_devices_count_once():
+    row = check("multiplied", "extracted")
+    assert row.ok, row.status
+    assert row.schematic == 8
+    assert row.flags == ["schematic XMNO m=2", "schematic XMPO ng=2"]
+
+
+@pytest.mark.parametrize("cell, devices", [("hvst_c2_1", 8), ("hvst_g2_1", 12)])
+def test_real_cell(cell, devices):
+    extracted = REPO / "build/extracted"
+    if not (extracted / f"{cell}.spice").is_file():
+        pytest.fail(f"build/extracted/{cell}.spice is missing; run make extract")
+    row = count.check(cell, REPO / "cells", extracted)
+    assert row.ok, row.status
+    assert (row.schematic, row.extracted) == (devices, devices)
+
+
+def test_printed_table(capsys):
+    status = count.main(["hvst_c2_1", "hvst_nosuch_1", "--schematics", str(CASES / "multiplied"),
+                         "--extracted", str(CASES / "extracted")])
+    assert status == 1
+    table = columns(capsys.readouterr().out)
+    assert table[0] == ["cell", "N", "formula", "schematic count", "extracted count", "flags", "status"]
+    assert table[1] == ["hvst_c2_1", "2", "2(N+2) = 8", "8", "8", "schematic XMNO m=2, schematic XMPO ng=2", "ok"]
+    assert table[2][:6] == ["hvst_nosuch_1", "-", "-", "-", "-", "-"]
+    assert table[2][6].startswith("unknown cell hvst_nosuch_1")
+
+
+@pytest.mark.parametrize("cells, code", [(["hvst_c2_1"], 0), (["hvst_c2_1", "hvst_nosuch_1"], 1)])
+def test_command_exit_code(tmp_path, cells, code):
+    env = dict(os.environ, PYTHONPATH=str(REPO), PYTHONDONTWRITEBYTECODE="1")
+    done = subprocess.run([sys.executable, "-m", "hvst.count", *cells, "--schematics", str(CASES / "full"),
+                           "--extracted", str(CASES / "extracted")],
+                          capture_output=True, text=True, env=env, cwd=tmp_path)
+    assert done.returncode == code, done.stdout + done.stderr
+    assert [row[0] for row in columns(done.stdout)] == ["cell", *cells]

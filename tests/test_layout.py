@@ -1,0 +1,187 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from hvst import kit, layout, schematic, template
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "layout"
+CELLS = ("hvst_c2_1", "hvst_g2_1", "hvst_c3_1", "hvst_g3_1", "hvst_tap_1")
+SUPPLIES = ("VDD", "VSS")
+SITE = 480
+HEIGHT = 7560
+
+
+def generate_real(name):
+    return layout.generate(name, REPO / "layout/cells" / f"{name}.py", REPO / "cells" / f"{name}.spice")
+
+
+def generate_case(recipe, name="inverter", schematic_path=None):
+    return layout.generate(name, CASES / f"{recipe}.py", schematic_path or CASES / f"{name}.spice")
+
+
+def region(gds, name):
+    return db.Region(gds.top_cell().begin_shapes_rec(gds.layer(*kit.LAYERS[name])))
+
+
+def texts(gds, name):
+    shapes = gds.top_cell().shapes(gds.layer(*kit.LAYERS[name]))
+    return [(s.text.string, db.Point(s.text.x, s.text.y)) for s in shapes.each() if s.is_text()]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    cells = {}
+    for name in CELLS:
+        path = folder / f"{name}.gds"
+        generate_real(name).write(path)
+        gds = db.Layout()
+        gds.read(str(path))
+        cells[name] = (gds, schematic.read(REPO / "cells" / f"{name}.spice"))
+    return cells
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_real_cell_generates(name, tmp_path):
+    path = tmp_path / f"{name}.gds"
+    generate_real(name).write(path)
+    gds = db.Layout()
+    gds.read(str(path))
+    assert gds.top_cell().name == name
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_width_is_whole_sites(name, built):
+    gds, _ = built[name]
+    frame = region(gds, "prBoundary").bbox()
+    assert frame.left == 0 and frame.bottom == 0
+    assert frame.height() == HEIGHT
+    assert frame.width() > 0 and frame.width() % SITE == 0
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_pins_sit_on_inner_site_lines(name, built):
+    gds, _ = built[name]
+    sites = region(gds, "prBoundary").bbox().width() // SITE
+    for pin in region(gds, "Metal2.pin").each():
+        x = pin.bbox().center().x
+        assert x % SITE == 0
+        assert 1 <= x // SITE <= sites - 1
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_pin_is_labelled_with_a_port(name, built):
+    gds, circuit = built[name]
+    labels = texts(gds, "Metal2.text")
+    for pin in region(gds, "Metal2.pin").each():
+        inside = [text for text, point in labels if pin.bbox().contains(point)]
+        assert len(inside) == 1
+        assert inside[0] in circuit.ports
+    assert sorted(text for text, _ in labels) == sorted(p for p in circuit.ports if p not in SUPPLIES)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_rails_are_labelled_metal1(name, built):
+    gds, _ = built[name]
+    width = region(gds, "prBoundary").bbox().width()
+    rails = {"VSS": db.Box(0, -220, width, 220), "VDD": db.Box(0, HEIGHT - 220, width, HEIGHT + 220)}
+    pins = sorted((p.bbox() for p in region(gds, "Metal1.pin").merged().each()), key=lambda b: b.bottom)
+    assert pins == [rails["VSS"], rails["VDD"]]
+    metal1 = region(gds, "Metal1")
+    for rail in rails.values():
+        assert (db.Region(rail) - metal1).is_empty()
+    labels = texts(gds, "Metal1.text")
+    assert sorted(text for text, _ in labels) == ["VDD", "VSS"]
+    for text, point in labels:
+        assert point.y == rails[text].center().y
+        assert rails[text].contains(point)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_gate_count_matches_schematic(name, built):
+    gds, circuit = built[name]
+    gates = (region(gds, "GatPoly") & region(gds, "Activ")).merged()
+    assert gates.count() == len(circuit.mos())
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_thick_gate_oxide_overhangs_the_cell(name, built):
+    gds, _ = built[name]
+    frame = region(gds, "prBoundary").bbox()
+    oxide = region(gds, "ThickGateOx").merged()
+    assert oxide.count() == 1
+    assert (oxide ^ db.Region(frame.enlarged(430, 430))).is_empty()
+
+
+def test_inverter_case_generates():
+    cell = generate_case("inverter")
+    assert cell.sites == 4
+    assert sorted(cell.nets) == ["A", "VDD", "VSS", "Y"]
+
+
+@pytest.mark.parametrize("recipe, message", [
+    ("wrong_diffusion", "inverter: XMN joins Y and VSS, placed between VSS and A"),
+    ("missing_device", "inverter: XMP is placed 0 times"),
+    ("device_twice", "inverter: XMN is placed 2 times"),
+    ("n_device_in_p_row", "inverter: XMN is nmos, placed in the p row"),
+    ("mixed_slot", "inverter: slot 1 mixes XMN and Y"),
+    ("pin_outside", "inverter: pin Y on Metal2 track 4 is outside the cell"),
+    ("idle_trunk", "inverter: trunk of A on track 11 reaches nothing"),
+])
+def test_bad_recipe_is_refused(recipe, message):
+    with pytest.raises(layout.LayoutError, match=re.escape(message)):
+        generate_case(recipe)
+
+
+def test_close_trunk_ends_are_refused_by_check_metal1():
+    circuit = schematic.read(CASES / "inverter.spice")
+    cell = layout.Cell("inverter", circuit, template.load())
+    layout.load_recipe(CASES / "close_trunks.py").build(cell)
+    cell.place()
+    cell.frame()
+    cell.draw_devices()
+    cell.draw_trunks()
+
+    y = int(round(cell.t.track_y(7) / cell.layout.dbu))
+    band = db.Region(db.Box(-10000, y - 50, 10000, y + 50))
+    gap = (cell.nets["Y"] & band).bbox().left - (cell.nets["A"] & band).bbox().right
+    assert 0 < gap < 180
+
+    with pytest.raises(layout.LayoutError, match="inverter: Metal1 of A and Y come within 0.18 um"):
+        cell.check_metal1()
+
+
+def test_unknown_device_in_both_rows_leaves_the_real_one_unplaced():
+    with pytest.raises(layout.LayoutError, match=re.escape("inverter: XMN is placed 0 times")):
+        generate_case("unknown_device")
+
+
+def test_unknown_device_in_one_row_is_read_as_a_diffusion():
+    with pytest.raises(layout.LayoutError, match=re.escape("inverter: slot 1 mixes XMNX and XMP")):
+        generate_case("unknown_device_in_n_row")
+
+
+def test_schematic_device_left_out_of_the_rows_is_refused():
+    with pytest.raises(layout.LayoutError, match="hv_inverter: .*XT[NP]"):
+        generate_case("inverter", "hv_inverter", REPO / "tests/cases/hv_inverter.spice")
+
+
+def test_riser_outside_the_cell_is_refused():
+    with pytest.raises(layout.LayoutError, match="inverter: .*Y.*outside"):
+        generate_case("riser_outside")
+
+
+def test_pin_off_its_trunk_is_refused():
+    with pytest.raises(layout.LayoutError, match="hvst_c2_1: .*Y"):
+        layout.generate("hvst_c2_1", CASES / "c2_pin_off_trunk.py", REPO / "cells/hvst_c2_1.spice")
+
+
+def test_main_reports_a_refused_recipe(tmp_path, capsys):
+    out = tmp_path / "inverter.gds"
+    args = ["inverter", str(CASES / "missing_device.py"), str(CASES / "inverter.spice"), str(out)]
+    assert layout.main(args) == 1
+    assert "error: inverter: XMP is placed 0 times" in capsys.readouterr().err
+    assert not out.exists()

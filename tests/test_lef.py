@@ -1,0 +1,170 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from hvst import kit, layout, lef, schematic, template
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "layout"
+CELLS = ("hvst_tap_1", "hvst_c2_1", "hvst_g2_1", "hvst_c3_1", "hvst_g3_1")
+
+
+def read_gds(path):
+    gds = db.Layout()
+    gds.read(str(path))
+    return gds
+
+
+def region(gds, name):
+    return db.Region(gds.top_cell().begin_shapes_rec(gds.layer(*kit.LAYERS[name])))
+
+
+def macros(text):
+    found = {}
+    current = target = layer = None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        key = words[0]
+        if key == "MACRO":
+            current = found[words[1]] = {"class": None, "size": None, "pins": {}, "obs": []}
+        elif current is None:
+            continue
+        elif key == "CLASS":
+            current["class"] = " ".join(words[1:])
+        elif key == "SIZE":
+            current["size"] = (float(words[1]), float(words[3]))
+        elif key == "PIN":
+            pin = current["pins"][words[1]] = {"use": None, "rects": []}
+            target = pin["rects"]
+        elif key == "USE":
+            pin["use"] = words[1]
+        elif key == "OBS":
+            target = current["obs"]
+        elif key == "LAYER":
+            layer = words[1]
+        elif key == "RECT":
+            target.append((layer, [round(float(v) * 1000) for v in words[1:5]]))
+    return found
+
+
+@pytest.fixture(scope="module")
+def gds_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    for name in CELLS:
+        recipe, circuit = REPO / "layout/cells" / f"{name}.py", REPO / "cells" / f"{name}.spice"
+        layout.generate(name, recipe, circuit).write(folder / f"{name}.gds")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def library(gds_folder):
+    return lef.library(CELLS, gds_folder, REPO / "cells", template.load())
+
+
+def broken_copy(gds_folder, folder, change):
+    gds = read_gds(gds_folder / "hvst_c2_1.gds")
+    change(gds, gds.top_cell())
+    path = folder / "hvst_c2_1.gds"
+    gds.write(str(path))
+    return path
+
+
+def test_first_line_names_the_generator(library):
+    first = library.splitlines()[0]
+    assert first.startswith("#")
+    assert "generated" in first
+    assert "hvst.lef" in first
+
+
+def test_site_is_one_metal2_pitch_by_the_row_height(library):
+    site = re.search(r"^SITE hvst_site\n(.*?)^END hvst_site$", library, re.M | re.S)
+    assert site
+    assert "  SIZE 0.48 BY 7.56 ;" in site.group(1).splitlines()
+
+
+def test_one_macro_per_cell(library):
+    assert list(macros(library)) == list(CELLS)
+    assert library.rstrip().endswith("END LIBRARY")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_size_is_the_prboundary(name, library, gds_folder):
+    gds = read_gds(gds_folder / f"{name}.gds")
+    frame = region(gds, "prBoundary").bbox()
+    width, height = macros(library)[name]["size"]
+    assert round(width * 1000) == frame.width()
+    assert round(height * 1000) == frame.height()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_pins_follow_the_port_order(name, library):
+    circuit = schematic.read(REPO / "cells" / f"{name}.spice")
+    assert list(macros(library)[name]["pins"]) == circuit.ports
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_supplies_are_power_and_ground(name, library):
+    pins = macros(library)[name]["pins"]
+    assert pins["VDD"]["use"] == "POWER"
+    assert pins["VSS"]["use"] == "GROUND"
+
+
+def test_tap_is_a_welltap(library):
+    found = macros(library)
+    assert found["hvst_tap_1"]["class"] == "CORE WELLTAP"
+    assert found["hvst_c2_1"]["class"] == "CORE"
+    assert found["hvst_g2_1"]["class"] == "CORE"
+
+
+@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
+def test_pins_and_obstructions_cover_the_metal(name, layer, library, gds_folder):
+    found = macros(library)[name]
+    rects = [r for pin in found["pins"].values() for r in pin["rects"]] + found["obs"]
+    covered = db.Region()
+    for rect_layer, (x1, y1, x2, y2) in rects:
+        if rect_layer == layer:
+            covered.insert(db.Box(x1, y1, x2, y2))
+    gds = read_gds(gds_folder / f"{name}.gds")
+    drawn = region(gds, layer)
+    assert drawn.is_empty() == (name == "hvst_tap_1" and layer == "Metal2")
+    assert (drawn - covered).is_empty()
+
+
+def test_label_on_no_pin_shape_is_refused(gds_folder, tmp_path):
+    def move_label(gds, cell):
+        for shape in cell.shapes(gds.layer(*kit.LAYERS["Metal2.text"])).each():
+            if shape.is_text() and shape.text.string == "Y":
+                shape.transform(db.Trans(db.Vector(0, -3000)))
+
+    path = broken_copy(gds_folder, tmp_path, move_label)
+    message = f"{path}: label Y on Metal2 sits on no pin shape"
+    with pytest.raises(lef.LefError, match=re.escape(message)):
+        lef.library(["hvst_c2_1"], tmp_path, REPO / "cells", template.load())
+
+
+def test_missing_prboundary_is_refused(gds_folder, tmp_path):
+    def clear_boundary(gds, cell):
+        cell.shapes(gds.layer(*kit.LAYERS["prBoundary"])).clear()
+
+    path = broken_copy(gds_folder, tmp_path, clear_boundary)
+    with pytest.raises(lef.LefError, match=re.escape(f"{path}: hvst_c2_1 needs exactly one prBoundary shape")):
+        lef.library(["hvst_c2_1"], tmp_path, REPO / "cells", template.load())
+
+
+def test_ports_that_differ_from_the_pins_are_refused(gds_folder):
+    path = gds_folder / "hvst_c2_1.gds"
+    with pytest.raises(lef.LefError, match=re.escape(f"{path}: pins ") + r".*I3"):
+        lef.library(["hvst_c2_1"], gds_folder, CASES / "extra_port", template.load())
+
+
+def test_main_writes_nothing_on_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    out = tmp_path / "hvst.lef"
+    assert lef.main([str(out), "hvst_c2_1"]) == 1
+    assert capsys.readouterr().err.startswith("error: ")
+    assert not out.exists()
