@@ -40,8 +40,11 @@ First design review
        is judged. Without a build the old GDS is judged and the fault passes.
        With a full ``make`` each copy reroutes the block and reruns the study.
      - Both faults build only ``make build/gds/hvst_gm9_1.gds``.
-     - Open (``plan:fault:gm9_weak_gate_on_i1``,
-       ``plan:fault:gm9_weak_widened``).
+     - Partly. The first fault, ``gm9_weak_gate_on_i1``, has
+       ``build = "make build/gds/hvst_gm9_1.gds"`` in ``signoff/hvst.toml``,
+       and the faults check of ``signoff run`` passed in about 3 s with the
+       fault caught by lvs. Open: the widening fault
+       (``plan:fault:gm9_weak_widened``).
    * - R3
      - With the kit's ``.spiceinit`` alone each ngspice run keeps two threads
        busy, so parallel runs on every core take about 2.5 times their
@@ -49,19 +52,19 @@ First design review
      - Each run folder's ``.spiceinit`` is the kit's plus
        ``set num_threads=1``.
      - ``tests/test_ngspice.py``. Every ngspice run that the project starts
-       goes through ``hvst.ngspice.run_folder``. The only such run so far is
-       in that test. ``signoff`` runs its own simulations.
+       goes through ``hvst.ngspice.run_folder``. The only such runs so far
+       are in that file. ``signoff`` runs its own simulations.
    * - R4
      - CI had no budget for 2 cores, where the stages came to about 117
        minutes against CI's limit of 120.
      - Budgets for 8 and 2 cores (44 and 92 minutes), with each stage's time
        printed. The full sizing sweep and the whole-block ring run leave CI.
        One ngspice process runs all table points of an arc.
-     - Partly. ``make check`` prints each stage's time. Most budget stages do
-       not exist yet: characterisation (``plan:views:liberty``), the sizing
-       check (``plan:study:sizing``), the order bench
-       (``plan:study:order_bench``), the rings block and the ring study
-       (``plan:study:rings``).
+     - Partly. ``make check`` prints each stage's time (the last figures are
+       in :doc:`index`). Most budget stages do not exist yet:
+       characterisation (``plan:views:liberty``), the sizing check
+       (``plan:study:sizing``), the order bench (``plan:study:order_bench``),
+       the rings block and the ring study (``plan:study:rings``).
    * - R5
      - A transient of the whole rings block (about 2,750 hv devices) at the
        20 ps step that the peak current needs takes 12 to 30 minutes a run.
@@ -77,9 +80,13 @@ First design review
        0.42 um.
      - Pins at x = 0.48k inside the cell. The platform makes its own tracks
        at the pitches and offsets of the technology LEF.
-     - For the built cells, the lef check of ``signoff run`` and
-       ``tests/test_layout.py`` (pins on x = 0.48k). Open for the platform's
-       tracks (``plan:views:platform``).
+     - Partly. ``tests/test_layout.py`` checks that every Metal2 pin lies on
+       x = 0.48k inside the cell for ``hvst_tap_1``, ``hvst_c2_1``,
+       ``hvst_c3_1``, ``hvst_g2_1`` and ``hvst_g3_1``. ``hvst_gm9_1`` is not
+       in that test's list yet. The lef check of ``signoff run`` passes for
+       all six built cells, but it judges size, site, rails and the pins'
+       nets, not their x. Open for the platform's tracks
+       (``plan:views:platform``).
    * - R7
      - The sizing bisection had no bracket check, and at W 0.3 um no L makes
        the weak pMOS fail. A bisection by count would then return its end
@@ -131,12 +138,13 @@ A second design review of the changed architecture raised two cases.
      - CI runs the 100 ns hold on the extracted ``hvst_gm9_1`` at both
        conditions that set K, in both polarities, and fails any cell whose
        schematic L/W keeps less than the margin of 1.5 over the derived K.
-     - Not built yet (``plan:study:gm9_hold_k``,
-       ``plan:study:sizing_margin``).
+     - Open (``plan:study:gm9_hold_k``, ``plan:study:sizing_margin``).
+       ``hvst_gm9_1`` is built, and ``gm9_hold`` runs on its extracted
+       netlist only at tt, ss and ff, at -40 and 125 C.
 
 The data of the first design review supports case 2. In its runs a weak nMOS
 at L 0.80 um, past the fs bound of 0.94 um, moved Y by only 2.8% at the slow
-corner. No simulation of case 2 has been run in this project.
+corner. No check of the project runs case 2 yet.
 
 Later changes
 -------------

@@ -17,13 +17,14 @@ The schematic is the source of every device and its size. It is written by
 hand with the kit's device names (``sg13_hv_nmos``, ``sg13_hv_pmos``,
 ``ntap1``, ``ptap1``), and every MOS line gives ``w`` and ``l``. Internal nets
 carry the same names in every schematic (``x``, ``p``, ``n``, and ``s1``,
-``s2`` inside series stacks), so a testbench can probe them as
+``s2`` and so on inside series stacks), so a testbench can probe them as
 ``v(xdut.x)``.
 
 The recipe says where each device sits and how its nets are wired. It names
 devices by their schematic instance names and never states a size. A recipe
 is a Python module with one function, ``build(cell)``, which calls the
-methods in the table below.
+methods in the table below. It may keep its tracks and nets in module
+constants of its own.
 
 .. list-table:: Recipe interface
    :header-rows: 1
@@ -38,10 +39,12 @@ methods in the table below.
        same kind. A shorter list is padded with empty slots.
    * - ``trunk(net, track, columns=None)``
      - Draws a horizontal Metal1 trunk of ``net`` on Metal1 track ``track``
-       (y = 0.42 x track) and pulls each contacted diffusion strap and each
-       gate of the net onto it. ``columns`` limits the trunk to some slots,
-       given as slot indices or as ``(index, 'n')`` and ``(index, 'p')`` for
-       one row of a slot.
+       (y = 0.42 x track) and pulls each contacted diffusion strap, each gate
+       and each Via1 of the net on that track onto it. ``columns`` limits the
+       trunk to the terminals it lists: slot indices, ``(index, 'n')`` and
+       ``(index, 'p')`` for one row of a diffusion slot, and
+       ``("m2", track)`` for the Via1 of a pin or riser on that Metal2 track.
+       A Via1 that ``columns`` does not list is left off the trunk.
    * - ``pin(net, track, m1_track)``
      - Places a Metal2 pin of ``net`` on Metal2 track ``track``
        (x = 0.48 x track), with a Via1 on Metal1 track ``m1_track``. The
@@ -49,6 +52,9 @@ methods in the table below.
    * - ``riser(net, track, m1_tracks)``
      - Joins the trunks of one net on the Metal1 tracks ``m1_tracks`` by a
        Metal2 wire on Metal2 track ``track``, with a Via1 on each.
+   * - ``gate(slot, net)``
+     - Wires the gates in slot ``slot`` to ``net`` in place of the gate net
+       of the schematic.
    * - ``width(sites)``
      - Sets the cell width in sites. Without it the least width that holds
        the slots is used. Fewer sites than needed is an error.
@@ -137,6 +143,39 @@ of ``p`` (track 9), so a riser on Metal2 track 6 joins tracks 5, 8 and 10.
 The break ends the first Activ strip of each row, which holds ``XMNK2`` or
 ``XMPK2`` alone.
 
+In ``hvst_g3_1`` and ``hvst_gm9_1`` the ``x`` diffusions interleave with the
+keeper nodes ``n`` and ``p`` in the same rows, so trunks of other nets,
+``n`` on Metal1 track 6 and ``p`` on track 10 among them, cross the ``x``
+columns. Every ``x`` column therefore has a Metal2 riser beside it. The
+column's strap in the nMOS row meets a short trunk on track 5, and in the pMOS
+row one on track 11, each of which reaches only that column and its riser
+(``columns`` with one slot and one ``("m2", track)`` entry). Each riser joins
+tracks 5, 8 and 11, and a trunk on track 8 joins all the risers and the
+output inverter's gates. The rows of ``hvst_g3_1`` are::
+
+   n: VSS XMN3 s2 XMN2 s1 XMN1 x XMNK1 n XMNK2 x XMNK3 n XMNF VSS XMNO Y
+   p: VDD XMP3 s4 XMP2 s3 XMP1 x XMPK1 p XMPK2 x XMPK3 p XMPF VDD XMPO Y
+
+and its two risers lie on Metal2 tracks 6 and 9. ``hvst_gm9_1`` places its
+weak inverter first and its input devices between alternate ``x`` and ``n``
+(or ``p``) diffusions, then a break and the feedback device and output
+inverter::
+
+   n: VSS XMNW x XMN1 n XMN2 x ... XMN7 n XMN8 x | n XMNF VSS XMNO Y
+   p: VDD XMPW x XMP1 p XMP2 x ... XMP7 p XMP8 x | p XMPF VDD XMPO Y
+
+Its five ``x`` columns have risers on Metal2 tracks 4, 8, 12, 15 and 18. The
+inputs take short trunks on Metal1 track 7 (I1, I3, I5, I7 and Y) or track 9
+(I2, I4, I6, I8 and I9).
+
+A gate takes its net from the schematic unless ``gate(slot, net)`` sets it.
+``hvst_gm9_1`` wires its weak inverter (slot 1) this way, with the net in the
+module constant ``WEAK_INVERTER_GATE = "I9"``, the one place of the recipe
+that names it. The fault ``tests/faults/gm9_weak_gate_on_i1.patch`` changes
+that line to ``"I1"``. The generator does not compare a net set by ``gate``
+with the schematic, so the patched cell is still drawn and lvs has to find
+the difference.
+
 A pin is a Metal2 rectangle 0.20 um wide and 0.84 um long, centred on its
 Via1, with a Metal2 pin shape and a label of the net's name. The rails carry
 Metal1 pin shapes and labels for VDD and VSS.
@@ -207,20 +246,23 @@ The generator writes a GDS only when these checks pass. Otherwise it prints
    * - row template
      - the rule table breaks one of its conditions (:doc:`row_template`)
    * - schematic
-     - the file cannot be read, the subcircuit is missing, or a MOS lacks a
-       terminal, ``w`` or ``l``
+     - the file cannot be read or is not text, the subcircuit is missing or
+       has no ``.ends``, a device name appears twice, a parameter is not a
+       number, or a MOS lacks a terminal, ``w`` or ``l``
    * - rows against schematic
      - a slot mixes kinds, an nMOS is placed in the p row or a pMOS in the n
        row, a gate's neighbours are not its drain and source, a MOS is placed
-       other than exactly once, or a diffusion has no gate beside it
+       other than exactly once, a diffusion has no gate beside it, or the
+       schematic of a logic cell holds a device other than a MOS
    * - width
      - the recipe gives fewer sites than the slots need
    * - wiring
-     - a trunk reaches no terminal, or a pin lies outside tracks 1 to
-       width less 1
+     - a trunk reaches no terminal or via, a pin's net is not a port of the
+       schematic, a pin lands on a Metal1 track where its net has no trunk,
+       or a pin or riser lies outside Metal2 tracks 1 to width less 1
    * - spacing
-     - Metal1 of two different nets comes within M1.b (0.18 um), or GatPoly of
-       two different nets within Gat.b1 (0.25 um)
+     - Metal1 of two different nets comes closer than M1.b (0.18 um), or
+       GatPoly of two different nets closer than Gat.b1 (0.25 um)
 
 Everything else is judged by ``signoff``. Its drc check runs the kit's full
 rule deck, which includes the rules the generator does not look at (contact,

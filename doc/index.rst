@@ -8,7 +8,8 @@ phase signal, as described in *Advanced Indication of the Self-Timed
 Circuits*, sections II and III. The row cells around them are the ones that
 OpenROAD needs to place and route a block of these cells. Every cell is drawn
 on the project's own thick-oxide row template (:doc:`row_template`) by a
-klayout.db generator that reads the kit's rule table (:doc:`generator`).
+klayout.db generator that reads the kit's rule table (:doc:`generator`). The
+central cells are described one by one in :doc:`cells`.
 
 With the library comes a study that measures, after extraction, which of
 three indication topologies disturbs the supply least for the speed it gives
@@ -22,26 +23,28 @@ Every central cell implements Y+ = I1·I2···IN + Y·(I1 + I2 + ... + IN), wit
 Y non-inverting, so Y changes only after every input has taken the new value.
 Cell names carry the notation of the paper (C, G, GM) and the input count.
 
-The semi-static C-element (``hvst_c2_1``) has a series stack of N pMOS and N
-nMOS driven by the inputs into node ``x``, a strong output inverter from ``x``
-to Y, and a weak inverter from Y back to ``x``. The stack must overcome the
-weak inverter, which is inequality (2) of *Advanced Indication of the
-Self-Timed Circuits*, section III. It has 2(N+2) transistors.
+The semi-static C-element (``hvst_c2_1``, ``hvst_c3_1``) has a series stack
+of N pMOS and N nMOS driven by the inputs into node ``x``, a strong output
+inverter from ``x`` to Y, and a weak inverter from Y back to ``x``. The stack
+must overcome the weak inverter, which is inequality (2) of *Advanced
+Indication of the Self-Timed Circuits*, section III. It has 2(N+2)
+transistors.
 
-The static hysteretic trigger, or H-trigger (``hvst_g2_1``), has the same
-series stacks into ``x``. Its keeper is a pMOS driven by Y from VDD to node
-``p``, in series with N parallel pMOS driven by the inputs from ``p`` to
-``x``, and the dual nMOS path through node ``n``. A keeper path is cut
-whenever all inputs disagree with the stored state, so the keeper sizes are
-free. It has 4(N+1) transistors.
+The static hysteretic trigger, or H-trigger (``hvst_g2_1``, ``hvst_g3_1``),
+has the same series stacks into ``x``. Its keeper is a pMOS driven by Y from
+VDD to node ``p``, in series with N parallel pMOS driven by the inputs from
+``p`` to ``x``, and the dual nMOS path through node ``n``. A keeper path is
+cut whenever all inputs disagree with the stored state, so the keeper sizes
+are free. It has 4(N+1) transistors.
 
-The multi-input H-trigger (``hvst_gm9_1``, not built yet) has its weak
-inverter driven by I9 (IN) on node ``x``. I1 to I8 each drive one pMOS from
-``p`` to ``x`` and one nMOS from ``x`` to ``n``, all in parallel, and feedback
-devices driven by Y join ``p`` to VDD and ``n`` to VSS. While the inputs
-disagree, the input devices in series with the feedback device hold ``x``, and
-the weak inverter must not overcome them, which is inequality (1). When IN
-switches first, a short-circuit current flows until the last input arrives.
+The multi-input H-trigger (``hvst_gm9_1``) has its weak inverter driven by I9
+(IN) on node ``x``. I1 to I8 each drive one pMOS from ``p`` to ``x`` and one
+nMOS from ``x`` to ``n``, all in parallel, and feedback devices driven by Y
+join ``p`` to VDD and ``n`` to VSS. While the inputs disagree, the input
+devices in series with the feedback device hold ``x``, and the weak inverter
+must not overcome them, which is inequality (1). When IN switches first, a
+short-circuit current flows until the last input arrives. It has 2(N+2)
+transistors, 22 for N = 9.
 
 Cells
 -----
@@ -66,7 +69,7 @@ Every cell has VDD and VSS on its Metal1 rails.
      - semi-static C-element
      - I1 I2 I3, Y
      - 10
-     - not yet
+     - built, 15 sites
    * - ``hvst_g2_1``
      - static H-trigger
      - I1 I2, Y
@@ -76,12 +79,12 @@ Every cell has VDD and VSS on its Metal1 rails.
      - static H-trigger
      - I1 I2 I3, Y
      - 16
-     - not yet
+     - built, 16 sites
    * - ``hvst_gm9_1``
      - multi-input H-trigger, weak inverter driven by I9 (IN)
      - I1 ... I9, Y
      - 22
-     - not yet
+     - built, 24 sites
    * - ``hvst_inv_1``
      - inverter
      - A, Y
@@ -113,8 +116,10 @@ Every cell has VDD and VSS on its Metal1 rails.
      - 0
      - not yet
 
-The device sizes of the built cells are provisional until the sizing study
-(:doc:`study`). A site is 0.48 x 7.56 um.
+Every built cell has a schematic, a recipe and a GDS. The device sizes of the
+built cells are provisional until the sizing study (:doc:`study`). A site is
+0.48 x 7.56 um. ``signoff run`` gives the area of every built cell, 7.2576 um²
+for ``hvst_tap_1`` and those of the central cells in :doc:`cells`.
 
 Views
 -----
@@ -166,11 +171,12 @@ derived from a layout.
      - ``build/reports``
      - ``reports/*.csv``, short
 
-Today the GDS of the three built cells, the LEF and the Verilog are built.
-The extracted netlists, Liberty, platform, routed block and reports are not
-built yet. ``signoff`` extracts the cells itself for its own checks. Committed
-views must equal the rebuilt ones, and generated files say so in their first
-line and name their generator.
+Today the GDS of the six built cells, the LEF and the Verilog are built, and
+``make extract`` writes the extracted netlists of the five central cells. The
+Liberty, platform, routed block and reports are not built yet. ``signoff``
+extracts the cells again for its own checks. Committed views must equal the
+rebuilt ones, and generated files say so in their first line and name their
+generator.
 
 ``lef/hvst.lef`` is generated from the GDS by ``python -m hvst.lef``. It
 defines ``hvst_site`` and, for each built cell, its size, ``SYMMETRY X Y``,
@@ -203,14 +209,20 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
    * - ``make``
      - builds the GDS of every built cell, the LEF and the Verilog into
        ``build/``
-   * - ``make check``
-     - builds the views, runs the unit tests and ``signoff run
-       signoff/hvst.toml``, and prints each stage's time
    * - ``make views``
      - copies the rebuilt LEF and Verilog over ``lef/hvst.lef`` and
        ``verilog/hvst.v``
    * - ``make template``
      - prints every coordinate of the row template with its derivation
+   * - ``make extract``
+     - builds the GDS and extracts the central cells with ``signoff
+       extract`` into ``build/extracted/``
+   * - ``make count``
+     - extracts the central cells and runs the transistor-count check
+   * - ``make check``
+     - runs the stages below and prints each stage's time
+   * - ``make signoff``
+     - builds the views and runs ``signoff run signoff/hvst.toml``
    * - ``make test``
      - runs the unit tests only
    * - ``make venv``
@@ -218,22 +230,55 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
    * - ``make clean``
      - removes ``build/``
 
+``make check`` runs four stages. The times below were printed by ``.ci/run``
+in a fresh clone on 8 cores, where the whole run took 78 s including the
+installation of the Python environment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - Stage
+     - Runs
+     - Time
+   * - views of 6 cells
+     - ``make all``
+     - 3 s
+   * - extraction and transistor count
+     - ``make count``
+     - 3 s
+   * - unit tests
+     - ``pytest`` on ``tests/`` (255 tests)
+     - 4 s
+   * - signoff run
+     - ``signoff run signoff/hvst.toml``
+     - 47 s
+
+The transistor-count check (``python -m hvst.count``) counts the MOS devices
+in the schematic and in the extracted netlist of each central cell and
+compares both with 2(N+2) for the C-elements and the multi-input H-trigger
+and with 4(N+1) for the H-triggers. It flags any device with ``m`` or ``ng``
+above 1 and exits with status 1 when a count is off or the two disagree. In
+the last ``make count`` every cell was ok, with 8, 10, 12, 16 and 22 devices
+in both netlists.
+
 After a change to a schematic, recipe or generator, ``make views`` must be run
 before the change is committed, because the rebuilt check of ``signoff``
 compares the committed LEF and Verilog with the ones just built. CI runs
-``.ci/run``, which installs what the machine lacks, calls ``make check``, and
-prints ``signoff/pending``.
+``.ci/run``, which installs ``make``, ``rsync`` and ``python3-venv`` where
+they are missing, stops if one of the tools above is not on the path, calls
+``make check``, prints the total time and prints ``signoff/pending``.
 
 Sign-off
 --------
 
 The library is signed off by ``signoff run signoff/hvst.toml``, whose last
-line must be ``SIGNOFF PASS``. Today the run ends in ``SIGNOFF OPEN``, which
-means that everything that fails is listed in ``signoff/pending``. That file
-also holds a row for each part of the library that is not built yet.
+line must be ``SIGNOFF PASS``. A run ends in ``SIGNOFF OPEN`` when
+everything that fails is listed in ``signoff/pending``. That file also holds a
+row for each part of the library that is not built yet.
 
-``signoff/hvst.toml`` lists the cells, views, tap cell, benches and
-specification rows. It includes ``signoff/hvst.limits.toml``, the
+``signoff/hvst.toml`` lists the cells, views, tap cell, benches,
+specification rows and faults. It includes ``signoff/hvst.limits.toml``, the
 specification's part, which gives the kind (cells), the kit and the corners,
 and is kept as a locked copy.
 
@@ -259,53 +304,29 @@ and is kept as a locked copy.
      - -40 C
 
 Every specification row runs at the process and VDD of each corner, at -40 C
-and at 125 C.
+and at 125 C. The rows ``c2_switch``, ``c3_switch`` and ``gm9_hold``, their
+benches, limits and measured figures are given in :doc:`cells`.
+
+The last ``signoff run`` in a fresh clone ended in ``SIGNOFF OPEN``, with
+these results.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 18 40 28
-
-   * - Row
-     - Bench
-     - Limit
-     - Status
-   * - ``c2_switch``
-     - ``benches/switch.sp``
-     - Y of ``hvst_c2_1`` switches within 20 ns after the last input arrives
-     - met in the run below
-   * - ``c3_switch``
-     - ``benches/switch.sp``
-     - Y of ``hvst_c3_1`` switches within 20 ns after the last input arrives
-     - open, ``hvst_c3_1`` is not built
-   * - ``gm9_hold``
-     - ``benches/hold.sp``
-     - Y of ``hvst_gm9_1`` stays within 10% of its rail for 100 ns with IN
-       switched and I1 opposite
-     - open, ``hvst_gm9_1`` and the bench are not built
-
-In the switch bench I1 rises at 5 ns and falls at 45 ns, and I2 follows 20 ns
-later in both directions, with 0.1 ns edges and 10 fF on Y. The delay is
-measured from I2 to Y at half of VDD. A ``signoff sim`` of the switch bench at
-``slow_3p00V_125C`` measured ``c2_switch`` at 0.20 to 0.35 ns in its four
-runs (rise and fall, at -40 C and 125 C). The full figures come from
-``signoff run``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 56 30
+   :widths: 14 44 42
 
    * - Check
      - Judges
-     - Today
+     - Last run
    * - lock
-     - the locked limits file is unchanged and included
-     - passes
+     - the locked files are unchanged and the locked limits file is included
+     - passes in the work tree, N/A in a fresh clone, which has no locked
+       copy beside it to compare with
    * - drc
      - each layout against the kit's rules, row cells between taps
-     - passes
+     - passes, no violation in the six cells
    * - abutment
      - row cells side by side in every pair and flip, in rows sharing rails
-     - passes
+     - passes, no violation on 78 side-by-side junctions in 13 rows
    * - lvs
      - each layout against its schematic
      - passes
@@ -320,10 +341,19 @@ runs (rise and fall, at -40 C and 125 C). The full figures come from
      - passes
    * - logic
      - each cell's transistors against its Verilog model in ngspice
-     - passes
+     - passes, 16 items, ``hvst_gm9_1`` on a sample of its input vectors
    * - rebuilt
      - committed LEF and Verilog equal the rebuilt ones
      - passes
+   * - spec
+     - the specification rows after extraction
+     - passes, all three rows met
+   * - faults
+     - each planted fault fails the check it names
+     - passes, ``gm9_weak_gate_on_i1`` caught by lvs
+   * - goals
+     - each goal's figure against its bounds
+     - nothing to judge, no goal has a bound
    * - routed
      - a routed block using every row cell
      - open (``hvst:routed``)
@@ -333,22 +363,25 @@ runs (rise and fall, at -40 C and 125 C). The full figures come from
    * - arcs
      - Liberty figures against fresh ngspice runs
      - open (``hvst:arcs``)
-   * - spec
-     - the specification rows after extraction
-     - ``c2_switch`` met, ``c3_switch`` and ``gm9_hold`` open
-   * - goals, faults
-     - goals and planted faults
-     - nothing to judge yet
 
-The faults (a rewired weak-inverter gate and a widened weak inverter in
-``hvst_gm9_1``) arrive with that cell and with the sizing study. The next
-release adds ``hvst_gm16_1`` and ``hvst_gm27_1``, a temperature sweep from
--63 to 127 C, and indication trees for a dual-rail adder.
+The abutment check also places cells above and below each other, each cell
+against itself and against a sample of the others.
+
+The fault ``tests/faults/gm9_weak_gate_on_i1.patch`` wires the weak
+inverter's gate of ``hvst_gm9_1`` to I1 in place of I9 (IN), in the layout
+recipe only. ``signoff`` applies it to a copy of the project, rebuilds that
+cell's GDS with ``make build/gds/hvst_gm9_1.gds``, and requires lvs to fail.
+In the last run lvs found that port I1 also has the weak inverter's gates and
+that port I9 lacks them. The second fault, a widened weak inverter, comes with
+the sizing study (``plan:fault:gm9_weak_widened``). The next release adds
+``hvst_gm16_1`` and ``hvst_gm27_1``, a temperature sweep from -63 to 127 C,
+and indication trees for a dual-rail adder.
 
 .. toctree::
    :maxdepth: 2
    :caption: Manual
 
+   cells
    row_template
    generator
    study

@@ -4,10 +4,11 @@ Row template
 Every hvst cell is drawn on one thick-oxide row template. Its coordinates are
 derived once, in ``hvst/template.py``, from the kit's rule table
 (``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json``), and the
-layout generator takes every number from there. ``make template`` prints each
-coordinate with the expression and the rule names it comes from. Rule names
-are those of the *SG13G2 Layout Rules*, chapter 5, and the values in this
-page are the rule table's values for the installed kit.
+layout generator takes every rule value from there. ``make template`` prints
+the rule table's path and then each value with the expression, in rule names,
+that gives it. Rule names are those of the *SG13G2 Layout Rules*, chapter 5,
+and the values in this page are the rule table's values for the installed
+kit.
 
 Derived values are rounded to 0.01 um away from the rule. A least distance is
 rounded up and a greatest position is rounded down, so rounding never brings a
@@ -17,8 +18,8 @@ NWell rules for thick oxide apply (NW.c1, NW.d1 and NW.e1, each 0.62 um).
 If the rule table changes so that the template no longer holds, for example
 so that the nMOS zone can no longer hold a device or two tie contacts one site
 apart break Cnt.b, ``hvst.template`` stops with an error that names the rule
-table and every condition that fails. ``make template`` then exits with
-status 1.
+table and every condition that fails. It exits with status 1, so ``make
+template`` fails too.
 
 Site and row
 ------------

@@ -17,8 +17,10 @@ section III, bound the weak inverter of the multi-input H-trigger and of the
 C-element against the devices that oppose it. Their coefficients (Kp,GM 0.9,
 Kn,GM 6.4, Kp,C 0.7, Kn,C 8.1) were fitted to a 65 nm process. The sizing
 study refits them for sg13_hv (``plan:study:sizing``). Until then the device
-sizes of the built cells are provisional. The weak inverter of ``hvst_c2_1``
-meets inequality (2) with the 65 nm coefficients and a margin of 1.5.
+sizes of the built cells are provisional. The weak inverters of ``hvst_c2_1``
+and ``hvst_c3_1`` meet inequality (2), and that of ``hvst_gm9_1`` meets
+inequality (1), with the 65 nm coefficients and a margin of 1.5
+(:doc:`cells`).
 
 For each of ``hvst_c2_1``, ``hvst_c3_1`` and ``hvst_gm9_1`` and for each
 polarity, the weak device's L/W is swept at fixed opposing devices until the

@@ -8,7 +8,7 @@ from hvst import kit, layout, schematic, template
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "layout"
-CELLS = ("hvst_c2_1", "hvst_g2_1", "hvst_c3_1", "hvst_g3_1", "hvst_tap_1")
+CELLS = ("hvst_c2_1", "hvst_g2_1", "hvst_c3_1", "hvst_g3_1", "hvst_gm9_1", "hvst_tap_1")
 SUPPLIES = ("VDD", "VSS")
 SITE = 480
 HEIGHT = 7560

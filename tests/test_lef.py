@@ -8,7 +8,7 @@ from hvst import kit, layout, lef, schematic, template
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "layout"
-CELLS = ("hvst_tap_1", "hvst_c2_1", "hvst_g2_1", "hvst_c3_1", "hvst_g3_1")
+CELLS = ("hvst_tap_1", "hvst_c2_1", "hvst_g2_1", "hvst_c3_1", "hvst_g3_1", "hvst_gm9_1")
 
 
 def read_gds(path):

@@ -1,0 +1,617 @@
+Central cells
+=============
+
+The five central cells implement Y+ = I1·I2···IN + Y·(I1 + I2 + ... + IN)
+with the circuits described in :doc:`index`. Every device is an
+``sg13_hv_nmos`` or ``sg13_hv_pmos`` with ``ng=1`` and ``m=1``. Every nMOS
+body is on VSS and every pMOS body on VDD. The device tables below are taken
+from the schematics ``cells/NAME.spice``.
+
+The sizes are provisional until the sizing study, as each schematic's
+comment states. :doc:`study` gives the inequality that each weak inverter
+meets today. The keeper paths of the H-triggers are cut whenever every input
+disagrees with the stored state, so their sizes are free.
+
+Liberty, timing and energy are not characterised yet (``plan:views:liberty``
+and ``plan:doc:datasheets``). Apart from the areas, the only figures measured
+so far are those of the specification rows at the end of this page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 16 16 16 20
+
+   * - Cell
+     - Inputs
+     - Transistors
+     - Width (sites)
+     - Width (um)
+     - Area (um²)
+   * - ``hvst_c2_1``
+     - 2
+     - 8
+     - 12
+     - 5.76
+     - 43.546
+   * - ``hvst_c3_1``
+     - 3
+     - 10
+     - 15
+     - 7.20
+     - 54.432
+   * - ``hvst_g2_1``
+     - 2
+     - 12
+     - 14
+     - 6.72
+     - 50.803
+   * - ``hvst_g3_1``
+     - 3
+     - 16
+     - 16
+     - 7.68
+     - 58.061
+   * - ``hvst_gm9_1``
+     - 9
+     - 22
+     - 24
+     - 11.52
+     - 87.091
+
+Every cell is 7.56 um high. The areas are the figures of ``signoff run
+signoff/hvst.toml``. The transistor counts are those of ``make count``, which
+found the same number in the schematic and in the extracted netlist of each
+cell.
+
+Signal pins are Metal2 rectangles on the tracks at x = 0.48k
+(:doc:`row_template`), and the pin tables give the x of each pin's centre.
+VDD and VSS are the Metal1 rails, ``INOUT`` in the LEF with ``USE POWER`` and
+``USE GROUND``.
+
+hvst_c2_1
+---------
+
+Two-input semi-static C-element. The series stacks pull ``x`` to the opposite
+of the inputs when both agree, the weak inverter holds ``x`` from Y while they
+disagree, and the output inverter drives Y from ``x``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - Direction
+     - x (um)
+   * - I1
+     - input
+     - 1.44
+   * - I2
+     - input
+     - 0.96
+   * - Y
+     - output
+     - 4.80
+   * - VDD, VSS
+     - inout
+     - rails
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 26 28
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - ``XMN1``
+     - nMOS
+     - 1 / 0.45
+     - x, I1, s1
+     - input stack
+   * - ``XMN2``
+     - nMOS
+     - 1 / 0.45
+     - s1, I2, VSS
+     - input stack
+   * - ``XMP1``
+     - pMOS
+     - 2 / 0.45
+     - x, I1, s2
+     - input stack
+   * - ``XMP2``
+     - pMOS
+     - 2 / 0.45
+     - s2, I2, VDD
+     - input stack
+   * - ``XMNW``
+     - nMOS
+     - 0.3 / 1.7
+     - x, Y, VSS
+     - weak inverter
+   * - ``XMPW``
+     - pMOS
+     - 0.3 / 0.4
+     - x, Y, VDD
+     - weak inverter
+   * - ``XMNO``
+     - nMOS
+     - 1 / 0.45
+     - Y, x, VSS
+     - output inverter
+   * - ``XMPO``
+     - pMOS
+     - 2 / 0.45
+     - Y, x, VDD
+     - output inverter
+
+hvst_c3_1
+---------
+
+Three-input semi-static C-element, the circuit of ``hvst_c2_1`` with a third
+device in each stack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - Direction
+     - x (um)
+   * - I1
+     - input
+     - 1.92
+   * - I2
+     - input
+     - 1.44
+   * - I3
+     - input
+     - 0.96
+   * - Y
+     - output
+     - 6.24
+   * - VDD, VSS
+     - inout
+     - rails
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 26 28
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - ``XMN1``
+     - nMOS
+     - 1 / 0.45
+     - x, I1, s1
+     - input stack
+   * - ``XMN2``
+     - nMOS
+     - 1 / 0.45
+     - s1, I2, s2
+     - input stack
+   * - ``XMN3``
+     - nMOS
+     - 1 / 0.45
+     - s2, I3, VSS
+     - input stack
+   * - ``XMP1``
+     - pMOS
+     - 2 / 0.45
+     - x, I1, s3
+     - input stack
+   * - ``XMP2``
+     - pMOS
+     - 2 / 0.45
+     - s3, I2, s4
+     - input stack
+   * - ``XMP3``
+     - pMOS
+     - 2 / 0.45
+     - s4, I3, VDD
+     - input stack
+   * - ``XMNW``
+     - nMOS
+     - 0.3 / 2.5
+     - x, Y, VSS
+     - weak inverter
+   * - ``XMPW``
+     - pMOS
+     - 0.3 / 0.45
+     - x, Y, VDD
+     - weak inverter
+   * - ``XMNO``
+     - nMOS
+     - 1 / 0.45
+     - Y, x, VSS
+     - output inverter
+   * - ``XMPO``
+     - pMOS
+     - 2 / 0.45
+     - Y, x, VDD
+     - output inverter
+
+hvst_g2_1
+---------
+
+Two-input static H-trigger. The series stacks set ``x`` as in the C-element.
+While the inputs disagree, ``x`` is held by a keeper path, the feedback device
+driven by Y in series with the keeper device of an input that still agrees
+with the stored state. No device fights the stacks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - Direction
+     - x (um)
+   * - I1
+     - input
+     - 4.32
+   * - I2
+     - input
+     - 1.44
+   * - Y
+     - output
+     - 5.76
+   * - VDD, VSS
+     - inout
+     - rails
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 26 28
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - ``XMN1``
+     - nMOS
+     - 1 / 0.45
+     - x, I1, s1
+     - input stack
+   * - ``XMN2``
+     - nMOS
+     - 1 / 0.45
+     - s1, I2, VSS
+     - input stack
+   * - ``XMP1``
+     - pMOS
+     - 2 / 0.45
+     - x, I1, s2
+     - input stack
+   * - ``XMP2``
+     - pMOS
+     - 2 / 0.45
+     - s2, I2, VDD
+     - input stack
+   * - ``XMNK1``
+     - nMOS
+     - 0.5 / 0.45
+     - x, I1, n
+     - keeper
+   * - ``XMNK2``
+     - nMOS
+     - 0.5 / 0.45
+     - x, I2, n
+     - keeper
+   * - ``XMNF``
+     - nMOS
+     - 0.5 / 0.45
+     - n, Y, VSS
+     - feedback
+   * - ``XMPK1``
+     - pMOS
+     - 1 / 0.45
+     - x, I1, p
+     - keeper
+   * - ``XMPK2``
+     - pMOS
+     - 1 / 0.45
+     - x, I2, p
+     - keeper
+   * - ``XMPF``
+     - pMOS
+     - 1 / 0.45
+     - p, Y, VDD
+     - feedback
+   * - ``XMNO``
+     - nMOS
+     - 1 / 0.45
+     - Y, x, VSS
+     - output inverter
+   * - ``XMPO``
+     - pMOS
+     - 2 / 0.45
+     - Y, x, VDD
+     - output inverter
+
+hvst_g3_1
+---------
+
+Three-input static H-trigger, the circuit of ``hvst_g2_1`` with a third device
+in each stack and a third keeper device on each side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - Direction
+     - x (um)
+   * - I1
+     - input
+     - 2.40
+   * - I2
+     - input
+     - 1.92
+   * - I3
+     - input
+     - 0.96
+   * - Y
+     - output
+     - 6.72
+   * - VDD, VSS
+     - inout
+     - rails
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 26 28
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - ``XMN1``
+     - nMOS
+     - 1 / 0.45
+     - x, I1, s1
+     - input stack
+   * - ``XMN2``
+     - nMOS
+     - 1 / 0.45
+     - s1, I2, s2
+     - input stack
+   * - ``XMN3``
+     - nMOS
+     - 1 / 0.45
+     - s2, I3, VSS
+     - input stack
+   * - ``XMP1``
+     - pMOS
+     - 2 / 0.45
+     - x, I1, s3
+     - input stack
+   * - ``XMP2``
+     - pMOS
+     - 2 / 0.45
+     - s3, I2, s4
+     - input stack
+   * - ``XMP3``
+     - pMOS
+     - 2 / 0.45
+     - s4, I3, VDD
+     - input stack
+   * - ``XMNK1``
+     - nMOS
+     - 0.5 / 0.45
+     - x, I1, n
+     - keeper
+   * - ``XMNK2``
+     - nMOS
+     - 0.5 / 0.45
+     - x, I2, n
+     - keeper
+   * - ``XMNK3``
+     - nMOS
+     - 0.5 / 0.45
+     - x, I3, n
+     - keeper
+   * - ``XMNF``
+     - nMOS
+     - 0.5 / 0.45
+     - n, Y, VSS
+     - feedback
+   * - ``XMPK1``
+     - pMOS
+     - 1 / 0.45
+     - x, I1, p
+     - keeper
+   * - ``XMPK2``
+     - pMOS
+     - 1 / 0.45
+     - x, I2, p
+     - keeper
+   * - ``XMPK3``
+     - pMOS
+     - 1 / 0.45
+     - x, I3, p
+     - keeper
+   * - ``XMPF``
+     - pMOS
+     - 1 / 0.45
+     - p, Y, VDD
+     - feedback
+   * - ``XMNO``
+     - nMOS
+     - 1 / 0.45
+     - Y, x, VSS
+     - output inverter
+   * - ``XMPO``
+     - pMOS
+     - 2 / 0.45
+     - Y, x, VDD
+     - output inverter
+
+hvst_gm9_1
+----------
+
+Nine-input multi-input H-trigger, with parallel input devices and no series
+stacks.
+
+I9 is IN, and it drives only the weak inverter (``XMNW``, ``XMPW``) on ``x``.
+While Y is low, ``XMPF`` conducts, and every input of I1 to I8 that is still
+low holds ``x`` high through its pMOS. ``x`` can fall only through ``XMNW``
+with IN high, and only after all of I1 to I8 are high, so that no pMOS path
+remains. Y then rises, ``XMNF`` conducts, and the nMOS of the high inputs
+hold ``x`` low. The falling transition is the dual one. The state therefore
+moves only through the weak inverter. When IN switches before the last of I1
+to I8, the weak inverter fights the holding path until that input arrives,
+and a short-circuit current flows. Inequality (1) bounds the weak inverter so
+that it cannot overcome one input device in series with the feedback
+device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - Direction
+     - x (um)
+   * - I1
+     - input
+     - 2.40
+   * - I2
+     - input
+     - 3.36
+   * - I3
+     - input
+     - 4.32
+   * - I4
+     - input
+     - 5.28
+   * - I5
+     - input
+     - 6.24
+   * - I6
+     - input
+     - 6.72
+   * - I7
+     - input
+     - 7.68
+   * - I8
+     - input
+     - 8.16
+   * - I9 (IN)
+     - input
+     - 1.44
+   * - Y
+     - output
+     - 11.04
+   * - VDD, VSS
+     - inout
+     - rails
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 16 24 30
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - ``XMN1`` to ``XMN8``
+     - nMOS
+     - 1 / 0.45
+     - x, Ik, n
+     - input k, from ``x`` to ``n``
+   * - ``XMP1`` to ``XMP8``
+     - pMOS
+     - 2 / 0.45
+     - x, Ik, p
+     - input k, from ``p`` to ``x``
+   * - ``XMNF``
+     - nMOS
+     - 1 / 0.45
+     - n, Y, VSS
+     - feedback
+   * - ``XMPF``
+     - pMOS
+     - 2 / 0.45
+     - p, Y, VDD
+     - feedback
+   * - ``XMNW``
+     - nMOS
+     - 0.3 / 1.3
+     - x, I9, VSS
+     - weak inverter
+   * - ``XMPW``
+     - pMOS
+     - 0.3 / 0.4
+     - x, I9, VDD
+     - weak inverter
+   * - ``XMNO``
+     - nMOS
+     - 1 / 0.45
+     - Y, x, VSS
+     - output inverter
+   * - ``XMPO``
+     - pMOS
+     - 2 / 0.45
+     - Y, x, VDD
+     - output inverter
+
+In the layout recipe the weak inverter's gate is wired through one constant,
+``WEAK_INVERTER_GATE``, which the fault ``gm9_weak_gate_on_i1`` changes
+(:doc:`generator`).
+
+Specification rows
+------------------
+
+Each row is measured by ``signoff`` on the extracted netlist, at every corner
+and temperature given in :doc:`index`.
+
+In ``benches/switch.sp`` I1 rises at 5 ns and falls at 45 ns, I2 follows
+10 ns after I1 and I3 10 ns after I2, in both directions, with 0.1 ns edges.
+``hvst_c2_1`` takes I1 and I2, ``hvst_c3_1`` takes I1, I2 and I3, and each Y
+has 10 fF. The figure is the delay from the last input to Y at half of VDD,
+once rising and once falling.
+
+In ``benches/hold.sp`` I1 to I8 of ``hvst_gm9_1`` share one source. They rise
+at 5 ns and IN at 10 ns, so Y rises. IN falls at 20 ns, and Y must hold high
+until 120 ns. I1 to I8 fall at 130 ns, so Y falls. IN rises at 140 ns, and Y
+must hold low until 240 ns. Y has 10 fF. The figure is the largest departure
+of Y from its rail in each hold window, in per cent of VDD. A Y that never
+switched reads close to 100%, so the row fails. All eight of I1 to I8 disagree
+with IN during each hold, and a hold with I1 alone disagreeing is not part of
+the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 15 22 25 25
+
+   * - Row
+     - Bench
+     - Limit
+     - ``signoff run``, all three corners
+     - ``signoff sim``, ``slow_3p00V_125C``
+   * - ``c2_switch``
+     - ``switch.sp``
+     - at most 20 ns
+     - 0.13 to 0.35 ns
+     - 0.20 to 0.35 ns
+   * - ``c3_switch``
+     - ``switch.sp``
+     - at most 20 ns
+     - 0.17 to 0.50 ns
+     - 0.25 to 0.50 ns
+   * - ``gm9_hold``
+     - ``hold.sp``
+     - at most 10%
+     - 0.032 to 0.13%
+     - 0.036 to 0.13%
+
+The first column of figures is the range of the 12 values of each row in a
+run of ``signoff run signoff/hvst.toml``. The second is the range of the four
+values of each row in the runs of ``signoff sim signoff/hvst.toml switch
+--corner slow_3p00V_125C`` and ``signoff sim signoff/hvst.toml hold --corner
+slow_3p00V_125C``. In every one of these runs the largest value of each row
+came from the slow corner at 125 C.

@@ -1,0 +1,90 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hvst import hold, kit, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = kit.root() / "libs.tech/ngspice/models"
+HEADER = (f"* typ_3p30V_25C\n.lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerMOShv.lib mos_tt\n"
+          f".lib {MODELS}/cornerRES.lib res_typ\n.option seed=1\n.temp 25\n.param vdd=3.3\n")
+
+
+def test_header_sets_the_process_on_both_mos_libraries():
+    text = hold.header(HEADER, "fs")
+    assert f"cornerMOSlv.lib mos_fs" in text and f"cornerMOShv.lib mos_fs" in text
+    assert "mos_tt" not in text and "res_typ" in text
+
+
+def test_header_drops_the_corners_temperature_and_supply():
+    text = hold.header(HEADER, "sf")
+    assert ".temp" not in text and ".param vdd" not in text
+
+
+def test_header_without_mos_library_fails():
+    with pytest.raises(hold.HoldError, match="cornerMOShv"):
+        hold.header(".option seed=1\n.temp 25\n", "fs")
+
+
+def test_deck_sets_each_condition():
+    bench = (ROOT / hold.BENCH).read_text()
+    for name, process, vdd, temp in hold.CONDITIONS:
+        text = hold.deck(HEADER, "/x/cells.spice", bench, process, vdd, temp)
+        assert f".temp {temp}\n" in text and f".param vdd={vdd}\n" in text
+        assert text.count(".end\n") == 1 and text.rstrip().endswith(".end")
+        assert text.splitlines()[0].startswith("* hold of hvst_gm9_1")
+
+
+def test_conditions_are_the_two_that_set_k():
+    assert [(p, v, t) for _, p, v, t in hold.CONDITIONS] == [("fs", 3.0, -40), ("sf", 3.6, 125)]
+
+
+def test_bench_without_title_fails():
+    with pytest.raises(hold.HoldError, match="title"):
+        hold.body("V1 a 0 1\n.end\n")
+
+
+@pytest.mark.parametrize("output, message", [
+    ("gm9_hold_pct = 1.5\n", "found 1"),
+    ("gm9_hold_pct = 1.5\ngm9_hold_pct = 2\ngm9_hold_pct = 3\n", "found 3"),
+    ("gm9_hold_pct = 1.5\ngm9_hold_pct = nan%\n", "unreadable"),
+    ("", "found 0"),
+])
+def test_missing_or_garbled_figures_fail(output, message):
+    with pytest.raises(hold.HoldError, match=message):
+        hold.figures(output, "fs_3p00V_m40C")
+
+
+def test_figures_keep_both_polarities_in_order():
+    assert hold.figures("gm9_hold_pct = 2.5\nother = 1\ngm9_hold_pct = 100\n", "x") == [2.5, 100.0]
+    assert hold.figures("gm9_hold_pct = 100\ngm9_hold_pct = 2.5\n", "x") == [100.0, 2.5]
+
+
+def test_command_without_signoff_environment_fails(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "hvst.hold"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode == 1 and "SIGNOFF_HEADER is not set" in result.stderr
+
+
+def test_hold_agrees_with_the_same_bench_run_by_signoff(tmp_path):
+    # a second simulation of one point: signoff's own deck of gm9_hold at the
+    # slow corner, 125 C, against the deck hvst.hold composes for ss, 3.0 V, 125 C
+    netlist = ROOT / "build/extracted/hvst_gm9_1.spice"
+    assert netlist.is_file(), "build/extracted/hvst_gm9_1.spice is missing; run make extract"
+    result = subprocess.run(["signoff", "sim", "signoff/hvst.toml", "hold", "--corner", "slow_3p00V_125C"],
+                            cwd=ROOT, capture_output=True, text=True)
+    line = next(l for l in result.stdout.splitlines() if l.startswith("hold slow_3p00V_125C temp=125:"))
+    low, high = (float(v) for v in re.search(r"gm9_hold_pct=([0-9.e+-]+)\.\.([0-9.e+-]+)", line).groups())
+
+    bench = (ROOT / hold.BENCH).read_text()
+    folder = tmp_path / "ss_3p00V_125C"
+    ngspice.run_folder(folder)
+    deck = folder / "hold.sp"
+    deck.write_text(hold.deck(HEADER, netlist, bench, "ss", 3.0, 125))
+    ours = sorted(hold.figures(ngspice.run(deck, folder), "ss"))
+    assert ours[0] == pytest.approx(low, rel=0.05)
+    assert ours[1] == pytest.approx(high, rel=0.05)
