@@ -575,14 +575,21 @@ In ``benches/switch.sp`` I1 rises at 5 ns and falls at 45 ns, I2 follows
 has 10 fF. The figure is the delay from the last input to Y at half of VDD,
 once rising and once falling.
 
-In ``benches/hold.sp`` I1 to I8 of ``hvst_gm9_1`` share one source. They rise
-at 5 ns and IN at 10 ns, so Y rises. IN falls at 20 ns, and Y must hold high
-until 120 ns. I1 to I8 fall at 130 ns, so Y falls. IN rises at 140 ns, and Y
-must hold low until 240 ns. Y has 10 fF. The figure is the largest departure
-of Y from its rail in each hold window, in per cent of VDD. A Y that never
-switched reads close to 100%, so the row fails. All eight of I1 to I8 disagree
-with IN during each hold, and a hold with I1 alone disagreeing is not part of
-the row.
+In ``benches/hold.sp`` every input of ``hvst_gm9_1`` rises by 10 ns, so Y
+rises. At 20 ns I2 to I8 and IN fall, and I1 alone holds Y high until 120 ns
+through one input nMOS in series with the feedback nMOS. I1 falls at 130 ns,
+so Y falls. At 140 ns I2 to I8 and IN rise, and I1 alone holds Y low until
+240 ns. Y has 10 fF. The figure is the largest departure of Y from its rail in
+each hold window, in per cent of VDD. A Y that never switched reads close to
+100%, so the row fails. This is the case of inequality (1) of *Advanced
+Indication of the Self-Timed Circuits*, section III, in which one input
+device and the feedback device oppose the weak inverter.
+
+The row ``gm9_hold_k`` runs the same bench through ``python -m hvst.hold``
+at the two conditions that set K of the weak devices, fs at 3.0 V and -40 C
+and sf at 3.6 V and 125 C. The command takes signoff's model header, sets
+the MOS process, temperature and VDD of each condition, and prints both
+polarities of both conditions.
 
 .. list-table::
    :header-rows: 1
@@ -606,12 +613,18 @@ the row.
    * - ``gm9_hold``
      - ``hold.sp``
      - at most 10%
-     - 0.032 to 0.13%
-     - 0.036 to 0.13%
+     - 1.30 to 2.96%
+     - not run since the bench changed
+   * - ``gm9_hold_k``
+     - ``hold.sp`` through ``hvst.hold``
+     - at most 10%
+     - 1.43 to 2.21%
+     - not run
 
-The first column of figures is the range of the 12 values of each row in a
-run of ``signoff run signoff/hvst.toml``. The second is the range of the four
+The first column of figures is the range of the values of each row in the
+last run of ``signoff run signoff/hvst.toml`` in the work tree (12 values a
+row, where ``gm9_hold_k`` repeats its two conditions once for each corner). The second is the range of the four
 values of each row in the runs of ``signoff sim signoff/hvst.toml switch
 --corner slow_3p00V_125C`` and ``signoff sim signoff/hvst.toml hold --corner
-slow_3p00V_125C``. In every one of these runs the largest value of each row
-came from the slow corner at 125 C.
+slow_3p00V_125C``. In these runs the largest value of ``c2_switch``,
+``c3_switch`` and ``gm9_hold`` came from the slow corner at 125 C.

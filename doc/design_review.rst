@@ -138,13 +138,21 @@ A second design review of the changed architecture raised two cases.
      - CI runs the 100 ns hold on the extracted ``hvst_gm9_1`` at both
        conditions that set K, in both polarities, and fails any cell whose
        schematic L/W keeps less than the margin of 1.5 over the derived K.
-     - Open (``plan:study:gm9_hold_k``, ``plan:study:sizing_margin``).
-       ``hvst_gm9_1`` is built, and ``gm9_hold`` runs on its extracted
-       netlist only at tt, ss and ff, at -40 and 125 C.
+     - Fixed in part. The spec row ``gm9_hold_k`` runs the hold on the
+       extracted ``hvst_gm9_1`` at fs, 3.0 V, -40 C and sf, 3.6 V, 125 C in
+       both polarities, and the fault ``gm9_weak_past_fs_bound`` must fail
+       it. The margin check needs the derived K and stays open
+       (``plan:study:sizing_margin``).
 
-The data of the first design review supports case 2. In its runs a weak nMOS
-at L 0.80 um, past the fs bound of 0.94 um, moved Y by only 2.8% at the slow
-corner. No check of the project runs case 2 yet.
+The case held for this design. With only I1 opposite, a weak nMOS widened
+from W 0.3 um to 0.65 um at L 1.3 um flipped Y at fs, 3.0 V, -40 C, while
+``gm9_hold`` still passed at tt, ss and ff, each at -40 and 125 C, with
+Y at most 4.07% from its rail. This was seen in runs of ``benches/hold.sp``
+on the schematic netlist, and again on the extracted netlist in a copy of
+the project with the fault's patch, where ``signoff run --only spec,lvs``
+gave ``gm9_hold`` at most 4.07% and ``gm9_hold_k`` 100%. The same runs
+showed that ``benches/hold.sp`` had let all of I1 to I8 hold the state; it
+now lets I1 alone hold it.
 
 Later changes
 -------------

@@ -304,8 +304,9 @@ and is kept as a locked copy.
      - -40 C
 
 Every specification row runs at the process and VDD of each corner, at -40 C
-and at 125 C. The rows ``c2_switch``, ``c3_switch`` and ``gm9_hold``, their
-benches, limits and measured figures are given in :doc:`cells`.
+and at 125 C. The rows ``c2_switch``, ``c3_switch``, ``gm9_hold`` and ``gm9_hold_k``,
+their benches, limits and measured figures are given in :doc:`cells`.
+``gm9_hold_k`` runs its own two conditions in place of the corners.
 
 The last ``signoff run`` in a fresh clone ended in ``SIGNOFF OPEN``, with
 these results.
@@ -347,10 +348,11 @@ these results.
      - passes
    * - spec
      - the specification rows after extraction
-     - passes, all three rows met
+     - passes, all four rows met
    * - faults
      - each planted fault fails the check it names
-     - passes, ``gm9_weak_gate_on_i1`` caught by lvs
+     - passes, ``gm9_weak_gate_on_i1`` caught by lvs and
+       ``gm9_weak_past_fs_bound`` by ``gm9_hold_k``
    * - goals
      - each goal's figure against its bounds
      - nothing to judge, no goal has a bound
@@ -372,7 +374,11 @@ inverter's gate of ``hvst_gm9_1`` to I1 in place of I9 (IN), in the layout
 recipe only. ``signoff`` applies it to a copy of the project, rebuilds that
 cell's GDS with ``make build/gds/hvst_gm9_1.gds``, and requires lvs to fail.
 In the last run lvs found that port I1 also has the weak inverter's gates and
-that port I9 lacks them. The second fault, a widened weak inverter, comes with
+that port I9 lacks them. The fault
+``tests/faults/gm9_weak_past_fs_bound.patch`` widens the weak nMOS of
+``hvst_gm9_1`` in its schematic to 0.65 um, which holds at every corner and
+flips Y at fs, 3.0 V, -40 C, and requires ``gm9_hold_k`` to fail. The plan's
+widening fault, set 1.3 times past the slow corner's critical L/W, comes with
 the sizing study (``plan:fault:gm9_weak_widened``). The next release adds
 ``hvst_gm16_1`` and ``hvst_gm27_1``, a temperature sweep from -63 to 127 C,
 and indication trees for a dual-rail adder.

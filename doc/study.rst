@@ -1,8 +1,9 @@
 Study
 =====
 
-None of the study described on this page is built yet, and each part stands
-as a row in ``signoff/pending``.
+Of the study described on this page only the hold at the conditions that set
+K is built. Every other part is not built yet and stands as a row in
+``signoff/pending``.
 
 The study asks which of three indication topologies, a tree of C-elements, a
 tree of H-triggers, or multi-input H-triggers, disturbs the supply least for
@@ -52,11 +53,12 @@ slow corner. Cell sizes meet the inequalities with the derived K and a margin
 of 1.5 in L/W.
 
 CI reruns the conditions that set K and the slow corner, and fails if they
-move by more than 5% from the committed table. CI also runs the 100 ns hold
-on the extracted ``hvst_gm9_1`` at both conditions that set K, in both
-polarities (``plan:study:gm9_hold_k``), and fails any cell whose schematic
-L/W keeps less than the margin of 1.5 over the derived K
-(``plan:study:sizing_margin``).
+move by more than 5% from the committed table. CI also fails any cell whose
+schematic L/W keeps less than the margin of 1.5 over the derived K
+(``plan:study:sizing_margin``). The 100 ns hold on the extracted
+``hvst_gm9_1`` at both conditions that set K, in both polarities, is built
+already as the spec row ``gm9_hold_k`` (:doc:`cells`). Until the study
+exists, its conditions are the ones that the first design review found.
 
 Switching order
 ---------------
