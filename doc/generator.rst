@@ -261,12 +261,13 @@ The generator writes a GDS only when these checks pass. Otherwise it prints
        schematic, a pin lands on a Metal1 track where its net has no trunk,
        or a pin or riser lies outside Metal2 tracks 1 to width less 1
    * - spacing
-     - Metal1 of two different nets comes closer than M1.b (0.18 um), or
-       GatPoly of two different nets closer than Gat.b1 (0.25 um)
+     - Metal1 of two different nets comes closer than M1.b (0.18 um),
+       Metal2 of two different nets closer than Mn.b (0.21 um), or GatPoly
+       of two different nets closer than Gat.b1 (0.25 um)
 
 Everything else is judged by ``signoff``. Its drc check runs the kit's full
-rule deck, which includes the rules the generator does not look at (contact,
-Via1 and Metal2 spacing, Cnt.e for poly contacts, implant and well rules, and
+rule deck, which includes the rules the generator does not look at (contact
+and Via1 spacing, Cnt.e for poly contacts, implant and well rules, and
 device widths beyond the zones of the row template). Its abutment check places
 the cells side by side in every pair and flip. Its lvs check compares the
 extracted wiring, device kinds and sizes with the schematic, which the

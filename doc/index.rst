@@ -231,7 +231,7 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
      - removes ``build/``
 
 ``make check`` runs four stages. The times below were printed by ``.ci/run``
-in a fresh clone on 8 cores, where the whole run took 78 s including the
+in a fresh clone on 8 cores, where the whole run took 116 s including the
 installation of the Python environment.
 
 .. list-table::
@@ -246,13 +246,13 @@ installation of the Python environment.
      - 3 s
    * - extraction and transistor count
      - ``make count``
-     - 3 s
+     - 2 s
    * - unit tests
-     - ``pytest`` on ``tests/`` (255 tests)
-     - 4 s
+     - ``pytest`` on ``tests/`` (280 tests)
+     - 22 s
    * - signoff run
      - ``signoff run signoff/hvst.toml``
-     - 47 s
+     - 69 s
 
 The transistor-count check (``python -m hvst.count``) counts the MOS devices
 in the schematic and in the extracted netlist of each central cell and

@@ -8,6 +8,7 @@ import klayout.db as db
 from hvst import kit, schematic, template
 
 POWER = {"n": "VSS", "p": "VDD"}
+PIN_LENGTH = 0.84
 
 
 class LayoutError(Exception):
@@ -43,8 +44,7 @@ class Cell:
         self.risers = []
         self.forced = {}
         self.sites = 0
-        self.nets = {}
-        self.poly_nets = {}
+        self.nets = {"Metal1": {}, "Metal2": {}, "GatPoly": {}}
 
     # recipe interface
 
@@ -163,9 +163,8 @@ class Cell:
     def box(self, layer, x1, y1, x2, y2, net=None):
         shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.top.shapes(self.layout.layer(*kit.LAYERS[layer])).insert(shape)
-        if net is not None and layer in ("Metal1", "GatPoly"):
-            store = self.nets if layer == "Metal1" else self.poly_nets
-            store.setdefault(net, db.Region()).insert(shape.to_itype(self.layout.dbu))
+        if net is not None and layer in self.nets:
+            self.nets[layer].setdefault(net, db.Region()).insert(shape.to_itype(self.layout.dbu))
 
     def label(self, layer, text, x, y):
         self.top.shapes(self.layout.layer(*kit.LAYERS[layer])).insert(db.DText(text, x, y))
@@ -239,11 +238,13 @@ class Cell:
         y1, y2 = self.column_span(slot, row)
         x1, x2 = slot.x, round(slot.x + slot.width, 6)
         if not self.contacted(net):
-            middle = round((x1 + x2) / 2, 6) if left_span and right_span else None
+            middle = round((x1 + x2) / 2, 6)
             if left_span:
-                self.box("Activ", x1, left_span[0], middle or round(x1 + t.activ_end, 6), left_span[1])
+                self.box("Activ", x1, left_span[0], middle if right_span else round(x1 + t.activ_end, 6),
+                         left_span[1])
             if right_span:
-                self.box("Activ", middle or round(x2 - t.activ_end, 6), right_span[0], x2, right_span[1])
+                self.box("Activ", middle if left_span else round(x2 - t.activ_end, 6), right_span[0], x2,
+                         right_span[1])
             return
         if left_gap is not None:
             cx = round(x1 + left_gap + t.contact / 2, 6)
@@ -357,8 +358,8 @@ class Cell:
                          nets["n"])
             for row, dev in devs.items():
                 for y in self.gate_contacts.get((slot.index, row), []):
-                    pad = half_pad
-                    self.box("GatPoly", slot.centre - pad, y - pad, slot.centre + pad, y + pad, nets[row])
+                    self.box("GatPoly", slot.centre - half_pad, y - half_pad, slot.centre + half_pad, y + half_pad,
+                             nets[row])
                     self.box("Cont", slot.centre - t.contact / 2, y - t.contact / 2,
                              slot.centre + t.contact / 2, y + t.contact / 2)
                     if shared:
@@ -378,7 +379,7 @@ class Cell:
             self.box("Via1", x - t.via / 2, y - t.via / 2, x + t.via / 2, y + t.via / 2)
             half = t.pin_width / 2
             length = PIN_LENGTH / 2
-            self.box("Metal2", x - half, y - length, x + half, y + length)
+            self.box("Metal2", x - half, y - length, x + half, y + length, net)
             self.box("Metal2.pin", x - half, y - length, x + half, y + length)
             self.label("Metal2.text", net, x, y)
 
@@ -393,14 +394,13 @@ class Cell:
             for y in ys:
                 self.box("Via1", x - t.via / 2, y - t.via / 2, x + t.via / 2, y + t.via / 2)
             end = t.via / 2 + t.via_metal2_end
-            self.box("Metal2", x - half, min(ys) - end, x + half, max(ys) + end)
+            self.box("Metal2", x - half, min(ys) - end, x + half, max(ys) + end, net)
 
-    def check_metal1(self):
-        nets = sorted(self.nets)
+    def check_spacing(self):
         dbu = self.layout.dbu
-        space = int(round(self.t.metal1_space / dbu))
-        for store, name, limit in ((self.nets, "Metal1", space),
-                                   (self.poly_nets, "GatPoly", int(round(self.t.gate_space / dbu)))):
+        spaces = {"Metal1": self.t.metal1_space, "Metal2": self.t.metal2_space, "GatPoly": self.t.gate_space}
+        for layer, store in self.nets.items():
+            limit = int(round(spaces[layer] / dbu))
             nets = sorted(store)
             merged = {net: store[net].merged() for net in nets}
             for i, a in enumerate(nets):
@@ -408,7 +408,7 @@ class Cell:
                     touching = merged[a].sized(limit // 2) & merged[b].sized(limit - limit // 2)
                     if not touching.is_empty():
                         box = touching.bbox()
-                        raise LayoutError(f"{self.name}: {name} of {a} and {b} come within {limit * dbu} um "
+                        raise LayoutError(f"{self.name}: {layer} of {a} and {b} come within {limit * dbu} um "
                                           f"near ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})")
 
     def build(self):
@@ -419,15 +419,13 @@ class Cell:
         self.draw_gates()
         self.draw_pins()
         self.draw_risers()
-        self.check_metal1()
+        self.check_spacing()
         return self
 
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
 
-
-PIN_LENGTH = 0.84
 
 
 class TapCell(Cell):

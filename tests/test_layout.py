@@ -119,7 +119,7 @@ def test_thick_gate_oxide_overhangs_the_cell(name, built):
 def test_inverter_case_generates():
     cell = generate_case("inverter")
     assert cell.sites == 4
-    assert sorted(cell.nets) == ["A", "VDD", "VSS", "Y"]
+    assert sorted(cell.nets["Metal1"]) == ["A", "VDD", "VSS", "Y"]
 
 
 @pytest.mark.parametrize("recipe, message", [
@@ -136,7 +136,7 @@ def test_bad_recipe_is_refused(recipe, message):
         generate_case(recipe)
 
 
-def test_close_trunk_ends_are_refused_by_check_metal1():
+def test_close_trunk_ends_are_refused_by_check_spacing():
     circuit = schematic.read(CASES / "inverter.spice")
     cell = layout.Cell("inverter", circuit, template.load())
     layout.load_recipe(CASES / "close_trunks.py").build(cell)
@@ -147,11 +147,11 @@ def test_close_trunk_ends_are_refused_by_check_metal1():
 
     y = int(round(cell.t.track_y(7) / cell.layout.dbu))
     band = db.Region(db.Box(-10000, y - 50, 10000, y + 50))
-    gap = (cell.nets["Y"] & band).bbox().left - (cell.nets["A"] & band).bbox().right
+    gap = (cell.nets["Metal1"]["Y"] & band).bbox().left - (cell.nets["Metal1"]["A"] & band).bbox().right
     assert 0 < gap < 180
 
     with pytest.raises(layout.LayoutError, match="inverter: Metal1 of A and Y come within 0.18 um"):
-        cell.check_metal1()
+        cell.check_spacing()
 
 
 def test_unknown_device_in_both_rows_leaves_the_real_one_unplaced():
@@ -185,3 +185,8 @@ def test_main_reports_a_refused_recipe(tmp_path, capsys):
     assert layout.main(args) == 1
     assert "error: inverter: XMP is placed 0 times" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_metal2_of_two_nets_on_one_track_is_refused():
+    with pytest.raises(layout.LayoutError, match="inverter: Metal2 of A and Y come within 0.21 um"):
+        generate_case("riser_on_pin")

@@ -4,10 +4,13 @@ hvst is a library of completion-detection cells for self-timed control logic on 
 
 | Cell | Function | Transistors | Status |
 | --- | --- | --- | --- |
-| hvst_c2_1 | semi-static C-element, Y+ = I1·I2 + Y·(I1 + I2) | 8 | built |
-| hvst_g2_1 | static H-trigger, same function | 12 | built |
+| hvst_c2_1, hvst_c3_1 | semi-static C-element, Y+ = I1·I2···IN + Y·(I1 + I2 + ... + IN) | 8, 10 | built |
+| hvst_g2_1, hvst_g3_1 | static H-trigger, same function | 12, 16 | built |
+| hvst_gm9_1 | multi-input H-trigger, weak inverter driven by I9 (IN) | 22 | built |
 | hvst_tap_1 | ntap1 under VDD, ptap1 under VSS | 0 | built |
-| hvst_c3_1, hvst_g3_1, hvst_gm9_1, hvst_inv_1, hvst_buf_1, hvst_nand2_1, hvst_tie_1, hvst_fill_1 | | | not built yet |
+| hvst_inv_1, hvst_buf_1, hvst_nand2_1, hvst_tie_1, hvst_fill_1 | row cells for the rings block | | not built yet |
+
+Device sizes are provisional until the sizing study refits the coefficients of the paper's inequalities for sg13_hv.
 
 ## Use
 
