@@ -130,7 +130,8 @@ A second design review of the changed architecture raised two cases.
        charge of one extracted 16-input segment with stated input spreads, IN
        first and IN last. The conclusion draws on both the ring figures and
        the segment figures.
-     - Not built yet (``plan:study:segment_spread``).
+     - Not built yet (``plan:study:segment_spread``). The case held for
+       one cell, as described below.
    * - 2
      - No gating check holds ``hvst_gm9_1`` to the bound set at fs and sf, so
        a weak device just past that bound passes ``gm9_hold`` at tt, ss and
@@ -144,7 +145,15 @@ A second design review of the changed architecture raised two cases.
        it. The margin check needs the derived K and stays open
        (``plan:study:sizing_margin``).
 
-The case held for this design. With only I1 opposite, a weak nMOS widened
+Case 1 held for one extracted ``hvst_gm9_1`` at tt, 3.3 V and 25 C, with
+10 fF on Y, in one-off ngspice runs of a rising transition that are not kept
+in the project. With all nine inputs switching together the cell drew
+0.031 pC from VDD between 4 and 25 ns. With IN first and I1 to I8 following
+1 ns apart it drew 0.59 pC, and with IN last 0.022 pC. The difference, spread
+over the 8 ns of the fight, is a fight current of about 71 uA. The peak supply
+current was 213 uA in all three runs.
+
+Case 2 held for this design. With only I1 opposite, a weak nMOS widened
 from W 0.3 um to 0.65 um at L 1.3 um flipped Y at fs, 3.0 V, -40 C, while
 ``gm9_hold`` still passed at tt, ss and ff, each at -40 and 125 C, with
 Y at most 4.07% from its rail. This was seen in runs of ``benches/hold.sp``
