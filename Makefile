@@ -29,7 +29,7 @@ gds: $(GDS)
 build/gds/%.gds: layout/cells/%.py cells/%.spice $(PACKAGE) $(VENV)/.done
 	$(PY) -m hvst.layout $* layout/cells/$*.py cells/$*.spice $@
 
-build/lef/hvst.lef: $(GDS) cells $(PACKAGE) $(VENV)/.done
+build/lef/hvst.lef: $(GDS) $(CELLS:%=cells/%.spice) $(PACKAGE) $(VENV)/.done
 	$(PY) -m hvst.lef $@ $(CELLS)
 
 build/verilog/hvst.v: $(PACKAGE) $(VENV)/.done

@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from hvst import ngspice
+from hvst import kit, ngspice
 
 # the conditions that set K of the weak nMOS and the weak pMOS in the design
 # review; the sizing study will supply them from reports/sizing.csv
@@ -70,7 +70,7 @@ def figures(output, name):
 
 
 def run(models, netlist, folder):
-    bench = BENCH.read_text()
+    bench = kit.read_text(BENCH, HoldError, "bench")
     results = []
     for name, process, vdd, temp in CONDITIONS:
         work = ngspice.run_folder(Path(folder) / name)
@@ -85,14 +85,14 @@ def run(models, netlist, folder):
 
 def main():
     try:
-        models = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        models = kit.read_text(os.environ["SIGNOFF_HEADER"], HoldError, "model header")
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         results = run(models, netlist, folder)
     except KeyError as error:
         print(f"error: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (OSError, HoldError, ngspice.NgspiceError) as error:
+    except (OSError, HoldError, kit.KitError, ngspice.NgspiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in results:

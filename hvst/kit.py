@@ -64,14 +64,18 @@ class Rules:
         return float(value)
 
 
+def read_text(path, error, what):
+    try:
+        return Path(path).read_text()
+    except OSError as problem:
+        raise error(f"{path}: cannot read {what} ({problem.strerror})") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: garbled {what} (not UTF-8 text)") from None
+
+
 def read_rules(path=None, kit="ihp-sg13g2", pdk_root=None):
     path = Path(path) if path else root(kit, pdk_root) / RULE_TABLE
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise KitError(f"{path}: cannot read the rule table ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise KitError(f"{path}: garbled rule table (not UTF-8 text)") from None
+    text = read_text(path, KitError, "rule table")
     try:
         table = json.loads(text)
     except json.JSONDecodeError as error:

@@ -18,10 +18,7 @@ def run_folder(path, pdk_root=None):
     path = Path(path)
     path.mkdir(parents=True, exist_ok=True)
     source = kit.spiceinit(pdk_root=pdk_root)
-    try:
-        text = source.read_text()
-    except OSError as error:
-        raise kit.KitError(f"{source}: cannot read the kit's .spiceinit ({error.strerror})") from None
+    text = kit.read_text(source, kit.KitError, "the kit's .spiceinit")
     (path / ".spiceinit").write_text(text.rstrip("\n") + "\n" + ONE_THREAD + "\n")
     return path
 

@@ -138,13 +138,7 @@ def device(words, source):
 
 def read(path, cell=None):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SchematicError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise SchematicError(f"{path}: not a text netlist") from None
-    cells = parse(text, str(path))
+    cells = parse(kit.read_text(path, SchematicError, "netlist"), str(path))
     name = cell or path.stem
     if name not in cells:
         raise SchematicError(f"{path}: no .subckt {name}")

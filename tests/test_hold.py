@@ -88,3 +88,15 @@ def test_hold_agrees_with_the_same_bench_run_by_signoff(tmp_path):
     ours = sorted(hold.figures(ngspice.run(deck, folder), "ss"))
     assert ours[0] == pytest.approx(low, rel=0.05)
     assert ours[1] == pytest.approx(high, rel=0.05)
+
+
+@pytest.mark.parametrize("content, message", [(None, "cannot read model header"),
+                                              (b"\xff\xfe.lib x", "garbled model header")])
+def test_command_with_missing_or_garbled_header_fails(tmp_path, content, message):
+    header = tmp_path / "header.spice"
+    if content is not None:
+        header.write_bytes(content)
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+               SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "hvst.hold"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode == 1 and message in result.stderr
