@@ -5,8 +5,11 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CENTRAL := hvst_c2_1 hvst_c3_1 hvst_g2_1 hvst_g3_1 hvst_gm9_1
-CELLS := hvst_tap_1 $(CENTRAL)
+# the cell table of hvst/cells.py, read with the system python before the venv exists
+CELLS := $(shell $(PYTHON) -m hvst.cells)
+CENTRAL := $(shell $(PYTHON) -m hvst.cells --role central)
+$(if $(CELLS),,$(error $(PYTHON) -m hvst.cells listed no cells))
+$(if $(CENTRAL),,$(error $(PYTHON) -m hvst.cells --role central listed no cells))
 PACKAGE := $(wildcard hvst/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -32,7 +35,7 @@ build/gds/%.gds: layout/cells/%.py cells/%.spice $(PACKAGE) $(VENV)/.done
 build/lef/hvst.lef: $(GDS) $(CELLS:%=cells/%.spice) $(PACKAGE) $(VENV)/.done
 	$(PY) -m hvst.lef $@ $(CELLS)
 
-build/verilog/hvst.v: $(PACKAGE) $(VENV)/.done
+build/verilog/hvst.v: $(CELLS:%=cells/%.spice) $(PACKAGE) $(VENV)/.done
 	$(PY) -m hvst.verilog $@
 
 # copy the rebuilt views over the committed ones

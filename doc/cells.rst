@@ -559,9 +559,8 @@ device.
      - Y, x, VDD
      - output inverter
 
-In the layout recipe the weak inverter's gate is wired through one constant,
-``WEAK_INVERTER_GATE``, which the fault ``gm9_weak_gate_on_i1`` changes
-(:doc:`generator`).
+The fault ``gm9_weak_gate_on_i1`` rewires the weak inverter's gates to I1 in
+a copy of the generator (:doc:`generator`).
 
 Specification rows
 ------------------
@@ -614,12 +613,12 @@ polarities of both conditions.
      - ``hold.sp``
      - at most 10%
      - 1.30 to 2.96%
-     - not run since the bench changed
+     - 1.54 to 2.96%
    * - ``gm9_hold_k``
      - ``hold.sp`` through ``hvst.hold``
      - at most 10%
      - 1.43 to 2.21%
-     - not run
+     - not run, since the command sets its own conditions
 
 The first column of figures is the range of the values of each row in the
 last run of ``signoff run signoff/hvst.toml`` in the work tree (12 values a

@@ -1,14 +1,14 @@
 Design review
 =============
 
-The architecture of hvst went through a design review by three reviewers who
-saw only the requirements and the architecture. One looked for faults in
-ordinary operation, one at limits, errors and mode changes, and one at the CI
-budgets. Each finding was worked as a concrete case, most of them with short
-ngspice runs on the kit's hv models, and the architecture was changed as the
-fix says. The status gives the test or run that checks the fix today, or
-"open" with the key in ``signoff/pending`` under which the part that will
-check it stands.
+The architecture of hvst went through a design review in three parts, each
+given only the requirements and the architecture. The review looked for
+faults in ordinary operation, for faults at limits, errors and mode changes,
+and for faults against the CI budgets. Each finding was worked as a concrete
+case, most of them with short ngspice runs on the kit's hv models, and the
+architecture was changed as the fix says. The status gives the test or run
+that checks the fix today, or "open" with the key in ``signoff/pending``
+under which the part that will check it stands.
 
 First design review
 -------------------
@@ -52,8 +52,9 @@ First design review
      - Each run folder's ``.spiceinit`` is the kit's plus
        ``set num_threads=1``.
      - ``tests/test_ngspice.py``. Every ngspice run that the project starts
-       goes through ``hvst.ngspice.run_folder``. The only such runs so far
-       are in that file. ``signoff`` runs its own simulations.
+       goes through ``hvst.ngspice.run_folder``. Such runs are made by
+       ``tests/test_ngspice.py``, ``tests/test_hold.py`` and ``hvst/hold.py``
+       (the spec row ``gm9_hold_k``). ``signoff`` runs its own simulations.
    * - R4
      - CI had no budget for 2 cores, where the stages came to about 117
        minutes against CI's limit of 120.
@@ -81,12 +82,10 @@ First design review
      - Pins at x = 0.48k inside the cell. The platform makes its own tracks
        at the pitches and offsets of the technology LEF.
      - Partly. ``tests/test_layout.py`` checks that every Metal2 pin lies on
-       x = 0.48k inside the cell for ``hvst_tap_1``, ``hvst_c2_1``,
-       ``hvst_c3_1``, ``hvst_g2_1`` and ``hvst_g3_1``. ``hvst_gm9_1`` is not
-       in that test's list yet. The lef check of ``signoff run`` passes for
-       all six built cells, but it judges size, site, rails and the pins'
-       nets, not their x. Open for the platform's tracks
-       (``plan:views:platform``).
+       x = 0.48k inside the cell for all six built cells, ``hvst_gm9_1``
+       included. The lef check of ``signoff run`` passes for all six, but it
+       judges size, site, rails and the pins' nets, not their x. Open for the
+       platform's tracks (``plan:views:platform``).
    * - R7
      - The sizing bisection had no bracket check, and at W 0.3 um no L makes
        the weak pMOS fail. A bisection by count would then return its end
@@ -162,6 +161,42 @@ the project with the fault's patch, where ``signoff run --only spec,lvs``
 gave ``gm9_hold`` at most 4.07% and ``gm9_hold_k`` 100%. The same runs
 showed that ``benches/hold.sp`` had let all of I1 to I8 hold the state; it
 now lets I1 alone hold it.
+
+Reading of the first landing
+----------------------------
+
+A reading of the first landing found two faults in the product and its
+checks. Each is fixed, and each fix has the test or run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 32 28
+
+   * - Item
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - The generator took a gate net from the recipe (``gate(slot, net)``)
+       in place of the schematic's, and ``hvst_gm9_1`` wired its weak
+       inverter through a recipe constant that existed only for the LVS
+       fault to change. The product carried a switch for a planted bug.
+     - The override and the constant are removed, so every gate takes its
+       net from the schematic. The fault ``gm9_weak_gate_on_i1`` is now a
+       patch on the copy's generator, which wires ``XMNW`` and ``XMPW`` of
+       ``hvst_gm9_1`` to I1.
+     - the faults check of ``signoff run``, with lvs failing on the patched
+       copy
+   * - 2
+     - The process guard of ``hvst.hold`` matched ``cornerMOSlv`` as well as
+       ``cornerMOShv`` and asked for one match only. A header with an lv line
+       and a quoted hv path passed the guard, the lv library was set to fs,
+       and the hv devices stayed at the corner's process under an fs label.
+     - Only the hv line is set and counted. A header without exactly one hv
+       line, or with one that cannot be set, is an error.
+     - ``tests/test_hold.py``: an lv-only header, two hv lines, an hv line
+       with no ``mos_`` section, an hv ``.include``, and a quoted hv path,
+       which is set
 
 Later changes
 -------------

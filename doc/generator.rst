@@ -13,8 +13,8 @@ which runs ``python -m hvst.layout CELL RECIPE SCHEMATIC OUT.gds``.
 Sources
 -------
 
-The schematic is the source of every device and its size. It is written by
-hand with the kit's device names (``sg13_hv_nmos``, ``sg13_hv_pmos``,
+The schematic is the source of every device and its size. It is written
+directly, not derived from the layout, with the kit's device names (``sg13_hv_nmos``, ``sg13_hv_pmos``,
 ``ntap1``, ``ptap1``), and every MOS line gives ``w`` and ``l``. Internal nets
 carry the same names in every schematic (``x``, ``p``, ``n``, and ``s1``,
 ``s2`` and so on inside series stacks), so a testbench can probe them as
@@ -52,9 +52,6 @@ constants of its own.
    * - ``riser(net, track, m1_tracks)``
      - Joins the trunks of one net on the Metal1 tracks ``m1_tracks`` by a
        Metal2 wire on Metal2 track ``track``, with a Via1 on each.
-   * - ``gate(slot, net)``
-     - Wires the gates in slot ``slot`` to ``net`` in place of the gate net
-       of the schematic.
    * - ``width(sites)``
      - Sets the cell width in sites. Without it the least width that holds
        the slots is used. Fewer sites than needed is an error.
@@ -168,13 +165,12 @@ Its five ``x`` columns have risers on Metal2 tracks 4, 8, 12, 15 and 18. The
 inputs take short trunks on Metal1 track 7 (I1, I3, I5, I7 and Y) or track 9
 (I2, I4, I6, I8 and I9).
 
-A gate takes its net from the schematic unless ``gate(slot, net)`` sets it.
-``hvst_gm9_1`` wires its weak inverter (slot 1) this way, with the net in the
-module constant ``WEAK_INVERTER_GATE = "I9"``, the one place of the recipe
-that names it. The fault ``tests/faults/gm9_weak_gate_on_i1.patch`` changes
-that line to ``"I1"``. The generator does not compare a net set by ``gate``
-with the schematic, so the patched cell is still drawn and lvs has to find
-the difference.
+Every gate takes its net from the schematic, and the recipe has no way to
+change it. The fault ``tests/faults/gm9_weak_gate_on_i1.patch`` therefore
+changes the generator itself in the copy that ``signoff`` makes: it wires the
+gates of the weak inverter of ``hvst_gm9_1`` (``XMNW`` and ``XMPW``) to I1 in
+place of I9. The patched cell is still drawn, and lvs has to find the
+difference.
 
 A pin is a Metal2 rectangle 0.20 um wide and 0.84 um long, centred on its
 Via1, with a Metal2 pin shape and a label of the net's name. The rails carry

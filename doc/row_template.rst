@@ -257,12 +257,12 @@ The cell pSD top at 7.38 um keeps pSD.d1 from the ntap1 Activ and Cnt.g1 from
 its contacts. Rows that share the VDD rail keep 2 x 0.18 = 0.36 um between
 their cell pSD, which meets pSD.b.
 
-Comparison with a hand-drawn inverter
--------------------------------------
+Comparison with a probe inverter
+--------------------------------
 
-An earlier hand-drawn inverter used as a cross-check (nMOS 1.0/0.45 um, pMOS
-2.0/0.45 um, 5 sites, with a 2-site tap) was drawn on a row of the same height,
-site, rails and NWell bottom. Its coordinates are compared here with the
+A probe inverter, drawn earlier by a short script as a cross-check (nMOS
+1.0/0.45 um, pMOS 2.0/0.45 um, 5 sites, with a 2-site tap), sat on a row of
+the same height, site, rails and NWell bottom. Its coordinates are compared here with the
 derived ones.
 
 .. list-table::
@@ -270,7 +270,7 @@ derived ones.
    :widths: 28 22 22 28
 
    * - Item
-     - Hand-drawn inverter (um)
+     - Probe inverter (um)
      - Derived (um)
      - Difference
    * - nMOS Activ bottom
@@ -307,7 +307,7 @@ derived ones.
      - same
 
 The derived values are the least that the rules allow, so the device zones are
-wider than in the hand-drawn inverter and the NWell top sits closer to the
+wider than in the probe inverter and the NWell top sits closer to the
 row edge. The NWell side overhang is the one derived value that is larger. It
 is 0.51 um because the tie Activ is inset 0.11 um from the tap's sides and
 NW.e1 asks 0.62 um of NWell around the ntap1 of a tap at the end of a row.

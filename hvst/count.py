@@ -3,21 +3,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hvst import schematic
-
-FORMULAS = {
-    "2(N+2)": lambda n: 2 * (n + 2),
-    "4(N+1)": lambda n: 4 * (n + 1),
-}
-
-# inputs and formula of each cell
-TOPOLOGY = {
-    "hvst_c2_1": (2, "2(N+2)"),
-    "hvst_c3_1": (3, "2(N+2)"),
-    "hvst_g2_1": (2, "4(N+1)"),
-    "hvst_g3_1": (3, "4(N+1)"),
-    "hvst_gm9_1": (9, "2(N+2)"),
-}
+from hvst import cells, schematic
 
 KINDS = set(schematic.MOS.values()) | set(schematic.TIES.values()) | set(schematic.PASSIVES.values())
 MULTIPLIERS = ("m", "ng")
@@ -40,7 +26,7 @@ class Row:
 
     @property
     def expected(self):
-        return FORMULAS[self.formula](self.inputs)
+        return cells.FORMULAS[self.formula](self.inputs)
 
     @property
     def ok(self):
@@ -85,10 +71,15 @@ def flags(mos, label):
 
 def check(cell, schematics="cells", extracted="build/extracted"):
     row = Row(cell)
-    if cell not in TOPOLOGY:
-        row.problems.append(f"unknown cell {cell}, the topology table holds {', '.join(TOPOLOGY)}")
+    entry = cells.find(cell)
+    counted = ", ".join(cells.names("central"))
+    if entry is None:
+        row.problems.append(f"unknown cell {cell}, the topology table holds {counted}")
         return row
-    row.inputs, row.formula = TOPOLOGY[cell]
+    if entry.formula is None:
+        row.problems.append(f"{cell} has no transistor-count formula, the topology table holds {counted}")
+        return row
+    row.inputs, row.formula = entry.inputs, entry.formula
 
     paths = {}
     for label, folder in (("schematic", schematics), ("extracted", extracted)):

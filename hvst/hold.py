@@ -13,7 +13,8 @@ CONDITIONS = (
 )
 BENCH = Path("benches/hold.sp")
 FIGURE = "gm9_hold_pct"
-MOS_LIBRARY = re.compile(r"^(\.lib\s+\S*cornerMOS(?:hv|lv)\.lib\s+)mos_\w+\s*$", re.IGNORECASE)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+HV_LIBRARY = re.compile(r"""^\.lib\s+("[^"]*"|'[^']*'|\S+)\s+(\S+)$""", re.IGNORECASE)
 
 
 class HoldError(Exception):
@@ -21,17 +22,28 @@ class HoldError(Exception):
 
 
 def header(text, process):
+    # the cells hold hv devices only, so the hv line alone is set and counted
+    if process not in PROCESSES:
+        raise HoldError(f"unknown process '{process}', expected one of {', '.join(PROCESSES)}")
     lines, found = [], 0
     for line in text.splitlines():
-        match = MOS_LIBRARY.match(line.strip())
-        if match:
-            lines.append(f"{match.group(1)}mos_{process}")
+        stripped = line.strip()
+        if "cornermoshv" in stripped.lower() and not stripped.startswith("*"):
+            lines.append(hv_line(stripped, process))
             found += 1
-        elif not re.match(r"^\.(temp|param\s+vdd)\b", line.strip(), re.IGNORECASE):
+        elif not re.match(r"^\.(temp|param\s+vdd)\b", stripped, re.IGNORECASE):
             lines.append(line)
-    if not found:
-        raise HoldError("the model header has no cornerMOShv.lib line to set the process on")
+    if found != 1:
+        raise HoldError(f"the model header has {found} cornerMOShv.lib lines, expected one to set the process on")
     return "\n".join(lines)
+
+
+def hv_line(line, process):
+    match = HV_LIBRARY.match(line)
+    path = match.group(1).strip("\"'") if match else ""
+    if not path.lower().endswith("cornermoshv.lib") or not match.group(2).lower().startswith("mos_"):
+        raise HoldError(f"the model header's hv line cannot be set to {process}: '{line}'")
+    return f".lib {match.group(1)} mos_{process}"
 
 
 def body(text):

@@ -22,6 +22,8 @@ class Slot:
         self.items = {}
         self.width = 0.0
         self.x = 0.0
+        self.contact_x = {}
+        self.strap = {}
 
     @property
     def centre(self):
@@ -34,7 +36,7 @@ class Cell:
     def __init__(self, name, circuit, rules_template):
         self.name = name
         self.circuit = circuit
-        self.t = rules_template
+        self.template = rules_template
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
@@ -42,7 +44,6 @@ class Cell:
         self.trunks = []
         self.pins = []
         self.risers = []
-        self.forced = {}
         self.sites = 0
         self.nets = {"Metal1": {}, "Metal2": {}, "GatPoly": {}}
 
@@ -53,12 +54,12 @@ class Cell:
         length = max(len(n), len(p))
         n += [None] * (length - len(n))
         p += [None] * (length - len(p))
-        for index, (nitem, pitem) in enumerate(zip(n, p)):
-            kinds = {self.kind_of(item) for item in (nitem, pitem) if item is not None}
+        for index, (n_item, p_item) in enumerate(zip(n, p)):
+            kinds = {self.kind_of(item) for item in (n_item, p_item) if item is not None}
             if len(kinds) != 1:
-                raise LayoutError(f"{self.name}: slot {index} mixes {nitem} and {pitem}")
+                raise LayoutError(f"{self.name}: slot {index} mixes {n_item} and {p_item}")
             slot = Slot(index, kinds.pop())
-            for row, item in (("n", nitem), ("p", pitem)):
+            for row, item in (("n", n_item), ("p", p_item)):
                 if item is not None:
                     slot.items[row] = item
             self.slots.append(slot)
@@ -69,9 +70,6 @@ class Cell:
 
     def pin(self, net, track, m1_track):
         self.pins.append((net, track, m1_track))
-
-    def gate(self, slot, net):
-        self.forced[slot] = net
 
     def riser(self, net, track, m1_tracks):
         self.risers.append((net, track, tuple(m1_tracks)))
@@ -98,33 +96,34 @@ class Cell:
             if slot.kind != "gate":
                 continue
             for row in slot.items:
-                dev = self.device(slot, row)
-                if dev.kind != want[row]:
-                    raise LayoutError(f"{self.name}: {dev.name} is {dev.kind}, placed in the {row} row")
+                device = self.device(slot, row)
+                if device.kind != want[row]:
+                    raise LayoutError(f"{self.name}: {device.name} is {device.kind}, placed in the {row} row")
                 left = self.slots[slot.index - 1].items.get(row) if slot.index > 0 else None
                 right = self.slots[slot.index + 1].items.get(row) if slot.index + 1 < len(self.slots) else None
-                if {left, right} != {dev.drain, dev.source}:
-                    raise LayoutError(f"{self.name}: {dev.name} joins {dev.drain} and {dev.source}, "
+                if {left, right} != {device.drain, device.source}:
+                    raise LayoutError(f"{self.name}: {device.name} joins {device.drain} and {device.source}, "
                                       f"placed between {left} and {right}")
-        others = [d.name for d in self.circuit.devices.values() if d.kind not in ("nmos", "pmos")]
+        others = [device.name for device in self.circuit.devices.values() if device.kind not in ("nmos", "pmos")]
         if others:
             raise LayoutError(f"{self.name}: the generator draws only MOS devices here, not {', '.join(others)}")
-        placed = [s.items[r] for s in self.slots if s.kind == "gate" for r in s.items]
-        for dev in self.circuit.mos():
-            if placed.count(dev.name) != 1:
-                raise LayoutError(f"{self.name}: {dev.name} is placed {placed.count(dev.name)} times")
+        placed = [slot.items[row] for slot in self.slots if slot.kind == "gate" for row in slot.items]
+        for device in self.circuit.mos():
+            if placed.count(device.name) != 1:
+                raise LayoutError(f"{self.name}: {device.name} is placed {placed.count(device.name)} times")
 
     def contacted(self, net):
-        uses = sum(1 for s in self.slots if s.kind == "diffusion" for r in s.items if s.items[r] == net)
-        return uses > 1 or net in self.circuit.ports or any(t[0] == net for t in self.trunks)
+        diffusions = [item for slot in self.slots if slot.kind == "diffusion" for item in slot.items.values()]
+        trunked = any(trunk[0] == net for trunk in self.trunks)
+        return diffusions.count(net) > 1 or net in self.circuit.ports or trunked
 
     def place(self):
-        t = self.t
+        template = self.template
         for slot in self.slots:
             if slot.kind == "gate":
-                slot.width = max(self.device(slot, r).l for r in slot.items)
+                slot.width = max(self.device(slot, row).l for row in slot.items)
             elif slot.kind == "break":
-                slot.width = t.activ_space
+                slot.width = template.activ_space
             else:
                 slot.width = max(self.diffusion_width(slot, row) for row in slot.items)
         x = 0.0
@@ -133,29 +132,29 @@ class Cell:
             x += slot.width
         extent = x
         margin_left, margin_right = self.margins()
-        sites = math.ceil(round((extent + margin_left + margin_right) / t.site, 6))
+        sites = math.ceil(round((extent + margin_left + margin_right) / template.site, 6))
         if self.sites and self.sites < sites:
             raise LayoutError(f"{self.name}: needs {sites} sites, recipe gives {self.sites}")
         self.sites = self.sites or sites
-        self.w = round(self.sites * t.site, 6)
+        self.w = round(self.sites * template.site, 6)
         spare = self.w - extent - margin_left - margin_right
-        shift = margin_left + snap(spare / 2, t.grid)
+        shift = margin_left + snap(spare / 2, template.grid)
         for slot in self.slots:
             slot.x = round(slot.x + shift, 6)
 
     def margins(self):
-        t = self.t
+        template = self.template
         first, last = self.slots[0], self.slots[-1]
-        need = {"n": t.edge_nactiv, "p": t.edge_pactiv}
-        left = max(need[r] for r in first.items) if first.kind == "diffusion" else t.edge_nactiv
-        right = max(need[r] for r in last.items) if last.kind == "diffusion" else t.edge_nactiv
+        need = {"n": template.edge_nactiv, "p": template.edge_pactiv}
+        left = max(need[row] for row in first.items) if first.kind == "diffusion" else template.edge_nactiv
+        right = max(need[row] for row in last.items) if last.kind == "diffusion" else template.edge_nactiv
         for slot in self.slots:
             if slot.kind == "gate" and "p" in slot.items:
-                left = max(left, t.edge_pgate - slot.x)
-        end = sum(s.width for s in self.slots)
+                left = max(left, template.edge_pgate - slot.x)
+        end = sum(slot.width for slot in self.slots)
         for slot in self.slots:
             if slot.kind == "gate" and "p" in slot.items:
-                right = max(right, t.edge_pgate - (end - slot.x - slot.width))
+                right = max(right, template.edge_pgate - (end - slot.x - slot.width))
         return left, right
 
     # drawing
@@ -166,25 +165,30 @@ class Cell:
         if net is not None and layer in self.nets:
             self.nets[layer].setdefault(net, db.Region()).insert(shape.to_itype(self.layout.dbu))
 
+    def square(self, layer, x, y, side, net=None):
+        half = side / 2
+        self.box(layer, x - half, y - half, x + half, y + half, net)
+
     def label(self, layer, text, x, y):
         self.top.shapes(self.layout.layer(*kit.LAYERS[layer])).insert(db.DText(text, x, y))
 
     def frame(self):
-        t = self.t
-        w, h = self.w, t.height
+        template = self.template
+        w, h = self.w, template.height
+        overhang = template.tgo_overhang
         self.box("prBoundary", 0, 0, w, h)
-        self.box("ThickGateOx", -t.tgo_overhang, -t.tgo_overhang, w + t.tgo_overhang, h + t.tgo_overhang)
-        self.box("NWell", -t.nwell_side, t.nwell_bottom, w + t.nwell_side, t.nwell_top)
+        self.box("ThickGateOx", -overhang, -overhang, w + overhang, h + overhang)
+        self.box("NWell", -template.nwell_side, template.nwell_bottom, w + template.nwell_side, template.nwell_top)
         for net, y in (("VSS", 0.0), ("VDD", h)):
-            self.box("Metal1", 0, y - t.rail / 2, w, y + t.rail / 2, net)
-            self.box("Metal1.pin", 0, y - t.rail / 2, w, y + t.rail / 2)
+            self.box("Metal1", 0, y - template.rail / 2, w, y + template.rail / 2, net)
+            self.box("Metal1.pin", 0, y - template.rail / 2, w, y + template.rail / 2)
             self.label("Metal1.text", net, w / 2, y)
 
     def activ_span(self, slot, row):
-        dev = self.device(slot, row)
+        device = self.device(slot, row)
         if row == "n":
-            return self.t.n_bottom, round(self.t.n_bottom + dev.w, 6)
-        return round(self.t.p_top - dev.w, 6), self.t.p_top
+            return self.template.n_bottom, round(self.template.n_bottom + device.w, 6)
+        return round(self.template.p_top - device.w, 6), self.template.p_top
 
     def neighbours(self, slot, row):
         sides = []
@@ -195,32 +199,32 @@ class Cell:
         return sides
 
     def column_span(self, slot, row):
-        spans = [s for s in self.neighbours(slot, row) if s]
+        spans = [span for span in self.neighbours(slot, row) if span]
         if not spans:
             raise LayoutError(f"{self.name}: diffusion {slot.items[row]} in slot {slot.index} has no gate beside it")
-        return min(s[0] for s in spans), max(s[1] for s in spans)
+        return min(span[0] for span in spans), max(span[1] for span in spans)
 
     def side_gaps(self, slot, row):
-        t = self.t
+        template = self.template
         column = self.column_span(slot, row)
         gaps = []
         for span in self.neighbours(slot, row):
             if span is None:
                 gaps.append(None)
             else:
-                gaps.append(t.contact_gate if span == column else t.contact_narrow_gate)
+                gaps.append(template.contact_gate if span == column else template.contact_narrow_gate)
         return gaps
 
     def diffusion_width(self, slot, row):
-        t = self.t
+        template = self.template
         left, right = self.side_gaps(slot, row)
         if self.contacted(slot.items[row]):
-            return round((left if left is not None else t.contact_activ) + t.contact
-                         + (right if right is not None else t.contact_activ), 6)
-        return t.gate_space if left is not None and right is not None else t.activ_end
+            return round((left if left is not None else template.contact_activ) + template.contact
+                         + (right if right is not None else template.contact_activ), 6)
+        return template.gate_space if left is not None and right is not None else template.activ_end
 
     def draw_devices(self):
-        t = self.t
+        template = self.template
         for slot in self.slots:
             if slot.kind == "gate":
                 for row in slot.items:
@@ -229,10 +233,10 @@ class Cell:
             elif slot.kind == "diffusion":
                 for row, net in slot.items.items():
                     self.draw_diffusion(slot, row, net)
-        self.box("pSD", t.psd_inset, t.psd_bottom, self.w - t.psd_inset, t.psd_top)
+        self.box("pSD", template.psd_inset, template.psd_bottom, self.w - template.psd_inset, template.psd_top)
 
     def draw_diffusion(self, slot, row, net):
-        t = self.t
+        template = self.template
         left_span, right_span = self.neighbours(slot, row)
         left_gap, right_gap = self.side_gaps(slot, row)
         y1, y2 = self.column_span(slot, row)
@@ -240,48 +244,47 @@ class Cell:
         if not self.contacted(net):
             middle = round((x1 + x2) / 2, 6)
             if left_span:
-                self.box("Activ", x1, left_span[0], middle if right_span else round(x1 + t.activ_end, 6),
+                self.box("Activ", x1, left_span[0], middle if right_span else round(x1 + template.activ_end, 6),
                          left_span[1])
             if right_span:
-                self.box("Activ", middle if left_span else round(x2 - t.activ_end, 6), right_span[0], x2,
+                self.box("Activ", middle if left_span else round(x2 - template.activ_end, 6), right_span[0], x2,
                          right_span[1])
             return
         if left_gap is not None:
-            cx = round(x1 + left_gap + t.contact / 2, 6)
+            contact_x = round(x1 + left_gap + template.contact / 2, 6)
         else:
-            cx = round(x2 - right_gap - t.contact / 2, 6)
-        reach = t.contact / 2 + t.contact_activ
-        self.box("Activ", cx - reach, y1, cx + reach, y2)
+            contact_x = round(x2 - right_gap - template.contact / 2, 6)
+        reach = template.contact / 2 + template.contact_activ
+        self.box("Activ", contact_x - reach, y1, contact_x + reach, y2)
         if left_span:
-            self.box("Activ", x1, left_span[0], cx, left_span[1])
+            self.box("Activ", x1, left_span[0], contact_x, left_span[1])
         if right_span:
-            self.box("Activ", cx, right_span[0], x2, right_span[1])
-        self.draw_contacts(slot, row, net, cx, y1, y2)
+            self.box("Activ", contact_x, right_span[0], x2, right_span[1])
+        self.draw_contacts(slot, row, net, contact_x, y1, y2)
 
-    def draw_contacts(self, slot, row, net, cx, y1, y2):
-        t = self.t
-        slot.contact_x = getattr(slot, "contact_x", {})
-        slot.contact_x[row] = cx
-        pitch = t.contact + t.contact_space
-        count = int(math.floor(round((y2 - y1 - 2 * t.contact_activ - t.contact) / pitch, 6))) + 1
-        span = (count - 1) * pitch + t.contact
-        y0 = snap((y1 + y2 - span) / 2, t.grid)
+    def draw_contacts(self, slot, row, net, contact_x, y1, y2):
+        template = self.template
+        half = template.contact / 2
+        slot.contact_x[row] = contact_x
+        pitch = template.contact + template.contact_space
+        count = int(math.floor(round((y2 - y1 - 2 * template.contact_activ - template.contact) / pitch, 6))) + 1
+        span = (count - 1) * pitch + template.contact
+        y0 = snap((y1 + y2 - span) / 2, template.grid)
         for i in range(count):
-            ya = round(y0 + i * pitch, 6)
-            self.box("Cont", cx - t.contact / 2, ya, cx + t.contact / 2, ya + t.contact)
-        strap_bottom = round(y0 - t.contact_metal1_end, 6)
-        strap_top = round(y0 + span + t.contact_metal1_end, 6)
+            y = round(y0 + i * pitch, 6)
+            self.box("Cont", contact_x - half, y, contact_x + half, y + template.contact)
+        strap_bottom = round(y0 - template.contact_metal1_end, 6)
+        strap_top = round(y0 + span + template.contact_metal1_end, 6)
         if net == POWER[row]:
             if row == "n":
                 strap_bottom = 0.0
             else:
-                strap_top = t.height
-        slot.strap = getattr(slot, "strap", {})
+                strap_top = template.height
         slot.strap[row] = (strap_bottom, strap_top)
-        self.box("Metal1", cx - t.contact / 2, strap_bottom, cx + t.contact / 2, strap_top, net)
+        self.box("Metal1", contact_x - half, strap_bottom, contact_x + half, strap_top, net)
 
     def gate_net(self, slot, row):
-        return self.forced.get(slot.index, self.device(slot, row).gate)
+        return self.device(slot, row).gate
 
     def terminals(self, net):
         found = []
@@ -291,125 +294,132 @@ class Cell:
                     if item == net and net != POWER.get(row) and self.contacted(net):
                         found.append(("diffusion", slot, row))
             elif slot.kind == "gate":
-                rows = [r for r in slot.items if self.gate_net(slot, r) == net]
+                rows = [row for row in slot.items if self.gate_net(slot, row) == net]
                 if rows:
                     found.append(("gate", slot, tuple(rows)))
         return found
 
     def draw_trunks(self):
-        t = self.t
+        template = self.template
         self.gate_contacts = {}
         for net, track, columns in self.trunks:
-            y = t.track_y(track)
+            y = template.track_y(track)
             xs = []
             for kind, slot, rows in self.terminals(net):
                 if columns is not None and slot.index not in columns and (slot.index, rows) not in columns:
                     continue
                 if kind == "diffusion":
-                    cx = slot.contact_x[rows]
+                    contact_x = slot.contact_x[rows]
                     bottom, top = slot.strap[rows]
-                    self.box("Metal1", cx - t.contact / 2, min(bottom, y), cx + t.contact / 2, max(top, y), net)
-                    xs += [cx - t.contact / 2, cx + t.contact / 2]
+                    self.box("Metal1", contact_x - template.contact / 2, min(bottom, y),
+                             contact_x + template.contact / 2, max(top, y), net)
+                    xs += [contact_x - template.contact / 2, contact_x + template.contact / 2]
                 else:
                     for row in rows:
                         self.gate_contacts.setdefault((slot.index, row), []).append(y)
-                    xs += [slot.centre - t.contact / 2 - t.contact_metal1_end,
-                           slot.centre + t.contact / 2 + t.contact_metal1_end]
-            vias = [(k, m) for n_, k, m in self.pins if n_ == net]
-            vias += [(k, m) for n_, k, tracks in self.risers if n_ == net for m in tracks]
+                    xs += [slot.centre - template.contact / 2 - template.contact_metal1_end,
+                           slot.centre + template.contact / 2 + template.contact_metal1_end]
+            vias = [(pin_track, m1_track) for pin_net, pin_track, m1_track in self.pins if pin_net == net]
+            vias += [(riser_track, m1_track) for riser_net, riser_track, m1_tracks in self.risers
+                     if riser_net == net for m1_track in m1_tracks]
             for via_track, m1_track in vias:
                 if columns is not None and ("m2", via_track) not in columns:
                     continue
                 if m1_track == track:
-                    px = via_track * t.m2_pitch
-                    xs += [px - t.via / 2 - t.via_metal1_end, px + t.via / 2 + t.via_metal1_end]
+                    via_x = via_track * template.m2_pitch
+                    xs += [via_x - template.via / 2 - template.via_metal1_end,
+                           via_x + template.via / 2 + template.via_metal1_end]
             if not xs:
                 raise LayoutError(f"{self.name}: trunk of {net} on track {track} reaches nothing")
-            half = t.trunk_width / 2
+            half = template.trunk_width / 2
             x1, x2 = min(xs), max(xs)
-            short = t.metal1_area / t.trunk_width - (x2 - x1)
+            short = template.metal1_area / template.trunk_width - (x2 - x1)
             if short > 0:
-                x1, x2 = snap(x1 - short / 2 - t.grid, t.grid), snap(x2 + short / 2 + t.grid, t.grid)
+                grid = template.grid
+                x1, x2 = snap(x1 - short / 2 - grid, grid), snap(x2 + short / 2 + grid, grid)
             self.box("Metal1", x1, y - half, x2, y + half, net)
 
     def draw_gates(self):
-        t = self.t
-        half_pad = t.contact / 2 + t.contact_poly
+        template = self.template
+        half_pad = template.contact / 2 + template.contact_poly
         for slot in self.slots:
             if slot.kind != "gate":
                 continue
-            devs = {row: self.device(slot, row) for row in slot.items}
+            devices = {row: self.device(slot, row) for row in slot.items}
             spans = {}
-            for row, dev in devs.items():
+            for row, device in devices.items():
                 y1, y2 = self.activ_span(slot, row)
-                spans[row] = (y1 - t.gate_endcap, y2 + t.gate_endcap)
+                spans[row] = (y1 - template.gate_endcap, y2 + template.gate_endcap)
                 contacts = self.gate_contacts.get((slot.index, row), [])
                 if contacts:
                     spans[row] = (min([spans[row][0]] + [y - half_pad for y in contacts]),
                                   max([spans[row][1]] + [y + half_pad for y in contacts]))
-            nets = {row: self.gate_net(slot, row) for row in devs}
-            shared = len(devs) == 2 and nets["n"] == nets["p"]
-            for row, dev in devs.items():
+            nets = {row: self.gate_net(slot, row) for row in devices}
+            shared = len(devices) == 2 and nets["n"] == nets["p"]
+            for row, device in devices.items():
                 y1, y2 = spans[row]
-                self.box("GatPoly", slot.centre - dev.l / 2, y1, slot.centre + dev.l / 2, y2, nets[row])
+                self.box("GatPoly", slot.centre - device.l / 2, y1, slot.centre + device.l / 2, y2, nets[row])
             if shared:
-                neck = min(d.l for d in devs.values())
+                neck = min(device.l for device in devices.values())
                 self.box("GatPoly", slot.centre - neck / 2, spans["n"][1], slot.centre + neck / 2, spans["p"][0],
                          nets["n"])
-            for row, dev in devs.items():
+            for row in devices:
                 for y in self.gate_contacts.get((slot.index, row), []):
-                    self.box("GatPoly", slot.centre - half_pad, y - half_pad, slot.centre + half_pad, y + half_pad,
-                             nets[row])
-                    self.box("Cont", slot.centre - t.contact / 2, y - t.contact / 2,
-                             slot.centre + t.contact / 2, y + t.contact / 2)
+                    self.square("GatPoly", slot.centre, y, 2 * half_pad, nets[row])
+                    self.square("Cont", slot.centre, y, template.contact)
                     if shared:
                         break
 
     def draw_pins(self):
-        t = self.t
+        template = self.template
         for net, track, m1_track in self.pins:
             if not 1 <= track <= self.sites - 1:
                 raise LayoutError(f"{self.name}: pin {net} on Metal2 track {track} is outside the cell")
             if net not in self.circuit.ports:
                 raise LayoutError(f"{self.name}: pin {net} is no port of the schematic")
-            if not any(n_ == net and t_ == m1_track for n_, t_, _ in self.trunks):
+            if not any(trunk_net == net and trunk_track == m1_track for trunk_net, trunk_track, _ in self.trunks):
                 raise LayoutError(f"{self.name}: pin {net} lands on Metal1 track {m1_track}, "
                                   f"where {net} has no trunk")
-            x, y = round(track * t.m2_pitch, 6), t.track_y(m1_track)
-            self.box("Via1", x - t.via / 2, y - t.via / 2, x + t.via / 2, y + t.via / 2)
-            half = t.pin_width / 2
+            x, y = round(track * template.m2_pitch, 6), template.track_y(m1_track)
+            self.square("Via1", x, y, template.via)
+            half = template.pin_width / 2
             length = PIN_LENGTH / 2
             self.box("Metal2", x - half, y - length, x + half, y + length, net)
             self.box("Metal2.pin", x - half, y - length, x + half, y + length)
             self.label("Metal2.text", net, x, y)
 
     def draw_risers(self):
-        t = self.t
-        half = t.pin_width / 2
+        template = self.template
+        half = template.pin_width / 2
         for net, track, m1_tracks in self.risers:
             if not 1 <= track <= self.sites - 1:
                 raise LayoutError(f"{self.name}: riser of {net} on Metal2 track {track} is outside the cell")
-            x = round(track * t.m2_pitch, 6)
-            ys = [t.track_y(m) for m in m1_tracks]
+            x = round(track * template.m2_pitch, 6)
+            ys = [template.track_y(m1_track) for m1_track in m1_tracks]
             for y in ys:
-                self.box("Via1", x - t.via / 2, y - t.via / 2, x + t.via / 2, y + t.via / 2)
-            end = t.via / 2 + t.via_metal2_end
+                self.square("Via1", x, y, template.via)
+            end = template.via / 2 + template.via_metal2_end
             self.box("Metal2", x - half, min(ys) - end, x + half, max(ys) + end, net)
 
     def check_spacing(self):
         dbu = self.layout.dbu
-        spaces = {"Metal1": self.t.metal1_space, "Metal2": self.t.metal2_space, "GatPoly": self.t.gate_space}
+        template = self.template
+        spaces = {"Metal1": template.metal1_space, "Metal2": template.metal2_space, "GatPoly": template.gate_space}
         for layer, store in self.nets.items():
             limit = int(round(spaces[layer] / dbu))
             nets = sorted(store)
             merged = {net: store[net].merged() for net in nets}
-            for i, a in enumerate(nets):
-                for b in nets[i + 1:]:
-                    touching = merged[a].sized(limit // 2) & merged[b].sized(limit - limit // 2)
-                    if not touching.is_empty():
-                        box = touching.bbox()
-                        raise LayoutError(f"{self.name}: {layer} of {a} and {b} come within {limit * dbu} um "
-                                          f"near ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})")
+            for i, net in enumerate(nets):
+                for other in nets[i + 1:]:
+                    # overlaps first, as the separation check leaves them out; the kit's deck
+                    # measures space the same Euclidian way, so a gap equal to the rule passes
+                    close = merged[net] & merged[other]
+                    if close.is_empty():
+                        close = merged[net].separation_check(merged[other], limit)
+                    if not close.is_empty():
+                        centre = close.bbox().to_dtype(dbu).center()
+                        raise LayoutError(f"{self.name}: {layer} of {net} and {other} come within {limit * dbu} um "
+                                          f"near ({centre.x:.3f}, {centre.y:.3f})")
 
     def build(self):
         self.place()
@@ -430,16 +440,16 @@ class Cell:
 
 class TapCell(Cell):
     def build(self):
-        t = self.t
-        self.w = round(self.sites * t.site, 6)
+        template = self.template
+        self.w = round(self.sites * template.site, 6)
         self.frame()
         if self.circuit.devices:
-            self.box("pSD", 0, -t.tie_psd_half, self.w, t.tie_psd_half)
-            for y in (0.0, t.height):
-                self.box("Activ", t.tie_inset, y - t.tie_half, self.w - t.tie_inset, y + t.tie_half)
+            self.box("pSD", 0, -template.tie_psd_half, self.w, template.tie_psd_half)
+            for y in (0.0, template.height):
+                self.box("Activ", template.tie_inset, y - template.tie_half, self.w - template.tie_inset,
+                         y + template.tie_half)
                 for k in range(1, self.sites):
-                    x = round(k * t.site, 6)
-                    self.box("Cont", x - t.contact / 2, y - t.contact / 2, x + t.contact / 2, y + t.contact / 2)
+                    self.square("Cont", round(k * template.site, 6), y, template.contact)
         return self
 
 

@@ -60,6 +60,11 @@ def number(text):
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
+def decimal(value, places):
+    text = f"{value:.{places}f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
 def logical_lines(text, source):
     lines = []
     for raw in text.splitlines():

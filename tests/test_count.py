@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hvst import count
+from hvst import cells, count
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests/cases/count"
@@ -68,7 +68,25 @@ def test_garbled_device_line(schematics, extracted, garbled, message):
 def test_unknown_cell():
     row = check("full", "extracted", cell="hvst_nosuch_1")
     assert row.formula is None and row.schematic is None and row.extracted is None
-    assert row.status.startswith("unknown cell hvst_nosuch_1, the topology table holds hvst_c2_1")
+    assert row.status == ("unknown cell hvst_nosuch_1, the topology table holds "
+                          "hvst_c2_1, hvst_c3_1, hvst_g2_1, hvst_g3_1, hvst_gm9_1")
+
+
+def test_cell_without_formula():
+    assert cells.find("hvst_tap_1").formula is None
+    row = check("full", "extracted", cell="hvst_tap_1")
+    assert row.formula is None and row.schematic is None and row.extracted is None
+    assert row.status.startswith("hvst_tap_1 has no transistor-count formula, the topology table holds hvst_c2_1")
+
+
+@pytest.mark.parametrize("cell, inputs, formula, devices", [
+    ("hvst_c2_1", 2, "2(N+2)", 8), ("hvst_c3_1", 3, "2(N+2)", 10), ("hvst_g2_1", 2, "4(N+1)", 12),
+    ("hvst_g3_1", 3, "4(N+1)", 16), ("hvst_gm9_1", 9, "2(N+2)", 22),
+])
+def test_topology_from_the_table(cell, inputs, formula, devices):
+    row = count.check(cell, REPO / "cells", REPO / "cells")
+    assert (row.inputs, row.formula, row.expected) == (inputs, formula, devices)
+    assert row.ok, row.status
 
 
 def test_multiplied_devices_count_once():

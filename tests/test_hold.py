@@ -14,20 +14,41 @@ HEADER = (f"* typ_3p30V_25C\n.lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}
           f".lib {MODELS}/cornerRES.lib res_typ\n.option seed=1\n.temp 25\n.param vdd=3.3\n")
 
 
-def test_header_sets_the_process_on_both_mos_libraries():
+def test_header_sets_the_process_on_the_hv_library_alone():
     text = hold.header(HEADER, "fs")
-    assert f"cornerMOSlv.lib mos_fs" in text and f"cornerMOShv.lib mos_fs" in text
-    assert "mos_tt" not in text and "res_typ" in text
+    assert f".lib {MODELS}/cornerMOShv.lib mos_fs" in text.splitlines()
+    assert f".lib {MODELS}/cornerMOSlv.lib mos_tt" in text.splitlines()
+    assert "res_typ" in text
+
+
+def test_header_with_a_quoted_hv_path_is_set():
+    quoted = HEADER.replace(f"{MODELS}/cornerMOShv.lib", f'"{MODELS}/cornerMOShv.lib"')
+    text = hold.header(quoted, "sf")
+    assert f'.lib "{MODELS}/cornerMOShv.lib" mos_sf' in text.splitlines()
+    assert "cornerMOShv.lib\" mos_tt" not in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda h: h.replace(f".lib {MODELS}/cornerMOShv.lib mos_tt\n", ""), "0 cornerMOShv.lib lines"),
+    (lambda h: h + f".lib {MODELS}/cornerMOShv.lib mos_ss\n", "2 cornerMOShv.lib lines"),
+    (lambda h: h.replace("cornerMOShv.lib mos_tt", "cornerMOShv.lib"), "cannot be set to fs"),
+    (lambda h: h.replace("cornerMOShv.lib mos_tt", "cornerMOShv.lib res_typ"), "cannot be set to fs"),
+    (lambda h: h.replace(f".lib {MODELS}/cornerMOShv.lib", f".include {MODELS}/cornerMOShv.lib"),
+     "cannot be set to fs"),
+])
+def test_header_without_one_settable_hv_line_fails(change, message):
+    with pytest.raises(hold.HoldError, match=message):
+        hold.header(change(HEADER), "fs")
+
+
+def test_header_with_an_unknown_process_fails():
+    with pytest.raises(hold.HoldError, match="unknown process 'typ'"):
+        hold.header(HEADER, "typ")
 
 
 def test_header_drops_the_corners_temperature_and_supply():
     text = hold.header(HEADER, "sf")
     assert ".temp" not in text and ".param vdd" not in text
-
-
-def test_header_without_mos_library_fails():
-    with pytest.raises(hold.HoldError, match="cornerMOShv"):
-        hold.header(".option seed=1\n.temp 25\n", "fs")
 
 
 def test_deck_sets_each_condition():
@@ -77,7 +98,10 @@ def test_hold_agrees_with_the_same_bench_run_by_signoff(tmp_path):
     assert netlist.is_file(), "build/extracted/hvst_gm9_1.spice is missing; run make extract"
     result = subprocess.run(["signoff", "sim", "signoff/hvst.toml", "hold", "--corner", "slow_3p00V_125C"],
                             cwd=ROOT, capture_output=True, text=True)
-    line = next(l for l in result.stdout.splitlines() if l.startswith("hold slow_3p00V_125C temp=125:"))
+    assert result.returncode == 0, f"signoff sim exit {result.returncode}: {result.stderr[-400:]}"
+    lines = [line for line in result.stdout.splitlines() if line.startswith("hold slow_3p00V_125C temp=125:")]
+    assert len(lines) == 1, result.stdout[-400:]
+    line = lines[0]
     low, high = (float(v) for v in re.search(r"gm9_hold_pct=([0-9.e+-]+)\.\.([0-9.e+-]+)", line).groups())
 
     bench = (ROOT / hold.BENCH).read_text()

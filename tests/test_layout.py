@@ -4,14 +4,17 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hvst import kit, layout, schematic, template
+from hvst import cells, kit, layout, schematic, template
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "layout"
-CELLS = ("hvst_c2_1", "hvst_g2_1", "hvst_c3_1", "hvst_g3_1", "hvst_gm9_1", "hvst_tap_1")
+CELLS = cells.names()
 SUPPLIES = ("VDD", "VSS")
 SITE = 480
 HEIGHT = 7560
+GRID = 0.005
+# the spacing rule of each layer check_spacing looks at: M1.b, Mn.b, and Gat.b1 (over Gat.b)
+SPACES = [("Metal1", 0.18), ("Metal2", 0.21), ("GatPoly", 0.25)]
 
 
 def generate_real(name):
@@ -20,6 +23,14 @@ def generate_real(name):
 
 def generate_case(recipe, name="inverter", schematic_path=None):
     return layout.generate(name, CASES / f"{recipe}.py", schematic_path or CASES / f"{name}.spice")
+
+
+def inverter_cell(recipe=None):
+    """The inverter case's cell, with its recipe read if one is named, and nothing placed or drawn yet."""
+    cell = layout.Cell("inverter", schematic.read(CASES / "inverter.spice"), template.load())
+    if recipe:
+        layout.load_recipe(CASES / f"{recipe}.py").build(cell)
+    return cell
 
 
 def region(gds, name):
@@ -130,6 +141,7 @@ def test_inverter_case_generates():
     ("mixed_slot", "inverter: slot 1 mixes XMN and Y"),
     ("pin_outside", "inverter: pin Y on Metal2 track 4 is outside the cell"),
     ("idle_trunk", "inverter: trunk of A on track 11 reaches nothing"),
+    ("diffusion_without_gate", "inverter: diffusion VSS in slot 4 has no gate beside it"),
 ])
 def test_bad_recipe_is_refused(recipe, message):
     with pytest.raises(layout.LayoutError, match=re.escape(message)):
@@ -137,15 +149,13 @@ def test_bad_recipe_is_refused(recipe, message):
 
 
 def test_close_trunk_ends_are_refused_by_check_spacing():
-    circuit = schematic.read(CASES / "inverter.spice")
-    cell = layout.Cell("inverter", circuit, template.load())
-    layout.load_recipe(CASES / "close_trunks.py").build(cell)
+    cell = inverter_cell("close_trunks")
     cell.place()
     cell.frame()
     cell.draw_devices()
     cell.draw_trunks()
 
-    y = int(round(cell.t.track_y(7) / cell.layout.dbu))
+    y = int(round(cell.template.track_y(7) / cell.layout.dbu))
     band = db.Region(db.Box(-10000, y - 50, 10000, y + 50))
     gap = (cell.nets["Metal1"]["Y"] & band).bbox().left - (cell.nets["Metal1"]["A"] & band).bbox().right
     assert 0 < gap < 180
@@ -179,6 +189,21 @@ def test_pin_off_its_trunk_is_refused():
         layout.generate("hvst_c2_1", CASES / "c2_pin_off_trunk.py", REPO / "cells/hvst_c2_1.spice")
 
 
+def test_recipe_giving_too_few_sites_is_refused():
+    cell = inverter_cell("inverter")
+    cell.width(3)
+    with pytest.raises(layout.LayoutError, match=re.escape("inverter: needs 4 sites, recipe gives 3")):
+        cell.build()
+
+
+def test_pin_on_a_net_inside_the_cell_is_refused():
+    cell = layout.Cell("hvst_c2_1", schematic.read(REPO / "cells/hvst_c2_1.spice"), template.load())
+    layout.load_recipe(REPO / "layout/cells/hvst_c2_1.py").build(cell)
+    cell.pin("x", 6, 8)
+    with pytest.raises(layout.LayoutError, match=re.escape("hvst_c2_1: pin x is no port of the schematic")):
+        cell.build()
+
+
 def test_main_reports_a_refused_recipe(tmp_path, capsys):
     out = tmp_path / "inverter.gds"
     args = ["inverter", str(CASES / "missing_device.py"), str(CASES / "inverter.spice"), str(out)]
@@ -190,3 +215,41 @@ def test_main_reports_a_refused_recipe(tmp_path, capsys):
 def test_metal2_of_two_nets_on_one_track_is_refused():
     with pytest.raises(layout.LayoutError, match="inverter: Metal2 of A and Y come within 0.21 um"):
         generate_case("riser_on_pin")
+
+
+def two_nets(layer, x, y):
+    """The inverter case's cell with a 1 um square of A at the origin and one of Y with its lower left at x, y."""
+    cell = inverter_cell()
+    cell.box(layer, 0, 0, 1, 1, "A")
+    cell.box(layer, x, y, x + 1, y + 1, "Y")
+    return cell
+
+
+def refused_near(cell, layer, rule):
+    prefix = f"inverter: {layer} of A and Y come within {rule} um near "
+    with pytest.raises(layout.LayoutError, match=re.escape(prefix)) as error:
+        cell.check_spacing()
+    x, y = re.fullmatch(r"\((-?[\d.]+), (-?[\d.]+)\)", str(error.value)[len(prefix):]).groups()
+    return float(x), float(y)
+
+
+@pytest.mark.parametrize("layer, rule", SPACES)
+def test_gap_equal_to_the_rule_passes_check_spacing(layer, rule):
+    two_nets(layer, 1 + rule, 0).check_spacing()
+
+
+@pytest.mark.parametrize("layer, rule", SPACES)
+def test_gap_a_grid_step_under_the_rule_is_refused(layer, rule):
+    gap = round(rule - GRID, 3)
+    x, y = refused_near(two_nets(layer, 1 + gap, 0), layer, rule)
+    assert 1 <= x <= 1 + gap and 0 <= y <= 1
+
+
+def test_corner_gap_equal_to_the_rule_passes_check_spacing():
+    # corners 0.15 across and 0.20 up are 0.25 apart, measured as the kit's deck does
+    two_nets("GatPoly", 1.15, 1.20).check_spacing()
+
+
+def test_corner_gap_a_grid_step_under_the_rule_is_refused():
+    x, y = refused_near(two_nets("GatPoly", 1.15, 1.195), "GatPoly", 0.25)
+    assert 1 <= x <= 1.15 and 1 <= y <= 1.195

@@ -4,21 +4,17 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hvst import kit, layout, lef, schematic, template
+from hvst import cells, kit, layout, lef, schematic, template
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "layout"
-CELLS = ("hvst_tap_1", "hvst_c2_1", "hvst_g2_1", "hvst_c3_1", "hvst_g3_1", "hvst_gm9_1")
+CELLS = cells.names()
 
 
 def read_gds(path):
     gds = db.Layout()
     gds.read(str(path))
     return gds
-
-
-def region(gds, name):
-    return db.Region(gds.top_cell().begin_shapes_rec(gds.layer(*kit.LAYERS[name])))
 
 
 def macros(text):
@@ -38,8 +34,10 @@ def macros(text):
         elif key == "SIZE":
             current["size"] = (float(words[1]), float(words[3]))
         elif key == "PIN":
-            pin = current["pins"][words[1]] = {"use": None, "rects": []}
+            pin = current["pins"][words[1]] = {"direction": None, "use": None, "rects": []}
             target = pin["rects"]
+        elif key == "DIRECTION":
+            pin["direction"] = words[1]
         elif key == "USE":
             pin["use"] = words[1]
         elif key == "OBS":
@@ -94,7 +92,7 @@ def test_one_macro_per_cell(library):
 @pytest.mark.parametrize("name", CELLS)
 def test_size_is_the_prboundary(name, library, gds_folder):
     gds = read_gds(gds_folder / f"{name}.gds")
-    frame = region(gds, "prBoundary").bbox()
+    frame = lef.region(gds.top_cell(), gds, "prBoundary").bbox()
     width, height = macros(library)[name]["size"]
     assert round(width * 1000) == frame.width()
     assert round(height * 1000) == frame.height()
@@ -113,11 +111,43 @@ def test_supplies_are_power_and_ground(name, library):
     assert pins["VSS"]["use"] == "GROUND"
 
 
+@pytest.mark.parametrize("name", CELLS)
+def test_pin_directions(name, library):
+    pins = macros(library)[name]["pins"]
+    for port, pin in pins.items():
+        if port in ("VDD", "VSS"):
+            assert pin["direction"] == "INOUT"
+        else:
+            assert (pin["direction"], pin["use"]) == ("OUTPUT" if port in ("Y", "X", "HI", "LO") else "INPUT", "SIGNAL")
+    if cells.find(name).role == "central":
+        assert [p for p, pin in pins.items() if pin["direction"] == "OUTPUT"] == ["Y"]
+
+
 def test_tap_is_a_welltap(library):
     found = macros(library)
     assert found["hvst_tap_1"]["class"] == "CORE WELLTAP"
     assert found["hvst_c2_1"]["class"] == "CORE"
     assert found["hvst_g2_1"]["class"] == "CORE"
+
+
+def test_class_from_a_changed_table(gds_folder, monkeypatch):
+    spacer = cells.Cell("hvst_c2_1", "central", 2, "2(N+2)", "muller", "CORE SPACER")
+    monkeypatch.setattr(cells, "CELLS", (spacer,))
+    found = macros(lef.library(["hvst_c2_1"], gds_folder, REPO / "cells", template.load()))
+    assert found["hvst_c2_1"]["class"] == "CORE SPACER"
+
+
+def test_cell_outside_the_table_is_refused(gds_folder):
+    with pytest.raises(lef.LefError, match="^hvst_inv_1 is not in the cell table of hvst/cells.py$"):
+        lef.library(["hvst_c2_1", "hvst_inv_1"], gds_folder, REPO / "cells", template.load())
+
+
+@pytest.mark.parametrize("value, text", [
+    (0.48, "0.48"), (7.56, "7.56"), (2.0, "2"), (0.0, "0"), (-0.0004, "0"), (-0.0006, "-0.001"),
+    (0.0004, "0"), (0.0006, "0.001"), (12.3456, "12.346"), (-1.5, "-1.5"),
+])
+def test_numbers_keep_three_places(value, text):
+    assert schematic.decimal(value, lef.PLACES) == text
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -130,7 +160,7 @@ def test_pins_and_obstructions_cover_the_metal(name, layer, library, gds_folder)
         if rect_layer == layer:
             covered.insert(db.Box(x1, y1, x2, y2))
     gds = read_gds(gds_folder / f"{name}.gds")
-    drawn = region(gds, layer)
+    drawn = lef.region(gds.top_cell(), gds, layer)
     assert drawn.is_empty() == (name == "hvst_tap_1" and layer == "Metal2")
     assert (drawn - covered).is_empty()
 

@@ -17,8 +17,10 @@ PAST_LIMIT = [
     ("Cnt.a", 0.185, "ThickGateOx covers the ties by TGO.a"),
     ("Cnt.b", 0.325, "tie contacts on a site pitch keep Cnt.b"),
     ("Cnt.c", 0.085, "ThickGateOx covers the ties by TGO.a"),
+    ("Cnt.c", 0.295, "a tie contact on a site line fits the inset tie"),
     ("Cnt.g1", 2.315, "pMOS zone holds a device"),
     ("pSD.c1", 0.115, "pSD.c1 holds at the tap's sides"),
+    ("NW.e1", 0.10, "NWell reaches past the cell's sides"),
     ("pSD.b", 0.365, "flipped rows keep pSD.b between cell pSD"),
     ("pSD.d1", 2.245, "pMOS zone holds a device"),
     ("pSD.i1", 0.21, "pMOS GatPoly end keeps Gat.d from the tie"),
@@ -54,6 +56,7 @@ INSIDE_LIMIT = [
     ("Cnt.c", 0.08),
     ("Cnt.g1", 2.30),
     ("pSD.c1", 0.11),
+    ("NW.e1", 0.105),
     ("pSD.b", 0.355),
     ("pSD.d1", 2.23),
     ("pSD.i1", 0.225),
@@ -88,6 +91,7 @@ AT_LIMIT = [
     ("pSD.j1", 0.84),
     ("NW.d1", 0.175),
     ("NW.c1", 0.175),
+    ("NW.e1", 0.11),
     ("Act.b", 0.43),
     ("Gat.c", 0.36),
     ("Gat.d", 0.25),
@@ -149,6 +153,13 @@ def test_rule_inside_its_limit_keeps_the_template(rule_table, rule, value):
 @pytest.mark.parametrize("rule, value", AT_LIMIT)
 def test_rule_exactly_at_its_limit_keeps_the_template(rule_table, rule, value):
     template.load(rule_table({rule: value}))
+
+
+@pytest.mark.parametrize("value", [0.285, 0.29])
+def test_tie_contact_inside_and_at_its_limit_keeps_the_template(rule_table, value):
+    # Cnt.c meets TGO.a long before the tie contact (PAST_LIMIT): with ThickGateOx widened,
+    # only the tie contact on a site line holds it, and 0.29 leaves it exactly the tie inset
+    template.load(rule_table({"Cnt.c": value, "TGO.e": 1.30}))
 
 
 def test_missing_rule_is_a_kit_error(rule_table):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from hvst import verilog
+from hvst import cells, schematic, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "verilog/hvst.v"
@@ -40,15 +40,16 @@ def wrong_muller(vector, state):
     return disjunction([disjunction(vector), conjunction([state, disjunction(vector)])])
 
 
-# cells as the library documents them
-MULLER = {"hvst_c2_1": 2, "hvst_c3_1": 3, "hvst_g2_1": 2, "hvst_g3_1": 3, "hvst_gm9_1": 9}
+# each function kind as the library documents it
 GATES = {
-    "hvst_inv_1": (("A",), "Y", lambda v: inverse(v[0])),
-    "hvst_buf_1": (("A",), "X", lambda v: v[0] if v[0] in "01" else "x"),
-    "hvst_nand2_1": (("A", "B"), "Y", lambda v: inverse(conjunction(v))),
+    "not": (("A",), "Y", lambda v: inverse(v[0])),
+    "buf": (("A",), "X", lambda v: v[0] if v[0] in "01" else "x"),
+    "nand": (("A", "B"), "Y", lambda v: inverse(conjunction(v))),
 }
-TIES = {"hvst_tie_1": {"HI": "1", "LO": "0"}}
-PHYSICAL = ("hvst_tap_1", "hvst_fill_1")
+TIE = {"HI": "1", "LO": "0"}
+
+LOGIC = [c for c in cells.CELLS if c.function]
+PHYSICAL = [c.name for c in cells.CELLS if not c.function]
 
 
 def inputs(count):
@@ -126,6 +127,35 @@ def bench(cell, pins, outputs, steps):
     return "\n".join(lines) + "\n"
 
 
+def ports(entry):
+    if entry.function == "muller":
+        return inputs(entry.inputs), ("Y",)
+    if entry.function == "tie":
+        return (), tuple(TIE)
+    if entry.function:
+        pins, output, _ = GATES[entry.function]
+        return pins, (output,)
+    return (), ()
+
+
+def steps(entry):
+    if entry.function == "muller":
+        return muller_steps(entry.inputs, muller)
+    if entry.function == "tie":
+        return [("", None, TIE)]
+    pins, output, reference = GATES[entry.function]
+    return [("".join(v), None, {output: reference(v)}) for v in itertools.product("01x", repeat=len(pins))]
+
+
+def deck(name, terminals):
+    return f"* {name}\n.subckt {name} {' '.join(terminals)}\n.ends\n"
+
+
+def model(folder, entry, terminals):
+    (folder / f"{entry.name}.spice").write_text(deck(entry.name, terminals))
+    return verilog.read(entry, folder)
+
+
 def tool(name):
     path = shutil.which(name)
     if path is None:
@@ -173,61 +203,124 @@ def test_generated_matches_committed(generated):
 
 def test_cells_and_ports(generated):
     text = generated.read_text()
-    modules = dict(re.findall(r"^module (\w+) \(([^)]*)\);", text, re.M))
-    expected = {**{c: ", ".join(inputs(n) + ("Y",)) for c, n in MULLER.items()},
-                **{c: ", ".join(pins + (output,)) for c, (pins, output, _) in GATES.items()},
-                **{c: ", ".join(outputs) for c, outputs in TIES.items()},
-                **{c: "" for c in PHYSICAL}}
-    assert modules == expected
+    modules = re.findall(r"^module (\w+) \(([^)]*)\);", text, re.M)
+    assert modules == [(c.name, ", ".join(sum(ports(c), ()))) for c in cells.CELLS]
     assert not re.search(r"\b(VDD|VSS)\b", text)
     assert not re.search(r"#\s*[\d(]", text), "the models carry no delays until Liberty is characterised"
 
 
-@pytest.mark.parametrize("cell", MULLER)
-def test_muller_cell(cell, generated, tmp_path):
-    count = MULLER[cell]
-    steps = muller_steps(count, muller)
-    checks, mismatches = simulate(tmp_path, [generated], bench(cell, inputs(count), ("Y",), steps))
+def test_generated_twice_alike(generated, tmp_path):
+    again = tmp_path / "hvst.v"
+    done = subprocess.run([sys.executable, "-m", "hvst.verilog", str(again)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert again.read_text() == generated.read_text()
+
+
+@pytest.mark.parametrize("entry", LOGIC, ids=lambda c: c.name)
+def test_logic_cell(entry, generated, tmp_path):
+    pins, outputs = ports(entry)
+    expected = steps(entry)
+    checks, mismatches = simulate(tmp_path, [generated], bench(entry.name, pins, outputs, expected))
     assert not mismatches, report(mismatches)
-    assert checks == len(steps)
+    assert checks == sum(len(step[2]) for step in expected)
 
 
-@pytest.mark.parametrize("cell", GATES)
-def test_gate_cell(cell, generated, tmp_path):
-    pins, output, reference = GATES[cell]
-    steps = [("".join(v), None, {output: reference(v)}) for v in itertools.product("01x", repeat=len(pins))]
-    checks, mismatches = simulate(tmp_path, [generated], bench(cell, pins, (output,), steps))
+@pytest.mark.parametrize("kind", [*GATES, "tie"])
+def test_row_kind_from_its_schematic(kind, tmp_path):
+    count = len(GATES[kind][0]) if kind in GATES else 0
+    entry = cells.Cell(f"model_{kind}", "row", count, None, kind)
+    pins, outputs = ports(entry)
+    text = verilog.library([model(tmp_path, entry, ("VDD", *pins, *outputs, "VSS"))])
+    (tmp_path / "model.v").write_text(text)
+    expected = steps(entry)
+    checks, mismatches = simulate(tmp_path, [tmp_path / "model.v"], bench(entry.name, pins, outputs, expected))
     assert not mismatches, report(mismatches)
-    assert checks == len(steps)
-
-
-@pytest.mark.parametrize("cell", TIES)
-def test_tie_cell(cell, generated, tmp_path):
-    steps = [("", None, TIES[cell])]
-    checks, mismatches = simulate(tmp_path, [generated], bench(cell, (), tuple(TIES[cell]), steps))
-    assert not mismatches, report(mismatches)
-    assert checks == 2
+    assert checks == sum(len(step[2]) for step in expected)
 
 
 def test_wrong_reference_is_caught(generated, tmp_path):
-    steps = muller_steps(2, wrong_muller)
-    checks, mismatches = simulate(tmp_path, [generated], bench("hvst_c2_1", inputs(2), ("Y",), steps))
-    assert checks == len(steps)
+    wrong = muller_steps(2, wrong_muller)
+    checks, mismatches = simulate(tmp_path, [generated], bench("hvst_c2_1", inputs(2), ("Y",), wrong))
+    assert checks == len(wrong)
     assert "mismatch hvst_c2_1 state=0 I1,I2=01: Y=0, expected 1" in mismatches
 
 
 def test_physical_cells_read(generated, tmp_path):
+    assert PHYSICAL
     lines = ["`timescale 1ns/1ps", "module bench;", *[f"    {c} u_{c} ();" for c in PHYSICAL],
              '    initial $display("checked 0, mismatches 0");', "endmodule"]
     checks, mismatches = simulate(tmp_path, [generated], "\n".join(lines) + "\n")
     assert (checks, mismatches) == (0, [])
 
 
+def test_ports_follow_the_schematic(tmp_path):
+    entry = cells.Cell("hvst_c2_1", "central", 2, "2(N+2)", "muller")
+    found = model(tmp_path, entry, ("VSS", "Y", "I2", "VDD", "I1"))
+    assert (found.inputs, found.outputs) == (("I2", "I1"), ("Y",))
+    assert verilog.module(found)[1] == "module hvst_c2_1 (I2, I1, Y);"
+
+
+def test_tie_with_one_level_is_read(tmp_path):
+    entry = cells.Cell("model_tie", "row", 0, None, "tie")
+    found = model(tmp_path, entry, ("LO", "VDD", "VSS"))
+    assert found.outputs == ("LO",)
+    assert verilog.function(found) == ["    buf (LO, 1'b0);"]
+
+
+@pytest.mark.parametrize("function, terminals, need", [
+    ("muller", ("I1", "I2", "VDD", "VSS"), "exactly one output"),
+    ("muller", ("I1", "I2", "X", "Y", "VDD", "VSS"), "exactly one output"),
+    ("nand", ("A", "B", "VDD", "VSS"), "exactly one output"),
+    ("tie", ("VDD", "VSS"), "outputs among HI, LO only"),
+    ("tie", ("HI", "Y", "VDD", "VSS"), "outputs among HI, LO only"),
+])
+def test_wrong_outputs_are_refused(function, terminals, need, tmp_path):
+    entry = cells.Cell("model", "row", 2, None, function)
+    message = (f"{tmp_path / 'model.spice'}: model is a {function} cell and needs {need}, "
+               f"the ports are {' '.join(terminals)}")
+    with pytest.raises(verilog.VerilogError, match=f"^{re.escape(message)}$"):
+        model(tmp_path, entry, terminals)
+
+
+@pytest.mark.parametrize("text, problem", [
+    (None, "cannot read netlist"),
+    (".subckt {cell} VDD VSS\n", ".subckt {cell} has no .ends"),
+    (".subckt hvst_other_1 VDD VSS\n.ends\n", "no .subckt {cell}"),
+])
+def test_main_writes_nothing_on_a_bad_schematic(text, problem, tmp_path, monkeypatch, capsys):
+    cell = cells.CELLS[0].name
+    monkeypatch.chdir(tmp_path)
+    if text is not None:
+        (tmp_path / "cells").mkdir()
+        (tmp_path / f"cells/{cell}.spice").write_text(text.format(cell=cell))
+    out = tmp_path / "hvst.v"
+    assert verilog.main([str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"error: cells/{cell}.spice: ") and problem.format(cell=cell) in error
+    assert not out.exists()
+
+
+def test_main_usage(capsys):
+    assert verilog.main([]) == 2
+    assert verilog.main(["a.v", "b.v"]) == 2
+    assert capsys.readouterr().err.startswith("usage: python -m hvst.verilog OUT.v")
+
+
 def test_specify_hook(tmp_path):
     assert verilog.specify() == [] and verilog.specify({}) == []
-    text = verilog.library({"hvst_inv_1": {("A", "Y"): (0.05, 0.042)}})
+    inverter = verilog.Cell("hvst_inv_1", ("A",), ("Y",), "not")
+    text = verilog.library([inverter], {"hvst_inv_1": {("A", "Y"): (0.05, 0.042)}})
     assert "        (A => Y) = (0.05, 0.042);" in text.splitlines()
     (tmp_path / "timed.v").write_text(text)
-    steps = [("0", None, {"Y": "1"}), ("1", None, {"Y": "0"})]
-    checks, mismatches = simulate(tmp_path, [tmp_path / "timed.v"], bench("hvst_inv_1", ("A",), ("Y",), steps))
+    toggles = [("0", None, {"Y": "1"}), ("1", None, {"Y": "0"})]
+    checks, mismatches = simulate(tmp_path, [tmp_path / "timed.v"], bench("hvst_inv_1", ("A",), ("Y",), toggles))
     assert (checks, mismatches) == (2, [])
+
+
+@pytest.mark.parametrize("value, text", [
+    (0.042, "0.042"), (0.05, "0.05"), (1.0, "1"), (0.0, "0"), (-0.00004, "0"), (-0.00006, "-0.0001"),
+    (0.00004, "0"), (0.00006, "0.0001"), (1.23456, "1.2346"),
+])
+def test_delays_keep_four_places(value, text):
+    assert schematic.decimal(value, verilog.PLACES) == text

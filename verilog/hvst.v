@@ -66,6 +66,11 @@ primitive hvst_muller9 (Y, I1, I2, I3, I4, I5, I6, I7, I8, I9);
 endprimitive
 
 `celldefine
+module hvst_tap_1 ();
+endmodule
+`endcelldefine
+
+`celldefine
 module hvst_c2_1 (I1, I2, Y);
     input I1, I2;
     output Y;
@@ -107,51 +112,5 @@ module hvst_gm9_1 (I1, I2, I3, I4, I5, I6, I7, I8, I9, Y);
     output Y;
 
     hvst_muller9 hold (Y, I1, I2, I3, I4, I5, I6, I7, I8, I9);
-endmodule
-`endcelldefine
-
-`celldefine
-module hvst_inv_1 (A, Y);
-    input A;
-    output Y;
-
-    not (Y, A);
-endmodule
-`endcelldefine
-
-`celldefine
-module hvst_buf_1 (A, X);
-    input A;
-    output X;
-
-    buf (X, A);
-endmodule
-`endcelldefine
-
-`celldefine
-module hvst_nand2_1 (A, B, Y);
-    input A, B;
-    output Y;
-
-    nand (Y, A, B);
-endmodule
-`endcelldefine
-
-`celldefine
-module hvst_tie_1 (HI, LO);
-    output HI, LO;
-
-    buf (HI, 1'b1);
-    buf (LO, 1'b0);
-endmodule
-`endcelldefine
-
-`celldefine
-module hvst_tap_1 ();
-endmodule
-`endcelldefine
-
-`celldefine
-module hvst_fill_1 ();
 endmodule
 `endcelldefine

@@ -1,6 +1,3 @@
-# the weak inverter's gate is wired here and nowhere else
-WEAK_INVERTER_GATE = "I9"
-
 TRACKS = {"I1": 7, "I2": 9, "I3": 7, "I4": 9, "I5": 7, "I6": 9, "I7": 7, "I8": 9, "I9": 9, "Y": 7}
 PINS = {"I9": 3, "I1": 5, "I2": 7, "I3": 9, "I4": 11, "I5": 13, "I6": 14, "I7": 16, "I8": 17, "Y": 23}
 
@@ -17,8 +14,6 @@ def build(cell):
     n += ["|", "n", "XMNF", "VSS", "XMNO", "Y"]
     p += ["|", "p", "XMPF", "VDD", "XMPO", "Y"]
     cell.rows(n=n, p=p)
-
-    cell.gate(1, WEAK_INVERTER_GATE)
 
     cell.trunk("n", 6)
     cell.trunk("p", 10)

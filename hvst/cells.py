@@ -1,0 +1,89 @@
+import argparse
+import sys
+from dataclasses import dataclass
+
+ROLES = ("central", "row", "physical")
+# the paper's notation: semi-static C-element, H-trigger, multi-input H-trigger
+TOPOLOGIES = ("C", "G", "GM")
+# a Verilog gate primitive, muller for the state-holding primitive of the
+# cell's input count, tie, or empty for a physical cell
+FUNCTIONS = ("muller", "not", "buf", "nand", "tie", "")
+OUTPUTS = ("Y", "X", "HI", "LO")
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+
+FORMULAS = {
+    "2(N+2)": lambda n: 2 * (n + 2),
+    "4(N+1)": lambda n: 4 * (n + 1),
+}
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    role: str
+    inputs: int = 0
+    formula: str | None = None
+    function: str = ""
+    lef_class: str = "CORE"
+    topology: str = ""
+
+
+# the cells that are built, in the order of signoff/hvst.toml
+CELLS = (
+    Cell("hvst_tap_1", "physical", lef_class="CORE WELLTAP"),
+    Cell("hvst_c2_1", "central", 2, "2(N+2)", "muller", topology="C"),
+    Cell("hvst_c3_1", "central", 3, "2(N+2)", "muller", topology="C"),
+    Cell("hvst_g2_1", "central", 2, "4(N+1)", "muller", topology="G"),
+    Cell("hvst_g3_1", "central", 3, "4(N+1)", "muller", topology="G"),
+    Cell("hvst_gm9_1", "central", 9, "2(N+2)", "muller", topology="GM"),
+)
+
+
+def names(role=None):
+    return tuple(cell.name for cell in CELLS if role in (None, cell.role))
+
+
+def find(name):
+    return next((cell for cell in CELLS if cell.name == name), None)
+
+
+def problems(table):
+    found = []
+    seen = set()
+    for cell in table:
+        if cell.name in seen:
+            found.append(f"{cell.name} stands twice")
+        seen.add(cell.name)
+        if cell.role not in ROLES:
+            found.append(f"{cell.name}: role {cell.role!r} is not one of {', '.join(ROLES)}")
+        if cell.function not in FUNCTIONS:
+            found.append(f"{cell.name}: function {cell.function!r} is not one of {', '.join(map(repr, FUNCTIONS))}")
+        if not isinstance(cell.inputs, int) or cell.inputs < 0:
+            found.append(f"{cell.name}: {cell.inputs!r} inputs")
+        if cell.formula is not None and cell.formula not in FORMULAS:
+            found.append(f"{cell.name}: formula {cell.formula!r} is not one of {', '.join(FORMULAS)}")
+        if cell.role == "central" and cell.formula is None:
+            found.append(f"{cell.name}: a central cell needs a formula")
+        if (cell.role == "central") != (cell.topology in TOPOLOGIES):
+            found.append(f"{cell.name}: topology {cell.topology!r} does not fit role {cell.role}")
+        if cell.formula is not None and cell.inputs == 0:
+            found.append(f"{cell.name}: formula {cell.formula} needs at least one input")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hvst.cells", description="Print the names of the built cells.")
+    parser.add_argument("--role", choices=ROLES)
+    args = parser.parse_args(argv)
+
+    found = problems(CELLS)
+    if found:
+        for problem in found:
+            print(f"error: {problem}", file=sys.stderr)
+        return 1
+    print(" ".join(names(args.role)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
