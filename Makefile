@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template test extract count signoff check clean
+.PHONY: all venv gds views template test extract count sizing sizing-summary sizing-check signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -52,6 +52,17 @@ count: extract
 template: $(VENV)/.done
 	$(PY) -m hvst.template
 
+# the full sweep of the weak inverters, outside CI
+sizing: $(VENV)/.done
+	$(PY) -m hvst.sizing sweep --command "make sizing"
+	$(PY) -m hvst.sizing summary
+
+sizing-summary: $(VENV)/.done
+	$(PY) -m hvst.sizing summary
+
+sizing-check: $(VENV)/.done
+	$(PY) -m hvst.sizing check
+
 test: $(VENV)/.done
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 
@@ -61,6 +72,7 @@ signoff: all
 check: $(VENV)/.done
 	$(call stage,$(MAKE) --no-print-directory all,views of $(words $(CELLS)) cells)
 	$(call stage,$(MAKE) --no-print-directory count,extraction and transistor count)
+	$(call stage,$(MAKE) --no-print-directory sizing-check,sizing check)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
 

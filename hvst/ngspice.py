@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -35,3 +37,26 @@ def run(deck, folder):
     if result.returncode != 0:
         raise NgspiceError(f"{deck}: ngspice exit {result.returncode}: {result.stderr.strip()[-400:]}")
     return result.stdout
+
+
+def body(text, source):
+    """A bench without its title line and .end, to go into a composed deck."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise NgspiceError(f"{source}: no title line")
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def values(output, name, source):
+    found = []
+    for line in output.splitlines():
+        match = re.match(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                value = float(match.group(1))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise NgspiceError(f"{source}: unreadable figure '{line.strip()}'")
+            found.append(value)
+    return found

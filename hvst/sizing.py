@@ -1,0 +1,586 @@
+import argparse
+import csv
+import math
+import os
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from hvst import cells, kit, ngspice, schematic
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SUPPLIES = (3.0, 3.3, 3.6)
+TEMPERATURES = (-40, 25, 125)
+SCALES = (1, 2)
+POLARITIES = ("p", "n")
+
+STEPS = 10
+MARGIN = 1.5
+RERUN_TOLERANCE = 0.05
+HOLD_LIMIT_PCT = 10.0
+
+# hv model range, um
+WIDTH_RANGE = (0.3, 10.0)
+LENGTH_MAX = 10.0
+LENGTH_MIN = {"n": 0.45, "p": 0.40}
+
+WEAK = {"n": "XMNW", "p": "XMPW"}
+PAPER = {("C", "p"): 0.7, ("C", "n"): 8.1, ("GM", "p"): 0.9, ("GM", "n"): 6.4}
+BENCHES = {"C": Path("benches/sizing_c.sp"), "GM": Path("benches/sizing_gm.sp")}
+DC_BENCH = Path("benches/sizing_dc.sp")
+REPORT = Path("reports/sizing.csv")
+SUMMARY = Path("reports/sizing_summary.csv")
+COLUMNS = ("cell", "polarity", "process", "vdd", "temp", "scale", "critical_ratio", "opposing_sum", "k")
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True, order=True)
+class Condition:
+    process: str
+    vdd: float
+    temp: int
+
+    @property
+    def name(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        temp = f"m{-self.temp}" if self.temp < 0 else str(self.temp)
+        return f"{self.process}_{volts}V_{temp}C"
+
+
+SLOW = Condition("ss", 3.0, 125)
+
+
+def conditions():
+    return [Condition(p, v, t) for p in PROCESSES for v in SUPPLIES for t in TEMPERATURES]
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    polarity: str
+    condition: Condition
+    scale: int = 1
+
+    @property
+    def name(self):
+        return f"{self.cell}_{self.polarity}_{self.condition.name}_x{self.scale}"
+
+    def describe(self):
+        kind = {"n": "weak nMOS", "p": "weak pMOS"}[self.polarity]
+        return f"{self.cell}, {kind}, {self.condition.name}, opposing W x{self.scale}"
+
+
+@dataclass(frozen=True)
+class Row:
+    cell: str
+    polarity: str
+    condition: Condition
+    scale: int
+    critical_ratio: float
+    opposing_sum: float
+
+    @property
+    def k(self):
+        return self.critical_ratio / self.opposing_sum
+
+
+# cells and devices
+
+def sized_cells():
+    return [cell for cell in cells.CELLS if cell.topology in ("C", "GM")]
+
+
+def topology(name):
+    cell = cells.find(name)
+    if cell is None or cell.topology not in ("C", "GM"):
+        raise SizingError(f"{name} is not a cell with a weak inverter")
+    return cell.topology
+
+
+def opposing(name, polarity):
+    cell = cells.find(name)
+    prefix = "XMN" if polarity == "p" else "XMP"
+    if topology(name) == "GM":
+        return (f"{prefix}1", f"{prefix}F")
+    return tuple(f"{prefix}{k}" for k in range(1, cell.inputs + 1))
+
+
+def devices(circuit, names):
+    missing = [name for name in names if name not in circuit.devices]
+    if missing:
+        raise SizingError(f"{circuit.source}: {circuit.name} has no {', '.join(missing)}")
+    return [circuit.devices[name] for name in names]
+
+
+def ratio(device):
+    return device.l / device.w
+
+
+def opposing_sum(circuit, polarity, scale=1):
+    return sum(ratio(device) / scale for device in devices(circuit, opposing(circuit.name, polarity)))
+
+
+def size(value, polarity):
+    # below Lmin/Wmin the width moves at the least length, above it the length
+    # at the least width, so the sweep never leaves the model range
+    least_w, most_w = WIDTH_RANGE
+    least_l = LENGTH_MIN[polarity]
+    if value <= least_l / least_w:
+        return least_l / value, least_l
+    return least_w, least_w * value
+
+
+def bracket(polarity):
+    least_w, most_w = WIDTH_RANGE
+    return LENGTH_MIN[polarity] / most_w, LENGTH_MAX / least_w
+
+
+def bisect(fails, low, high, steps=STEPS):
+    """Bracket of the critical L/W: the cell fails at low and holds at high."""
+    if not fails(low):
+        raise SizingError(f"no failure inside the bracket: the cell holds at L/W {low:.4g}")
+    if fails(high):
+        raise SizingError(f"failure at both ends of the bracket: the cell fails at L/W {high:.4g}")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if fails(middle):
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
+# decks
+
+def models(process):
+    path = kit.root() / "libs.tech/ngspice/models/cornerMOShv.lib"
+    return f".lib {path} mos_{process}"
+
+
+def netlist(circuit, weak, width, length, scale, opposing_names):
+    lines = [f"* {circuit.name} with {weak} at W {width:.4f} um, L {length:.4f} um, opposing W x{scale}",
+             f".subckt {circuit.name} {' '.join(circuit.ports)}"]
+    for device in circuit.devices.values():
+        w, l = device.w, device.l
+        if device.name == weak:
+            w, l = width, length
+        elif device.name in opposing_names:
+            w = w * scale
+        model = kit.DEVICES[device.kind]
+        lines.append(f"{device.name} {' '.join(device.nets)} {model} w={w:.4f}u l={l:.4f}u ng=1 m=1")
+    return "\n".join(lines + [".ends", ""])
+
+
+def replica(circuit):
+    lines = []
+    for name, source, supply in (("XMNR", "XMNO", "VSS"), ("XMPR", "XMPO", "VDD")):
+        device = devices(circuit, [source])[0]
+        lines.append(f"{name} vm vm {supply} {supply} {kit.DEVICES[device.kind]} w={device.w}u l={device.l}u ng=1 m=1")
+    return lines
+
+
+def levels(kind, polarity, vdd):
+    # a weak pMOS of a C-element holds x high against a rising stack, that of
+    # a multi-input H-trigger is turned on by IN falling against a held low x
+    rising = (kind == "C") == (polarity == "p")
+    if rising:
+        return {"vstart": 0, "vfinal": vdd, "yinit": 0, "xinit": vdd}
+    return {"vstart": vdd, "vfinal": 0, "yinit": vdd, "xinit": 0}
+
+
+def instance(circuit, kind):
+    inputs = len(circuit.ports) - 3
+    if kind == "GM":
+        nets = ["I1"] + ["IA"] * (inputs - 1)
+    else:
+        nets = ["IA"] * (inputs - 1) + ["IL"]
+    return f"XDUT {' '.join(nets)} Y VDD VSS {circuit.name}"
+
+
+def deck(title, condition, values, include, lines, bench):
+    params = " ".join(f"{key}={value:g}" for key, value in values.items())
+    return "\n".join([f"* {title}", models(condition.process), f".temp {condition.temp}",
+                      f".param vdd={condition.vdd:g}", f".param {params}", f".include {include}",
+                      *lines, ngspice.body(bench, "sizing bench"), ".end", ""])
+
+
+def figures(output, names, source):
+    found = {}
+    for name in names:
+        values = ngspice.values(output, name, source)
+        if len(values) != 1:
+            raise SizingError(f"{source}: expected one '{name} = number' line, found {len(values)}")
+        found[name] = values[0]
+    return found
+
+
+def judge(kind, polarity, condition, found):
+    start = levels(kind, polarity, condition.vdd)
+    if kind == "GM":
+        if start["yinit"]:
+            departure = 100 * (condition.vdd - found["y_min"]) / condition.vdd
+        else:
+            departure = 100 * found["y_max"] / condition.vdd
+        return departure > HOLD_LIMIT_PCT
+    moved = found["x_end"] < found["vm"] if start["xinit"] else found["x_end"] > found["vm"]
+    return not moved
+
+
+class Simulator:
+    def __init__(self, job, folder, schematics="cells"):
+        self.job = job
+        self.kind = topology(job.cell)
+        self.circuit = schematic.read(Path(schematics) / f"{job.cell}.spice", job.cell)
+        self.folder = ngspice.run_folder(folder)
+        self.bench = kit.read_text(BENCHES[self.kind], SizingError, "bench")
+        self.runs = 0
+
+    def write(self, value, bench, name):
+        width, length = size(value, self.job.polarity)
+        weak = WEAK[self.job.polarity]
+        include = self.folder / f"{name}.cell.spice"
+        include.write_text(netlist(self.circuit, weak, width, length, self.job.scale,
+                                   opposing(self.job.cell, self.job.polarity)))
+        lines = [instance(self.circuit, self.kind)]
+        if self.kind == "C":
+            lines += replica(self.circuit)
+        values = levels(self.kind, self.job.polarity, self.job.condition.vdd)
+        path = self.folder / f"{name}.sp"
+        title = f"{self.job.describe()}, L/W {value:.5g}"
+        path.write_text(deck(title, self.job.condition, values, include.name, lines, bench))
+        return path
+
+    def fails(self, value):
+        path = self.write(value, self.bench, f"run{self.runs}")
+        self.runs += 1
+        output = ngspice.run(path, self.folder)
+        path.with_suffix(".out").write_text(output)
+        names = ("y_min", "y_max") if self.kind == "GM" else ("x_end", "vm")
+        return judge(self.kind, self.job.polarity, self.job.condition, figures(output, names, str(path)))
+
+    def operating_point(self, value):
+        bench = kit.read_text(DC_BENCH, SizingError, "bench")
+        path = self.write(value, bench, f"op{self.runs}")
+        self.runs += 1
+        output = ngspice.run(path, self.folder)
+        path.with_suffix(".out").write_text(output)
+        return figures(output, ("x_op", "vm"), str(path))
+
+
+def critical(job, folder, schematics="cells"):
+    simulator = Simulator(job, folder, schematics)
+    low, high = bracket(job.polarity)
+    try:
+        low, high = bisect(simulator.fails, low, high)
+    except SizingError as error:
+        raise SizingError(f"{job.describe()}: {error}") from None
+    circuit = simulator.circuit
+    return Row(job.cell, job.polarity, job.condition, job.scale, math.sqrt(low * high),
+               opposing_sum(circuit, job.polarity, job.scale))
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def run_jobs(jobs, folder, schematics="cells", out=sys.stdout):
+    total = len(jobs) * (STEPS + 2)
+    done = [0]
+    lock = threading.Lock()
+
+    def one(job):
+        try:
+            row = critical(job, Path(folder) / job.name, schematics)
+        except (SizingError, schematic.SchematicError, kit.KitError, ngspice.NgspiceError) as error:
+            row = error
+        with lock:
+            done[0] += STEPS + 2
+            result = f"failed, {row}" if isinstance(row, Exception) else \
+                f"L/W {row.critical_ratio:.4g}, K {row.k:.4g}"
+            print(f"sizing: {job.describe()}: {result} ({done[0]} of {total} runs)", file=out, flush=True)
+        return row
+
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        results = list(pool.map(one, jobs))
+    errors = [str(result) for result in results if isinstance(result, Exception)]
+    if errors:
+        raise SizingError(f"{len(errors)} of {len(jobs)} bisections failed, the first: {errors[0]}")
+    return results
+
+
+# report
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git work tree)"
+    return head + (" with uncommitted changes" if dirty.strip() else "")
+
+
+def number(value):
+    return f"{value:.5g}"
+
+
+def write_report(rows, path, command):
+    lines = ["# generated by python -m hvst.sizing sweep; do not edit",
+             f"# command: {command}",
+             f"# commit: {commit()}",
+             ",".join(COLUMNS)]
+    for row in sorted(rows, key=lambda r: (r.cell, r.polarity, r.condition, r.scale)):
+        lines.append(",".join([row.cell, row.polarity, row.condition.process, f"{row.condition.vdd:g}",
+                               str(row.condition.temp), str(row.scale), number(row.critical_ratio),
+                               number(row.opposing_sum), number(row.k)]))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def parse_number(text, column, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise SizingError(f"{where}: unreadable {column} '{text}'") from None
+    if not math.isfinite(value):
+        raise SizingError(f"{where}: unreadable {column} '{text}'")
+    return value
+
+
+def read_report(path=REPORT, complete=True):
+    text = kit.read_text(path, SizingError, "sizing table")
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise SizingError(f"{path}: no table")
+    reader = csv.reader(lines)
+    heading = tuple(next(reader))
+    if heading != COLUMNS:
+        missing = [c for c in COLUMNS if c not in heading]
+        raise SizingError(f"{path}: columns {', '.join(heading)} differ from {', '.join(COLUMNS)}"
+                          + (f" (missing {', '.join(missing)})" if missing else ""))
+    rows = {}
+    for line_number, fields in enumerate(reader, start=2):
+        where = f"{path}, row {line_number}"
+        if len(fields) != len(COLUMNS):
+            raise SizingError(f"{where}: {len(fields)} fields, expected {len(COLUMNS)}")
+        entry = dict(zip(COLUMNS, fields))
+        if cells.find(entry["cell"]) is None or entry["cell"] not in [c.name for c in sized_cells()]:
+            raise SizingError(f"{where}: unknown cell '{entry['cell']}'")
+        if entry["polarity"] not in POLARITIES:
+            raise SizingError(f"{where}: unknown polarity '{entry['polarity']}'")
+        condition = Condition(entry["process"], parse_number(entry["vdd"], "vdd", where),
+                              int(parse_number(entry["temp"], "temp", where)))
+        if condition not in conditions():
+            raise SizingError(f"{where}: unknown condition {entry['process']}, {entry['vdd']} V, {entry['temp']} C")
+        scale = parse_number(entry["scale"], "scale", where)
+        if scale not in SCALES:
+            raise SizingError(f"{where}: unknown scale '{entry['scale']}'")
+        row = Row(entry["cell"], entry["polarity"], condition, int(scale),
+                  parse_number(entry["critical_ratio"], "critical_ratio", where),
+                  parse_number(entry["opposing_sum"], "opposing_sum", where))
+        if row.critical_ratio <= 0 or row.opposing_sum <= 0:
+            raise SizingError(f"{where}: critical_ratio and opposing_sum must be positive")
+        key = (row.cell, row.polarity, row.condition, row.scale)
+        if key in rows:
+            raise SizingError(f"{where}: {row.cell} {row.polarity} {condition.name} x{row.scale} stands twice")
+        rows[key] = row
+    if complete:
+        missing = [job for job in sweep_jobs() if (job.cell, job.polarity, job.condition, job.scale) not in rows]
+        if missing:
+            raise SizingError(f"{path}: {len(missing)} rows missing, the first {missing[0].describe()}")
+    return list(rows.values())
+
+
+# derived coefficients, margins and reruns
+
+def derived(rows):
+    """The row with the largest K for each topology and polarity."""
+    best = {}
+    for row in rows:
+        key = (topology(row.cell), row.polarity)
+        if key not in best or row.k > best[key].k:
+            best[key] = row
+    return best
+
+
+def margin(weak_ratio, k, opposing):
+    return weak_ratio / (k * opposing)
+
+
+def margin_holds(value):
+    return value >= MARGIN - 1e-9
+
+
+def margins(rows, schematics="cells"):
+    found = []
+    best = derived(rows)
+    for cell in sized_cells():
+        circuit = schematic.read(Path(schematics) / f"{cell.name}.spice", cell.name)
+        for polarity in POLARITIES:
+            if (cell.topology, polarity) not in best:
+                raise SizingError(f"no K for {cell.topology} {polarity} in the sizing table")
+            k = best[(cell.topology, polarity)].k
+            weak = devices(circuit, [WEAK[polarity]])[0]
+            found.append((cell.name, polarity, ratio(weak), k, opposing_sum(circuit, polarity),
+                          margin(ratio(weak), k, opposing_sum(circuit, polarity))))
+    return found
+
+
+def deviation(new, old):
+    return abs(new / old - 1)
+
+
+def within_tolerance(new, old):
+    return deviation(new, old) <= RERUN_TOLERANCE + 1e-12
+
+
+def rerun_jobs(rows):
+    best = derived(rows)
+    jobs = []
+    for cell in sized_cells():
+        for polarity in POLARITIES:
+            setting = best[(cell.topology, polarity)].condition
+            for condition in dict.fromkeys([setting, SLOW]):
+                jobs.append(Job(cell.name, polarity, condition, 1))
+    return jobs
+
+
+def sweep_jobs():
+    return [Job(cell.name, polarity, condition, scale)
+            for cell in sized_cells() for polarity in POLARITIES for condition in conditions() for scale in SCALES]
+
+
+def k_conditions(rows, kind="GM"):
+    """Conditions that set K of the weak nMOS and pMOS, for the hold at those conditions."""
+    best = derived(rows)
+    return [best[(kind, polarity)].condition for polarity in ("n", "p")]
+
+
+def summary(rows, schematics="cells"):
+    best = derived(rows)
+    lines = ["# generated by python -m hvst.sizing summary from reports/sizing.csv and cells/; do not edit",
+             "coefficient,derived_k,paper_k,set_by_cell,set_at,slow_critical_ratio_min,slow_critical_ratio_max"]
+    slow = [row for row in rows if row.condition == SLOW and row.scale == 1]
+    for (kind, polarity), row in sorted(best.items()):
+        name = f"K{polarity},{kind}"
+        ratios = [r.critical_ratio for r in slow if topology(r.cell) == kind and r.polarity == polarity]
+        lines.append(",".join([f'"{name}"', number(row.k), f"{PAPER[(kind, polarity)]:g}", row.cell,
+                               f"{row.condition.name} x{row.scale}", number(min(ratios)), number(max(ratios))]))
+    lines += ["", "cell,polarity,weak_ratio,derived_k,opposing_sum,bound_ratio,margin,slow_critical_ratio"]
+    for name, polarity, weak, k, total, value in margins(rows, schematics):
+        slow_row = next(r for r in slow if r.cell == name and r.polarity == polarity)
+        lines.append(",".join([name, polarity, number(weak), number(k), number(total), number(k * total),
+                               f"{value:.3f}", number(slow_row.critical_ratio)]))
+    return "\n".join(lines) + "\n"
+
+
+def crosscheck(rows, folder, schematics="cells"):
+    """Operating point of the fight at half, one and twice the critical L/W."""
+    best = derived(rows)
+    setting = best[("C", "n")]
+    job = Job(setting.cell, "n", setting.condition, 1)
+    simulator = Simulator(job, folder, schematics)
+    found = []
+    for factor in (0.5, 1.0, 2.0):
+        point = simulator.operating_point(setting.critical_ratio * factor)
+        found.append((factor, point["x_op"], point["vm"]))
+    return job, setting.critical_ratio, found
+
+
+def crosscheck_problems(vdd, points):
+    # x starts low for a weak nMOS: at half the critical L/W it must stay a
+    # tenth of VDD under the threshold, at twice it a tenth over, and at the
+    # critical L/W it must lie within a fifth of VDD of the threshold
+    problems = []
+    for factor, x, vm in points:
+        offset = (x - vm) / vdd
+        if factor < 1 and offset > -0.1:
+            problems.append(f"at {factor:g} x the critical L/W, x is {offset:+.3f} VDD from the threshold, not below -0.1")
+        if factor > 1 and offset < 0.1:
+            problems.append(f"at {factor:g} x the critical L/W, x is {offset:+.3f} VDD from the threshold, not above 0.1")
+        if factor == 1 and abs(offset) > 0.2:
+            problems.append(f"at the critical L/W, x is {offset:+.3f} VDD from the threshold, more than 0.2")
+    return problems
+
+
+# commands
+
+def sweep(args):
+    jobs = sweep_jobs()
+    print(f"sizing: {len(jobs)} bisections of {STEPS + 2} runs on {workers()} workers", flush=True)
+    rows = run_jobs(jobs, args.folder)
+    write_report(rows, args.out, args.command)
+    print(f"sizing: wrote {args.out}")
+    return 0
+
+
+def write_summary(args):
+    text = summary(read_report(args.report))
+    Path(args.out).write_text(text)
+    print(text, end="")
+    return 0
+
+
+def check(args):
+    rows = read_report(args.report)
+    failures = []
+
+    for name, polarity, weak, k, total, value in margins(rows):
+        verdict = "ok" if margin_holds(value) else f"below {MARGIN}"
+        print(f"margin {name} {polarity}: L/W {weak:.4g} over K {k:.4g} x {total:.4g} = {value:.3f} ({verdict})")
+        if not margin_holds(value):
+            failures.append(f"{name} weak {polarity}MOS keeps a margin of {value:.3f}, less than {MARGIN}")
+
+    committed = {(r.cell, r.polarity, r.condition, r.scale): r for r in rows}
+    for row in run_jobs(rerun_jobs(rows), Path(args.folder) / "rerun"):
+        old = committed[(row.cell, row.polarity, row.condition, row.scale)]
+        off = deviation(row.critical_ratio, old.critical_ratio)
+        verdict = "ok" if within_tolerance(row.critical_ratio, old.critical_ratio) else "moved"
+        print(f"rerun {row.cell} {row.polarity} {row.condition.name}: L/W {row.critical_ratio:.4g} against "
+              f"{old.critical_ratio:.4g} committed, {100 * off:.2f}% ({verdict})")
+        if verdict != "ok":
+            failures.append(f"{row.cell} {row.polarity} at {row.condition.name} moved {100 * off:.2f}% from "
+                            f"{args.report}, more than {100 * RERUN_TOLERANCE:g}%")
+
+    job, value, points = crosscheck(rows, Path(args.folder) / "crosscheck")
+    for factor, x, vm in points:
+        print(f"crosscheck {job.describe()}: L/W {value * factor:.4g} ({factor:g} x critical): "
+              f"x {x:.4g} V, threshold {vm:.4g} V")
+    failures += [f"crosscheck: {problem}" for problem in crosscheck_problems(job.condition.vdd, points)]
+
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hvst.sizing")
+    commands = parser.add_subparsers(dest="action", required=True)
+    one = commands.add_parser("sweep", help="the full sweep, into the sizing table")
+    one.add_argument("--out", default=str(REPORT))
+    one.add_argument("--folder", default="build/sizing/sweep")
+    one.add_argument("--command", default="make sizing")
+    one.set_defaults(action_function=sweep)
+    one = commands.add_parser("summary", help="derived K and margins from the sizing table")
+    one.add_argument("--report", default=str(REPORT))
+    one.add_argument("--out", default=str(SUMMARY))
+    one.set_defaults(action_function=write_summary)
+    one = commands.add_parser("check", help="margins, the rerun of the K-setting conditions, the crosscheck")
+    one.add_argument("--report", default=str(REPORT))
+    one.add_argument("--folder", default="build/sizing/check")
+    one.set_defaults(action_function=check)
+    args = parser.parse_args(argv)
+    try:
+        return args.action_function(args)
+    except (SizingError, schematic.SchematicError, kit.KitError, ngspice.NgspiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
