@@ -1,9 +1,11 @@
 * hvst_gm9_1: multi-input H-trigger, Y+ = I1 ... I9 + Y (I1 + ... + I9)
 * I9 is IN: it drives the weak inverter on x, and the state only moves
-* through that inverter after I1 to I8 have all switched. sizes are
-* provisional: the weak inverter meets inequality (1) with the 65 nm
-* coefficients Kp,GM 0.9 and Kn,GM 6.4 and a margin of 1.5, until the sizing
-* study refits K for sg13_hv
+* through that inverter after I1 to I8 have all switched. the weak inverter
+* meets inequality (1), L/W of XMNW >= Kn,GM (L/W of XMP1 + L/W of XMPF) and
+* L/W of XMPW >= Kp,GM (L/W of XMN1 + L/W of XMNF), with the coefficients of
+* reports/sizing.csv (Kn,GM 3.38, Kp,GM 0.465) and a margin of 1.5. both weak
+* devices sit at that margin, rounded to the drawing grid, because they alone
+* move x
 .subckt hvst_gm9_1 I1 I2 I3 I4 I5 I6 I7 I8 I9 Y VDD VSS
 XMN1 x I1 n VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMN2 x I2 n VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
@@ -23,8 +25,8 @@ XMP7 x I7 p VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XMP8 x I8 p VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 XMNF n Y VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMPF p Y VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XMNW x I9 VSS VSS sg13_hv_nmos w=0.3u l=1.3u ng=1 m=1
-XMPW x I9 VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+XMNW x I9 VSS VSS sg13_hv_nmos w=0.3u l=0.69u ng=1 m=1
+XMPW x I9 VDD VDD sg13_hv_pmos w=0.635u l=0.4u ng=1 m=1
 XMNO Y x VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMPO Y x VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 .ends

@@ -7,10 +7,11 @@ with the circuits described in :doc:`index`. Every device is an
 body is on VSS and every pMOS body on VDD. The device tables below are taken
 from the schematics ``cells/NAME.spice``.
 
-The sizes are provisional until the sizing study, as each schematic's
-comment states. :doc:`study` gives the inequality that each weak inverter
-meets today. The keeper paths of the H-triggers are cut whenever every input
-disagrees with the stored state, so their sizes are free.
+The weak inverters of ``hvst_c2_1``, ``hvst_c3_1`` and ``hvst_gm9_1`` are
+sized by the sizing study (:doc:`sizing`), which gives each one's margin over
+the bound of inequality (1) or (2). The keeper paths of the H-triggers are cut
+whenever every input disagrees with the stored state, so their sizes are
+free.
 
 Liberty, timing and energy are not characterised yet (``plan:views:liberty``
 and ``plan:doc:datasheets``). Apart from the areas, the only figures measured
@@ -29,15 +30,15 @@ so far are those of the specification rows at the end of this page.
    * - ``hvst_c2_1``
      - 2
      - 8
-     - 12
-     - 5.76
-     - 43.546
+     - 9
+     - 4.32
+     - 32.659
    * - ``hvst_c3_1``
      - 3
      - 10
-     - 15
-     - 7.20
-     - 54.432
+     - 11
+     - 5.28
+     - 39.917
    * - ``hvst_g2_1``
      - 2
      - 12
@@ -53,9 +54,9 @@ so far are those of the specification rows at the end of this page.
    * - ``hvst_gm9_1``
      - 9
      - 22
-     - 24
-     - 11.52
-     - 87.091
+     - 23
+     - 11.04
+     - 83.462
 
 Every cell is 7.56 um high. The areas are the figures of ``signoff run
 signoff/hvst.toml``. The transistor counts are those of ``make count``, which
@@ -89,7 +90,7 @@ disagree, and the output inverter drives Y from ``x``.
      - 0.96
    * - Y
      - output
-     - 4.80
+     - 3.84
    * - VDD, VSS
      - inout
      - rails
@@ -125,12 +126,12 @@ disagree, and the output inverter drives Y from ``x``.
      - input stack
    * - ``XMNW``
      - nMOS
-     - 0.3 / 1.7
+     - 0.3 / 0.53
      - x, Y, VSS
      - weak inverter
    * - ``XMPW``
      - pMOS
-     - 0.3 / 0.4
+     - 0.3 / 0.53
      - x, Y, VDD
      - weak inverter
    * - ``XMNO``
@@ -168,7 +169,7 @@ device in each stack.
      - 0.96
    * - Y
      - output
-     - 6.24
+     - 4.80
    * - VDD, VSS
      - inout
      - rails
@@ -214,12 +215,12 @@ device in each stack.
      - input stack
    * - ``XMNW``
      - nMOS
-     - 0.3 / 2.5
+     - 0.3 / 0.8
      - x, Y, VSS
      - weak inverter
    * - ``XMPW``
      - pMOS
-     - 0.3 / 0.45
+     - 0.3 / 0.8
      - x, Y, VDD
      - weak inverter
    * - ``XMNO``
@@ -477,34 +478,34 @@ device.
      - x (um)
    * - I1
      - input
-     - 2.40
+     - 1.92
    * - I2
      - input
-     - 3.36
+     - 2.88
    * - I3
      - input
-     - 4.32
+     - 3.84
    * - I4
      - input
-     - 5.28
+     - 4.32
    * - I5
      - input
-     - 6.24
+     - 5.28
    * - I6
      - input
-     - 6.72
+     - 6.24
    * - I7
      - input
-     - 7.68
+     - 7.20
    * - I8
      - input
-     - 8.16
+     - 7.68
    * - I9 (IN)
      - input
-     - 1.44
+     - 0.96
    * - Y
      - output
-     - 11.04
+     - 10.56
    * - VDD, VSS
      - inout
      - rails
@@ -540,12 +541,12 @@ device.
      - feedback
    * - ``XMNW``
      - nMOS
-     - 0.3 / 1.3
+     - 0.3 / 0.69
      - x, I9, VSS
      - weak inverter
    * - ``XMPW``
      - pMOS
-     - 0.3 / 0.4
+     - 0.635 / 0.4
      - x, I9, VDD
      - weak inverter
    * - ``XMNO``
@@ -585,10 +586,11 @@ Indication of the Self-Timed Circuits*, section III, in which one input
 device and the feedback device oppose the weak inverter.
 
 The row ``gm9_hold_k`` runs the same bench through ``python -m hvst.hold``
-at the two conditions that set K of the weak devices, fs at 3.0 V and -40 C
-and sf at 3.6 V and 125 C. The command takes signoff's model header, sets
-the MOS process, temperature and VDD of each condition, and prints both
-polarities of both conditions.
+at the conditions that set Kn,GM and Kp,GM, which it reads from
+``reports/sizing.csv`` (today fs at 3.0 V and 25 C, and sf at 3.6 V and
+125 C, :doc:`sizing`). The command takes signoff's model header, sets the hv
+library's process, the temperature and VDD of each condition, and prints
+both polarities of both conditions.
 
 .. list-table::
    :header-rows: 1
@@ -602,22 +604,22 @@ polarities of both conditions.
    * - ``c2_switch``
      - ``switch.sp``
      - at most 20 ns
-     - 0.13 to 0.35 ns
-     - 0.20 to 0.35 ns
+     - 0.12 to 0.45 ns
+     - 0.18 to 0.45 ns
    * - ``c3_switch``
      - ``switch.sp``
      - at most 20 ns
-     - 0.17 to 0.50 ns
-     - 0.25 to 0.50 ns
+     - 0.15 to 0.62 ns
+     - 0.22 to 0.62 ns
    * - ``gm9_hold``
      - ``hold.sp``
      - at most 10%
-     - 1.30 to 2.96%
-     - 1.54 to 2.96%
+     - 1.26 to 2.85%
+     - 1.49 to 2.85%
    * - ``gm9_hold_k``
      - ``hold.sp`` through ``hvst.hold``
      - at most 10%
-     - 1.43 to 2.21%
+     - 1.68 to 2.19%
      - not run, since the command sets its own conditions
 
 The first column of figures is the range of the values of each row in the

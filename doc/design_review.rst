@@ -31,20 +31,23 @@ First design review
        factor in its first lines. The spec rows run at -40 and 125 C at every
        corner. The order bench also runs at the two conditions that set K.
      - Partly. The spec rows run at -40 and 125 C at every corner
-       (``signoff/hvst.toml``). Open: the widening fault
-       (``plan:fault:gm9_weak_widened``), the sizing rerun in CI
-       (``plan:study:sizing``) and the order bench
-       (``plan:study:order_bench``).
+       (``signoff/hvst.toml``). The sweep of ``make sizing`` confirmed the
+       finding: Kn is set at fs and Kp at sf, and the slow corner's K is 11
+       to 24% lower (:doc:`sizing`). The fault ``gm9_weak_widened`` takes
+       the weak nMOS 1.31 times past the slow corner's critical L/W, and the
+       faults check of ``signoff run`` caught it by ``gm9_hold``. The stage
+       "sizing check" of ``make check`` reruns the conditions that set K and
+       the slow corner. Open: the order bench (``plan:study:order_bench``).
    * - R2
      - A fault's build step decides whether its patch reaches the layout that
        is judged. Without a build the old GDS is judged and the fault passes.
        With a full ``make`` each copy reroutes the block and reruns the study.
      - Both faults build only ``make build/gds/hvst_gm9_1.gds``.
-     - Partly. The first fault, ``gm9_weak_gate_on_i1``, has
-       ``build = "make build/gds/hvst_gm9_1.gds"`` in ``signoff/hvst.toml``,
-       and the faults check of ``signoff run`` passed in about 3 s with the
-       fault caught by lvs. Open: the widening fault
-       (``plan:fault:gm9_weak_widened``).
+     - All three faults of ``signoff/hvst.toml`` (``gm9_weak_gate_on_i1``,
+       ``gm9_weak_past_fs_bound`` and ``gm9_weak_widened``) have
+       ``build = "make build/gds/hvst_gm9_1.gds"``. In the last ``signoff
+       run`` the faults check passed in 55 s, with the faults caught by lvs,
+       ``gm9_hold_k`` and ``gm9_hold``.
    * - R3
      - With the kit's ``.spiceinit`` alone each ngspice run keeps two threads
        busy, so parallel runs on every core take about 2.5 times their
@@ -93,7 +96,12 @@ First design review
      - Below L/W = Lmin/0.3 the sweep varies W at the least L, above it L at
        W 0.3 um, within the model range. Both ends are simulated first, and a
        bracket without a failure inside it is an error.
-     - Open (``plan:study:sizing``).
+     - ``tests/test_sizing.py``: a bracket that holds at its low end and one
+       that fails at its high end are errors that name the cell, polarity
+       and condition, and the sizes at both ends and at the corner of the
+       path stay inside the model range. In the full sweep every one of the
+       540 brackets was sound, and the weak pMOS of ``hvst_gm9_1`` came out
+       critical at W 0.96 um and L 0.4 um at sf, 3.6 V, 125 C.
    * - R8
      - The charge drawn with IN first grew with the bench's input spacing
        (0.54 pC per ns at typical, against about 0.1 pC for the cell's own
@@ -138,11 +146,14 @@ A second design review of the changed architecture raised two cases.
      - CI runs the 100 ns hold on the extracted ``hvst_gm9_1`` at both
        conditions that set K, in both polarities, and fails any cell whose
        schematic L/W keeps less than the margin of 1.5 over the derived K.
-     - Fixed in part. The spec row ``gm9_hold_k`` runs the hold on the
-       extracted ``hvst_gm9_1`` at fs, 3.0 V, -40 C and sf, 3.6 V, 125 C in
-       both polarities, and the fault ``gm9_weak_past_fs_bound`` must fail
-       it. The margin check needs the derived K and stays open
-       (``plan:study:sizing_margin``).
+     - Fixed. The spec row ``gm9_hold_k`` runs the hold on the extracted
+       ``hvst_gm9_1`` in both polarities at the conditions that set Kn,GM and
+       Kp,GM, read from ``reports/sizing.csv`` (fs, 3.0 V, 25 C and sf,
+       3.6 V, 125 C), and the fault ``gm9_weak_past_fs_bound``, just past
+       the derived bound, must fail it. The stage "sizing check" of ``make
+       check`` fails any of the three cells whose weak L/W keeps less than
+       1.5 times the bound, or whose weak device lies off the sweep path
+       (``tests/test_sizing.py`` holds a margin of 1.49 and 1.5 to it).
 
 Case 1 held for one extracted ``hvst_gm9_1`` at tt, 3.3 V and 25 C, with
 10 fF on Y, in one-off ngspice runs of a rising transition that are not kept

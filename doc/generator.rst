@@ -161,7 +161,7 @@ inverter::
    n: VSS XMNW x XMN1 n XMN2 x ... XMN7 n XMN8 x | n XMNF VSS XMNO Y
    p: VDD XMPW x XMP1 p XMP2 x ... XMP7 p XMP8 x | p XMPF VDD XMPO Y
 
-Its five ``x`` columns have risers on Metal2 tracks 4, 8, 12, 15 and 18. The
+Its five ``x`` columns have risers on Metal2 tracks 3, 7, 10, 14 and 17. The
 inputs take short trunks on Metal1 track 7 (I1, I3, I5, I7 and Y) or track 9
 (I2, I4, I6, I8 and I9).
 
@@ -250,6 +250,10 @@ The generator writes a GDS only when these checks pass. Otherwise it prints
        row, a gate's neighbours are not its drain and source, a MOS is placed
        other than exactly once, a diffusion has no gate beside it, or the
        schematic of a logic cell holds a device other than a MOS
+   * - drawing grid
+     - a MOS has a W that is not a multiple of 0.005 um, or an L that is not
+       a multiple of 0.01 um (a gate is centred in its column, so half of
+       its length must also lie on the grid)
    * - width
      - the recipe gives fewer sites than the slots need
    * - wiring

@@ -116,8 +116,9 @@ Every cell has VDD and VSS on its Metal1 rails.
      - 0
      - not yet
 
-Every built cell has a schematic, a recipe and a GDS. The device sizes of the
-built cells are provisional until the sizing study (:doc:`study`). A site is
+Every built cell has a schematic, a recipe and a GDS. The weak inverters of
+``hvst_c2_1``, ``hvst_c3_1`` and ``hvst_gm9_1`` are sized by the sizing study
+(:doc:`sizing`). A site is
 0.48 x 7.56 um. ``signoff run`` gives the area of every built cell, 7.2576 um²
 for ``hvst_tap_1`` and those of the central cells in :doc:`cells`.
 
@@ -228,6 +229,15 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
        extract`` into ``build/extracted/``
    * - ``make count``
      - extracts the central cells and runs the transistor-count check
+   * - ``make sizing``
+     - runs the full sizing sweep (about 13 minutes on 8 cores) into
+       ``reports/sizing.csv`` and ``reports/sizing_summary.csv``
+   * - ``make sizing-summary``
+     - writes ``reports/sizing_summary.csv`` from the sizing table and the
+       schematics
+   * - ``make sizing-check``
+     - checks the weak devices' margins and reruns the conditions that set
+       K (:doc:`sizing`)
    * - ``make check``
      - runs the stages below and prints each stage's time
    * - ``make signoff``
@@ -385,10 +395,10 @@ cell's GDS with ``make build/gds/hvst_gm9_1.gds``, and requires lvs to fail.
 In the last run lvs found that port I1 also has the weak inverter's gates and
 that port I9 lacks them. The fault
 ``tests/faults/gm9_weak_past_fs_bound.patch`` widens the weak nMOS of
-``hvst_gm9_1`` in its schematic to 0.65 um, which holds at every corner and
-flips Y at fs, 3.0 V, -40 C, and requires ``gm9_hold_k`` to fail. The plan's
-widening fault, set 1.3 times past the slow corner's critical L/W, comes with
-the sizing study (``plan:fault:gm9_weak_widened``). The next release adds
+``hvst_gm9_1`` in its schematic just past the derived bound, and requires
+``gm9_hold_k`` to fail. The fault ``tests/faults/gm9_weak_widened.patch``
+widens it 1.31 times past the slow corner's own critical L/W, and requires
+``gm9_hold`` to fail (:doc:`sizing`). The next release adds
 ``hvst_gm16_1`` and ``hvst_gm27_1``, a temperature sweep from -63 to 127 C,
 and indication trees for a dual-rail adder.
 
@@ -400,4 +410,5 @@ and indication trees for a dual-rail adder.
    row_template
    generator
    study
+   sizing
    design_review

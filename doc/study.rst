@@ -1,8 +1,8 @@
 Study
 =====
 
-Of the study described on this page only the hold at the conditions that set
-K is built. Every other part is not built yet and stands as a row in
+Of the study described on this page the sizing study is built. The order
+bench and the ring study are not built yet and stand as rows in
 ``signoff/pending``.
 
 The study asks which of three indication topologies, a tree of C-elements, a
@@ -13,52 +13,11 @@ follows *Advanced Indication of the Self-Timed Circuits*, sections III and IV.
 Sizing
 ------
 
-Inequalities (1) and (2) of *Advanced Indication of the Self-Timed Circuits*,
-section III, bound the weak inverter of the multi-input H-trigger and of the
-C-element against the devices that oppose it. Their coefficients (Kp,GM 0.9,
-Kn,GM 6.4, Kp,C 0.7, Kn,C 8.1) were fitted to a 65 nm process. The sizing
-study refits them for sg13_hv (``plan:study:sizing``). Until then the device
-sizes of the built cells are provisional. The weak inverters of ``hvst_c2_1``
-and ``hvst_c3_1`` meet inequality (2), and that of ``hvst_gm9_1`` meets
-inequality (1), with the 65 nm coefficients and a margin of 1.5
-(:doc:`cells`).
-
-For each of ``hvst_c2_1``, ``hvst_c3_1`` and ``hvst_gm9_1`` and for each
-polarity, the weak device's L/W will be swept at fixed opposing devices until
-the cell fails.
-
-* A C-element fails when the last input cannot move ``x`` past the output
-  inverter's threshold within 20 ns.
-* A multi-input H-trigger fails when, with IN switched and I1 still opposite,
-  Y leaves its rail by more than 10% within 100 ns.
-
-K is the critical weak L/W over the sum of the opposing L/W. The sweep will
-stay inside the range of the hv models (W from 0.3 to 10 um, L from 0.45 um for
-nMOS and 0.40 um for pMOS up to 10 um). Below L/W = Lmin/0.3 it will vary W
-at the least L, and above it L at W = 0.3 um. Both ends of the bracket will be
-simulated first, and a bracket without a failure inside it, or with failure at
-both ends, will stop the study with an error. Bisection will end after a fixed
-count of steps.
-
-The full sweep will cover tt, ss, ff, sf and fs of ``cornerMOShv``, VDD of
-3.0, 3.3 and 3.6 V, and -40, 25 and 125 C, at two sizes of the opposing
-devices so that a dependence of K on size shows. It will run under ``make
-sizing``, outside CI, and ``reports/sizing.csv`` will keep K per condition, the derived K beside the
-paper's, the critical size at the slow corner, and each cell's margin,
-together with the command and commit that made it. The derived K will be the
-largest over all conditions. In the runs of the first design review
-(:doc:`design_review`, R1) the largest K came from fs at 3.0 V and -40 C for
-the weak nMOS and from sf at 3.6 V and 125 C for the weak pMOS, not from the
-slow corner. Cell sizes will then meet the inequalities with the derived K
-and a margin of 1.5 in L/W.
-
-CI will rerun the conditions that set K and the slow corner, and will fail if
-they move by more than 5% from the committed table. CI will also fail any cell
-whose schematic L/W keeps less than the margin of 1.5 over the derived K
-(``plan:study:sizing_margin``). Neither check is built yet. The 100 ns hold on the extracted
-``hvst_gm9_1`` at both conditions that set K, in both polarities, is built
-already as the spec row ``gm9_hold_k`` (:doc:`cells`). Until the study
-exists, its conditions are the ones that the first design review found.
+The sizing study refits the coefficients of inequalities (1) and (2) of
+*Advanced Indication of the Self-Timed Circuits*, section III, for sg13_hv,
+sizes the weak inverters of ``hvst_c2_1``, ``hvst_c3_1`` and ``hvst_gm9_1``
+from them, and holds the cells to them in CI. It is described with its
+results in :doc:`sizing`.
 
 Switching order
 ---------------

@@ -3,17 +3,10 @@ import re
 import sys
 from pathlib import Path
 
-from hvst import kit, ngspice
+from hvst import kit, ngspice, sizing
 
-# the conditions that set K of the weak nMOS and the weak pMOS in the design
-# review; the sizing study will supply them from reports/sizing.csv
-CONDITIONS = (
-    ("fs_3p00V_m40C", "fs", 3.0, -40),
-    ("sf_3p60V_125C", "sf", 3.6, 125),
-)
 BENCH = Path("benches/hold.sp")
 FIGURE = "gm9_hold_pct"
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 HV_LIBRARY = re.compile(r"""^\.lib\s+("[^"]*"|'[^']*'|\S+)\s+(\S+)$""", re.IGNORECASE)
 
 
@@ -23,8 +16,8 @@ class HoldError(Exception):
 
 def header(text, process):
     # the cells hold hv devices only, so the hv line alone is set and counted
-    if process not in PROCESSES:
-        raise HoldError(f"unknown process '{process}', expected one of {', '.join(PROCESSES)}")
+    if process not in sizing.PROCESSES:
+        raise HoldError(f"unknown process '{process}', expected one of {', '.join(sizing.PROCESSES)}")
     lines, found = [], 0
     for line in text.splitlines():
         stripped = line.strip()
@@ -46,52 +39,42 @@ def hv_line(line, process):
     return f".lib {match.group(1)} mos_{process}"
 
 
-def body(text):
-    lines = text.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise HoldError(f"{BENCH}: no title line")
-    rest = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join(rest)
+def conditions(report=sizing.REPORT):
+    """The conditions that set K of the weak nMOS and pMOS of hvst_gm9_1, from the sizing table."""
+    return list(dict.fromkeys(sizing.k_conditions(sizing.read_report(report))))
 
 
-def deck(models, netlist, bench, process, vdd, temp):
+def deck(models, netlist, bench, condition):
     return "\n".join([
-        f"* hold of hvst_gm9_1 at {process}, {vdd} V, {temp} C",
-        header(models, process),
-        f".temp {temp}",
-        f".param vdd={vdd}",
+        f"* hold of hvst_gm9_1 at {condition.process}, {condition.vdd:g} V, {condition.temp} C",
+        header(models, condition.process),
+        f".temp {condition.temp}",
+        f".param vdd={condition.vdd:g}",
         f".include {netlist}",
-        body(bench),
+        ngspice.body(bench, str(BENCH)),
         ".end",
         "",
     ])
 
 
 def figures(output, name):
-    values = []
-    for line in output.splitlines():
-        match = re.match(rf"^\s*{re.escape(FIGURE)}\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values.append(float(match.group(1)))
-            except ValueError:
-                raise HoldError(f"{name}: unreadable figure '{line.strip()}'") from None
+    values = ngspice.values(output, FIGURE, name)
     if len(values) != 2:
         raise HoldError(f"{name}: expected two '{FIGURE} = number' lines, found {len(values)}")
     return values
 
 
-def run(models, netlist, folder):
+def run(models, netlist, folder, chosen):
     bench = kit.read_text(BENCH, HoldError, "bench")
     results = []
-    for name, process, vdd, temp in CONDITIONS:
-        work = ngspice.run_folder(Path(folder) / name)
+    for condition in chosen:
+        work = ngspice.run_folder(Path(folder) / condition.name)
         path = work / "hold.sp"
-        path.write_text(deck(models, netlist, bench, process, vdd, temp))
+        path.write_text(deck(models, netlist, bench, condition))
         output = ngspice.run(path, work)
         (work / "run.out").write_text(output)
-        for value in figures(output, name):
-            results.append((name, value))
+        for value in figures(output, condition.name):
+            results.append((condition.name, value))
     return results
 
 
@@ -100,11 +83,11 @@ def main():
         models = kit.read_text(os.environ["SIGNOFF_HEADER"], HoldError, "model header")
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        results = run(models, netlist, folder)
+        results = run(models, netlist, folder, conditions())
     except KeyError as error:
         print(f"error: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (OSError, HoldError, kit.KitError, ngspice.NgspiceError) as error:
+    except (OSError, HoldError, sizing.SizingError, kit.KitError, ngspice.NgspiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in results:

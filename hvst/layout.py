@@ -111,6 +111,15 @@ class Cell:
         for device in self.circuit.mos():
             if placed.count(device.name) != 1:
                 raise LayoutError(f"{self.name}: {device.name} is placed {placed.count(device.name)} times")
+            self.check_grid(device)
+
+    def check_grid(self, device):
+        # a gate is centred in its column, so its length must split in two on the grid
+        grid = self.template.grid
+        for name, value, step in (("W", device.w, grid), ("L", device.l, 2 * grid)):
+            if not math.isclose(value / step, round(value / step), abs_tol=1e-6):
+                raise LayoutError(f"{self.name}: {device.name} has {name} {value:g} um, not a multiple of "
+                                  f"{step:g} um, so it would leave the {grid:g} um drawing grid")
 
     def contacted(self, net):
         diffusions = [item for slot in self.slots if slot.kind == "diffusion" for item in slot.items.values()]

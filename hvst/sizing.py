@@ -416,6 +416,39 @@ def margin_holds(value):
     return value >= MARGIN - 1e-9
 
 
+@dataclass(frozen=True)
+class Margin:
+    cell: str
+    polarity: str
+    width: float
+    length: float
+    k: float
+    opposing_sum: float
+
+    @property
+    def ratio(self):
+        return self.length / self.width
+
+    @property
+    def value(self):
+        return margin(self.ratio, self.k, self.opposing_sum)
+
+    @property
+    def on_path(self):
+        return on_path(self.width, self.length, self.polarity)
+
+    @property
+    def holds(self):
+        return margin_holds(self.value) and self.on_path
+
+
+def on_path(width, length, polarity):
+    # K was measured only where the sweep went, and a device of the same L/W
+    # that is both wider and longer can be stronger
+    least_w = WIDTH_RANGE[0]
+    return math.isclose(width, least_w, abs_tol=1e-9) or math.isclose(length, LENGTH_MIN[polarity], abs_tol=1e-9)
+
+
 def margins(rows, schematics="cells"):
     found = []
     best = derived(rows)
@@ -424,10 +457,9 @@ def margins(rows, schematics="cells"):
         for polarity in POLARITIES:
             if (cell.topology, polarity) not in best:
                 raise SizingError(f"no K for {cell.topology} {polarity} in the sizing table")
-            k = best[(cell.topology, polarity)].k
             weak = devices(circuit, [WEAK[polarity]])[0]
-            found.append((cell.name, polarity, ratio(weak), k, opposing_sum(circuit, polarity),
-                          margin(ratio(weak), k, opposing_sum(circuit, polarity))))
+            found.append(Margin(cell.name, polarity, weak.w, weak.l, best[(cell.topology, polarity)].k,
+                                opposing_sum(circuit, polarity)))
     return found
 
 
@@ -472,10 +504,11 @@ def summary(rows, schematics="cells"):
         lines.append(",".join([f'"{name}"', number(row.k), f"{PAPER[(kind, polarity)]:g}", row.cell,
                                f"{row.condition.name} x{row.scale}", number(min(ratios)), number(max(ratios))]))
     lines += ["", "cell,polarity,weak_ratio,derived_k,opposing_sum,bound_ratio,margin,slow_critical_ratio"]
-    for name, polarity, weak, k, total, value in margins(rows, schematics):
-        slow_row = next(r for r in slow if r.cell == name and r.polarity == polarity)
-        lines.append(",".join([name, polarity, number(weak), number(k), number(total), number(k * total),
-                               f"{value:.3f}", number(slow_row.critical_ratio)]))
+    for entry in margins(rows, schematics):
+        slow_row = next(r for r in slow if r.cell == entry.cell and r.polarity == entry.polarity)
+        lines.append(",".join([entry.cell, entry.polarity, number(entry.ratio), number(entry.k),
+                               number(entry.opposing_sum), number(entry.k * entry.opposing_sum),
+                               f"{entry.value:.3f}", number(slow_row.critical_ratio)]))
     return "\n".join(lines) + "\n"
 
 
@@ -530,11 +563,17 @@ def check(args):
     rows = read_report(args.report)
     failures = []
 
-    for name, polarity, weak, k, total, value in margins(rows):
-        verdict = "ok" if margin_holds(value) else f"below {MARGIN}"
-        print(f"margin {name} {polarity}: L/W {weak:.4g} over K {k:.4g} x {total:.4g} = {value:.3f} ({verdict})")
-        if not margin_holds(value):
-            failures.append(f"{name} weak {polarity}MOS keeps a margin of {value:.3f}, less than {MARGIN}")
+    for entry in margins(rows):
+        verdict = "ok" if entry.holds else "below the margin" if entry.on_path else "off the sweep path"
+        print(f"margin {entry.cell} {entry.polarity}: L/W {entry.ratio:.4g} over K {entry.k:.4g} x "
+              f"{entry.opposing_sum:.4g} = {entry.value:.3f} ({verdict})")
+        if not margin_holds(entry.value):
+            failures.append(f"{entry.cell} weak {entry.polarity}MOS keeps a margin of {entry.value:.3f}, "
+                            f"less than {MARGIN}")
+        if not entry.on_path:
+            failures.append(f"{entry.cell} weak {entry.polarity}MOS at W {entry.width:g} um, L {entry.length:g} um "
+                            f"lies off the sweep path (W {WIDTH_RANGE[0]:g} um or L {LENGTH_MIN[entry.polarity]:g} um), "
+                            "where K was not measured")
 
     committed = {(r.cell, r.polarity, r.condition, r.scale): r for r in rows}
     for row in run_jobs(rerun_jobs(rows), Path(args.folder) / "rerun"):

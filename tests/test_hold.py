@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hvst import hold, kit, ngspice
+from hvst import hold, kit, ngspice, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = kit.root() / "libs.tech/ngspice/models"
@@ -51,22 +51,54 @@ def test_header_drops_the_corners_temperature_and_supply():
     assert ".temp" not in text and ".param vdd" not in text
 
 
+FS = sizing.Condition("fs", 3.0, -40)
+SF = sizing.Condition("sf", 3.6, 125)
+
+
 def test_deck_sets_each_condition():
     bench = (ROOT / hold.BENCH).read_text()
-    for name, process, vdd, temp in hold.CONDITIONS:
-        text = hold.deck(HEADER, "/x/cells.spice", bench, process, vdd, temp)
-        assert f".temp {temp}\n" in text and f".param vdd={vdd}\n" in text
+    for condition in (FS, SF):
+        text = hold.deck(HEADER, "/x/cells.spice", bench, condition)
+        assert f".temp {condition.temp}\n" in text and f".param vdd={condition.vdd:g}\n" in text
+        assert f"cornerMOShv.lib mos_{condition.process}\n" in text
         assert text.count(".end\n") == 1 and text.rstrip().endswith(".end")
         assert text.splitlines()[0].startswith("* hold of hvst_gm9_1")
 
 
-def test_conditions_are_the_two_that_set_k():
-    assert [(p, v, t) for _, p, v, t in hold.CONDITIONS] == [("fs", 3.0, -40), ("sf", 3.6, 125)]
+def gm9_table(tmp_path, critical):
+    lines = ["# generated for the tests", ",".join(sizing.COLUMNS)]
+    for job in sizing.sweep_jobs():
+        value = critical.get((job.cell, job.polarity, job.condition), 1.0)
+        lines.append(",".join([job.cell, job.polarity, job.condition.process, f"{job.condition.vdd:g}",
+                               str(job.condition.temp), str(job.scale), f"{value:g}", "0.9", f"{value / 0.9:g}"]))
+    path = tmp_path / "sizing.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_conditions_are_those_that_set_k_in_the_table(tmp_path):
+    path = gm9_table(tmp_path, {("hvst_gm9_1", "n", SF): 2.0, ("hvst_gm9_1", "p", FS): 1.5,
+                                ("hvst_c2_1", "n", sizing.SLOW): 3.0})
+    assert hold.conditions(path) == [SF, FS]
+
+
+def test_one_condition_that_sets_both_is_run_once(tmp_path):
+    path = gm9_table(tmp_path, {("hvst_gm9_1", "n", FS): 2.0, ("hvst_gm9_1", "p", FS): 1.5})
+    assert hold.conditions(path) == [FS]
+
+
+def test_conditions_of_a_missing_table_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read sizing table"):
+        hold.conditions(tmp_path / "none.csv")
+
+
+def test_committed_table_gives_two_conditions():
+    assert 1 <= len(hold.conditions()) <= 2
 
 
 def test_bench_without_title_fails():
-    with pytest.raises(hold.HoldError, match="title"):
-        hold.body("V1 a 0 1\n.end\n")
+    with pytest.raises(ngspice.NgspiceError, match="title"):
+        ngspice.body("V1 a 0 1\n.end\n", "bench")
 
 
 @pytest.mark.parametrize("output, message", [
@@ -76,7 +108,7 @@ def test_bench_without_title_fails():
     ("", "found 0"),
 ])
 def test_missing_or_garbled_figures_fail(output, message):
-    with pytest.raises(hold.HoldError, match=message):
+    with pytest.raises((hold.HoldError, ngspice.NgspiceError), match=message):
         hold.figures(output, "fs_3p00V_m40C")
 
 
@@ -108,7 +140,7 @@ def test_hold_agrees_with_the_same_bench_run_by_signoff(tmp_path):
     folder = tmp_path / "ss_3p00V_125C"
     ngspice.run_folder(folder)
     deck = folder / "hold.sp"
-    deck.write_text(hold.deck(HEADER, netlist, bench, "ss", 3.0, 125))
+    deck.write_text(hold.deck(HEADER, netlist, bench, sizing.SLOW))
     ours = sorted(hold.figures(ngspice.run(deck, folder), "ss"))
     assert ours[0] == pytest.approx(low, rel=0.05)
     assert ours[1] == pytest.approx(high, rel=0.05)

@@ -253,3 +253,23 @@ def test_corner_gap_equal_to_the_rule_passes_check_spacing():
 def test_corner_gap_a_grid_step_under_the_rule_is_refused():
     x, y = refused_near(two_nets("GatPoly", 1.15, 1.195), "GatPoly", 0.25)
     assert 1 <= x <= 1.15 and 1 <= y <= 1.195
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XMN Y A VSS VSS sg13_hv_nmos w=1u l=0.455u", "XMN has L 0.455 um, not a multiple of 0.01 um"),
+    ("XMN Y A VSS VSS sg13_hv_nmos w=1.002u l=0.45u", "XMN has W 1.002 um, not a multiple of 0.005 um"),
+])
+def test_device_off_the_drawing_grid_is_refused(tmp_path, line, message):
+    text = (CASES / "inverter.spice").read_text().replace("XMN Y A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1", line)
+    path = tmp_path / "inverter.spice"
+    path.write_text(text)
+    with pytest.raises(layout.LayoutError, match=re.escape(f"inverter: {message}")):
+        generate_case("inverter", schematic_path=path)
+
+
+def test_device_length_on_twice_the_grid_is_drawn(tmp_path):
+    text = (CASES / "inverter.spice").read_text().replace("l=0.45u ng=1 m=1\nXMP", "l=0.46u ng=1 m=1\nXMP")
+    path = tmp_path / "inverter.spice"
+    path.write_text(text)
+    assert "l=0.46u" in text
+    generate_case("inverter", schematic_path=path)

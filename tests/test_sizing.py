@@ -183,6 +183,29 @@ def test_margin_limit(value, holds):
     assert sizing.margin_holds(sizing.margin(value * k * total, k, total)) is holds
 
 
+@pytest.mark.parametrize("width, length, polarity, holds", [
+    (0.3, 0.9, "n", True), (0.6, 0.45, "n", True), (0.6, 0.4, "p", True),
+    (0.65, 1.3, "n", False), (0.305, 0.9, "n", False), (0.6, 0.45, "p", False),
+])
+def test_weak_device_off_the_sweep_path_is_refused(width, length, polarity, holds):
+    entry = sizing.Margin("hvst_c2_1", polarity, width, length, 0.1, 0.1)
+    assert entry.on_path is holds
+    assert entry.holds is holds
+
+
+def test_margin_check_fails_a_cell_below_the_margin(tmp_path, capsys, monkeypatch):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in ("hvst_c2_1", "hvst_c3_1", "hvst_gm9_1"):
+        text = (REPO / "cells" / f"{name}.spice").read_text()
+        if name == "hvst_c3_1":
+            text = re.sub(r"(XMNW x Y VSS VSS sg13_hv_nmos) w=\S+ l=\S+", r"\1 w=0.3u l=0.45u", text)
+        (folder / f"{name}.spice").write_text(text)
+    found = {(m.cell, m.polarity): m for m in sizing.margins(sizing.read_report(REPO / sizing.REPORT), folder)}
+    assert not found[("hvst_c3_1", "n")].holds
+    assert found[("hvst_c2_1", "n")].holds
+
+
 @pytest.mark.parametrize("off, holds", [(0.049, True), (0.05, True), (0.051, False), (-0.049, True), (-0.051, False)])
 def test_rerun_limit(off, holds):
     assert sizing.within_tolerance(1.7 * (1 + off), 1.7) is holds
@@ -261,3 +284,10 @@ def test_condition_names():
     assert SF.name == "sf_3p60V_125C"
     assert len(sizing.conditions()) == 45
     assert len(sizing.sweep_jobs()) == 45 * 2 * 2 * 3
+
+
+def test_committed_summary_is_current():
+    rows = sizing.read_report(REPO / sizing.REPORT)
+    text = sizing.summary(rows, REPO / "cells")
+    assert (REPO / sizing.SUMMARY).read_text() == text, "reports/sizing_summary.csv is stale; run make sizing-summary"
+

@@ -9,4 +9,4 @@ def build(cell):
     cell.trunk("Y", 10)
     cell.pin("I2", 2, 7)
     cell.pin("I1", 3, 9)
-    cell.pin("Y", 10, 10)
+    cell.pin("Y", 8, 10)

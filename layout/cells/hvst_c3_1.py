@@ -11,4 +11,4 @@ def build(cell):
     cell.pin("I3", 2, 7)
     cell.pin("I2", 3, 9)
     cell.pin("I1", 4, 7)
-    cell.pin("Y", 13, 10)
+    cell.pin("Y", 10, 10)

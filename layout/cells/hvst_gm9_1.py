@@ -1,8 +1,8 @@
 TRACKS = {"I1": 7, "I2": 9, "I3": 7, "I4": 9, "I5": 7, "I6": 9, "I7": 7, "I8": 9, "I9": 9, "Y": 7}
-PINS = {"I9": 3, "I1": 5, "I2": 7, "I3": 9, "I4": 11, "I5": 13, "I6": 14, "I7": 16, "I8": 17, "Y": 23}
+PINS = {"I9": 2, "I1": 4, "I2": 6, "I3": 8, "I4": 9, "I5": 11, "I6": 13, "I7": 15, "I8": 16, "Y": 22}
 
 # Metal2 risers beside the x columns, which interleave with n and p
-RISERS = {2: 4, 6: 8, 10: 12, 14: 15, 18: 18}
+RISERS = {2: 3, 6: 7, 10: 10, 14: 14, 18: 17}
 
 
 def build(cell):

@@ -1,0 +1,273 @@
+Sizing
+======
+
+The semi-static C-elements (``hvst_c2_1``, ``hvst_c3_1``) and the
+multi-input H-trigger (``hvst_gm9_1``) hold their state on ``x`` with a weak
+inverter that other devices must be able to overcome. *Advanced Indication of
+the Self-Timed Circuits*, section III, bounds the weak devices by inequality
+(1) for the multi-input H-trigger and inequality (2) for the C-element:
+
+* L/W of the weak pMOS is at least Kp times the sum of L/W of the nMOS that
+  oppose it,
+* L/W of the weak nMOS is at least Kn times the sum of L/W of the pMOS that
+  oppose it.
+
+In a C-element the opposing devices are the input stack of the other type.
+In the multi-input H-trigger they are one input device (I1) and the feedback
+device in series with it, because one input that still agrees with the stored
+state is enough to hold it. The paper's coefficients (Kp,C 0.7, Kn,C 8.1,
+Kp,GM 0.9, Kn,GM 6.4) were fitted to a 65 nm process. The sizing study
+refits them for ``sg13_hv_nmos`` and ``sg13_hv_pmos``, and the weak devices
+are sized from the result with a margin of 1.5 in L/W.
+
+Method
+------
+
+``python -m hvst.sizing`` finds, for each cell, polarity and condition, the
+critical L/W of the weak device, below which the cell fails. The opposing
+devices keep their schematic sizes (or twice their W, see below), and every
+other device is as drawn. K is the critical L/W over the sum of the opposing
+L/W.
+
+A run starts from the stored state, set with ``.ic`` on ``x`` and Y, with
+every input agreeing with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 62
+
+   * - Topology
+     - Bench
+     - The cell fails when
+   * - C
+     - ``benches/sizing_c.sp``
+     - all inputs but the last move at 1 ns and the last (the stack device
+       at the rail) at 2 ns, and ``x`` has not passed the output inverter's
+       threshold 20 ns later. The threshold is the voltage of a replica of
+       the output inverter with its gate on its drain.
+   * - GM
+     - ``benches/sizing_gm.sp``
+     - I2 to I8 and IN move at 1 ns while I1 stays opposite, and Y leaves its
+       rail by more than 10% of VDD within the next 100 ns.
+
+Y is loaded with 10 fF. The weak pMOS of a C-element is judged with the
+inputs rising, its weak nMOS with the inputs falling. The weak pMOS of the
+multi-input H-trigger is judged with Y high and IN falling, its weak nMOS
+with Y low and IN rising.
+
+The sweep stays inside the range of the hv models (W from 0.3 to 10 um, L
+from 0.45 um for the nMOS and 0.40 um for the pMOS, up to 10 um). Below
+L/W = Lmin/0.3 the width moves at the least length, and above it the length
+moves at W 0.3 um. The bracket runs from Lmin/10 to 10/0.3. Both of its ends
+are simulated first, and a bracket that holds at its low end, or fails at its
+high end, stops the study with an error that names the cell, polarity and
+condition. Ten bisection steps in log(L/W) follow, so that the bracket ends
+about 0.65% wide, and the critical L/W is its geometric mean.
+
+The full sweep, ``make sizing``, covers tt, ss, ff, sf and fs of
+``cornerMOShv``, VDD of 3.0, 3.3 and 3.6 V, and -40, 25 and 125 C, for each
+of the three cells and both polarities, at the opposing devices' own W and at
+twice it: 540 bisections of 12 runs, 6,480 ngspice runs in all. Each
+bisection has its own run folder with the kit's ``.spiceinit`` and
+``set num_threads=1``, and as many run at once as the machine has cores. On
+8 cores the sweep took about 13 minutes. It writes ``reports/sizing.csv``, one
+row per cell, polarity, condition and size, whose first lines name the
+command and the commit that made it, and ``make sizing-summary`` derives
+``reports/sizing_summary.csv`` from it and the schematics.
+
+Derived coefficients
+--------------------
+
+The derived K of each coefficient is the largest over all conditions, both
+cells of a topology and both sizes. The figures below are from
+``reports/sizing.csv``, made by ``make sizing``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 24 38
+
+   * - Coefficient
+     - Derived
+     - Paper
+     - Set by
+     - Critical L/W at the slow corner (ss, 3.0 V, 125 C)
+   * - Kn,C
+     - 2.61
+     - 8.1
+     - ``hvst_c3_1``, fs, 3.0 V, -40 C
+     - 0.974 (``hvst_c2_1``), 1.52 (``hvst_c3_1``)
+   * - Kp,C
+     - 0.312
+     - 0.7
+     - ``hvst_c2_1``, sf, 3.6 V, 125 C
+     - 0.229 (``hvst_c2_1``), 0.322 (``hvst_c3_1``)
+   * - Kn,GM
+     - 3.38
+     - 6.4
+     - ``hvst_gm9_1``, fs, 3.0 V, 25 C
+     - 1.35
+   * - Kp,GM
+     - 0.465
+     - 0.9
+     - ``hvst_gm9_1``, sf, 3.6 V, 125 C
+     - 0.320
+
+As the design review expected, the weak nMOS is bound at fs and the weak pMOS
+at sf, not at the slow corner. At the slow corner K is 11 to 24% below the derived value. The
+weak nMOS of ``hvst_gm9_1`` has the same critical L/W (1.52) at fs, 3.0 V,
+25 C and at fs, 3.0 V, 125 C. The first of the two in the table's order is
+taken as the condition that sets Kn,GM.
+
+K does not depend on the size of the opposing devices. Over the 270 pairs of
+the sweep, K at twice the opposing W lies within -6.6% and +4.9% of K at the
+cell's own W, and each of the four largest values comes from the cell's own
+W.
+
+K holds only along the path that the sweep takes. A weak device of the same
+L/W that is both wider and longer than the path is stronger. In a run of
+``benches/hold.sp`` on the schematic netlist of ``hvst_gm9_1`` as first drawn,
+at fs, 3.0 V, -40 C, made while the study was built and not kept, a weak nMOS of
+W 0.65 um and L 1.3 um (L/W 2.0) flipped Y, while W 0.3 um and L 0.6 um (the
+same L/W) held. The sizing check therefore refuses a weak device that is off
+the path.
+
+Cell sizes
+----------
+
+Each weak device meets its inequality with the derived K and a margin of 1.5,
+at the least cell width. Where the bound lies below Lmin/0.3 the least device
+(W 0.3 um at Lmin) meets it already. Every length is a multiple of 0.01 um,
+because the generator centres each gate in its column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 20 14 12 26
+
+   * - Cell
+     - Device
+     - W / L (um)
+     - Bound L/W
+     - Margin
+     - Width (sites), before and after
+   * - ``hvst_c2_1``
+     - ``XMNW``
+     - 0.3 / 0.53
+     - 1.18
+     - 1.503
+     - 12, now 9
+   * - ``hvst_c2_1``
+     - ``XMPW``
+     - 0.3 / 0.53
+     - 0.280
+     - 6.301
+     -
+   * - ``hvst_c3_1``
+     - ``XMNW``
+     - 0.3 / 0.8
+     - 1.76
+     - 1.512
+     - 15, now 11
+   * - ``hvst_c3_1``
+     - ``XMPW``
+     - 0.3 / 0.8
+     - 0.421
+     - 6.340
+     -
+   * - ``hvst_gm9_1``
+     - ``XMNW``
+     - 0.3 / 0.69
+     - 1.52
+     - 1.513
+     - 24, now 23
+   * - ``hvst_gm9_1``
+     - ``XMPW``
+     - 0.635 / 0.4
+     - 0.419
+     - 1.505
+     -
+
+The two weak devices of a cell share one column, whose width is the longer
+gate. In the C-elements the weak nMOS sets it, and the weak pMOS is
+lengthened to the same L rather than left at W 0.3 um and L 0.4 um, both
+model limits. A weaker pMOS keeper only makes it easier for the nMOS stack to
+switch ``x``. The weak column now takes 0.53 of 4.32 um in ``hvst_c2_1``
+(12%, before 1.7 of 5.76 um) and 0.8 of 5.28 um in ``hvst_c3_1`` (15%, before
+2.5 of 7.2 um).
+
+In ``hvst_gm9_1`` the weak inverter alone moves ``x``, so both weak devices
+are kept as strong as the margin allows, and the weak pMOS is widened instead
+(W 0.635 um at L 0.4 um), which keeps it off the corner of the model range at
+no cost in width. In one-off runs on the schematic netlist at tt, 3.3 V,
+25 C, with all nine inputs switching together, 10 fF on Y and the weak nMOS
+at 0.3 / 0.685 um, Y fell 0.90 ns after the inputs with a weak pMOS of
+0.3 / 0.4 um, 1.31 ns with one of 0.3 / 0.685 um (lengthened to the column)
+and 0.55 ns with one of 0.64 / 0.4 um. The weak column takes 0.69 of 11.04 um
+(6%, before 1.3 of 11.52 um).
+
+The H-triggers (``hvst_g2_1``, ``hvst_g3_1``) need no such bound. Their
+keeper holds ``x`` through the feedback device in series with the keeper
+devices of the inputs, in parallel. When the last input arrives, every input
+disagrees with the stored state, so every keeper device of the holding path
+is off and nothing opposes the stack.
+
+Checks
+------
+
+``make sizing-check`` runs in ``make check`` as the stage "sizing check". It
+reads ``reports/sizing.csv``, which must hold every row of the sweep, and
+fails when:
+
+* a weak device of ``hvst_c2_1``, ``hvst_c3_1`` or ``hvst_gm9_1`` keeps less
+  than 1.5 times the bound, or lies off the sweep path (W above 0.3 um and L
+  above Lmin),
+* a critical L/W, simulated again at the condition that set its coefficient
+  and at the slow corner, moves more than 5% from the table (12 bisections,
+  144 runs),
+* the cross-check below falls outside its tolerance.
+
+On 8 cores the stage took 18 s, 1.6 core-minutes. In that run every critical
+L/W came out equal to the table's. The conditions that set Kn,GM and Kp,GM
+are also read from the table by ``python -m hvst.hold``, which runs the spec
+row ``gm9_hold_k`` (:doc:`cells`).
+
+The cross-check is a second simulation of the critical point, a DC operating
+point of the fight in ``hvst_c3_1`` at the condition that sets Kn,C
+(``benches/sizing_dc.sp``). Y is held at its old level by a source, so the
+loop is open, and ``x`` settles where the weak nMOS and the pMOS stack
+balance. At half the critical L/W ``x`` must lie at least 0.1 VDD below the
+output inverter's threshold, at twice it at least 0.1 VDD above, and at the
+critical L/W within 0.2 VDD of it. In the last run of the stage, at fs,
+3.0 V, -40 C, ``x`` lay 0.32 VDD below the threshold at half, 0.15 VDD below
+at the critical L/W, and 0.26 VDD above at twice. The open loop sits short of
+the threshold at the critical L/W, because with the loop closed Y starts to
+fall and weakens the weak nMOS before ``x`` reaches it. A critical L/W off by
+a factor of 2 in either direction would put the middle point 0.26 or
+0.32 VDD from the threshold and fail the check.
+
+Faults
+------
+
+Two faults of ``signoff/hvst.toml`` widen the weak nMOS of ``hvst_gm9_1`` in
+its schematic, along the sweep path (L 0.45 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 20 52
+
+   * - Fault
+     - W / L (um)
+     - Must fail
+   * - ``gm9_weak_past_fs_bound``
+     - 0.31 / 0.45
+     - ``gm9_hold_k``. L/W 1.45 is just past the critical 1.52 at fs,
+       3.0 V, 25 C, and above the slow corner's 1.35, so ``gm9_hold`` at
+       tt, ss and ff still holds.
+   * - ``gm9_weak_widened``
+     - 0.435 / 0.45
+     - ``gm9_hold``. L/W 1.03 is 1.31 times past the slow corner's own
+       critical L/W.
+
+In the last ``signoff run`` both were caught, with Y flipped (100%) in the
+failing row. In ``signoff sim signoff/hvst.toml hold`` runs on a copy of the
+project with ``gm9_weak_past_fs_bound`` applied, ``gm9_hold`` was met at all
+three corners at -40 and 125 C, at most 4.10% (slow corner, 125 C).
