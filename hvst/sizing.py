@@ -319,7 +319,8 @@ def run_jobs(jobs, folder, schematics="cells", out=sys.stdout):
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True).stdout
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git work tree)"
     return head + (" with uncommitted changes" if dirty.strip() else "")

@@ -1,0 +1,540 @@
+import argparse
+import itertools
+import math
+import re
+import sys
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from hvst import cells, kit, ngspice, schematic, sizing
+
+STEP = 1.0
+EDGE = 0.1
+SETTLE = 25.0
+HOLD = 100.0
+RECOVER = 5.0
+SWITCH_LIMIT = 20.0
+
+# largest time steps in ns: the peak supply current needs 20 ps, the orders
+# are judged on 0.1 ns, and a held vector moves nothing between its edges
+SUPPLY_STEP = 0.02
+ORDER_STEP = 0.1
+VECTOR_STEP = 5.0
+RAIL_SHARE = 0.1
+LIMITS = Path("signoff/hvst.limits.toml")
+BENCH = Path("benches/orders.sp")
+FIGHT_BENCH = Path("benches/orders_fight.sp")
+EXTRACTED = Path("build/extracted")
+REPORT = Path("reports/orders.csv")
+TYPICAL = "typ_3p30V_25C"
+COLUMNS = ("cell", "direction", "order", "charge_pC", "peak_uA", "fight_uA")
+SUPPLY_ORDERS = ("together", "in_first", "in_last")
+CHARGE_CELL = "hvst_c2_1"
+CHARGE_BAND = (0.8, 1.6)
+FIGHT_WINDOW = (0.6, 0.95)
+FIGHT_TOLERANCE = 0.2
+FIGHT_LEAST_UA = 1.0
+
+
+class OrdersError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    process: str
+    vdd: float
+    temp: int
+
+
+@dataclass(frozen=True)
+class Phase:
+    """Inputs switch at given times, and Y is expected at the end state after the last of them."""
+    label: str
+    start: float
+    switches: tuple
+    before: int
+    after: int
+    end: float
+
+    @property
+    def last(self):
+        return max(time for time, _, _ in self.switches)
+
+    @property
+    def moves(self):
+        return self.before != self.after
+
+
+# orders and phases
+
+def inputs(cell):
+    circuit = schematic.read(Path("cells") / f"{cell}.spice", cell)
+    return [port for port in circuit.ports if port not in cells.OUTPUTS and port not in cells.SUPPLIES]
+
+
+def orders(cell_inputs, topology):
+    """The input orders run in each direction."""
+    if topology == "GM":
+        last, others = cell_inputs[-1], cell_inputs[:-1]
+        found = []
+        for sequence in (others, others[::-1]):
+            for position in range(len(cell_inputs)):
+                found.append(tuple(sequence[:position]) + (last,) + tuple(sequence[position:]))
+        return found
+    return list(itertools.permutations(cell_inputs))
+
+
+def sequence(pairs, start=2.0, level=0):
+    """Phases one after the other, each with its direction and order."""
+    phases, time = [], start
+    for direction, order in pairs:
+        after = 1 if direction == "rise" else 0
+        if after == level:
+            raise OrdersError(f"a {direction} phase cannot follow a state of {level}")
+        switches = tuple((time + k * STEP, name, after) for k, name in enumerate(order))
+        end = time + (len(order) - 1) * STEP + SETTLE
+        phases.append(Phase(f"{direction} {' '.join(order)}", time, switches, level, after, end))
+        time, level = end, after
+    return phases
+
+
+def together(cell_inputs, direction, time, level):
+    after = 1 if direction == "rise" else 0
+    switches = tuple((time, name, after) for name in cell_inputs)
+    return Phase(f"{direction} together", time, switches, level, after, time + SETTLE)
+
+
+def order_phases(cell_inputs, topology):
+    pairs = []
+    found = orders(cell_inputs, topology)
+    for order in found:
+        pairs += [("rise", order), ("fall", order)]
+    return sequence(pairs)
+
+
+def vector_phases(cell_inputs, start=2.0):
+    """Every proper subset of the inputs switched at once from each stored state, held, and taken back."""
+    phases, time = [], start
+    count = len(cell_inputs)
+    for state in (0, 1):
+        if state == 1:
+            phase = together(cell_inputs, "rise", time, 0)
+            phases.append(phase)
+            time = phase.end
+        for mask in range(1, 2 ** count - 1):
+            chosen = [name for k, name in enumerate(cell_inputs) if mask >> k & 1]
+            away = tuple((time, name, 1 - state) for name in chosen)
+            back = tuple((time + HOLD, name, state) for name in chosen)
+            label = f"state {state}, {'+'.join(chosen)} switched"
+            phases.append(Phase(label, time, away + back, state, state, time + HOLD + RECOVER))
+            time += HOLD + RECOVER
+    return phases
+
+
+def supply_phases(cell_inputs):
+    """Together, IN first and IN last, each rising and then falling, for the supply figures."""
+    named = {"in_first": (cell_inputs[-1],) + tuple(cell_inputs[:-1]), "in_last": tuple(cell_inputs)}
+    phases, time, level = [], 2.0, 0
+    for name in SUPPLY_ORDERS:
+        for direction in ("rise", "fall"):
+            if name == "together":
+                phase = together(cell_inputs, direction, time, level)
+            else:
+                phase = sequence([(direction, named[name])], time, level)[0]
+            phase = Phase(f"{direction} {name}", phase.start, phase.switches, phase.before, phase.after, phase.end)
+            phases.append(phase)
+            time, level = phase.end, phase.after
+    return phases
+
+
+# decks
+
+def pwl(name, phases, vdd):
+    level = 0
+    points = [(0.0, 0.0)]
+    events = sorted((time, after) for phase in phases for time, input_name, after in phase.switches
+                    if input_name == name)
+    for time, after in events:
+        if after == level:
+            continue
+        points += [(time, level * vdd), (time + EDGE, after * vdd)]
+        level = after
+    text = " ".join(f"{time:.4f}n {value:g}" for time, value in points)
+    return f"V{name} {name} 0 PWL({text})"
+
+
+def deck(cell, condition, netlist, cell_inputs, phases, step):
+    bench = kit.read_text(BENCH, OrdersError, "bench")
+    stop = phases[-1].end
+    lines = [f"* orders of {cell} at {condition.name}", sizing.models(condition.process), f".temp {condition.temp}",
+             f".param vdd={condition.vdd:g}", f".include {netlist}",
+             f"XDUT {' '.join(cell_inputs)} Y VDD VSS {cell}"]
+    lines += [pwl(name, phases, condition.vdd) for name in cell_inputs]
+    lines += [f".tran {step:g}n {stop:.4f}n 0 {step:g}n", ngspice.body(bench, str(BENCH)), ".end", ""]
+    return "\n".join(lines)
+
+
+def fight_deck(cell, condition, netlist, cell_inputs, state):
+    bench = kit.read_text(FIGHT_BENCH, OrdersError, "bench")
+    vdd = condition.vdd
+    lines = [f"* static current of {cell} at {condition.name}, IN alone switched from state {state}",
+             sizing.models(condition.process), f".temp {condition.temp}", f".param vdd={vdd:g}",
+             f".include {netlist}", f"XDUT {' '.join(cell_inputs)} Y VDD VSS {cell}"]
+    for name in cell_inputs:
+        level = 1 - state if name == cell_inputs[-1] else state
+        lines.append(f"V{name} {name} 0 {level * vdd:g}")
+    lines += [f".nodeset v(xdut.x)={(1 - state) * vdd:g} v(Y)={state * vdd:g}", ngspice.body(bench, str(FIGHT_BENCH)),
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def read_waveform(path):
+    text = kit.read_text(path, OrdersError, "waveform")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or [word.lower() for word in lines[0]] != ["time", "v(y)", "i(vdd)"]:
+        raise OrdersError(f"{path}: no heading 'time v(y) i(vdd)'")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise OrdersError(f"{path}: line {number} is not three numbers") from None
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise OrdersError(f"{path}: line {number} is not three numbers")
+        rows.append(values)
+    if len(rows) < 2:
+        raise OrdersError(f"{path}: fewer than two time points")
+    times = [row[0] * 1e9 for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise OrdersError(f"{path}: time does not increase")
+    return times, [row[1] for row in rows], [-row[2] for row in rows]
+
+
+# judging
+
+def judge(phases, times, values, vdd):
+    """Problems of Y against the function: held before the last input, at 90% of the new rail within the limit."""
+    problems = []
+    if times[0] > phases[0].start or times[-1] < phases[-1].end - 1e-6:
+        return [f"the run covers {times[0]:g} to {times[-1]:g} ns, not {phases[0].start:g} to {phases[-1].end:g} ns"]
+    for phase in phases:
+        old, new = phase.before * vdd, phase.after * vdd
+        hold_end = phase.last if phase.moves else phase.end
+        window = [(t, y) for t, y in zip(times, values) if phase.start <= t <= hold_end]
+        worst = max((abs(y - old) for _, y in window), default=0.0)
+        if worst > RAIL_SHARE * vdd:
+            time = next(t for t, y in window if abs(y - old) == worst)
+            when = ", before the last input switched" if phase.moves else ""
+            problems.append(f"{phase.label}: Y left its rail by {100 * worst / vdd:.1f}% at {time:.2f} ns{when}")
+            continue
+        if not phase.moves:
+            continue
+        reached = crossing(times, values, phase.last, phase.end, new, vdd)
+        if reached is None:
+            problems.append(f"{phase.label}: Y never reached 90% of its new rail by {phase.end - phase.last:.1f} ns "
+                            "after the last input")
+        elif reached - phase.last > SWITCH_LIMIT:
+            problems.append(f"{phase.label}: Y reached 90% of its new rail {reached - phase.last:.2f} ns after the "
+                            f"last input, more than {SWITCH_LIMIT:g} ns")
+        else:
+            after = [abs(y - new) for t, y in zip(times, values) if reached < t <= phase.end]
+            if after and max(after) > RAIL_SHARE * vdd:
+                problems.append(f"{phase.label}: Y left its new rail by {100 * max(after) / vdd:.1f}% after it "
+                                "had switched")
+    return problems
+
+
+def crossing(times, values, start, end, target, vdd):
+    level = (1 - RAIL_SHARE) * vdd if target > 0 else RAIL_SHARE * vdd
+    rising = target > 0
+    previous = None
+    for t, y in zip(times, values):
+        if t < start:
+            previous = (t, y)
+            continue
+        if t > end:
+            return None
+        past = y >= level if rising else y <= level
+        if past:
+            if previous is None or previous[0] < start:
+                return t if previous is None else max(start, interpolate(previous, (t, y), level))
+            return interpolate(previous, (t, y), level)
+        previous = (t, y)
+    return None
+
+
+def interpolate(first, second, level):
+    (t1, y1), (t2, y2) = first, second
+    if y2 == y1:
+        return t2
+    return t1 + (level - y1) * (t2 - t1) / (y2 - y1)
+
+
+# supply figures
+
+def integral(times, values, start, end):
+    total = 0.0
+    points = [(t, v) for t, v in zip(times, values) if start <= t <= end]
+    for (t1, v1), (t2, v2) in zip(points, points[1:]):
+        total += (t2 - t1) * (v1 + v2) / 2
+    return total
+
+
+def supply(phases, times, current):
+    """Charge in pC and peak current in uA of each phase, from the current drawn from VDD in A and time in ns."""
+    found = {}
+    for phase in phases:
+        window = phase.last + SWITCH_LIMIT
+        charge = integral(times, current, phase.start, window) * 1e-9 * 1e12
+        peak = max(i for t, i in zip(times, current) if phase.start <= t <= window) * 1e6
+        found[phase.label] = (charge, peak)
+    return found
+
+
+def largest(figures, key):
+    """The entry with the greatest value of key."""
+    best = None
+    for entry in figures:
+        if best is None or entry[key] > best[key]:
+            best = entry
+    return best
+
+
+# runs
+
+def limits_corners(path=LIMITS):
+    try:
+        table = tomllib.loads(kit.read_text(path, OrdersError, "limits file"))
+    except tomllib.TOMLDecodeError as error:
+        raise OrdersError(f"{path}: garbled limits file ({error})") from None
+    found = []
+    for entry in table.get("corner", []):
+        try:
+            found.append(Condition(entry["name"], entry["process"], float(entry["vdd"]), int(entry["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise OrdersError(f"{path}: corner {entry!r} lacks a name, process, vdd or temp") from None
+    if not found:
+        raise OrdersError(f"{path}: no [[corner]]")
+    return found
+
+
+def k_conditions(report=sizing.REPORT, kind=None):
+    """Conditions that set K in the sizing table, of every coefficient or of one topology."""
+    best = sizing.derived(sizing.read_report(report))
+    chosen = dict.fromkeys(row.condition for (topology, _), row in sorted(best.items()) if kind in (None, topology))
+    return [Condition(c.name, c.process, c.vdd, c.temp) for c in chosen]
+
+
+@dataclass
+class Run:
+    cell: str
+    condition: Condition
+    kind: str
+    phases: list
+    step: float
+
+    @property
+    def name(self):
+        return f"{self.cell}_{self.condition.name}_{self.kind}"
+
+
+def plan(conditions, typical, vector_conditions):
+    runs = []
+    for cell in cells.CELLS:
+        if cell.role != "central":
+            continue
+        cell_inputs = inputs(cell.name)
+        for condition in conditions:
+            runs.append(Run(cell.name, condition, "orders", order_phases(cell_inputs, cell.topology), ORDER_STEP))
+        runs.append(Run(cell.name, typical, "supply", supply_phases(cell_inputs), SUPPLY_STEP))
+        if cell.topology == "GM":
+            for condition in vector_conditions:
+                runs.append(Run(cell.name, condition, "vectors", vector_phases(cell_inputs), VECTOR_STEP))
+    return runs
+
+
+def simulate(run, folder, extracted=EXTRACTED):
+    netlist = (Path(extracted) / f"{run.cell}.spice").resolve()
+    if not netlist.is_file():
+        raise OrdersError(f"{netlist} is missing (run make extract)")
+    work = ngspice.run_folder(Path(folder) / run.name)
+    path = work / "orders.sp"
+    path.write_text(deck(run.cell, run.condition, netlist, inputs(run.cell), run.phases, run.step))
+    (work / "orders.txt").unlink(missing_ok=True)
+    ngspice.run(path, work)
+    return read_waveform(work / "orders.txt")
+
+
+def fight(cell, condition, folder, extracted=EXTRACTED):
+    netlist = (Path(extracted) / f"{cell}.spice").resolve()
+    cell_inputs = inputs(cell)
+    found = {}
+    for state, direction in ((0, "rise"), (1, "fall")):
+        work = ngspice.run_folder(Path(folder) / f"{cell}_fight_{direction}")
+        path = work / "fight.sp"
+        path.write_text(fight_deck(cell, condition, netlist, cell_inputs, state))
+        output = ngspice.run(path, work)
+        values = {name: ngspice.values(output, name, str(path)) for name in ("supply_a", "y_op")}
+        if any(len(v) != 1 for v in values.values()):
+            raise OrdersError(f"{path}: expected one 'supply_a' and one 'y_op' line")
+        if abs(values["y_op"][0] - state * condition.vdd) > RAIL_SHARE * condition.vdd:
+            raise OrdersError(f"{path}: Y left the stored state at the operating point")
+        found[direction] = values["supply_a"][0] * 1e6
+    return found
+
+
+# cross-checks
+
+def oxide_capacitance(kit_root=None):
+    """Gate oxide capacitance of the hv nMOS in F/um², from toxo of the kit's model parameters."""
+    path = kit.root(pdk_root=kit_root) / "libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
+    text = kit.read_text(path, OrdersError, "model parameters")
+    found = set(re.findall(r"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_nmos_toxo'", text))
+    if len(found) != 1:
+        raise OrdersError(f"{path}: expected one toxo of sg13_hv_nmos, found {len(found)}")
+    return 3.9 * 8.854e-12 / float(found.pop()) * 1e-12
+
+
+def load_capacitance(netlist, net="Y", load=10e-15, oxide=None):
+    """Capacitance that a rising Y charges: the load, Magic's wiring capacitance on Y, and the gates on Y."""
+    circuit = schematic.read(netlist)
+    wiring = sum(d.params["value"] for d in circuit.devices.values() if d.kind == "capacitor" and net in d.nets)
+    gates = sum(d.w * d.l for d in circuit.mos() if d.gate == net) * (oxide or oxide_capacitance())
+    return load + wiring + gates, wiring, gates
+
+
+def within(measured, expected, low, high):
+    return low * expected <= measured <= high * expected
+
+
+def charge_crosscheck(cell, measured, condition, extracted=EXTRACTED):
+    total, wiring, gates = load_capacitance(Path(extracted) / f"{cell}.spice")
+    expected = total * condition.vdd * 1e12
+    print(f"crosscheck {cell} rise together: {measured:.4f} pC against {expected:.4f} pC, the load "
+          f"{10:g} fF, wiring {wiring * 1e15:.2f} fF and gates {gates * 1e15:.2f} fF on Y times {condition.vdd:g} V")
+    if within(measured, expected, *CHARGE_BAND):
+        return []
+    return [f"crosscheck: {cell} drew {measured:.4f} pC on its rising phase, outside {CHARGE_BAND[0]:g} to "
+            f"{CHARGE_BAND[1]:g} times {expected:.4f} pC"]
+
+
+def window_mean(times, values, start, end):
+    return integral(times, values, start, end) / (end - start)
+
+
+def fight_crosscheck(run, times, current, fights):
+    """The transient current after IN alone switched against the operating point, where a fight flows."""
+    problems = []
+    topology = cells.find(run.cell).topology
+    for direction in ("rise", "fall"):
+        phase = next(p for p in run.phases if p.label == f"{direction} in_first")
+        start = phase.start + FIGHT_WINDOW[0]
+        transient = window_mean(times, current, start, phase.start + FIGHT_WINDOW[1]) * 1e6
+        static = fights[direction]
+        if topology != "GM" and abs(static) < FIGHT_LEAST_UA:
+            continue
+        print(f"crosscheck {run.cell} {direction}, IN alone: {transient:.2f} uA in the transient against "
+              f"{static:.2f} uA at the operating point")
+        if abs(static) < FIGHT_LEAST_UA or abs(transient - static) > FIGHT_TOLERANCE * abs(static):
+            problems.append(f"crosscheck: {run.cell} {direction} with IN alone drew {transient:.2f} uA, the "
+                            f"operating point {static:.2f} uA, apart by more than {100 * FIGHT_TOLERANCE:g}%")
+    return problems
+
+
+# commands
+
+def run_all(runs, folder, extracted=EXTRACTED, out=sys.stdout):
+    lock = threading.Lock()
+    done = [0]
+
+    def one(run):
+        try:
+            times, values, current = simulate(run, folder, extracted)
+            result = (judge(run.phases, times, values, run.condition.vdd), times, current)
+        except (OrdersError, ngspice.NgspiceError, kit.KitError, schematic.SchematicError) as error:
+            result = ([f"the run failed: {error}"], None, None)
+        with lock:
+            done[0] += 1
+            verdict = "ok" if not result[0] else f"{len(result[0])} problems"
+            print(f"orders: {run.cell} {run.condition.name} {run.kind}, {len(run.phases)} phases: {verdict} "
+                  f"({done[0]} of {len(runs)} runs)", file=out, flush=True)
+        return result
+
+    with ThreadPoolExecutor(max_workers=sizing.workers()) as pool:
+        return list(pool.map(one, runs))
+
+
+def report_lines(rows, command):
+    lines = ["# generated by python -m hvst.orders; do not edit", f"# command: {command}",
+             f"# commit: {sizing.commit()}",
+             f"# tt, 3.3 V, 25 C; 10 fF on Y; inputs {STEP:g} ns apart with {EDGE * 1000:g} ps edges; charge and "
+             f"peak from the first input to {SWITCH_LIMIT:g} ns after the last", ",".join(COLUMNS)]
+    for row in rows:
+        lines.append(",".join([row["cell"], row["direction"], row["order"], f"{row['charge']:.4f}",
+                               f"{row['peak']:.1f}", f"{row['fight']:.3g}"]))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hvst.orders")
+    parser.add_argument("--out", default=str(REPORT))
+    parser.add_argument("--folder", default="build/orders")
+    parser.add_argument("--command", default="make orders")
+    args = parser.parse_args(argv)
+    try:
+        return bench(args)
+    except (OrdersError, sizing.SizingError, ngspice.NgspiceError, kit.KitError, schematic.SchematicError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+def bench(args):
+    corners = limits_corners()
+    typical = next((c for c in corners if c.name == TYPICAL), None)
+    if typical is None:
+        raise OrdersError(f"{LIMITS}: no corner {TYPICAL}")
+    conditions = corners + [c for c in k_conditions() if c not in corners]
+    vector_conditions = [typical] + [c for c in k_conditions(kind="GM") if c != typical]
+    runs = plan(conditions, typical, vector_conditions)
+    print(f"orders: {len(runs)} runs on {sizing.workers()} workers, conditions "
+          f"{', '.join(c.name for c in conditions)}", flush=True)
+    results = run_all(runs, args.folder)
+
+    failures = []
+    rows = []
+    for run, (problems, times, current) in zip(runs, results):
+        failures += [f"{run.cell} at {run.condition.name}: {problem}" for problem in problems]
+        if run.kind != "supply" or times is None:
+            continue
+        fights = fight(run.cell, typical, Path(args.folder) / "fight")
+        figures = supply(run.phases, times, current)
+        for label, (charge, peak) in figures.items():
+            direction, order = label.split(" ", 1)
+            rows.append({"cell": run.cell, "direction": direction, "order": order, "charge": charge,
+                         "peak": peak, "fight": fights[direction]})
+        failures += fight_crosscheck(run, times, current, fights)
+        if run.cell == CHARGE_CELL:
+            failures += charge_crosscheck(run.cell, figures["rise together"][0], typical)
+
+    count = sum(len(run.phases) for run in runs)
+    print(f"orders: {count} phases in {len(runs)} runs, {len(failures)} problems")
+    for key, unit in (("charge", "pC"), ("peak", "uA")):
+        worst = largest(rows, key)
+        if worst:
+            print(f"orders: largest {key} {worst[key]:.4g} {unit}, {worst['cell']} {worst['direction']} {worst['order']}")
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    if rows:
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text(report_lines(rows, args.command))
+        print(f"orders: wrote {args.out}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

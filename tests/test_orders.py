@@ -1,0 +1,245 @@
+import itertools
+from pathlib import Path
+
+import pytest
+
+from hvst import orders
+
+REPO = Path(__file__).resolve().parents[1]
+VDD = 3.3
+NINE = [f"I{k}" for k in range(1, 10)]
+
+
+# orders
+
+@pytest.mark.parametrize("count, expected", [(2, 2), (3, 6)])
+def test_small_cells_run_every_permutation(count, expected):
+    names = NINE[:count]
+    found = orders.orders(names, "C")
+    assert len(found) == expected == len(set(found))
+    assert set(found) == set(itertools.permutations(names))
+    assert orders.orders(names, "G") == found
+
+
+def test_nine_inputs_run_every_position_of_in_in_both_index_orders():
+    found = orders.orders(NINE, "GM")
+    assert len(found) == 18 == len(set(found))
+    others = NINE[:8]
+    for sequence in (others, others[::-1]):
+        for position in range(9):
+            assert tuple(sequence[:position]) + ("I9",) + tuple(sequence[position:]) in found
+    assert ("I9",) + tuple(others) in found and tuple(others) + ("I9",) in found
+
+
+def test_phases_alternate_and_run_both_directions():
+    phases = orders.order_phases(NINE[:3], "C")
+    assert [p.after for p in phases] == [1, 0] * 6
+    assert [p.before for p in phases] == [0, 1] * 6
+    for phase in phases:
+        times = [time for time, _, _ in phase.switches]
+        assert times == [phase.start + k * orders.STEP for k in range(3)]
+        assert phase.end == pytest.approx(phase.last + orders.SETTLE)
+    assert all(a.end == b.start for a, b in zip(phases, phases[1:]))
+
+
+def test_a_phase_that_repeats_its_state_is_refused():
+    with pytest.raises(orders.OrdersError, match="cannot follow"):
+        orders.sequence([("rise", ("I1", "I2")), ("rise", ("I1", "I2"))])
+
+
+def test_vectors_cover_every_proper_subset_from_both_states():
+    phases = orders.vector_phases(NINE)
+    held = [p for p in phases if not p.moves]
+    assert len(held) == 1020
+    for state in (0, 1):
+        subsets = {frozenset(name for _, name, level in p.switches if level != state)
+                   for p in held if p.before == state}
+        assert len(subsets) == 510
+        assert frozenset() not in subsets and frozenset(NINE) not in subsets
+    assert [p.label for p in phases if p.moves] == ["rise together"]
+    assert all(p.end - p.start == orders.HOLD + orders.RECOVER for p in held)
+
+
+def test_supply_phases():
+    phases = orders.supply_phases(NINE[:3])
+    assert [p.label for p in phases] == ["rise together", "fall together", "rise in_first", "fall in_first",
+                                         "rise in_last", "fall in_last"]
+    assert [name for _, name, _ in phases[2].switches] == ["I3", "I1", "I2"]
+    assert [name for _, name, _ in phases[4].switches] == ["I1", "I2", "I3"]
+    assert len({time for time, _, _ in phases[0].switches}) == 1
+
+
+def test_input_source_follows_its_switches():
+    phases = orders.sequence([("rise", ("I2", "I1")), ("fall", ("I1", "I2"))])
+    line = orders.pwl("I1", phases, VDD)
+    assert line == "VI1 I1 0 PWL(0.0000n 0 3.0000n 0 3.1000n 3.3 28.0000n 3.3 28.1000n 0)"
+
+
+# judge, on made-up waveforms of one rising phase whose last input switches at 4 ns
+
+PHASE = orders.sequence([("rise", ("I1", "I2", "I3"))])[0]
+
+
+def waveform(rise_at, rise_time=0.2, end=PHASE.end):
+    times = [0.0, 1.0]
+    t = 1.5
+    while t <= end + 1e-9:
+        times.append(round(t, 4))
+        t += 0.05
+    values = []
+    for t in times:
+        if rise_at is None or t <= rise_at:
+            values.append(0.0)
+        elif t >= rise_at + rise_time:
+            values.append(VDD)
+        else:
+            values.append(VDD * (t - rise_at) / rise_time)
+    return times, values
+
+
+def test_judge_passes_a_prompt_switch():
+    assert PHASE.last == pytest.approx(4.0)
+    assert orders.judge([PHASE], *waveform(4.2), VDD) == []
+
+
+def test_judge_fails_a_switch_one_step_early():
+    problems = orders.judge([PHASE], *waveform(3.2), VDD)
+    assert len(problems) == 1 and "before the last input switched" in problems[0]
+
+
+def test_judge_fails_a_switch_that_never_comes():
+    problems = orders.judge([PHASE], *waveform(None), VDD)
+    assert len(problems) == 1 and "never reached 90%" in problems[0]
+
+
+@pytest.mark.parametrize("delay, fails", [(19.9, False), (20.1, True)])
+def test_judge_limit_on_the_switching_time(delay, fails):
+    # the ramp of 0.2 ns reaches 90% at 0.18 ns after its start
+    times, values = waveform(4.0 + delay - 0.18)
+    problems = orders.judge([PHASE], times, values, VDD)
+    assert bool(problems) is fails
+    if fails:
+        assert "more than 20 ns" in problems[0]
+
+
+def test_judge_fails_a_y_that_falls_back():
+    times, values = waveform(4.2)
+    values = [v if t < 15 else 0.5 for t, v in zip(times, values)]
+    problems = orders.judge([PHASE], times, values, VDD)
+    assert len(problems) == 1 and "after it had switched" in problems[0]
+
+
+def test_judge_fails_a_held_vector_that_moves():
+    held = orders.vector_phases(NINE[:2])[0]
+    times = [held.start + k * 0.5 for k in range(int((held.end - held.start) / 0.5) + 1)]
+    values = [0.0] * len(times)
+    assert orders.judge([held], times, values, VDD) == []
+    values[len(values) // 2] = 0.34
+    assert "left its rail by 10.3%" in orders.judge([held], times, values, VDD)[0]
+
+
+def test_judge_fails_a_run_that_ends_early():
+    times, values = waveform(4.2, end=20.0)
+    assert "the run covers" in orders.judge([PHASE], times, values, VDD)[0]
+
+
+# supply figures
+
+def test_charge_and_peak_of_a_phase():
+    times = [PHASE.start + k * 0.01 for k in range(2200)]
+    current = [100e-6 if 3.0 <= t < 4.0 else 0.0 for t in times]
+    charge, peak = orders.supply([PHASE], times, current)[PHASE.label]
+    assert charge == pytest.approx(0.1, rel=0.02)
+    assert peak == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("first, second", [(250.0, 260.0), (260.0, 250.0)])
+def test_largest_is_picked_in_either_order(first, second):
+    rows = [{"cell": "a", "peak": first}, {"cell": "b", "peak": second}]
+    assert orders.largest(rows, "peak")["peak"] == 260.0
+
+
+@pytest.mark.parametrize("first, second", [(5.0, 7.0), (7.0, 5.0)])
+def test_peak_is_the_largest_sample_in_either_order(first, second):
+    times = [PHASE.start + k * 0.01 for k in range(2200)]
+    current = [0.0] * len(times)
+    current[100], current[900] = first * 1e-6, second * 1e-6
+    assert orders.supply([PHASE], times, current)[PHASE.label][1] == pytest.approx(7.0)
+
+
+# ngspice output
+
+def write(tmp_path, text):
+    path = tmp_path / "orders.txt"
+    path.write_text(text)
+    return path
+
+
+def test_waveform_reads_back(tmp_path):
+    path = write(tmp_path, " time v(y) i(vdd)\n 0 0 0\n 1e-9 1.5 -2e-5\n 2e-9 3.3 0\n")
+    times, values, current = orders.read_waveform(path)
+    assert times == pytest.approx([0, 1, 2]) and values == [0, 1.5, 3.3] and current == pytest.approx([0, 2e-5, 0])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no heading"),
+    ("time v(x) i(vdd)\n0 0 0\n1e-9 0 0\n", "no heading"),
+    ("time v(y) i(vdd)\n0 0 0\n", "fewer than two"),
+    ("time v(y) i(vdd)\n0 0 0\n1e-9 nan 0\n", "line 3 is not three numbers"),
+    ("time v(y) i(vdd)\n0 0 0\n1e-9 1.2V 0\n", "line 3 is not three numbers"),
+    ("time v(y) i(vdd)\n0 0 0\n1e-9 1.2\n", "line 3 is not three numbers"),
+    ("time v(y) i(vdd)\n0 0 0\n0 1.2 0\n", "does not increase"),
+])
+def test_garbled_waveform_fails(tmp_path, text, message):
+    with pytest.raises(orders.OrdersError, match=message):
+        orders.read_waveform(write(tmp_path, text))
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(orders.OrdersError, match="cannot read waveform"):
+        orders.read_waveform(tmp_path / "orders.txt")
+
+
+def test_missing_netlist_fails(tmp_path):
+    run = orders.Run("hvst_c2_1", orders.limits_corners()[0], "orders", [PHASE], 0.1)
+    with pytest.raises(orders.OrdersError, match="is missing"):
+        orders.simulate(run, tmp_path, tmp_path / "extracted")
+
+
+# limits and cross-check bands
+
+def test_corners_come_from_the_limits_file():
+    assert [c.name for c in orders.limits_corners(REPO / orders.LIMITS)] == [
+        "typ_3p30V_25C", "slow_3p00V_125C", "fast_3p60V_m40C"]
+
+
+@pytest.mark.parametrize("text, message", [("kind = 'cells'\n", "no \\[\\[corner\\]\\]"),
+                                           ("[[corner]]\nname = 'x'\n", "lacks"),
+                                           ("[[corner\n", "garbled")])
+def test_garbled_limits_fail(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(orders.OrdersError, match=message):
+        orders.limits_corners(path)
+
+
+@pytest.mark.parametrize("ratio, holds", [(0.79, False), (0.81, True), (1.59, True), (1.61, False), (2.0, False),
+                                          (0.5, False)])
+def test_charge_band(ratio, holds):
+    assert orders.within(ratio * 0.0446, 0.0446, *orders.CHARGE_BAND) is holds
+
+
+def test_load_capacitance_of_a_netlist(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A Y VDD VSS\n"
+                    "X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.5u\n"
+                    "X1 VSS Y A VSS sg13_hv_nmos w=2u l=0.5u\n"
+                    "C0 Y VSS 1e-15\nC1 A Y 2e-15\nC2 A VSS 4e-15\n.ends\n")
+    total, wiring, gates = orders.load_capacitance(path, oxide=5e-15)
+    assert wiring == pytest.approx(3e-15)
+    assert gates == pytest.approx(5e-15)
+    assert total == pytest.approx(18e-15)
+
+
+def test_oxide_capacitance_of_the_kit():
+    assert orders.oxide_capacitance() == pytest.approx(4.65e-15, rel=0.01)
