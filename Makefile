@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template test extract count sizing sizing-summary sizing-check signoff check clean
+.PHONY: all venv gds views template test extract count sizing sizing-summary sizing-check orders orders-check signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -63,6 +63,13 @@ sizing-summary: $(VENV)/.done
 sizing-check: $(VENV)/.done
 	$(PY) -m hvst.sizing check
 
+# every input order of the central cells after extraction, with the supply figures
+orders: extract
+	$(PY) -m hvst.orders --command "make orders"
+
+orders-check: $(VENV)/.done
+	$(PY) -m hvst.orders --out build/orders/orders.csv --command "make orders-check"
+
 test: $(VENV)/.done
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 
@@ -73,6 +80,7 @@ check: $(VENV)/.done
 	$(call stage,$(MAKE) --no-print-directory all,views of $(words $(CELLS)) cells)
 	$(call stage,$(MAKE) --no-print-directory count,extraction and transistor count)
 	$(call stage,$(MAKE) --no-print-directory sizing-check,sizing check)
+	$(call stage,$(MAKE) --no-print-directory orders-check,order bench)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
 

@@ -30,14 +30,15 @@ First design review
        corner's own critical L/W in ``reports/sizing.csv`` and states that
        factor in its first lines. The spec rows run at -40 and 125 C at every
        corner. The order bench also runs at the two conditions that set K.
-     - Partly. The spec rows run at -40 and 125 C at every corner
+     - The spec rows run at -40 and 125 C at every corner
        (``signoff/hvst.toml``). The sweep of ``make sizing`` confirmed the
        finding: Kn is set at fs and Kp at sf, and the slow corner's K is 11
        to 24% lower (:doc:`sizing`). The fault ``gm9_weak_widened`` takes
        the weak nMOS 1.31 times past the slow corner's critical L/W, and the
        faults check of ``signoff run`` caught it by ``gm9_hold``. The stage
        "sizing check" of ``make check`` reruns the conditions that set K and
-       the slow corner. Open: the order bench (``plan:study:order_bench``).
+       the slow corner. The order bench runs at the conditions that set K
+       (:doc:`orders`).
    * - R2
      - A fault's build step decides whether its patch reaches the layout that
        is judged. Without a build the old GDS is judged and the fault passes.
@@ -108,8 +109,13 @@ First design review
        switching), so it measured the bench and not the cell.
      - The order bench reports the static fight current while IN alone
        disagrees, and the charge at a stated spacing of 1 ns.
-     - Open (``plan:study:order_bench``, and the datasheets,
-       ``plan:doc:datasheets``).
+     - ``make orders`` and the stage "order bench" of ``make check``
+       report, for every central cell at tt, the static current with IN
+       alone switched (an operating point) and the charge at the stated
+       spacing of 1 ns, IN first and IN last, in ``reports/orders.csv``
+       (:doc:`orders`). For ``hvst_gm9_1`` the static current is 116 uA
+       rising and 161 uA falling, and the transient agrees within 20%. Open:
+       the datasheets (``plan:doc:datasheets``).
 
 The design review also raised one risk without a failing case. ORFS's repair
 steps could buffer the fanout-16 nets of the rings, which would change the

@@ -238,6 +238,8 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
    * - ``make sizing-check``
      - checks the weak devices' margins and reruns the conditions that set
        K (:doc:`sizing`)
+   * - ``make orders``
+     - runs the order bench into ``reports/orders.csv`` (:doc:`orders`)
    * - ``make check``
      - runs the stages below and prints each stage's time
    * - ``make signoff``
@@ -411,4 +413,5 @@ and indication trees for a dual-rail adder.
    generator
    study
    sizing
+   orders
    design_review

@@ -1,8 +1,8 @@
 Study
 =====
 
-Of the study described on this page the sizing study is built. The order
-bench and the ring study are not built yet and stand as rows in
+Of the study described on this page the sizing study and the order bench are
+built. The ring study is not built yet and stands as rows in
 ``signoff/pending``.
 
 The study asks which of three indication topologies, a tree of C-elements, a
@@ -22,18 +22,11 @@ results in :doc:`sizing`.
 Switching order
 ---------------
 
-The order bench (``plan:study:order_bench``) runs each central cell on its
-extracted netlist in every input order, in both directions, at the three
-sign-off corners and at the two conditions that set K. Orders are exhaustive
-for 2 and 3 inputs. For ``hvst_gm9_1`` they are every position of IN among
-the nine, with the other inputs in index order, because the schematic treats
-I1 to I8 alike. Inputs move 1 ns apart, and Y must follow the truth table
-after every step.
-
-With IN first, which gives the largest short-circuit current, the bench
-reports the static fight current while IN alone disagrees, which belongs to
-the cell, and the charge drawn from VDD at the stated spacing of 1 ns. It
-reports the same charge for IN last.
+The order bench runs every central cell on its extracted netlist in every
+input order, in both directions, at the three sign-off corners and at the
+conditions that set K, and gives the charge and peak current that each cell
+draws from VDD with all inputs together, IN first and IN last. It is
+described with its results in :doc:`orders`.
 
 Rings
 -----

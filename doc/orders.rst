@@ -1,0 +1,223 @@
+Switching orders
+================
+
+A central cell must follow Y+ = I1·I2···IN + Y·(I1 + ... + IN) whatever the
+order in which its inputs arrive. The order bench, ``python -m hvst.orders``,
+runs each central cell on the netlist that ``signoff extract`` writes
+(``build/extracted/NAME.spice``) with the kit's hv models, and judges Y after
+every input step. The same runs give the charge and peak current that each
+cell draws from VDD, so that the three topologies can be compared on the same
+orders.
+
+Bench
+-----
+
+``benches/orders.sp`` holds the supplies, 10 fF on Y and the control lines.
+The command adds the cell, one PWL source for each input and the ``.tran``
+line, and reads Y and the current drawn from VDD from the file that ngspice
+writes. Inputs move 1 ns apart with 100 ps edges. Each run is one transient
+in which many phases follow each other. A phase moves the inputs of one order
+in one direction, and the next phase starts where it ended.
+
+Y is judged on every phase:
+
+* from the phase's first input until the last input starts to switch, Y
+  stays within 10% of VDD of its old rail,
+* Y reaches 90% of its new rail no later than 20 ns after the last input
+  starts to switch,
+* Y then stays within 10% of its new rail until the phase ends, 25 ns after
+  the last input.
+
+A phase in which the inputs do not all switch must keep Y within 10% of its
+rail throughout. A failing phase fails the run with the cell, the condition
+and the phase (its direction and order) in the message, and a run that
+ngspice does not finish, or whose output cannot be read, fails as well.
+
+Orders and conditions
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - Cells
+     - Orders in each direction
+     - Phases in a run
+   * - ``hvst_c2_1``, ``hvst_g2_1``
+     - both permutations
+     - 4
+   * - ``hvst_c3_1``, ``hvst_g3_1``
+     - all six permutations
+     - 12
+   * - ``hvst_gm9_1``
+     - every position of IN (I9) among the nine, once with I1 to I8 in
+       index order and once in reverse index order (18 orders)
+     - 36
+
+Each order is run rising and then falling. The orders run at the three
+corners of the limits file (``typ_3p30V_25C``, ``slow_3p00V_125C``,
+``fast_3p60V_m40C``) and at every condition that sets a coefficient in
+``reports/sizing.csv``: fs at 3.0 V and -40 C (Kn,C), sf at 3.6 V and 125 C
+(Kp,C and Kp,GM) and fs at 3.0 V and 25 C (Kn,GM). The largest time step is
+0.1 ns.
+
+The 9! orders of ``hvst_gm9_1`` are not run one by one. Once the cell has
+settled after an input step, its state depends only on the inputs, on Y and
+on the charge left on the nodes that float (``n`` and ``p``). The bench
+therefore also applies every proper subset of the inputs at once from each
+stored state (Y low with all inputs low, and Y high with all inputs high),
+holds it for 100 ns and takes it back, 510 vectors a state and 1,020 a
+condition, at tt and at the two conditions that set Kn,GM and Kp,GM. Any
+order passes through such vectors only, so a vector that moved Y would show
+here. The vectors do not cover the charge that an earlier order leaves on a
+floating node, nor orders whose steps come faster than the cell settles. The
+sequence runs stand for those, because they reach each vector through a real
+order with 1 ns steps. During a held vector the circuit does not move, so
+these runs take time steps of up to 5 ns, and the truncation error control of
+ngspice shortens them where Y or an input moves.
+
+Supply figures
+--------------
+
+At tt, 3.3 V and 25 C, one more run of each cell moves all inputs together,
+then in the 1 ns order that puts IN (the last input, I2, I3 or I9) first, and
+then in the one that puts it last, each rising and falling, with a largest
+time step of 20 ps. The charge is the integral of the current drawn from VDD
+from the first input to 20 ns after the last, and the peak is its largest
+value in the same window. The static current is the operating point with IN
+alone switched from the stored state (``benches/orders_fight.sp``), which
+belongs to the cell and not to the bench's spacing. In the C-elements and
+H-triggers one input that disagrees opens the stack, so only leakage flows.
+In ``hvst_gm9_1`` the weak inverter fights the holding path.
+
+The figures below are those of ``reports/orders.csv``, made by ``make
+orders`` at the commit named in its first lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 16 18 24
+
+   * - Cell
+     - Edge of Y
+     - Together (pC)
+     - IN first (pC)
+     - IN last (pC)
+     - Static, IN alone (uA)
+   * - ``hvst_c2_1``
+     - rise
+     - 0.051
+     - 0.052
+     - 0.046
+     - below 0.001
+   * - ``hvst_c2_1``
+     - fall
+     - 0.077
+     - 0.078
+     - 0.076
+     - below 0.001
+   * - ``hvst_c3_1``
+     - rise
+     - 0.045
+     - 0.042
+     - 0.038
+     - below 0.001
+   * - ``hvst_c3_1``
+     - fall
+     - 0.091
+     - 0.091
+     - 0.089
+     - below 0.001
+   * - ``hvst_g2_1``
+     - rise
+     - 0.041
+     - 0.043
+     - 0.037
+     - below 0.001
+   * - ``hvst_g2_1``
+     - fall
+     - 0.072
+     - 0.076
+     - 0.072
+     - below 0.001
+   * - ``hvst_g3_1``
+     - rise
+     - 0.026
+     - 0.023
+     - 0.019
+     - below 0.001
+   * - ``hvst_g3_1``
+     - fall
+     - 0.094
+     - 0.094
+     - 0.094
+     - below 0.001
+   * - ``hvst_gm9_1``
+     - rise
+     - 0.020
+     - 0.922
+     - 0.008
+     - 116
+   * - ``hvst_gm9_1``
+     - fall
+     - 0.172
+     - 1.439
+     - 0.166
+     - 161
+
+The peak supply current lies between 186 and 436 uA for the C-elements and
+H-triggers, and between 226 and 512 uA for ``hvst_gm9_1``, whose largest
+peak comes with all inputs falling together. With IN first, ``hvst_gm9_1``
+draws its static current for the 8 ns until the last of I1 to I8 arrives, so
+its charge is 8 to 120 times that of the other two orders, and it grows by
+the static current for every nanosecond of spacing. The weak inverter that
+the sizing study allows (:doc:`sizing`) is stronger than the one first
+drawn, which drew 71 uA in a one-off run of the design review, so the cell
+switches faster and fights harder.
+
+The charge drawn on a rising Y can be smaller than the load's 33 fC, because
+inputs that rise push charge into VDD through their capacitance to it. This
+is largest in ``hvst_gm9_1``, whose nine inputs rise together.
+
+Cross-checks
+------------
+
+Each run of the bench also checks two of its figures against a second
+calculation at one point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Figure
+     - Second calculation and tolerance
+     - Last run
+   * - charge of ``hvst_c2_1`` with all inputs rising
+     - the 10 fF load, Magic's wiring capacitance on Y and the gate
+       capacitance on Y (oxide capacitance from ``toxo`` of the kit's
+       model parameters, times W and L), times VDD; the charge must lie
+       between 0.8 and 1.6 times it
+     - 0.0506 pC against 0.0446 pC (13.5 fF of which 2.05 fF wiring and
+       1.48 fF gates)
+   * - static current of ``hvst_gm9_1`` with IN alone switched
+     - the mean current of the transient from 0.6 to 0.95 ns after IN
+       switched first, before I1 arrives; it must lie within 20% of the
+       operating point
+     - 111 against 116 uA rising, 156 against 161 uA falling
+
+The charge band leaves room for the short-circuit current and the junctions,
+which the estimate leaves out, and excludes a factor of 2 either way. The
+falling charge of the same cell, 0.077 pC, lies outside it, so a swapped edge
+fails too.
+
+``signoff``'s logic check simulates the same cells in its own way and agrees
+with the truth table (:doc:`index`).
+
+Runs and time
+-------------
+
+``make orders`` writes ``reports/orders.csv``, and the stage "order bench"
+of ``make check`` runs the same bench into ``build/orders/orders.csv``. Both
+make 38 ngspice runs (30 order runs, 5 supply runs and 3 vector runs) with
+3,501 phases, each run in its own folder with one ngspice thread, as many at
+once as the machine has cores, and 10 operating points. On 8 cores the bench
+took 59 s of wall time and 3.3 core-minutes.
