@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template test extract count sizing sizing-summary sizing-check orders orders-check signoff check clean
+.PHONY: all venv gds views template test extract count sizing sizing-summary sizing-check orders orders-check lib signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -35,13 +35,20 @@ build/gds/%.gds: layout/cells/%.py cells/%.spice $(PACKAGE) $(VENV)/.done
 build/lef/hvst.lef: $(GDS) $(CELLS:%=cells/%.spice) $(PACKAGE) $(VENV)/.done
 	$(PY) -m hvst.lef $@ $(CELLS)
 
-build/verilog/hvst.v: $(CELLS:%=cells/%.spice) $(PACKAGE) $(VENV)/.done
+build/verilog/hvst.v: $(CELLS:%=cells/%.spice) $(wildcard lib/hvst_typ_3p30V_25C.lib) $(PACKAGE) $(VENV)/.done
 	$(PY) -m hvst.verilog $@
 
-# copy the rebuilt views over the committed ones
-views: build/lef/hvst.lef build/verilog/hvst.v
+# copy the rebuilt views over the committed ones; the Verilog delays come
+# from the committed typical Liberty, so it is copied first
+views: build/lef/hvst.lef
 	cp build/lef/hvst.lef lef/hvst.lef
+	if [ -n "$(wildcard build/lib/hvst_*.lib)" ]; then mkdir -p lib && cp build/lib/hvst_*.lib lib/; fi
+	$(MAKE) --no-print-directory build/verilog/hvst.v
 	cp build/verilog/hvst.v verilog/hvst.v
+
+# Liberty of every cell at the corners of the limits file, from the extracted netlists
+lib: extract
+	$(PY) -m hvst.characterise
 
 extract: gds
 	signoff extract signoff/hvst.toml $(CENTRAL)
@@ -79,6 +86,7 @@ signoff: all
 check: $(VENV)/.done
 	$(call stage,$(MAKE) --no-print-directory all,views of $(words $(CELLS)) cells)
 	$(call stage,$(MAKE) --no-print-directory count,extraction and transistor count)
+	$(call stage,$(PY) -m hvst.characterise,characterisation)
 	$(call stage,$(MAKE) --no-print-directory sizing-check,sizing check)
 	$(call stage,$(MAKE) --no-print-directory orders-check,order bench)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)

@@ -57,8 +57,10 @@ First design review
        ``set num_threads=1``.
      - ``tests/test_ngspice.py``. Every ngspice run that the project starts
        goes through ``hvst.ngspice.run_folder``. Such runs are made by
-       ``tests/test_ngspice.py``, ``tests/test_hold.py`` and ``hvst/hold.py``
-       (the spec row ``gm9_hold_k``). ``signoff`` runs its own simulations.
+       ``tests/test_ngspice.py``, ``tests/test_hold.py``, ``hvst/hold.py``
+       (the spec row ``gm9_hold_k``), the sizing study, the order bench and
+       the characteriser, each with one folder a run. ``signoff`` runs its
+       own simulations.
    * - R4
      - CI had no budget for 2 cores, where the stages came to about 117
        minutes against CI's limit of 120.

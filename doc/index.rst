@@ -180,9 +180,11 @@ unit test fails when the two differ.
      - ``build/reports``
      - ``reports/*.csv``, short
 
-Today the GDS of the six built cells, the LEF and the Verilog are built, and
-``make extract`` writes the extracted netlists of the five central cells. The
-Liberty, platform, routed block and reports are not built yet. ``signoff``
+Today the GDS of the six built cells, the LEF, the Liberty at three corners
+(:doc:`characterisation`), the Verilog and the reports of the sizing study and
+the order bench are built, and ``make extract`` writes the extracted netlists
+of the five central cells. The platform and the routed block are not built
+yet. ``signoff``
 extracts the cells again for its own checks. Committed views must equal the
 rebuilt ones, and generated files say so in their first line and name their
 generator.
@@ -199,8 +201,9 @@ model of each built cell, with the ports of its schematic. The central cells
 are user-defined primitives (``hvst_muller2``, ``hvst_muller3``,
 ``hvst_muller9``) and the tap is an empty module. The row cells will be gate
 primitives, added with their schematics.
-The models have no ``specify`` delays yet. Yosys cannot read user-defined
-primitives, so the models serve simulation only. The unit tests run them in
+Each central cell has ``specify`` delays from the typical Liberty
+(:doc:`characterisation`). Yosys cannot read user-defined primitives, so the
+models serve simulation only. The unit tests run them in
 Icarus Verilog.
 
 Building and checking
@@ -220,8 +223,8 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
      - builds the GDS of every built cell, the LEF and the Verilog into
        ``build/``
    * - ``make views``
-     - copies the rebuilt LEF and Verilog over ``lef/hvst.lef`` and
-       ``verilog/hvst.v``
+     - copies the rebuilt LEF, Liberty and Verilog over ``lef/hvst.lef``,
+       ``lib/`` and ``verilog/hvst.v``
    * - ``make template``
      - prints every coordinate of the row template with its derivation
    * - ``make extract``
@@ -240,6 +243,8 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
        K (:doc:`sizing`)
    * - ``make orders``
      - runs the order bench into ``reports/orders.csv`` (:doc:`orders`)
+   * - ``make lib``
+     - characterises the central cells into ``build/lib/`` (:doc:`characterisation`)
    * - ``make check``
      - runs the stages below and prints each stage's time
    * - ``make signoff``
@@ -285,7 +290,9 @@ in both netlists.
 
 After a change to a schematic, recipe or generator, ``make views`` must be run
 before the change is committed, because the rebuilt check of ``signoff``
-compares the committed LEF and Verilog with the ones just built. CI runs
+compares the committed LEF, Verilog and Liberty with the ones just built. A
+change that moves the extracted netlists needs ``make lib`` before ``make
+views``. CI runs
 ``.ci/run``, which installs ``make``, ``rsync`` and ``python3-venv`` where
 they are missing, stops if one of the tools above is not on the path, calls
 ``make check``, prints the total time and prints ``signoff/pending``.
@@ -365,15 +372,16 @@ these results.
      - each cell's transistors against its Verilog model in ngspice
      - passes, 16 items, ``hvst_gm9_1`` on a sample of its input vectors
    * - rebuilt
-     - committed LEF and Verilog equal the rebuilt ones
+     - committed LEF, Verilog and Liberty equal the rebuilt ones
      - passes
    * - spec
      - the specification rows after extraction
      - passes, all four rows met
    * - faults
      - each planted fault fails the check it names
-     - passes, ``gm9_weak_gate_on_i1`` caught by lvs and
-       ``gm9_weak_past_fs_bound`` by ``gm9_hold_k``
+     - passes, ``gm9_weak_gate_on_i1`` caught by lvs,
+       ``gm9_weak_past_fs_bound`` by ``gm9_hold_k`` and ``gm9_weak_widened``
+       by ``gm9_hold``
    * - goals
      - each goal's figure against its bounds
      - nothing to judge, no goal has a bound
@@ -382,10 +390,11 @@ these results.
      - open (``hvst:routed``)
    * - liberty
      - the Liberty files
-     - open (``hvst:liberty``)
+     - passes at the three corners, OpenSTA and Yosys read them, and the
+       Verilog delays come from them
    * - arcs
      - Liberty figures against fresh ngspice runs
-     - open (``hvst:arcs``)
+     - passes, 363 items
 
 The abutment check also places cells above and below each other, each cell
 against itself and against a sample of the others.
@@ -414,4 +423,5 @@ and indication trees for a dual-rail adder.
    study
    sizing
    orders
+   characterisation
    design_review

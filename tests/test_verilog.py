@@ -1,18 +1,20 @@
 import itertools
 import random
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from test_liberty import LOADS, SLEWS, made_up, muller_cell, tap_cell, tool
 
-from hvst import cells, schematic, verilog
+from hvst import cells, liberty, schematic, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "verilog/hvst.v"
 SEED = 1207
+# each step waits well past the largest specify delay of the typical Liberty
+SETTLE_NS = 5
 SAMPLES = 200
 
 
@@ -117,7 +119,7 @@ def bench(cell, pins, outputs, steps):
         if pins:
             label += f" {','.join(pins)}={vector}"
             lines.append(f"        stimulus = {len(pins)}'b{vector};")
-        lines.append("        #1;")
+        lines.append(f"        #{SETTLE_NS};")
         for output, value in expected.items():
             lines.append(f'        check("{label}: {output}", {output}, 1\'b{value});')
     lines += ['        $display("checked %0d, mismatches %0d", checks, errors);',
@@ -154,13 +156,6 @@ def deck(name, terminals):
 def model(folder, entry, terminals):
     (folder / f"{entry.name}.spice").write_text(deck(entry.name, terminals))
     return verilog.read(entry, folder)
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH; the Verilog tests need Icarus Verilog")
-    return path
 
 
 def simulate(folder, sources, text):
@@ -206,7 +201,13 @@ def test_cells_and_ports(generated):
     modules = re.findall(r"^module (\w+) \(([^)]*)\);", text, re.M)
     assert modules == [(c.name, ", ".join(sum(ports(c), ()))) for c in cells.CELLS]
     assert not re.search(r"\b(VDD|VSS)\b", text)
-    assert not re.search(r"#\s*[\d(]", text), "the models carry no delays until Liberty is characterised"
+    assert not re.search(r"#\s*[\d(]", text)
+    if (ROOT / verilog.TYPICAL).exists():
+        assert text.splitlines()[1].startswith(f"// delays are cell_rise and cell_fall of {verilog.TYPICAL} at ")
+        assert text.count("endspecify") == len(LOGIC)
+    else:
+        assert text.splitlines()[1] == f"// no specify delays, because {verilog.TYPICAL} does not exist yet"
+        assert "specify" not in text.split("\n", 2)[2]
 
 
 def test_generated_twice_alike(generated, tmp_path):
@@ -324,3 +325,194 @@ def test_specify_hook(tmp_path):
 ])
 def test_delays_keep_four_places(value, text):
     assert schematic.decimal(value, verilog.PLACES) == text
+
+
+def typical(entries=cells.CELLS, slews=SLEWS, loads=LOADS):
+    """A made-up library of the table's cells."""
+    return made_up([muller_cell(c.name, c.inputs, slews, loads) if c.function == "muller" else tap_cell(c.name)
+                    for c in entries])
+
+
+def write(folder, library, edit=None):
+    path = folder / "lib/hvst_typ_3p30V_25C.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = liberty.text(library)
+    path.write_text(edit(text) if edit else text)
+    return path
+
+
+def expected_delays(library, point=(2, 2)):
+    found = {}
+    for cell in library.cells:
+        for arc in cell.arcs:
+            times = found.setdefault((cell.name, arc.pin), {})
+            value = arc.delay.values[point[0]][point[1]]
+            times[arc.edge] = max(times.get(arc.edge, value), value)
+    return {key: (schematic.decimal(t["rise"], verilog.PLACES), schematic.decimal(t["fall"], verilog.PLACES))
+            for key, t in found.items()}
+
+
+def specified(text):
+    """The specify delays of a Verilog library by module and input."""
+    found = {}
+    for name, body in re.findall(r"^module (\w+) (.*?)^endmodule", text, re.M | re.S):
+        for source, rise, fall in re.findall(r"^ {8}\((\w+) => Y\) = \(([-\d.]+), ([-\d.]+)\);$", body, re.M):
+            assert (name, source) not in found
+            found[(name, source)] = (rise, fall)
+    return found
+
+
+@pytest.fixture(scope="module")
+def modules():
+    return [verilog.read(entry, ROOT / "cells") for entry in cells.CELLS]
+
+
+def test_delays_from_liberty(modules, tmp_path):
+    library = typical()
+    path = write(tmp_path, library)
+    delays, note = verilog.timing(path, modules)
+    text = verilog.library(modules, delays, note)
+    assert text.splitlines()[:3] == [verilog.HEADER, note, verilog.TIMESCALE]
+    assert note == (f"// delays are cell_rise and cell_fall of {path} at index_1 3 of 5 and index_2 3 of 5 "
+                    "(slew 0.1 ns, load 0.005 pF)")
+    found = specified(text)
+    assert found == expected_delays(library)
+    assert len(found) == sum(c.inputs for c in cells.CELLS if c.function == "muller")
+
+    # every rise apart from its fall and from the cell's other inputs, so a swap shows
+    assert all(rise != fall for rise, fall in found.values())
+    for entry in LOGIC:
+        assert len({times for (name, _), times in found.items() if name == entry.name}) == entry.inputs
+
+
+@pytest.mark.parametrize("slews, loads, point, note", [
+    (SLEWS, LOADS, (2, 2), "index_1 3 of 5 and index_2 3 of 5 (slew 0.1 ns, load 0.005 pF)"),
+    (SLEWS[:4], LOADS + (0.05,), (1, 2), "index_1 2 of 4 and index_2 3 of 6 (slew 0.05 ns, load 0.005 pF)"),
+    ((0.1,), (0.005,), (0, 0), "index_1 1 of 1 and index_2 1 of 1 (slew 0.1 ns, load 0.005 pF)"),
+])
+def test_middle_point(slews, loads, point, note, modules, tmp_path):
+    library = typical(slews=slews, loads=loads)
+    delays, found = verilog.timing(write(tmp_path, library), modules)
+    assert found.endswith(f" at {note}")
+    assert specified(verilog.library(modules, delays)) == expected_delays(library, point)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_slowest_side_state_is_taken(slow_first, modules, tmp_path):
+    library = typical()
+    c2 = next(c for c in library.cells if c.name == "hvst_c2_1")
+    rise = next(a for a in c2.arcs if (a.pin, a.edge) == ("I1", "rise"))
+    values = tuple(tuple(v + 0.05 for v in row) for row in rise.delay.values)
+    slow = liberty.Arc("I1", "rise", "!I2", liberty.Table(rise.delay.slews, rise.delay.loads, values),
+                       rise.transition, rise.energy)
+    c2.arcs.insert(c2.arcs.index(rise) + (0 if slow_first else 1), slow)
+    delays, _ = verilog.timing(write(tmp_path, library), modules)
+    assert delays["hvst_c2_1"][("I1", "Y")][0] == pytest.approx(rise.delay.values[2][2] + 0.05)
+    assert specified(verilog.library(modules, delays)) == expected_delays(library)
+
+
+@pytest.mark.parametrize("entry", LOGIC, ids=lambda c: c.name)
+def test_timed_cell_behaves(entry, modules, tmp_path):
+    path = write(tmp_path, typical())
+    timed = tmp_path / "hvst.v"
+    timed.write_text(verilog.library(modules, *verilog.timing(path, modules)))
+    assert "specify" in timed.read_text()
+    pins, outputs = ports(entry)
+    expected = steps(entry)
+    checks, mismatches = simulate(tmp_path / "bench", [timed], bench(entry.name, pins, outputs, expected))
+    assert not mismatches, report(mismatches)
+    assert checks == sum(len(step[2]) for step in expected)
+
+
+def rename_first(old, new):
+    return lambda text: text.replace(f"{old} (delay_template", f"{new} (delay_template", 1)
+
+
+@pytest.mark.parametrize("edit, library, problem", [
+    (rename_first("cell_fall", "cell_rise"), None, "hvst_c2_1 cell_fall from I1 to Y is missing"),
+    (rename_first("cell_rise", "cell_fall"), None, "hvst_c2_1 cell_rise from I1 to Y is missing"),
+    (lambda text: text.replace('related_pin : "I3"', 'related_pin : "I2"'), None,
+     "hvst_c3_1 cell_rise from I3 to Y is missing"),
+    (lambda text: text.replace("pin (Y)", "pin (Z)"), None, "hvst_c2_1 cell_rise from I1 to Y is missing"),
+    (None, [c for c in cells.CELLS if c.name != "hvst_c3_1"], "hvst_c3_1 stands 0 times, not once"),
+    (None, [*cells.CELLS, cells.find("hvst_c2_1")], "hvst_c2_1 stands 2 times, not once"),
+])
+def test_missing_arc_fails(edit, library, problem, modules, tmp_path):
+    path = write(tmp_path, typical(library or cells.CELLS), edit)
+    with pytest.raises(verilog.VerilogError, match=f"^{re.escape(str(path))}: {re.escape(problem)}$"):
+        verilog.timing(path, modules)
+
+
+def test_tables_apart_at_the_middle_fail(modules, tmp_path):
+    library = typical()
+    c2 = next(c for c in library.cells if c.name == "hvst_c2_1")
+    arc = c2.arcs[1]
+    apart = liberty.Table((0.02, 0.05, 0.12, 0.2, 0.5), arc.delay.loads, arc.delay.values)
+    same = liberty.Table((0.01, 0.03, 0.1, 0.3, 0.6), arc.delay.loads, arc.delay.values)
+
+    c2.arcs[1] = liberty.Arc(arc.pin, arc.edge, arc.when, same, arc.transition, arc.energy)
+    delays, _ = verilog.timing(write(tmp_path, library), modules)
+    assert delays["hvst_c2_1"][("I1", "Y")][1] == arc.delay.values[2][2]
+
+    c2.arcs[1] = liberty.Arc(arc.pin, arc.edge, arc.when, apart, arc.transition, arc.energy)
+    path = write(tmp_path, library)
+    message = f"{path}: the delay tables do not share one middle point"
+    with pytest.raises(verilog.VerilogError, match=f"^{re.escape(message)}$"):
+        verilog.timing(path, modules)
+
+
+def project(folder):
+    (folder / "cells").symlink_to(ROOT / "cells")
+    return folder / "hvst.v"
+
+
+def test_main_without_liberty(modules, tmp_path, monkeypatch):
+    out = project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert verilog.main([str(out)]) == 0
+    note = f"// no specify delays, because {verilog.TYPICAL} does not exist yet"
+    assert out.read_text() == verilog.library(modules, note=note)
+
+
+def test_main_with_liberty(modules, tmp_path, monkeypatch):
+    out = project(tmp_path)
+    library = typical()
+    write(tmp_path, library)
+    monkeypatch.chdir(tmp_path)
+    assert verilog.main([str(out)]) == 0
+    text = out.read_text()
+    assert text.splitlines()[1].startswith(f"// delays are cell_rise and cell_fall of {verilog.TYPICAL} at ")
+    assert specified(text) == expected_delays(library)
+
+
+def in_first_delay(old, new):
+    """An edit of the first cell_rise table, which is that of I1 in the first timed cell."""
+    def edit(text):
+        head, tail = text.split("cell_rise (", 1)
+        return f"{head}cell_rise ({tail.replace(old, new, 1)}"
+    return edit
+
+
+@pytest.mark.parametrize("edit, problem", [
+    (lambda text: text[:len(text) // 2], "cannot read"),
+    (lambda text: "", "cannot read"),
+    (in_first_delay('values ("', 'values ("x'), "values is not a list of numbers"),
+    (in_first_delay('values ("', 'values ("nan, '), "values has a value that is not a finite number"),
+    (in_first_delay('", \\\n', ', 0.3", \\\n'), "its values do not fit index_1 and index_2"),
+    (in_first_delay("index_1 (", "index_3 ("), "has 0 index_1 attributes, not one"),
+])
+def test_main_refuses_a_garbled_liberty(edit, problem, tmp_path, monkeypatch, capsys):
+    out = project(tmp_path)
+    path = write(tmp_path, typical(), edit)
+    assert path.read_text() != liberty.text(typical())
+    monkeypatch.chdir(tmp_path)
+    assert verilog.main([str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"error: {verilog.TYPICAL}") and problem in error, error
+    assert not out.exists()
+
+
+def test_bench_steps_outlast_every_committed_delay():
+    delays = [float(v) for pair in re.findall(r"=> \w+\) = \(([0-9.]+), ([0-9.]+)\);", COMMITTED.read_text())
+              for v in pair]
+    assert max(delays, default=0.0) < SETTLE_NS

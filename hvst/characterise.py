@@ -1,0 +1,473 @@
+import argparse
+import re
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from hvst import cells, kit, liberty, ngspice, orders, schematic, sizing
+
+# input slew (20% to 80%, ns) and load (pF) of every table
+SLEWS = (0.05, 0.15, 0.4, 1.0, 2.5)
+LOADS = (0.002, 0.008, 0.025, 0.06, 0.15)
+SLEW_SHARE = 0.6
+SWITCH_TIME = 1.0
+SIDE_STEP = 0.3
+SIDE_GAP = 1.0
+# the side state of an arc is reached from its operating point or by moving
+# the other inputs one by one in either order; charge left on nodes that
+# float (n and p of hvst_gm9_1) differs between them, and the slowest is kept
+HISTORIES = ("settled", "index", "reverse")
+# a moving history costs about twice the time of the settled one, so it is
+# kept only where it is slower by more than this share
+HISTORY_MARGIN = 0.005
+SETTLE = 5.0
+SETTLE_PER_PF = 30.0
+BASELINE = 0.5
+STEP = 0.01
+CAPACITANCE_SLEW = 0.4
+ARC_BENCH = Path("benches/arc.sp")
+EXTRACTED = Path("build/extracted")
+LEF = Path("lef/hvst.lef")
+OUT = "build/lib/hvst_{corner}.lib"
+POINT = re.compile(r"^point (\d+) (\d+) delay (\S+) slew (\S+) charge (\S+) base (\S+)$")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: orders.Condition
+    kind: str
+    pin: str = ""
+    edge: str = ""
+
+    @property
+    def name(self):
+        return "_".join(part for part in (self.cell, self.corner.name, self.kind, self.pin, self.edge) if part)
+
+
+# decks
+
+def header(process):
+    """The model lines of signoff's own decks for a corner of this process."""
+    models = kit.root() / "libs.tech/ngspice/models"
+    return "\n".join([f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerMOShv.lib mos_{process}",
+                      f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
+                      f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerDIO.lib dio_{process}",
+                      f".include {models}/sg13g2_bondpad.lib", ".option seed=1"])
+
+
+def preamble(title, corner, netlist):
+    return [f"* {title}", header(corner.process), f".temp {corner.temp}", f".param vdd={corner.vdd:g}",
+            f".include {netlist}"]
+
+
+def stop_time(slew, load, switch=SWITCH_TIME):
+    """End of a run, long enough for Y to settle at the slowest corner."""
+    return switch + slew / SLEW_SHARE + SETTLE + SETTLE_PER_PF * load
+
+
+def levels(edge):
+    return (0, 1) if edge == "rise" else (1, 0)
+
+
+def when(cell_inputs, pin, edge):
+    others = [name for name in cell_inputs if name != pin]
+    return " & ".join(others if edge == "rise" else [f"!{name}" for name in others])
+
+
+def switch_time(history, cell_inputs):
+    if history == "settled":
+        return SWITCH_TIME
+    return SWITCH_TIME + (len(cell_inputs) - 2) * SIDE_STEP + SIDE_GAP
+
+
+def side_sources(cell_inputs, pin, edge, history, vdd):
+    """The other inputs' sources, and the nodeset that chooses the stored state where they start at the side state."""
+    before, after = levels(edge)
+    others = [name for name in cell_inputs if name != pin]
+    if history == "reverse":
+        others = others[::-1]
+    if history == "settled":
+        lines = [f"V{name} {name} 0 {after * vdd:g}" for name in others]
+        return lines + [f".nodeset v(xdut.x)={after * vdd:g} v(Y)={before * vdd:g}"]
+    lines = []
+    for k, name in enumerate(others):
+        time = SWITCH_TIME + k * SIDE_STEP
+        lines.append(f"V{name} {name} 0 PWL(0 {before * vdd:g} {time:g}n {before * vdd:g} {time + 0.1:g}n "
+                     f"{after * vdd:g})")
+    return lines
+
+
+def slowest(delays, margin=HISTORY_MARGIN):
+    """The history whose delay is the largest; a moving one replaces the settled one only when slower by the margin."""
+    best = None
+    for history in HISTORIES:
+        if history not in delays:
+            continue
+        limit = 0.0 if best is None else delays[best] * (1 + margin if best == "settled" else 1)
+        if best is None or delays[history] > limit:
+            best = history
+    if best is None:
+        raise CharacteriseError("no side-state history was measured")
+    return best
+
+
+def probe_deck(cell, corner, netlist, cell_inputs, pin, edge, slew, load):
+    """One copy of the cell for each history that moves the other inputs, at one slew and load.
+
+    The settled history has a deck of its own, because a nodeset among
+    several copies of a bistable cell did not hold its stored state.
+    """
+    before, after = levels(edge)
+    vdd = corner.vdd
+    direction = "RISE" if edge == "rise" else "FALL"
+    lines = preamble(f"side states of arc {pin} to Y {edge} of {cell} at {corner.name}", corner, netlist)
+    lines += [f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0"]
+    moving = [history for history in HISTORIES if history != "settled"]
+    for history in moving:
+        switch = switch_time(history, cell_inputs)
+        rename = {name: f"{history}_{name}" for name in cell_inputs}
+        lines.append(f"X{history} {' '.join(rename[name] for name in cell_inputs)} y_{history} VDD VSS {cell}")
+        lines.append(f"C{history} y_{history} 0 {load * 1e-12:.6g}")
+        lines.append(f"V{rename[pin]} {rename[pin]} 0 PWL(0 {before * vdd:g} {switch:g}n {before * vdd:g} "
+                     f"{switch + slew / SLEW_SHARE:.6g}n {after * vdd:g})")
+        for line in side_sources(cell_inputs, pin, edge, history, vdd):
+            words = line.split()
+            lines.append(" ".join([f"V{rename[words[1]]}", rename[words[1]]] + words[2:]))
+    stop = max(stop_time(slew, load, switch_time(history, cell_inputs)) for history in moving)
+    lines += [".control", f"tran {STEP}n {stop:.4f}n"]
+    for history in moving:
+        lines += [f"meas tran delay_{history} TRIG v({history}_{pin}) VAL={vdd / 2:g} {direction}=1 "
+                  f"TARG v(y_{history}) VAL={vdd / 2:g} {direction}=1",
+                  f'echo "probe {history} delay $&delay_{history}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_probes(output, source):
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^probe (\w+) delay (\S+)$", line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise CharacteriseError(f"{source}: unreadable probe '{line.strip()}'") from None
+    missing = [history for history in HISTORIES if history != "settled" and history not in found]
+    if missing:
+        raise CharacteriseError(f"{source}: no delay for the side state {', '.join(missing)}")
+    return found
+
+
+def arc_deck(cell, corner, netlist, cell_inputs, pin, edge, history="settled", slews=SLEWS, loads=LOADS):
+    before, after = levels(edge)
+    vdd = corner.vdd
+    switch = switch_time(history, cell_inputs)
+    lines = preamble(f"arc {pin} to Y {edge} of {cell} at {corner.name}, side state {history}", corner, netlist)
+    lines.append(ngspice.body(kit.read_text(ARC_BENCH, CharacteriseError, "bench"), str(ARC_BENCH)))
+    lines.append(f"XDUT {' '.join(cell_inputs)} Y VDD VSS {cell}")
+    start, end = before * vdd, after * vdd
+    lines.append(f"V{pin} {pin} 0 PWL(0 {start:g} {switch:g}n {start:g} {{{switch:g}n+ramp}} {end:g})")
+    lines += side_sources(cell_inputs, pin, edge, history, vdd)
+
+    direction = "RISE" if edge == "rise" else "FALL"
+    low, high = 0.2 * vdd, 0.8 * vdd
+    first, second = (low, high) if edge == "rise" else (high, low)
+    lines.append(".control")
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            ramp = slew / SLEW_SHARE
+            stop = stop_time(slew, load, switch)
+            lines += [f"alterparam ramp = {ramp * 1e-9:.6g}", f"alterparam cl = {load * 1e-12:.6g}", "reset",
+                      f"tran {STEP}n {stop:.4f}n",
+                      f"meas tran delay TRIG v({pin}) VAL={vdd / 2:g} {direction}=1 TARG v(Y) VAL={vdd / 2:g} "
+                      f"{direction}=1",
+                      f"meas tran slew TRIG v(Y) VAL={first:g} {direction}=1 TARG v(Y) VAL={second:g} {direction}=1",
+                      f"meas tran charge INTEG i(Vdd) FROM={switch - 0.05:g}n TO={stop:.4f}n",
+                      f"meas tran base AVG i(Vdd) FROM={stop - BASELINE:.4f}n TO={stop:.4f}n",
+                      f'echo "point {i} {j} delay $&delay slew $&slew charge $&charge base $&base"',
+                      "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_points(output, source, slews=SLEWS, loads=LOADS):
+    found = {}
+    for line in output.splitlines():
+        match = POINT.match(line.strip())
+        if not match:
+            continue
+        i, j = int(match.group(1)), int(match.group(2))
+        try:
+            values = [float(match.group(k)) for k in range(3, 7)]
+        except ValueError:
+            raise CharacteriseError(f"{source}: unreadable point '{line.strip()}'") from None
+        if (i, j) in found:
+            raise CharacteriseError(f"{source}: point {i} {j} stands twice")
+        found[(i, j)] = values
+    missing = [(i, j) for i in range(len(slews)) for j in range(len(loads)) if (i, j) not in found]
+    if missing:
+        raise CharacteriseError(f"{source}: {len(missing)} table points have no measurement, the first at slew "
+                                f"{slews[missing[0][0]]:g} ns and load {loads[missing[0][1]]:g} pF")
+    return found
+
+
+def tables(points, edge, vdd, slews=SLEWS, loads=LOADS, switch=SWITCH_TIME):
+    """Delay and slew in ns, and internal energy in pJ.
+
+    The energy is that drawn from VDD from the switch to the end of the run,
+    less the settled state's static current over that time and, on a rising
+    Y, the load's CV2.
+    """
+    delay, transition, energy = [], [], []
+    for i, slew in enumerate(slews):
+        rows = ([], [], [])
+        for j, load in enumerate(loads):
+            window = (stop_time(slew, load, switch) - (switch - 0.05)) * 1e-9
+            d, s, charge, base = points[(i, j)]
+            supplied = -(charge - base * window) * vdd * 1e12
+            if edge == "rise":
+                supplied -= load * vdd * vdd
+            rows[0].append(d * 1e9)
+            rows[1].append(s * 1e9)
+            rows[2].append(supplied)
+        delay.append(tuple(rows[0]))
+        transition.append(tuple(rows[1]))
+        energy.append(tuple(rows[2]))
+    return tuple(liberty.Table(tuple(slews), tuple(loads), tuple(values)) for values in (delay, transition, energy))
+
+
+def capacitance_deck(cell, corner, netlist, cell_inputs):
+    """One copy of the cell for each input, which ramps up and down while the others stay low."""
+    vdd = corner.vdd
+    ramp = CAPACITANCE_SLEW / SLEW_SHARE
+    lines = preamble(f"input capacitance of {cell} at {corner.name}", corner, netlist)
+    lines += [f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0"]
+    for k, pin in enumerate(cell_inputs):
+        nets = [f"p{k}_{name}" for name in cell_inputs]
+        lines.append(f"X{k} {' '.join(nets)} y{k} VDD VSS {cell}")
+        lines.append(f"Cy{k} y{k} 0 10f")
+        for name, net in zip(cell_inputs, nets):
+            if name == pin:
+                lines.append(f"Vp{k} {net} 0 PWL(0 0 2n 0 {2 + ramp:.4f}n {vdd:g} 12n {vdd:g} {12 + ramp:.4f}n 0)")
+            else:
+                lines.append(f"Vs{k}_{name} {net} 0 0")
+    lines += [".control", f"tran {STEP}n 22n"]
+    for k in range(len(cell_inputs)):
+        lines += [f"meas tran rise{k} INTEG i(Vp{k}) FROM=1.9n TO=11.9n",
+                  f"meas tran fall{k} INTEG i(Vp{k}) FROM=11.9n TO=22n",
+                  f'echo "capacitance {k} rise $&rise{k} fall $&fall{k}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def indexed(output, pattern, source, what):
+    """Numbers of the output lines that match, by the index in their first group."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(pattern, line.strip())
+        if match:
+            try:
+                found[int(match.group(1))] = tuple(float(group) for group in match.groups()[1:])
+            except ValueError:
+                raise CharacteriseError(f"{source}: unreadable {what} '{line.strip()}'") from None
+    return found
+
+
+def read_capacitance(output, cell_inputs, vdd, source):
+    found = {k: (abs(rise) / vdd * 1e12, abs(fall) / vdd * 1e12) for k, (rise, fall) in
+             indexed(output, r"^capacitance (\d+) rise (\S+) fall (\S+)$", source, "capacitance").items()}
+    if sorted(found) != list(range(len(cell_inputs))):
+        raise CharacteriseError(f"{source}: expected the capacitance of {len(cell_inputs)} inputs, found {len(found)}")
+    return {pin: found[k] for k, pin in enumerate(cell_inputs)}
+
+
+def leakage_states(cell_inputs):
+    """Three static states and the stored Y of each: all inputs low, all high, and I1 alone high from low."""
+    first = cell_inputs[0]
+    return [
+        (" & ".join(f"!{name}" for name in cell_inputs), {name: 0 for name in cell_inputs}, 0),
+        (" & ".join(cell_inputs), {name: 1 for name in cell_inputs}, 1),
+        (" & ".join([first] + [f"!{name}" for name in cell_inputs[1:]]),
+         {name: int(name == first) for name in cell_inputs}, 0),
+    ]
+
+
+def leakage_deck(cell, corner, netlist, cell_inputs):
+    vdd = corner.vdd
+    lines = preamble(f"leakage of {cell} at {corner.name}", corner, netlist)
+    lines.append("Vss VSS 0 0")
+    nodesets = []
+    for k, (_, state, stored) in enumerate(leakage_states(cell_inputs)):
+        lines.append(f"Vdd{k} vdd{k} 0 {vdd:g}")
+        nets = [f"l{k}_{name}" for name in cell_inputs]
+        lines.append(f"X{k} {' '.join(nets)} y{k} vdd{k} VSS {cell}")
+        lines += [f"Vl{k}_{name} {net} 0 {state[name] * vdd:g}" for name, net in zip(cell_inputs, nets)]
+        nodesets += [f"v(x{k}.x)={(1 - stored) * vdd:g}", f"v(y{k})={stored * vdd:g}"]
+    lines.append(".nodeset " + " ".join(nodesets))
+    lines += [".control", "op"]
+    for k in range(3):
+        lines += [f"let leak{k} = -i(Vdd{k}) * {vdd:g}", f"let out{k} = v(y{k})",
+                  f'echo "leakage {k} power $&leak{k} y $&out{k}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_leakage(output, cell_inputs, vdd, source):
+    found = indexed(output, r"^leakage (\d+) power (\S+) y (\S+)$", source, "leakage")
+    if sorted(found) != [0, 1, 2]:
+        raise CharacteriseError(f"{source}: expected three leakage states, found {len(found)}")
+    result = []
+    for k, (condition, _, stored) in enumerate(leakage_states(cell_inputs)):
+        power, level = found[k]
+        if abs(level - stored * vdd) > 0.1 * vdd:
+            raise CharacteriseError(f"{source}: Y left its stored state in leakage state {condition}")
+        result.append((condition, power * 1e9))
+    return result
+
+
+# runs
+
+def run_deck(job, text, folder, name=None):
+    work = ngspice.run_folder(Path(folder) / job.name)
+    path = work / f"{name or job.kind}.sp"
+    path.write_text(text)
+    output = ngspice.run(path, work)
+    path.with_suffix(".out").write_text(output)
+    return output, str(path)
+
+
+def netlist_of(cell, extracted=EXTRACTED):
+    path = (Path(extracted) / f"{cell}.spice").resolve()
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing (run make extract)")
+    return path
+
+
+def measure(job, folder, extracted=EXTRACTED):
+    cell_inputs = orders.inputs(job.cell)
+    netlist = netlist_of(job.cell, extracted)
+    vdd = job.corner.vdd
+    if job.kind == "arc":
+        middle = (SLEWS[len(SLEWS) // 2], LOADS[len(LOADS) // 2])
+        text = probe_deck(job.cell, job.corner, netlist, cell_inputs, job.pin, job.edge, *middle)
+        output, source = run_deck(job, text, folder, "probe")
+        delays = read_probes(output, source)
+        text = arc_deck(job.cell, job.corner, netlist, cell_inputs, job.pin, job.edge, "settled", *map(tuple, zip(middle)))
+        output, source = run_deck(job, text, folder, "probe_settled")
+        delays["settled"] = read_points(output, source, *map(tuple, zip(middle)))[(0, 0)][0]
+        chosen = slowest(delays)
+        text = arc_deck(job.cell, job.corner, netlist, cell_inputs, job.pin, job.edge, chosen)
+        output, source = run_deck(job, text, folder)
+        return tables(read_points(output, source), job.edge, vdd, switch=switch_time(chosen, cell_inputs)), chosen
+    if job.kind == "capacitance":
+        output, source = run_deck(job, capacitance_deck(job.cell, job.corner, netlist, cell_inputs), folder)
+        return read_capacitance(output, cell_inputs, vdd, source)
+    output, source = run_deck(job, leakage_deck(job.cell, job.corner, netlist, cell_inputs), folder)
+    return read_leakage(output, cell_inputs, vdd, source)
+
+
+def jobs_of(corner):
+    found = []
+    for cell in cells.CELLS:
+        if cell.role != "central":
+            continue
+        cell_inputs = orders.inputs(cell.name)
+        found += [Job(cell.name, corner, "arc", pin, edge) for pin in cell_inputs for edge in ("rise", "fall")]
+        found += [Job(cell.name, corner, "capacitance"), Job(cell.name, corner, "leakage")]
+    return found
+
+
+def areas(path=LEF):
+    text = kit.read_text(path, CharacteriseError, "LEF")
+    found = {}
+    for match in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.M | re.S):
+        size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", match.group(2), re.M)
+        if not size:
+            raise CharacteriseError(f"{path}: MACRO {match.group(1)} has no SIZE")
+        found[match.group(1)] = round(float(size.group(1)) * float(size.group(2)), 4)
+    return found
+
+
+def assemble(corner, results, lef=LEF):
+    area = areas(lef)
+    library_cells = []
+    for cell in cells.CELLS:
+        if cell.name not in area:
+            raise CharacteriseError(f"{lef}: no MACRO {cell.name}")
+        if cell.role != "central":
+            library_cells.append(liberty.Cell(cell.name, area[cell.name], ()))
+            continue
+        cell_inputs = tuple(orders.inputs(cell.name))
+        arcs = []
+        for pin in cell_inputs:
+            for edge in ("rise", "fall"):
+                (delay, transition, energy), _ = results[Job(cell.name, corner, "arc", pin, edge)]
+                arcs.append(liberty.Arc(pin, edge, when(cell_inputs, pin, edge), delay, transition, energy))
+        library_cells.append(liberty.Cell(cell.name, area[cell.name], cell_inputs, "Y", statetable=True,
+                                          capacitance=results[Job(cell.name, corner, "capacitance")],
+                                          leakage=results[Job(cell.name, corner, "leakage")], arcs=arcs))
+    return liberty.Library(f"hvst_{corner.name}", corner.name, corner.process, corner.vdd, corner.temp,
+                           library_cells)
+
+
+def characterise(corners, folder, extracted=EXTRACTED, out=sys.stdout):
+    jobs = [job for corner in corners for job in jobs_of(corner)]
+    lock = threading.Lock()
+    done = [0]
+
+    def one(job):
+        try:
+            result = measure(job, folder, extracted)
+        except (CharacteriseError, ngspice.NgspiceError, kit.KitError, schematic.SchematicError) as error:
+            result = CharacteriseError(f"{job.name}: {error}")
+        with lock:
+            done[0] += 1
+            verdict = "failed" if isinstance(result, Exception) else "done"
+            if job.kind == "arc" and not isinstance(result, Exception):
+                verdict += f", side state {result[1]}"
+            print(f"characterise: {job.name} {verdict} ({done[0]} of {len(jobs)} runs)", file=out, flush=True)
+        return result
+
+    with ThreadPoolExecutor(max_workers=sizing.workers()) as pool:
+        results = dict(zip(jobs, pool.map(one, jobs)))
+    errors = [str(r) for r in results.values() if isinstance(r, Exception)]
+    if errors:
+        raise CharacteriseError(f"{len(errors)} of {len(jobs)} runs failed, the first: {errors[0]}")
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hvst.characterise")
+    parser.add_argument("--corner", action="append", help="a corner of the limits file (default: all)")
+    parser.add_argument("--folder", default="build/characterise")
+    parser.add_argument("--out", default=OUT, help="path of each Liberty file, with {corner}")
+    args = parser.parse_args(argv)
+    try:
+        corners = orders.limits_corners()
+        if args.corner:
+            unknown = [name for name in args.corner if name not in [c.name for c in corners]]
+            if unknown:
+                raise CharacteriseError(f"unknown corner {', '.join(unknown)}")
+            corners = [c for c in corners if c.name in args.corner]
+        results = characterise(corners, args.folder)
+        for corner in corners:
+            path = Path(args.out.format(corner=corner.name))
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(liberty.text(assemble(corner, results)))
+            print(f"characterise: wrote {path}")
+    except (CharacteriseError, liberty.LibertyError, orders.OrdersError, kit.KitError,
+            schematic.SchematicError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

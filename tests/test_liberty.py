@@ -1,0 +1,434 @@
+import copy
+import dataclasses
+import itertools
+import math
+import re
+import shutil
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from hvst import liberty
+
+SLEWS = (0.02, 0.05, 0.1, 0.2, 0.5)
+LOADS = (0.001, 0.002, 0.005, 0.01, 0.02)
+EDGES = {"rise": ("cell_rise", "rise_transition", "rise_power"),
+         "fall": ("cell_fall", "fall_transition", "fall_power")}
+
+
+def plane(base, per_slew, per_load, slews=SLEWS, loads=LOADS):
+    values = tuple(tuple(round(base + per_slew * s + per_load * c, 6) for c in loads) for s in slews)
+    return liberty.Table(slews, loads, values)
+
+
+def muller_arcs(inputs, slews=SLEWS, loads=LOADS):
+    """Made-up arcs, each input and edge with its own values: rise slower than fall, later inputs slower."""
+    arcs = []
+    for k, pin in enumerate(inputs):
+        others = [name for name in inputs if name != pin]
+        sides = {"rise": " & ".join(others), "fall": " & ".join(f"!{o}" for o in others)}
+        for edge, scale in (("rise", 1.2), ("fall", 1.0)):
+            base = scale * (0.12 + 0.01 * k)
+            arcs.append(liberty.Arc(pin, edge, sides[edge], plane(base, 0.3, 4.5 * scale, slews, loads),
+                                    plane(base / 2, 0.8, 9 * scale, slews, loads),
+                                    plane(0.002 * scale, 0.001, 0.25, slews, loads)))
+    return arcs
+
+
+def muller_cell(name, count, slews=SLEWS, loads=LOADS):
+    inputs = tuple(f"I{i}" for i in range(1, count + 1))
+    low = [f"!{pin}" for pin in inputs]
+    return liberty.Cell(name, 7.56 + 1.26 * count, inputs, "Y", statetable=True,
+                        capacitance={pin: (round(0.0021 + 0.0001 * k, 6), round(0.0019 + 0.0001 * k, 6))
+                                     for k, pin in enumerate(inputs)},
+                        leakage=[(" & ".join(low), 0.512), (" & ".join(inputs), 0.634),
+                                 (" & ".join(["I1", *low[1:]]), 0.401)],
+                        arcs=muller_arcs(inputs, slews, loads))
+
+
+def tap_cell(name="hvst_tap_1"):
+    return liberty.Cell(name, 1.89, (), leakage=[("", 0.0123)])
+
+
+def made_up(cells=None):
+    cells = [tap_cell(), muller_cell("hvst_c2_1", 2)] if cells is None else cells
+    return liberty.Library("hvst_typ_3p30V_25C", "typ_3p30V_25C", "typ", 3.3, 25.0, cells)
+
+
+def muller(vector, state):
+    if all(vector):
+        return 1
+    return 0 if not any(vector) else state
+
+
+def evaluate(rows, vector, state):
+    """The next state by the statetable rows, or None where no row or two disagreeing rows match."""
+    found = set()
+    for levels, following in rows:
+        if all(level == "-" or level == "LH"[value] for level, value in zip(levels, vector)):
+            found.add({"H": 1, "L": 0, "N": state}[following])
+    return found.pop() if len(found) == 1 else None
+
+
+def written_rows(group):
+    """The rows of a parsed statetable, as input levels and next state."""
+    text = str(group.get_attribute("table")).strip('"').replace("\\\n", "")
+    rows = []
+    for row in text.split(","):
+        levels, current, following = (part.split() for part in row.split(":"))
+        assert current == ["-"]
+        rows.append((tuple(levels), following[0]))
+    return rows
+
+
+def numbers(value):
+    return [float(v) for v in str(value).strip('"').replace("\\\n", "").split(",")]
+
+
+def table_of(group):
+    values = [numbers(row) for row in group.get_attribute("values")]
+    return liberty.Table(tuple(numbers(group.get_attribute("index_1")[0])),
+                         tuple(numbers(group.get_attribute("index_2")[0])), tuple(map(tuple, values)))
+
+
+def assert_table(found, expected):
+    assert found.slews == pytest.approx(expected.slews, rel=1e-9)
+    assert found.loads == pytest.approx(expected.loads, rel=1e-9)
+    assert len(found.values) == len(expected.values)
+    for row, want in zip(found.values, expected.values):
+        assert row == pytest.approx(want, rel=1e-9)
+
+
+def scalar(group, key):
+    return float(group.get_attribute(key))
+
+
+def unquoted(value):
+    return str(value).strip('"')
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH, and the tests of the views need it")
+    return path
+
+
+def opensta(folder, path):
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+    done = subprocess.run([tool("sta"), "-no_init", "-no_splash", str(script)],
+                          capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout + done.stderr
+
+
+def yosys(path):
+    done = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {path}"],
+                          capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_header():
+    library = made_up()
+    text = liberty.text(library)
+    assert text.splitlines()[0] == "/* generated by python -m hvst.characterise; do not edit */"
+    group = parse_liberty(text)
+    assert (group.group_name, group.args) == ("library", ["hvst_typ_3p30V_25C"])
+    assert group.get_attribute("delay_model") == "table_lookup"
+    units = {key: unquoted(group.get_attribute(key))
+             for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")}
+    assert units == {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA",
+                     "leakage_power_unit": "1nW", "pulling_resistance_unit": "1kohm"}
+    assert group.get_attribute("capacitive_load_unit") == [1, "pf"]
+    for edge in EDGES:
+        for key in (f"input_threshold_pct_{edge}", f"output_threshold_pct_{edge}"):
+            assert scalar(group, key) == library.delay_pct
+        assert scalar(group, f"slew_lower_threshold_pct_{edge}") == library.slew_lower_pct
+        assert scalar(group, f"slew_upper_threshold_pct_{edge}") == library.slew_upper_pct
+    assert scalar(group, "slew_derate_from_library") == 1
+    assert [scalar(group, f"nom_{key}") for key in ("process", "voltage", "temperature")] == [1, 3.3, 25]
+    conditions = group.get_group("operating_conditions")
+    assert conditions.args == ["typ_3p30V_25C"]
+    assert [scalar(conditions, key) for key in ("process", "voltage", "temperature")] == [1, 3.3, 25]
+    assert group.get_attribute("default_operating_conditions") == "typ_3p30V_25C"
+    assert group.get_attributes("voltage_map") == [["VDD", 3.3], ["VSS", 0]]
+
+
+def test_templates():
+    group = parse_liberty(liberty.text(made_up()))
+    for kind, name in (("lu_table_template", "delay_template_5x5"), ("power_lut_template", "power_template_5x5")):
+        template = group.get_group(kind)
+        assert template.args == [name]
+        assert template.get_attribute("variable_1") == "input_net_transition"
+        assert template.get_attribute("variable_2") == "total_output_net_capacitance"
+        assert numbers(template.get_attribute("index_1")[0]) == list(SLEWS)
+        assert numbers(template.get_attribute("index_2")[0]) == list(LOADS)
+
+
+def test_read_back():
+    library = made_up()
+    group = parse_liberty(liberty.text(library))
+    assert [g.args[0] for g in group.get_groups("cell")] == [c.name for c in library.cells]
+
+    for cell in library.cells:
+        found = group.get_group("cell", cell.name)
+        assert scalar(found, "area") == cell.area
+        supplies = {g.args[0]: (g.get_attribute("voltage_name"), g.get_attribute("pg_type"))
+                    for g in found.get_groups("pg_pin")}
+        assert supplies == {"VDD": ("VDD", "primary_power"), "VSS": ("VSS", "primary_ground")}
+        leakage = [(unquoted(g.get_attribute("when", "")), scalar(g, "value")) for g in found.get_groups("leakage_power")]
+        assert leakage == cell.leakage
+        mean = sum(value for _, value in cell.leakage) / len(cell.leakage)
+        assert scalar(found, "cell_leakage_power") == pytest.approx(mean, rel=1e-6)
+
+        pins = {g.args[0]: g for g in found.get_groups("pin")}
+        assert list(pins) == ([*cell.inputs, cell.output] if cell.output else [])
+        for pin in cell.inputs:
+            rise, fall = cell.capacitance[pin]
+            assert pins[pin].get_attribute("direction") == "input"
+            assert (pins[pin].get_attribute("related_power_pin"), pins[pin].get_attribute("related_ground_pin")) == ("VDD", "VSS")
+            assert (scalar(pins[pin], "rise_capacitance"), scalar(pins[pin], "fall_capacitance")) == (rise, fall)
+            assert scalar(pins[pin], "capacitance") == pytest.approx((rise + fall) / 2, rel=1e-6)
+        if cell.output is None:
+            assert not found.get_groups("statetable")
+            continue
+
+        output = pins[cell.output]
+        assert output.get_attribute("direction") == "output"
+        assert unquoted(output.get_attribute("state_function")) == "IQ"
+        timings = output.get_groups("timing")
+        powers = output.get_groups("internal_power")
+        assert len(timings) == len(powers) == len(cell.arcs)
+        for arc, timing, power in zip(cell.arcs, timings, powers):
+            delay, transition, energy = EDGES[arc.edge]
+            assert unquoted(timing.get_attribute("related_pin")) == arc.pin
+            assert timing.get_attribute("timing_sense") == "positive_unate"
+            assert timing.get_attribute("timing_type") == "combinational"
+            assert unquoted(timing.get_attribute("when")) == arc.when
+            assert sorted(g.group_name for g in timing.groups) == sorted([delay, transition])
+            assert_table(table_of(timing.get_group(delay)), arc.delay)
+            assert_table(table_of(timing.get_group(transition)), arc.transition)
+            assert (unquoted(power.get_attribute("related_pin")), unquoted(power.get_attribute("when"))) == (arc.pin, arc.when)
+            assert [g.group_name for g in power.groups] == [energy]
+            assert_table(table_of(power.get_group(energy)), arc.energy)
+            assert timing.get_group(delay).args == ["delay_template_5x5"]
+            assert power.get_group(energy).args == ["power_template_5x5"]
+
+
+def test_read_back_sees_a_changed_number():
+    library = made_up()
+    text = liberty.text(library).replace("0.15", "0.16", 1)
+    found = parse_liberty(text).get_group("cell", "hvst_c2_1").get_group("pin", "Y").get_groups("timing")[0]
+    with pytest.raises(AssertionError):
+        assert_table(table_of(found.get_group("cell_rise")), library.cells[1].arcs[0].delay)
+
+
+def test_tap_has_no_signal_pins():
+    group = parse_liberty(liberty.text(made_up())).get_group("cell", "hvst_tap_1")
+    assert sorted({g.group_name for g in group.groups}) == ["leakage_power", "pg_pin"]
+    assert not group.get_group("leakage_power").get_attributes("when")
+
+
+@pytest.mark.parametrize("value, text", [
+    (0.1234564, "0.123456"), (0.1234566, "0.123457"), (1.5e-05, "0.000015"), (-2.5e-07, "-0.00000025"),
+    (123456789.0, "123457000"), (1.0, "1"), (25, "25"), (0.0, "0"), (-0.0, "0"), (-1e-12, "-0.000000000001"),
+])
+def test_number(value, text):
+    assert liberty.number(value) == text
+
+
+def test_statetable_rows_written():
+    group = parse_liberty(liberty.text(made_up())).get_group("cell", "hvst_c2_1")
+    table = group.get_group("statetable")
+    assert table.args[0].value == "I1 I2" and table.args[1].value == "IQ"
+    rows = written_rows(table)
+    for vector in itertools.product((0, 1), repeat=2):
+        for state in (0, 1):
+            assert evaluate(rows, vector, state) == muller(vector, state), (vector, state)
+
+
+@pytest.mark.parametrize("count", [2, 3, 9])
+def test_statetable_rows_give_the_muller_function(count):
+    rows = liberty.statetable_rows(tuple(f"I{i}" for i in range(1, count + 1)))
+    assert len(rows) == 2 * count
+    for vector in itertools.product((0, 1), repeat=count):
+        for state in (0, 1):
+            assert evaluate(rows, vector, state) == muller(vector, state), (vector, state)
+
+
+@pytest.mark.parametrize("dropped", [0, 1, 2, 3, 4, 5])
+def test_a_dropped_statetable_row_is_noticed(dropped):
+    rows = liberty.statetable_rows(("I1", "I2", "I3"))
+    del rows[dropped]
+    wrong = [(v, s) for v in itertools.product((0, 1), repeat=3) for s in (0, 1) if evaluate(rows, v, s) != muller(v, s)]
+    assert wrong
+
+
+def test_same_library_same_bytes():
+    first = liberty.text(made_up())
+    assert liberty.text(made_up()) == first
+    assert liberty.text(copy.deepcopy(made_up())) == first
+    assert not re.search(r"\d{4}-\d\d-\d\d|\d\d:\d\d:\d\d", first)
+
+
+def test_tables_take_their_own_axes():
+    cell = muller_cell("hvst_c2_1", 2)
+    slower = tuple(2 * s for s in SLEWS)
+    cell.arcs[1] = dataclasses.replace(cell.arcs[1], delay=plane(0.1, 0.3, 4.5, slews=slower))
+    group = parse_liberty(liberty.text(made_up([cell])))
+    timing = group.get_group("cell", "hvst_c2_1").get_group("pin", "Y").get_groups("timing")[1]
+    assert numbers(timing.get_group("cell_fall").get_attribute("index_1")[0]) == list(slower)
+    assert numbers(timing.get_group("fall_transition").get_attribute("index_1")[0]) == list(SLEWS)
+
+
+def replace_table(arc_index, kind, table):
+    cell = muller_cell("hvst_c2_1", 2)
+    cell.arcs[arc_index] = dataclasses.replace(cell.arcs[arc_index], **{kind: table})
+    return made_up([tap_cell(), cell])
+
+
+def short(table, rows=None, columns=None):
+    rows = len(table.slews) if rows is None else rows
+    columns = len(table.loads) if columns is None else columns
+    return liberty.Table(table.slews[:rows], table.loads[:columns], tuple(row[:columns] for row in table.values[:rows]))
+
+
+def with_value(table, value, row=2, column=3):
+    values = [list(r) for r in table.values]
+    values[row][column] = value
+    return liberty.Table(table.slews, table.loads, tuple(map(tuple, values)))
+
+
+GOOD = plane(0.1, 0.3, 4.5)
+
+
+@pytest.mark.parametrize("library, message", [
+    (replace_table(1, "transition", short(GOOD, rows=4)), "hvst_c2_1: I1 fall transition is 4x5, its template is 5x5"),
+    (replace_table(2, "delay", short(GOOD, columns=4)), "hvst_c2_1: I2 rise delay is 5x4, its template is 5x5"),
+    (replace_table(1, "energy", plane(0.002, 0.001, 0.25, loads=LOADS + (0.05,))),
+     "hvst_c2_1: I1 fall energy is 5x6, its template is 5x5"),
+    (replace_table(0, "energy", plane(0.002, 0.001, 0.25, loads=LOADS + (0.05,))),
+     "hvst_c2_1: I1 fall energy is 5x5, its template is 5x6"),
+    (replace_table(3, "delay", liberty.Table(SLEWS, LOADS, GOOD.values[:4] + (GOOD.values[4][:4],))),
+     "hvst_c2_1: I2 fall delay: its values are not 5 rows of 5"),
+    (replace_table(3, "delay", liberty.Table(SLEWS, LOADS, GOOD.values[:4])),
+     "hvst_c2_1: I2 fall delay: its values are not 5 rows of 5"),
+    (replace_table(0, "delay", with_value(GOOD, math.nan)), "hvst_c2_1: I1 rise delay has a value that is not a finite number"),
+    (replace_table(1, "energy", with_value(GOOD, math.inf, 4, 4)), "hvst_c2_1: I1 fall energy has a value that is not a finite number"),
+    (replace_table(2, "transition", with_value(GOOD, -math.inf, 0, 0)),
+     "hvst_c2_1: I2 rise transition has a value that is not a finite number"),
+    (replace_table(2, "transition", liberty.Table(SLEWS[:4] + (math.nan,), LOADS, GOOD.values)),
+     "hvst_c2_1: I2 rise transition has a value that is not a finite number"),
+    (replace_table(0, "delay", liberty.Table(SLEWS[:2] + (SLEWS[1],) + SLEWS[3:], LOADS, GOOD.values)),
+     "hvst_c2_1: I1 rise delay: its slews do not rise strictly"),
+    (replace_table(0, "delay", liberty.Table(SLEWS, LOADS[::-1], GOOD.values)),
+     "hvst_c2_1: I1 rise delay: its loads do not rise strictly"),
+])
+def test_bad_tables_are_refused(library, message):
+    with pytest.raises(liberty.LibertyError, match=f"^{re.escape(message)}$"):
+        liberty.text(library)
+
+
+@pytest.mark.parametrize("pin, edge", [("I1", "rise"), ("I1", "fall"), ("I2", "rise"), ("I2", "fall")])
+def test_missing_arc_is_refused(pin, edge):
+    cell = muller_cell("hvst_c2_1", 2)
+    cell.arcs = [arc for arc in cell.arcs if (arc.pin, arc.edge) != (pin, edge)]
+    with pytest.raises(liberty.LibertyError, match=f"^hvst_c2_1: no {edge} arc from {pin} to Y$"):
+        liberty.text(made_up([cell]))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"capacitance": {"I1": (0.002, 0.002)}}, "hvst_c2_1: input I2 has no rise and fall capacitance"),
+    ({"capacitance": {"I1": (0.002, math.nan), "I2": (0.002, 0.002)}},
+     "hvst_c2_1: capacitance of I1 has a value that is not a finite number"),
+    ({"leakage": [("!I1 & !I2", math.inf)]}, "hvst_c2_1: leakage has a value that is not a finite number"),
+    ({"area": math.nan}, "hvst_c2_1: area has a value that is not a finite number"),
+    ({"output": None}, "hvst_c2_1: arc I1 rise is not an input's rise or fall to an output"),
+])
+def test_bad_cells_are_refused(change, message):
+    cell = dataclasses.replace(muller_cell("hvst_c2_1", 2), **change)
+    with pytest.raises(liberty.LibertyError, match=f"^{re.escape(message)}$"):
+        liberty.text(made_up([cell]))
+
+
+@pytest.mark.parametrize("pin, edge", [("I3", "rise"), ("I1", "up")])
+def test_foreign_arc_is_refused(pin, edge):
+    cell = muller_cell("hvst_c2_1", 2)
+    cell.arcs.append(dataclasses.replace(cell.arcs[0], pin=pin, edge=edge))
+    with pytest.raises(liberty.LibertyError, match=f"^hvst_c2_1: arc {pin} {edge} is not an input's rise or fall to an output$"):
+        liberty.text(made_up([cell]))
+
+
+def test_tap_alone_needs_no_tables():
+    group = parse_liberty(liberty.text(made_up([tap_cell()])))
+    assert not group.get_groups("lu_table_template") and not group.get_groups("power_lut_template")
+
+
+LIBRARIES = {"two cells": made_up, "nine inputs": lambda: made_up([tap_cell(), muller_cell("hvst_gm9_1", 9)])}
+
+
+@pytest.mark.parametrize("name", LIBRARIES)
+def test_opensta_reads_cleanly(name, tmp_path):
+    path = tmp_path / "hvst.lib"
+    path.write_text(liberty.text(LIBRARIES[name]()))
+    status, output = opensta(tmp_path, path)
+    assert status == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+
+
+@pytest.mark.parametrize("name", LIBRARIES)
+def test_yosys_reads_cleanly(name, tmp_path):
+    path = tmp_path / "hvst.lib"
+    path.write_text(liberty.text(LIBRARIES[name]()))
+    status, output = yosys(path)
+    assert status == 0 and "ERROR" not in output, output
+
+
+def test_readers_report_a_bad_file(tmp_path):
+    text = liberty.text(made_up())
+    unknown = tmp_path / "unknown.lib"
+    unknown.write_text(text.replace('when : "I2";', 'when : "I7";'))
+    status, output = opensta(tmp_path, unknown)
+    assert "Warning" in output and "unknown port I7" in output
+    truncated = tmp_path / "truncated.lib"
+    truncated.write_text(text[:len(text) // 2])
+    status, output = yosys(truncated)
+    assert status != 0 and "ERROR" in output
+    status, output = opensta(tmp_path, truncated)
+    assert "Error" in output
+
+
+def test_parse(tmp_path):
+    path = tmp_path / "hvst.lib"
+    path.write_text(liberty.text(made_up()))
+    group = liberty.parse(path)
+    timing = group.get_group("cell", "hvst_c2_1").get_group("pin", "Y").get_groups("timing")[0]
+    assert liberty.numbers(timing.get_group("cell_rise"), "values", "label") == list(made_up().cells[1].arcs[0].delay.values)
+
+
+@pytest.mark.parametrize("text, problem", [
+    (None, "cannot read"),
+    ("library (x) {\n  cell (a) {\n", "cannot read"),
+    ("cell (a) {\n}\n", "the top group is cell, not library"),
+])
+def test_parse_refuses_a_bad_file(text, problem, tmp_path):
+    path = tmp_path / "hvst.lib"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(liberty.LibertyError, match=f"^{re.escape(str(path))}: {problem}"):
+        liberty.parse(path)
+
+
+@pytest.mark.parametrize("values, problem", [
+    ('values ("0.1, 0.2", "0.3, zero");', "values is not a list of numbers"),
+    ('values ("0.1, 0.2", "0.3, nan");', "values has a value that is not a finite number"),
+    ('values ("0.1, 0.2");\n    values ("0.3, 0.4");', "has 2 values attributes, not one"),
+    ('index_1 ("0.1, 0.2");', "has 0 values attributes, not one"),
+])
+def test_numbers_refuse_bad_values(values, problem, tmp_path):
+    path = tmp_path / "hvst.lib"
+    path.write_text(f"library (x) {{\n  cell_rise (t) {{\n    {values}\n  }}\n}}\n")
+    table = liberty.parse(path).get_group("cell_rise")
+    with pytest.raises(liberty.LibertyError, match=f"^table.*{re.escape(problem)}$"):
+        liberty.numbers(table, "values", "table")

@@ -10,7 +10,7 @@ hvst is a library of completion-detection cells for self-timed control logic on 
 | hvst_tap_1 | ntap1 under VDD, ptap1 under VSS | 0 | built |
 | hvst_inv_1, hvst_buf_1, hvst_nand2_1, hvst_tie_1, hvst_fill_1 | row cells for the rings block | | not built yet |
 
-The weak inverters of the C-elements and of hvst_gm9_1 are sized from the paper's inequalities (1) and (2), with coefficients refitted for sg13_hv by the sizing study (`make sizing`, `reports/sizing.csv`) and a margin of 1.5, which CI checks.
+Liberty at the three corners of the specification (`lib/`, from `make lib`) and Verilog models with delays from the typical Liberty cover the central cells. The weak inverters of the C-elements and of hvst_gm9_1 are sized from the paper's inequalities (1) and (2), with coefficients refitted for sg13_hv by the sizing study (`make sizing`, `reports/sizing.csv`) and a margin of 1.5, which CI checks.
 
 ## Use
 
@@ -20,7 +20,7 @@ On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`):
     make check    # sizing check, unit tests and signoff run signoff/hvst.toml, with each stage's time
     make sizing   # the full sweep of the weak inverters, outside CI (about 13 minutes on 8 cores)
 
-`make views` copies the rebuilt LEF and Verilog over the committed `lef/hvst.lef` and `verilog/hvst.v`, and `make template` prints the row template's derivation. CI runs `.ci/run`, which installs what the machine lacks and calls `make check`.
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed `lef/hvst.lef`, `lib/` and `verilog/hvst.v`, and `make template` prints the row template's derivation. CI runs `.ci/run`, which installs what the machine lacks and calls `make check`.
 
 ## Sign-off
 
