@@ -256,8 +256,8 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
    * - ``make clean``
      - removes ``build/``
 
-``make check`` runs four stages. The times below were printed by ``.ci/run``
-in a fresh clone on 8 cores, where the whole run took 116 s including the
+``make check`` runs seven stages. The times below were printed by ``.ci/run``
+in a fresh clone on 8 cores, where the whole run took 553 s including the
 installation of the Python environment.
 
 .. list-table::
@@ -273,12 +273,21 @@ installation of the Python environment.
    * - extraction and transistor count
      - ``make count``
      - 2 s
+   * - characterisation
+     - ``python -m hvst.characterise`` (:doc:`characterisation`)
+     - 256 s
+   * - sizing check
+     - ``make sizing-check`` (:doc:`sizing`)
+     - 19 s
+   * - order bench
+     - ``make orders-check`` (:doc:`orders`)
+     - 73 s
    * - unit tests
-     - ``pytest`` on ``tests/`` (280 tests)
-     - 22 s
+     - ``pytest`` on ``tests/`` (640 tests)
+     - 31 s
    * - signoff run
      - ``signoff run signoff/hvst.toml``
-     - 69 s
+     - 134 s
 
 The transistor-count check (``python -m hvst.count``) counts the MOS devices
 in the schematic and in the extracted netlist of each central cell and
@@ -348,14 +357,14 @@ these results.
      - Last run
    * - lock
      - the locked files are unchanged and the locked limits file is included
-     - passes in the work tree, N/A in a fresh clone, which has no locked
-       copy beside it to compare with
+     - passes, the locked limits file equals its copy beside the project
    * - drc
      - each layout against the kit's rules, row cells between taps
      - passes, no violation in the six cells
    * - abutment
      - row cells side by side in every pair and flip, in rows sharing rails
-     - passes, no violation on 78 side-by-side junctions in 13 rows
+     - passes, no violation on the side-by-side junctions of every pair and
+       flip
    * - lvs
      - each layout against its schematic
      - passes
@@ -370,7 +379,7 @@ these results.
      - passes
    * - logic
      - each cell's transistors against its Verilog model in ngspice
-     - passes, 16 items, ``hvst_gm9_1`` on a sample of its input vectors
+     - passes, 31 items, ``hvst_gm9_1`` on a sample of its input vectors
    * - rebuilt
      - committed LEF, Verilog and Liberty equal the rebuilt ones
      - passes
