@@ -39,6 +39,13 @@ CELLS = (
 )
 
 
+def signals(ports):
+    """The inputs and the outputs among a schematic's ports, in port order."""
+    inputs = tuple(port for port in ports if port not in SUPPLIES and port not in OUTPUTS)
+    outputs = tuple(port for port in ports if port in OUTPUTS)
+    return inputs, outputs
+
+
 def names(role=None):
     return tuple(cell.name for cell in CELLS if role in (None, cell.role))
 

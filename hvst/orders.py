@@ -74,7 +74,7 @@ class Phase:
 
 def inputs(cell):
     circuit = schematic.read(Path("cells") / f"{cell}.spice", cell)
-    return [port for port in circuit.ports if port not in cells.OUTPUTS and port not in cells.SUPPLIES]
+    return list(cells.signals(circuit.ports)[0])
 
 
 def orders(cell_inputs, topology):

@@ -195,7 +195,7 @@ def levels(kind, polarity, vdd):
 
 
 def instance(circuit, kind):
-    inputs = len(circuit.ports) - 3
+    inputs = len(cells.signals(circuit.ports)[0])
     if kind == "GM":
         nets = ["I1"] + ["IA"] * (inputs - 1)
     else:

@@ -32,9 +32,7 @@ def pins(prefix, count):
 
 def read(entry, folder="cells"):
     circuit = schematic.read(Path(folder) / f"{entry.name}.spice", entry.name)
-    signals = [p for p in circuit.ports if p not in cells.SUPPLIES]
-    inputs = tuple(p for p in signals if p not in cells.OUTPUTS)
-    outputs = tuple(p for p in signals if p in cells.OUTPUTS)
+    inputs, outputs = cells.signals(circuit.ports)
 
     # refuse a wrong output list, because a gate primitive would still compile with an input as its output
     need = None

@@ -196,3 +196,8 @@ def test_makefile_stops_on_an_empty_list():
     assert done.returncode == 2
     assert "false -m hvst.cells listed no cells.  Stop." in done.stderr
     assert done.stdout == ""
+
+
+def test_signals_split_the_ports_in_order():
+    assert cells.signals(["I2", "I1", "Y", "VDD", "VSS"]) == (("I2", "I1"), ("Y",))
+    assert cells.signals(["HI", "LO", "VDD", "VSS"]) == ((), ("HI", "LO"))

@@ -66,13 +66,11 @@ def test_deck_sets_each_condition():
 
 
 def gm9_table(tmp_path, critical):
-    lines = ["# generated for the tests", ",".join(sizing.COLUMNS)]
-    for job in sizing.sweep_jobs():
-        value = critical.get((job.cell, job.polarity, job.condition), 1.0)
-        lines.append(",".join([job.cell, job.polarity, job.condition.process, f"{job.condition.vdd:g}",
-                               str(job.condition.temp), str(job.scale), f"{value:g}", "0.9", f"{value / 0.9:g}"]))
+    rows = [sizing.Row(job.cell, job.polarity, job.condition, job.scale,
+                       critical.get((job.cell, job.polarity, job.condition), 1.0), 0.9)
+            for job in sizing.sweep_jobs()]
     path = tmp_path / "sizing.csv"
-    path.write_text("\n".join(lines) + "\n")
+    sizing.write_report(rows, path, "tests")
     return path
 
 

@@ -25,13 +25,10 @@ def row(cell="hvst_c2_1", polarity="n", condition=FS, scale=1, critical=1.0, tot
     return sizing.Row(cell, polarity, condition, scale, critical, total)
 
 
-def table(rows, heading=",".join(sizing.COLUMNS)):
-    lines = ["# generated for the tests", heading]
-    for r in rows:
-        lines.append(",".join([r.cell, r.polarity, r.condition.process, f"{r.condition.vdd:g}",
-                               str(r.condition.temp), str(r.scale), f"{r.critical_ratio:g}",
-                               f"{r.opposing_sum:g}", f"{r.k:g}"]))
-    return "\n".join(lines) + "\n"
+def table(tmp_path, rows):
+    path = tmp_path / "written.csv"
+    sizing.write_report(rows, path, "tests")
+    return path.read_text()
 
 
 def full_rows(critical=1.0):
@@ -231,7 +228,7 @@ def write(tmp_path, text):
 
 def test_table_reads_back(tmp_path):
     rows = full_rows(1.25)
-    read = sizing.read_report(write(tmp_path, table(rows)))
+    read = sizing.read_report(write(tmp_path, table(tmp_path, rows)))
     assert len(read) == len(rows)
     assert read[0].critical_ratio == 1.25
 
@@ -251,7 +248,7 @@ def test_table_reads_back(tmp_path):
     (lambda t: "# only a comment\n", "no table"),
 ])
 def test_garbled_table_fails(tmp_path, change, message):
-    path = write(tmp_path, change(table(full_rows(1.25))))
+    path = write(tmp_path, change(table(tmp_path, full_rows(1.25))))
     with pytest.raises(sizing.SizingError, match=re.escape(message)):
         sizing.read_report(path)
 
