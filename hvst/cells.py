@@ -1,6 +1,9 @@
 import argparse
 import sys
 from dataclasses import dataclass
+from pathlib import Path
+
+from hvst import schematic
 
 ROLES = ("central", "row", "physical")
 # the paper's notation: semi-static C-element, H-trigger, multi-input H-trigger
@@ -44,6 +47,12 @@ def signals(ports):
     inputs = tuple(port for port in ports if port not in SUPPLIES and port not in OUTPUTS)
     outputs = tuple(port for port in ports if port in OUTPUTS)
     return inputs, outputs
+
+
+def inputs(name, folder="cells"):
+    """The inputs of a cell, in the port order of its schematic."""
+    circuit = schematic.read(Path(folder) / f"{name}.spice", name)
+    return list(signals(circuit.ports)[0])
 
 
 def names(role=None):

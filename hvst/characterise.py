@@ -1,12 +1,10 @@
 import argparse
 import re
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from hvst import cells, kit, liberty, ngspice, orders, schematic, sizing
+from hvst import cells, corners, kit, liberty, ngspice, schematic
 
 # input slew (20% to 80%, ns) and load (pF) of every table
 SLEWS = (0.05, 0.15, 0.4, 1.0, 2.5)
@@ -41,7 +39,7 @@ class CharacteriseError(Exception):
 @dataclass(frozen=True)
 class Job:
     cell: str
-    corner: orders.Condition
+    corner: corners.Condition
     kind: str
     pin: str = ""
     edge: str = ""
@@ -53,17 +51,8 @@ class Job:
 
 # decks
 
-def header(process):
-    """The model lines of signoff's own decks for a corner of this process."""
-    models = kit.root() / "libs.tech/ngspice/models"
-    return "\n".join([f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerMOShv.lib mos_{process}",
-                      f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
-                      f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerDIO.lib dio_{process}",
-                      f".include {models}/sg13g2_bondpad.lib", ".option seed=1"])
-
-
 def preamble(title, corner, netlist):
-    return [f"* {title}", header(corner.process), f".temp {corner.temp}", f".param vdd={corner.vdd:g}",
+    return [f"* {title}", corners.header(corner.process), f".temp {corner.temp}", f".param vdd={corner.vdd:g}",
             f".include {netlist}"]
 
 
@@ -351,7 +340,7 @@ def netlist_of(cell, extracted=EXTRACTED):
 
 
 def measure(job, folder, extracted=EXTRACTED):
-    cell_inputs = orders.inputs(job.cell)
+    cell_inputs = cells.inputs(job.cell)
     netlist = netlist_of(job.cell, extracted)
     vdd = job.corner.vdd
     if job.kind == "arc":
@@ -378,7 +367,7 @@ def jobs_of(corner):
     for cell in cells.CELLS:
         if cell.role != "central":
             continue
-        cell_inputs = orders.inputs(cell.name)
+        cell_inputs = cells.inputs(cell.name)
         found += [Job(cell.name, corner, "arc", pin, edge) for pin in cell_inputs for edge in ("rise", "fall")]
         found += [Job(cell.name, corner, "capacitance"), Job(cell.name, corner, "leakage")]
     return found
@@ -404,7 +393,7 @@ def assemble(corner, results, lef=LEF):
         if cell.role != "central":
             library_cells.append(liberty.Cell(cell.name, area[cell.name], ()))
             continue
-        cell_inputs = tuple(orders.inputs(cell.name))
+        cell_inputs = tuple(cells.inputs(cell.name))
         arcs = []
         for pin in cell_inputs:
             for edge in ("rise", "fall"):
@@ -417,27 +406,19 @@ def assemble(corner, results, lef=LEF):
                            library_cells)
 
 
-def characterise(corners, folder, extracted=EXTRACTED, out=sys.stdout):
-    jobs = [job for corner in corners for job in jobs_of(corner)]
-    lock = threading.Lock()
-    done = [0]
+def characterise(chosen, folder, extracted=EXTRACTED, out=sys.stdout):
+    jobs = [job for corner in chosen for job in jobs_of(corner)]
 
-    def one(job):
-        try:
-            result = measure(job, folder, extracted)
-        except (CharacteriseError, ngspice.NgspiceError, kit.KitError, schematic.SchematicError) as error:
-            result = CharacteriseError(f"{job.name}: {error}")
-        with lock:
-            done[0] += 1
-            verdict = "failed" if isinstance(result, Exception) else "done"
-            if job.kind == "arc" and not isinstance(result, Exception):
-                verdict += f", side state {result[1]}"
-            print(f"characterise: {job.name} {verdict} ({done[0]} of {len(jobs)} runs)", file=out, flush=True)
-        return result
+    def progress(job, result, done, total):
+        verdict = "failed" if isinstance(result, Exception) else "done"
+        if job.kind == "arc" and not isinstance(result, Exception):
+            verdict += f", side state {result[1]}"
+        print(f"characterise: {job.name} {verdict} ({done} of {total} runs)", file=out, flush=True)
 
-    with ThreadPoolExecutor(max_workers=sizing.workers()) as pool:
-        results = dict(zip(jobs, pool.map(one, jobs)))
-    errors = [str(r) for r in results.values() if isinstance(r, Exception)]
+    found = ngspice.pool(jobs, lambda job: measure(job, folder, extracted),
+                         (CharacteriseError, ngspice.NgspiceError, kit.KitError, schematic.SchematicError), progress)
+    results = dict(zip(jobs, found))
+    errors = [f"{job.name}: {r}" for job, r in results.items() if isinstance(r, Exception)]
     if errors:
         raise CharacteriseError(f"{len(errors)} of {len(jobs)} runs failed, the first: {errors[0]}")
     return results
@@ -450,19 +431,19 @@ def main(argv=None):
     parser.add_argument("--out", default=OUT, help="path of each Liberty file, with {corner}")
     args = parser.parse_args(argv)
     try:
-        corners = orders.limits_corners()
+        chosen = corners.limits_corners()
         if args.corner:
-            unknown = [name for name in args.corner if name not in [c.name for c in corners]]
+            unknown = [name for name in args.corner if name not in [c.name for c in chosen]]
             if unknown:
                 raise CharacteriseError(f"unknown corner {', '.join(unknown)}")
-            corners = [c for c in corners if c.name in args.corner]
-        results = characterise(corners, args.folder)
-        for corner in corners:
+            chosen = [c for c in chosen if c.name in args.corner]
+        results = characterise(chosen, args.folder)
+        for corner in chosen:
             path = Path(args.out.format(corner=corner.name))
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(liberty.text(assemble(corner, results)))
             print(f"characterise: wrote {path}")
-    except (CharacteriseError, liberty.LibertyError, orders.OrdersError, kit.KitError,
+    except (CharacteriseError, liberty.LibertyError, corners.CornerError, kit.KitError,
             schematic.SchematicError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

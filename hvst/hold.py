@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from hvst import kit, ngspice, sizing
+from hvst import corners, kit, ngspice, sizing_table
 
 BENCH = Path("benches/hold.sp")
 FIGURE = "gm9_hold_pct"
@@ -16,8 +16,8 @@ class HoldError(Exception):
 
 def header(text, process):
     # the cells hold hv devices only, so the hv line alone is set and counted
-    if process not in sizing.PROCESSES:
-        raise HoldError(f"unknown process '{process}', expected one of {', '.join(sizing.PROCESSES)}")
+    if process not in corners.PROCESSES:
+        raise HoldError(f"unknown process '{process}', expected one of {', '.join(corners.PROCESSES)}")
     lines, found = [], 0
     for line in text.splitlines():
         stripped = line.strip()
@@ -39,9 +39,9 @@ def hv_line(line, process):
     return f".lib {match.group(1)} mos_{process}"
 
 
-def conditions(report=sizing.REPORT):
+def conditions(report=sizing_table.REPORT):
     """The conditions that set K of the weak nMOS and pMOS of hvst_gm9_1, from the sizing table."""
-    return list(dict.fromkeys(sizing.k_conditions(sizing.read_report(report))))
+    return sizing_table.k_conditions(sizing_table.read_report(report), "GM")
 
 
 def deck(models, netlist, bench, condition):
@@ -87,7 +87,7 @@ def main():
     except KeyError as error:
         print(f"error: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (OSError, HoldError, sizing.SizingError, kit.KitError, ngspice.NgspiceError) as error:
+    except (OSError, HoldError, sizing_table.SizingError, kit.KitError, ngspice.NgspiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in results:

@@ -3,6 +3,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from hvst import kit
@@ -60,3 +62,29 @@ def values(output, name, source):
                 raise NgspiceError(f"{source}: unreadable figure '{line.strip()}'")
             found.append(value)
     return found
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def pool(items, work, errors, progress):
+    """work(item) for every item on one worker a core; an expected error becomes the item's result.
+
+    progress(item, result, done, total) is called under one lock as each item ends.
+    """
+    lock = threading.Lock()
+    done = [0]
+
+    def one(item):
+        try:
+            result = work(item)
+        except errors as error:
+            result = error
+        with lock:
+            done[0] += 1
+            progress(item, result, done[0], len(items))
+        return result
+
+    with ThreadPoolExecutor(max_workers=workers()) as executor:
+        return list(executor.map(one, items))

@@ -3,13 +3,10 @@ import itertools
 import math
 import re
 import sys
-import threading
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from hvst import cells, kit, ngspice, schematic, sizing
+from hvst import cells, corners, kit, ngspice, report, schematic, sizing_table
 
 STEP = 1.0
 EDGE = 0.1
@@ -24,7 +21,6 @@ SUPPLY_STEP = 0.02
 ORDER_STEP = 0.1
 VECTOR_STEP = 5.0
 RAIL_SHARE = 0.1
-LIMITS = Path("signoff/hvst.limits.toml")
 BENCH = Path("benches/orders.sp")
 FIGHT_BENCH = Path("benches/orders_fight.sp")
 EXTRACTED = Path("build/extracted")
@@ -41,14 +37,6 @@ FIGHT_LEAST_UA = 1.0
 
 class OrdersError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Condition:
-    name: str
-    process: str
-    vdd: float
-    temp: int
 
 
 @dataclass(frozen=True)
@@ -71,11 +59,6 @@ class Phase:
 
 
 # orders and phases
-
-def inputs(cell):
-    circuit = schematic.read(Path("cells") / f"{cell}.spice", cell)
-    return list(cells.signals(circuit.ports)[0])
-
 
 def orders(cell_inputs, topology):
     """The input orders run in each direction."""
@@ -171,7 +154,7 @@ def pwl(name, phases, vdd):
 def deck(cell, condition, netlist, cell_inputs, phases, step):
     bench = kit.read_text(BENCH, OrdersError, "bench")
     stop = phases[-1].end
-    lines = [f"* orders of {cell} at {condition.name}", sizing.models(condition.process), f".temp {condition.temp}",
+    lines = [f"* orders of {cell} at {condition.name}", corners.models(condition.process), f".temp {condition.temp}",
              f".param vdd={condition.vdd:g}", f".include {netlist}",
              f"XDUT {' '.join(cell_inputs)} Y VDD VSS {cell}"]
     lines += [pwl(name, phases, condition.vdd) for name in cell_inputs]
@@ -183,7 +166,7 @@ def fight_deck(cell, condition, netlist, cell_inputs, state):
     bench = kit.read_text(FIGHT_BENCH, OrdersError, "bench")
     vdd = condition.vdd
     lines = [f"* static current of {cell} at {condition.name}, IN alone switched from state {state}",
-             sizing.models(condition.process), f".temp {condition.temp}", f".param vdd={vdd:g}",
+             corners.models(condition.process), f".temp {condition.temp}", f".param vdd={vdd:g}",
              f".include {netlist}", f"XDUT {' '.join(cell_inputs)} Y VDD VSS {cell}"]
     for name in cell_inputs:
         level = 1 - state if name == cell_inputs[-1] else state
@@ -226,7 +209,10 @@ def judge(phases, times, values, vdd):
         old, new = phase.before * vdd, phase.after * vdd
         hold_end = phase.last if phase.moves else phase.end
         window = [(t, y) for t, y in zip(times, values) if phase.start <= t <= hold_end]
-        worst = max((abs(y - old) for _, y in window), default=0.0)
+        if not window:
+            problems.append(f"{phase.label}: no sample of Y from {phase.start:g} to {hold_end:g} ns to judge")
+            continue
+        worst = max(abs(y - old) for _, y in window)
         if worst > RAIL_SHARE * vdd:
             time = next(t for t, y in window if abs(y - old) == worst)
             when = ", before the last input switched" if phase.moves else ""
@@ -290,8 +276,12 @@ def supply(phases, times, current):
     found = {}
     for phase in phases:
         window = phase.last + SWITCH_LIMIT
+        samples = [i for t, i in zip(times, current) if phase.start <= t <= window]
+        if len(samples) < 2:
+            raise OrdersError(f"{phase.label}: fewer than two samples of the supply current from {phase.start:g} "
+                              f"to {window:g} ns")
         charge = integral(times, current, phase.start, window) * 1e-9 * 1e12
-        peak = max(i for t, i in zip(times, current) if phase.start <= t <= window) * 1e6
+        peak = max(samples) * 1e6
         found[phase.label] = (charge, peak)
     return found
 
@@ -307,33 +297,14 @@ def largest(figures, key):
 
 # runs
 
-def limits_corners(path=LIMITS):
-    try:
-        table = tomllib.loads(kit.read_text(path, OrdersError, "limits file"))
-    except tomllib.TOMLDecodeError as error:
-        raise OrdersError(f"{path}: garbled limits file ({error})") from None
-    found = []
-    for entry in table.get("corner", []):
-        try:
-            found.append(Condition(entry["name"], entry["process"], float(entry["vdd"]), int(entry["temp"])))
-        except (KeyError, TypeError, ValueError):
-            raise OrdersError(f"{path}: corner {entry!r} lacks a name, process, vdd or temp") from None
-    if not found:
-        raise OrdersError(f"{path}: no [[corner]]")
-    return found
-
-
-def k_conditions(report=sizing.REPORT, kind=None):
-    """Conditions that set K in the sizing table, of every coefficient or of one topology."""
-    best = sizing.derived(sizing.read_report(report))
-    chosen = dict.fromkeys(row.condition for (topology, _), row in sorted(best.items()) if kind in (None, topology))
-    return [Condition(c.name, c.process, c.vdd, c.temp) for c in chosen]
+def k_conditions(report_path=sizing_table.REPORT, kind=None):
+    return sizing_table.k_conditions(sizing_table.read_report(report_path), kind)
 
 
 @dataclass
 class Run:
     cell: str
-    condition: Condition
+    condition: corners.Condition
     kind: str
     phases: list
     step: float
@@ -348,7 +319,7 @@ def plan(conditions, typical, vector_conditions):
     for cell in cells.CELLS:
         if cell.role != "central":
             continue
-        cell_inputs = inputs(cell.name)
+        cell_inputs = cells.inputs(cell.name)
         for condition in conditions:
             runs.append(Run(cell.name, condition, "orders", order_phases(cell_inputs, cell.topology), ORDER_STEP))
         runs.append(Run(cell.name, typical, "supply", supply_phases(cell_inputs), SUPPLY_STEP))
@@ -364,7 +335,7 @@ def simulate(run, folder, extracted=EXTRACTED):
         raise OrdersError(f"{netlist} is missing (run make extract)")
     work = ngspice.run_folder(Path(folder) / run.name)
     path = work / "orders.sp"
-    path.write_text(deck(run.cell, run.condition, netlist, inputs(run.cell), run.phases, run.step))
+    path.write_text(deck(run.cell, run.condition, netlist, cells.inputs(run.cell), run.phases, run.step))
     (work / "orders.txt").unlink(missing_ok=True)
     ngspice.run(path, work)
     return read_waveform(work / "orders.txt")
@@ -372,7 +343,7 @@ def simulate(run, folder, extracted=EXTRACTED):
 
 def fight(cell, condition, folder, extracted=EXTRACTED):
     netlist = (Path(extracted) / f"{cell}.spice").resolve()
-    cell_inputs = inputs(cell)
+    cell_inputs = cells.inputs(cell)
     found = {}
     for state, direction in ((0, "rise"), (1, "fall")):
         work = ngspice.run_folder(Path(folder) / f"{cell}_fight_{direction}")
@@ -400,7 +371,23 @@ def oxide_capacitance(kit_root=None):
     return 3.9 * 8.854e-12 / float(found.pop()) * 1e-12
 
 
-def load_capacitance(netlist, net="Y", load=10e-15, oxide=None):
+def bench_load(bench=BENCH, net="Y"):
+    """The load capacitance in F that the bench puts from net to ground."""
+    text = kit.read_text(bench, OrdersError, "bench")
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].upper().startswith("C") and {words[1], words[2]} == {net, "0"}:
+            try:
+                found.append(schematic.number(words[3]))
+            except schematic.SchematicError:
+                raise OrdersError(f"{bench}: unreadable load '{line.strip()}'") from None
+    if len(found) != 1:
+        raise OrdersError(f"{bench}: expected one capacitor from {net} to ground, found {len(found)}")
+    return found[0]
+
+
+def load_capacitance(netlist, load, net="Y", oxide=None):
     """Capacitance that a rising Y charges: the load, Magic's wiring capacitance on Y, and the gates on Y."""
     circuit = schematic.read(netlist)
     wiring = sum(d.params["value"] for d in circuit.devices.values() if d.kind == "capacitor" and net in d.nets)
@@ -412,11 +399,11 @@ def within(measured, expected, low, high):
     return low * expected <= measured <= high * expected
 
 
-def charge_crosscheck(cell, measured, condition, extracted=EXTRACTED):
-    total, wiring, gates = load_capacitance(Path(extracted) / f"{cell}.spice")
+def charge_crosscheck(cell, measured, condition, load, extracted=EXTRACTED):
+    total, wiring, gates = load_capacitance(Path(extracted) / f"{cell}.spice", load)
     expected = total * condition.vdd * 1e12
     print(f"crosscheck {cell} rise together: {measured:.4f} pC against {expected:.4f} pC, the load "
-          f"{10:g} fF, wiring {wiring * 1e15:.2f} fF and gates {gates * 1e15:.2f} fF on Y times {condition.vdd:g} V")
+          f"{load * 1e15:g} fF, wiring {wiring * 1e15:.2f} fF and gates {gates * 1e15:.2f} fF on Y times {condition.vdd:g} V")
     if within(measured, expected, *CHARGE_BAND):
         return []
     return [f"crosscheck: {cell} drew {measured:.4f} pC on its rising phase, outside {CHARGE_BAND[0]:g} to "
@@ -449,31 +436,27 @@ def fight_crosscheck(run, times, current, fights):
 # commands
 
 def run_all(runs, folder, extracted=EXTRACTED, out=sys.stdout):
-    lock = threading.Lock()
-    done = [0]
+    def work(run):
+        times, values, current = simulate(run, folder, extracted)
+        return judge(run.phases, times, values, run.condition.vdd), times, current
 
-    def one(run):
-        try:
-            times, values, current = simulate(run, folder, extracted)
-            result = (judge(run.phases, times, values, run.condition.vdd), times, current)
-        except (OrdersError, ngspice.NgspiceError, kit.KitError, schematic.SchematicError) as error:
-            result = ([f"the run failed: {error}"], None, None)
-        with lock:
-            done[0] += 1
-            verdict = "ok" if not result[0] else f"{len(result[0])} problems"
-            print(f"orders: {run.cell} {run.condition.name} {run.kind}, {len(run.phases)} phases: {verdict} "
-                  f"({done[0]} of {len(runs)} runs)", file=out, flush=True)
-        return result
+    def progress(run, result, done, total):
+        problems = [f"the run failed: {result}"] if isinstance(result, Exception) else result[0]
+        verdict = "ok" if not problems else f"{len(problems)} problems"
+        print(f"orders: {run.cell} {run.condition.name} {run.kind}, {len(run.phases)} phases: {verdict} "
+              f"({done} of {total} runs)", file=out, flush=True)
 
-    with ThreadPoolExecutor(max_workers=sizing.workers()) as pool:
-        return list(pool.map(one, runs))
+    results = ngspice.pool(runs, work, (OrdersError, ngspice.NgspiceError, kit.KitError, schematic.SchematicError),
+                           progress)
+    return [([f"the run failed: {result}"], None, None) if isinstance(result, Exception) else result
+            for result in results]
 
 
-def report_lines(rows, command):
-    lines = ["# generated by python -m hvst.orders; do not edit", f"# command: {command}",
-             f"# commit: {sizing.commit()}",
-             f"# tt, 3.3 V, 25 C; 10 fF on Y; inputs {STEP:g} ns apart with {EDGE * 1000:g} ps edges; charge and "
-             f"peak from the first input to {SWITCH_LIMIT:g} ns after the last", ",".join(COLUMNS)]
+def report_lines(rows, command, condition, load):
+    lines = report.stamp("python -m hvst.orders", command)
+    lines += [f"# {condition.process}, {condition.vdd:g} V, {condition.temp} C; {load * 1e15:g} fF on Y; inputs "
+              f"{STEP:g} ns apart with {EDGE * 1000:g} ps edges; charge and peak from the first input to "
+              f"{SWITCH_LIMIT:g} ns after the last", ",".join(COLUMNS)]
     for row in rows:
         lines.append(",".join([row["cell"], row["direction"], row["order"], f"{row['charge']:.4f}",
                                f"{row['peak']:.1f}", f"{row['fight']:.3g}"]))
@@ -488,20 +471,20 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return bench(args)
-    except (OrdersError, sizing.SizingError, ngspice.NgspiceError, kit.KitError, schematic.SchematicError) as error:
+    except (OrdersError, corners.CornerError, sizing_table.SizingError, ngspice.NgspiceError, kit.KitError,
+            schematic.SchematicError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
 
 def bench(args):
-    corners = limits_corners()
-    typical = next((c for c in corners if c.name == TYPICAL), None)
-    if typical is None:
-        raise OrdersError(f"{LIMITS}: no corner {TYPICAL}")
-    conditions = corners + [c for c in k_conditions() if c not in corners]
+    limits = corners.limits_corners()
+    typical = corners.corner(TYPICAL)
+    load = bench_load()
+    conditions = limits + [c for c in k_conditions() if c not in limits]
     vector_conditions = [typical] + [c for c in k_conditions(kind="GM") if c != typical]
     runs = plan(conditions, typical, vector_conditions)
-    print(f"orders: {len(runs)} runs on {sizing.workers()} workers, conditions "
+    print(f"orders: {len(runs)} runs on {ngspice.workers()} workers, conditions "
           f"{', '.join(c.name for c in conditions)}", flush=True)
     results = run_all(runs, args.folder)
 
@@ -519,7 +502,7 @@ def bench(args):
                          "peak": peak, "fight": fights[direction]})
         failures += fight_crosscheck(run, times, current, fights)
         if run.cell == CHARGE_CELL:
-            failures += charge_crosscheck(run.cell, figures["rise together"][0], typical)
+            failures += charge_crosscheck(run.cell, figures["rise together"][0], typical, load)
 
     count = sum(len(run.phases) for run in runs)
     print(f"orders: {count} phases in {len(runs)} runs, {len(failures)} problems")
@@ -531,7 +514,7 @@ def bench(args):
         print(f"error: {failure}", file=sys.stderr)
     if rows:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.out).write_text(report_lines(rows, args.command))
+        Path(args.out).write_text(report_lines(rows, args.command, typical, load))
         print(f"orders: wrote {args.out}")
     return 1 if failures else 0
 

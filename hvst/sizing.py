@@ -1,21 +1,12 @@
 import argparse
-import csv
 import math
-import os
-import subprocess
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from hvst import cells, kit, ngspice, schematic
-
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-SUPPLIES = (3.0, 3.3, 3.6)
-TEMPERATURES = (-40, 25, 125)
-SCALES = (1, 2)
-POLARITIES = ("p", "n")
+from hvst import cells, corners, kit, ngspice, schematic, sizing_table
+from hvst.sizing_table import POLARITIES, REPORT, Row, SizingError, derived, number, read_report, sized_cells, \
+    topology, write_report
 
 STEPS = 10
 MARGIN = 1.5
@@ -31,40 +22,14 @@ WEAK = {"n": "XMNW", "p": "XMPW"}
 PAPER = {("C", "p"): 0.7, ("C", "n"): 8.1, ("GM", "p"): 0.9, ("GM", "n"): 6.4}
 BENCHES = {"C": Path("benches/sizing_c.sp"), "GM": Path("benches/sizing_gm.sp")}
 DC_BENCH = Path("benches/sizing_dc.sp")
-REPORT = Path("reports/sizing.csv")
 SUMMARY = Path("reports/sizing_summary.csv")
-COLUMNS = ("cell", "polarity", "process", "vdd", "temp", "scale", "critical_ratio", "opposing_sum", "k")
-
-
-class SizingError(Exception):
-    pass
-
-
-@dataclass(frozen=True, order=True)
-class Condition:
-    process: str
-    vdd: float
-    temp: int
-
-    @property
-    def name(self):
-        volts = f"{self.vdd:.2f}".replace(".", "p")
-        temp = f"m{-self.temp}" if self.temp < 0 else str(self.temp)
-        return f"{self.process}_{volts}V_{temp}C"
-
-
-SLOW = Condition("ss", 3.0, 125)
-
-
-def conditions():
-    return [Condition(p, v, t) for p in PROCESSES for v in SUPPLIES for t in TEMPERATURES]
 
 
 @dataclass(frozen=True)
 class Job:
     cell: str
     polarity: str
-    condition: Condition
+    condition: corners.Condition
     scale: int = 1
 
     @property
@@ -76,32 +41,7 @@ class Job:
         return f"{self.cell}, {kind}, {self.condition.name}, opposing W x{self.scale}"
 
 
-@dataclass(frozen=True)
-class Row:
-    cell: str
-    polarity: str
-    condition: Condition
-    scale: int
-    critical_ratio: float
-    opposing_sum: float
-
-    @property
-    def k(self):
-        return self.critical_ratio / self.opposing_sum
-
-
 # cells and devices
-
-def sized_cells():
-    return [cell for cell in cells.CELLS if cell.topology in ("C", "GM")]
-
-
-def topology(name):
-    cell = cells.find(name)
-    if cell is None or cell.topology not in ("C", "GM"):
-        raise SizingError(f"{name} is not a cell with a weak inverter")
-    return cell.topology
-
 
 def opposing(name, polarity):
     cell = cells.find(name)
@@ -158,11 +98,6 @@ def bisect(fails, low, high, steps=STEPS):
 
 # decks
 
-def models(process):
-    path = kit.root() / "libs.tech/ngspice/models/cornerMOShv.lib"
-    return f".lib {path} mos_{process}"
-
-
 def netlist(circuit, weak, width, length, scale, opposing_names):
     lines = [f"* {circuit.name} with {weak} at W {width:.4f} um, L {length:.4f} um, opposing W x{scale}",
              f".subckt {circuit.name} {' '.join(circuit.ports)}"]
@@ -205,7 +140,7 @@ def instance(circuit, kind):
 
 def deck(title, condition, values, include, lines, bench):
     params = " ".join(f"{key}={value:g}" for key, value in values.items())
-    return "\n".join([f"* {title}", models(condition.process), f".temp {condition.temp}",
+    return "\n".join([f"* {title}", corners.models(condition.process), f".temp {condition.temp}",
                       f".param vdd={condition.vdd:g}", f".param {params}", f".include {include}",
                       *lines, ngspice.body(bench, "sizing bench"), ".end", ""])
 
@@ -285,129 +220,22 @@ def critical(job, folder, schematics="cells"):
                opposing_sum(circuit, job.polarity, job.scale))
 
 
-def workers():
-    return len(os.sched_getaffinity(0))
-
-
 def run_jobs(jobs, folder, schematics="cells", out=sys.stdout):
     total = len(jobs) * (STEPS + 2)
-    done = [0]
-    lock = threading.Lock()
 
-    def one(job):
-        try:
-            row = critical(job, Path(folder) / job.name, schematics)
-        except (SizingError, schematic.SchematicError, kit.KitError, ngspice.NgspiceError) as error:
-            row = error
-        with lock:
-            done[0] += STEPS + 2
-            result = f"failed, {row}" if isinstance(row, Exception) else \
-                f"L/W {row.critical_ratio:.4g}, K {row.k:.4g}"
-            print(f"sizing: {job.describe()}: {result} ({done[0]} of {total} runs)", file=out, flush=True)
-        return row
+    def progress(job, row, done, count):
+        result = f"failed, {row}" if isinstance(row, Exception) else f"L/W {row.critical_ratio:.4g}, K {row.k:.4g}"
+        print(f"sizing: {job.describe()}: {result} ({done * (STEPS + 2)} of {total} runs)", file=out, flush=True)
 
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        results = list(pool.map(one, jobs))
+    results = ngspice.pool(jobs, lambda job: critical(job, Path(folder) / job.name, schematics),
+                           (SizingError, schematic.SchematicError, kit.KitError, ngspice.NgspiceError), progress)
     errors = [str(result) for result in results if isinstance(result, Exception)]
     if errors:
         raise SizingError(f"{len(errors)} of {len(jobs)} bisections failed, the first: {errors[0]}")
     return results
 
 
-# report
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (not a git work tree)"
-    return head + (" with uncommitted changes" if dirty.strip() else "")
-
-
-def number(value):
-    return f"{value:.5g}"
-
-
-def write_report(rows, path, command):
-    lines = ["# generated by python -m hvst.sizing sweep; do not edit",
-             f"# command: {command}",
-             f"# commit: {commit()}",
-             ",".join(COLUMNS)]
-    for row in sorted(rows, key=lambda r: (r.cell, r.polarity, r.condition, r.scale)):
-        lines.append(",".join([row.cell, row.polarity, row.condition.process, f"{row.condition.vdd:g}",
-                               str(row.condition.temp), str(row.scale), number(row.critical_ratio),
-                               number(row.opposing_sum), number(row.k)]))
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def parse_number(text, column, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise SizingError(f"{where}: unreadable {column} '{text}'") from None
-    if not math.isfinite(value):
-        raise SizingError(f"{where}: unreadable {column} '{text}'")
-    return value
-
-
-def read_report(path=REPORT, complete=True):
-    text = kit.read_text(path, SizingError, "sizing table")
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    if not lines:
-        raise SizingError(f"{path}: no table")
-    reader = csv.reader(lines)
-    heading = tuple(next(reader))
-    if heading != COLUMNS:
-        missing = [c for c in COLUMNS if c not in heading]
-        raise SizingError(f"{path}: columns {', '.join(heading)} differ from {', '.join(COLUMNS)}"
-                          + (f" (missing {', '.join(missing)})" if missing else ""))
-    rows = {}
-    for line_number, fields in enumerate(reader, start=2):
-        where = f"{path}, row {line_number}"
-        if len(fields) != len(COLUMNS):
-            raise SizingError(f"{where}: {len(fields)} fields, expected {len(COLUMNS)}")
-        entry = dict(zip(COLUMNS, fields))
-        if cells.find(entry["cell"]) is None or entry["cell"] not in [c.name for c in sized_cells()]:
-            raise SizingError(f"{where}: unknown cell '{entry['cell']}'")
-        if entry["polarity"] not in POLARITIES:
-            raise SizingError(f"{where}: unknown polarity '{entry['polarity']}'")
-        condition = Condition(entry["process"], parse_number(entry["vdd"], "vdd", where),
-                              int(parse_number(entry["temp"], "temp", where)))
-        if condition not in conditions():
-            raise SizingError(f"{where}: unknown condition {entry['process']}, {entry['vdd']} V, {entry['temp']} C")
-        scale = parse_number(entry["scale"], "scale", where)
-        if scale not in SCALES:
-            raise SizingError(f"{where}: unknown scale '{entry['scale']}'")
-        row = Row(entry["cell"], entry["polarity"], condition, int(scale),
-                  parse_number(entry["critical_ratio"], "critical_ratio", where),
-                  parse_number(entry["opposing_sum"], "opposing_sum", where))
-        if row.critical_ratio <= 0 or row.opposing_sum <= 0:
-            raise SizingError(f"{where}: critical_ratio and opposing_sum must be positive")
-        key = (row.cell, row.polarity, row.condition, row.scale)
-        if key in rows:
-            raise SizingError(f"{where}: {row.cell} {row.polarity} {condition.name} x{row.scale} stands twice")
-        rows[key] = row
-    if complete:
-        missing = [job for job in sweep_jobs() if (job.cell, job.polarity, job.condition, job.scale) not in rows]
-        if missing:
-            raise SizingError(f"{path}: {len(missing)} rows missing, the first {missing[0].describe()}")
-    return list(rows.values())
-
-
 # derived coefficients, margins and reruns
-
-def derived(rows):
-    """The row with the largest K for each topology and polarity."""
-    best = {}
-    for row in rows:
-        key = (topology(row.cell), row.polarity)
-        if key not in best or row.k > best[key].k:
-            best[key] = row
-    return best
-
 
 def margin(weak_ratio, k, opposing):
     return weak_ratio / (k * opposing)
@@ -478,27 +306,20 @@ def rerun_jobs(rows):
     for cell in sized_cells():
         for polarity in POLARITIES:
             setting = best[(cell.topology, polarity)].condition
-            for condition in dict.fromkeys([setting, SLOW]):
+            for condition in dict.fromkeys([setting, corners.SLOW]):
                 jobs.append(Job(cell.name, polarity, condition, 1))
     return jobs
 
 
 def sweep_jobs():
-    return [Job(cell.name, polarity, condition, scale)
-            for cell in sized_cells() for polarity in POLARITIES for condition in conditions() for scale in SCALES]
-
-
-def k_conditions(rows, kind="GM"):
-    """Conditions that set K of the weak nMOS and pMOS, for the hold at those conditions."""
-    best = derived(rows)
-    return [best[(kind, polarity)].condition for polarity in ("n", "p")]
+    return [Job(*key) for key in sizing_table.keys()]
 
 
 def summary(rows, schematics="cells"):
     best = derived(rows)
     lines = ["# generated by python -m hvst.sizing summary from reports/sizing.csv and cells/; do not edit",
              "coefficient,derived_k,paper_k,set_by_cell,set_at,slow_critical_ratio_min,slow_critical_ratio_max"]
-    slow = [row for row in rows if row.condition == SLOW and row.scale == 1]
+    slow = [row for row in rows if row.condition == corners.SLOW and row.scale == 1]
     for (kind, polarity), row in sorted(best.items()):
         name = f"K{polarity},{kind}"
         ratios = [r.critical_ratio for r in slow if topology(r.cell) == kind and r.polarity == polarity]
@@ -546,7 +367,7 @@ def crosscheck_problems(vdd, points):
 
 def sweep(args):
     jobs = sweep_jobs()
-    print(f"sizing: {len(jobs)} bisections of {STEPS + 2} runs on {workers()} workers", flush=True)
+    print(f"sizing: {len(jobs)} bisections of {STEPS + 2} runs on {ngspice.workers()} workers", flush=True)
     rows = run_jobs(jobs, args.folder)
     write_report(rows, args.out, args.command)
     print(f"sizing: wrote {args.out}")

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from hvst import characterise, ngspice, orders
+from hvst import characterise, corners, ngspice
 
 REPO = Path(__file__).resolve().parents[1]
-CORNER = orders.Condition("typ_3p30V_25C", "tt", 3.3, 25)
+CORNER = corners.Condition("tt", 3.3, 25, "typ_3p30V_25C")
 SLEWS = (0.1, 0.2)
 LOADS = (0.01, 0.02)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hvst import hold, kit, ngspice, sizing
+from hvst import corners, hold, kit, ngspice, sizing_table
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = kit.root() / "libs.tech/ngspice/models"
@@ -51,8 +51,8 @@ def test_header_drops_the_corners_temperature_and_supply():
     assert ".temp" not in text and ".param vdd" not in text
 
 
-FS = sizing.Condition("fs", 3.0, -40)
-SF = sizing.Condition("sf", 3.6, 125)
+FS = corners.Condition("fs", 3.0, -40)
+SF = corners.Condition("sf", 3.6, 125)
 
 
 def test_deck_sets_each_condition():
@@ -66,17 +66,16 @@ def test_deck_sets_each_condition():
 
 
 def gm9_table(tmp_path, critical):
-    rows = [sizing.Row(job.cell, job.polarity, job.condition, job.scale,
-                       critical.get((job.cell, job.polarity, job.condition), 1.0), 0.9)
-            for job in sizing.sweep_jobs()]
+    rows = [sizing_table.Row(cell, polarity, condition, scale, critical.get((cell, polarity, condition), 1.0), 0.9)
+            for cell, polarity, condition, scale in sizing_table.keys()]
     path = tmp_path / "sizing.csv"
-    sizing.write_report(rows, path, "tests")
+    sizing_table.write_report(rows, path, "tests")
     return path
 
 
 def test_conditions_are_those_that_set_k_in_the_table(tmp_path):
     path = gm9_table(tmp_path, {("hvst_gm9_1", "n", SF): 2.0, ("hvst_gm9_1", "p", FS): 1.5,
-                                ("hvst_c2_1", "n", sizing.SLOW): 3.0})
+                                ("hvst_c2_1", "n", corners.SLOW): 3.0})
     assert hold.conditions(path) == [SF, FS]
 
 
@@ -86,7 +85,7 @@ def test_one_condition_that_sets_both_is_run_once(tmp_path):
 
 
 def test_conditions_of_a_missing_table_fail(tmp_path):
-    with pytest.raises(sizing.SizingError, match="cannot read sizing table"):
+    with pytest.raises(sizing_table.SizingError, match="cannot read sizing table"):
         hold.conditions(tmp_path / "none.csv")
 
 
@@ -138,7 +137,7 @@ def test_hold_agrees_with_the_same_bench_run_by_signoff(tmp_path):
     folder = tmp_path / "ss_3p00V_125C"
     ngspice.run_folder(folder)
     deck = folder / "hold.sp"
-    deck.write_text(hold.deck(HEADER, netlist, bench, sizing.SLOW))
+    deck.write_text(hold.deck(HEADER, netlist, bench, corners.SLOW))
     ours = sorted(hold.figures(ngspice.run(deck, folder), "ss"))
     assert ours[0] == pytest.approx(low, rel=0.05)
     assert ours[1] == pytest.approx(high, rel=0.05)

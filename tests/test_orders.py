@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hvst import orders
+from hvst import corners, orders
 
 REPO = Path(__file__).resolve().parents[1]
 VDD = 3.3
@@ -201,27 +201,12 @@ def test_missing_waveform_fails(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    run = orders.Run("hvst_c2_1", orders.limits_corners()[0], "orders", [PHASE], 0.1)
+    run = orders.Run("hvst_c2_1", corners.limits_corners()[0], "orders", [PHASE], 0.1)
     with pytest.raises(orders.OrdersError, match="is missing"):
         orders.simulate(run, tmp_path, tmp_path / "extracted")
 
 
 # limits and cross-check bands
-
-def test_corners_come_from_the_limits_file():
-    assert [c.name for c in orders.limits_corners(REPO / orders.LIMITS)] == [
-        "typ_3p30V_25C", "slow_3p00V_125C", "fast_3p60V_m40C"]
-
-
-@pytest.mark.parametrize("text, message", [("kind = 'cells'\n", "no \\[\\[corner\\]\\]"),
-                                           ("[[corner]]\nname = 'x'\n", "lacks"),
-                                           ("[[corner\n", "garbled")])
-def test_garbled_limits_fail(tmp_path, text, message):
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
-    with pytest.raises(orders.OrdersError, match=message):
-        orders.limits_corners(path)
-
 
 @pytest.mark.parametrize("ratio, holds", [(0.79, False), (0.81, True), (1.59, True), (1.61, False), (2.0, False),
                                           (0.5, False)])
@@ -235,7 +220,7 @@ def test_load_capacitance_of_a_netlist(tmp_path):
                     "X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.5u\n"
                     "X1 VSS Y A VSS sg13_hv_nmos w=2u l=0.5u\n"
                     "C0 Y VSS 1e-15\nC1 A Y 2e-15\nC2 A VSS 4e-15\n.ends\n")
-    total, wiring, gates = orders.load_capacitance(path, oxide=5e-15)
+    total, wiring, gates = orders.load_capacitance(path, 10e-15, oxide=5e-15)
     assert wiring == pytest.approx(3e-15)
     assert gates == pytest.approx(5e-15)
     assert total == pytest.approx(18e-15)

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from hvst import ngspice, schematic, sizing
+from hvst import corners, ngspice, schematic, sizing, sizing_table
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizing"
-FS = sizing.Condition("fs", 3.0, -40)
-SF = sizing.Condition("sf", 3.6, 125)
+FS = corners.Condition("fs", 3.0, -40)
+SF = corners.Condition("sf", 3.6, 125)
 
 
 def threshold(value):
@@ -22,17 +22,17 @@ def threshold(value):
 
 
 def row(cell="hvst_c2_1", polarity="n", condition=FS, scale=1, critical=1.0, total=0.5):
-    return sizing.Row(cell, polarity, condition, scale, critical, total)
+    return sizing_table.Row(cell, polarity, condition, scale, critical, total)
 
 
 def table(tmp_path, rows):
     path = tmp_path / "written.csv"
-    sizing.write_report(rows, path, "tests")
+    sizing_table.write_report(rows, path, "tests")
     return path.read_text()
 
 
 def full_rows(critical=1.0):
-    return [sizing.Row(job.cell, job.polarity, job.condition, job.scale, critical, 0.5)
+    return [sizing_table.Row(job.cell, job.polarity, job.condition, job.scale, critical, 0.5)
             for job in sizing.sweep_jobs()]
 
 
@@ -102,7 +102,7 @@ def test_opposing_sum_of_the_schematic():
 
 def test_cell_without_weak_inverter_is_refused():
     with pytest.raises(sizing.SizingError, match="hvst_g2_1 is not a cell with a weak inverter"):
-        sizing.topology("hvst_g2_1")
+        sizing_table.topology("hvst_g2_1")
 
 
 def test_netlist_changes_only_the_weak_and_opposing_devices():
@@ -152,13 +152,13 @@ def test_largest_k_is_picked_in_either_order():
     small = row(critical=1.0, total=0.5)
     large = row(cell="hvst_c3_1", condition=SF, critical=1.5, total=0.5)
     for rows in ([small, large], [large, small]):
-        best = sizing.derived(rows)
+        best = sizing_table.derived(rows)
         assert best[("C", "n")] is large
 
 
 def test_k_is_kept_apart_by_topology_and_polarity():
     rows = [row(critical=2.0), row(polarity="p", critical=0.2), row(cell="hvst_gm9_1", critical=1.0)]
-    best = sizing.derived(rows)
+    best = sizing_table.derived(rows)
     assert best[("C", "n")].k == pytest.approx(4.0)
     assert best[("C", "p")].k == pytest.approx(0.4)
     assert best[("GM", "n")].k == pytest.approx(2.0)
@@ -169,7 +169,7 @@ def test_k_conditions_come_from_the_table():
             row(cell="hvst_gm9_1", polarity="n", condition=SF, critical=1.0),
             row(cell="hvst_gm9_1", polarity="p", condition=FS, critical=0.2),
             row(cell="hvst_gm9_1", polarity="p", condition=SF, critical=0.3)]
-    assert sizing.k_conditions(rows) == [FS, SF]
+    assert sizing_table.k_conditions(rows, "GM") == [FS, SF]
 
 
 # margin and rerun limits
@@ -198,7 +198,7 @@ def test_margin_check_fails_a_cell_below_the_margin(tmp_path, capsys, monkeypatc
         if name == "hvst_c3_1":
             text = re.sub(r"(XMNW x Y VSS VSS sg13_hv_nmos) w=\S+ l=\S+", r"\1 w=0.3u l=0.45u", text)
         (folder / f"{name}.spice").write_text(text)
-    found = {(m.cell, m.polarity): m for m in sizing.margins(sizing.read_report(REPO / sizing.REPORT), folder)}
+    found = {(m.cell, m.polarity): m for m in sizing.margins(sizing_table.read_report(REPO / sizing_table.REPORT), folder)}
     assert not found[("hvst_c3_1", "n")].holds
     assert found[("hvst_c2_1", "n")].holds
 
@@ -214,7 +214,7 @@ def test_rerun_covers_the_setting_condition_and_the_slow_corner():
             else r for r in rows]
     jobs = sizing.rerun_jobs(rows)
     assert {(j.cell, j.polarity, j.condition) for j in jobs if j.polarity == "n" and j.cell != "hvst_gm9_1"} == {
-        ("hvst_c2_1", "n", FS), ("hvst_c2_1", "n", sizing.SLOW), ("hvst_c3_1", "n", FS), ("hvst_c3_1", "n", sizing.SLOW)}
+        ("hvst_c2_1", "n", FS), ("hvst_c2_1", "n", corners.SLOW), ("hvst_c3_1", "n", FS), ("hvst_c3_1", "n", corners.SLOW)}
     assert all(j.scale == 1 for j in jobs)
 
 
@@ -228,7 +228,7 @@ def write(tmp_path, text):
 
 def test_table_reads_back(tmp_path):
     rows = full_rows(1.25)
-    read = sizing.read_report(write(tmp_path, table(tmp_path, rows)))
+    read = sizing_table.read_report(write(tmp_path, table(tmp_path, rows)))
     assert len(read) == len(rows)
     assert read[0].critical_ratio == 1.25
 
@@ -242,20 +242,23 @@ def test_table_reads_back(tmp_path):
     (lambda t: t.replace("hvst_c2_1,n,fs,3,-40", "hvst_c2_1,n,nokit,3,-40", 1), "unknown condition nokit"),
     (lambda t: t.replace("hvst_c2_1,n,fs,3,-40", "hvst_g2_1,n,fs,3,-40", 1), "unknown cell 'hvst_g2_1'"),
     (lambda t: t.replace("hvst_c2_1,n,fs,3,-40", "hvst_c2_1,x,fs,3,-40", 1), "unknown polarity 'x'"),
+    (lambda t: t.replace("hvst_c2_1,n,fs,3,-40", "hvst_c2_1,n,fs,3,-40.9", 1), "temperature '-40.9' is not a whole"),
+    (lambda t: t.replace("hvst_c2_1,n,fs,3,-40", "hvst_c2_1,n,fs,3,-39.1", 1), "temperature '-39.1' is not a whole"),
+    (lambda t: t.replace("hvst_c2_1,n,fs,3,-40", "hvst_c2_1,n,fs,3,cold", 1), "unreadable temperature 'cold'"),
     (lambda t: t.replace("hvst_c2_1,n,fs,3,-40,1,", "hvst_c2_1,n,fs,3,-40,3,", 1), "unknown scale"),
-    (lambda t: "\n".join(t.splitlines()[:-1]) + "\n", "1 rows missing"),
+    (lambda t: "\n".join(t.splitlines()[:-1]) + "\n", "1 rows missing, the first hvst_gm9_1 p tt_3p60V_125C x2"),
     (lambda t: t + t.splitlines()[-1] + "\n", "stands twice"),
     (lambda t: "# only a comment\n", "no table"),
 ])
 def test_garbled_table_fails(tmp_path, change, message):
     path = write(tmp_path, change(table(tmp_path, full_rows(1.25))))
     with pytest.raises(sizing.SizingError, match=re.escape(message)):
-        sizing.read_report(path)
+        sizing_table.read_report(path)
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="cannot read sizing table"):
-        sizing.read_report(tmp_path / "sizing.csv")
+        sizing_table.read_report(tmp_path / "sizing.csv")
 
 
 def test_check_command_on_a_missing_table_exits_1(tmp_path, capsys):
@@ -279,12 +282,12 @@ def test_crosscheck_tolerance(points, count):
 def test_condition_names():
     assert FS.name == "fs_3p00V_m40C"
     assert SF.name == "sf_3p60V_125C"
-    assert len(sizing.conditions()) == 45
+    assert len(sizing_table.conditions()) == 45
     assert len(sizing.sweep_jobs()) == 45 * 2 * 2 * 3
 
 
 def test_committed_summary_is_current():
-    rows = sizing.read_report(REPO / sizing.REPORT)
+    rows = sizing_table.read_report(REPO / sizing_table.REPORT)
     text = sizing.summary(rows, REPO / "cells")
     assert (REPO / sizing.SUMMARY).read_text() == text, "reports/sizing_summary.csv is stale; run make sizing-summary"
 
