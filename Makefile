@@ -41,8 +41,9 @@ build/verilog/hvst.v: $(CELLS:%=cells/%.spice) $(wildcard lib/hvst_typ_3p30V_25C
 # copy the rebuilt views over the committed ones; the Verilog delays come
 # from the committed typical Liberty, so it is copied first
 views: build/lef/hvst.lef
+	@if [ -z "$(wildcard build/lib/hvst_*.lib)" ]; then echo "error: no Liberty in build/lib to copy; run make lib first" >&2; exit 1; fi
 	cp build/lef/hvst.lef lef/hvst.lef
-	if [ -n "$(wildcard build/lib/hvst_*.lib)" ]; then mkdir -p lib && cp build/lib/hvst_*.lib lib/; fi
+	mkdir -p lib && cp build/lib/hvst_*.lib lib/
 	$(MAKE) --no-print-directory build/verilog/hvst.v
 	cp build/verilog/hvst.v verilog/hvst.v
 

@@ -220,5 +220,6 @@ checks. Each is fixed, and each fix has the test or run below.
 Later changes
 -------------
 
-Each later change of the architecture gets a row on this page, from one
-reviewer who sees only the requirements and the architecture as changed.
+Each later change of the architecture gets a design review, given only the
+requirements and the architecture as changed, and its result is a row on
+this page.

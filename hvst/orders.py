@@ -349,14 +349,18 @@ def fight(cell, condition, folder, extracted=EXTRACTED):
         work = ngspice.run_folder(Path(folder) / f"{cell}_fight_{direction}")
         path = work / "fight.sp"
         path.write_text(fight_deck(cell, condition, netlist, cell_inputs, state))
-        output = ngspice.run(path, work)
-        values = {name: ngspice.values(output, name, str(path)) for name in ("supply_a", "y_op")}
-        if any(len(v) != 1 for v in values.values()):
-            raise OrdersError(f"{path}: expected one 'supply_a' and one 'y_op' line")
-        if abs(values["y_op"][0] - state * condition.vdd) > RAIL_SHARE * condition.vdd:
-            raise OrdersError(f"{path}: Y left the stored state at the operating point")
-        found[direction] = values["supply_a"][0] * 1e6
+        found[direction] = fight_current(ngspice.run(path, work), state, condition.vdd, str(path))
     return found
+
+
+def fight_current(output, state, vdd, source):
+    """The static supply current in uA, where Y still holds its stored state at the operating point."""
+    values = {name: ngspice.values(output, name, source) for name in ("supply_a", "y_op")}
+    if any(len(v) != 1 for v in values.values()):
+        raise OrdersError(f"{source}: expected one 'supply_a' and one 'y_op' line")
+    if abs(values["y_op"][0] - state * vdd) > RAIL_SHARE * vdd:
+        raise OrdersError(f"{source}: Y left the stored state at the operating point ({values['y_op'][0]:g} V)")
+    return values["supply_a"][0] * 1e6
 
 
 # cross-checks
@@ -380,7 +384,7 @@ def bench_load(bench=BENCH, net="Y"):
         if len(words) == 4 and words[0].upper().startswith("C") and {words[1], words[2]} == {net, "0"}:
             try:
                 found.append(schematic.number(words[3]))
-            except schematic.SchematicError:
+            except ValueError:
                 raise OrdersError(f"{bench}: unreadable load '{line.strip()}'") from None
     if len(found) != 1:
         raise OrdersError(f"{bench}: expected one capacitor from {net} to ground, found {len(found)}")

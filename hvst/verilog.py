@@ -112,8 +112,8 @@ def middle(table, label):
 
 def timing(path, modules):
     """Delays of every cell with inputs and outputs at the middle point of the Liberty tables, and a note."""
-    if not path.exists():
-        return {}, f"// no specify delays, because {path} does not exist yet"
+    if not Path(path).is_file():
+        raise VerilogError(f"{path}: no typical Liberty to take the specify delays from (run make lib and make views)")
     library = liberty.parse(path)
     delays, points = {}, set()
     for cell in (c for c in modules if c.inputs and c.outputs):

@@ -61,7 +61,7 @@ def test_signoff_tap_is_the_welltap():
     (None, ["hvst_tap_1"], "the list is a NoneType"),
     ([], ["hvst_tap_1"], "the list lacks ['hvst_tap_1'] and holds [] beyond the table"),
 ])
-def test_disagreement_is_found(listed, built, problem):
+def test_disagreement_with_signoff_is_named(listed, built, problem):
     assert disagreement(listed, built) == problem
 
 
@@ -89,7 +89,7 @@ def test_extra_schematic_input_is_counted(tmp_path):
     assert cells.find("hvst_c2_1").inputs == 2
 
 
-def test_table_is_sound():
+def test_committed_table_has_no_problem():
     assert cells.problems(cells.CELLS) == []
     assert cells.find("hvst_nosuch_1") is None
 
@@ -127,7 +127,7 @@ def test_name_twice_is_refused():
 @pytest.mark.parametrize("formula, inputs, devices", [
     ("2(N+2)", 2, 8), ("2(N+2)", 9, 22), ("4(N+1)", 2, 12), ("4(N+1)", 3, 16),
 ])
-def test_formulas(formula, inputs, devices):
+def test_formulas_give_the_transistor_count(formula, inputs, devices):
     assert cells.FORMULAS[formula](inputs) == devices
 
 

@@ -49,7 +49,7 @@ def test_schematic_short_of_the_extracted():
     ]
 
 
-def test_missing_netlist(tmp_path):
+def test_missing_extracted_netlist_is_a_problem(tmp_path):
     row = count.check("hvst_c2_1", CASES / "full", tmp_path)
     assert (row.schematic, row.extracted) == (8, None)
     assert row.status == (f"{tmp_path / 'hvst_c2_1.spice'} is missing "
@@ -61,18 +61,18 @@ def test_missing_netlist(tmp_path):
     ("no_body", "extracted", "no_body", "XMN2: a MOS device needs drain, gate, source and body"),
     ("unknown_model", "extracted", "unknown_model", "XMNW: model u is not a MOS device, tie or parasitic of the kit"),
 ])
-def test_garbled_device_line(schematics, extracted, garbled, message):
+def test_garbled_device_line_is_a_problem(schematics, extracted, garbled, message):
     assert check(schematics, extracted).problems == [f"{netlist(garbled)}: {message}"]
 
 
-def test_unknown_cell():
+def test_unknown_cell_is_a_problem():
     row = check("full", "extracted", cell="hvst_nosuch_1")
     assert row.formula is None and row.schematic is None and row.extracted is None
     assert row.status == ("unknown cell hvst_nosuch_1, the topology table holds "
                           "hvst_c2_1, hvst_c3_1, hvst_g2_1, hvst_g3_1, hvst_gm9_1")
 
 
-def test_cell_without_formula():
+def test_cell_without_formula_is_a_problem():
     assert cells.find("hvst_tap_1").formula is None
     row = check("full", "extracted", cell="hvst_tap_1")
     assert row.formula is None and row.schematic is None and row.extracted is None
@@ -97,7 +97,7 @@ def test_multiplied_devices_count_once():
 
 
 @pytest.mark.parametrize("cell, devices", [("hvst_c2_1", 8), ("hvst_g2_1", 12)])
-def test_real_cell(cell, devices):
+def test_extracted_cell_meets_its_formula(cell, devices):
     extracted = REPO / "build/extracted"
     if not (extracted / f"{cell}.spice").is_file():
         pytest.fail(f"build/extracted/{cell}.spice is missing; run make extract")
@@ -106,7 +106,7 @@ def test_real_cell(cell, devices):
     assert (row.schematic, row.extracted) == (devices, devices)
 
 
-def test_printed_table(capsys):
+def test_printed_table_names_each_cell_and_its_flags(capsys):
     status = count.main(["hvst_c2_1", "hvst_nosuch_1", "--schematics", str(CASES / "multiplied"),
                          "--extracted", str(CASES / "extracted")])
     assert status == 1
@@ -118,7 +118,7 @@ def test_printed_table(capsys):
 
 
 @pytest.mark.parametrize("cells, code", [(["hvst_c2_1"], 0), (["hvst_c2_1", "hvst_nosuch_1"], 1)])
-def test_command_exit_code(tmp_path, cells, code):
+def test_command_exits_1_on_any_failing_cell(tmp_path, cells, code):
     env = dict(os.environ, PYTHONPATH=str(REPO), PYTHONDONTWRITEBYTECODE="1")
     done = subprocess.run([sys.executable, "-m", "hvst.count", *cells, "--schematics", str(CASES / "full"),
                            "--extracted", str(CASES / "extracted")],

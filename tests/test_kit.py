@@ -88,14 +88,14 @@ def test_integer_rule_reads_as_float(rule_table):
     assert isinstance(rules["Cnt.a"], float)
 
 
-def test_unknown_kit():
+def test_unknown_kit_fails():
     with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
         kit.root("nokit")
     with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
         kit.read_rules(kit="nokit")
 
 
-def test_pdk_root_unset(monkeypatch):
+def test_pdk_root_unset_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
         kit.root()

@@ -112,7 +112,7 @@ def test_supplies_are_power_and_ground(name, library):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_pin_directions(name, library):
+def test_pins_are_inputs_outputs_or_supplies_by_name(name, library):
     pins = macros(library)[name]["pins"]
     for port, pin in pins.items():
         if port in ("VDD", "VSS"):

@@ -60,7 +60,7 @@ def test_vectors_cover_every_proper_subset_from_both_states():
     assert all(p.end - p.start == orders.HOLD + orders.RECOVER for p in held)
 
 
-def test_supply_phases():
+def test_supply_phases_run_together_in_first_and_in_last_rising_then_falling():
     phases = orders.supply_phases(NINE[:3])
     assert [p.label for p in phases] == ["rise together", "fall together", "rise in_first", "fall in_first",
                                          "rise in_last", "fall in_last"]
@@ -210,7 +210,7 @@ def test_missing_netlist_fails(tmp_path):
 
 @pytest.mark.parametrize("ratio, holds", [(0.79, False), (0.81, True), (1.59, True), (1.61, False), (2.0, False),
                                           (0.5, False)])
-def test_charge_band(ratio, holds):
+def test_charge_crosscheck_holds_from_0p8_to_1p6_times_the_expected_charge(ratio, holds):
     assert orders.within(ratio * 0.0446, 0.0446, *orders.CHARGE_BAND) is holds
 
 
@@ -228,3 +228,111 @@ def test_load_capacitance_of_a_netlist(tmp_path):
 
 def test_oxide_capacitance_of_the_kit():
     assert orders.oxide_capacitance() == pytest.approx(4.65e-15, rel=0.01)
+
+
+# empty windows
+
+def test_judge_fails_a_phase_with_no_sample_in_its_window():
+    times = [0.0, 1.0, PHASE.end + 1.0]
+    problems = orders.judge([PHASE], times, [0.0, 0.0, VDD], VDD)
+    assert len(problems) == 1 and "no sample of Y" in problems[0]
+
+
+def test_judge_fails_a_held_vector_with_no_sample_in_its_window():
+    held = orders.vector_phases(NINE[:2])[0]
+    problems = orders.judge([held], [held.start - 1.0, held.end + 1.0], [0.0, 0.0], VDD)
+    assert len(problems) == 1 and "no sample of Y" in problems[0]
+
+
+def test_supply_of_a_phase_with_no_sample_fails():
+    with pytest.raises(orders.OrdersError, match="fewer than two samples"):
+        orders.supply([PHASE], [0.0, PHASE.last + orders.SWITCH_LIMIT + 1.0], [0.0, 0.0])
+
+
+# fight current, against the transient and at the operating point
+
+def fight_run(topology_cell):
+    return orders.Run(topology_cell, corners.limits_corners()[0], "supply", orders.supply_phases(NINE),
+                      orders.SUPPLY_STEP)
+
+
+def flat_transient(run, level_ua):
+    """A supply current of level_ua from each IN-first phase's start on, and zero before."""
+    starts = [p.start for p in run.phases if p.label.endswith("in_first")]
+    times = [k * 0.01 for k in range(int(run.phases[-1].end / 0.01) + 1)]
+    current = [level_ua * 1e-6 if any(s <= t <= s + 1.0 for s in starts) else 0.0 for t in times]
+    return times, current
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.199, False), (1.201, True), (0.801, False), (0.799, True)])
+def test_fight_crosscheck_tolerance_of_twenty_percent(ratio, fails):
+    run = fight_run("hvst_gm9_1")
+    times, current = flat_transient(run, 100.0 * ratio)
+    problems = orders.fight_crosscheck(run, times, current, {"rise": 100.0, "fall": 100.0})
+    assert bool(problems) is fails
+
+
+@pytest.mark.parametrize("static, fails", [(0.99, True), (1.01, False)])
+def test_fight_crosscheck_floor_of_one_microampere_for_the_gm_cell(static, fails):
+    run = fight_run("hvst_gm9_1")
+    times, current = flat_transient(run, static)
+    problems = orders.fight_crosscheck(run, times, current, {"rise": static, "fall": static})
+    assert len(problems) == (2 if fails else 0)
+
+
+def test_fight_crosscheck_passes_over_a_c_cell_without_a_fight():
+    run = fight_run("hvst_c3_1")
+    times, current = flat_transient(run, 0.0)
+    assert orders.fight_crosscheck(run, times, current, {"rise": 3e-7, "fall": 3e-7}) == []
+
+
+def test_fight_crosscheck_judges_each_direction_on_its_own():
+    run = fight_run("hvst_gm9_1")
+    times, current = flat_transient(run, 100.0)
+    problems = orders.fight_crosscheck(run, times, current, {"rise": 100.0, "fall": 150.0})
+    assert len(problems) == 1 and "fall" in problems[0]
+
+
+@pytest.mark.parametrize("y_op, state, fails", [(0.32, 0, False), (0.34, 0, True), (2.98, 1, False),
+                                                (2.96, 1, True)])
+def test_fight_operating_point_must_hold_the_stored_state(y_op, state, fails):
+    output = f"supply_a = 1.16e-04\ny_op = {y_op}\n"
+    if fails:
+        with pytest.raises(orders.OrdersError, match="left the stored state"):
+            orders.fight_current(output, state, VDD, "test")
+    else:
+        assert orders.fight_current(output, state, VDD, "test") == pytest.approx(116.0)
+
+
+@pytest.mark.parametrize("output", ["y_op = 0\n", "supply_a = 1e-4\n", "supply_a = 1e-4\nsupply_a = 1e-4\ny_op = 0\n",
+                                    "supply_a = x\ny_op = 0\n", ""])
+def test_fight_output_missing_or_garbled_fails(output):
+    with pytest.raises((orders.OrdersError, orders.ngspice.NgspiceError)):
+        orders.fight_current(output, 0, VDD, "test")
+
+
+# report
+
+def test_bench_load_is_read_from_the_bench():
+    assert orders.bench_load(REPO / orders.BENCH) == pytest.approx(10e-15)
+
+
+@pytest.mark.parametrize("text, message", [("* bench\nVdd VDD 0 3.3\n", "found 0"),
+                                           ("* bench\nCY Y 0 10f\nCZ 0 Y 5f\n", "found 2"),
+                                           ("* bench\nCY Y 0 ten\n", "unreadable load")])
+def test_bench_without_one_readable_load_fails(tmp_path, text, message):
+    path = tmp_path / "orders.sp"
+    path.write_text(text)
+    with pytest.raises(orders.OrdersError, match=message):
+        orders.bench_load(path)
+
+
+def test_report_header_names_the_condition_and_load_of_the_run():
+    condition = corners.Condition("ff", 3.6, -40, "fast_3p60V_m40C")
+    rows = [{"cell": "hvst_c2_1", "direction": "rise", "order": "together", "charge": 0.05, "peak": 350.0,
+             "fight": 3e-7}]
+    lines = orders.report_lines(rows, "make orders", condition, 25e-15).splitlines()
+    assert lines[0].startswith("# generated by python -m hvst.orders")
+    assert lines[1] == "# command: make orders" and lines[2].startswith("# commit: ")
+    assert lines[3].startswith("# ff, 3.6 V, -40 C; 25 fF on Y;")
+    assert lines[4] == ",".join(orders.COLUMNS)

@@ -58,33 +58,33 @@ def test_comments_and_case_are_ignored():
     assert device.l == pytest.approx(0.45)
 
 
-def test_missing_ends(cases):
+def test_missing_ends_fails(cases):
     path = cases / "missing_ends.spice"
     with pytest.raises(schematic.SchematicError, match="missing_ends has no .ends") as error:
         schematic.read(path)
     assert str(path) in str(error.value)
 
 
-def test_missing_ends_before_the_next_subckt():
+def test_missing_ends_before_the_next_subckt_fails():
     text = (".subckt first A\nXM1 A A A A sg13_hv_nmos w=1u l=0.45u\n"
             ".subckt second B\nXM2 B B B B sg13_hv_nmos w=1u l=0.45u\n.ends\n")
     with pytest.raises(schematic.SchematicError, match="first has no .ends"):
         schematic.parse(text, "two.spice")
 
 
-def test_mos_without_w(cases):
+def test_mos_without_w_fails(cases):
     path = cases / "mos_without_w.spice"
     with pytest.raises(schematic.SchematicError, match="XMN: no w") as error:
         schematic.read(path)
     assert str(path) in str(error.value)
 
 
-def test_mos_without_l():
+def test_mos_without_l_fails():
     with pytest.raises(schematic.SchematicError, match="XM1: no l"):
         schematic.parse(".subckt cell A\nXM1 A A A A sg13_hv_pmos w=1u\n.ends\n")
 
 
-def test_mos_without_body():
+def test_mos_without_body_fails():
     with pytest.raises(schematic.SchematicError, match="XM1: a MOS device needs drain, gate, source and body"):
         schematic.parse(".subckt cell A\nXM1 A A A sg13_hv_nmos w=1u l=0.45u\n.ends\n")
 
@@ -96,20 +96,20 @@ def test_parameter_that_is_not_a_number(cases):
     assert str(path) in str(error.value)
 
 
-def test_file_that_does_not_exist(tmp_path):
+def test_file_that_does_not_exist_fails(tmp_path):
     path = tmp_path / "absent.spice"
     with pytest.raises(schematic.SchematicError, match=re.escape(f"{path}: cannot read")):
         schematic.read(path)
 
 
-def test_file_with_bad_bytes(tmp_path):
+def test_file_with_bad_bytes_fails(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_bytes(b"\xff\xfe.subckt cell A\n.ends\n")
     with pytest.raises(schematic.SchematicError, match=re.escape(str(path))):
         schematic.read(path)
 
 
-def test_subckt_not_in_the_file(cases):
+def test_subckt_not_in_the_file_fails(cases):
     path = cases / "hv_inverter.spice"
     with pytest.raises(schematic.SchematicError, match=re.escape(f"{path}: no .subckt hv_nand")):
         schematic.read(path, "hv_nand")

@@ -89,7 +89,7 @@ def test_sizes_stay_in_the_model_range(polarity):
     ("hvst_gm9_1", "p", ("XMN1", "XMNF")),
     ("hvst_gm9_1", "n", ("XMP1", "XMPF")),
 ])
-def test_opposing_devices(cell, polarity, names):
+def test_opposing_devices_are_the_stack_or_the_holding_path(cell, polarity, names):
     assert sizing.opposing(cell, polarity) == names
 
 
@@ -175,7 +175,7 @@ def test_k_conditions_come_from_the_table():
 # margin and rerun limits
 
 @pytest.mark.parametrize("value, holds", [(1.49, False), (1.5, True), (1.51, True)])
-def test_margin_limit(value, holds):
+def test_margin_holds_from_1p5_up(value, holds):
     k, total = 2.0, 0.45
     assert sizing.margin_holds(sizing.margin(value * k * total, k, total)) is holds
 
@@ -204,7 +204,7 @@ def test_margin_check_fails_a_cell_below_the_margin(tmp_path, capsys, monkeypatc
 
 
 @pytest.mark.parametrize("off, holds", [(0.049, True), (0.05, True), (0.051, False), (-0.049, True), (-0.051, False)])
-def test_rerun_limit(off, holds):
+def test_rerun_holds_within_five_percent_either_way(off, holds):
     assert sizing.within_tolerance(1.7 * (1 + off), 1.7) is holds
 
 
@@ -275,11 +275,11 @@ def test_check_command_on_a_missing_table_exits_1(tmp_path, capsys):
     ([(0.5, 0.30, 1.28), (1.0, 0.65, 1.28), (2.0, 2.15, 1.28)], 1),
     ([(0.5, 0.30, 1.28), (1.0, 1.91, 1.28), (2.0, 2.15, 1.28)], 1),
 ])
-def test_crosscheck_tolerance(points, count):
+def test_operating_point_crosscheck_fails_each_point_past_its_band(points, count):
     assert len(sizing.crosscheck_problems(3.0, points)) == count
 
 
-def test_condition_names():
+def test_sweep_covers_45_conditions_and_540_bisections():
     assert FS.name == "fs_3p00V_m40C"
     assert SF.name == "sf_3p60V_125C"
     assert len(sizing_table.conditions()) == 45

@@ -202,12 +202,8 @@ def test_cells_and_ports(generated):
     assert modules == [(c.name, ", ".join(sum(ports(c), ()))) for c in cells.CELLS]
     assert not re.search(r"\b(VDD|VSS)\b", text)
     assert not re.search(r"#\s*[\d(]", text)
-    if (ROOT / verilog.TYPICAL).exists():
-        assert text.splitlines()[1].startswith(f"// delays are cell_rise and cell_fall of {verilog.TYPICAL} at ")
-        assert text.count("endspecify") == len(LOGIC)
-    else:
-        assert text.splitlines()[1] == f"// no specify delays, because {verilog.TYPICAL} does not exist yet"
-        assert "specify" not in text.split("\n", 2)[2]
+    assert text.splitlines()[1].startswith(f"// delays are cell_rise and cell_fall of {verilog.TYPICAL} at ")
+    assert text.count("endspecify") == len(LOGIC)
 
 
 def test_generated_twice_alike(generated, tmp_path):
@@ -219,7 +215,7 @@ def test_generated_twice_alike(generated, tmp_path):
 
 
 @pytest.mark.parametrize("entry", LOGIC, ids=lambda c: c.name)
-def test_logic_cell(entry, generated, tmp_path):
+def test_logic_cell_follows_its_truth_table(entry, generated, tmp_path):
     pins, outputs = ports(entry)
     expected = steps(entry)
     checks, mismatches = simulate(tmp_path, [generated], bench(entry.name, pins, outputs, expected))
@@ -247,7 +243,7 @@ def test_wrong_reference_is_caught(generated, tmp_path):
     assert "mismatch hvst_c2_1 state=0 I1,I2=01: Y=0, expected 1" in mismatches
 
 
-def test_physical_cells_read(generated, tmp_path):
+def test_physical_cells_elaborate_without_ports(generated, tmp_path):
     assert PHYSICAL
     lines = ["`timescale 1ns/1ps", "module bench;", *[f"    {c} u_{c} ();" for c in PHYSICAL],
              '    initial $display("checked 0, mismatches 0");', "endmodule"]
@@ -302,13 +298,13 @@ def test_main_writes_nothing_on_a_bad_schematic(text, problem, tmp_path, monkeyp
     assert not out.exists()
 
 
-def test_main_usage(capsys):
+def test_main_without_one_output_path_prints_usage(capsys):
     assert verilog.main([]) == 2
     assert verilog.main(["a.v", "b.v"]) == 2
     assert capsys.readouterr().err.startswith("usage: python -m hvst.verilog OUT.v")
 
 
-def test_specify_hook(tmp_path):
+def test_specify_is_empty_without_delays(tmp_path):
     assert verilog.specify() == [] and verilog.specify({}) == []
     inverter = verilog.Cell("hvst_inv_1", ("A",), ("Y",), "not")
     text = verilog.library([inverter], {"hvst_inv_1": {("A", "Y"): (0.05, 0.042)}})
@@ -466,12 +462,12 @@ def project(folder):
     return folder / "hvst.v"
 
 
-def test_main_without_liberty(modules, tmp_path, monkeypatch):
+def test_main_without_the_typical_liberty_fails(tmp_path, monkeypatch, capsys):
     out = project(tmp_path)
     monkeypatch.chdir(tmp_path)
-    assert verilog.main([str(out)]) == 0
-    note = f"// no specify delays, because {verilog.TYPICAL} does not exist yet"
-    assert out.read_text() == verilog.library(modules, note=note)
+    assert verilog.main([str(out)]) == 1
+    assert f"error: {verilog.TYPICAL}: no typical Liberty" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_main_with_liberty(modules, tmp_path, monkeypatch):
@@ -512,7 +508,20 @@ def test_main_refuses_a_garbled_liberty(edit, problem, tmp_path, monkeypatch, ca
     assert not out.exists()
 
 
+DELAY_PAIR = re.compile(r"=> \w+\) = \((-?[0-9.]+), (-?[0-9.]+)\);")
+
+
+def committed_delay_pairs(text):
+    return DELAY_PAIR.findall(text)
+
+
+def test_delay_pairs_are_read_with_their_sign():
+    assert committed_delay_pairs("(I1 => Y) = (-0.0123, 0.4567);") == [("-0.0123", "0.4567")]
+
+
 def test_bench_steps_outlast_every_committed_delay():
-    delays = [float(v) for pair in re.findall(r"=> \w+\) = \(([0-9.]+), ([0-9.]+)\);", COMMITTED.read_text())
-              for v in pair]
-    assert max(delays, default=0.0) < SETTLE_NS
+    text = COMMITTED.read_text()
+    pairs = committed_delay_pairs(text)
+    assert len(pairs) == text.count("=>") == sum(entry.inputs for entry in LOGIC)
+    delays = [float(value) for pair in pairs for value in pair]
+    assert max(abs(value) for value in delays) < SETTLE_NS
