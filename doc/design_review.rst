@@ -217,6 +217,57 @@ checks. Each is fixed, and each fix has the test or run below.
        with no ``mos_`` section, an hv ``.include``, and a quoted hv path,
        which is set
 
+Reading of the sized cells
+--------------------------
+
+A reading of the sizing study, the order bench and the characteriser found
+checks that could not fail and states that the Liberty left out. A second
+simulation of the K coefficients, five Liberty arcs and two internal energies
+agreed with the project within 4.2%, so the figures stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 32 28
+
+   * - Item
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - LEAKAGE_ROW_FINDING
+     - LEAKAGE_ROW_FIX
+     - LEAKAGE_ROW_TEST
+   * - 2
+     - ``orders.judge`` took the largest departure of Y over the samples of
+       a phase's window with a default of zero, so a phase whose window held
+       no sample passed.
+     - A window with no sample is a problem of that phase, and a supply
+       window with fewer than two samples is an error.
+     - ``tests/test_orders.py``: a moving phase and a held vector, each with
+       no sample in its window, fail; a supply window without samples fails
+   * - 3
+     - The fight cross-check and the operating-point check of the fight had
+       no test at their limits.
+     - The operating point is read by ``orders.fight_current``, apart from
+       the run.
+     - ``tests/test_orders.py``: 19.9% and 20.1% apart in both senses, 0.99
+       and 1.01 uA at the floor, Y 0.32 and 0.34 V from its rail, missing and
+       garbled output
+   * - 4
+     - The Verilog test passed with no ``specify`` line, its pattern skipped
+       negative delays, and ``hvst.verilog`` wrote a library without delays
+       when the typical Liberty was missing.
+     - The test counts exactly one delay pair for each input of each timed
+       cell, with the sign, and ``hvst.verilog`` fails without the typical
+       Liberty.
+     - ``tests/test_verilog.py``
+   * - 5
+     - ``hvst.sizing`` read a temperature of -40.9 as -40.
+     - Temperatures of the sizing table and of the limits file must be whole
+       numbers.
+     - ``tests/test_sizing.py`` and ``tests/test_corners.py``: -40.9, -39.1
+       and 125.5 fail
+
 Later changes
 -------------
 
