@@ -1,4 +1,6 @@
 import argparse
+import itertools
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -277,47 +279,103 @@ def read_capacitance(output, cell_inputs, vdd, source):
     return {pin: found[k] for k, pin in enumerate(cell_inputs)}
 
 
-def leakage_states(cell_inputs):
-    """Three static states and the stored Y of each: all inputs low, all high, and I1 alone high from low."""
-    first = cell_inputs[0]
-    return [
-        (" & ".join(f"!{name}" for name in cell_inputs), {name: 0 for name in cell_inputs}, 0),
-        (" & ".join(cell_inputs), {name: 1 for name in cell_inputs}, 1),
-        (" & ".join([first] + [f"!{name}" for name in cell_inputs[1:]]),
-         {name: int(name == first) for name in cell_inputs}, 0),
-    ]
+@dataclass(frozen=True)
+class State:
+    """A static state: the input levels, the Y that the cell holds, and the input vectors that it stands for."""
+    when: str
+    levels: dict
+    stored: int
+    weight: float
 
 
-def leakage_deck(cell, corner, netlist, cell_inputs):
+def literal(name, level):
+    return name if level else f"!{name}"
+
+
+def condition_of(names, levels, stored=None):
+    """The when of a state, naming Y where the inputs leave it to the stored state."""
+    terms = [literal(name, level) for name, level in zip(names, levels)]
+    if stored is not None:
+        terms.append(literal("Y", stored))
+    return " & ".join(terms)
+
+
+def every_vector(cell_inputs):
+    """Every input vector; a mixed vector once with each stored Y, each of the two at half a vector's weight."""
+    found = []
+    for vector in itertools.product((0, 1), repeat=len(cell_inputs)):
+        levels = dict(zip(cell_inputs, vector))
+        if len(set(vector)) == 1:
+            found.append(State(condition_of(cell_inputs, vector), levels, vector[0], 1.0))
+            continue
+        found += [State(condition_of(cell_inputs, vector, stored), levels, stored, 0.5) for stored in (0, 1)]
+    return found
+
+
+def classes(cell_inputs):
+    """States by class: Y, whether IN (the last input) agrees with Y, and how many of the others agree with Y.
+
+    Each class is simulated at one vector, in which the first of the other
+    inputs agree with Y. The class in which every input disagrees with Y is
+    not a state of Y; it is the opposite uniform class.
+    """
+    *others, weak = cell_inputs
+    found = []
+    for stored in (0, 1):
+        for weak_agrees in (1, 0):
+            for agreeing in range(len(others), -1, -1):
+                if not weak_agrees and not agreeing:
+                    continue
+                vector = [stored if k < agreeing else 1 - stored for k in range(len(others))]
+                vector.append(stored if weak_agrees else 1 - stored)
+                uniform = weak_agrees and agreeing == len(others)
+                weight = 1.0 if uniform else 0.5 * math.comb(len(others), agreeing)
+                found.append(State(condition_of(cell_inputs, vector, None if uniform else stored),
+                                   dict(zip(cell_inputs, vector)), stored, weight))
+    return found
+
+
+def leakage_states(cell, cell_inputs):
+    """The static states of a cell: classes for a multi-input H-trigger, every vector for the others."""
+    found = cells.find(cell)
+    if found is None:
+        raise CharacteriseError(f"{cell} is not in the cell table")
+    return classes(cell_inputs) if found.topology == "GM" else every_vector(cell_inputs)
+
+
+def leakage_deck(cell, corner, netlist, states, cell_inputs):
+    """One copy of the cell for each state, each on a supply of its own."""
     vdd = corner.vdd
     lines = preamble(f"leakage of {cell} at {corner.name}", corner, netlist)
     lines.append("Vss VSS 0 0")
     nodesets = []
-    for k, (_, state, stored) in enumerate(leakage_states(cell_inputs)):
+    for k, state in enumerate(states):
         lines.append(f"Vdd{k} vdd{k} 0 {vdd:g}")
         nets = [f"l{k}_{name}" for name in cell_inputs]
         lines.append(f"X{k} {' '.join(nets)} y{k} vdd{k} VSS {cell}")
-        lines += [f"Vl{k}_{name} {net} 0 {state[name] * vdd:g}" for name, net in zip(cell_inputs, nets)]
-        nodesets += [f"v(x{k}.x)={(1 - stored) * vdd:g}", f"v(y{k})={stored * vdd:g}"]
+        lines += [f"Vl{k}_{name} {net} 0 {state.levels[name] * vdd:g}" for name, net in zip(cell_inputs, nets)]
+        nodesets += [f"v(x{k}.x)={(1 - state.stored) * vdd:g}", f"v(y{k})={state.stored * vdd:g}"]
     lines.append(".nodeset " + " ".join(nodesets))
     lines += [".control", "op"]
-    for k in range(3):
+    for k in range(len(states)):
         lines += [f"let leak{k} = -i(Vdd{k}) * {vdd:g}", f"let out{k} = v(y{k})",
                   f'echo "leakage {k} power $&leak{k} y $&out{k}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_leakage(output, cell_inputs, vdd, source):
+def read_leakage(output, states, vdd, source):
+    """The power of each state in nW; a state in which Y left its stored level fails."""
     found = indexed(output, r"^leakage (\d+) power (\S+) y (\S+)$", source, "leakage")
-    if sorted(found) != [0, 1, 2]:
-        raise CharacteriseError(f"{source}: expected three leakage states, found {len(found)}")
+    if sorted(found) != list(range(len(states))):
+        raise CharacteriseError(f"{source}: expected {len(states)} leakage states, found {len(found)}")
     result = []
-    for k, (condition, _, stored) in enumerate(leakage_states(cell_inputs)):
+    for k, state in enumerate(states):
         power, level = found[k]
-        if abs(level - stored * vdd) > 0.1 * vdd:
-            raise CharacteriseError(f"{source}: Y left its stored state in leakage state {condition}")
-        result.append((condition, power * 1e9))
+        if abs(level - state.stored * vdd) > 0.1 * vdd:
+            raise CharacteriseError(f"{source}: Y left its stored state in leakage state {state.when} "
+                                    f"(Y at {level:.3g} V)")
+        result.append(liberty.Leakage(state.when, power * 1e9, state.weight))
     return result
 
 
@@ -358,8 +416,9 @@ def measure(job, folder, extracted=EXTRACTED):
     if job.kind == "capacitance":
         output, source = run_deck(job, capacitance_deck(job.cell, job.corner, netlist, cell_inputs), folder)
         return read_capacitance(output, cell_inputs, vdd, source)
-    output, source = run_deck(job, leakage_deck(job.cell, job.corner, netlist, cell_inputs), folder)
-    return read_leakage(output, cell_inputs, vdd, source)
+    states = leakage_states(job.cell, cell_inputs)
+    output, source = run_deck(job, leakage_deck(job.cell, job.corner, netlist, states, cell_inputs), folder)
+    return read_leakage(output, states, vdd, source)
 
 
 def jobs_of(corner):

@@ -37,6 +37,14 @@ class Arc:
     energy: Table
 
 
+@dataclass(frozen=True)
+class Leakage:
+    """Static power in one state, and its weight in input vectors (half a vector for each stored Y of a mixed one)."""
+    when: str
+    power: float
+    weight: float = 1.0
+
+
 @dataclass
 class Cell:
     name: str
@@ -90,7 +98,12 @@ def finite(label, values):
         raise LibertyError(f"{label} has a value that is not a finite number")
 
 
-def check_table(label, table, template):
+def check_table(label, table, template, kind="energy"):
+    """The shape of a table against its template, and for delays and slews the bounds of a physical value.
+
+    A delay may be negative down to minus the input slew of its row, because
+    a stack can switch Y before a slow input reaches 50%; a slew is positive.
+    """
     finite(label, [*table.slews, *table.loads, *(v for row in table.values for v in row)])
     for name, index in (("slews", table.slews), ("loads", table.loads)):
         if not index or any(b <= a for a, b in zip(index, index[1:])):
@@ -101,13 +114,24 @@ def check_table(label, table, template):
     if (len(table.slews), len(table.loads)) != (len(template.slews), len(template.loads)):
         raise LibertyError(f"{label} is {len(table.slews)}x{len(table.loads)}, "
                            f"its template is {len(template.slews)}x{len(template.loads)}")
+    for slew, row in zip(table.slews, table.values):
+        for load, value in zip(table.loads, row):
+            if kind == "delay" and value < -slew:
+                raise LibertyError(f"{label} is {number(value)} at slew {number(slew)} and load {number(load)}, "
+                                   f"below minus the slew")
+            if kind == "transition" and value <= 0:
+                raise LibertyError(f"{label} is {number(value)} at slew {number(slew)} and load {number(load)}, "
+                                   f"not above zero")
 
 
 def check(library):
     shapes = templates(library)
     for cell in library.cells:
         finite(f"{cell.name}: area", [cell.area])
-        finite(f"{cell.name}: leakage", [value for _, value in cell.leakage])
+        finite(f"{cell.name}: leakage", [state.power for state in cell.leakage])
+        finite(f"{cell.name}: leakage weight", [state.weight for state in cell.leakage])
+        if any(state.weight <= 0 for state in cell.leakage):
+            raise LibertyError(f"{cell.name}: a leakage state has a weight that is not above zero")
         for pin in cell.inputs:
             if len(cell.capacitance.get(pin, ())) != 2:
                 raise LibertyError(f"{cell.name}: input {pin} has no rise and fall capacitance")
@@ -116,8 +140,8 @@ def check(library):
             if arc.pin not in cell.inputs or arc.edge not in EDGES or cell.output is None:
                 raise LibertyError(f"{cell.name}: arc {arc.pin} {arc.edge} is not an input's rise or fall to an output")
             label = f"{cell.name}: {arc.pin} {arc.edge}"
-            check_table(f"{label} delay", arc.delay, shapes["delay"])
-            check_table(f"{label} transition", arc.transition, shapes["delay"])
+            check_table(f"{label} delay", arc.delay, shapes["delay"], "delay")
+            check_table(f"{label} transition", arc.transition, shapes["delay"], "transition")
             check_table(f"{label} energy", arc.energy, shapes["power"])
         if cell.output is None:
             continue
@@ -146,8 +170,25 @@ def lookup(kind, name, table):
 
 
 def template(kind, variable, table):
+    # power tables take input_transition_time, which OpenSTA's report_power
+    # needs; input_net_transition there fails with STA-0226
+    slew = "input_net_transition" if kind == "lu_table_template" else "input_transition_time"
     return block(f"{kind} ({template_name(variable, table)})",
-                 ["variable_1 : input_net_transition;", "variable_2 : total_output_net_capacitance;", *axes(table)])
+                 [f"variable_1 : {slew};", "variable_2 : total_output_net_capacitance;", *axes(table)])
+
+
+def largest_load(cell):
+    return max(load for arc in cell.arcs for table in (arc.delay, arc.transition) for load in table.loads)
+
+
+def largest_slew(library):
+    return max(slew for cell in library.cells for arc in cell.arcs for table in (arc.delay, arc.transition, arc.energy)
+               for slew in table.slews)
+
+
+def leakage_mean(cell):
+    """The mean over equally likely input vectors, each state weighed by the vectors that it stands for."""
+    return sum(state.power * state.weight for state in cell.leakage) / sum(state.weight for state in cell.leakage)
 
 
 def statetable_rows(inputs):
@@ -188,6 +229,8 @@ def output_pin(cell, shapes):
     delay_template = template_name("delay", shapes["delay"])
     power_template = template_name("power", shapes["power"])
     body = ["direction : output;", *supplies()]
+    if cell.arcs:
+        body.append(f"max_capacitance : {number(largest_load(cell))};")
     if cell.statetable:
         body.append(f'state_function : "{STATE}";')
     elif cell.function:
@@ -215,10 +258,9 @@ def cell_group(cell, shapes):
     for name, kind in SUPPLIES:
         body += block(f"pg_pin ({name})", [f"voltage_name : {name};", f"pg_type : {kind};"])
     if cell.leakage:
-        mean = sum(value for _, value in cell.leakage) / len(cell.leakage)
-        body.append(f"cell_leakage_power : {number(mean)};")
-    for when, value in cell.leakage:
-        body += block("leakage_power ()", [*condition(when), f"value : {number(value)};"])
+        body.append(f"cell_leakage_power : {number(leakage_mean(cell))};")
+    for state in cell.leakage:
+        body += block("leakage_power ()", [*condition(state.when), f"value : {number(state.power)};"])
     if cell.output is not None:
         if cell.statetable:
             body += statetable(cell)
@@ -258,6 +300,7 @@ def text(library):
              "voltage_map (VSS, 0);"]
 
     if shapes:
+        body.append(f"default_max_transition : {number(largest_slew(library))};")
         body += template("lu_table_template", "delay", shapes["delay"])
         body += template("power_lut_template", "power", shapes["power"])
     for cell in library.cells:

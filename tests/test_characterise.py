@@ -1,3 +1,4 @@
+import itertools
 import re
 from pathlib import Path
 
@@ -92,7 +93,7 @@ def test_arc_deck_sets_the_side_state_and_the_when():
 
 # reading the points
 
-def test_points_read_into_tables():
+def test_points_read_into_delay_slew_and_energy_tables():
     found = characterise.read_points(points_output(), "arc.sp", SLEWS, LOADS)
     delay, slew, energy = characterise.tables(found, "fall", 3.3, SLEWS, LOADS)
     assert delay.values == ((0.1, 0.2), (0.2, 0.3))
@@ -144,32 +145,120 @@ def test_missing_capacitance_fails():
         characterise.read_capacitance("capacitance 0 rise -1e-14 fall 1e-14\n", ["I1", "I2"], 3.3, "cap.sp")
 
 
-def test_leakage_states_and_their_stored_y():
-    states = characterise.leakage_states(["I1", "I2", "I3"])
-    assert [s[0] for s in states] == ["!I1 & !I2 & !I3", "I1 & I2 & I3", "I1 & !I2 & !I3"]
-    assert [s[2] for s in states] == [0, 1, 0]
+NINE = [f"I{i}" for i in range(1, 10)]
 
 
-def test_leakage_that_lost_its_state_fails():
-    text = "leakage 0 power 1e-12 y 0\nleakage 1 power 2e-12 y 3.3\nleakage 2 power 1e-12 y 3.3\n"
-    with pytest.raises(characterise.CharacteriseError, match="Y left its stored state"):
-        characterise.read_leakage(text, ["I1", "I2"], 3.3, "leak.sp")
+def test_every_vector_of_a_two_input_cell_and_both_stored_states_of_a_mixed_one():
+    states = characterise.leakage_states("hvst_c2_1", ["I1", "I2"])
+    assert [(s.when, s.stored, s.weight) for s in states] == [
+        ("!I1 & !I2", 0, 1.0), ("!I1 & I2 & !Y", 0, 0.5), ("!I1 & I2 & Y", 1, 0.5),
+        ("I1 & !I2 & !Y", 0, 0.5), ("I1 & !I2 & Y", 1, 0.5), ("I1 & I2", 1, 1.0)]
+    assert states[1].levels == {"I1": 0, "I2": 1}
 
 
-def test_leakage_in_nanowatts():
-    text = "leakage 0 power 1e-12 y 0\nleakage 1 power 2e-12 y 3.3\nleakage 2 power 3e-12 y 0.01\n"
-    found = characterise.read_leakage(text, ["I1", "I2"], 3.3, "leak.sp")
-    assert [value for _, value in found] == pytest.approx([0.001, 0.002, 0.003])
+@pytest.mark.parametrize("cell", ["hvst_c3_1", "hvst_g3_1"])
+def test_every_vector_of_a_three_input_cell(cell):
+    states = characterise.leakage_states(cell, ["I1", "I2", "I3"])
+    assert len(states) == 2 + 2 * 6
+    vectors = {tuple(s.levels.values()) for s in states}
+    assert vectors == set(itertools.product((0, 1), repeat=3))
+    assert sum(s.weight for s in states) == 8
+    for state in states:
+        mixed = len(set(state.levels.values())) == 2
+        assert state.when.endswith(" & Y" if state.stored else " & !Y") == mixed
+        if not mixed:
+            assert state.stored == state.levels["I1"]
+
+
+def test_classes_of_the_multi_input_trigger():
+    states = characterise.leakage_states("hvst_gm9_1", NINE)
+    assert len(states) == 2 * (2 * 9 - 1)
+    assert sum(s.weight for s in states) == 2 ** 9
+    seen = set()
+    for state in states:
+        levels = [state.levels[name] for name in NINE]
+        agreeing = sum(level == state.stored for level in levels[:8])
+        assert levels[:agreeing] == [state.stored] * agreeing
+        weak = levels[8] == state.stored
+        seen.add((state.stored, weak, agreeing))
+        assert agreeing or weak
+    assert seen == {(y, weak, count) for y in (0, 1) for weak in (True, False) for count in range(9)
+                    if weak or count}
+    fights = [s for s in states if s.levels["I9"] != s.stored]
+    assert len(fights) == 16
+    assert "!I1 & I2 & I3 & I4 & I5 & I6 & I7 & I8 & I9 & !Y" in [s.when for s in fights]
+
+
+def test_uniform_classes_name_no_y():
+    states = characterise.leakage_states("hvst_gm9_1", NINE)
+    assert states[0].when == " & ".join(f"!{name}" for name in NINE) and states[0].weight == 1
+    high = [s for s in states if set(s.levels.values()) == {1}]
+    assert [(s.when, s.stored) for s in high] == [(" & ".join(NINE), 1)]
+
+
+def test_leakage_states_of_an_unknown_cell_fail():
+    with pytest.raises(characterise.CharacteriseError, match="nokit_c2_1 is not in the cell table"):
+        characterise.leakage_states("nokit_c2_1", ["I1", "I2"])
+
+
+def test_leakage_deck_has_a_copy_and_a_supply_for_each_state():
+    states = characterise.leakage_states("hvst_c2_1", ["I1", "I2"])
+    deck = characterise.leakage_deck("hvst_c2_1", CORNER, "/x/c2.spice", states, ["I1", "I2"])
+    for k, state in enumerate(states):
+        assert f"Vdd{k} vdd{k} 0 3.3" in deck
+        assert f"X{k} l{k}_I1 l{k}_I2 y{k} vdd{k} VSS hvst_c2_1" in deck
+        assert f"v(y{k})={state.stored * 3.3:g}" in deck and f"v(x{k}.x)={(1 - state.stored) * 3.3:g}" in deck
+        assert f'echo "leakage {k} power $&leak{k} y $&out{k}"' in deck
+    assert "Vl2_I1 l2_I1 0 0" in deck and "Vl2_I2 l2_I2 0 3.3" in deck
+    assert deck.count("\nop\n") == 1
+
+
+def leakage_output(levels, powers=None):
+    powers = powers or [1e-12 * (k + 1) for k in range(len(levels))]
+    return "".join(f"leakage {k} power {p} y {y}\n" for k, (p, y) in enumerate(zip(powers, levels)))
+
+
+C2_STATES = characterise.leakage_states("hvst_c2_1", ["I1", "I2"])
+C2_HELD = [3.3 * s.stored for s in C2_STATES]
+
+
+@pytest.mark.parametrize("index, level", [(1, 0.331), (2, 2.969), (0, 3.3), (5, 0.0)])
+def test_leakage_that_lost_its_state_fails(index, level):
+    levels = list(C2_HELD)
+    levels[index] = level
+    with pytest.raises(characterise.CharacteriseError, match=f"Y left its stored state in leakage state "
+                                                             f"{re.escape(C2_STATES[index].when)} "):
+        characterise.read_leakage(leakage_output(levels), C2_STATES, 3.3, "leak.sp")
+
+
+@pytest.mark.parametrize("index, level", [(1, 0.329), (2, 2.971)])
+def test_leakage_within_a_tenth_of_vdd_of_its_state_is_kept(index, level):
+    levels = list(C2_HELD)
+    levels[index] = level
+    assert len(characterise.read_leakage(leakage_output(levels), C2_STATES, 3.3, "leak.sp")) == 6
+
+
+def test_leakage_in_nanowatts_with_the_weight_of_its_state():
+    found = characterise.read_leakage(leakage_output(C2_HELD), C2_STATES, 3.3, "leak.sp")
+    assert [s.power for s in found] == pytest.approx([0.001 * (k + 1) for k in range(6)])
+    assert [(s.when, s.weight) for s in found] == [(s.when, s.weight) for s in C2_STATES]
 
 
 def test_missing_leakage_fails():
-    with pytest.raises(characterise.CharacteriseError, match="expected three leakage states, found 2"):
-        characterise.read_leakage("leakage 0 power 1e-12 y 0\nleakage 1 power 1e-12 y 3.3\n", ["I1", "I2"], 3.3, "x")
+    text = leakage_output(C2_HELD[:5])
+    with pytest.raises(characterise.CharacteriseError, match="expected 6 leakage states, found 5"):
+        characterise.read_leakage(text, C2_STATES, 3.3, "leak.sp")
+
+
+def test_garbled_leakage_fails():
+    text = leakage_output(C2_HELD).replace("leakage 3 power 4e-12", "leakage 3 power $&leak3")
+    with pytest.raises(characterise.CharacteriseError, match="unreadable leakage"):
+        characterise.read_leakage(text, C2_STATES, 3.3, "leak.sp")
 
 
 # views
 
-def test_areas_come_from_the_lef():
+def test_areas_are_the_lef_sizes():
     found = characterise.areas(REPO / "lef/hvst.lef")
     assert found["hvst_c2_1"] == pytest.approx(4.32 * 7.56)
     assert set(found) >= {"hvst_tap_1", "hvst_gm9_1"}
