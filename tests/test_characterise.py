@@ -256,6 +256,26 @@ def test_garbled_leakage_fails():
         characterise.read_leakage(text, C2_STATES, 3.3, "leak.sp")
 
 
+# side-state probes
+
+def test_probes_read_both_moving_histories():
+    found = characterise.read_probes("probe index delay 3e-10\nprobe reverse delay 3.2e-10\n", "probe.sp")
+    assert found == {"index": 3e-10, "reverse": 3.2e-10}
+
+
+@pytest.mark.parametrize("missing", ["index", "reverse"])
+def test_missing_probe_fails(missing):
+    text = "".join(f"probe {history} delay 3e-10\n" for history in ("index", "reverse") if history != missing)
+    with pytest.raises(characterise.CharacteriseError, match=f"no delay for the side state {missing}$"):
+        characterise.read_probes(text, "probe.sp")
+
+
+@pytest.mark.parametrize("line", ["probe index delay $&delay_index", "probe index delay failed"])
+def test_garbled_probe_fails(line):
+    with pytest.raises(characterise.CharacteriseError, match="unreadable probe"):
+        characterise.read_probes(f"{line}\nprobe reverse delay 3e-10\n", "probe.sp")
+
+
 # views
 
 def test_areas_are_the_lef_sizes():
