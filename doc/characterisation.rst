@@ -46,6 +46,15 @@ Delays are measured at 50% of VDD and transitions from 20% to 80%, with a
 straight input ramp whose 20% to 80% time is the table's slew. The tap cell
 has its area and power pins only.
 
+Some rising delays at the largest slew (2.5 ns) are negative, down to
+-0.40 ns in the fast library (I3 of ``hvst_c3_1``) and -0.18 ns in the
+typical one. The ramp then takes 4.2 ns from rail to rail, and the nMOS stack
+conducts once the last input passes its threshold, well below 50% of VDD.
+Against the weak pMOS it pulls ``x`` down early, and with a light load Y
+crosses 50% before the input does. The Liberty writer refuses a delay below
+minus the input slew of its row and a transition that is not above zero,
+because neither can come from a working cell.
+
 The ``when`` of an arc fixes every other input, but not the charge on nodes
 that float, such as ``n`` and ``p`` of ``hvst_gm9_1``. The side state is
 therefore reached in three ways: from the operating point with the other
@@ -56,9 +65,9 @@ middle slew and load, and the arc is characterised from the slowest. A moving
 way replaces the settled one only when it is more than 0.5% slower, because
 it takes about twice the time. In ``hvst_gm9_1`` the settled state gave
 rising delays about 5.5% shorter than the moving ones, which ``signoff``'s arcs
-check found. In the last run at the three corners, 68 of the 112 arcs kept
-the settled state, 13 the index order and 31 the reverse order, nearly all of
-the moving ones in ``hvst_gm9_1``.
+check found. In the run named under `Runs and time`_, 68 of the 114 arcs kept
+the settled state, 15 the index order and 31 the reverse order, and 38 of the
+46 moving ones are in ``hvst_gm9_1``.
 
 One ngspice process runs all points of an arc, changing the ramp and the load
 with ``alterparam`` and ``reset`` between points, so the models are loaded
@@ -88,8 +97,17 @@ a segment of the ring study. Each step is a factor of about 2.5 to 3, so
 delay and slew are nearly linear in load between points. The arcs check of
 ``signoff`` holds at every corner with this grid, so no point was added.
 
-Energy, capacitance and leakage
--------------------------------
+The grid is also the range in which the tables may be used. Each output pin
+has ``max_capacitance`` set to the largest load (0.15 pF), and each library
+has ``default_max_transition`` set to the largest slew (2.5 ns). Without
+them OpenSTA gives a slew limit of -Inf, which stops the metrics of an
+OpenROAD flow. Delay templates take ``input_net_transition`` and power
+templates take ``input_transition_time``, because OpenSTA's ``report_power``
+refuses a power table on ``input_net_transition`` (``STA-0226 unsupported
+table axes``). A unit test runs ``report_power`` on one ``hvst_c2_1``.
+
+Energy and capacitance
+----------------------
 
 The internal energy of an arc is the energy drawn from VDD from the moment the
 pin starts to switch until Y has settled, less the settled state's static
@@ -99,16 +117,103 @@ the weak inverter until the pin cuts the holding path.
 
 The capacitance of an input is the charge drawn from its source over one
 rising and one falling ramp of 0.4 ns, over the swing, with the other inputs
-low. Leakage is the power drawn from VDD at three operating points: every
-input low (Y low), every input high (Y high), and I1 high with the others
-low, from the low state (Y low). ``cell_leakage_power`` is their mean.
+low.
+
+Leakage
+-------
+
+Leakage is the power drawn from VDD at the operating point of a static state.
+In the 2- and 3-input cells every input vector is a state. A vector with
+every input at one level sets Y, and its ``when`` names the inputs only. A
+mixed vector leaves Y at its stored level, so it is simulated once with Y low
+and once with Y high, and its ``when`` names Y as well (``I1 & !I2 & Y``).
+That gives 6 states for ``hvst_c2_1`` and ``hvst_g2_1`` and 14 for
+``hvst_c3_1`` and ``hvst_g3_1``. OpenSTA and Yosys read a ``when`` that names
+Y without a warning, and the arcs check of ``signoff`` simulates such a state
+with Y at the level named.
+
+The 512 vectors of ``hvst_gm9_1`` fall into classes by the level of Y,
+whether IN (I9) agrees with Y, and how many of I1 to I8 agree with Y. The
+class in which every input disagrees with Y is left out, because Y switches
+there, so 34 classes remain. A class is simulated at one vector, in which I1
+up to the count agree with Y and the rest of I1 to I8 disagree, and its
+``when`` is that vector with Y. With Y low, IN high and two inputs agreeing,
+for example, the ``when`` is ``!I1 & !I2 & I3 & I4 & I5 & I6 & I7 & I8 & I9 &
+!Y``. The input transistors are in parallel and of one size, so the figure
+stands for every vector of the class, but a tool that evaluates ``when``
+matches only the vector written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 14 14 28
+
+   * - IN
+     - I1 to I8 agreeing with Y
+     - Y
+     - Classes
+     - Current
+   * - agrees
+     - 0 to 8
+     - low, high
+     - 18
+     - leakage only
+   * - disagrees
+     - 1 to 8
+     - low, high
+     - 16
+     - the weak inverter fights the holding path
+
+In a fight state the weak inverter, driven by IN, pulls ``x`` towards the
+other rail, and the agreeing inputs hold it through ``p`` or ``n`` and the
+feedback transistor. A static current flows until the last input arrives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Fight, Y low (uW)
+     - Fight, Y high (uW)
+     - Other states (pW)
+   * - typ_3p30V_25C
+     - 381 to 383
+     - 525 to 531
+     - 0.86 to 3.7
+   * - slow_3p00V_125C
+     - 206 to 207
+     - 276 to 280
+     - 120 to 660
+   * - fast_3p60V_m40C
+     - 641 to 643
+     - 892 to 896
+     - 1.7 to 33
+
+The arcs check of ``signoff`` simulated the fight state ``I1 & I2 & I3 & I4 &
+I5 & I6 & I7 & I8 & !I9 & Y`` at each corner and agreed with the Liberty to
+four digits (531 uW at typ_3p30V_25C).
+
+All states of a cell are simulated in one deck, one copy of the cell for each
+state on a supply of its own, with a ``.nodeset`` of ``x`` and Y at the
+stored state. A state in which Y ends more than 10% of VDD from its stored
+level fails the run, because the cell would not hold it.
+
+``cell_leakage_power`` is the mean over equally likely input vectors, in
+which the two stored states of a mixed vector count half each. A class of
+``hvst_gm9_1`` with k of I1 to I8 agreeing weighs C(8, k)/2 vectors, and a
+vector with every input at one level weighs one. Nearly half of that weight
+lies in fight states, so the ``cell_leakage_power`` of ``hvst_gm9_1`` is set
+by the fight (227 uW at typ_3p30V_25C). In a ring IN disagrees with Y only
+from its own edge until the last input arrives, so the states with their
+``when`` serve power analysis better than the mean.
 
 Typical figures
 ---------------
 
-The figures below are read from ``lib/hvst_typ_3p30V_25C.lib`` at the middle
-point of the grid (slew 0.4 ns, load 0.025 pF), the point that the Verilog
-``specify`` delays are taken from. Each range runs over the cell's inputs.
+The figures below are read from ``hvst_typ_3p30V_25C.lib`` of the run named
+under `Runs and time`_, at the middle point of the grid (slew 0.4 ns, load
+0.025 pF), the point that the Verilog ``specify`` delays are taken from. Each
+range runs over the cell's inputs, and that of leakage over its states
+without a fight.
 
 .. list-table::
    :header-rows: 1
@@ -127,27 +232,27 @@ point of the grid (slew 0.4 ns, load 0.025 pF), the point that the Verilog
      - 0.19, 0.18
      - 4.4 to 5.6
      - 0.10 to 0.12, 0.30 to 0.31
-     - 0.8 to 1.1
+     - 0.8 to 1.3
    * - ``hvst_c3_1``
      - 0.28 to 0.34
      - 0.54 to 0.60
      - 0.20, 0.21
      - 4.4 to 5.6
      - 0.09 to 0.12, 0.29 to 0.31
-     - 0.8 to 0.9
+     - 0.7 to 1.2
    * - ``hvst_g2_1``
-     - 0.30 to 0.34
+     - 0.29 to 0.34
      - 0.35 to 0.40
      - 0.20, 0.17
-     - 7.5 to 8.7
+     - 7.5 to 8.6
      - 0.07 to 0.09, 0.21 to 0.22
-     - 0.8 to 1.3
+     - 0.8 to 1.5
    * - ``hvst_g3_1``
      - 0.34 to 0.40
      - 0.45 to 0.48
-     - 0.21, 0.20
+     - 0.20 to 0.21, 0.19 to 0.20
      - 7.5 to 9.5
-     - 0.06 to 0.09, 0.23 to 0.26
+     - 0.06 to 0.08, 0.23 to 0.26
      - 0.8 to 1.5
    * - ``hvst_gm9_1``
      - 0.72 to 0.95
@@ -173,11 +278,34 @@ Runs and time
 -------------
 
 ``make check`` rebuilds the three files in the stage "characterisation"
-before ``signoff run``. A run makes 144 jobs (112 arcs, and the capacitance
-and leakage of each central cell at each corner), 366 ngspice processes in
-all. On 8 cores the last run took 4.5 minutes of wall time and 34
-core-minutes, for the 19 inputs of the five central cells. That is 1.8
-core-minutes an input, against the 1.6 that the plan's budget of 36
-core-minutes for 23 inputs allows, so the four inputs of the row cells will
-take the stage about 13% past its budget unless the grid or the time step is
-trimmed.
+before ``signoff run``. A run makes one job for each arc and for the
+capacitance and the leakage of each central cell at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Job
+     - Jobs
+     - ngspice processes
+   * - arc (19 inputs, 2 edges, 3 corners)
+     - 114
+     - 342 (3 a job)
+   * - capacitance (5 cells, 3 corners)
+     - 15
+     - 15
+   * - leakage (5 cells, 3 corners)
+     - 15
+     - 15
+   * - total
+     - 144
+     - 372
+
+An arc job runs the probe of the two moving histories, the probe of the
+settled one and the table of the slowest. The figures of this page come from
+the run ``taskset -c 5-7 build/venv/bin/python -m hvst.characterise`` at
+commit a46869c, on 3 cores. It took 7.4 minutes of wall time and 22
+core-minutes (user and system time of the run and its ngspice processes), or
+1.2 core-minutes an input. The plan's budget of 36 core-minutes for 23 inputs
+allows 1.6 an input, so the four inputs of the row cells fit within it at
+this rate.

@@ -446,7 +446,7 @@ LIBRARIES = {"two cells": made_up, "nine inputs": lambda: made_up([tap_cell(), m
 
 
 @pytest.mark.parametrize("name", LIBRARIES)
-def test_opensta_reads_cleanly(name, tmp_path):
+def test_opensta_reads_with_no_warning_a_when_that_names_y(name, tmp_path):
     path = tmp_path / "hvst.lib"
     path.write_text(liberty.text(LIBRARIES[name]()))
     assert re.search(r'when : "[^"]* & !?Y";', path.read_text())
@@ -456,7 +456,7 @@ def test_opensta_reads_cleanly(name, tmp_path):
 
 
 @pytest.mark.parametrize("name", LIBRARIES)
-def test_yosys_reads_cleanly(name, tmp_path):
+def test_yosys_reads_with_no_error(name, tmp_path):
     path = tmp_path / "hvst.lib"
     path.write_text(liberty.text(LIBRARIES[name]()))
     status, output = yosys(path)
