@@ -301,7 +301,7 @@ def condition_of(names, levels, stored=None):
 
 
 def every_vector(cell_inputs):
-    """Every input vector; a mixed vector once with each stored Y, each of the two at half a vector's weight."""
+    """Every input vector, and a mixed vector once with each stored Y, each of the two at half a vector's weight."""
     found = []
     for vector in itertools.product((0, 1), repeat=len(cell_inputs)):
         levels = dict(zip(cell_inputs, vector))
@@ -317,7 +317,7 @@ def classes(cell_inputs):
 
     Each class is simulated at one vector, in which the first of the other
     inputs agree with Y. The class in which every input disagrees with Y is
-    not a state of Y; it is the opposite uniform class.
+    left out, because Y switches there.
     """
     *others, weak = cell_inputs
     found = []
