@@ -234,9 +234,20 @@ agreed with the project within 4.2%, so the figures stand.
      - Fix
      - Test or run
    * - 1
-     - LEAKAGE_ROW_FINDING
-     - LEAKAGE_ROW_FIX
-     - LEAKAGE_ROW_TEST
+     - The Liberty gave three leakage states a cell. ``hvst_c2_1`` had no
+       ``!I1 & I2`` state, a mixed vector did not say which state Y held,
+       and no state of ``hvst_gm9_1`` had IN against Y, where the weak
+       inverter fights the holding path. A second simulation drew 0.38 mW
+       (Y low) and 0.53 mW (Y high) at tt there, while the largest leakage
+       in the Liberty was 3.7 pW.
+     - Every input vector of the 2- and 3-input cells is characterised, a
+       mixed vector once for each stored Y, with Y in its ``when``. For
+       ``hvst_gm9_1`` one vector stands for each class (Y, IN against Y or
+       not, and how many of I1 to I8 agree with Y). ``cell_leakage_power``
+       is the mean over equally likely vectors (:doc:`characterisation`).
+     - ``tests/test_characterise.py`` and ``tests/test_liberty.py``; the
+       arcs check of ``signoff run`` simulated the fight state at each
+       corner and agreed within its factor
    * - 2
      - ``orders.judge`` took the largest departure of Y over the samples of
        a phase's window with a default of zero, so a phase whose window held
