@@ -77,6 +77,18 @@ class Cell:
     def width(self, sites):
         self.sites = sites
 
+    def channel(self, index):
+        tracks = self.template.channel
+        if not -len(tracks) <= index < len(tracks):
+            need = index + 1 if index >= 0 else -index
+            raise LayoutError(f"{self.name}: needs {need} channel tracks, but the channel of the "
+                              f"{self.template.row_tracks}-track template holds {len(tracks)} "
+                              f"(Metal1 tracks {tracks[0]} to {tracks[-1]})")
+        return tracks[index]
+
+    def inner(self, row):
+        return self.template.n_inner if row == "n" else self.template.p_inner
+
     # slots and devices
 
     def kind_of(self, item):
@@ -92,6 +104,7 @@ class Cell:
 
     def check_rows(self):
         want = {"n": "nmos", "p": "pmos"}
+        zones = {"n": self.template.n_zone, "p": self.template.p_zone}
         for slot in self.slots:
             if slot.kind != "gate":
                 continue
@@ -99,6 +112,9 @@ class Cell:
                 device = self.device(slot, row)
                 if device.kind != want[row]:
                     raise LayoutError(f"{self.name}: {device.name} is {device.kind}, placed in the {row} row")
+                if device.w > zones[row] + 1e-9:
+                    raise LayoutError(f"{self.name}: {device.name} is {device.w:g} um wide, more than the "
+                                      f"{zones[row]:g} um {row}MOS zone; draw it as fingers")
                 left = self.slots[slot.index - 1].items.get(row) if slot.index > 0 else None
                 right = self.slots[slot.index + 1].items.get(row) if slot.index + 1 < len(self.slots) else None
                 if {left, right} != {device.drain, device.source}:
@@ -242,7 +258,7 @@ class Cell:
             elif slot.kind == "diffusion":
                 for row, net in slot.items.items():
                     self.draw_diffusion(slot, row, net)
-        self.box("pSD", template.psd_inset, template.psd_bottom, self.w - template.psd_inset, template.psd_top)
+        self.box("pSD", 0, template.psd_bottom, self.w, template.psd_top)
 
     def draw_diffusion(self, slot, row, net):
         template = self.template
@@ -276,9 +292,8 @@ class Cell:
         half = template.contact / 2
         slot.contact_x[row] = contact_x
         pitch = template.contact + template.contact_space
-        count = int(math.floor(round((y2 - y1 - 2 * template.contact_activ - template.contact) / pitch, 6))) + 1
+        y0, count = template.contact_column(y1, y2)
         span = (count - 1) * pitch + template.contact
-        y0 = snap((y1 + y2 - span) / 2, template.grid)
         for i in range(count):
             y = round(y0 + i * pitch, 6)
             self.box("Cont", contact_x - half, y, contact_x + half, y + template.contact)
@@ -430,6 +445,17 @@ class Cell:
                         raise LayoutError(f"{self.name}: {layer} of {net} and {other} come within {limit * dbu} um "
                                           f"near ({centre.x:.3f}, {centre.y:.3f})")
 
+    def check_psd(self):
+        # a pSD edge inside the cell would face a neighbour's band across less than pSD.b
+        dbu = self.layout.dbu
+        width = int(round(self.w / dbu))
+        shapes = db.Region(self.top.begin_shapes_rec(self.layout.layer(*kit.LAYERS["pSD"]))).merged()
+        for polygon in shapes.each():
+            box = polygon.bbox()
+            if box.left > 0 or box.right < width:
+                raise LayoutError(f"{self.name}: pSD from x = {box.left * dbu:.3f} to {box.right * dbu:.3f} um "
+                                  f"does not reach both sides of the {self.w:g} um cell")
+
     def build(self):
         self.place()
         self.frame()
@@ -439,6 +465,7 @@ class Cell:
         self.draw_pins()
         self.draw_risers()
         self.check_spacing()
+        self.check_psd()
         return self
 
     def write(self, path):
@@ -452,6 +479,7 @@ class TapCell(Cell):
         template = self.template
         self.w = round(self.sites * template.site, 6)
         self.frame()
+        self.box("pSD", 0, template.psd_bottom, self.w, template.psd_top)
         if self.circuit.devices:
             self.box("pSD", 0, -template.tie_psd_half, self.w, template.tie_psd_half)
             for y in (0.0, template.height):
@@ -459,6 +487,7 @@ class TapCell(Cell):
                          y + template.tie_half)
                 for k in range(1, self.sites):
                     self.square("Cont", round(k * template.site, 6), y, template.contact)
+        self.check_psd()
         return self
 
 
@@ -473,10 +502,10 @@ def load_recipe(path):
     return module
 
 
-def generate(name, recipe_path, schematic_path, rules_path=None):
+def generate(name, recipe_path, schematic_path, rules_path=None, tracks=template.ROW_TRACKS):
     circuit = schematic.read(schematic_path, name)
     recipe = load_recipe(recipe_path)
-    rules_template = template.load(rules_path)
+    rules_template = template.load(rules_path, tracks)
     kind = getattr(recipe, "KIND", "logic")
     cell = (TapCell if kind in ("tap", "fill") else Cell)(name, circuit, rules_template)
     if kind in ("tap", "fill"):
@@ -486,13 +515,16 @@ def generate(name, recipe_path, schematic_path, rules_path=None):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    tracks = template.ROW_TRACKS
+    if len(argv) == 6 and argv[0] == "--tracks" and argv[1].isdigit():
+        tracks, argv = int(argv[1]), argv[2:]
     if len(argv) != 4:
-        print("usage: python -m hvst.layout CELL RECIPE SCHEMATIC OUT.gds", file=sys.stderr)
+        print("usage: python -m hvst.layout [--tracks N] CELL RECIPE SCHEMATIC OUT.gds", file=sys.stderr)
         return 2
     name, recipe, circuit, out = argv
     try:
-        generate(name, recipe, circuit).write(out)
+        generate(name, recipe, circuit, tracks=tracks).write(out)
     except (LayoutError, schematic.SchematicError, kit.KitError, template.TemplateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases" / "layout"
 CELLS = cells.names()
 SUPPLIES = ("VDD", "VSS")
 SITE = 480
-HEIGHT = 7560
+HEIGHT = int(round(template.load().height * 1000))
 GRID = 0.005
 # the spacing rule of each layer check_spacing looks at: M1.b, Mn.b, and Gat.b1 (over Gat.b)
 SPACES = [("Metal1", 0.18), ("Metal2", 0.21), ("GatPoly", 0.25)]
@@ -257,7 +257,7 @@ def test_corner_gap_a_grid_step_under_the_rule_is_refused():
 
 @pytest.mark.parametrize("line, message", [
     ("XMN Y A VSS VSS sg13_hv_nmos w=1u l=0.455u", "XMN has L 0.455 um, not a multiple of 0.01 um"),
-    ("XMN Y A VSS VSS sg13_hv_nmos w=1.002u l=0.45u", "XMN has W 1.002 um, not a multiple of 0.005 um"),
+    ("XMN Y A VSS VSS sg13_hv_nmos w=0.998u l=0.45u", "XMN has W 0.998 um, not a multiple of 0.005 um"),
 ])
 def test_device_off_the_drawing_grid_is_refused(tmp_path, line, message):
     text = (CASES / "inverter.spice").read_text().replace("XMN Y A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1", line)
@@ -273,3 +273,83 @@ def test_device_length_on_twice_the_grid_is_drawn(tmp_path):
     path.write_text(text)
     assert "l=0.46u" in text
     generate_case("inverter", schematic_path=path)
+
+
+def resized(tmp_path, device, width):
+    text = (CASES / "inverter.spice").read_text()
+    old = {"XMN": "w=1u", "XMP": "w=2u"}[device]
+    line = next(line for line in text.splitlines() if line.startswith(device + " "))
+    path = tmp_path / "inverter.spice"
+    path.write_text(text.replace(line, line.replace(old, f"w={width}u")))
+    return path
+
+
+@pytest.mark.parametrize("device, width", [("XMN", 1.0), ("XMP", 2.0)])
+def test_device_as_wide_as_its_zone_is_drawn(tmp_path, device, width):
+    cell = generate_case("inverter", schematic_path=resized(tmp_path, device, width))
+    assert cell.circuit.devices[device].w == pytest.approx(width)
+
+
+@pytest.mark.parametrize("device, width, zone", [("XMN", 1.005, "1 um nMOS"), ("XMP", 2.005, "2 um pMOS")])
+def test_device_a_grid_step_wider_than_its_zone_is_refused(tmp_path, device, width, zone):
+    message = f"inverter: {device} is {width:g} um wide, more than the {zone} zone"
+    with pytest.raises(layout.LayoutError, match=re.escape(message)):
+        generate_case("inverter", schematic_path=resized(tmp_path, device, width))
+
+
+def drawn_inverter():
+    cell = inverter_cell("inverter")
+    cell.place()
+    cell.frame()
+    cell.draw_devices()
+    return cell
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_psd_band_runs_edge_to_edge(name, built):
+    gds, _ = built[name]
+    frame = region(gds, "prBoundary").bbox()
+    t = template.load()
+    band = db.Box(0, int(round(t.psd_bottom * 1000)), frame.width(), int(round(t.psd_top * 1000)))
+    shapes = sorted(region(gds, "pSD").merged().each(), key=lambda p: p.bbox().bottom)
+    assert shapes[-1].bbox() == band
+    for shape in shapes:
+        assert shape.bbox().left == 0 and shape.bbox().right == frame.width()
+
+
+def test_psd_reaching_both_sides_passes_check_psd():
+    cell = drawn_inverter()
+    cell.box("pSD", 0, -0.18, cell.w, 0.18)
+    cell.check_psd()
+
+
+@pytest.mark.parametrize("x1, x2", [(GRID, None), (0, -GRID)])
+def test_psd_a_grid_step_short_of_a_side_is_refused(x1, x2):
+    cell = drawn_inverter()
+    cell.box("pSD", x1, -0.18, cell.w + (x2 or 0), 0.18)
+    with pytest.raises(layout.LayoutError, match=re.escape("inverter: pSD from x = ")) as error:
+        cell.check_psd()
+    assert "does not reach both sides of the 1.92 um cell" in str(error.value)
+
+
+@pytest.mark.parametrize("tracks, count", [(14, 3), (15, 4), (16, 5)])
+def test_recipe_may_use_every_channel_track(tracks, count):
+    cell = layout.Cell("inverter", schematic.read(CASES / "inverter.spice"), template.load(tracks=tracks))
+    assert cell.channel(count - 1) == cell.template.channel[-1]
+
+
+@pytest.mark.parametrize("tracks, count", [(14, 3), (15, 4), (16, 5)])
+def test_recipe_asking_one_channel_track_too_many_is_refused(tracks, count):
+    cell = layout.Cell("inverter", schematic.read(CASES / "inverter.spice"), template.load(tracks=tracks))
+    message = f"inverter: needs {count + 1} channel tracks, but the channel of the {tracks}-track template holds {count}"
+    with pytest.raises(layout.LayoutError, match=re.escape(message)):
+        cell.channel(count)
+
+
+def test_main_draws_at_another_height(tmp_path):
+    out = tmp_path / "inverter.gds"
+    assert layout.main(["--tracks", "14", "inverter", str(CASES / "inverter.py"), str(CASES / "inverter.spice"),
+                        str(out)]) == 0
+    gds = db.Layout()
+    gds.read(str(out))
+    assert region(gds, "prBoundary").bbox().height() == 5880

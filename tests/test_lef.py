@@ -81,7 +81,7 @@ def test_first_line_names_the_generator(library):
 def test_site_is_one_metal2_pitch_by_the_row_height(library):
     site = re.search(r"^SITE hvst_site\n(.*?)^END hvst_site$", library, re.M | re.S)
     assert site
-    assert "  SIZE 0.48 BY 7.56 ;" in site.group(1).splitlines()
+    assert "  SIZE 0.48 BY 6.72 ;" in site.group(1).splitlines()
 
 
 def test_one_macro_per_cell(library):

@@ -3,10 +3,11 @@ def build(cell):
         n=["VSS", "XMN2", "s1", "XMN1", "x", "XMNW", "VSS", "XMNO", "Y"],
         p=["VDD", "XMP2", "s2", "XMP1", "x", "XMPW", "VDD", "XMPO", "Y"],
     )
-    cell.trunk("I2", 7)
-    cell.trunk("I1", 9)
-    cell.trunk("x", 8)
-    cell.trunk("Y", 10)
-    cell.pin("I2", 2, 7)
-    cell.pin("I1", 3, 9)
-    cell.pin("Y", 8, 10)
+    low, middle, high = cell.channel(0), cell.channel(1), cell.channel(2)
+    cell.trunk("I2", low)
+    cell.trunk("I1", high)
+    cell.trunk("x", middle)
+    cell.trunk("Y", high)
+    cell.pin("I2", 2, low)
+    cell.pin("I1", 3, high)
+    cell.pin("Y", 8, high)

@@ -1,3 +1,7 @@
+PINS = {"I3": 2, "I2": 3, "I1": 4, "Y": 13}
+RISERS = {6: 6, 10: 9}
+
+
 def build(cell):
     cell.rows(
         n=["VSS", "XMN3", "s2", "XMN2", "s1", "XMN1", "x", "XMNK1", "n", "XMNK2", "x", "XMNK3", "n",
@@ -6,20 +10,37 @@ def build(cell):
            "XMPF", "VDD", "XMPO", "Y"],
     )
 
-    # x and the keeper nodes n and p interleave, so each x column rises on Metal2
-    cell.trunk("n", 6)
-    cell.trunk("p", 10)
-    for column, track in ((6, 6), (10, 9)):
-        cell.trunk("x", 5, columns=[(column, "n"), ("m2", track)])
-        cell.trunk("x", 11, columns=[(column, "p"), ("m2", track)])
-        cell.riser("x", track, [5, 8, 11])
-    cell.trunk("x", 8, columns=[15, ("m2", 6), ("m2", 9)])
+    # n and p join over the narrow keeper columns inside their zones; the x
+    # column between them reaches a riser on a track below n and above p
+    n_track, p_track = cell.inner("n"), cell.inner("p") - 1
+    n_stub, p_stub = n_track - 1, p_track + 2
+    cell.trunk("n", n_track)
+    cell.trunk("p", p_track)
+    inner = RISERS[10]
+    cell.trunk("x", n_stub, columns=[(10, "n"), ("m2", inner)])
+    cell.trunk("x", p_stub, columns=[(10, "p"), ("m2", inner)])
 
-    cell.trunk("I1", 6)
-    cell.trunk("I2", 7)
-    cell.trunk("I3", 9)
-    cell.trunk("Y", 7)
-    cell.pin("I1", 5, 6)
-    cell.pin("I2", 4, 7)
-    cell.pin("I3", 2, 9)
-    cell.pin("Y", 14, 7)
+    if len(cell.template.channel) >= 5:
+        # the outer x column meets the riser on the first and last channel tracks
+        first, last = cell.channel(0), cell.channel(4)
+        inputs = [cell.channel(1), cell.channel(2), cell.channel(3)]
+        output = inputs[2]
+        cell.trunk("x", first, columns=[(6, "n"), ("m2", inner)])
+        cell.trunk("x", last, columns=[(6, "p"), ("m2", inner)])
+        cell.trunk("x", output, columns=[15, ("m2", inner)])
+        cell.riser("x", inner, [n_stub, first, output, last, p_stub])
+    else:
+        # a narrower channel leaves the outer x column a riser of its own
+        inputs = [cell.channel(1), cell.channel(2), cell.channel(3)]
+        output = cell.channel(0)
+        outer = RISERS[6]
+        cell.trunk("x", n_stub, columns=[(6, "n"), ("m2", outer)])
+        cell.trunk("x", p_stub, columns=[(6, "p"), ("m2", outer)])
+        cell.trunk("x", output, columns=[15, ("m2", outer), ("m2", inner)])
+        cell.riser("x", outer, [n_stub, output, p_stub])
+        cell.riser("x", inner, [n_stub, output, p_stub])
+
+    tracks = {"I3": inputs[0], "I2": inputs[1], "I1": inputs[2], "Y": inputs[1]}
+    for net, track in tracks.items():
+        cell.trunk(net, track)
+        cell.pin(net, PINS[net], track)

@@ -1,28 +1,33 @@
-TRACKS = {"I1": 7, "I2": 9, "I3": 7, "I4": 9, "I5": 7, "I6": 9, "I7": 7, "I8": 9, "I9": 9, "Y": 7}
-PINS = {"I9": 2, "I1": 4, "I2": 6, "I3": 8, "I4": 9, "I5": 11, "I6": 13, "I7": 15, "I8": 16, "Y": 22}
+PINS = {"I9": 2, "I1": 4, "I2": 6, "I3": 8, "I4": 10, "I5": 11, "I6": 13, "I7": 15, "I8": 17, "Y": 20}
 
-# Metal2 risers beside the x columns, which interleave with n and p
-RISERS = {2: 3, 6: 7, 10: 10, 14: 14, 18: 17}
+# Metal2 risers beside the x columns that n and p enclose; the first x column
+# lies outside their trunks and meets the x trunk on Metal1
+RISERS = {6: 5, 10: 9, 14: 12, 18: 16}
 
 
 def build(cell):
-    n = ["VSS", "XMNW", "x"]
-    p = ["VDD", "XMPW", "x"]
+    n = ["VSS", "XMNW", "x", "|", "n"]
+    p = ["VDD", "XMPW", "x", "|", "p"]
     for k in range(1, 9):
-        n += [f"XMN{k}", "n" if k % 2 else "x"]
-        p += [f"XMP{k}", "p" if k % 2 else "x"]
-    n += ["|", "n", "XMNF", "VSS", "XMNO", "Y"]
-    p += ["|", "p", "XMPF", "VDD", "XMPO", "Y"]
+        n += [f"XMN{k}", "x" if k % 2 else "n"]
+        p += [f"XMP{k}", "x" if k % 2 else "p"]
+    n += ["XMNF", "VSS", "XMNO", "Y"]
+    p += ["XMPF", "VDD", "XMPO", "Y"]
     cell.rows(n=n, p=p)
 
-    cell.trunk("n", 6)
-    cell.trunk("p", 10)
+    # odd inputs on the second channel track, even inputs and Y on the fourth
+    odd, x_track, even = cell.channel(1), cell.channel(2), cell.channel(3)
+    cell.trunk("n", cell.channel(0))
+    cell.trunk("p", cell.channel(4))
     for column, track in RISERS.items():
-        cell.trunk("x", 5, columns=[(column, "n"), ("m2", track)])
-        cell.trunk("x", 11, columns=[(column, "p"), ("m2", track)])
-        cell.riser("x", track, [5, 8, 11])
-    cell.trunk("x", 8, columns=[23] + [("m2", track) for track in RISERS.values()])
+        cell.trunk("x", cell.inner("n"), columns=[(column, "n"), ("m2", track)])
+        cell.trunk("x", cell.inner("p"), columns=[(column, "p"), ("m2", track)])
+        cell.riser("x", track, [cell.inner("n"), x_track, cell.inner("p")])
+    cell.trunk("x", x_track, columns=[(2, "n"), (2, "p"), 23] + [("m2", track) for track in RISERS.values()])
 
-    for net, track in TRACKS.items():
+    tracks = {"I9": odd, "Y": even}
+    for k in range(1, 9):
+        tracks[f"I{k}"] = odd if k % 2 else even
+    for net, track in tracks.items():
         cell.trunk(net, track)
         cell.pin(net, PINS[net], track)
