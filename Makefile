@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template test extract count sizing sizing-summary sizing-check orders orders-check lib signoff check clean
+.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check lib signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -58,6 +58,16 @@ count: extract
 
 template: $(VENV)/.done
 	$(PY) -m hvst.template
+
+# area, Activ share and Metal2 tracks of the built cells and of four kit cells
+density: gds
+	$(PY) -m hvst.density
+
+# the row-height trial, outside CI: every cell at 14, 15 and 16 tracks and the
+# cells of TRIAL_REFERENCE at 18, each judged by signoff's drawn checks
+TRIAL_REFERENCE ?= 301c0f5
+trial: $(VENV)/.done
+	$(PY) -m hvst.trial --reference $(TRIAL_REFERENCE) -j 4 14 15 16
 
 # the full sweep of the weak inverters, outside CI
 sizing: $(VENV)/.done
