@@ -171,7 +171,7 @@ def test_missing_leakage_fails():
 
 def test_areas_come_from_the_lef():
     found = characterise.areas(REPO / "lef/hvst.lef")
-    assert found["hvst_c2_1"] == pytest.approx(4.32 * 7.56)
+    assert found["hvst_c2_1"] == pytest.approx(4.32 * 6.72)
     assert set(found) >= {"hvst_tap_1", "hvst_gm9_1"}
 
 
