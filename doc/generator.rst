@@ -8,7 +8,10 @@ of the kit is called. The Makefile builds each cell as its own target::
 
    make build/gds/hvst_c2_1.gds
 
-which runs ``python -m hvst.layout CELL RECIPE SCHEMATIC OUT.gds``.
+which runs ``python -m hvst.layout CELL RECIPE SCHEMATIC OUT.gds`` on the row
+template of the default height. ``python -m hvst.layout --tracks N ...``
+draws the same recipe on a row of N tracks, as the height trial does
+(:doc:`row_template`).
 
 Sources
 -------
@@ -55,6 +58,12 @@ constants of its own.
    * - ``width(sites)``
      - Sets the cell width in sites. Without it the least width that holds
        the slots is used. Fewer sites than needed is an error.
+   * - ``channel(i)``
+     - Returns the Metal1 track of the i-th channel track, counted from the
+       lowest (from the highest for a negative i). A recipe that asks for
+       more channel tracks than the row height gives is refused.
+   * - ``inner(row)``
+     - Returns the inner Metal1 track of the ``'n'`` or ``'p'`` zone.
    * - ``KIND = "tap"`` and ``SITES = N``
      - Module constants of a physical cell. ``"tap"`` draws the ties of the
        row template, ``"fill"`` draws the frame only.
@@ -110,10 +119,11 @@ in the pMOS row) runs on to its rail.
 
 The n and p rows of a slot take the wider of their two widths, so both rows
 keep one column grid. nMOS Activ starts at y = 0.58 um and pMOS Activ ends at
-y = 6.98 um. The slots are packed from the left, the cell is made wide enough
-for them and for the side distances of the row template (nMOS Activ 0.11 um,
-pMOS Activ 0.34 um, pMOS gate 0.56 um), and the spare width is shared equally
-between both sides.
+y = 6.14 um. An nMOS wider than 1.0 um or a pMOS wider than 2.0 um is refused,
+as it would leave its zone. The slots are packed from the left, the cell is
+made wide enough for them and for the side distances of the row template
+(nMOS Activ 0.11 um, pMOS Activ 0.18 um, pMOS gate 0.40 um), and the spare
+width is shared equally between both sides.
 
 Wiring
 ------
@@ -126,44 +136,54 @@ A gate on a trunk receives a poly contact on the trunk's centre line with a
 GatPoly pad around it, and a GatPoly shared by an nMOS and a pMOS gets one
 contact. The recipe chooses gate tracks that lie clear of the slot's Activ.
 
-Where a net has to join trunks across tracks that other nets' trunks occupy,
-Metal1 would cross them, and the recipe uses a riser on Metal2 instead.
-``hvst_g2_1`` joins its node ``x`` this way. Its rows are::
+Trunks of nets that cross every device column lie in the channel between the
+zones (Metal1 tracks 5 to 9 at 16 tracks). A trunk may also run inside a
+zone where the columns under it are narrow, because the strap of a narrow
+device ends below it. Where a net has to join trunks across tracks that
+other nets' trunks occupy, Metal1 would cross them, and the recipe uses a
+riser on Metal2 instead. A short trunk on a zone's inner track (3 in the
+nMOS zone, 12 in the pMOS zone at 16 tracks) then joins a column's strap to
+the riser beside it, with ``columns`` holding one slot and one
+``("m2", track)`` entry. The track numbers below are those of the 16-track
+row.
 
-   n: n XMNK2 x | VSS XMN2 s1 XMN1 x XMNK1 n XMNF VSS XMNO Y
-   p: p XMPK2 x | VDD XMP2 s2 XMP1 x XMPK1 p XMPF VDD XMPO Y
+``hvst_g2_1`` has two Activ strips in each row::
 
-The ``x`` diffusions of the nMOS row meet on Metal1 track 5, those of the
-pMOS row on track 10, and the output inverter's gates on track 8. Between them
-lie the trunks of ``n`` (track 6), of ``I1``, ``I2`` and ``Y`` (track 7) and
-of ``p`` (track 9), so a riser on Metal2 track 6 joins tracks 5, 8 and 10.
-The break ends the first Activ strip of each row, which holds ``XMNK2`` or
-``XMPK2`` alone.
+   n: VSS XMN2 s1 XMN1 x XMNK1 n XMNK2 x | n XMNF VSS XMNO Y
+   p: VDD XMP2 s2 XMP1 x XMPK1 p XMPK2 x | p XMPF VDD XMPO Y
 
-In ``hvst_g3_1`` and ``hvst_gm9_1`` the ``x`` diffusions interleave with the
-keeper nodes ``n`` and ``p`` in the same rows, so trunks of other nets,
-``n`` on Metal1 track 6 and ``p`` on track 10 among them, cross the ``x``
-columns. Every ``x`` column therefore has a Metal2 riser beside it. The
-column's strap in the nMOS row meets a short trunk on track 5, and in the pMOS
-row one on track 11, each of which reaches only that column and its riser
-(``columns`` with one slot and one ``("m2", track)`` entry). Each riser joins
-tracks 5, 8 and 11, and a trunk on track 8 joins all the risers and the
-output inverter's gates. The rows of ``hvst_g3_1`` are::
+The keeper devices are 0.5 um (nMOS) and 1.0 um (pMOS) wide, so ``n`` joins
+on track 3 and ``p`` on track 11, over the keeper columns. The ``x`` column
+between them reaches its riser on Metal2 track 7 by short trunks on tracks 2
+and 13. The ``x`` column of the stacks meets the riser on channel tracks 5
+(nMOS) and 8 (pMOS), and the output inverter's gates on track 6. I1 lies on
+track 6 and I2 and Y on track 7, between the two ``x`` trunks, so they cross
+the stack column freely.
+
+``hvst_g3_1`` is wired the same way, on one strip::
 
    n: VSS XMN3 s2 XMN2 s1 XMN1 x XMNK1 n XMNK2 x XMNK3 n XMNF VSS XMNO Y
    p: VDD XMP3 s4 XMP2 s3 XMP1 x XMPK1 p XMPK2 x XMPK3 p XMPF VDD XMPO Y
 
-and its two risers lie on Metal2 tracks 6 and 9. ``hvst_gm9_1`` places its
-weak inverter first and its input devices between alternate ``x`` and ``n``
-(or ``p``) diffusions, then a break and the feedback device and output
-inverter::
+Its riser lies on Metal2 track 9 and joins tracks 2, 5, 8, 9 and 13. The
+inputs take tracks 6 (I3), 7 (I2 and Y) and 8 (I1, left of the output
+inverter's ``x`` trunk). On a row whose channel holds fewer than five
+tracks, the stack's ``x`` column takes a riser of its own on Metal2 track 6,
+and the ``x`` trunk of the output inverter lies on the first channel track.
 
-   n: VSS XMNW x XMN1 n XMN2 x ... XMN7 n XMN8 x | n XMNF VSS XMNO Y
-   p: VDD XMPW x XMP1 p XMP2 x ... XMP7 p XMP8 x | p XMPF VDD XMPO Y
+``hvst_gm9_1`` places its weak inverter in a strip of its own, then its input
+devices between alternate ``n`` (or ``p``) and ``x`` diffusions, the feedback
+device and the output inverter::
 
-Its five ``x`` columns have risers on Metal2 tracks 3, 7, 10, 14 and 17. The
-inputs take short trunks on Metal1 track 7 (I1, I3, I5, I7 and Y) or track 9
-(I2, I4, I6, I8 and I9).
+   n: VSS XMNW x | n XMN1 x XMN2 n ... XMN7 x XMN8 n XMNF VSS XMNO Y
+   p: VDD XMPW x | p XMP1 x XMP2 p ... XMP7 x XMP8 p XMPF VDD XMPO Y
+
+Here every input device is of full width, so ``n`` (track 5), ``p`` (track 9)
+and ``x`` (track 7) each take a channel track. The four ``x`` columns between
+``n`` columns have risers on Metal2 tracks 5, 9, 12 and 16, which join
+tracks 3, 7 and 12. The weak inverter's ``x`` column lies outside the ``n``
+and ``p`` trunks and meets track 7 on Metal1. The inputs take short trunks on
+track 6 (I1, I3, I5, I7 and I9) or track 8 (I2, I4, I6, I8 and Y).
 
 Every gate takes its net from the schematic, and the recipe has no way to
 change it. The fault ``tests/faults/gm9_weak_gate_on_i1.patch`` therefore
@@ -179,12 +199,13 @@ Metal1 pin shapes and labels for VDD and VSS.
 Tap and filler cells
 --------------------
 
-A recipe with ``KIND = "tap"`` draws the frame and, when the schematic holds
-the tie devices, the ties of the row template: one tie Activ centred on each
-rail and inset 0.11 um from the sides, a contact on each site line inside the
-cell on each rail, and the tie pSD across the full width at the VSS rail.
-``hvst_tap_1`` is 2 sites wide. ``KIND = "fill"`` draws the frame only
-(``hvst_fill_1`` is not built yet).
+A recipe with ``KIND = "tap"`` draws the frame, the pSD band and, when the
+schematic holds the tie devices, the ties of the row template: one tie Activ
+centred on each rail and inset 0.11 um from the sides, a contact on each site
+line inside the cell on each rail, and the tie pSD across the full width at
+the VSS rail.
+``hvst_tap_1`` is 2 sites wide. ``KIND = "fill"`` draws the frame and the
+pSD band only (``hvst_fill_1`` is not built yet).
 
 Layers
 ------
@@ -207,7 +228,7 @@ Layers
      - diffusion, tie and poly contacts
    * - pSD
      - 14/0
-     - cell pSD, tie pSD
+     - pSD band, tie pSD
    * - Metal1, Metal1.pin, Metal1.text
      - 8/0, 8/2, 8/25
      - rails, straps, trunks, rail pins and labels
@@ -250,12 +271,16 @@ The generator writes a GDS only when these checks pass. Otherwise it prints
        row, a gate's neighbours are not its drain and source, a MOS is placed
        other than exactly once, a diffusion has no gate beside it, or the
        schematic of a logic cell holds a device other than a MOS
+   * - device zones
+     - an nMOS is wider than 1.0 um or a pMOS wider than 2.0 um
    * - drawing grid
      - a MOS has a W that is not a multiple of 0.005 um, or an L that is not
        a multiple of 0.01 um (a gate is centred in its column, so half of
        its length must also lie on the grid)
    * - width
      - the recipe gives fewer sites than the slots need
+   * - channel
+     - the recipe asks for more channel tracks than the row height gives
    * - wiring
      - a trunk reaches no terminal or via, a pin's net is not a port of the
        schematic, a pin lands on a Metal1 track where its net has no trunk,
@@ -264,11 +289,13 @@ The generator writes a GDS only when these checks pass. Otherwise it prints
      - Metal1 of two different nets comes closer than M1.b (0.18 um),
        Metal2 of two different nets closer than Mn.b (0.21 um), or GatPoly
        of two different nets closer than Gat.b1 (0.25 um)
+   * - pSD
+     - a pSD shape of the cell does not reach both of its sides
 
 Everything else is judged by ``signoff``. Its drc check runs the kit's full
 rule deck, which includes the rules the generator does not look at (contact
-and Via1 spacing, Cnt.e for poly contacts, implant and well rules, and
-device widths beyond the zones of the row template). Its abutment check places
+and Via1 spacing, Cnt.e for poly contacts, implant and well rules). Its
+abutment check places
 the cells side by side in every pair and flip. Its lvs check compares the
 extracted wiring, device kinds and sizes with the schematic, which the
 generator's own row check does only for the order of the slots.
