@@ -32,36 +32,111 @@ so far are those of the specification rows at the end of this page.
      - 8
      - 9
      - 4.32
-     - 32.659
+     - 29.030
    * - ``hvst_c3_1``
      - 3
      - 10
      - 11
      - 5.28
-     - 39.917
+     - 35.482
    * - ``hvst_g2_1``
      - 2
      - 12
-     - 14
-     - 6.72
-     - 50.803
+     - 13
+     - 6.24
+     - 41.933
    * - ``hvst_g3_1``
      - 3
      - 16
-     - 16
-     - 7.68
-     - 58.061
+     - 15
+     - 7.20
+     - 48.384
    * - ``hvst_gm9_1``
      - 9
      - 22
-     - 23
-     - 11.04
-     - 83.462
+     - 22
+     - 10.56
+     - 70.963
 
-Every cell is 7.56 um high. The areas are the figures of ``signoff run
-signoff/hvst.toml``. The transistor counts are those of ``make count``, which
+Every cell is 6.72 um high, on the 16-track row (:doc:`row_template`). The
+areas are the figures of ``signoff run signoff/hvst.toml``, 225.79 um² for
+the five cells. The transistor counts are those of ``make count``, which
 found the same number in the schematic and in the extracted netlist of each
 cell.
+
+Density
+-------
+
+The table sets each central cell on the 18-track row (before) and on the
+16-track row (after) beside four cells of the kit's lv library. Each figure is
+measured from the GDS by ``hvst/density.py``. The area is that of the cell's
+prBoundary, the Activ share is the merged Activ inside the prBoundary over
+that area, and transistors are counted as GatPoly over Activ, one a finger.
+The figures after and those of the kit cells are the output of ``make
+density`` at commit ``323478a``, which reads ``build/gds`` and the kit's
+``libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds``. The figures before are
+those of ``python -m hvst.density --gds build/trial/18/gds --no-kit`` on the
+cells of commit ``301c0f5`` that ``make trial`` draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Cell
+     - Width (um), before and after
+     - Area (um²), before and after
+     - um² per transistor, before and after
+     - Activ share, before and after
+   * - ``hvst_c2_1``
+     - 4.32, 4.32
+     - 32.66, 29.03
+     - 4.08, 3.63
+     - 28.4%, 32.0%
+   * - ``hvst_c3_1``
+     - 5.28, 5.28
+     - 39.92, 35.48
+     - 3.99, 3.55
+     - 28.9%, 32.5%
+   * - ``hvst_g2_1``
+     - 6.72, 6.24
+     - 50.80, 41.93
+     - 4.23, 3.49
+     - 25.0%, 30.3%
+   * - ``hvst_g3_1``
+     - 7.68, 7.20
+     - 58.06, 48.38
+     - 3.63, 3.02
+     - 26.9%, 32.2%
+   * - ``hvst_gm9_1``
+     - 11.04, 10.56
+     - 83.46, 70.96
+     - 3.79, 3.23
+     - 33.2%, 38.2%
+   * - ``sg13g2_inv_1``
+     - 1.44
+     - 5.44
+     - 2.72
+     - 35.6%
+   * - ``sg13g2_nand2_1``
+     - 1.92
+     - 7.26
+     - 1.81
+     - 41.8%
+   * - ``sg13g2_a21oi_1``
+     - 2.40
+     - 9.07
+     - 1.51
+     - 45.5%
+   * - ``sg13g2_dfrbp_1``
+     - 13.92
+     - 52.62
+     - 1.55
+     - 38.0%
+
+The kit cells are 3.78 um high. The hv cells keep wider spacings around their
+thick-oxide devices (NW.c1 and NW.d1 of 0.62 um, pSD.i1 and pSD.j1 of
+0.40 um), so they take 3.0 to 3.6 um² per transistor, against 1.5 to 2.7 um²
+for the lv cells.
 
 Signal pins are Metal2 rectangles on the tracks at x = 0.48k
 (:doc:`row_template`), and the pin tables give the x of each pin's centre.
@@ -251,13 +326,13 @@ with the stored state. No device fights the stacks.
      - x (um)
    * - I1
      - input
-     - 4.32
+     - 1.92
    * - I2
      - input
-     - 1.44
+     - 0.96
    * - Y
      - output
-     - 5.76
+     - 5.28
    * - VDD, VSS
      - inout
      - rails
@@ -347,16 +422,16 @@ in each stack and a third keeper device on each side.
      - x (um)
    * - I1
      - input
-     - 2.40
+     - 1.92
    * - I2
      - input
-     - 1.92
+     - 1.44
    * - I3
      - input
      - 0.96
    * - Y
      - output
-     - 6.72
+     - 6.24
    * - VDD, VSS
      - inout
      - rails
@@ -487,7 +562,7 @@ device.
      - 3.84
    * - I4
      - input
-     - 4.32
+     - 4.80
    * - I5
      - input
      - 5.28
@@ -499,13 +574,13 @@ device.
      - 7.20
    * - I8
      - input
-     - 7.68
+     - 8.16
    * - I9 (IN)
      - input
      - 0.96
    * - Y
      - output
-     - 10.56
+     - 9.60
    * - VDD, VSS
      - inout
      - rails

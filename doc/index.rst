@@ -64,27 +64,27 @@ Every cell has VDD and VSS on its Metal1 rails.
      - semi-static C-element, weak inverter on the output
      - I1 I2, Y
      - 8
-     - built, 12 sites
+     - built, 9 sites
    * - ``hvst_c3_1``
      - semi-static C-element
      - I1 I2 I3, Y
      - 10
-     - built, 15 sites
+     - built, 11 sites
    * - ``hvst_g2_1``
      - static H-trigger
      - I1 I2, Y
      - 12
-     - built, 14 sites
+     - built, 13 sites
    * - ``hvst_g3_1``
      - static H-trigger
      - I1 I2 I3, Y
      - 16
-     - built, 16 sites
+     - built, 15 sites
    * - ``hvst_gm9_1``
      - multi-input H-trigger, weak inverter driven by I9 (IN)
      - I1 ... I9, Y
      - 22
-     - built, 24 sites
+     - built, 22 sites
    * - ``hvst_inv_1``
      - inverter
      - A, Y
@@ -119,7 +119,7 @@ Every cell has VDD and VSS on its Metal1 rails.
 Every built cell has a schematic, a recipe and a GDS. The weak inverters of
 ``hvst_c2_1``, ``hvst_c3_1`` and ``hvst_gm9_1`` are sized by the sizing study
 (:doc:`sizing`). A site is
-0.48 x 7.56 um. ``signoff run`` gives the area of every built cell, 7.2576 um²
+0.48 x 6.72 um. ``signoff run`` gives the area of every built cell, 6.4512 um²
 for ``hvst_tap_1`` and those of the central cells in :doc:`cells`.
 
 Views
