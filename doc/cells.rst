@@ -73,7 +73,7 @@ measured from the GDS by ``hvst/density.py``. The area is that of the cell's
 prBoundary, the Activ share is the merged Activ inside the prBoundary over
 that area, and transistors are counted as GatPoly over Activ, one a finger.
 The figures after and those of the kit cells are the output of ``make
-density`` at commit ``323478a``, which reads ``build/gds`` and the kit's
+density`` at commit ``0e5490c``, which reads ``build/gds`` and the kit's
 ``libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds``. The figures before are
 those of ``python -m hvst.density --gds build/trial/18/gds --no-kit`` on the
 cells of commit ``301c0f5`` that ``make trial`` draws.
@@ -577,7 +577,7 @@ device.
      - 8.16
    * - I9 (IN)
      - input
-     - 0.96
+     - 0.48
    * - Y
      - output
      - 9.60

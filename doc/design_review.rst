@@ -217,6 +217,60 @@ checks. Each is fixed, and each fix has the test or run below.
        with no ``mos_`` section, an hv ``.include``, and a quoted hv path,
        which is set
 
+Review of the row template at the least height
+-----------------------------------------------
+
+After the sizing study the row template was cut from 18 tracks to the least
+of 14, 15 or 16, with the NWell bottom derived from the pMOS zone and one pSD
+band across every cell. A review, given only the requirements and the
+architecture, worked the change through the kit's rule table, its technology
+LEF and its DRC deck, and drew a 2-site tap and an inverter at 14 tracks in
+flipped rows sharing each rail, which gave no error in the kit's full deck.
+The height trial then chose 16 tracks (:doc:`row_template`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - ID
+     - Finding
+     - Fix
+     - Test or run
+   * - T1
+     - A cell whose pSD reaches its side, abutting one whose pSD stops
+       0.16 um inside, leaves a gap of 0.16 um against pSD.b of 0.31 um. The
+       deck flags it, in the abutment check and in a routed block.
+     - Every cell, the tap and the filler included, draws one pSD band from
+       side to side, and the generator refuses a pSD shape that does not
+       reach both sides of its cell.
+     - ``tests/test_layout.py``: a pSD shape one grid step short of either
+       side is refused, one that reaches both sides passes, and the band of
+       each built cell runs from side to side. ``signoff run
+       signoff/hvst.toml --only drc,abutment,lvs,pex,lef,original`` at
+       commit ``0e5490c``, on the 16-track cells: abutment passed, with no
+       violation on 78 junctions in 13 rows.
+   * - T2
+     - With a pMOS Activ 0.18 um from the side and the NWell 0.40 um past
+       it, NW.c1 sees 0.58 um against 0.62 um.
+     - The template derives the NWell side overhang as the greater of NW.c1
+       less the pMOS Activ's distance from the side (0.44 um) and NW.e1 less
+       the tie inset (0.51 um).
+     - ``tests/test_template.py``: each of the two terms, at its limit and
+       one grid step under it, with the second term made the greater by a
+       rule table with NW.c1 of 0.80 um. drc of the same ``signoff run``
+       passed for all six cells.
+   * - T3
+     - The 2-core column of the CI budget summed to 92 minutes and allowed
+       100, while CI must end within 60 minutes.
+     - CI is planned at 40 minutes on the 8-core machine on which it runs,
+       with 60 as the limit. The 2-core column is given for scale only.
+     - each stage's time, printed by ``make check``, and the total in every
+       closing note
+
+The review also raised that a cell with no tap fails LU.a and LU.b on its
+own. This is no fault, because signoff's drc places each row cell between
+taps, so every cell is required to be clean between two taps rather than alone.
+
 Later changes
 -------------
 

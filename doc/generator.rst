@@ -179,11 +179,14 @@ device and the output inverter::
    p: VDD XMPW x | p XMP1 x XMP2 p ... XMP7 x XMP8 p XMPF VDD XMPO Y
 
 Here every input device is of full width, so ``n`` (track 5), ``p`` (track 9)
-and ``x`` (track 7) each take a channel track. The four ``x`` columns between
-``n`` columns have risers on Metal2 tracks 5, 9, 12 and 16, which join
-tracks 3, 7 and 12. The weak inverter's ``x`` column lies outside the ``n``
-and ``p`` trunks and meets track 7 on Metal1. The inputs take short trunks on
-track 6 (I1, I3, I5, I7 and I9) or track 8 (I2, I4, I6, I8 and Y).
+and ``x`` (track 7) each take a channel track. The five ``x`` columns have
+risers on Metal2 tracks 2, 5, 9, 12 and 16, which join tracks 3, 7 and 12.
+The weak inverter's ``x`` column has a riser too, although it lies outside
+the ``n`` and ``p`` trunks, so that every channel track runs past it. The
+faults of ``hvst_gm9_1`` wire the weak inverter's gates to I1 or shorten
+them, and the generator draws each of them only because nothing crosses that
+column. The inputs take short trunks on track 6 (I1, I3, I5 and I7) or
+track 8 (I2, I4, I6, I8, I9 and Y).
 
 Every gate takes its net from the schematic, and the recipe has no way to
 change it. The fault ``tests/faults/gm9_weak_gate_on_i1.patch`` therefore

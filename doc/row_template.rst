@@ -309,7 +309,7 @@ with the generator and running the drawn checks of ``signoff`` on each height
 in a scratch configuration under ``build/trial/``, outside the committed
 configuration. The 18-track row of the cells as they were before (commit
 ``301c0f5``, drawn by that commit's own generator) is the reference. The
-trial was made by ``make trial`` at commit ``15e78c3``, which runs::
+trial was made by ``make trial`` at commit ``0e5490c``, which runs::
 
    python -m hvst.trial --reference 301c0f5 -j 4 14 15 16
 
@@ -498,7 +498,7 @@ that the generator refused was not judged.
      - 22
      - 70.963
      - 38.2%
-     - 14
+     - 15
      - none
 
 The chosen height is the least at which every cell passes and no cell blocks
@@ -518,9 +518,8 @@ Its ``x`` columns alternate with ``n`` and ``p`` under full-width devices, so
 inputs need two more. On one input track, input gates 0.83 um apart cannot
 each hold a poly contact and the Via1 of a pin on a Metal2 track while
 keeping M1.b from the next. At 16 tracks every cell passes, with no more
-Metal2 tracks than at 18 tracks (``hvst_g3_1`` and ``hvst_gm9_1`` one fewer,
-because the first ``x`` column of ``hvst_gm9_1`` and the stack column of
-``hvst_g3_1`` reach their risers on Metal1).
+Metal2 tracks than at 18 tracks (``hvst_g3_1`` one fewer, because the
+stack's ``x`` column reaches its riser on Metal1).
 
 The five central cells take 225.79 um² at 16 tracks, against 264.90 um² at
 18 tracks, which misses the target of 225 um² by 0.79 um². A site is
@@ -562,7 +561,9 @@ The slot widths are those of :doc:`generator`, and the sides are 0.18 um
 (pMOS Activ) at both ends of every cell. The same 70 sites would take
 211.68 um² at 15 tracks, where ``hvst_gm9_1`` does not fit.
 
-At 16 tracks ``make all`` and ``signoff run signoff/hvst.toml --only
-drc,abutment,lvs,pex,lef,original,routed`` passed drc, abutment (78
-side-by-side junctions in 13 rows), lvs, pex, lef and original, with routed
-open as in ``signoff/pending``.
+At commit ``0e5490c``, ``make all`` and ``signoff run signoff/hvst.toml
+--only drc,abutment,lvs,pex,lef,original,routed`` passed drc, abutment (78
+side-by-side junctions in 13 rows), lvs, pex, lef and original on the
+16-track cells, with routed open as in ``signoff/pending``. ``signoff run
+signoff/hvst.toml --only faults`` passed too, with each of the three faults
+of ``hvst_gm9_1`` caught.

@@ -1,6 +1,6 @@
 # hvst
 
-hvst is a library of completion-detection cells for self-timed control logic on the 3.3 V thick-oxide devices of IHP SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`), and a study of which indication topology disturbs the supply least for the speed it gives, measured after extraction. The cells are drawn on the project's own thick-oxide row template by klayout.db scripts that read the kit's rule table. The circuits follow *Advanced Indication of the Self-Timed Circuits*, sections II to IV.
+hvst is a library of completion-detection cells for self-timed control logic on the 3.3 V thick-oxide devices of IHP SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`), and a study of which indication topology disturbs the supply least for the speed it gives, measured after extraction. The cells are drawn on the project's own thick-oxide row template, 16 Metal1 tracks (6.72 um) high, by klayout.db scripts that read the kit's rule table. The circuits follow *Advanced Indication of the Self-Timed Circuits*, sections II to IV.
 
 | Cell | Function | Transistors | Status |
 | --- | --- | --- | --- |
@@ -20,7 +20,7 @@ On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`):
     make check    # sizing check, unit tests and signoff run signoff/hvst.toml, with each stage's time
     make sizing   # the full sweep of the weak inverters, outside CI (about 13 minutes on 8 cores)
 
-`make views` copies the rebuilt LEF, Liberty and Verilog over the committed `lef/hvst.lef`, `lib/` and `verilog/hvst.v`, and `make template` prints the row template's derivation. CI runs `.ci/run`, which installs what the machine lacks and calls `make check`.
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed `lef/hvst.lef`, `lib/` and `verilog/hvst.v`, and `make template` prints the row template's derivation. `make density` gives each cell's area, Activ share and the Metal2 tracks it blocks, beside four cells of the kit, and `make trial` reruns the row-height trial of `doc/row_template.rst` (outside CI, about a minute on 4 cores). CI runs `.ci/run`, which installs what the machine lacks and calls `make check`.
 
 ## Sign-off
 
