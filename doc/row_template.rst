@@ -525,8 +525,8 @@ The five central cells take 225.79 um² at 16 tracks, against 264.90 um² at
 18 tracks, which misses the target of 225 um² by 0.79 um². A site is
 3.2256 um² at 16 tracks, so the target allows 69 sites, and the five cells
 need 70. Each cell's width is the least whole number of sites that holds its
-slots and the side distances above, and none of them comes within a site of
-the next smaller width:
+slots and the side distances above, and none of them fits in one site
+fewer:
 
 .. list-table::
    :header-rows: 1
