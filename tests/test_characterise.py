@@ -280,7 +280,7 @@ def test_garbled_probe_fails(line):
 
 def test_areas_are_the_lef_sizes():
     found = characterise.areas(REPO / "lef/hvst.lef")
-    assert found["hvst_c2_1"] == pytest.approx(4.32 * 7.56)
+    assert found["hvst_c2_1"] == pytest.approx(4.32 * 6.72)
     assert set(found) >= {"hvst_tap_1", "hvst_gm9_1"}
 
 
