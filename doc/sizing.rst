@@ -226,7 +226,14 @@ fails when:
 * the cross-check below falls outside its tolerance.
 
 On 8 cores the stage took 18 s, 1.6 core-minutes. In that run every critical
-L/W came out equal to the table's. The conditions that set Kn,GM and Kp,GM
+L/W came out equal to the table's.
+
+The sweep simulates schematic netlists only (``cells/NAME.spice`` with the
+weak and opposing devices resized), never an extraction, so the move of the
+row template from 18 to 16 tracks left ``reports/sizing.csv`` as it was. The
+table was not remade. The stage "sizing check" of ``make check`` on the
+16-track cells (commit ``b14857c``) reran the conditions that set K and the
+slow corner, and every critical L/W came out equal to the table's. The conditions that set Kn,GM and Kp,GM
 are also read from the table by ``python -m hvst.hold``, which runs the spec
 row ``gm9_hold_k`` (:doc:`cells`).
 
