@@ -67,7 +67,9 @@ it takes about twice the time. In ``hvst_gm9_1`` the settled state gave
 rising delays about 5.5% shorter than the moving ones, which ``signoff``'s arcs
 check found. In the run named under `Runs and time`_, 68 of the 114 arcs kept
 the settled state, 15 the index order and 31 the reverse order, and 38 of the
-46 moving ones are in ``hvst_gm9_1``.
+46 moving ones are in ``hvst_gm9_1``. In the run of ``make lib`` on the
+16-track cells (commit b14857c) the counts were 67, 13 and 34, with 38 of
+the 47 moving ones in ``hvst_gm9_1``.
 
 One ngspice process runs all points of an arc, changing the ramp and the load
 with ``alterparam`` and ``reset`` between points, so the models are loaded
@@ -209,8 +211,8 @@ from its own edge until the last input arrives, so the states with their
 Typical figures
 ---------------
 
-The figures below are read from ``hvst_typ_3p30V_25C.lib`` of the run named
-under `Runs and time`_, at the middle point of the grid (slew 0.4 ns, load
+The figures below are read from the committed ``hvst_typ_3p30V_25C.lib``,
+made by ``make lib`` at commit b14857c on the 16-track cells, at the middle point of the grid (slew 0.4 ns, load
 0.025 pF), the point that the Verilog ``specify`` delays are taken from. Each
 range runs over the cell's inputs, and that of leakage over its states
 without a fight.
@@ -230,36 +232,36 @@ without a fight.
      - 0.25 to 0.30
      - 0.47 to 0.52
      - 0.19, 0.18
-     - 4.4 to 5.6
+     - 4.2 to 5.5
      - 0.10 to 0.12, 0.30 to 0.31
      - 0.8 to 1.3
    * - ``hvst_c3_1``
      - 0.28 to 0.34
      - 0.54 to 0.60
      - 0.20, 0.21
-     - 4.4 to 5.6
-     - 0.09 to 0.12, 0.29 to 0.31
+     - 4.3 to 5.5
+     - 0.09 to 0.12, 0.28 to 0.31
      - 0.7 to 1.2
    * - ``hvst_g2_1``
-     - 0.29 to 0.34
-     - 0.35 to 0.40
-     - 0.20, 0.17
-     - 7.5 to 8.6
-     - 0.07 to 0.09, 0.21 to 0.22
+     - 0.28 to 0.32
+     - 0.34 to 0.39
+     - 0.19, 0.17
+     - 7.1 to 8.8
+     - 0.06 to 0.08, 0.20 to 0.21
      - 0.8 to 1.5
    * - ``hvst_g3_1``
-     - 0.34 to 0.40
-     - 0.45 to 0.48
-     - 0.20 to 0.21, 0.19 to 0.20
-     - 7.5 to 9.5
-     - 0.06 to 0.08, 0.23 to 0.26
+     - 0.33 to 0.38
+     - 0.43 to 0.47
+     - 0.20, 0.19
+     - 7.2 to 9.3
+     - 0.06 to 0.08, 0.22 to 0.25
      - 0.8 to 1.5
    * - ``hvst_gm9_1``
-     - 0.72 to 0.95
-     - 0.50 to 0.68
+     - 0.71 to 0.94
+     - 0.49 to 0.67
      - 0.30, 0.28 to 0.29
-     - 2.9 to 4.8
-     - 0.20 to 0.31, 0.43 to 0.62
+     - 2.9 to 4.7
+     - 0.19 to 0.30, 0.42 to 0.61
      - 0.9 to 3.7
 
 In ``hvst_gm9_1`` the slowest arc is that of IN (I9), which moves ``x`` only

@@ -111,64 +111,64 @@ orders`` at the commit named in its first lines.
      - below 0.001
    * - ``hvst_c2_1``
      - fall
-     - 0.077
-     - 0.078
      - 0.076
+     - 0.078
+     - 0.075
      - below 0.001
    * - ``hvst_c3_1``
      - rise
-     - 0.045
-     - 0.042
+     - 0.046
+     - 0.043
      - 0.038
      - below 0.001
    * - ``hvst_c3_1``
      - fall
-     - 0.091
+     - 0.090
      - 0.091
      - 0.089
      - below 0.001
    * - ``hvst_g2_1``
      - rise
-     - 0.041
-     - 0.043
-     - 0.037
+     - 0.038
+     - 0.039
+     - 0.033
      - below 0.001
    * - ``hvst_g2_1``
      - fall
+     - 0.069
      - 0.072
-     - 0.076
-     - 0.072
+     - 0.069
      - below 0.001
    * - ``hvst_g3_1``
      - rise
-     - 0.026
+     - 0.027
      - 0.023
      - 0.019
      - below 0.001
    * - ``hvst_g3_1``
      - fall
-     - 0.094
-     - 0.094
-     - 0.094
+     - 0.089
+     - 0.089
+     - 0.088
      - below 0.001
    * - ``hvst_gm9_1``
      - rise
-     - 0.020
-     - 0.922
-     - 0.008
+     - 0.016
+     - 0.920
+     - 0.006
      - 116
    * - ``hvst_gm9_1``
      - fall
-     - 0.172
-     - 1.439
-     - 0.166
+     - 0.168
+     - 1.436
+     - 0.163
      - 161
 
-The peak supply current lies between 186 and 436 uA for the C-elements and
-H-triggers, and between 226 and 512 uA for ``hvst_gm9_1``, whose largest
+The peak supply current lies between 186 and 425 uA for the C-elements and
+H-triggers, and between 221 and 507 uA for ``hvst_gm9_1``, whose largest
 peak comes with all inputs falling together. With IN first, ``hvst_gm9_1``
 draws its static current for the 8 ns until the last of I1 to I8 arrives, so
-its charge is 8 to 120 times that of the other two orders, and it grows by
+its charge is 8 to 160 times that of the other two orders, and it grows by
 the static current for every nanosecond of spacing. The weak inverter that
 the sizing study allows (:doc:`sizing`) is stronger than the one first
 drawn, which drew 71 uA in a one-off run of the design review, so the cell
@@ -196,7 +196,7 @@ calculation at one point.
        capacitance on Y (oxide capacitance from ``toxo`` of the kit's
        model parameters, times W and L), times VDD; the charge must lie
        between 0.8 and 1.6 times it
-     - 0.0506 pC against 0.0446 pC (13.5 fF of which 2.05 fF wiring and
+     - 0.0507 pC against 0.0444 pC (13.4 fF of which 1.96 fF wiring and
        1.48 fF gates)
    * - static current of ``hvst_gm9_1`` with IN alone switched
      - the mean current of the transient from 0.6 to 0.95 ns after IN
@@ -206,7 +206,7 @@ calculation at one point.
 
 The charge band leaves room for the short-circuit current and the junctions,
 which the estimate leaves out, and excludes a factor of 2 either way. The
-falling charge of the same cell, 0.077 pC, lies outside it, so a swapped edge
+falling charge of the same cell, 0.076 pC, lies outside it, so a swapped edge
 fails too.
 
 ``signoff``'s logic check simulates the same cells in its own way and agrees
