@@ -4,6 +4,7 @@ PY := $(VENV)/bin/python
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
 
 # the cell table of hvst/cells.py, read with the system python before the venv exists
 CELLS := $(shell $(PYTHON) -m hvst.cells)
@@ -15,7 +16,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check lib signoff check clean
+.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check lib block signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -87,6 +88,18 @@ orders: extract
 
 orders-check: $(VENV)/.done
 	$(PY) -m hvst.orders --out build/orders/orders.csv --command "make orders-check"
+
+# the rings block, placed and routed by ORFS on the project's platform
+BLOCK_WORK := $(CURDIR)/build/rings
+BLOCK_RESULTS := $(BLOCK_WORK)/results/hvst/rings/base
+ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/rings/config.mk \
+	WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(shell nproc) HVST_PYTHON=$(CURDIR)/$(PY)
+
+flow/rings/rings.v: $(CELLS:%=cells/%.spice) $(PACKAGE) $(VENV)/.done
+	$(PY) -m hvst.rings write $@
+
+block: gds flow/rings/rings.v $(VENV)/.done
+	$(call stage,$(ORFS) finish && $(PY) -m hvst.rings check $(BLOCK_RESULTS)/6_final.v,rings block)
 
 test: $(VENV)/.done
 	$(call stage,$(PY) -m pytest -q tests,unit tests)

@@ -27,10 +27,7 @@ proc hvst_rail_width { master_name } {
 
 set rail_width [hvst_rail_width $::env(TAP_CELL_NAME)]
 
-# global connections
-add_global_connection -net VDD -pin_pattern {^VDD$} -power
-add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-global_connect
+source $::env(PLATFORM_DIR)/global_connect.tcl
 
 set_voltage_domain -name CORE -power VDD -ground VSS
 

@@ -1,3 +1,7 @@
+# global_connect skips an instance that is dont_touch, so the supplies are
+# connected first
+source $::env(PLATFORM_DIR)/global_connect.tcl
+
 # every ring, open segment and their output cells carry a topology prefix
 # (c_, g_, gm_), as python -m hvst.rings names them; the flow must neither
 # buffer nor resize them, or the topologies under comparison would change
