@@ -14,10 +14,10 @@ export POST_SYNTH_TCL = $(HVST_ROOT)/flow/rings/dont_touch.tcl
 
 # a core of 24 rows by 345 sites (165.60 by 161.28 um): the central cells
 # fill 40% of it, taps and row cells about 6% more, which leaves Metal2 over
-# hvst_gm9_1 to the router; the margin of 10.08 um is a whole number of
-# both track pitches, so every pin stays on a track
-export DIE_AREA = 0 0 185.76 181.44
-export CORE_AREA = 10.08 10.08 175.68 171.36
+# hvst_gm9_1 to the router; the margin of 13.44 um is two rows, which the
+# floorplan requires, and a whole number of both track pitches
+export DIE_AREA = 0 0 192.48 188.16
+export CORE_AREA = 13.44 13.44 179.04 174.72
 export PLACE_DENSITY = 0.6
 
 # the block has no clock tree
