@@ -6,6 +6,7 @@ import klayout.db as db
 from hvst import cells, kit, schematic, template
 
 PLACES = 3
+AREA_PLACES = 4
 
 
 class LefError(Exception):
@@ -40,6 +41,40 @@ def labels(cell, layout, name):
     return found
 
 
+def antennas(cell, layout):
+    """Gate area (GatPoly over Activ) and diffusion area (Activ outside GatPoly) of each labelled net, in um2."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(name):
+        return extractor.make_layer(layout.layer(*kit.LAYERS[name]), name)
+
+    activ, poly, contact, metal1, via1, metal2 = (layer(n) for n in ("Activ", "GatPoly", "Cont", "Metal1", "Via1",
+                                                                     "Metal2"))
+    labels = {n: extractor.make_text_layer(layout.layer(*kit.LAYERS[f"{n}.text"]), f"{n}.text")
+              for n in ("Metal1", "Metal2")}
+    diffusion = activ - poly
+    extractor.register(diffusion, "diffusion")
+    for conductor in (poly, diffusion, contact, metal1, via1, metal2):
+        extractor.connect(conductor)
+    for lower, upper in ((poly, contact), (diffusion, contact), (contact, metal1), (metal1, via1), (via1, metal2),
+                         (metal1, labels["Metal1"]), (metal2, labels["Metal2"])):
+        extractor.connect(lower, upper)
+    extractor.extract_netlist()
+
+    circuit = extractor.netlist().circuit_by_name(cell.name)
+    if circuit is None:
+        raise LefError(f"{cell.name}: no circuit after extraction")
+    square = layout.dbu ** 2
+    found = {}
+    for net in circuit.each_net():
+        if not net.name:
+            continue
+        gates = extractor.shapes_of_net(net, poly, True) & activ
+        drains = extractor.shapes_of_net(net, diffusion, True)
+        found[net.name] = (gates.merged().area() * square, drains.merged().area() * square)
+    return found
+
+
 def macro(gds, circuit, entry):
     layout = db.Layout()
     layout.read(str(gds))
@@ -66,6 +101,8 @@ def macro(gds, circuit, entry):
     if missing or extra:
         raise LefError(f"{gds}: pins {sorted(pins)} differ from the schematic's ports {circuit.ports}")
 
+    areas = antennas(cell, layout)
+
     lines = [f"MACRO {circuit.name}", f"  CLASS {entry.lef_class} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {circuit.name} 0 0 ;", f"  {size(width, height)}", "  SYMMETRY X Y ;", "  SITE hvst_site ;"]
     for port in circuit.ports:
@@ -74,6 +111,18 @@ def macro(gds, circuit, entry):
         else:
             direction, use = ("OUTPUT" if port in cells.OUTPUTS else "INPUT"), "SIGNAL"
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if direction != "INOUT":
+            if port not in areas:
+                raise LefError(f"{gds}: pin {port} of {circuit.name} has no net in the extraction")
+            gate, drain = areas[port]
+            if direction == "INPUT":
+                if gate <= 0:
+                    raise LefError(f"{gds}: input {port} of {circuit.name} reaches no gate")
+                lines.append(f"    ANTENNAGATEAREA {schematic.decimal(gate, AREA_PLACES)} ;")
+            else:
+                if drain <= 0:
+                    raise LefError(f"{gds}: output {port} of {circuit.name} reaches no diffusion")
+                lines.append(f"    ANTENNADIFFAREA {schematic.decimal(drain, AREA_PLACES)} ;")
         if port in cells.SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")

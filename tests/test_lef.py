@@ -198,3 +198,63 @@ def test_main_writes_nothing_on_error(tmp_path, monkeypatch, capsys):
     assert lef.main([str(out), "hvst_c2_1"]) == 1
     assert capsys.readouterr().err.startswith("error: ")
     assert not out.exists()
+
+
+def antenna_figures(library, name):
+    found = {}
+    macro = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", library, re.M | re.S).group(1)
+    for pin, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", macro, re.M | re.S):
+        found[pin] = dict((key, float(value)) for key, value in re.findall(r"(ANTENNA\w+) (\S+) ;", body))
+    return found
+
+
+def test_gate_area_of_c2_i1_is_the_hand_calculation(library):
+    # XMN1 1.0 x 0.45 and XMP1 2.0 x 0.45
+    assert antenna_figures(library, "hvst_c2_1")["I1"] == {"ANTENNAGATEAREA": pytest.approx(1.35)}
+
+
+@pytest.mark.parametrize("name", cells.names("central"))
+def test_gate_area_of_every_input_is_its_gates_w_times_l(name, library):
+    circuit = schematic.read(REPO / "cells" / f"{name}.spice")
+    figures = antenna_figures(library, name)
+    for port in cells.signals(circuit.ports)[0]:
+        expected = sum(d.w * d.l for d in circuit.mos() if d.gate == port)
+        assert figures[port] == {"ANTENNAGATEAREA": pytest.approx(expected, abs=1e-4)}
+
+
+@pytest.mark.parametrize("name", cells.names("central"))
+def test_output_has_diffusion_area_only(name, library, gds_folder):
+    gds = read_gds(gds_folder / f"{name}.gds")
+    activ = lef.region(gds.top_cell(), gds, "Activ").merged().area() * gds.dbu ** 2
+    figure = antenna_figures(library, name)["Y"]
+    assert list(figure) == ["ANTENNADIFFAREA"]
+    assert 0 < figure["ANTENNADIFFAREA"] < activ
+
+
+def test_supplies_and_tap_carry_no_antenna_figures(library):
+    for name in CELLS:
+        figures = antenna_figures(library, name)
+        assert figures["VDD"] == figures["VSS"] == {}
+
+
+def test_input_that_reaches_no_gate_is_refused(gds_folder, tmp_path):
+    def cut_poly(gds, cell):
+        cell.shapes(gds.layer(*kit.LAYERS["GatPoly"])).clear()
+
+    path = broken_copy(gds_folder, tmp_path, cut_poly)
+    with pytest.raises(lef.LefError, match=re.escape(f"{path}: input I1 of hvst_c2_1 reaches no gate")):
+        lef.library(["hvst_c2_1"], tmp_path, REPO / "cells", template.load())
+
+
+def test_output_that_reaches_no_diffusion_is_refused(gds_folder, monkeypatch):
+    monkeypatch.setattr(lef, "antennas", lambda cell, layout: {"I1": (1.35, 0.0), "I2": (1.35, 0.0), "Y": (0.3, 0.0)})
+    path = gds_folder / "hvst_c2_1.gds"
+    with pytest.raises(lef.LefError, match=re.escape(f"{path}: output Y of hvst_c2_1 reaches no diffusion")):
+        lef.library(["hvst_c2_1"], gds_folder, REPO / "cells", template.load())
+
+
+def test_pin_missing_from_the_extraction_is_refused(gds_folder, monkeypatch):
+    monkeypatch.setattr(lef, "antennas", lambda cell, layout: {"I2": (1.35, 0.0), "Y": (0.3, 1.0)})
+    path = gds_folder / "hvst_c2_1.gds"
+    with pytest.raises(lef.LefError, match=re.escape(f"{path}: pin I1 of hvst_c2_1 has no net in the extraction")):
+        lef.library(["hvst_c2_1"], gds_folder, REPO / "cells", template.load())
