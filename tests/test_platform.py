@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from hvst import kit, platform
@@ -163,3 +164,17 @@ def test_tap_distance_is_the_nearer_latch_up_limit(rule_table):
 def test_tap_distance_needs_both_rules(rule_table):
     with pytest.raises(kit.KitError, match="rule LU.b"):
         platform.tap_distance(kit.read_rules(rule_table(drop=["LU.b"])))
+
+
+def test_klayout_technology_names_the_kits_layer_map():
+    tech = db.Technology()
+    tech.load(str(REPO / "flow/platform/hvst.lyt"))
+    options = tech.load_layout_options
+    named = options.lefdef_config.map_file
+    assert named == '$(env("PDK_ROOT"))/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map'
+    assert (kit.root() / "libs.tech/klayout/tech/sg13g2.map").is_file()
+
+
+def test_tap_distance_command_prints_the_rule(capsys):
+    assert platform.main(["tap-distance"]) == 0
+    assert capsys.readouterr().out == "20\n"
