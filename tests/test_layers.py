@@ -5,7 +5,7 @@ import pytest
 
 PACKAGE = Path(__file__).resolve().parents[1] / "hvst"
 STUDIES = ("sizing", "hold", "orders", "characterise")
-LOWER = ("cells", "kit", "liberty", "schematic", "template", "ngspice", "corners", "report", "sizing_table")
+LOWER = ("cells", "kit", "liberty", "schematic", "template", "ngspice", "corners", "report", "sizing_table", "phases")
 
 
 def imported(path):
