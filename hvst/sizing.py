@@ -5,20 +5,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hvst import cells, corners, kit, ngspice, schematic, sizing_table
-from hvst.sizing_table import POLARITIES, REPORT, Row, SizingError, derived, number, read_report, sized_cells, \
-    topology, write_report
+from hvst.sizing_table import LENGTH_MAX, LENGTH_MIN, MARGIN, POLARITIES, REPORT, WEAK, WIDTH_RANGE, Margin, Row, \
+    SizingError, derived, devices, margin, margin_holds, margins, number, opposing, opposing_sum, read_report, \
+    sized_cells, topology, write_report
 
 STEPS = 10
-MARGIN = 1.5
 RERUN_TOLERANCE = 0.05
 HOLD_LIMIT_PCT = 10.0
 
-# hv model range, um
-WIDTH_RANGE = (0.3, 10.0)
-LENGTH_MAX = 10.0
-LENGTH_MIN = {"n": 0.45, "p": 0.40}
-
-WEAK = {"n": "XMNW", "p": "XMPW"}
 PAPER = {("C", "p"): 0.7, ("C", "n"): 8.1, ("GM", "p"): 0.9, ("GM", "n"): 6.4}
 BENCHES = {"C": Path("benches/sizing_c.sp"), "GM": Path("benches/sizing_gm.sp")}
 DC_BENCH = Path("benches/sizing_dc.sp")
@@ -42,29 +36,6 @@ class Job:
 
 
 # cells and devices
-
-def opposing(name, polarity):
-    cell = cells.find(name)
-    prefix = "XMN" if polarity == "p" else "XMP"
-    if topology(name) == "GM":
-        return (f"{prefix}1", f"{prefix}F")
-    return tuple(f"{prefix}{k}" for k in range(1, cell.inputs + 1))
-
-
-def devices(circuit, names):
-    missing = [name for name in names if name not in circuit.devices]
-    if missing:
-        raise SizingError(f"{circuit.source}: {circuit.name} has no {', '.join(missing)}")
-    return [circuit.devices[name] for name in names]
-
-
-def ratio(device):
-    return device.l / device.w
-
-
-def opposing_sum(circuit, polarity, scale=1):
-    return sum(ratio(device) / scale for device in devices(circuit, opposing(circuit.name, polarity)))
-
 
 def size(value, polarity):
     # below Lmin/Wmin the width moves at the least length, above it the length
@@ -236,61 +207,6 @@ def run_jobs(jobs, folder, schematics="cells", out=sys.stdout):
 
 
 # derived coefficients, margins and reruns
-
-def margin(weak_ratio, k, opposing):
-    return weak_ratio / (k * opposing)
-
-
-def margin_holds(value):
-    return value >= MARGIN - 1e-9
-
-
-@dataclass(frozen=True)
-class Margin:
-    cell: str
-    polarity: str
-    width: float
-    length: float
-    k: float
-    opposing_sum: float
-
-    @property
-    def ratio(self):
-        return self.length / self.width
-
-    @property
-    def value(self):
-        return margin(self.ratio, self.k, self.opposing_sum)
-
-    @property
-    def on_path(self):
-        return on_path(self.width, self.length, self.polarity)
-
-    @property
-    def holds(self):
-        return margin_holds(self.value) and self.on_path
-
-
-def on_path(width, length, polarity):
-    # K was measured only where the sweep went, and a device of the same L/W
-    # that is both wider and longer can be stronger
-    least_w = WIDTH_RANGE[0]
-    return math.isclose(width, least_w, abs_tol=1e-9) or math.isclose(length, LENGTH_MIN[polarity], abs_tol=1e-9)
-
-
-def margins(rows, schematics="cells"):
-    found = []
-    best = derived(rows)
-    for cell in sized_cells():
-        circuit = schematic.read(Path(schematics) / f"{cell.name}.spice", cell.name)
-        for polarity in POLARITIES:
-            if (cell.topology, polarity) not in best:
-                raise SizingError(f"no K for {cell.topology} {polarity} in the sizing table")
-            weak = devices(circuit, [WEAK[polarity]])[0]
-            found.append(Margin(cell.name, polarity, weak.w, weak.l, best[(cell.topology, polarity)].k,
-                                opposing_sum(circuit, polarity)))
-    return found
-
 
 def deviation(new, old):
     return abs(new / old - 1)

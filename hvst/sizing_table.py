@@ -3,13 +3,21 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from hvst import cells, corners, kit, report
+from hvst import cells, corners, kit, report, schematic
 
 SUPPLIES = (3.0, 3.3, 3.6)
 TEMPERATURES = (-40, 25, 125)
 SCALES = (1, 2)
 POLARITIES = ("p", "n")
 REPORT = Path("reports/sizing.csv")
+MARGIN = 1.5
+
+# hv model range, um
+WIDTH_RANGE = (0.3, 10.0)
+LENGTH_MAX = 10.0
+LENGTH_MIN = {"n": 0.45, "p": 0.40}
+
+WEAK = {"n": "XMNW", "p": "XMPW"}
 COLUMNS = ("cell", "polarity", "process", "vdd", "temp", "scale", "critical_ratio", "opposing_sum", "k")
 
 
@@ -143,3 +151,83 @@ def k_conditions(rows, kind=None):
     best = derived(rows)
     return list(dict.fromkeys(row.condition for (topology, _), row in sorted(best.items())
                               if kind in (None, topology)))
+
+
+# weak devices and their margins
+
+def opposing(name, polarity):
+    cell = cells.find(name)
+    prefix = "XMN" if polarity == "p" else "XMP"
+    if topology(name) == "GM":
+        return (f"{prefix}1", f"{prefix}F")
+    return tuple(f"{prefix}{k}" for k in range(1, cell.inputs + 1))
+
+
+def devices(circuit, names):
+    missing = [name for name in names if name not in circuit.devices]
+    if missing:
+        raise SizingError(f"{circuit.source}: {circuit.name} has no {', '.join(missing)}")
+    return [circuit.devices[name] for name in names]
+
+
+def ratio(device):
+    return device.l / device.w
+
+
+def opposing_sum(circuit, polarity, scale=1):
+    return sum(ratio(device) / scale for device in devices(circuit, opposing(circuit.name, polarity)))
+
+
+def margin(weak_ratio, k, opposing):
+    return weak_ratio / (k * opposing)
+
+
+def margin_holds(value):
+    return value >= MARGIN - 1e-9
+
+
+@dataclass(frozen=True)
+class Margin:
+    cell: str
+    polarity: str
+    width: float
+    length: float
+    k: float
+    opposing_sum: float
+
+    @property
+    def ratio(self):
+        return self.length / self.width
+
+    @property
+    def value(self):
+        return margin(self.ratio, self.k, self.opposing_sum)
+
+    @property
+    def on_path(self):
+        return on_path(self.width, self.length, self.polarity)
+
+    @property
+    def holds(self):
+        return margin_holds(self.value) and self.on_path
+
+
+def on_path(width, length, polarity):
+    # K was measured only where the sweep went, and a device of the same L/W
+    # that is both wider and longer can be stronger
+    least_w = WIDTH_RANGE[0]
+    return math.isclose(width, least_w, abs_tol=1e-9) or math.isclose(length, LENGTH_MIN[polarity], abs_tol=1e-9)
+
+
+def margins(rows, schematics="cells"):
+    found = []
+    best = derived(rows)
+    for cell in sized_cells():
+        circuit = schematic.read(Path(schematics) / f"{cell.name}.spice", cell.name)
+        for polarity in POLARITIES:
+            if (cell.topology, polarity) not in best:
+                raise SizingError(f"no K for {cell.topology} {polarity} in the sizing table")
+            weak = devices(circuit, [WEAK[polarity]])[0]
+            found.append(Margin(cell.name, polarity, weak.w, weak.l, best[(cell.topology, polarity)].k,
+                                opposing_sum(circuit, polarity)))
+    return found
