@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check lib signoff check clean
+.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -88,6 +88,14 @@ orders: extract
 orders-check: $(VENV)/.done
 	$(PY) -m hvst.orders --out build/orders/orders.csv --command "make orders-check"
 
+# datasheets of every cell, with the supply runs and plots of the central cells
+datasheets: extract
+	$(PY) -m hvst.datasheet
+
+# the committed pages against the generated text, without a run
+datasheets-check: $(VENV)/.done
+	$(PY) -m hvst.datasheet --check
+
 test: $(VENV)/.done
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 
@@ -100,6 +108,7 @@ check: $(VENV)/.done
 	$(call stage,$(PY) -m hvst.characterise,characterisation)
 	$(call stage,$(MAKE) --no-print-directory sizing-check,sizing check)
 	$(call stage,$(MAKE) --no-print-directory orders-check,order bench)
+	$(call stage,$(MAKE) --no-print-directory datasheets-check,datasheets)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
 

@@ -433,4 +433,5 @@ and indication trees for a dual-rail adder.
    sizing
    orders
    characterisation
+   datasheets/index
    design_review
