@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 PACKAGE = Path(__file__).resolve().parents[1] / "hvst"
-STUDIES = ("sizing", "hold", "orders", "characterise")
+STUDIES = ("sizing", "hold", "orders", "characterise", "datasheet")
 LOWER = ("cells", "kit", "liberty", "schematic", "template", "ngspice", "corners", "report", "sizing_table", "phases")
 
 
