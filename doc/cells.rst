@@ -13,9 +13,9 @@ the bound of inequality (1) or (2). The keeper paths of the H-triggers are cut
 whenever every input disagrees with the stored state, so their sizes are
 free.
 
-Liberty, timing and energy are not characterised yet (``plan:views:liberty``
-and ``plan:doc:datasheets``). Apart from the areas, the only figures measured
-so far are those of the specification rows at the end of this page.
+Timing, energy, leakage and the supply figures of each cell are given in its
+datasheet (:doc:`datasheets/index`). This page gives the circuits, the areas
+and the figures of the specification rows at its end.
 
 .. list-table::
    :header-rows: 1

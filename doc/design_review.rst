@@ -116,8 +116,8 @@ First design review
        alone switched (an operating point) and the charge at the stated
        spacing of 1 ns, IN first and IN last, in ``reports/orders.csv``
        (:doc:`orders`). For ``hvst_gm9_1`` the static current is 116 uA
-       rising and 161 uA falling, and the transient agrees within 20%. Open:
-       the datasheets (``plan:doc:datasheets``).
+       rising and 161 uA falling, and the transient agrees within 20%. The
+       datasheets give these figures for each cell (:doc:`datasheets/index`).
 
 The design review also raised one risk without a failing case. ORFS's repair
 steps could buffer the fanout-16 nets of the rings, which would change the

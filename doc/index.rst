@@ -245,6 +245,12 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
      - runs the order bench into ``reports/orders.csv`` (:doc:`orders`)
    * - ``make lib``
      - characterises the central cells into ``build/lib/`` (:doc:`characterisation`)
+   * - ``make datasheets``
+     - runs the supply runs of the central cells and writes the datasheets
+       and their plots into ``doc/datasheets/`` (:doc:`datasheets/index`)
+   * - ``make datasheets-check``
+     - compares the committed datasheets with the text generated from the
+       committed views and reports
    * - ``make check``
      - runs the stages below and prints each stage's time
    * - ``make signoff``
@@ -256,9 +262,11 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
    * - ``make clean``
      - removes ``build/``
 
-``make check`` runs seven stages. The times below were printed by ``.ci/run``
+``make check`` runs eight stages. The times below were printed by ``.ci/run``
 in a fresh clone on 8 cores, where the whole run took 553 s including the
-installation of the Python environment.
+installation of the Python environment. The stage "datasheets" was added
+after that run, and its time is that of ``taskset -c 7 make
+datasheets-check`` alone at commit 5a74820.
 
 .. list-table::
    :header-rows: 1
@@ -282,12 +290,30 @@ installation of the Python environment.
    * - order bench
      - ``make orders-check`` (:doc:`orders`)
      - 73 s
+   * - datasheets
+     - ``make datasheets-check``
+     - 3 s
    * - unit tests
      - ``pytest`` on ``tests/`` (640 tests)
      - 31 s
    * - signoff run
      - ``signoff run signoff/hvst.toml``
      - 134 s
+
+Each cell has a datasheet in ``doc/datasheets/`` (:doc:`datasheets/index`),
+written by ``python -m hvst.datasheet`` from the cell table, the committed
+Liberty files, the LEF, the schematics and the reports, from which every
+figure of a page is read. ``make datasheets`` also runs the supply phases of
+the order bench on each extracted central cell at the typical corner, with
+one ngspice thread a run, and draws the plot of its page from that run. The
+run's charge and peak must lie within 2% of ``reports/orders.csv``. The
+stage "datasheets" of ``make check`` regenerates the text of every page and
+fails when it differs from the committed page, when a page is missing or
+belongs to no cell, or when a plot is missing or not under 100 kB. The plots
+themselves are not compared. A page cannot be generated when its cell is
+missing from a Liberty file or the LEF, when a report lacks one of its rows,
+or when the first lines of ``reports/orders.csv`` or ``reports/sizing.csv``
+name no command or commit.
 
 The transistor-count check (``python -m hvst.count``) counts the MOS devices
 in the schematic and in the extracted netlist of each central cell and
