@@ -390,8 +390,10 @@ def consistent(entry, macro, figures):
         missing = [pin for pin in outputs if any(corner.functions.get(pin, ("",))[0] != "function" for corner in figures)]
         if not outputs or missing:
             raise DatasheetError(f"{name}: a row cell needs a function on every output in every Liberty file")
-    if entry.role != "physical" and (not first.timing or not first.leakage):
-        raise DatasheetError(f"{name}: no timing or no leakage state in the Liberty files")
+    inputs = [pin for pin, (direction, _) in first.pins.items() if direction == "input"]
+    if entry.role != "physical" and (not first.leakage or bool(inputs) != bool(first.timing)):
+        raise DatasheetError(f"{name}: {len(inputs)} inputs, {len(first.timing)} timing arcs and "
+                             f"{len(first.leakage)} leakage states in the Liberty files")
 
 
 def sheets(table=cells.CELLS, folder=LIBRARY, lef=LEF, orders=ORDERS, sizing=SIZING, schematics=SCHEMATICS):
@@ -749,8 +751,10 @@ def page(sheet, generators):
     lines += paragraph(f"{entry.name} is a {kind}. Its figures are read from the Liberty files {sources(generators)}, "
                        f"and its size and pins from {literal(str(LEF))}.")
     lines += function_section(sheet) + size_section(sheet) + pin_section(sheet)
+    if sheet.corners[0].timing:
+        lines += timing_section(sheet) + energy_section(sheet)
     if entry.role != "physical":
-        lines += timing_section(sheet) + energy_section(sheet) + leakage_section(sheet)
+        lines += leakage_section(sheet)
     if sheet.supply:
         lines += supply_section(sheet)
     if sheet.margins:
