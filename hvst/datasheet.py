@@ -6,12 +6,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import matplotlib
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-from hvst import cells, corners, kit, liberty, ngspice, phases, schematic, sizing_table  # noqa: E402
+from hvst import cells, corners, kit, liberty, ngspice, phases, schematic, sizing_table
 
 FOLDER = Path("doc/datasheets")
 LIBRARY = Path("lib")
@@ -27,7 +25,6 @@ GENERATOR = "python -m hvst.datasheet"
 COMMAND = "make datasheets"
 ORDER_COLUMNS = ("cell", "direction", "order", "charge_pC", "peak_uA", "fight_uA")
 ORDER_NAMES = {"together": "all inputs together", "in_first": "IN first", "in_last": "IN last"}
-EDGE_NAMES = {"rise": "rise", "fall": "fall"}
 TOPOLOGY_NAMES = {"C": "semi-static C-element", "G": "static hysteretic trigger (H-trigger)",
                   "GM": "multi-input H-trigger"}
 FUNCTION_NAMES = {"not": "inverter", "buf": "buffer", "nand": "NAND gate", "tie": "tie cell"}
@@ -458,7 +455,9 @@ def crosscheck(name, figures, supply, tolerance=CROSSCHECK_TOLERANCE):
 
 
 def plot(name, run_phases, times, current, path):
-    figure, axes = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI)
+    figure = Figure(figsize=FIGURE_SIZE, dpi=DPI)
+    FigureCanvasAgg(figure)
+    axes = figure.subplots(1, 2)
     for axis, direction in zip(axes, EDGES):
         for order in phases.SUPPLY_ORDERS:
             phase = next(p for p in run_phases if p.label == f"{direction} {order}")
@@ -474,7 +473,6 @@ def plot(name, run_phases, times, current, path):
     axes[0].legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI, metadata={"Software": None})
-    plt.close(figure)
     size = Path(path).stat().st_size
     if size >= PLOT_LIMIT:
         raise DatasheetError(f"{path}: {size} bytes, not under {PLOT_LIMIT}")
@@ -613,7 +611,7 @@ def pin_section(sheet):
 
 def arc_label(key):
     related, when, output, edge = key
-    return [related, literal(when) if when else "none", f"{output} {EDGE_NAMES[edge]}"]
+    return [related, literal(when) if when else "none", f"{output} {edge}"]
 
 
 def timing_section(sheet):
