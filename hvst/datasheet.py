@@ -696,9 +696,9 @@ def supply_section(sheet):
     lines = title("Supply current", "-")
     lines += paragraph(f"The order bench runs the extracted cell at {corner.process}, {corner.vdd:g} V and "
                        f"{corner.temp} C with all inputs together, then with IN first and then with IN last, the "
-                       f"inputs {phases.STEP:g} ns apart, each rising and falling. The charge is drawn from VDD from "
-                       f"the first input to {phases.SWITCH_LIMIT:g} ns after the last, and the peak is the largest "
-                       f"current in that window. The figures are those of {literal(str(ORDERS))}, made by "
+                       f"inputs {phases.STEP:g} ns apart, each rising and falling. The charge is the integral of the "
+                       f"current drawn from VDD from the first input to {phases.SWITCH_LIMIT:g} ns after the last, "
+                       f"and the peak is the largest current in that window. The figures are those of {literal(str(ORDERS))}, made by "
                        f"{literal(made['command'])} at commit {made['commit'][:7]}.")
     rows = [[ORDER_NAMES[order], direction, fixed(row.charge, 4), fixed(row.peak, 1)]
             for (direction, order), row in sheet.supply.items()]
