@@ -16,7 +16,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check lib block signoff check clean
+.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -101,6 +101,14 @@ flow/rings/rings.v: $(CELLS:%=cells/%.spice) $(PACKAGE) $(VENV)/.done
 block: gds flow/rings/rings.v $(VENV)/.done
 	$(call stage,$(ORFS) finish && $(PY) -m hvst.rings check $(BLOCK_RESULTS)/6_final.v,rings block)
 
+# datasheets of every cell, with the supply runs and plots of the central cells
+datasheets: extract
+	$(PY) -m hvst.datasheet
+
+# the committed pages against the generated text, without a run
+datasheets-check: $(VENV)/.done
+	$(PY) -m hvst.datasheet --check
+
 test: $(VENV)/.done
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 
@@ -113,6 +121,7 @@ check: $(VENV)/.done
 	$(call stage,$(PY) -m hvst.characterise,characterisation)
 	$(call stage,$(MAKE) --no-print-directory sizing-check,sizing check)
 	$(call stage,$(MAKE) --no-print-directory orders-check,order bench)
+	$(call stage,$(MAKE) --no-print-directory datasheets-check,datasheets)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
 
