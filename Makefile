@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check lib signoff check clean
+.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check study study-check lib signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -87,6 +87,20 @@ orders: extract
 
 orders-check: $(VENV)/.done
 	$(PY) -m hvst.orders --out build/orders/orders.csv --command "make orders-check"
+
+# the ring study on the routed block: Magic's flat extraction, then each ring
+# cut, run and cross-checked, and the comparison table
+RINGS_GDS := build/rings/6_final.gds
+
+build/rings/rings.spice: $(RINGS_GDS) flow/extract_block.tcl $(PACKAGE) $(VENV)/.done
+	$(PY) -m hvst.ring_study extract --gds $(RINGS_GDS) --out $@
+
+study: build/rings/rings.spice
+	$(PY) -m hvst.ring_study run --command "make study"
+
+study-check: build/rings/rings.spice
+	$(PY) -m hvst.ring_study run --out build/rings/ring_table.csv --compare reports/ring_table.csv \
+		--command "make study-check"
 
 test: $(VENV)/.done
 	$(call stage,$(PY) -m pytest -q tests,unit tests)

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 PACKAGE = Path(__file__).resolve().parents[1] / "hvst"
-STUDIES = ("sizing", "hold", "orders", "characterise")
-LOWER = ("cells", "kit", "liberty", "schematic", "template", "ngspice", "corners", "report", "sizing_table")
+STUDIES = ("sizing", "hold", "orders", "characterise", "ring_study")
+LOWER = ("cells", "kit", "liberty", "schematic", "template", "ngspice", "corners", "report", "sizing_table", "cut")
 
 
 def imported(path):

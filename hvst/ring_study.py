@@ -1,0 +1,705 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from hvst import cells, corners, cut, kit, liberty, ngspice, report, schematic
+
+TOP = "rings"
+GDS = Path("build/rings/6_final.gds")
+FOLDER = Path("build/rings")
+EXTRACTION = FOLDER / "rings.spice"
+SCRIPT = Path("flow/extract_block.tcl")
+MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
+REPORT = Path("reports/ring_table.csv")
+TYPICAL = "typ_3p30V_25C"
+LIBERTY = Path("lib/hvst_typ_3p30V_25C.lib")
+
+# block pins of flow/rings/rings.v, which Magic keeps as the names of their nets
+RINGS = {"C": ("c_en", "c_out"), "G": ("g_en", "g_out"), "GM": ("gm_en", "gm_out")}
+TIES = {"hi": "VDD", "lo": "VSS"}
+NAMES = ("C", "G", "GM")
+
+SEGMENTS = 10
+SIGNALS = 16
+# cells of one segment, and the path of one signal through its tree
+SEGMENT_CELLS = {"C": {"hvst_c3_1": 6, "hvst_c2_1": 3},
+                 "G": {"hvst_g3_1": 6, "hvst_g2_1": 3},
+                 "GM": {"hvst_gm9_1": 2, "hvst_g2_1": 1}}
+FIRST_LEVEL = {"C": {"hvst_c3_1": 4, "hvst_c2_1": 2},
+               "G": {"hvst_g3_1": 4, "hvst_g2_1": 2},
+               "GM": {"hvst_gm9_1": 2}}
+PATHS = {"C": ("hvst_c3_1", "hvst_c3_1", "hvst_c2_1"),
+         "G": ("hvst_g3_1", "hvst_g3_1", "hvst_g2_1"),
+         "GM": ("hvst_gm9_1", "hvst_g2_1")}
+NAND, INVERTER = "hvst_nand2_1", "hvst_inv_1"
+
+# the run: enable after a settled operating point, steps of 20 ps, and a
+# start-up period and five periods counted on the output's rising crossings
+STEP = 0.02
+ENABLE_AT = 0.5
+EDGE = 0.1
+STARTUP = 1
+PERIODS = 5
+RAIL_SHARE = 0.1
+
+# cross-check bands, measured over expected; see doc/study.rst
+PERIOD_BAND = (0.7, 1.4)
+ENERGY_BAND = (0.8, 1.6)
+CHARGE_BAND = (0.8, 1.6)
+
+# the run is long enough for the count at the period band's upper edge
+SPAN = (STARTUP + PERIODS + 2) * PERIOD_BAND[1]
+
+COMPARE_SHARE = 0.01
+PAPER_SPEEDUP = (1.1, 1.6)
+COLUMNS = ("figure", "unit", *NAMES, "paper")
+
+
+class StudyError(Exception):
+    pass
+
+
+# extraction
+
+def extract(gds, top, out, pdk_root=None):
+    """The flat netlist of a routed GDS with parasitic capacitance, by flow/extract_block.tcl."""
+    if shutil.which("magic") is None:
+        raise StudyError("magic is not on PATH")
+    gds = Path(gds)
+    if not gds.is_file():
+        raise StudyError(f"{gds}: no GDS to extract")
+    rc = kit.root(pdk_root=pdk_root) / MAGICRC
+    if not rc.is_file():
+        raise StudyError(f"{rc}: no magicrc in the kit")
+    out = Path(out).resolve()
+    out.unlink(missing_ok=True)
+    env = dict(os.environ, EXTRACT_GDS=str(gds.resolve()), EXTRACT_TOP=top, EXTRACT_OUT=str(out))
+    script = (Path(__file__).resolve().parents[1] / SCRIPT)
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    problems = [line for line in (done.stdout + done.stderr).splitlines() if "extract_block: error" in line]
+    if done.returncode != 0 or problems:
+        raise StudyError(f"magic exit {done.returncode}: {' '.join(problems) or done.stderr.strip()[-400:]}")
+    if not out.is_file():
+        raise StudyError(f"magic wrote no {out}")
+    circuit = cut.read(out)
+    (out.parent / "extract.log").write_text(done.stdout + done.stderr)
+    return circuit
+
+
+# measurement
+
+def read_waveform(path):
+    """Time in ns, the output in V and the current drawn from VDD in A, from wrdata of v(out) and i(vdd)."""
+    text = kit.read_text(path, StudyError, "waveform")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or [word.lower() for word in lines[0]] != ["time", "v(out)", "i(vdd)"]:
+        raise StudyError(f"{path}: no heading 'time v(out) i(vdd)'")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise StudyError(f"{path}: line {number} is not three numbers") from None
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise StudyError(f"{path}: line {number} is not three numbers")
+        rows.append(values)
+    if len(rows) < 2:
+        raise StudyError(f"{path}: fewer than two time points")
+    times = [row[0] * 1e9 for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise StudyError(f"{path}: time does not increase")
+    return times, [row[1] for row in rows], [-row[2] for row in rows]
+
+
+def crossings(times, values, level, rising, start=-math.inf):
+    """Times after start at which values pass level in one direction, interpolated."""
+    found = []
+    for (t1, v1), (t2, v2) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if t2 <= start:
+            continue
+        passed = v1 < level <= v2 if rising else v1 > level >= v2
+        if passed:
+            time = t1 + (level - v1) * (t2 - t1) / (v2 - v1)
+            if time > start:
+                found.append(time)
+    return found
+
+
+def integral(times, values, start, end):
+    """The trapezoid integral from start to end, with the end points interpolated."""
+    def at(time):
+        for (t1, v1), (t2, v2) in zip(zip(times, values), zip(times[1:], values[1:])):
+            if t1 <= time <= t2:
+                return v1 + (v2 - v1) * (time - t1) / (t2 - t1)
+        raise StudyError(f"no sample at {time:g} ns")
+
+    points = [(start, at(start))] + [(t, v) for t, v in zip(times, values) if start < t < end] + [(end, at(end))]
+    return sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+
+
+@dataclass
+class Edges:
+    """Rising crossings of the output r0 to r6, and the falling crossing after each of r1 to r5."""
+    rises: list
+    falls: list
+
+    @property
+    def period(self):
+        return (self.rises[-1] - self.rises[STARTUP]) / PERIODS
+
+    def windows(self, edge):
+        """The half-periods of one edge: from its crossing to the next crossing of the other way."""
+        measured = self.rises[STARTUP:]
+        if edge == "rise":
+            return list(zip(measured[:-1], self.falls))
+        return list(zip(self.falls, measured[1:]))
+
+
+def oscillation(times, out, vdd, start=ENABLE_AT):
+    """The output's crossings of vdd/2, which must count a start-up period and five periods after start."""
+    half = vdd / 2
+    needed = STARTUP + PERIODS + 1
+    rises = crossings(times, out, half, True, start)
+    if len(rises) < needed:
+        raise StudyError(f"the output crossed {half:g} V rising {len(rises)} times after {start:g} ns, not the "
+                         f"{needed} of a start-up period and {PERIODS} periods: the ring does not oscillate "
+                         f"within its count")
+    rises = rises[:needed]
+    falls_all = crossings(times, out, half, False, rises[STARTUP])
+    falls = []
+    for first, second in zip(rises[STARTUP:], rises[STARTUP + 1:]):
+        between = [t for t in falls_all if first < t < second]
+        if len(between) != 1:
+            raise StudyError(f"the output falls {len(between)} times from {first:.3f} to {second:.3f} ns, not once")
+        falls.append(between[0])
+
+        # every counted period must swing within 10% of both rails
+        swing = [v for t, v in zip(times, out) if first <= t <= second]
+        if min(swing) > RAIL_SHARE * vdd or max(swing) < (1 - RAIL_SHARE) * vdd:
+            raise StudyError(f"the output swings from {min(swing):.3f} to {max(swing):.3f} V between "
+                             f"{first:.3f} and {second:.3f} ns, not within {100 * RAIL_SHARE:g}% of both rails")
+    return Edges(rises, falls)
+
+
+def figures(times, out, current, vdd, start=ENABLE_AT):
+    """Period in ns, energy per cycle in pJ, and for each edge the mean charge in pC and the largest peak in uA."""
+    edges = oscillation(times, out, vdd, start)
+    first, last = edges.rises[STARTUP], edges.rises[-1]
+    charge = integral(times, current, first, last) * 1e-9 * 1e12 / PERIODS
+    found = {"period": edges.period, "energy": charge * vdd}
+    for edge in ("rise", "fall"):
+        windows = edges.windows(edge)
+        charges = [integral(times, current, a, b) * 1e-9 * 1e12 for a, b in windows]
+        peaks = [max(i for t, i in zip(times, current) if a <= t <= b) * 1e6 for a, b in windows]
+        found[f"{edge}_charge"] = sum(charges) / len(charges)
+        found[f"{edge}_peak"] = max(peaks)
+    return found, edges
+
+
+# decks
+
+def deck(name, netlist, ports, condition, stop, nets):
+    """A ring's run: its cut netlist from the enable's rise, then the crossing time of each net after r1."""
+    vdd = condition.vdd
+    enable, output = RINGS[name]
+    lines = [f"* ring {name} at {condition.name}", corners.models(condition.process), f".temp {condition.temp}",
+             f".include {Path(netlist).resolve()}", f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0",
+             f"Ven {enable} 0 PWL(0 0 {ENABLE_AT:g}n 0 {ENABLE_AT + EDGE:g}n {vdd:g})"]
+    for tie in (port for port in ports if port in TIES):
+        lines.append(f"Vtie_{tie} {tie} {TIES[tie]} 0")
+    lines += [f"XRING {' '.join(ports)} ring_{name}", "", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=8", f"tran {STEP * 1000:g}p {stop:.4f}n 0 {STEP * 1000:g}p",
+              f"wrdata ring.txt v({output}) i(Vdd)",
+              f"meas tran first_rise when v({output})={vdd / 2:g} rise={STARTUP + 1} td={ENABLE_AT:g}n"]
+    for k, net in enumerate(nets):
+        lines.append(f"meas tran net_{k} when v(xring.{net})={vdd / 2:g} rise=1 td=$&first_rise")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def net_rises(output, nets, source):
+    """The rising crossing of each net after r1, in ns, for the nets that rose."""
+    found = {}
+    for k, net in enumerate(nets):
+        values = ngspice.values(output, f"net_{k}", source)
+        if len(values) > 1:
+            raise StudyError(f"{source}: net_{k} measured {len(values)} times")
+        if values:
+            found[net] = values[0] * 1e9
+    return found
+
+
+# cross-checks
+
+def within(measured, expected, band):
+    return band[0] * expected <= measured <= band[1] * expected
+
+
+def crosscheck(label, measured, expected, band, unit, detail=""):
+    """A printed comparison and the problem, if measured over expected is outside band."""
+    ratio = measured / expected if expected else math.inf
+    print(f"crosscheck {label}: {measured:.4g} {unit} against {expected:.4g} {unit}{detail}, ratio {ratio:.3f}")
+    if expected > 0 and within(measured, expected, band):
+        return []
+    return [f"crosscheck: {label} is {measured:.4g} {unit}, outside {band[0]:g} to {band[1]:g} times "
+            f"{expected:.4g} {unit}"]
+
+
+def oxide_capacitance(pdk_root=None):
+    """Gate oxide capacitance of the hv nMOS in F/um², from toxo of the kit's model parameters."""
+    path = kit.root(pdk_root=pdk_root) / "libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
+    text = kit.read_text(path, StudyError, "model parameters")
+    found = set(re.findall(r"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_nmos_toxo'", text))
+    if len(found) != 1:
+        raise StudyError(f"{path}: expected one toxo of sg13_hv_nmos, found {len(found)}")
+    return 3.9 * 8.854e-12 / float(found.pop()) * 1e-12
+
+
+def net_capacitance(circuit, oxide):
+    """Capacitance of each net in F: Magic's capacitors on it, to any other net, and the gates on it."""
+    found = {}
+    for device in circuit.devices.values():
+        if device.kind == "capacitor":
+            for net in set(device.nets):
+                found[net] = found.get(net, 0.0) + device.params["value"]
+        elif device.kind in ("nmos", "pmos"):
+            found[device.gate] = found.get(device.gate, 0.0) + device.w * device.l * oxide
+    return found
+
+
+def switched(rises, edges):
+    """The nets that rise in the rising and in the falling half-period of the counted period after r1."""
+    start, middle, end = edges.rises[STARTUP], edges.falls[0], edges.rises[STARTUP + 1]
+    return ({net for net, t in rises.items() if start <= t < middle},
+            {net for net, t in rises.items() if middle <= t < end})
+
+
+def energy_crosscheck(name, energy, capacitance, nets, vdd):
+    """Energy per cycle against the capacitance of every net that switches, times VDD squared.
+
+    Each switching net is charged once a cycle, so the two agree but for the
+    short-circuit charge and the junctions that Magic leaves to the models,
+    which add. The band of 0.8 to 1.6 takes those, and an energy that is half
+    or twice the estimate (one edge counted, or a cycle counted twice) is
+    outside it.
+    """
+    total = sum(capacitance.get(net, 0.0) for net in nets)
+    return crosscheck(f"ring {name} energy per cycle", energy, total * vdd ** 2 * 1e12, ENERGY_BAND, "pJ",
+                      f", {len(nets)} nets of {total * 1e15:.2f} fF times {vdd:g} V squared")
+
+
+def charge_crosscheck(name, edge, charge, capacitance, nets, vdd):
+    """Charge of an edge against the capacitance of the nets that rise in its half-period, times VDD.
+
+    Only a rising net draws its charge from VDD. The band of 0.8 to 1.6 takes
+    the short-circuit charge; it is broken by a charge twice or half the
+    estimate, and by the other edge's figure wherever the two edges charge
+    capacitances more than a factor of two apart, as the segment outputs and
+    the cells' inner nodes are.
+    """
+    total = sum(capacitance.get(net, 0.0) for net in nets)
+    return crosscheck(f"ring {name} {edge} charge", charge, total * vdd * 1e12, CHARGE_BAND, "pC",
+                      f", {len(nets)} rising nets of {total * 1e15:.2f} fF times {vdd:g} V")
+
+
+# liberty
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    edge: str
+    sense: str
+    when: str
+    delay: liberty.Table
+    transition: liberty.Table
+
+
+@dataclass
+class LibertyCell:
+    name: str
+    area: float
+    pins: dict
+    arcs: list
+
+
+def table(group, label):
+    slews, loads = (liberty.numbers(group, key, label) for key in ("index_1", "index_2"))
+    values = liberty.numbers(group, "values", label)
+    if len(slews) != 1 or len(loads) != 1 or [len(row) for row in values] != [len(loads[0])] * len(slews[0]):
+        raise StudyError(f"{label}: its values do not fit index_1 and index_2")
+    return liberty.Table(slews[0], loads[0], tuple(values))
+
+
+def read_cells(path, names):
+    """Area, input capacitance in pF and delay arcs of the named cells of a Liberty file."""
+    library = liberty.parse(path)
+    found = {}
+    for name in names:
+        groups = library.get_groups("cell", name)
+        if len(groups) != 1:
+            raise StudyError(f"{path}: {name} stands {len(groups)} times, not once")
+        group = groups[0]
+        try:
+            area = float(group["area"])
+        except (KeyError, TypeError, ValueError):
+            raise StudyError(f"{path}: {name} has no area") from None
+        pins, arcs = {}, []
+        for pin in group.get_groups("pin"):
+            pin_name = str(pin.args[0]).strip('"')
+            if str(pin["direction"]) == "input":
+                try:
+                    pins[pin_name] = float(pin["capacitance"])
+                except (KeyError, TypeError, ValueError):
+                    raise StudyError(f"{path}: {name} pin {pin_name} has no capacitance") from None
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                when = str(timing["when"]).strip('"') if timing["when"] is not None else ""
+                sense = str(timing["timing_sense"])
+                for edge, (delay, transition, _) in liberty.EDGES.items():
+                    delays, transitions = timing.get_groups(delay), timing.get_groups(transition)
+                    if len(delays) == 1 and len(transitions) == 1:
+                        label = f"{path}: {name} {edge} from {related}"
+                        arcs.append(Arc(related, edge, sense, when, table(delays[0], label),
+                                        table(transitions[0], label)))
+        if not pins or not arcs:
+            raise StudyError(f"{path}: {name} has no input pin or no delay arc")
+        found[name] = LibertyCell(name, area, pins, arcs)
+    return found
+
+
+def lookup(values, slew, load, label):
+    """Bilinear interpolation inside the table; a point outside it is refused."""
+    slews, loads = values.slews, values.loads
+    if not slews[0] <= slew <= slews[-1] or not loads[0] <= load <= loads[-1]:
+        raise StudyError(f"{label}: slew {slew:.4g} ns and load {load:.4g} pF lie outside the table "
+                         f"({slews[0]:g} to {slews[-1]:g} ns, {loads[0]:g} to {loads[-1]:g} pF)")
+    i = max(k for k in range(len(slews) - 1) if slews[k] <= slew) if len(slews) > 1 else 0
+    j = max(k for k in range(len(loads) - 1) if loads[k] <= load) if len(loads) > 1 else 0
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    grid = values.values
+    return ((1 - x) * (1 - y) * grid[i][j] + x * (1 - y) * grid[i + 1][j]
+            + (1 - x) * y * grid[i][j + 1] + x * y * grid[i + 1][j + 1])
+
+
+def deciding_arc(cell, edge):
+    """The arc of the first input by which the output takes edge when every other input is already there.
+
+    A positive-unate arc is taken with the other inputs at the new level, as
+    the last input of a ring segment; of the arcs of an inverting cell the
+    slowest side state is taken.
+    """
+    pin = sorted(cell.pins)[0]
+    arcs = [arc for arc in cell.arcs if arc.pin == pin and arc.edge == edge]
+    if not arcs:
+        raise StudyError(f"{cell.name}: no {edge} arc from {pin}")
+    if len(arcs) == 1:
+        return arcs[0]
+    if arcs[0].sense == "positive_unate":
+        level = "" if edge == "rise" else "!"
+        others = {f"{level}{other}" for other in cell.pins if other != pin}
+        chosen = [arc for arc in arcs if set(term.strip() for term in arc.when.split("&")) == others]
+        if len(chosen) != 1:
+            raise StudyError(f"{cell.name}: {len(chosen)} {edge} arcs from {pin} with the other inputs at the "
+                             f"new level, not one")
+        return chosen[0]
+    return max(arcs, key=lambda arc: lookup(arc.delay, arc.delay.slews[0], arc.delay.loads[0], cell.name))
+
+
+@dataclass(frozen=True)
+class Stage:
+    cell: str
+    load: float
+
+
+def ring_stages(name, library, segment_wiring, inner_wiring):
+    """The cells around a ring, each with its load in pF: input pins from the Liberty and the given wiring."""
+    def pins(cell, count):
+        capacitance = library[cell].pins
+        return count * sum(capacitance.values()) / len(capacitance)
+
+    first_level = sum(count * sum(library[cell].pins.values()) for cell, count in FIRST_LEVEL[name].items())
+    path = PATHS[name]
+    stages = [Stage(NAND, first_level + segment_wiring)]
+    for segment in range(SEGMENTS):
+        for level, cell in enumerate(path):
+            if level + 1 < len(path):
+                stages.append(Stage(cell, pins(path[level + 1], 1) + inner_wiring))
+            elif segment + 1 < SEGMENTS:
+                stages.append(Stage(cell, first_level + segment_wiring))
+            else:
+                stages.append(Stage(cell, pins(NAND, 1) + pins(INVERTER, 1) + segment_wiring))
+    return stages
+
+
+def liberty_period(stages, library, laps=2):
+    """Twice the sum of the delays around the ring in ns, as rise plus fall of every stage.
+
+    The slews of each edge are carried from stage to stage, around the ring
+    laps times from the middle of the first table, and the last lap is summed.
+    """
+    first = deciding_arc(library[stages[0].cell], "rise").transition
+    slew = {"rise": first.slews[len(first.slews) // 2], "fall": first.slews[len(first.slews) // 2]}
+    total = 0.0
+    for lap in range(laps):
+        total = 0.0
+        for stage in stages:
+            cell = library[stage.cell]
+            found = {}
+            for edge in ("rise", "fall"):
+                arc = deciding_arc(cell, edge)
+                incoming = edge if arc.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+                label = f"{cell.name} {edge}"
+                delay = lookup(arc.delay, slew[incoming], stage.load, label)
+                found[edge] = lookup(arc.transition, slew[incoming], stage.load, label)
+                total += delay
+            slew = found
+    return total
+
+
+def period_crosscheck(name, period, stages, library):
+    """The period against twice the Liberty delays around the ring.
+
+    The Liberty arcs switch the last input alone while a ring segment's inputs
+    switch together, and the table takes 50% points, so the two differ by tens
+    of percent. The band of 0.7 to 1.4 holds that; a period read as a half
+    period, or the delays summed once, is a factor of two outside.
+    """
+    expected = liberty_period(stages, library)
+    return crosscheck(f"ring {name} period", period, expected, PERIOD_BAND, "ns",
+                      f", twice the Liberty delays of {len(stages)} cells")
+
+
+def wiring(circuit, count=SEGMENTS + 1):
+    """Magic's capacitance in pF on the ring's nets that carry the most gates, and the median of one-pin nets.
+
+    The segment inputs are the count nets with the most gates; a net with two
+    gates carries one input pin of a cell, which in a tree is an inner net.
+    """
+    gates, magic = {}, {}
+    for device in circuit.devices.values():
+        if device.kind == "capacitor":
+            for net in set(device.nets):
+                magic[net] = magic.get(net, 0.0) + device.params["value"]
+        elif device.kind in ("nmos", "pmos"):
+            gates[device.gate] = gates.get(device.gate, 0) + 1
+    ranked = sorted(gates, key=lambda net: -gates[net])[:count]
+    single = sorted(magic.get(net, 0.0) for net, number in gates.items() if number == 2)
+    if len(ranked) < count or not single:
+        raise StudyError(f"{circuit.source}: too few gate nets to find the segment and inner wiring")
+    return (sum(magic.get(net, 0.0) for net in ranked) / count * 1e12, single[len(single) // 2] * 1e12)
+
+
+# table
+
+def segment_figures(name, library):
+    count = sum(SEGMENT_CELLS[name].values())
+    transistors = 0
+    for cell_name, number in SEGMENT_CELLS[name].items():
+        cell = cells.find(cell_name)
+        if cell is None or cell.formula is None:
+            raise StudyError(f"{cell_name} is not a central cell of the cell table")
+        transistors += number * cells.FORMULAS[cell.formula](cell.inputs)
+    area = sum(library[cell].area * number for cell, number in SEGMENT_CELLS[name].items())
+    return {"cells": count, "transistors": transistors, "area": area}
+
+
+ROWS = (("cells", "", "{:d}"), ("transistors", "", "{:d}"), ("area", "um2", "{:.4f}"), ("period", "ns", "{:.4f}"),
+        ("energy", "pJ", "{:.4f}"), ("rise_peak", "uA", "{:.2f}"), ("rise_charge", "pC", "{:.5f}"),
+        ("fall_peak", "uA", "{:.2f}"), ("fall_charge", "pC", "{:.5f}"), ("coupling", "fF", "{:.3f}"))
+RATIOS = (("speedup_over_C", "period C / period GM", PAPER_SPEEDUP),
+          ("speedup_over_G", "period G / period GM", PAPER_SPEEDUP),
+          ("transistors_over_C", "transistors GM / transistors C", None),
+          ("transistors_over_G", "transistors GM / transistors G", None))
+
+
+def ratios(rings):
+    return {"speedup_over_C": rings["C"]["period"] / rings["GM"]["period"],
+            "speedup_over_G": rings["G"]["period"] / rings["GM"]["period"],
+            "transistors_over_C": rings["GM"]["transistors"] / rings["C"]["transistors"],
+            "transistors_over_G": rings["GM"]["transistors"] / rings["G"]["transistors"]}
+
+
+def table_lines(rings, command, condition):
+    """The comparison table, rings side by side, with the stamp and the conditions first."""
+    lines = report.stamp("python -m hvst.ring_study", command)
+    lines.append(f"# {condition.process}, {condition.vdd:g} V, {condition.temp} C; steps of {STEP * 1000:g} ps; "
+                 f"{PERIODS} periods after {STARTUP} of start-up; per segment: cells, transistors, area; "
+                 f"each edge's half-period runs from the output's crossing to its next crossing")
+    lines.append(",".join(COLUMNS))
+    for key, unit, form in ROWS:
+        lines.append(",".join([key, unit, *(form.format(rings[name][key]) for name in NAMES), ""]))
+    found = ratios(rings)
+    for key, _, paper in RATIOS:
+        text = f"{paper[0]:g} to {paper[1]:g}" if paper else ""
+        lines.append(",".join([key, "", "", "", f"{found[key]:.4f}", text]))
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path):
+    """The figures of a ring table by row and column; a missing, short or unreadable row fails."""
+    text = kit.read_text(path, StudyError, "ring table")
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != COLUMNS:
+        raise StudyError(f"{path}: no heading {','.join(COLUMNS)}")
+    found = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != len(COLUMNS):
+            raise StudyError(f"{path}: row '{line}' has {len(fields)} fields, not {len(COLUMNS)}")
+        values = {}
+        for column, field in zip(NAMES, fields[2:5]):
+            if field == "":
+                continue
+            try:
+                values[column] = float(field)
+            except ValueError:
+                raise StudyError(f"{path}: row {fields[0]}, column {column}: '{field}' is not a number") from None
+            if not math.isfinite(values[column]):
+                raise StudyError(f"{path}: row {fields[0]}, column {column} is not finite")
+        found[fields[0]] = values
+    expected = [key for key, _, _ in ROWS] + [key for key, _, _ in RATIOS]
+    missing = [key for key in expected if key not in found]
+    if missing:
+        raise StudyError(f"{path}: no row {', '.join(missing)}")
+    return found
+
+
+def compare(new, committed, share=COMPARE_SHARE, out=sys.stdout):
+    """Every figure of a rerun beside the committed table; the problems past share of the committed value."""
+    problems = []
+    for key, values in committed.items():
+        if key not in new:
+            problems.append(f"the rerun has no row {key}")
+            continue
+        for column, old in values.items():
+            if column not in new[key]:
+                problems.append(f"the rerun has no {key} of {column}")
+                continue
+            value = new[key][column]
+            difference = (value - old) / abs(old) if old else (0.0 if value == 0 else math.inf)
+            print(f"compare {key} {column}: {value:.6g} against {old:.6g} committed, {100 * difference:+.3f}%",
+                  file=out)
+            if abs(difference) > share:
+                problems.append(f"{key} of {column} is {value:.6g}, {100 * difference:+.3f}% from the committed "
+                                f"{old:.6g}, past {100 * share:g}%")
+    for key in new:
+        if key not in committed:
+            problems.append(f"the committed table has no row {key}")
+    return problems
+
+
+def paper_notes(found):
+    """The paper's ranges beside the ratios, as notes; they are never required."""
+    notes = []
+    for key, meaning, paper in RATIOS:
+        if paper is None:
+            notes.append(f"ratio {key} ({meaning}): {found[key]:.3f}")
+            continue
+        place = "inside" if paper[0] <= found[key] <= paper[1] else "outside"
+        notes.append(f"ratio {key} ({meaning}): {found[key]:.3f}, {place} the paper's {paper[0]:g} to {paper[1]:g}")
+    return notes
+
+
+# runs
+
+def run_ring(name, netlist, ports, renamed, condition, estimate, folder):
+    circuit = schematic.read(netlist, f"ring_{name}")
+    nets = sorted({renamed[net] for net in renamed} - set(ports) - {"0"})
+    stop = ENABLE_AT + EDGE + SPAN * estimate
+    work = ngspice.run_folder(Path(folder) / f"ring_{name}")
+    path = work / "ring.sp"
+    path.write_text(deck(name, netlist, ports, condition, stop, nets))
+    (work / "ring.txt").unlink(missing_ok=True)
+    output = ngspice.run(path, work)
+    times, out, current = read_waveform(work / "ring.txt")
+    found, edges = figures(times, out, current, condition.vdd)
+    return circuit, found, edges, net_rises(output, nets, str(path))
+
+
+def study(args):
+    condition = corners.corner(TYPICAL)
+    block = cut.read(args.extraction)
+    result = cut.split(block, RINGS, cut.SUPPLIES, tuple(TIES))
+    problems = cut.balance(result)
+    if problems:
+        raise StudyError("; ".join(problems))
+    renamed = cut.write(result, args.folder, str(args.extraction))
+    library = read_cells(args.liberty, sorted({c for n in NAMES for c in SEGMENT_CELLS[n]} | {NAND, INVERTER}))
+    oxide = oxide_capacitance()
+
+    rings, failures = {}, []
+    for name in NAMES:
+        ring = result.rings[name]
+        ports = [renamed[name][net] for net in cut.ports(result, name)]
+        netlist = Path(args.folder) / f"ring_{name}.spice"
+        circuit = schematic.read(netlist, f"ring_{name}")
+        stages = ring_stages(name, library, *wiring(circuit))
+        estimate = liberty_period(stages, library)
+        print(f"study: ring {name}, {len(ring.devices)} MOS devices, {len(ring.capacitors) + len(ring.grounded)} "
+              f"capacitors, {cut.other_rings(ring) * 1e15:.3f} fF to other rings and "
+              f"{ring.coupling(None) * 1e15:.3f} fF to the rest grounded; Liberty period {estimate:.3f} ns",
+              flush=True)
+        circuit, found, edges, rises = run_ring(name, netlist, ports, renamed[name], condition, estimate,
+                                                args.folder)
+        found.update(segment_figures(name, library))
+        found["coupling"] = cut.other_rings(ring) * 1e15
+        rings[name] = found
+
+        capacitance = net_capacitance(circuit, oxide)
+        rising, falling = switched(rises, edges)
+        failures += period_crosscheck(name, found["period"], stages, library)
+        failures += energy_crosscheck(name, found["energy"], capacitance, rising | falling, condition.vdd)
+        failures += charge_crosscheck(name, "rise", found["rise_charge"], capacitance, rising, condition.vdd)
+        failures += charge_crosscheck(name, "fall", found["fall_charge"], capacitance, falling, condition.vdd)
+
+    for note in paper_notes(ratios(rings)):
+        print(f"study: {note}")
+    text = table_lines(rings, args.command, condition)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(f"study: wrote {args.out}")
+    if args.compare:
+        failures += compare(read_table(args.out), read_table(args.compare))
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hvst.ring_study")
+    commands = parser.add_subparsers(dest="step", required=True)
+    step = commands.add_parser("extract", help="the flat netlist of the routed block, with capacitance")
+    step.add_argument("--gds", default=str(GDS))
+    step.add_argument("--top", default=TOP)
+    step.add_argument("--out", default=str(EXTRACTION))
+    step = commands.add_parser("run", help="cut, run and cross-check every ring, and write the table")
+    step.add_argument("--extraction", default=str(EXTRACTION))
+    step.add_argument("--liberty", default=str(LIBERTY))
+    step.add_argument("--folder", default=str(FOLDER))
+    step.add_argument("--out", default=str(REPORT))
+    step.add_argument("--compare", help="a committed table to compare the rerun with")
+    step.add_argument("--command", default="make study")
+    args = parser.parse_args(argv)
+    try:
+        if args.step == "extract":
+            circuit = extract(args.gds, args.top, args.out)
+            capacitors = [d for d in circuit.devices.values() if d.kind == "capacitor"]
+            print(f"extract: {args.out}, {len(circuit.mos())} MOS devices and {len(capacitors)} capacitors")
+            return 0
+        return study(args)
+    except (StudyError, cut.CutError, corners.CornerError, ngspice.NgspiceError, kit.KitError,
+            schematic.SchematicError, liberty.LibertyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
