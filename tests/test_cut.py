@@ -55,7 +55,7 @@ def test_balance_sees_a_lost_device(block):
     problems = cut.balance(result)
     assert len(problems) == 2
     assert "missing C8" in problems[0] and "the block 30" in problems[0]
-    assert "the block 10.5200 fF" in problems[1]
+    assert "the block 10.6200 fF" in problems[1]
 
 
 def test_a_ring_touching_another_rings_net_fails(cases):

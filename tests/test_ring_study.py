@@ -1,0 +1,375 @@
+import io
+from pathlib import Path
+
+import pytest
+
+from hvst import corners, cut, ring_study
+
+REPO = Path(__file__).resolve().parents[1]
+VDD = 3.3
+PERIOD = 2.0
+STEP = 0.01
+LIBERTY = REPO / "lib/hvst_typ_3p30V_25C.lib"
+
+
+def level(t, start, periods, low=0.0, high=VDD):
+    """A square wave of PERIOD with 0.1 ns edges, rising at start + k PERIOD, for the given number of periods."""
+    if t < start or t >= start + periods * PERIOD:
+        return low
+    phase = (t - start) % PERIOD
+    if phase < 0.1:
+        return low + (high - low) * phase / 0.1
+    if phase < 1.0:
+        return high
+    if phase < 1.1:
+        return high - (high - low) * (phase - 1.0) / 0.1
+    return low
+
+
+def pulse(t, centre, peak, base):
+    return max(0.0, peak * (1 - abs(t - centre) / (base / 2)))
+
+
+def wave(periods=8, start=1.0, rise_peaks=None, low=0.0):
+    """Output and supply current: a 100 uA pulse of 10 fC after each rise, a 60 uA one of 12 fC after each fall."""
+    times = [round(k * STEP, 6) for k in range(int((start + periods * PERIOD + 2) / STEP))]
+    out = [level(t, start, periods, low) for t in times]
+    current = []
+    for t in times:
+        total = 0.0
+        for k in range(periods):
+            rise = start + k * PERIOD
+            peak = (rise_peaks or {}).get(k, 100e-6)
+            total += pulse(t, rise + 0.4, peak, 0.2) + pulse(t, rise + 1.4, 60e-6, 0.4)
+        current.append(total)
+    return times, out, current
+
+
+def test_figures_of_a_known_wave():
+    found, edges = ring_study.figures(*wave(), VDD)
+    assert found["period"] == pytest.approx(PERIOD)
+    assert found["rise_charge"] == pytest.approx(0.010)
+    assert found["fall_charge"] == pytest.approx(0.012)
+    assert found["rise_peak"] == pytest.approx(100.0)
+    assert found["fall_peak"] == pytest.approx(60.0)
+    assert found["energy"] == pytest.approx(0.022 * VDD)
+    assert len(edges.rises) == 7 and len(edges.falls) == 5
+    assert edges.rises[0] == pytest.approx(1.05)
+
+
+@pytest.mark.parametrize("peaks", [{1: 140e-6, 3: 120e-6}, {1: 120e-6, 3: 140e-6}])
+def test_peak_is_the_largest_of_the_counted_periods(peaks):
+    found, _ = ring_study.figures(*wave(rise_peaks=peaks), VDD)
+    assert found["rise_peak"] == pytest.approx(140.0)
+
+
+def test_start_up_period_is_not_counted():
+    found, _ = ring_study.figures(*wave(rise_peaks={0: 500e-6}), VDD)
+    assert found["rise_peak"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("periods, ok", [(6, True), (5, False)])
+def test_the_count_needs_a_start_up_and_five_periods(periods, ok):
+    times, out, current = wave(periods=periods)
+    out = [VDD if t >= 1.0 + periods * PERIOD else v for t, v in zip(times, out)]
+    if ok:
+        ring_study.figures(times, out, current, VDD)
+    else:
+        with pytest.raises(ring_study.StudyError, match="does not oscillate"):
+            ring_study.figures(times, out, current, VDD)
+
+
+def test_a_wave_that_stops_fails():
+    times, out, current = wave(periods=3)
+    with pytest.raises(ring_study.StudyError, match="3 times"):
+        ring_study.figures(times, out, current, VDD)
+
+
+@pytest.mark.parametrize("low, ok", [(0.1 * VDD - 0.01, True), (0.1 * VDD + 0.01, False)])
+def test_every_period_swings_to_both_rails(low, ok):
+    times, out, current = wave(low=low)
+    if ok:
+        ring_study.figures(times, out, current, VDD)
+    else:
+        with pytest.raises(ring_study.StudyError, match="swings"):
+            ring_study.figures(times, out, current, VDD)
+
+
+def test_waveform_is_read_with_current_drawn_positive(tmp_path):
+    path = tmp_path / "ring.txt"
+    path.write_text(" time v(out) i(vdd)\n 0 0 -1e-5\n 2e-11 0.5 -2e-5\n")
+    times, out, current = ring_study.read_waveform(path)
+    assert times == pytest.approx([0.0, 0.02]) and out == [0.0, 0.5] and current == [1e-5, 2e-5]
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot read"), ("time v(y) i(vdd)\n0 0 0\n1 0 0\n", "heading"),
+                                           ("", "heading")])
+def test_a_missing_or_headless_waveform_fails(tmp_path, text, message):
+    path = tmp_path / "ring.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ring_study.StudyError, match=message):
+        ring_study.read_waveform(path)
+
+
+def test_a_garbled_waveform_fails(cases):
+    with pytest.raises(ring_study.StudyError, match="line 4 is not three numbers"):
+        ring_study.read_waveform(cases / "rings/waveform_garbled.txt")
+
+
+# cross-checks
+
+@pytest.mark.parametrize("check, band", [("energy", ring_study.ENERGY_BAND), ("charge", ring_study.CHARGE_BAND)])
+@pytest.mark.parametrize("edge, shift, ok", [(0, 1.001, True), (0, 0.999, False), (1, 0.999, True), (1, 1.001, False)])
+def test_capacitance_crosschecks_just_inside_and_past_their_bands(check, band, edge, shift, ok):
+    capacitance = {"a": 10e-15, "b": 30e-15, "c": 1e-15}
+    nets = {"a", "b"}
+    expected = 40e-15 * VDD ** (2 if check == "energy" else 1) * 1e12
+    measured = expected * band[edge] * shift
+    if check == "energy":
+        problems = ring_study.energy_crosscheck("C", measured, capacitance, nets, VDD)
+    else:
+        problems = ring_study.charge_crosscheck("C", "rise", measured, capacitance, nets, VDD)
+    assert (problems == []) == ok
+
+
+def test_bands_break_on_a_factor_of_two():
+    for band in (ring_study.PERIOD_BAND, ring_study.ENERGY_BAND, ring_study.CHARGE_BAND):
+        assert band[0] > 0.5 and band[1] < 2.0
+
+
+def test_a_swapped_edge_fails_the_charge_crosscheck():
+    capacitance = {"y": 30e-15, "x": 8e-15}
+    rising, falling = {"y"}, {"x"}
+    rise_charge = 30e-15 * VDD * 1e12 * 1.1
+    assert ring_study.charge_crosscheck("C", "rise", rise_charge, capacitance, rising, VDD) == []
+    assert ring_study.charge_crosscheck("C", "fall", rise_charge, capacitance, falling, VDD) != []
+
+
+def test_net_capacitance_sums_magic_and_gates(cases):
+    circuit = cut.read(cases / "rings/block.spice")
+    found = ring_study.net_capacitance(circuit, 4e-15)
+    # C0, C2, C12 and the gates of X2, X3 (2 and 1 um by 0.45 um) on a_10_20#
+    assert found["a_10_20#"] == pytest.approx((1.5 + 0.05 + 0.0) * 1e-15 + 1.35 * 4e-15)
+
+
+def test_switched_nets_by_half_period():
+    edges = ring_study.Edges([1, 3, 5, 7, 9, 11, 13], [4, 6, 8, 10, 12])
+    rising, falling = ring_study.switched({"a": 3.0, "b": 3.99, "c": 4.0, "d": 4.99, "e": 5.0}, edges)
+    assert rising == {"a", "b"} and falling == {"c", "d"}
+
+
+def test_oxide_capacitance_of_the_kit():
+    assert ring_study.oxide_capacitance() == pytest.approx(3.9 * 8.854e-12 / 7.4256e-9 * 1e-12)
+
+
+# liberty
+
+@pytest.fixture(scope="module")
+def library():
+    if not LIBERTY.is_file():
+        pytest.fail(f"{LIBERTY} is missing")
+    return ring_study.read_cells(LIBERTY, ["hvst_c2_1", "hvst_c3_1", "hvst_g2_1", "hvst_g3_1", "hvst_gm9_1"])
+
+
+def test_lookup_is_exact_on_the_grid_and_refuses_points_outside(library):
+    arc = ring_study.deciding_arc(library["hvst_c2_1"], "rise")
+    table = arc.delay
+    assert ring_study.lookup(table, table.slews[1], table.loads[2], "x") == pytest.approx(table.values[1][2])
+    middle = ring_study.lookup(table, (table.slews[1] + table.slews[2]) / 2, table.loads[2], "x")
+    assert middle == pytest.approx((table.values[1][2] + table.values[2][2]) / 2)
+    assert ring_study.lookup(table, table.slews[-1], table.loads[-1], "x") == pytest.approx(table.values[-1][-1])
+    with pytest.raises(ring_study.StudyError, match="outside the table"):
+        ring_study.lookup(table, table.slews[-1] * 1.001, table.loads[0], "x")
+    with pytest.raises(ring_study.StudyError, match="outside the table"):
+        ring_study.lookup(table, table.slews[0], table.loads[-1] * 1.001, "x")
+
+
+@pytest.mark.parametrize("cell, edge, when", [("hvst_c2_1", "rise", "I2"), ("hvst_c2_1", "fall", "!I2"),
+                                              ("hvst_c3_1", "rise", "I2 & I3"),
+                                              ("hvst_gm9_1", "fall", "!I2 & !I3 & !I4 & !I5 & !I6 & !I7 & !I8 & !I9")])
+def test_deciding_arc_has_the_other_inputs_at_the_new_level(library, cell, edge, when):
+    assert ring_study.deciding_arc(library[cell], edge).when == when
+
+
+def test_liberty_period_sums_rise_and_fall_of_every_stage(library):
+    stages = [ring_study.Stage("hvst_c2_1", 0.025)] * 4
+    one = ring_study.liberty_period(stages[:1], library, laps=3)
+    assert ring_study.liberty_period(stages, library) == pytest.approx(4 * one, rel=1e-4)
+    rise, fall = (ring_study.deciding_arc(library["hvst_c2_1"], edge) for edge in ("rise", "fall"))
+    assert min(rise.delay.values[0]) + min(fall.delay.values[0]) < one
+
+
+@pytest.mark.parametrize("edge, shift, ok", [(0, 1.001, True), (0, 0.999, False), (1, 0.999, True), (1, 1.001, False)])
+def test_period_crosscheck_just_inside_and_past_its_band(library, edge, shift, ok):
+    stages = [ring_study.Stage("hvst_c3_1", 0.01), ring_study.Stage("hvst_c2_1", 0.06)] * 3
+    expected = ring_study.liberty_period(stages, library)
+    measured = expected * ring_study.PERIOD_BAND[edge] * shift
+    assert (ring_study.period_crosscheck("C", measured, stages, library) == []) == ok
+
+
+def test_a_cell_missing_from_the_liberty_fails():
+    with pytest.raises(ring_study.StudyError, match="hvst_nand2_1 stands 0 times"):
+        ring_study.read_cells(LIBERTY, ["hvst_nand2_1"])
+
+
+def test_a_garbled_liberty_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text("library (x) { cell (hvst_c2_1) { area : 1;\n")
+    with pytest.raises(Exception, match="cannot read"):
+        ring_study.read_cells(path, ["hvst_c2_1"])
+
+
+@pytest.mark.parametrize("name, cells, transistors", [("C", 9, 84), ("G", 9, 132), ("GM", 3, 56)])
+def test_segment_figures_follow_the_cell_table(library, name, cells, transistors):
+    found = ring_study.segment_figures(name, library)
+    assert (found["cells"], found["transistors"]) == (cells, transistors)
+    assert found["area"] > 0
+
+
+# table
+
+def rings():
+    base = {"cells": 9, "transistors": 84, "area": 300.0, "period": 20.0, "energy": 1.5, "rise_peak": 900.0,
+            "rise_charge": 0.3, "fall_peak": 700.0, "fall_charge": 0.15, "coupling": 2.0}
+    return {"C": base, "G": dict(base, transistors=132, period=24.0),
+            "GM": dict(base, cells=3, transistors=56, period=15.0)}
+
+
+def condition():
+    return corners.Condition("tt", 3.3, 25)
+
+
+def test_table_has_its_stamp_rows_and_ratios(tmp_path):
+    text = ring_study.table_lines(rings(), "make study", condition())
+    lines = text.splitlines()
+    assert lines[0] == "# generated by python -m hvst.ring_study; do not edit"
+    assert lines[1] == "# command: make study"
+    assert lines[2].startswith("# commit: ")
+    assert "figure,unit,C,G,GM,paper" in lines
+    assert "speedup_over_C,,,,1.3333,1.1 to 1.6" in lines
+    path = tmp_path / "ring_table.csv"
+    path.write_text(text)
+    table = ring_study.read_table(path)
+    assert table["period"] == {"C": 20.0, "G": 24.0, "GM": 15.0}
+    assert table["transistors_over_G"] == {"GM": pytest.approx(56 / 132, abs=1e-4)}
+
+
+def test_paper_ratios_are_noted_never_required():
+    notes = ring_study.paper_notes(ring_study.ratios(rings()))
+    assert "1.333, inside the paper's 1.1 to 1.6" in notes[0]
+    assert "1.600, inside" in notes[1]
+    far = dict(rings(), GM=dict(rings()["GM"], period=10.0))
+    assert "2.000, outside" in ring_study.paper_notes(ring_study.ratios(far))[0]
+
+
+def written(tmp_path, figures, name):
+    path = tmp_path / name
+    path.write_text(ring_study.table_lines(figures, "make study", condition()))
+    return ring_study.read_table(path)
+
+
+@pytest.mark.parametrize("share, ok", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_compare_fails_past_one_percent(tmp_path, share, ok):
+    committed = written(tmp_path, rings(), "committed.csv")
+    changed = rings()
+    changed["G"] = dict(changed["G"], rise_charge=0.3 * share)
+    out = io.StringIO()
+    problems = ring_study.compare(written(tmp_path, changed, "rerun.csv"), committed, out=out)
+    assert (problems == []) == ok
+    printed = out.getvalue().splitlines()
+    assert len(printed) == 10 * 3 + 4
+    assert any(line.startswith("compare rise_charge G: ") for line in printed)
+
+
+def test_compare_fails_on_a_row_missing_from_the_rerun(tmp_path):
+    committed = written(tmp_path, rings(), "committed.csv")
+    rerun = dict(committed)
+    del rerun["energy"]
+    assert ring_study.compare(rerun, committed, out=io.StringIO()) == ["the rerun has no row energy"]
+
+
+def test_a_table_missing_a_row_fails(tmp_path):
+    path = tmp_path / "ring_table.csv"
+    path.write_text("\n".join(line for line in ring_study.table_lines(rings(), "make study", condition()).splitlines()
+                              if not line.startswith("fall_peak")))
+    with pytest.raises(ring_study.StudyError, match="no row fall_peak"):
+        ring_study.read_table(path)
+
+
+@pytest.mark.parametrize("change, message", [(("period,ns,20.0000", "period,ns,twenty"), "not a number"),
+                                             (("period,ns,20.0000,", "period,ns,20.0000"), "fields"),
+                                             (("figure,unit", "name,unit"), "no heading")])
+def test_a_garbled_table_fails(tmp_path, change, message):
+    path = tmp_path / "ring_table.csv"
+    path.write_text(ring_study.table_lines(rings(), "make study", condition()).replace(*change))
+    with pytest.raises(ring_study.StudyError, match=message):
+        ring_study.read_table(path)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(ring_study.StudyError, match="cannot read"):
+        ring_study.read_table(tmp_path / "ring_table.csv")
+
+
+# decks
+
+def test_deck_counts_on_the_output_and_steps_by_20_ps(tmp_path):
+    text = ring_study.deck("C", tmp_path / "ring_C.spice", ["c_en", "c_out", "VDD", "VSS", "hi"], condition(),
+                           50.0, ["n1", "n2"])
+    lines = text.splitlines()
+    assert lines[0] == "* ring C at tt_3p30V_25C"
+    assert "tran 20p 50.0000n 0 20p" in lines
+    assert "Vtie_hi hi VDD 0" in lines
+    assert "XRING c_en c_out VDD VSS hi ring_C" in lines
+    assert "meas tran first_rise when v(c_out)=1.65 rise=2 td=0.5n" in lines
+    assert "meas tran net_1 when v(xring.n2)=1.65 rise=1 td=$&first_rise" in lines
+
+
+def test_net_rises_reads_the_nets_that_rose():
+    output = "net_0               =  1.500000e-08\nError: measure  net_1  when(WHEN) : out of interval\n"
+    assert ring_study.net_rises(output, ["n1", "n2"], "ring.sp") == {"n1": pytest.approx(15.0)}
+
+
+# extraction
+
+def test_extraction_of_a_cell_names_its_hv_devices():
+    gds = REPO / "build/gds/hvst_c2_1.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing; run make gds")
+    out = REPO / "build/tests/extract_block/hvst_c2_1.spice"
+    circuit = ring_study.extract(gds, "hvst_c2_1", out)
+    models = sorted(d.kind for d in circuit.mos())
+    assert models == ["nmos"] * 4 + ["pmos"] * 4
+    assert "sg13_hv_nmos" in out.read_text() and "sg13_hv_pmos" in out.read_text()
+    capacitors = [d for d in circuit.devices.values() if d.kind == "capacitor"]
+    assert len(capacitors) > 10 and sum(c.params["value"] for c in capacitors) > 1e-15
+    assert {"I1", "I2", "Y", "VDD", "VSS"} <= set(circuit.ports)
+
+
+def test_extraction_of_a_missing_gds_fails():
+    with pytest.raises(ring_study.StudyError, match="no GDS"):
+        ring_study.extract(REPO / "build/gds/hvst_nosuch_1.gds", "hvst_nosuch_1",
+                           REPO / "build/tests/extract_block/nosuch.spice")
+
+
+def test_extraction_of_a_missing_top_cell_fails():
+    gds = REPO / "build/gds/hvst_c2_1.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing; run make gds")
+    with pytest.raises(ring_study.StudyError, match="holds no cell rings"):
+        ring_study.extract(gds, "rings", REPO / "build/tests/extract_block/rings.spice")
+
+
+def test_extraction_of_a_garbled_gds_fails(tmp_path):
+    gds = REPO / "build/tests/extract_block/garbled.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58not a gds stream")
+    with pytest.raises(ring_study.StudyError):
+        ring_study.extract(gds, "rings", REPO / "build/tests/extract_block/garbled.spice")
+
+
+def test_the_command_fails_without_an_extraction(tmp_path, capsys):
+    status = ring_study.main(["run", "--extraction", str(tmp_path / "rings.spice"), "--folder", str(tmp_path)])
+    assert status == 1
+    assert "cannot read extracted netlist" in capsys.readouterr().err
