@@ -95,12 +95,13 @@ def extract(gds, top, out, pdk_root=None):
 
 # measurement
 
-def read_waveform(path):
-    """Time in ns, the output in V and the current drawn from VDD in A, from wrdata of v(out) and i(vdd)."""
+def read_waveform(path, output="out"):
+    """Time in ns, the output in V and the current drawn from VDD in A, from wrdata of the output and i(vdd)."""
     text = kit.read_text(path, StudyError, "waveform")
     lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or [word.lower() for word in lines[0]] != ["time", "v(out)", "i(vdd)"]:
-        raise StudyError(f"{path}: no heading 'time v(out) i(vdd)'")
+    heading = ["time", f"v({output.lower()})", "i(vdd)"]
+    if not lines or [word.lower() for word in lines[0]] != heading:
+        raise StudyError(f"{path}: no heading '{' '.join(heading)}'")
     rows = []
     for number, words in enumerate(lines[1:], start=2):
         try:
@@ -619,7 +620,7 @@ def run_ring(name, netlist, ports, renamed, condition, estimate, folder):
     path.write_text(deck(name, netlist, ports, condition, stop, nets))
     (work / "ring.txt").unlink(missing_ok=True)
     output = ngspice.run(path, work)
-    times, out, current = read_waveform(work / "ring.txt")
+    times, out, current = read_waveform(work / "ring.txt", RINGS[name][1])
     found, edges = figures(times, out, current, condition.vdd)
     return circuit, found, edges, net_rises(output, nets, str(path))
 

@@ -373,3 +373,23 @@ def test_the_command_fails_without_an_extraction(tmp_path, capsys):
     status = ring_study.main(["run", "--extraction", str(tmp_path / "rings.spice"), "--folder", str(tmp_path)])
     assert status == 1
     assert "cannot read extracted netlist" in capsys.readouterr().err
+
+
+# a run
+
+RING_NETS = ("c_en", "c_out", "VDD", "VSS", "s0", "s1", "s2", "s3", "s4", "mid")
+
+
+@pytest.mark.parametrize("estimate, ok", [(2.5, True), (1.0, False)])
+def test_a_made_up_ring_runs_to_its_count(cases, estimate, ok):
+    args = ("C", cases / "rings/ring_C.spice", ["c_en", "c_out", "VDD", "VSS"], {n: n for n in RING_NETS},
+            corners.corner("typ_3p30V_25C"), estimate, REPO / "build/tests/ring_run")
+    if not ok:
+        with pytest.raises(ring_study.StudyError, match="does not oscillate within its count"):
+            ring_study.run_ring(*args)
+        return
+    circuit, found, edges, rises = ring_study.run_ring(*args)
+    assert 1.0 < found["period"] < 5.0
+    assert found["energy"] == pytest.approx(VDD * (found["rise_charge"] + found["fall_charge"]), rel=0.02)
+    rising, falling = ring_study.switched(rises, edges)
+    assert {"s0", "s2", "s4"} <= rising and {"s1", "s3"} <= falling
