@@ -83,3 +83,120 @@ gives, for all three topologies, the peak current and charge of one extracted
 16-input segment run with stated input spreads, IN first and IN last
 (``plan:study:segment_spread``). The conclusion is drawn from both the ring
 figures and the segment figures.
+
+Method
+~~~~~~
+
+The rings are measured by ``make study`` (``python -m hvst.ring_study run``),
+which needs the routed block ``build/rings/6_final.gds``.
+
+**Extraction.** ``flow/extract_block.tcl`` reads the GDS into Magic with the
+kit's ``ihp-sg13g2.magicrc``, after ``gds readonly true`` so that the drawn
+implant and thick-oxide layers are kept. It flattens the top cell ``rings``
+and extracts it with the ``ngspice()`` style, with capacitance and without
+resistance, into ``build/rings/rings.spice``. Every capacitor is kept
+(``ext2spice cthresh 0``). The hv devices are named ``sg13_hv_nmos`` and
+``sg13_hv_pmos``. A net keeps the name of a label in the top cell, so the
+block's pins name their nets. Other routed nets take one of the instance pin
+labels on them (``instance.pin``) or a name made from a position
+(``a_367_116#``), and the study relies on none of those.
+
+**Cut.** ``hvst.cut`` cuts each ring from the flat netlist. The walk starts at
+the ring's enable pin and passes from net to net through the terminals of
+every MOS device. It stops at ``VDD``, ``VSS`` and the tie outputs ``hi`` and
+``lo``, the only nets that the rings share, and must reach the ring's output
+pin. Capacitors do not carry the walk. The nets are those of
+``flow/rings/rings.v``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Enable
+     - Output
+   * - C
+     - ``c_en``
+     - ``c_out``
+   * - G
+     - ``g_en``
+     - ``g_out``
+   * - GM
+     - ``gm_en``
+     - ``gm_out``
+
+The cut fails when a ring reaches a net of another ring, or when the
+substrate or a well is not joined to a supply by the taps, because either
+would join two rings. A capacitor from a ring's net to a net outside the ring
+is grounded in the cut. Its total to the other rings is reported as the
+ring's coupling, and the part to the rest of the block is printed. The
+devices and capacitors of the three cuts, the capacitors between rings and
+the rest must add up to the block's, in number and in capacitance, or the
+study stops.
+
+**Runs.** Each cut is run in ngspice at ``typ_3p30V_25C`` (tt, 3.3 V,
+25 C) with a maximum step of 20 ps. The enable rises at 0.5 ns, after an
+operating point at which every segment holds 1. The run lasts 11.2 times the
+Liberty estimate of the period (the check below), which holds a start-up
+period and five periods at the upper edge of that check's band. The output's
+rising crossings of VDD/2 are counted after the enable. The first period is
+start-up, and the next five are measured. A ring whose output does not cross
+seven times, or does not come within 10% of both rails in every measured
+period, fails. The figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - period
+     - the mean of the five measured periods
+   * - energy per cycle
+     - VDD times the charge drawn from VDD over the five periods, divided by
+       five
+   * - charge of an edge
+     - the charge drawn from VDD from the output's crossing in that direction
+       to its next crossing, as the mean of the five half-periods
+   * - peak current of an edge
+     - the largest current drawn from VDD in those five half-periods
+
+**Cross-checks.** Each ring's figures are compared with a second estimate of
+the same quantity, and the study fails outside the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 15
+
+   * - Figure
+     - Estimate
+     - Band
+   * - period
+     - the rise and fall delays of every cell around the ring, from the
+       typical Liberty at the slews carried from cell to cell and at loads of
+       the fanout's input capacitance and Magic's wiring capacitance
+     - 0.7 to 1.4
+   * - energy per cycle
+     - the capacitance of every net that switches, times VDD squared
+     - 0.8 to 1.6
+   * - charge of an edge
+     - the capacitance of the nets that rise in the edge's half-period, times
+       VDD
+     - 0.8 to 1.6
+
+The capacitance of a net is Magic's capacitance on it plus the gate area on
+it times the oxide capacitance from ``toxo`` of the kit's hv model. A net
+switches in a half-period if it crosses VDD/2 rising there, as ngspice
+measures for every net of the cut in the first measured period. The Liberty
+arcs switch the last input alone, while a segment's inputs switch together,
+so the period band is wider. The energy and charge bands take the
+short-circuit charge and the junctions, which the models add. Every band
+excludes a factor of two, so a figure counted over one edge instead of two,
+or twice, fails. A swapped edge fails the charge check where the two edges
+charge capacitances more than a factor of two apart.
+
+**Table and CI.** ``reports/ring_table.csv`` begins with the command and
+commit that made it. ``make study-check`` reruns the study into
+``build/rings/ring_table.csv`` and compares every figure with the committed
+table. It prints each difference and fails where one is more than 1%, and
+where a row is missing from either table. The ratios of the GM ring's period
+to the C and G rings' periods are printed beside the paper's speed-up of 1.1
+to 1.6, and the transistor ratios beside them. Neither is required.
