@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 
 PACKAGE = Path(__file__).resolve().parents[1] / "hvst"
-STUDIES = ("sizing", "hold", "orders", "characterise", "datasheet")
-LOWER = ("cells", "kit", "liberty", "schematic", "template", "ngspice", "corners", "report", "sizing_table", "phases")
+STUDIES = ("sizing", "hold", "orders", "characterise", "datasheet", "ring_study")
+LOWER = ("cells", "kit", "liberty", "schematic", "template", "ngspice", "corners", "report", "sizing_table", "phases",
+         "cut")
 
 
 def imported(path):
