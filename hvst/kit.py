@@ -1,5 +1,6 @@
 import json
 import os
+import re
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
@@ -83,3 +84,13 @@ def read_rules(path=None, kit="ihp-sg13g2", pdk_root=None):
     if not isinstance(table, dict) or not isinstance(table.get("drc_rules"), dict):
         raise KitError(f"{path}: no 'drc_rules' table")
     return Rules(table["drc_rules"], str(path))
+
+
+def oxide_capacitance(pdk_root=None):
+    """Gate oxide capacitance of the hv nMOS in F/um², from toxo of the kit's model parameters."""
+    path = root(pdk_root=pdk_root) / "libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
+    text = read_text(path, KitError, "model parameters")
+    found = set(re.findall(r"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_nmos_toxo'", text))
+    if len(found) != 1:
+        raise KitError(f"{path}: expected one toxo of sg13_hv_nmos, found {len(found)}")
+    return 3.9 * 8.854e-12 / float(found.pop()) * 1e-12

@@ -1,6 +1,5 @@
 import argparse
 import itertools
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -230,16 +229,6 @@ def fight_current(output, state, vdd, source):
 
 # cross-checks
 
-def oxide_capacitance(kit_root=None):
-    """Gate oxide capacitance of the hv nMOS in F/um², from toxo of the kit's model parameters."""
-    path = kit.root(pdk_root=kit_root) / "libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
-    text = kit.read_text(path, OrdersError, "model parameters")
-    found = set(re.findall(r"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_nmos_toxo'", text))
-    if len(found) != 1:
-        raise OrdersError(f"{path}: expected one toxo of sg13_hv_nmos, found {len(found)}")
-    return 3.9 * 8.854e-12 / float(found.pop()) * 1e-12
-
-
 def bench_load(bench=BENCH, net="Y"):
     """The load capacitance in F that the bench puts from net to ground."""
     text = kit.read_text(bench, OrdersError, "bench")
@@ -260,7 +249,7 @@ def load_capacitance(netlist, load, net="Y", oxide=None):
     """Capacitance that a rising Y charges: the load, Magic's wiring capacitance on Y, and the gates on Y."""
     circuit = schematic.read(netlist)
     wiring = sum(d.params["value"] for d in circuit.devices.values() if d.kind == "capacitor" and net in d.nets)
-    gates = sum(d.w * d.l for d in circuit.mos() if d.gate == net) * (oxide or oxide_capacitance())
+    gates = sum(d.w * d.l for d in circuit.mos() if d.gate == net) * (oxide or kit.oxide_capacitance())
     return load + wiring + gates, wiring, gates
 
 

@@ -1,14 +1,14 @@
 import argparse
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from hvst import cells, corners, cut, kit, liberty, ngspice, report, schematic
+from hvst import cells, corners, cut, kit, liberty, ngspice, report, rings, schematic
 
 TOP = "rings"
 GDS = Path("build/rings/6_final.gds")
@@ -25,18 +25,12 @@ RINGS = {"C": ("c_en", "c_out"), "G": ("g_en", "g_out"), "GM": ("gm_en", "gm_out
 TIES = {"hi": "VDD", "lo": "VSS"}
 NAMES = ("C", "G", "GM")
 
-SEGMENTS = 10
-SIGNALS = 16
+SEGMENTS = rings.SEGMENTS
+SIGNALS = rings.SIGNALS
 # cells of one segment, and the path of one signal through its tree
-SEGMENT_CELLS = {"C": {"hvst_c3_1": 6, "hvst_c2_1": 3},
-                 "G": {"hvst_g3_1": 6, "hvst_g2_1": 3},
-                 "GM": {"hvst_gm9_1": 2, "hvst_g2_1": 1}}
-FIRST_LEVEL = {"C": {"hvst_c3_1": 4, "hvst_c2_1": 2},
-               "G": {"hvst_g3_1": 4, "hvst_g2_1": 2},
-               "GM": {"hvst_gm9_1": 2}}
-PATHS = {"C": ("hvst_c3_1", "hvst_c3_1", "hvst_c2_1"),
-         "G": ("hvst_g3_1", "hvst_g3_1", "hvst_g2_1"),
-         "GM": ("hvst_gm9_1", "hvst_g2_1")}
+SEGMENT_CELLS = {name: dict(Counter(cell for level in tree for cell in level)) for name, tree in rings.TREES.items()}
+FIRST_LEVEL = {name: dict(Counter(tree[0])) for name, tree in rings.TREES.items()}
+PATHS = {name: tuple(level[0] for level in tree) for name, tree in rings.TREES.items()}
 NAND, INVERTER = "hvst_nand2_1", "hvst_inv_1"
 
 # the run: enable after a settled operating point, steps of 20 ps, and a
@@ -251,16 +245,6 @@ def crosscheck(label, measured, expected, band, unit, detail=""):
         return []
     return [f"crosscheck: {label} is {measured:.4g} {unit}, outside {band[0]:g} to {band[1]:g} times "
             f"{expected:.4g} {unit}"]
-
-
-def oxide_capacitance(pdk_root=None):
-    """Gate oxide capacitance of the hv nMOS in F/um², from toxo of the kit's model parameters."""
-    path = kit.root(pdk_root=pdk_root) / "libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
-    text = kit.read_text(path, StudyError, "model parameters")
-    found = set(re.findall(r"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_nmos_toxo'", text))
-    if len(found) != 1:
-        raise StudyError(f"{path}: expected one toxo of sg13_hv_nmos, found {len(found)}")
-    return 3.9 * 8.854e-12 / float(found.pop()) * 1e-12
 
 
 def net_capacitance(circuit, oxide):
@@ -634,7 +618,7 @@ def study(args):
         raise StudyError("; ".join(problems))
     renamed = cut.write(result, args.folder, str(args.extraction))
     library = read_cells(args.liberty, sorted({c for n in NAMES for c in SEGMENT_CELLS[n]} | {NAND, INVERTER}))
-    oxide = oxide_capacitance()
+    oxide = kit.oxide_capacitance()
 
     rings, failures = {}, []
     for name in NAMES:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hvst import corners, orders
+from hvst import corners, kit, orders
 
 REPO = Path(__file__).resolve().parents[1]
 VDD = 3.3
@@ -227,7 +227,7 @@ def test_load_capacitance_of_a_netlist(tmp_path):
 
 
 def test_oxide_capacitance_of_the_kit():
-    assert orders.oxide_capacitance() == pytest.approx(4.65e-15, rel=0.01)
+    assert kit.oxide_capacitance() == pytest.approx(4.65e-15, rel=0.01)
 
 
 # empty windows

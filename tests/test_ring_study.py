@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hvst import corners, cut, ring_study
+from hvst import corners, cut, kit, ring_study
 
 REPO = Path(__file__).resolve().parents[1]
 VDD = 3.3
@@ -160,7 +160,7 @@ def test_switched_nets_by_half_period():
 
 
 def test_oxide_capacitance_of_the_kit():
-    assert ring_study.oxide_capacitance() == pytest.approx(3.9 * 8.854e-12 / 7.4256e-9 * 1e-12)
+    assert kit.oxide_capacitance() == pytest.approx(3.9 * 8.854e-12 / 7.4256e-9 * 1e-12)
 
 
 # liberty
