@@ -39,6 +39,11 @@ CELLS = (
     Cell("hvst_g2_1", "central", 2, "4(N+1)", "muller", topology="G"),
     Cell("hvst_g3_1", "central", 3, "4(N+1)", "muller", topology="G"),
     Cell("hvst_gm9_1", "central", 9, "2(N+2)", "muller", topology="GM"),
+    Cell("hvst_inv_1", "row", 1, function="not"),
+    Cell("hvst_buf_1", "row", 1, function="buf"),
+    Cell("hvst_nand2_1", "row", 2, function="nand"),
+    Cell("hvst_tie_1", "row", function="tie"),
+    Cell("hvst_fill_1", "physical", lef_class="CORE SPACER"),
 )
 
 

@@ -171,11 +171,11 @@ def test_command_refuses_bad_words(words):
 
 
 def test_command_refuses_a_garbled_table(monkeypatch, capsys):
-    monkeypatch.setattr(cells, "CELLS", cells.CELLS + (cells.Cell("hvst_inv_1", "ring", 1, None, "not"),))
+    monkeypatch.setattr(cells, "CELLS", cells.CELLS + (cells.Cell("hvst_xor2_1", "ring", 2, None, ""),))
     assert cells.main([]) == 1
     out, error = capsys.readouterr()
     assert out == ""
-    assert error == "error: hvst_inv_1: role 'ring' is not one of central, row, physical\n"
+    assert error == "error: hvst_xor2_1: role 'ring' is not one of central, row, physical\n"
 
 
 def make(*words):

@@ -1,0 +1,6 @@
+KIND = "fill"
+SITES = 1
+
+
+def build(cell):
+    pass
