@@ -8,8 +8,10 @@ export PDK := ihp-sg13g2
 # the cell table of hvst/cells.py, read with the system python before the venv exists
 CELLS := $(shell $(PYTHON) -m hvst.cells)
 CENTRAL := $(shell $(PYTHON) -m hvst.cells --role central)
+ROW := $(shell $(PYTHON) -m hvst.cells --role row)
 $(if $(CELLS),,$(error $(PYTHON) -m hvst.cells listed no cells))
 $(if $(CENTRAL),,$(error $(PYTHON) -m hvst.cells --role central listed no cells))
+$(if $(ROW),,$(error $(PYTHON) -m hvst.cells --role row listed no cells))
 PACKAGE := $(wildcard hvst/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -52,10 +54,10 @@ lib: extract
 	$(PY) -m hvst.characterise
 
 extract: gds
-	signoff extract signoff/hvst.toml $(CENTRAL)
+	signoff extract signoff/hvst.toml $(CENTRAL) $(ROW)
 
 count: extract
-	$(PY) -m hvst.count $(CENTRAL)
+	$(PY) -m hvst.count $(CENTRAL) $(ROW)
 
 template: $(VENV)/.done
 	$(PY) -m hvst.template

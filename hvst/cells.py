@@ -12,6 +12,8 @@ TOPOLOGIES = ("C", "G", "GM")
 # cell's input count, tie, or empty for a physical cell
 FUNCTIONS = ("muller", "not", "buf", "nand", "tie", "")
 OUTPUTS = ("Y", "X", "HI", "LO")
+# the level of each output of a tie cell
+TIES = {"HI": 1, "LO": 0}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
 FORMULAS = {
@@ -29,6 +31,15 @@ class Cell:
     function: str = ""
     lef_class: str = "CORE"
     topology: str = ""
+    # the MOS count of a row cell, which follows no formula
+    transistors: int | None = None
+
+    @property
+    def expected(self):
+        """The MOS count of the cell, by its formula or its own count."""
+        if self.formula is not None:
+            return FORMULAS[self.formula](self.inputs)
+        return self.transistors
 
 
 # the cells that are built, in the order of signoff/hvst.toml
@@ -39,10 +50,10 @@ CELLS = (
     Cell("hvst_g2_1", "central", 2, "4(N+1)", "muller", topology="G"),
     Cell("hvst_g3_1", "central", 3, "4(N+1)", "muller", topology="G"),
     Cell("hvst_gm9_1", "central", 9, "2(N+2)", "muller", topology="GM"),
-    Cell("hvst_inv_1", "row", 1, function="not"),
-    Cell("hvst_buf_1", "row", 1, function="buf"),
-    Cell("hvst_nand2_1", "row", 2, function="nand"),
-    Cell("hvst_tie_1", "row", function="tie"),
+    Cell("hvst_inv_1", "row", 1, function="not", transistors=2),
+    Cell("hvst_buf_1", "row", 1, function="buf", transistors=4),
+    Cell("hvst_nand2_1", "row", 2, function="nand", transistors=4),
+    Cell("hvst_tie_1", "row", function="tie", transistors=4),
     Cell("hvst_fill_1", "physical", lef_class="CORE SPACER"),
 )
 
@@ -54,10 +65,19 @@ def signals(ports):
     return inputs, outputs
 
 
+def ports(name, folder="cells"):
+    """The ports of a cell, in the order of its schematic."""
+    return schematic.read(Path(folder) / f"{name}.spice", name).ports
+
+
 def inputs(name, folder="cells"):
     """The inputs of a cell, in the port order of its schematic."""
-    circuit = schematic.read(Path(folder) / f"{name}.spice", name)
-    return list(signals(circuit.ports)[0])
+    return list(signals(ports(name, folder))[0])
+
+
+def counted():
+    """The cells whose MOS devices the count check compares."""
+    return tuple(cell.name for cell in CELLS if cell.formula is not None or cell.transistors is not None)
 
 
 def names(role=None):
@@ -89,6 +109,12 @@ def problems(table):
             found.append(f"{cell.name}: topology {cell.topology!r} does not fit role {cell.role}")
         if cell.formula is not None and cell.inputs == 0:
             found.append(f"{cell.name}: formula {cell.formula} needs at least one input")
+        if cell.transistors is not None and (not isinstance(cell.transistors, int) or cell.transistors < 1):
+            found.append(f"{cell.name}: {cell.transistors!r} transistors")
+        if cell.role == "row" and cell.transistors is None:
+            found.append(f"{cell.name}: a row cell needs its transistor count")
+        if cell.role != "row" and cell.transistors is not None:
+            found.append(f"{cell.name}: only a row cell gives its own transistor count, as the others follow a formula")
     return found
 
 

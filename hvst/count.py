@@ -8,6 +8,8 @@ from hvst import cells, schematic
 KINDS = set(schematic.MOS.values()) | set(schematic.TIES.values()) | set(schematic.PASSIVES.values())
 MULTIPLIERS = ("m", "ng")
 HEADINGS = ("cell", "N", "formula", "schematic count", "extracted count", "flags", "status")
+# the formula column of a row cell, whose count is its own
+OWN = "own"
 
 
 class CountError(Exception):
@@ -19,6 +21,7 @@ class Row:
     cell: str
     inputs: int | None = None
     formula: str | None = None
+    count: int | None = None
     schematic: int | None = None
     extracted: int | None = None
     flags: list = field(default_factory=list)
@@ -26,7 +29,7 @@ class Row:
 
     @property
     def expected(self):
-        return cells.FORMULAS[self.formula](self.inputs)
+        return self.count
 
     @property
     def ok(self):
@@ -72,14 +75,15 @@ def flags(mos, label):
 def check(cell, schematics="cells", extracted="build/extracted"):
     row = Row(cell)
     entry = cells.find(cell)
-    counted = ", ".join(cells.names("central"))
+    counted = ", ".join(cells.counted())
     if entry is None:
-        row.problems.append(f"unknown cell {cell}, the topology table holds {counted}")
+        row.problems.append(f"unknown cell {cell}, the cell table counts {counted}")
         return row
-    if entry.formula is None:
-        row.problems.append(f"{cell} has no transistor-count formula, the topology table holds {counted}")
+    if entry.expected is None:
+        row.problems.append(f"{cell} has no transistor-count formula or count of its own, the cell table counts "
+                            f"{counted}")
         return row
-    row.inputs, row.formula = entry.inputs, entry.formula
+    row.inputs, row.formula, row.count = entry.inputs, entry.formula or OWN, entry.expected
 
     paths = {}
     for label, folder in (("schematic", schematics), ("extracted", extracted)):

@@ -96,10 +96,10 @@ def test_committed_table_has_no_problem():
 
 @pytest.mark.parametrize("entry, problem", [
     (cells.Cell("hvst_x_1", "ring"), "hvst_x_1: role 'ring' is not one of central, row, physical"),
-    (cells.Cell("hvst_x_1", "row", 1, None, "nor"),
+    (cells.Cell("hvst_x_1", "row", 1, None, "nor", transistors=2),
      "hvst_x_1: function 'nor' is not one of 'muller', 'not', 'buf', 'nand', 'tie', ''"),
-    (cells.Cell("hvst_x_1", "row", -1), "hvst_x_1: -1 inputs"),
-    (cells.Cell("hvst_x_1", "row", "2"), "hvst_x_1: '2' inputs"),
+    (cells.Cell("hvst_x_1", "row", -1, transistors=2), "hvst_x_1: -1 inputs"),
+    (cells.Cell("hvst_x_1", "row", "2", transistors=2), "hvst_x_1: '2' inputs"),
     (cells.Cell("hvst_x_1", "central", 2, "2(N+3)", "muller", topology="C"),
      "hvst_x_1: formula '2(N+3)' is not one of 2(N+2), 4(N+1)"),
     (cells.Cell("hvst_x_1", "central", 2, None, "muller", topology="C"), "hvst_x_1: a central cell needs a formula"),
@@ -109,6 +109,11 @@ def test_committed_table_has_no_problem():
     (cells.Cell("hvst_x_1", "central", 2, "2(N+2)", "muller", topology="H"),
      "hvst_x_1: topology 'H' does not fit role central"),
     (cells.Cell("hvst_x_1", "physical", topology="C"), "hvst_x_1: topology 'C' does not fit role physical"),
+    (cells.Cell("hvst_x_1", "row", 1, None, "not"), "hvst_x_1: a row cell needs its transistor count"),
+    (cells.Cell("hvst_x_1", "row", 1, None, "not", transistors=0), "hvst_x_1: 0 transistors"),
+    (cells.Cell("hvst_x_1", "row", 1, None, "not", transistors="2"), "hvst_x_1: '2' transistors"),
+    (cells.Cell("hvst_x_1", "physical", transistors=2),
+     "hvst_x_1: only a row cell gives its own transistor count, as the others follow a formula"),
 ])
 def test_garbled_entry_is_refused(entry, problem):
     assert cells.problems([entry]) == [problem]
@@ -145,15 +150,22 @@ def test_command_filters_by_role(role):
     assert done.stdout == " ".join(c.name for c in cells.CELLS if c.role == role) + "\n"
 
 
-def test_central_cells_are_the_counted_ones():
+def test_central_and_row_cells_are_the_counted_ones():
     assert cells.names("central") == ("hvst_c2_1", "hvst_c3_1", "hvst_g2_1", "hvst_g3_1", "hvst_gm9_1")
+    assert cells.counted() == cells.names("central") + ("hvst_inv_1", "hvst_buf_1", "hvst_nand2_1", "hvst_tie_1")
+
+
+@pytest.mark.parametrize("name, devices", [("hvst_c2_1", 8), ("hvst_gm9_1", 22), ("hvst_inv_1", 2),
+                                           ("hvst_tie_1", 4), ("hvst_tap_1", None)])
+def test_expected_count_by_formula_or_own(name, devices):
+    assert cells.find(name).expected == devices
 
 
 def test_role_filter_keeps_the_table_order(monkeypatch, capsys):
     monkeypatch.setattr(cells, "CELLS", (
-        cells.Cell("hvst_b_1", "row", 1, None, "not"),
+        cells.Cell("hvst_b_1", "row", 1, None, "not", transistors=2),
         cells.Cell("hvst_a_1", "physical"),
-        cells.Cell("hvst_c_1", "row", 1, None, "buf"),
+        cells.Cell("hvst_c_1", "row", 1, None, "buf", transistors=4),
     ))
     assert cells.main(["--role", "row"]) == 0
     assert cells.main(["--role", "physical"]) == 0

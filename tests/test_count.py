@@ -68,15 +68,52 @@ def test_garbled_device_line_is_a_problem(schematics, extracted, garbled, messag
 def test_unknown_cell_is_a_problem():
     row = check("full", "extracted", cell="hvst_nosuch_1")
     assert row.formula is None and row.schematic is None and row.extracted is None
-    assert row.status == ("unknown cell hvst_nosuch_1, the topology table holds "
-                          "hvst_c2_1, hvst_c3_1, hvst_g2_1, hvst_g3_1, hvst_gm9_1")
+    assert row.status == ("unknown cell hvst_nosuch_1, the cell table counts hvst_c2_1, hvst_c3_1, hvst_g2_1, "
+                          "hvst_g3_1, hvst_gm9_1, hvst_inv_1, hvst_buf_1, hvst_nand2_1, hvst_tie_1")
 
 
 def test_cell_without_formula_is_a_problem():
     assert cells.find("hvst_tap_1").formula is None
     row = check("full", "extracted", cell="hvst_tap_1")
     assert row.formula is None and row.schematic is None and row.extracted is None
-    assert row.status.startswith("hvst_tap_1 has no transistor-count formula, the topology table holds hvst_c2_1")
+    assert row.status.startswith("hvst_tap_1 has no transistor-count formula or count of its own, "
+                                 "the cell table counts hvst_c2_1")
+
+
+@pytest.mark.parametrize("cell, devices", [("hvst_inv_1", 2), ("hvst_buf_1", 4), ("hvst_nand2_1", 4),
+                                           ("hvst_tie_1", 4)])
+def test_row_cell_meets_its_own_count(cell, devices):
+    row = count.check(cell, REPO / "cells", REPO / "cells")
+    assert (row.formula, row.expected, row.schematic) == ("own", devices, devices)
+    assert row.ok, row.status
+
+
+@pytest.mark.parametrize("case, found, side", [("row_short", 3, "1 below"), ("row_over", 5, "1 above")])
+def test_row_cell_off_its_own_count(case, found, side):
+    row = count.check("hvst_nand2_1", CASES / case, CASES / case)
+    path = CASES / case / "hvst_nand2_1.spice"
+    assert (row.schematic, row.extracted) == (found, found)
+    assert row.problems == [f"{path} lists {found} MOS devices, {side} own = 4"] * 2
+
+
+def test_row_cell_extracted_apart_from_its_schematic():
+    row = count.check("hvst_nand2_1", REPO / "cells", CASES / "row_over")
+    assert (row.schematic, row.extracted) == (4, 5)
+    assert row.problems[-1] == (f"{REPO / 'cells/hvst_nand2_1.spice'} (4) and "
+                                f"{CASES / 'row_over/hvst_nand2_1.spice'} (5) disagree")
+
+
+def test_row_cell_with_a_missing_netlist_is_a_problem():
+    row = count.check("hvst_nand2_1", REPO / "cells", CASES / "no_w")
+    assert row.extracted is None
+    assert row.status == (f"{CASES / 'no_w/hvst_nand2_1.spice'} is missing "
+                          "(run signoff extract signoff/hvst.toml hvst_nand2_1)")
+
+
+def test_row_cell_with_a_garbled_netlist_is_a_problem():
+    row = count.check("hvst_nand2_1", REPO / "cells", CASES / "row_garbled")
+    assert row.extracted is None
+    assert row.problems == [f"{CASES / 'row_garbled/hvst_nand2_1.spice'}: XMP2: no w"]
 
 
 @pytest.mark.parametrize("cell, inputs, formula, devices", [
@@ -96,7 +133,8 @@ def test_multiplied_devices_count_once():
     assert row.flags == ["schematic XMNO m=2", "schematic XMPO ng=2"]
 
 
-@pytest.mark.parametrize("cell, devices", [("hvst_c2_1", 8), ("hvst_g2_1", 12)])
+@pytest.mark.parametrize("cell, devices", [("hvst_c2_1", 8), ("hvst_g2_1", 12), ("hvst_inv_1", 2),
+                                           ("hvst_tie_1", 4)])
 def test_extracted_cell_meets_its_formula(cell, devices):
     extracted = REPO / "build/extracted"
     if not (extracted / f"{cell}.spice").is_file():
