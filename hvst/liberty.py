@@ -12,6 +12,8 @@ EDGES = {"rise": ("cell_rise", "rise_transition", "rise_power"),
          "fall": ("cell_fall", "fall_transition", "fall_power")}
 SUPPLIES = (("VDD", "primary_power"), ("VSS", "primary_ground"))
 STATE = "IQ"
+SENSES = ("positive_unate", "negative_unate")
+CONSTANTS = ("0", "1")
 
 
 class LibertyError(Exception):
@@ -28,13 +30,14 @@ class Table:
 
 @dataclass(frozen=True)
 class Arc:
-    """One input's arc to Y in one direction of Y, under a condition of the other inputs."""
+    """One input's arc to the output in one direction of the output, under a condition of the other inputs."""
     pin: str
     edge: str
     when: str
     delay: Table
     transition: Table
     energy: Table
+    sense: str = "positive_unate"
 
 
 @dataclass(frozen=True)
@@ -56,6 +59,8 @@ class Cell:
     capacitance: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
     arcs: list = field(default_factory=list)
+    # outputs of a tie cell and their constant levels
+    constants: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -136,9 +141,20 @@ def check(library):
             if len(cell.capacitance.get(pin, ())) != 2:
                 raise LibertyError(f"{cell.name}: input {pin} has no rise and fall capacitance")
             finite(f"{cell.name}: capacitance of {pin}", cell.capacitance[pin])
+        for pin, level in cell.constants.items():
+            if level not in CONSTANTS or pin == cell.output:
+                raise LibertyError(f"{cell.name}: output {pin} has the constant {level!r}, not 0 or 1 on a pin of its own")
+        if cell.output is not None and not cell.statetable and not cell.function:
+            raise LibertyError(f"{cell.name}: output {cell.output} has no function")
+        senses = {}
         for arc in cell.arcs:
             if arc.pin not in cell.inputs or arc.edge not in EDGES or cell.output is None:
                 raise LibertyError(f"{cell.name}: arc {arc.pin} {arc.edge} is not an input's rise or fall to an output")
+            if arc.sense not in SENSES:
+                raise LibertyError(f"{cell.name}: arc {arc.pin} {arc.edge} has the timing sense {arc.sense!r}, "
+                                   f"not one of {', '.join(SENSES)}")
+            if senses.setdefault(arc.pin, arc.sense) != arc.sense:
+                raise LibertyError(f"{cell.name}: the arcs from {arc.pin} differ in timing sense")
             label = f"{cell.name}: {arc.pin} {arc.edge}"
             check_table(f"{label} delay", arc.delay, shapes["delay"], "delay")
             check_table(f"{label} transition", arc.transition, shapes["delay"], "transition")
@@ -225,6 +241,10 @@ def input_pin(cell, pin):
                                   f"fall_capacitance : {number(fall)};"])
 
 
+def constant_pin(pin, level):
+    return block(f"pin ({pin})", ["direction : output;", *supplies(), f'function : "{level}";'])
+
+
 def output_pin(cell, shapes):
     delay_template = template_name("delay", shapes["delay"])
     power_template = template_name("power", shapes["power"])
@@ -239,7 +259,7 @@ def output_pin(cell, shapes):
     for arc in cell.arcs:
         delay, transition, _ = EDGES[arc.edge]
         body += block("timing ()", [f'related_pin : "{arc.pin}";',
-                                    "timing_sense : positive_unate;",
+                                    f"timing_sense : {arc.sense};",
                                     "timing_type : combinational;",
                                     *condition(arc.when),
                                     *lookup(delay, delay_template, arc.delay),
@@ -267,6 +287,8 @@ def cell_group(cell, shapes):
         for pin in cell.inputs:
             body += input_pin(cell, pin)
         body += output_pin(cell, shapes)
+    for pin, level in cell.constants.items():
+        body += constant_pin(pin, level)
     return block(f"cell ({cell.name})", body)
 
 

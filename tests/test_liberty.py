@@ -555,3 +555,108 @@ def test_numbers_refuse_bad_values(values, problem, tmp_path):
     table = liberty.parse(path).get_group("cell_rise")
     with pytest.raises(liberty.LibertyError, match=f"^table.*{re.escape(problem)}$"):
         liberty.numbers(table, "values", "table")
+
+
+def row_cell(name="hvst_nand2_1", inputs=("A", "B"), function="!(A & B)", sense="negative_unate"):
+    """A made-up combinational cell, each arc with its own values."""
+    arcs = []
+    for k, pin in enumerate(inputs):
+        for edge, scale in (("rise", 1.3), ("fall", 1.0)):
+            base = scale * (0.1 + 0.02 * k)
+            arcs.append(liberty.Arc(pin, edge, "", plane(base, 0.25, 3.5 * scale), plane(base / 2, 0.7, 8 * scale),
+                                    plane(0.003 * scale, 0.001, 0.2), sense))
+    return liberty.Cell(name, 16.128, tuple(inputs), "Y", function=function,
+                        capacitance={pin: (0.0043, 0.0044) for pin in inputs},
+                        leakage=[liberty.Leakage(" & ".join(f"!{p}" for p in inputs), 0.0001),
+                                 liberty.Leakage(" & ".join(inputs), 0.0014)], arcs=arcs)
+
+
+def tie_cell():
+    return liberty.Cell("hvst_tie_1", 16.128, (), constants={"HI": "1", "LO": "0"},
+                        leakage=[liberty.Leakage("", 0.0002)])
+
+
+def row_library():
+    return made_up([tap_cell(), row_cell(), row_cell("hvst_buf_1", ("A",), "A", "positive_unate"),
+                    row_cell("hvst_inv_1", ("A",), "!A"), tie_cell(), tap_cell("hvst_fill_1")])
+
+
+def senses(text, cell):
+    pin = parse_liberty(text).get_group("cell", cell).get_group("pin", "Y")
+    return [(unquoted(t.get_attribute("related_pin")), str(t.get_attribute("timing_sense")))
+            for t in pin.get_groups("timing")]
+
+
+def assert_inverting(text, cell):
+    found = senses(text, cell)
+    assert found, f"{cell} has no arc"
+    assert all(sense == "negative_unate" for _, sense in found), found
+
+
+@pytest.mark.parametrize("cell", ["hvst_inv_1", "hvst_nand2_1"])
+def test_inverting_arc_reads_back_negative_unate(cell):
+    assert_inverting(liberty.text(row_library()), cell)
+
+
+@pytest.mark.parametrize("cell", ["hvst_inv_1", "hvst_nand2_1"])
+def test_inverting_arc_written_positive_unate_is_caught(cell):
+    text = liberty.text(row_library())
+    start = text.index(f"cell ({cell})")
+    changed = text[:start] + text[start:].replace("negative_unate", "positive_unate", 1)
+    with pytest.raises(AssertionError):
+        assert_inverting(changed, cell)
+
+
+def test_buffer_arc_reads_back_positive_unate_and_functions_read_back():
+    text = liberty.text(row_library())
+    assert set(senses(text, "hvst_buf_1")) == {("A", "positive_unate")}
+    group = parse_liberty(text)
+    for cell, function in (("hvst_inv_1", "!A"), ("hvst_buf_1", "A"), ("hvst_nand2_1", "!(A & B)")):
+        pin = group.get_group("cell", cell).get_group("pin", "Y")
+        assert unquoted(pin.get_attribute("function")) == function
+        assert not pin.get_attributes("state_function")
+
+
+def test_tie_has_constant_functions_and_no_arc():
+    group = parse_liberty(liberty.text(row_library())).get_group("cell", "hvst_tie_1")
+    for pin, level in (("HI", "1"), ("LO", "0")):
+        found = group.get_group("pin", pin)
+        assert str(found.get_attribute("direction")) == "output"
+        assert unquoted(found.get_attribute("function")) == level
+        assert not found.get_groups("timing") and not found.get_groups("internal_power")
+
+
+def test_filler_has_only_area_and_supplies():
+    cell = liberty.Cell("hvst_fill_1", 3.2256, ())
+    group = parse_liberty(liberty.text(made_up([cell, row_cell()]))).get_group("cell", "hvst_fill_1")
+    assert sorted({g.group_name for g in group.groups}) == ["pg_pin"]
+    assert scalar(group, "area") == pytest.approx(3.2256)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"function": ""}, "hvst_nand2_1: output Y has no function"),
+    ({"arcs": [dataclasses.replace(arc, sense="non_unate") for arc in row_cell().arcs]},
+     "hvst_nand2_1: arc A rise has the timing sense 'non_unate', not one of positive_unate, negative_unate"),
+    ({"arcs": [dataclasses.replace(arc, sense="positive_unate") if arc.edge == "fall" else arc
+               for arc in row_cell().arcs]},
+     "hvst_nand2_1: the arcs from A differ in timing sense"),
+    ({"arcs": [dataclasses.replace(arc, sense="positive_unate") if arc.edge == "rise" else arc
+               for arc in row_cell().arcs]},
+     "hvst_nand2_1: the arcs from A differ in timing sense"),
+    ({"constants": {"HI": "x"}}, "hvst_nand2_1: output HI has the constant 'x', not 0 or 1 on a pin of its own"),
+    ({"constants": {"Y": "1"}}, "hvst_nand2_1: output Y has the constant '1', not 0 or 1 on a pin of its own"),
+])
+def test_bad_row_cells_are_refused(change, message):
+    cell = dataclasses.replace(row_cell(), **change)
+    with pytest.raises(liberty.LibertyError, match=f"^{re.escape(message)}$"):
+        liberty.text(made_up([cell]))
+
+
+def test_opensta_and_yosys_read_the_row_cells(tmp_path):
+    path = tmp_path / "hvst.lib"
+    path.write_text(liberty.text(row_library()))
+    status, output = opensta(tmp_path, path)
+    assert status == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    status, output = yosys(path)
+    assert status == 0 and "ERROR" not in output, output
