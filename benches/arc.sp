@@ -1,4 +1,4 @@
-* one timing arc of a central cell after extraction
+* one timing arc of a cell after extraction
 * the other inputs take the arc's side state at 1 ns and the pin ramps at
 * 5 ns. hvst.characterise adds the instance XDUT, the input sources and one
 * block of control lines for each slew and load of the table

@@ -28,6 +28,10 @@ BASELINE = 0.5
 STEP = 0.01
 CAPACITANCE_SLEW = 0.4
 ARC_BENCH = Path("benches/arc.sp")
+# Liberty function and timing sense of a row cell, by its function in the cell table
+SENSES = {"not": "negative_unate", "buf": "positive_unate", "nand": "negative_unate"}
+# the level at which a side input lets the arc's input through
+NONCONTROLLING = {"nand": 1}
 EXTRACTED = Path("build/extracted")
 LEF = Path("lef/hvst.lef")
 OUT = "build/lib/hvst_{corner}.lib"
@@ -65,6 +69,46 @@ def stop_time(slew, load, switch=SWITCH_TIME):
 
 def levels(edge):
     return (0, 1) if edge == "rise" else (1, 0)
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def input_edge(edge, sense):
+    """The input's edge that moves the output in the direction edge."""
+    return edge if sense == "positive_unate" else opposite(edge)
+
+
+def row_entry(cell):
+    entry = cells.find(cell)
+    if entry is None or entry.role != "row":
+        raise CharacteriseError(f"{cell} is no row cell of the cell table")
+    if entry.function not in SENSES and entry.function != "tie":
+        raise CharacteriseError(f"{cell}: no timing sense for the function {entry.function!r}")
+    return entry
+
+
+def function_text(function, cell_inputs):
+    """The Liberty function of a row cell's one output."""
+    if function == "buf":
+        return cell_inputs[0]
+    if function == "not":
+        return f"!{cell_inputs[0]}"
+    if function == "nand":
+        return f"!({' & '.join(cell_inputs)})"
+    raise CharacteriseError(f"no Liberty function for {function!r}")
+
+
+def evaluate(function, vector):
+    """The output level of a row cell for an input vector."""
+    if function == "buf":
+        return vector[0]
+    if function == "not":
+        return 1 - vector[0]
+    if function == "nand":
+        return 0 if all(vector) else 1
+    raise CharacteriseError(f"no truth table for {function!r}")
 
 
 def when(cell_inputs, pin, edge):
@@ -156,8 +200,10 @@ def read_probes(output, source):
     return found
 
 
-def arc_deck(cell, corner, netlist, cell_inputs, pin, edge, history="settled", slews=SLEWS, loads=LOADS):
-    before, after = levels(edge)
+def arc_deck(cell, corner, netlist, cell_inputs, pin, edge, history="settled", slews=SLEWS, loads=LOADS,
+             sense="positive_unate", side=None):
+    """The arc's table points; edge is the output's. A row cell gives its side inputs' level as side."""
+    before, after = levels(input_edge(edge, sense))
     vdd = corner.vdd
     switch = switch_time(history, cell_inputs)
     lines = preamble(f"arc {pin} to Y {edge} of {cell} at {corner.name}, side state {history}", corner, netlist)
@@ -165,8 +211,12 @@ def arc_deck(cell, corner, netlist, cell_inputs, pin, edge, history="settled", s
     lines.append(f"XDUT {' '.join(cell_inputs)} Y VDD VSS {cell}")
     start, end = before * vdd, after * vdd
     lines.append(f"V{pin} {pin} 0 PWL(0 {start:g} {switch:g}n {start:g} {{{switch:g}n+ramp}} {end:g})")
-    lines += side_sources(cell_inputs, pin, edge, history, vdd)
+    if side is None:
+        lines += side_sources(cell_inputs, pin, edge, history, vdd)
+    else:
+        lines += [f"V{name} {name} 0 {side * vdd:g}" for name in cell_inputs if name != pin]
 
+    trigger = "RISE" if input_edge(edge, sense) == "rise" else "FALL"
     direction = "RISE" if edge == "rise" else "FALL"
     low, high = 0.2 * vdd, 0.8 * vdd
     first, second = (low, high) if edge == "rise" else (high, low)
@@ -177,7 +227,7 @@ def arc_deck(cell, corner, netlist, cell_inputs, pin, edge, history="settled", s
             stop = stop_time(slew, load, switch)
             lines += [f"alterparam ramp = {ramp * 1e-9:.6g}", f"alterparam cl = {load * 1e-12:.6g}", "reset",
                       f"tran {STEP}n {stop:.4f}n",
-                      f"meas tran delay TRIG v({pin}) VAL={vdd / 2:g} {direction}=1 TARG v(Y) VAL={vdd / 2:g} "
+                      f"meas tran delay TRIG v({pin}) VAL={vdd / 2:g} {trigger}=1 TARG v(Y) VAL={vdd / 2:g} "
                       f"{direction}=1",
                       f"meas tran slew TRIG v(Y) VAL={first:g} {direction}=1 TARG v(Y) VAL={second:g} {direction}=1",
                       f"meas tran charge INTEG i(Vdd) FROM={switch - 0.05:g}n TO={stop:.4f}n",
@@ -343,6 +393,71 @@ def leakage_states(cell, cell_inputs):
     return classes(cell_inputs) if found.topology == "GM" else every_vector(cell_inputs)
 
 
+@dataclass(frozen=True)
+class Static:
+    """A static state of a row cell: the input levels and the level of each output."""
+    when: str
+    levels: dict
+    outputs: dict
+
+
+def row_states(cell, cell_inputs, outputs):
+    """Every input vector of a row cell, with its outputs by the function; a tie cell has one state."""
+    entry = row_entry(cell)
+    found = []
+    for vector in itertools.product((0, 1), repeat=len(cell_inputs)):
+        if entry.function == "tie":
+            expected = {name: cells.TIES[name] for name in outputs}
+        else:
+            expected = {name: evaluate(entry.function, vector) for name in outputs}
+        found.append(Static(condition_of(cell_inputs, vector), dict(zip(cell_inputs, vector)), expected))
+    return found
+
+
+def row_leakage_deck(cell, corner, netlist, states, cell_inputs, outputs):
+    """One copy of a row cell for each input vector, each on a supply of its own."""
+    vdd = corner.vdd
+    lines = preamble(f"leakage of {cell} at {corner.name}", corner, netlist)
+    lines.append("Vss VSS 0 0")
+    for k, state in enumerate(states):
+        lines.append(f"Vdd{k} vdd{k} 0 {vdd:g}")
+        nets = [f"l{k}_{name}" for name in cell_inputs]
+        lines.append(f"X{k} {' '.join(nets + [f'o{k}_{name}' for name in outputs])} vdd{k} VSS {cell}")
+        lines += [f"Vl{k}_{name} {net} 0 {state.levels[name] * vdd:g}" for name, net in zip(cell_inputs, nets)]
+    lines += [".control", "op"]
+    for k in range(len(states)):
+        lines += [f"let leak{k} = -i(Vdd{k}) * {vdd:g}", f'echo "leakage {k} power $&leak{k}"']
+        for m, name in enumerate(outputs):
+            lines += [f"let out{k}_{m} = v(o{k}_{name})", f'echo "output {k} {m} $&out{k}_{m}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_row_leakage(output, states, outputs, vdd, source):
+    """The power of each input vector in nW; an output more than a tenth of vdd from its level fails."""
+    power = indexed(output, r"^leakage (\d+) power (\S+)$", source, "leakage")
+    if sorted(power) != list(range(len(states))):
+        raise CharacteriseError(f"{source}: expected {len(states)} leakage states, found {len(power)}")
+    levels = {}
+    for line in output.splitlines():
+        match = re.match(r"^output (\d+) (\d+) (\S+)$", line.strip())
+        if match:
+            try:
+                levels[(int(match.group(1)), int(match.group(2)))] = float(match.group(3))
+            except ValueError:
+                raise CharacteriseError(f"{source}: unreadable output level '{line.strip()}'") from None
+    result = []
+    for k, state in enumerate(states):
+        for m, name in enumerate(outputs):
+            if (k, m) not in levels:
+                raise CharacteriseError(f"{source}: no level of {name} in leakage state {state.when or 'alone'}")
+            if abs(levels[(k, m)] - state.outputs[name] * vdd) > 0.1 * vdd:
+                raise CharacteriseError(f"{source}: {name} is at {levels[(k, m)]:.3g} V in leakage state "
+                                        f"{state.when or 'alone'}, not at {state.outputs[name]}")
+        result.append(liberty.Leakage(state.when, power[k][0] * 1e9))
+    return result
+
+
 def leakage_deck(cell, corner, netlist, states, cell_inputs):
     """One copy of the cell for each state, each on a supply of its own."""
     vdd = corner.vdd
@@ -397,9 +512,30 @@ def netlist_of(cell, extracted=EXTRACTED):
     return path
 
 
+def measure_row(job, folder, netlist):
+    """Arcs, capacitance and leakage of a row cell, whose side inputs stand at the level that lets the arc through."""
+    entry = row_entry(job.cell)
+    cell_inputs, outputs = cells.signals(cells.ports(job.cell))
+    vdd = job.corner.vdd
+    if job.kind == "arc":
+        text = arc_deck(job.cell, job.corner, netlist, cell_inputs, job.pin, job.edge, sense=SENSES[entry.function],
+                        side=NONCONTROLLING.get(entry.function, 0))
+        output, source = run_deck(job, text, folder)
+        return tables(read_points(output, source), job.edge, vdd), "settled"
+    if job.kind == "capacitance":
+        output, source = run_deck(job, capacitance_deck(job.cell, job.corner, netlist, cell_inputs), folder)
+        return read_capacitance(output, cell_inputs, vdd, source)
+    states = row_states(job.cell, cell_inputs, outputs)
+    text = row_leakage_deck(job.cell, job.corner, netlist, states, cell_inputs, outputs)
+    output, source = run_deck(job, text, folder)
+    return read_row_leakage(output, states, outputs, vdd, source)
+
+
 def measure(job, folder, extracted=EXTRACTED):
-    cell_inputs = cells.inputs(job.cell)
     netlist = netlist_of(job.cell, extracted)
+    if cells.find(job.cell) is not None and cells.find(job.cell).role == "row":
+        return measure_row(job, folder, netlist)
+    cell_inputs = cells.inputs(job.cell)
     vdd = job.corner.vdd
     if job.kind == "arc":
         middle = (SLEWS[len(SLEWS) // 2], LOADS[len(LOADS) // 2])
@@ -422,13 +558,16 @@ def measure(job, folder, extracted=EXTRACTED):
 
 
 def jobs_of(corner):
+    """Runs of one corner; edge is that of the output. A cell with no inputs has its leakage only."""
     found = []
     for cell in cells.CELLS:
-        if cell.role != "central":
+        if cell.role not in ("central", "row"):
             continue
         cell_inputs = cells.inputs(cell.name)
         found += [Job(cell.name, corner, "arc", pin, edge) for pin in cell_inputs for edge in ("rise", "fall")]
-        found += [Job(cell.name, corner, "capacitance"), Job(cell.name, corner, "leakage")]
+        if cell_inputs:
+            found.append(Job(cell.name, corner, "capacitance"))
+        found.append(Job(cell.name, corner, "leakage"))
     return found
 
 
@@ -443,14 +582,35 @@ def areas(path=LEF):
     return found
 
 
+def row_cell(entry, corner, results, area):
+    cell_inputs, outputs = cells.signals(cells.ports(entry.name))
+    leakage = results[Job(entry.name, corner, "leakage")]
+    if entry.function == "tie":
+        return liberty.Cell(entry.name, area, (), constants={name: str(cells.TIES[name]) for name in outputs},
+                            leakage=leakage)
+    if len(outputs) != 1:
+        raise CharacteriseError(f"{entry.name} has the outputs {' '.join(outputs)}, not one")
+    arcs = []
+    for pin in cell_inputs:
+        for edge in ("rise", "fall"):
+            (delay, transition, energy), _ = results[Job(entry.name, corner, "arc", pin, edge)]
+            arcs.append(liberty.Arc(pin, edge, "", delay, transition, energy, SENSES[entry.function]))
+    return liberty.Cell(entry.name, area, tuple(cell_inputs), outputs[0],
+                        function=function_text(entry.function, cell_inputs),
+                        capacitance=results[Job(entry.name, corner, "capacitance")], leakage=leakage, arcs=arcs)
+
+
 def assemble(corner, results, lef=LEF):
     area = areas(lef)
     library_cells = []
     for cell in cells.CELLS:
         if cell.name not in area:
             raise CharacteriseError(f"{lef}: no MACRO {cell.name}")
-        if cell.role != "central":
+        if cell.role == "physical":
             library_cells.append(liberty.Cell(cell.name, area[cell.name], ()))
+            continue
+        if cell.role == "row":
+            library_cells.append(row_cell(cell, corner, results, area[cell.name]))
             continue
         cell_inputs = tuple(cells.inputs(cell.name))
         arcs = []

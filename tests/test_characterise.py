@@ -297,3 +297,100 @@ def test_unknown_corner_is_refused(capsys):
 def test_garbled_capacitance_fails():
     with pytest.raises(characterise.CharacteriseError, match="unreadable capacitance"):
         characterise.read_capacitance("capacitance 0 rise $&rise0 fall 1e-14\n", ["I1"], 3.3, "cap.sp")
+
+
+# row cells
+
+@pytest.mark.parametrize("edge, trigger, direction", [("rise", "FALL", "RISE"), ("fall", "RISE", "FALL")])
+def test_inverting_arc_moves_the_input_the_other_way(edge, trigger, direction):
+    deck = characterise.arc_deck("hvst_nand2_1", CORNER, "/x/nand2.spice", ["A", "B"], "A", edge,
+                                 sense="negative_unate", side=1)
+    start, end = (3.3, 0) if edge == "rise" else (0, 3.3)
+    assert f"VA A 0 PWL(0 {start:g} 1n {start:g} {{1n+ramp}} {end:g})" in deck
+    assert "VB B 0 3.3" in deck and ".nodeset" not in deck
+    assert re.search(rf"^meas tran delay TRIG v\(A\) VAL=1.65 {trigger}=1 TARG v\(Y\) VAL=1.65 {direction}=1$", deck,
+                     re.M)
+
+
+@pytest.mark.parametrize("edge, direction", [("rise", "RISE"), ("fall", "FALL")])
+def test_buffer_arc_moves_the_input_its_own_way(edge, direction):
+    deck = characterise.arc_deck("hvst_buf_1", CORNER, "/x/buf.spice", ["A"], "A", edge, sense="positive_unate",
+                                 side=0)
+    assert "XDUT A Y VDD VSS hvst_buf_1" in deck
+    assert re.search(rf"TRIG v\(A\) VAL=1.65 {direction}=1 TARG v\(Y\) VAL=1.65 {direction}=1$", deck, re.M)
+
+
+@pytest.mark.parametrize("function, vectors", [
+    ("not", {(0,): 1, (1,): 0}), ("buf", {(0,): 0, (1,): 1}),
+    ("nand", {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+])
+def test_row_functions_give_the_truth_table(function, vectors):
+    for vector, level in vectors.items():
+        assert characterise.evaluate(function, vector) == level
+
+
+def test_row_function_text_and_unknown_function():
+    assert characterise.function_text("nand", ["A", "B"]) == "!(A & B)"
+    assert characterise.function_text("not", ["A"]) == "!A"
+    assert characterise.function_text("buf", ["A"]) == "A"
+    with pytest.raises(characterise.CharacteriseError, match="no Liberty function for 'nor'"):
+        characterise.function_text("nor", ["A", "B"])
+    with pytest.raises(characterise.CharacteriseError, match="no truth table for 'nor'"):
+        characterise.evaluate("nor", (0, 1))
+
+
+def test_every_vector_of_the_nand_and_the_one_state_of_the_tie():
+    states = characterise.row_states("hvst_nand2_1", ["A", "B"], ["Y"])
+    assert [(s.when, s.outputs["Y"]) for s in states] == [("!A & !B", 1), ("!A & B", 1), ("A & !B", 1), ("A & B", 0)]
+    tie = characterise.row_states("hvst_tie_1", [], ["HI", "LO"])
+    assert [(s.when, s.outputs) for s in tie] == [("", {"HI": 1, "LO": 0})]
+
+
+def test_row_states_of_a_cell_that_is_no_row_cell_fail():
+    with pytest.raises(characterise.CharacteriseError, match="hvst_c2_1 is no row cell"):
+        characterise.row_states("hvst_c2_1", ["I1", "I2"], ["Y"])
+
+
+TIE_STATES = characterise.row_states("hvst_tie_1", [], ["HI", "LO"])
+
+
+def tie_output(high, low, power="2e-13"):
+    return f"leakage 0 power {power}\noutput 0 0 {high}\noutput 0 1 {low}\n"
+
+
+def test_row_leakage_deck_has_every_output():
+    deck = characterise.row_leakage_deck("hvst_tie_1", CORNER, "/x/tie.spice", TIE_STATES, [], ["HI", "LO"])
+    assert "X0 o0_HI o0_LO vdd0 VSS hvst_tie_1" in deck
+    assert 'echo "output 0 1 $&out0_1"' in deck and ".nodeset" not in deck
+
+
+@pytest.mark.parametrize("high, low", [(2.969, 0.0), (3.3, 0.331)])
+def test_tie_output_off_its_level_fails(high, low):
+    with pytest.raises(characterise.CharacteriseError, match="in leakage state alone, not at"):
+        characterise.read_row_leakage(tie_output(high, low), TIE_STATES, ["HI", "LO"], 3.3, "tie.sp")
+
+
+@pytest.mark.parametrize("high, low", [(2.971, 0.0), (3.3, 0.329)])
+def test_tie_output_within_a_tenth_of_vdd_is_kept(high, low):
+    found = characterise.read_row_leakage(tie_output(high, low), TIE_STATES, ["HI", "LO"], 3.3, "tie.sp")
+    assert [(s.when, s.power) for s in found] == [("", pytest.approx(2e-4))]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("output 0 0 3.3\noutput 0 1 0\n", "expected 1 leakage states, found 0"),
+    ("leakage 0 power 2e-13\noutput 0 0 3.3\n", "no level of LO"),
+    ("leakage 0 power 2e-13\noutput 0 0 3.3\noutput 0 1 $&out0_1\n", "unreadable output level"),
+    ("leakage 0 power nan-ish\noutput 0 0 3.3\noutput 0 1 0\n", "unreadable leakage"),
+])
+def test_missing_or_garbled_row_leakage_fails(text, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.read_row_leakage(text, TIE_STATES, ["HI", "LO"], 3.3, "tie.sp")
+
+
+def test_row_jobs_cover_every_pin_and_edge_and_the_tie_has_leakage_only():
+    jobs = [job for job in characterise.jobs_of(CORNER) if job.cell in ("hvst_nand2_1", "hvst_tie_1", "hvst_fill_1")]
+    assert sorted((job.cell, job.kind, job.pin, job.edge) for job in jobs) == [
+        ("hvst_nand2_1", "arc", "A", "fall"), ("hvst_nand2_1", "arc", "A", "rise"),
+        ("hvst_nand2_1", "arc", "B", "fall"), ("hvst_nand2_1", "arc", "B", "rise"),
+        ("hvst_nand2_1", "capacitance", "", ""), ("hvst_nand2_1", "leakage", "", ""),
+        ("hvst_tie_1", "leakage", "", "")]
