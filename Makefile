@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check lib signoff check clean
+.PHONY: all venv gds views template density trial test extract count fo4 sizing sizing-summary sizing-check orders orders-check lib signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -58,6 +58,12 @@ extract: gds
 
 count: extract
 	$(PY) -m hvst.count $(CENTRAL) $(ROW)
+
+# FO4 delay and input capacitance of hvst_inv_1 beside the kit's sg13g2_inv_1, each
+# on its own extraction, and hvst_inv_1 against its typical Liberty
+fo4: gds
+	signoff extract signoff/hvst.toml hvst_inv_1 sg13g2_inv_1
+	$(PY) -m hvst.fo4 --command "make fo4"
 
 template: $(VENV)/.done
 	$(PY) -m hvst.template

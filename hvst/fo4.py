@@ -1,0 +1,226 @@
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from hvst import corners, kit, liberty, ngspice, report
+
+BENCH = Path("benches/fo4.sp")
+EXTRACTED = Path("build/extracted")
+TYPICAL = Path("lib/hvst_typ_3p30V_25C.lib")
+OUT = Path("reports/fo4.csv")
+FOLDER = Path("build/fo4")
+CONDITION = corners.Condition("tt", 3.3, 25)
+FANOUT = 4
+# the project's inverter against its own typical Liberty
+LIMIT = 0.10
+# IHP's thick-oxide library against its lv inverter, as context only
+IHP_RATIOS = {"fo4": 2.66, "capacitance": 2.20}
+
+
+@dataclass(frozen=True)
+class Inverter:
+    prefix: str
+    cell: str
+    vdd: float
+    ports: tuple
+
+
+INVERTERS = (Inverter("hv", "hvst_inv_1", 3.3, ("A", "Y", "VDD", "VSS")),
+             Inverter("lv", "sg13g2_inv_1", 1.2, ("Y", "A", "VDD", "VSS")))
+QUANTITIES = ("fall", "rise", "slew_rise", "slew_fall", "charge_fall", "charge_rise")
+FIGURE = re.compile(r"^figure (\w+) (\S+)$")
+
+
+class Fo4Error(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Result:
+    """Delays and slews in ns and the input capacitance in fF of one inverter in the bench."""
+    cell: str
+    vdd: float
+    rise: float
+    fall: float
+    slew_rise: float
+    slew_fall: float
+    capacitance_rise: float
+    capacitance_fall: float
+
+    @property
+    def fo4(self):
+        return (self.rise + self.fall) / 2
+
+    @property
+    def capacitance(self):
+        return (self.capacitance_rise + self.capacitance_fall) / 2
+
+
+def ports(path, cell):
+    """The port order of a cell's subcircuit in a netlist."""
+    text = kit.read_text(path, Fo4Error, "extracted netlist")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise Fo4Error(f"{path}: no subcircuit {cell}")
+    return tuple(match.group(1).split())
+
+
+def deck(extracted=EXTRACTED, bench=BENCH):
+    lines = [f"* FO4 of hvst_inv_1 and sg13g2_inv_1 at {CONDITION.process}, {CONDITION.temp} C",
+             corners.header(CONDITION.process), f".temp {CONDITION.temp}"]
+    for inverter in INVERTERS:
+        path = (Path(extracted) / f"{inverter.cell}.spice").resolve()
+        if not path.is_file():
+            raise Fo4Error(f"{path} is missing (run signoff extract signoff/hvst.toml {inverter.cell})")
+        found = ports(path, inverter.cell)
+        if found != inverter.ports:
+            raise Fo4Error(f"{path}: ports {' '.join(found)}, the bench wires {' '.join(inverter.ports)}")
+        lines.append(f".include {path}")
+    lines.append(ngspice.body(kit.read_text(bench, Fo4Error, "bench"), str(bench)))
+    return "\n".join(lines) + "\n.end\n"
+
+
+def figures(output, source):
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise Fo4Error(f"{source}: unreadable figure '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise Fo4Error(f"{source}: unreadable figure '{line.strip()}'")
+        found[match.group(1)] = value
+    missing = [f"{i.prefix}_{q}" for i in INVERTERS for q in QUANTITIES if f"{i.prefix}_{q}" not in found]
+    if missing:
+        raise Fo4Error(f"{source}: no figure {', '.join(missing)}")
+    results = {}
+    for inverter in INVERTERS:
+        value = {q: found[f"{inverter.prefix}_{q}"] for q in QUANTITIES}
+        delays = [value[q] for q in ("rise", "fall", "slew_rise", "slew_fall")]
+        if any(v <= 0 for v in delays):
+            raise Fo4Error(f"{source}: {inverter.cell} has a delay or slew that is not above zero")
+        results[inverter.prefix] = Result(
+            inverter.cell, inverter.vdd, value["rise"] * 1e9, value["fall"] * 1e9, value["slew_rise"] * 1e9,
+            value["slew_fall"] * 1e9, abs(value["charge_rise"]) / inverter.vdd * 1e15,
+            abs(value["charge_fall"]) / inverter.vdd * 1e15)
+    return results
+
+
+def interpolate(table, slew, load, label):
+    """The table's value at one slew and load, bilinear between grid points; outside the grid fails."""
+    for name, index, value in (("slew", table.slews, slew), ("load", table.loads, load)):
+        if not index[0] <= value <= index[-1]:
+            raise Fo4Error(f"{label}: {name} {value:.4g} lies outside the table ({index[0]:g} to {index[-1]:g})")
+
+    def bracket(index, value):
+        k = max(i for i in range(len(index) - 1) if index[i] <= value) if len(index) > 1 else 0
+        k = min(k, len(index) - 2)
+        return k, (value - index[k]) / (index[k + 1] - index[k])
+
+    i, u = bracket(table.slews, slew)
+    j, v = bracket(table.loads, load)
+    rows = table.values
+    return ((1 - u) * (1 - v) * rows[i][j] + (1 - u) * v * rows[i][j + 1]
+            + u * (1 - v) * rows[i + 1][j] + u * v * rows[i + 1][j + 1])
+
+
+def table_of(group, label):
+    slews = liberty.numbers(group, "index_1", label)
+    loads = liberty.numbers(group, "index_2", label)
+    values = liberty.numbers(group, "values", label)
+    if len(slews) != 1 or len(loads) != 1 or [len(row) for row in values] != [len(loads[0])] * len(slews[0]):
+        raise Fo4Error(f"{label}: its values do not fit index_1 and index_2")
+    return liberty.Table(tuple(slews[0]), tuple(loads[0]), tuple(map(tuple, values)))
+
+
+def liberty_fo4(path, result):
+    """The FO4 delay of hvst_inv_1 by its Liberty, at the bench's input slews and its load of four inputs."""
+    if not Path(path).is_file():
+        raise Fo4Error(f"{path} is missing (run make lib)")
+    library = liberty.parse(path)
+    found = library.get_groups("cell", result.cell)
+    if len(found) != 1:
+        raise Fo4Error(f"{path}: {result.cell} stands {len(found)} times, not once")
+    arcs = [arc for pin in found[0].get_groups("pin", "Y") for arc in pin.get_groups("timing")]
+    load = FANOUT * result.capacitance * 1e-3
+    delays = []
+    # Y rises as A falls, so cell_rise takes the falling input's slew
+    for edge, slew in (("cell_rise", result.slew_fall), ("cell_fall", result.slew_rise)):
+        tables = [table for arc in arcs for table in arc.get_groups(edge)]
+        label = f"{path}: {result.cell} {edge}"
+        if len(tables) != 1:
+            raise Fo4Error(f"{label} stands {len(tables)} times, not once")
+        delays.append(interpolate(table_of(tables[0], label), slew, load, label))
+    return sum(delays) / len(delays), load
+
+
+def deviation(bench, table):
+    """The bench's figure against the table's, as a share of the table's."""
+    if not (math.isfinite(bench) and math.isfinite(table)) or table <= 0 or bench <= 0:
+        raise Fo4Error(f"FO4 delays {bench!r} and {table!r} are not both above zero")
+    return (bench - table) / table
+
+
+def agrees(bench, table, limit=LIMIT):
+    return abs(deviation(bench, table)) <= limit
+
+
+def rows(results, table_fo4, load):
+    hv, lv = results["hv"], results["lv"]
+    share = deviation(hv.fo4, table_fo4)
+    return [
+        "quantity,hvst_inv_1,sg13g2_inv_1,ratio,ihp_ratio",
+        f"supply_V,{hv.vdd:g},{lv.vdd:g},,",
+        f"fo4_ps,{hv.fo4 * 1e3:.1f},{lv.fo4 * 1e3:.1f},{hv.fo4 / lv.fo4:.2f},{IHP_RATIOS['fo4']:.2f}",
+        f"rise_ps,{hv.rise * 1e3:.1f},{lv.rise * 1e3:.1f},{hv.rise / lv.rise:.2f},",
+        f"fall_ps,{hv.fall * 1e3:.1f},{lv.fall * 1e3:.1f},{hv.fall / lv.fall:.2f},",
+        f"input_fF,{hv.capacitance:.2f},{lv.capacitance:.2f},{hv.capacitance / lv.capacitance:.2f},"
+        f"{IHP_RATIOS['capacitance']:.2f}",
+        f"liberty_fo4_ps,{table_fo4 * 1e3:.1f},,,",
+        f"liberty_load_fF,{load * 1e3:.2f},,,",
+        f"bench_against_liberty_pct,{share * 100:.1f},,,",
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hvst.fo4")
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--command", default="python -m hvst.fo4")
+    args = parser.parse_args(argv)
+    try:
+        text = deck()
+        folder = ngspice.run_folder(FOLDER)
+        path = folder / "fo4.sp"
+        path.write_text(text)
+        output = ngspice.run(path, folder)
+        path.with_suffix(".out").write_text(output)
+        results = figures(output, str(path))
+        table_fo4, load = liberty_fo4(TYPICAL, results["hv"])
+        lines = report.stamp("python -m hvst.fo4", args.command)
+        lines.append(f"# {CONDITION.process}, {CONDITION.temp} C; each inverter drives four copies of itself "
+                     f"after two shaping stages; ratios are hvst_inv_1 over sg13g2_inv_1")
+        lines += rows(results, table_fo4, load)
+    except (Fo4Error, ngspice.NgspiceError, kit.KitError, liberty.LibertyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines[3:]))
+    share = deviation(results["hv"].fo4, table_fo4)
+    if not agrees(results["hv"].fo4, table_fo4):
+        print(f"error: the bench's FO4 delay of hvst_inv_1 is {share * 100:+.1f}% from its typical Liberty, "
+              f"past {LIMIT * 100:g}%", file=sys.stderr)
+        return 1
+    print(f"fo4: hvst_inv_1 within {LIMIT * 100:g}% of its typical Liberty ({share * 100:+.1f}%)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
