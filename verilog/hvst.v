@@ -149,3 +149,57 @@ module hvst_gm9_1 (I1, I2, I3, I4, I5, I6, I7, I8, I9, Y);
     endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module hvst_inv_1 (A, Y);
+    input A;
+    output Y;
+
+    not (Y, A);
+
+    specify
+        (A => Y) = (0.2548, 0.1805);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module hvst_buf_1 (A, X);
+    input A;
+    output X;
+
+    buf (X, A);
+
+    specify
+        (A => X) = (0.2711, 0.3128);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module hvst_nand2_1 (A, B, Y);
+    input A, B;
+    output Y;
+
+    nand (Y, A, B);
+
+    specify
+        (A => Y) = (0.2565, 0.2463);
+        (B => Y) = (0.2686, 0.2157);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module hvst_tie_1 (HI, LO);
+    output HI, LO;
+
+    buf (HI, 1'b1);
+    buf (LO, 1'b0);
+endmodule
+`endcelldefine
+
+`celldefine
+module hvst_fill_1 ();
+endmodule
+`endcelldefine
