@@ -5,6 +5,7 @@ import math
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
@@ -660,3 +661,21 @@ def test_opensta_and_yosys_read_the_row_cells(tmp_path):
     assert "Warning" not in output and "Error" not in output, output
     status, output = yosys(path)
     assert status == 0 and "ERROR" not in output, output
+
+
+COMMITTED = sorted((Path(__file__).resolve().parents[1] / "lib").glob("hvst_*.lib"))
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda path: path.stem)
+def test_committed_libraries_give_each_row_cell_its_sense_and_function(path):
+    text = path.read_text()
+    for cell in ("hvst_inv_1", "hvst_nand2_1"):
+        assert_inverting(text, cell)
+    buffer = parse_liberty(text).get_group("cell", "hvst_buf_1").get_group("pin", "X")
+    assert {str(t.get_attribute("timing_sense")) for t in buffer.get_groups("timing")} == {"positive_unate"}
+    tie = parse_liberty(text).get_group("cell", "hvst_tie_1")
+    assert [unquoted(tie.get_group("pin", pin).get_attribute("function")) for pin in ("HI", "LO")] == ["1", "0"]
+
+
+def test_the_three_corners_are_committed():
+    assert [path.stem for path in COMMITTED] == ["hvst_fast_3p60V_m40C", "hvst_slow_3p00V_125C", "hvst_typ_3p30V_25C"]
