@@ -123,11 +123,12 @@ def test_pins_are_inputs_outputs_or_supplies_by_name(name, library):
         assert [p for p, pin in pins.items() if pin["direction"] == "OUTPUT"] == ["Y"]
 
 
-def test_tap_is_a_welltap(library):
+def test_tap_is_a_welltap_and_the_filler_a_spacer(library):
     found = macros(library)
     assert found["hvst_tap_1"]["class"] == "CORE WELLTAP"
-    assert found["hvst_c2_1"]["class"] == "CORE"
-    assert found["hvst_g2_1"]["class"] == "CORE"
+    assert found["hvst_fill_1"]["class"] == "CORE SPACER"
+    for name in ("hvst_c2_1", "hvst_g2_1", "hvst_inv_1", "hvst_tie_1"):
+        assert found[name]["class"] == "CORE"
 
 
 def test_class_from_a_changed_table(gds_folder, monkeypatch):
@@ -138,8 +139,8 @@ def test_class_from_a_changed_table(gds_folder, monkeypatch):
 
 
 def test_cell_outside_the_table_is_refused(gds_folder):
-    with pytest.raises(lef.LefError, match="^hvst_inv_1 is not in the cell table of hvst/cells.py$"):
-        lef.library(["hvst_c2_1", "hvst_inv_1"], gds_folder, REPO / "cells", template.load())
+    with pytest.raises(lef.LefError, match="^hvst_nosuch_1 is not in the cell table of hvst/cells.py$"):
+        lef.library(["hvst_c2_1", "hvst_nosuch_1"], gds_folder, REPO / "cells", template.load())
 
 
 @pytest.mark.parametrize("value, text", [
@@ -161,7 +162,7 @@ def test_pins_and_obstructions_cover_the_metal(name, layer, library, gds_folder)
             covered.insert(db.Box(x1, y1, x2, y2))
     gds = read_gds(gds_folder / f"{name}.gds")
     drawn = lef.region(gds.top_cell(), gds, layer)
-    assert drawn.is_empty() == (name == "hvst_tap_1" and layer == "Metal2")
+    assert drawn.is_empty() == (name in ("hvst_tap_1", "hvst_fill_1") and layer == "Metal2")
     assert (drawn - covered).is_empty()
 
 

@@ -558,15 +558,17 @@ def test_numbers_refuse_bad_values(values, problem, tmp_path):
         liberty.numbers(table, "values", "table")
 
 
-def row_cell(name="hvst_nand2_1", inputs=("A", "B"), function="!(A & B)", sense="negative_unate"):
+def row_cell(name="hvst_nand2_1", inputs=("A", "B"), function="!(A & B)", sense="negative_unate", output="Y",
+             slews=SLEWS, loads=LOADS):
     """A made-up combinational cell, each arc with its own values."""
     arcs = []
     for k, pin in enumerate(inputs):
         for edge, scale in (("rise", 1.3), ("fall", 1.0)):
             base = scale * (0.1 + 0.02 * k)
-            arcs.append(liberty.Arc(pin, edge, "", plane(base, 0.25, 3.5 * scale), plane(base / 2, 0.7, 8 * scale),
-                                    plane(0.003 * scale, 0.001, 0.2), sense))
-    return liberty.Cell(name, 16.128, tuple(inputs), "Y", function=function,
+            arcs.append(liberty.Arc(pin, edge, "", plane(base, 0.25, 3.5 * scale, slews, loads),
+                                    plane(base / 2, 0.7, 8 * scale, slews, loads),
+                                    plane(0.003 * scale, 0.001, 0.2, slews, loads), sense))
+    return liberty.Cell(name, 16.128, tuple(inputs), output, function=function,
                         capacitance={pin: (0.0043, 0.0044) for pin in inputs},
                         leakage=[liberty.Leakage(" & ".join(f"!{p}" for p in inputs), 0.0001),
                                  liberty.Leakage(" & ".join(inputs), 0.0014)], arcs=arcs)
@@ -578,12 +580,12 @@ def tie_cell():
 
 
 def row_library():
-    return made_up([tap_cell(), row_cell(), row_cell("hvst_buf_1", ("A",), "A", "positive_unate"),
+    return made_up([tap_cell(), row_cell(), row_cell("hvst_buf_1", ("A",), "A", "positive_unate", "X"),
                     row_cell("hvst_inv_1", ("A",), "!A"), tie_cell(), tap_cell("hvst_fill_1")])
 
 
-def senses(text, cell):
-    pin = parse_liberty(text).get_group("cell", cell).get_group("pin", "Y")
+def senses(text, cell, output="Y"):
+    pin = parse_liberty(text).get_group("cell", cell).get_group("pin", output)
     return [(unquoted(t.get_attribute("related_pin")), str(t.get_attribute("timing_sense")))
             for t in pin.get_groups("timing")]
 
@@ -610,10 +612,11 @@ def test_inverting_arc_written_positive_unate_is_caught(cell):
 
 def test_buffer_arc_reads_back_positive_unate_and_functions_read_back():
     text = liberty.text(row_library())
-    assert set(senses(text, "hvst_buf_1")) == {("A", "positive_unate")}
+    assert set(senses(text, "hvst_buf_1", "X")) == {("A", "positive_unate")}
     group = parse_liberty(text)
-    for cell, function in (("hvst_inv_1", "!A"), ("hvst_buf_1", "A"), ("hvst_nand2_1", "!(A & B)")):
-        pin = group.get_group("cell", cell).get_group("pin", "Y")
+    for cell, output, function in (("hvst_inv_1", "Y", "!A"), ("hvst_buf_1", "X", "A"),
+                                   ("hvst_nand2_1", "Y", "!(A & B)")):
+        pin = group.get_group("cell", cell).get_group("pin", output)
         assert unquoted(pin.get_attribute("function")) == function
         assert not pin.get_attributes("state_function")
 
@@ -671,8 +674,7 @@ def test_committed_libraries_give_each_row_cell_its_sense_and_function(path):
     text = path.read_text()
     for cell in ("hvst_inv_1", "hvst_nand2_1"):
         assert_inverting(text, cell)
-    buffer = parse_liberty(text).get_group("cell", "hvst_buf_1").get_group("pin", "X")
-    assert {str(t.get_attribute("timing_sense")) for t in buffer.get_groups("timing")} == {"positive_unate"}
+    assert set(senses(text, "hvst_buf_1", "X")) == {("A", "positive_unate")}
     tie = parse_liberty(text).get_group("cell", "hvst_tie_1")
     assert [unquoted(tie.get_group("pin", pin).get_attribute("function")) for pin in ("HI", "LO")] == ["1", "0"]
 

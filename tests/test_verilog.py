@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from test_liberty import LOADS, SLEWS, made_up, muller_cell, tap_cell, tool
+from test_liberty import LOADS, SLEWS, made_up, muller_cell, row_cell, tap_cell, tie_cell, tool
 
 from hvst import cells, liberty, schematic, verilog
 
@@ -203,7 +203,7 @@ def test_cells_and_ports(generated):
     assert not re.search(r"\b(VDD|VSS)\b", text)
     assert not re.search(r"#\s*[\d(]", text)
     assert text.splitlines()[1].startswith(f"// delays are cell_rise and cell_fall of {verilog.TYPICAL} at ")
-    assert text.count("endspecify") == len(LOGIC)
+    assert text.count("endspecify") == len([c for c in LOGIC if c.inputs])
 
 
 def test_generated_twice_alike(generated, tmp_path):
@@ -323,10 +323,26 @@ def test_delays_keep_four_places(value, text):
     assert schematic.decimal(value, verilog.PLACES) == text
 
 
+# Liberty function and timing sense of each gate, as the characteriser writes them
+ROW_LIBERTY = {"not": ("!A", "negative_unate"), "buf": ("A", "positive_unate"),
+               "nand": ("!(A & B)", "negative_unate")}
+
+
+def library_cell(entry, slews, loads):
+    if entry.function == "muller":
+        return muller_cell(entry.name, entry.inputs, slews, loads)
+    if entry.function == "tie":
+        return tie_cell()
+    if entry.function:
+        pins, outputs = ports(entry)
+        function, sense = ROW_LIBERTY[entry.function]
+        return row_cell(entry.name, pins, function, sense, outputs[0], slews, loads)
+    return tap_cell(entry.name)
+
+
 def typical(entries=cells.CELLS, slews=SLEWS, loads=LOADS):
     """A made-up library of the table's cells."""
-    return made_up([muller_cell(c.name, c.inputs, slews, loads) if c.function == "muller" else tap_cell(c.name)
-                    for c in entries])
+    return made_up([library_cell(c, slews, loads) for c in entries])
 
 
 def write(folder, library, edit=None):
@@ -352,7 +368,7 @@ def specified(text):
     """The specify delays of a Verilog library by module and input."""
     found = {}
     for name, body in re.findall(r"^module (\w+) (.*?)^endmodule", text, re.M | re.S):
-        for source, rise, fall in re.findall(r"^ {8}\((\w+) => Y\) = \(([-\d.]+), ([-\d.]+)\);$", body, re.M):
+        for source, rise, fall in re.findall(r"^ {8}\((\w+) => \w+\) = \(([-\d.]+), ([-\d.]+)\);$", body, re.M):
             assert (name, source) not in found
             found[(name, source)] = (rise, fall)
     return found
@@ -373,7 +389,7 @@ def test_delays_from_liberty(modules, tmp_path):
                     "(slew 0.1 ns, load 0.005 pF)")
     found = specified(text)
     assert found == expected_delays(library)
-    assert len(found) == sum(c.inputs for c in cells.CELLS if c.function == "muller")
+    assert len(found) == sum(c.inputs for c in LOGIC)
 
     # every rise apart from its fall and from the cell's other inputs, so a swap shows
     assert all(rise != fall for rise, fall in found.values())
