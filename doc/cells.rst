@@ -1,5 +1,5 @@
-Central cells
-=============
+Cells
+=====
 
 The five central cells implement Y+ = I1·I2···IN + Y·(I1 + I2 + ... + IN)
 with the circuits described in :doc:`index`. Every device is an
@@ -13,9 +13,8 @@ the bound of inequality (1) or (2). The keeper paths of the H-triggers are cut
 whenever every input disagrees with the stored state, so their sizes are
 free.
 
-Liberty, timing and energy are not characterised yet (``plan:views:liberty``
-and ``plan:doc:datasheets``). Apart from the areas, the only figures measured
-so far are those of the specification rows at the end of this page.
+Timing, energy and leakage are in the Liberty files (:doc:`characterisation`),
+and the datasheets are not written yet (``plan:doc:datasheets``).
 
 .. list-table::
    :header-rows: 1
@@ -637,6 +636,354 @@ device.
 
 The fault ``gm9_weak_gate_on_i1`` rewires the weak inverter's gates to I1 in
 a copy of the generator (:doc:`generator`).
+
+Row cells
+---------
+
+The row cells are the ones that OpenROAD needs to place and route the rings
+block, and they sit on the same row template as the central cells. Their
+devices are of the same kind, with ``ng=1`` and ``m=1``, and every device
+lies within the template's zones (nMOS at most 1.0 um and pMOS at most
+2.0 um wide). The Liberty function and timing sense of each logic cell are
+given in :doc:`characterisation`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 14 14 14 16
+
+   * - Cell
+     - Function
+     - Transistors
+     - Width (sites)
+     - Width (um)
+     - Area (um²)
+   * - ``hvst_inv_1``
+     - Y = !A
+     - 2
+     - 4
+     - 1.92
+     - 12.902
+   * - ``hvst_buf_1``
+     - X = A
+     - 4
+     - 5
+     - 2.40
+     - 16.128
+   * - ``hvst_nand2_1``
+     - Y = !(A·B)
+     - 4
+     - 5
+     - 2.40
+     - 16.128
+   * - ``hvst_tie_1``
+     - HI = 1, LO = 0
+     - 4
+     - 5
+     - 2.40
+     - 16.128
+   * - ``hvst_fill_1``
+     - none
+     - 0
+     - 1
+     - 0.48
+     - 3.226
+
+The areas are those of ``signoff run signoff/hvst.toml``, and ``make count``
+found the same transistor count in the schematic and in the extracted netlist
+of each cell. The count of a row cell follows no formula, so the cell table
+of ``hvst/cells.py`` gives it.
+
+hvst_inv_1
+~~~~~~~~~~
+
+The inverter has the sizes of the output inverter of the central cells
+(``XMNO`` and ``XMPO``), so a ring's output that passes through it sees the
+same drive as the central cells give. Both devices fill their zones, which
+is the strongest single-finger inverter that the template holds. The pMOS is
+twice as wide as the nMOS, and the FO4 bench below gives a rising delay
+1.26 times the falling one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - Direction
+     - x (um)
+   * - A
+     - input
+     - 0.48
+   * - Y
+     - output
+     - 1.44
+   * - VDD, VSS
+     - inout
+     - rails
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 26 28
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - ``XMN``
+     - nMOS
+     - 1 / 0.45
+     - Y, A, VSS
+     - inverter
+   * - ``XMP``
+     - pMOS
+     - 2 / 0.45
+     - Y, A, VDD
+     - inverter
+
+hvst_buf_1
+~~~~~~~~~~
+
+The buffer drives a ring's output pin and gives the flow its buffer. Its
+second stage has the inverter's sizes and fills both zones. The first stage
+is half as wide, so the buffer's input takes about two thirds of the
+inverter's input capacitance, and the first stage drives a load of about
+twice its own input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - Direction
+     - x (um)
+   * - A
+     - input
+     - 0.96
+   * - X
+     - output
+     - 1.92
+   * - VDD, VSS
+     - inout
+     - rails
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 26 28
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - ``XMN1``
+     - nMOS
+     - 0.5 / 0.45
+     - a_n, A, VSS
+     - first stage
+   * - ``XMP1``
+     - pMOS
+     - 1 / 0.45
+     - a_n, A, VDD
+     - first stage
+   * - ``XMN2``
+     - nMOS
+     - 1 / 0.45
+     - X, a_n, VSS
+     - second stage
+   * - ``XMP2``
+     - pMOS
+     - 2 / 0.45
+     - X, a_n, VDD
+     - second stage
+
+hvst_nand2_1
+~~~~~~~~~~~~
+
+The NAND is the enable of each ring. Its series nMOS both fill the nMOS zone,
+so the pull-down stack of two matches a single 0.5 um device. Each parallel
+pMOS has the inverter's width, so one pMOS alone pulls Y up as the inverter
+does. A is the input next to Y and B the one next to VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - Direction
+     - x (um)
+   * - A
+     - input
+     - 0.96
+   * - B
+     - input
+     - 1.44
+   * - Y
+     - output
+     - 1.92
+   * - VDD, VSS
+     - inout
+     - rails
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 26 28
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - ``XMN1``
+     - nMOS
+     - 1 / 0.45
+     - Y, A, s1
+     - series stack
+   * - ``XMN2``
+     - nMOS
+     - 1 / 0.45
+     - s1, B, VSS
+     - series stack
+   * - ``XMP1``
+     - pMOS
+     - 2 / 0.45
+     - Y, A, VDD
+     - parallel pull-up
+   * - ``XMP2``
+     - pMOS
+     - 2 / 0.45
+     - Y, B, VDD
+     - parallel pull-up
+
+hvst_tie_1
+~~~~~~~~~~
+
+Each output is the drain of one device, and the gate of that device is held
+by a diode-connected device of the other polarity, so no output reaches a
+gate. The gate net ``nl`` of the pMOS that drives HI sits one nMOS threshold
+or less above VSS, and the gate net ``nh`` of the nMOS that drives LO one
+pMOS threshold or less below VDD. The diodes carry only leakage and are of
+the least width (0.3 um). A tie output drives gates only and carries no
+static current, so its device needs no strength, and the output devices are
+1.0 um (pMOS) and 0.5 um (nMOS) wide, clear of the zones' limits. Unloaded,
+each output stays within 10% of its rail at every corner, which the
+characteriser's leakage run checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Pin
+     - Direction
+     - x (um)
+   * - HI
+     - output
+     - 0.48
+   * - LO
+     - output
+     - 1.92
+   * - VDD, VSS
+     - inout
+     - rails
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 26 28
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - ``XMND``
+     - nMOS
+     - 0.3 / 0.45
+     - nl, nl, VSS
+     - holds the gate of XMPH
+   * - ``XMPH``
+     - pMOS
+     - 1 / 0.45
+     - HI, nl, VDD
+     - drives HI
+   * - ``XMPD``
+     - pMOS
+     - 0.3 / 0.45
+     - nh, nh, VDD
+     - holds the gate of XMNL
+   * - ``XMNL``
+     - nMOS
+     - 0.5 / 0.45
+     - LO, nh, VSS
+     - drives LO
+
+hvst_fill_1
+~~~~~~~~~~~
+
+The filler is one site wide and holds the template's NWell, pSD band,
+ThickGateOx and rails with no device, so gaps between cells in a placed row
+keep the wells and the thick-oxide marker continuous. It has the LEF class
+``CORE SPACER`` and only VDD and VSS as pins.
+
+FO4 against the kit's inverter
+------------------------------
+
+``benches/fo4.sp`` measures the FO4 delay and the input capacitance of
+``hvst_inv_1`` at 3.3 V and, in the same deck, of the kit's ``sg13g2_inv_1``
+at 1.2 V, at tt and 25 C. Each cell runs on its own netlist from ``signoff
+extract``, which extracts the kit cell too. Each inverter is driven through
+two shaping stages of itself and drives four copies of itself, and every
+stage in the chain has a fanout of four. The FO4 delay is the mean of the
+rising and falling delays at 50% of VDD. The input capacitance is the charge
+into one of the four loads over one rising and one falling swing, over the
+swing, so it includes the load's Miller charge as the chain sees it.
+
+``make fo4`` extracts both cells, runs the bench through ``python -m
+hvst.fo4`` and writes ``reports/fo4.csv``. The figures below are those of
+``make fo4`` at commit ``f044a2a``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Quantity
+     - ``hvst_inv_1``, 3.3 V
+     - ``sg13g2_inv_1``, 1.2 V
+     - Ratio
+     - IHP's thick-oxide library
+   * - FO4 delay (ps)
+     - 150.7
+     - 66.2
+     - 2.28
+     - 2.66
+   * - rising delay (ps)
+     - 167.9
+     - 63.9
+     - 2.63
+     -
+   * - falling delay (ps)
+     - 133.5
+     - 68.5
+     - 1.95
+     -
+   * - input capacitance (fF)
+     - 5.99
+     - 3.10
+     - 1.94
+     - 2.20
+
+The last column gives the ratios of IHP's own thick-oxide library against
+the lv inverter, as context only. Both of the project's ratios lie below
+them. The two inverters differ in drawn size as well as in oxide
+(``hvst_inv_1`` 1.0 and 2.0 um at 0.45 um, ``sg13g2_inv_1`` 0.74 and
+1.12 um at 0.13 um), so the ratios compare cells, not devices.
+
+The same FO4 delay is also read from the typical Liberty of ``hvst_inv_1``,
+as a second figure of the same quantity. ``cell_rise`` is read at the slew
+of the falling input in the bench and ``cell_fall`` at that of the rising
+input (0.147 and 0.178 ns, 20% to 80%), both at a load of four measured
+inputs (23.96 fF), by bilinear interpolation in the tables. Their mean is
+151.0 ps, 0.2% above the bench. ``python -m hvst.fo4`` fails when the two
+differ by more than 10% of the Liberty figure, when a figure of the bench is
+missing or unreadable, and when the point lies outside the tables.
 
 Specification rows
 ------------------

@@ -42,9 +42,41 @@ arrives last, so each input has two arcs to Y, both ``positive_unate``:
 * a falling arc (``cell_fall``, ``fall_transition``, ``fall_power``) with
   ``when`` set to every other input low.
 
+Each logic row cell has a ``function`` on its output and one arc for each
+input and edge of the output, with no ``when``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 24 24
+
+   * - Cell
+     - Function
+     - Timing sense
+     - Side input
+   * - ``hvst_inv_1``
+     - ``!A``
+     - ``negative_unate``
+     - none
+   * - ``hvst_buf_1``
+     - ``A``
+     - ``positive_unate``
+     - none
+   * - ``hvst_nand2_1``
+     - ``!(A & B)``
+     - ``negative_unate``
+     - high
+
+The edge of an arc is that of the output, so ``cell_rise`` of an inverting
+arc is measured on a falling input. The side input of ``hvst_nand2_1`` is held
+at its non-controlling level (high) through the run. The row cells hold no
+state, and their one internal node (``s1`` of the NAND, ``a_n`` of the
+buffer) is driven in every side state, so the side state has one history and
+the settled run alone is simulated. ``hvst_tie_1`` has the constant functions
+``"1"`` on HI and ``"0"`` on LO and no arc. The tap and filler cells have
+their area and power pins only.
+
 Delays are measured at 50% of VDD and transitions from 20% to 80%, with a
-straight input ramp whose 20% to 80% time is the table's slew. The tap cell
-has its area and power pins only.
+straight input ramp whose 20% to 80% time is the table's slew.
 
 Some rising delays at the largest slew (2.5 ns) are negative, down to
 -0.40 ns in the fast library (I3 of ``hvst_c3_1``) and -0.18 ns in the
@@ -117,7 +149,7 @@ the weak inverter until the pin cuts the holding path.
 
 The capacitance of an input is the charge drawn from its source over one
 rising and one falling ramp of 0.4 ns, over the swing, with the other inputs
-low.
+low. Row cells are measured the same way.
 
 Leakage
 -------
@@ -197,6 +229,15 @@ state on a supply of its own, with a ``.nodeset`` of ``x`` and Y at the
 stored state. A state in which Y ends more than 10% of VDD from its stored
 level fails the run, because the cell would not hold it.
 
+The row cells hold no state, so every input vector is one state with no Y
+in its ``when`` (four for ``hvst_nand2_1``, two for ``hvst_inv_1`` and
+``hvst_buf_1``). ``hvst_tie_1`` has one state with no ``when``. The deck
+needs no ``.nodeset``, and a state in which an output ends more than 10% of
+VDD from the level that the function gives fails the run, for both outputs of
+the tie cell as well. The tie cell has no path from VDD to VSS in its
+extracted netlist, so its leakage is zero within ngspice's accuracy (-0.07 fW
+at typ_3p30V_25C).
+
 ``cell_leakage_power`` is the mean over equally likely input vectors, in
 which the two stored states of a mixed vector count half each. A class of
 ``hvst_gm9_1`` with k of I1 to I8 agreeing weighs C(8, k)/2 vectors, and a
@@ -265,13 +306,50 @@ without a fight.
 In ``hvst_gm9_1`` the slowest arc is that of IN (I9), which moves ``x`` only
 through the weak inverter.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Cell
+     - Rising delay (ns)
+     - Falling delay (ns)
+     - Transition, rise and fall (ns)
+     - Input capacitance (fF)
+     - Energy, rise and fall (pJ)
+     - Leakage (pW)
+   * - ``hvst_inv_1``
+     - 0.25
+     - 0.18
+     - 0.20, 0.18
+     - 6.0
+     - 0.076, 0.011
+     - 0.39 to 0.71
+   * - ``hvst_buf_1``
+     - 0.27
+     - 0.31
+     - 0.16, 0.13
+     - 3.9
+     - 0.062, 0.10
+     - 0.80 to 0.92
+   * - ``hvst_nand2_1``
+     - 0.26 to 0.27
+     - 0.22 to 0.25
+     - 0.21 to 0.22, 0.23 to 0.24
+     - 4.3 to 5.6
+     - 0.076 to 0.095, 0.014
+     - 0.07 to 1.4
+
+The rising and falling delays of a row cell are those of its output, and
+the energies are those of its output's edges.
+
 Verilog delays
 --------------
 
 ``python -m hvst.verilog`` reads ``lib/hvst_typ_3p30V_25C.lib`` with the
 ``liberty-parser`` package and writes, for each input of a central cell,
 ``(I => Y) = (rise, fall)`` from ``cell_rise`` and ``cell_fall`` at the
-middle slew and load. The second line of ``verilog/hvst.v`` states that
+middle slew and load, and the same for each input of a logic row cell. The
+tie cell has no ``specify`` block. The second line of ``verilog/hvst.v`` states that
 point.
 
 Runs and time

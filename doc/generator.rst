@@ -188,6 +188,22 @@ them, and the generator draws each of them only because nothing crosses that
 column. The inputs take short trunks on track 6 (I1, I3, I5 and I7) or
 track 8 (I2, I4, I6, I8, I9 and Y).
 
+The row cells have one Activ strip in each row and wire every net on the
+channel tracks::
+
+   hvst_inv_1:    n: VSS XMN Y                 p: VDD XMP Y
+   hvst_buf_1:    n: a_n XMN1 VSS XMN2 X       p: a_n XMP1 VDD XMP2 X
+   hvst_nand2_1:  n: Y XMN1 s1 XMN2 VSS        p: Y XMP1 VDD XMP2 Y
+   hvst_tie_1:    n: nl XMND VSS XMNL LO       p: HI XMPH VDD XMPD nh
+
+Y of ``hvst_nand2_1`` takes the top channel track (9), so the strap of its
+left nMOS column rises past A (track 6) and B (track 7), and its right pMOS
+column stops above them. In ``hvst_tie_1`` the two gate nets cross from one
+row to the other. ``nl`` joins the left nMOS column to the gates of
+``XMND`` and ``XMPH`` on track 5, below HI on track 9, and ``nh`` joins the
+right pMOS column to the gates of ``XMNL`` and ``XMPD`` on track 8, above LO
+on track 6. The two straps of each outer column therefore stay apart.
+
 Every gate takes its net from the schematic, and the recipe has no way to
 change it. The fault ``tests/faults/gm9_weak_gate_on_i1.patch`` therefore
 changes the generator itself in the copy that ``signoff`` makes: it wires the
@@ -208,7 +224,7 @@ centred on each rail and inset 0.11 um from the sides, a contact on each site
 line inside the cell on each rail, and the tie pSD across the full width at
 the VSS rail.
 ``hvst_tap_1`` is 2 sites wide. ``KIND = "fill"`` draws the frame and the
-pSD band only (``hvst_fill_1`` is not built yet).
+pSD band only, and ``hvst_fill_1`` is one site wide.
 
 Layers
 ------

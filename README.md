@@ -8,9 +8,15 @@ hvst is a library of completion-detection cells for self-timed control logic on 
 | hvst_g2_1, hvst_g3_1 | static H-trigger, same function | 12, 16 | built |
 | hvst_gm9_1 | multi-input H-trigger, weak inverter driven by I9 (IN) | 22 | built |
 | hvst_tap_1 | ntap1 under VDD, ptap1 under VSS | 0 | built |
-| hvst_inv_1, hvst_buf_1, hvst_nand2_1, hvst_tie_1, hvst_fill_1 | row cells for the rings block | | not built yet |
+| hvst_inv_1 | inverter, Y = !A, the central cells' output stage | 2 | built |
+| hvst_buf_1 | buffer, X = A, for a ring's output pin | 4 | built |
+| hvst_nand2_1 | two-input NAND, Y = !(A·B), the ring enable | 4 | built |
+| hvst_tie_1 | tie high and low, HI = 1, LO = 0 | 4 | built |
+| hvst_fill_1 | one-site filler | 0 | built |
 
-Liberty at the three corners of the specification (`lib/`, from `make lib`) and Verilog models with delays from the typical Liberty cover the central cells. The weak inverters of the C-elements and of hvst_gm9_1 are sized from the paper's inequalities (1) and (2), with coefficients refitted for sg13_hv by the sizing study (`make sizing`, `reports/sizing.csv`) and a margin of 1.5, which CI checks.
+Pins, sizes and areas of every cell, and the reason for each size of the row cells, are in `doc/cells.rst`.
+
+Liberty at the three corners of the specification (`lib/`, from `make lib`) and Verilog models with delays from the typical Liberty cover the central and row cells. The weak inverters of the C-elements and of hvst_gm9_1 are sized from the paper's inequalities (1) and (2), with coefficients refitted for sg13_hv by the sizing study (`make sizing`, `reports/sizing.csv`) and a margin of 1.5, which CI checks.
 
 ## Use
 
@@ -20,7 +26,7 @@ On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`):
     make check    # sizing check, unit tests and signoff run signoff/hvst.toml, with each stage's time
     make sizing   # the full sweep of the weak inverters, outside CI (about 13 minutes on 8 cores)
 
-`make views` copies the rebuilt LEF, Liberty and Verilog over the committed `lef/hvst.lef`, `lib/` and `verilog/hvst.v`, and `make template` prints the row template's derivation. `make density` gives each cell's area, Activ share and the Metal2 tracks it blocks, beside four cells of the kit, and `make trial` reruns the row-height trial of `doc/row_template.rst` (outside CI, about a minute on 4 cores). CI runs `.ci/run`, which installs what the machine lacks and calls `make check`.
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed `lef/hvst.lef`, `lib/` and `verilog/hvst.v`, and `make template` prints the row template's derivation. `make fo4` measures the FO4 delay and input capacitance of hvst_inv_1 at 3.3 V beside the kit's sg13g2_inv_1 at 1.2 V and writes `reports/fo4.csv`. `make density` gives each cell's area, Activ share and the Metal2 tracks it blocks, beside four cells of the kit, and `make trial` reruns the row-height trial of `doc/row_template.rst` (outside CI, about a minute on 4 cores). CI runs `.ci/run`, which installs what the machine lacks and calls `make check`.
 
 ## Sign-off
 
