@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count fo4 sizing sizing-summary sizing-check orders orders-check lib signoff check clean
+.PHONY: all venv gds views template density trial test extract count fo4 fo4-check sizing sizing-summary sizing-check orders orders-check lib signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -65,6 +65,10 @@ fo4: gds
 	signoff extract signoff/hvst.toml hvst_inv_1 sg13g2_inv_1
 	$(PY) -m hvst.fo4 --command "make fo4"
 
+fo4-check: gds
+	signoff extract signoff/hvst.toml hvst_inv_1 sg13g2_inv_1
+	$(PY) -m hvst.fo4 --out build/fo4/fo4.csv --command "make fo4-check"
+
 template: $(VENV)/.done
 	$(PY) -m hvst.template
 
@@ -108,6 +112,7 @@ check: $(VENV)/.done
 	$(call stage,$(PY) -m hvst.characterise,characterisation)
 	$(call stage,$(MAKE) --no-print-directory sizing-check,sizing check)
 	$(call stage,$(MAKE) --no-print-directory orders-check,order bench)
+	$(call stage,$(MAKE) --no-print-directory fo4-check,FO4 against the typical Liberty)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
 
