@@ -357,7 +357,8 @@ Runs and time
 
 ``make check`` rebuilds the three files in the stage "characterisation"
 before ``signoff run``. A run makes one job for each arc and for the
-capacitance and the leakage of each central cell at each corner.
+capacitance and the leakage of each central and logic row cell at each
+corner, and one leakage job for the tie cell at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -366,24 +367,29 @@ capacitance and the leakage of each central cell at each corner.
    * - Job
      - Jobs
      - ngspice processes
-   * - arc (19 inputs, 2 edges, 3 corners)
+   * - arc of a central cell (19 inputs, 2 edges, 3 corners)
      - 114
      - 342 (3 a job)
-   * - capacitance (5 cells, 3 corners)
-     - 15
-     - 15
-   * - leakage (5 cells, 3 corners)
-     - 15
-     - 15
+   * - arc of a row cell (4 inputs, 2 edges, 3 corners)
+     - 24
+     - 24
+   * - capacitance (8 cells, 3 corners)
+     - 24
+     - 24
+   * - leakage (9 cells, 3 corners)
+     - 27
+     - 27
    * - total
-     - 144
-     - 372
+     - 189
+     - 417
 
-An arc job runs the probe of the two moving histories, the probe of the
-settled one and the table of the slowest. The figures of this page come from
-the run ``taskset -c 5-7 build/venv/bin/python -m hvst.characterise`` at
-commit a46869c, on 3 cores. It took 7.4 minutes of wall time and 22
+An arc job of a central cell runs the probe of the two moving histories, the
+probe of the settled one and the table of the slowest, and that of a row cell
+runs the table alone. The figures of the central cells on this page come
+from the run ``taskset -c 5-7 build/venv/bin/python -m hvst.characterise`` at
+commit a46869c, on 3 cores, which took 7.4 minutes of wall time and 22
 core-minutes (user and system time of the run and its ngspice processes), or
-1.2 core-minutes an input. The plan's budget of 36 core-minutes for 23 inputs
-allows 1.6 an input, so the four inputs of the row cells fit within it at
-this rate.
+1.2 core-minutes an input. Those of the row cells come from the stage
+"characterisation" of ``taskset -c 0-4 make check`` at commit ``08bcf82``, on
+5 cores, which rebuilt the central cells' tables unchanged and took 300 s of
+wall time for all 23 inputs.

@@ -246,7 +246,12 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
    * - ``make orders``
      - runs the order bench into ``reports/orders.csv`` (:doc:`orders`)
    * - ``make lib``
-     - characterises the central cells into ``build/lib/`` (:doc:`characterisation`)
+     - characterises the central and row cells into ``build/lib/`` (:doc:`characterisation`)
+   * - ``make fo4``
+     - runs the FO4 bench into ``reports/fo4.csv`` (:doc:`cells`)
+   * - ``make fo4-check``
+     - runs the FO4 bench into ``build/fo4/fo4.csv`` and fails when ``hvst_inv_1``
+       is more than 10% from its typical Liberty
    * - ``make check``
      - runs the stages below and prints each stage's time
    * - ``make signoff``
@@ -258,9 +263,10 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
    * - ``make clean``
      - removes ``build/``
 
-``make check`` runs seven stages. The times below were printed by ``.ci/run``
-in a fresh clone on 8 cores, where the whole run took 553 s including the
-installation of the Python environment.
+``make check`` runs eight stages. The times below were printed by
+``taskset -c 0-4 make check`` at commit ``08bcf82`` on 5 cores, in a work
+tree whose views were already built, where the whole run took 526 s. The
+FO4 stage came after that run, and ``make fo4-check`` alone took 10 s.
 
 .. list-table::
    :header-rows: 1
@@ -269,35 +275,40 @@ installation of the Python environment.
    * - Stage
      - Runs
      - Time
-   * - views of 6 cells
+   * - views of 11 cells
      - ``make all``
-     - 3 s
+     - 1 s
    * - extraction and transistor count
      - ``make count``
-     - 2 s
+     - 3 s
    * - characterisation
      - ``python -m hvst.characterise`` (:doc:`characterisation`)
-     - 256 s
+     - 300 s
    * - sizing check
      - ``make sizing-check`` (:doc:`sizing`)
      - 19 s
    * - order bench
      - ``make orders-check`` (:doc:`orders`)
-     - 73 s
+     - 47 s
+   * - FO4 against the typical Liberty
+     - ``make fo4-check`` (:doc:`cells`)
+     - 10 s
    * - unit tests
-     - ``pytest`` on ``tests/`` (640 tests)
-     - 31 s
+     - ``pytest`` on ``tests/`` (945 tests)
+     - 25 s
    * - signoff run
      - ``signoff run signoff/hvst.toml``
-     - 134 s
+     - 131 s
 
 The transistor-count check (``python -m hvst.count``) counts the MOS devices
-in the schematic and in the extracted netlist of each central cell and
-compares both with 2(N+2) for the C-elements and the multi-input H-trigger
-and with 4(N+1) for the H-triggers. It flags any device with ``m`` or ``ng``
-above 1 and exits with status 1 when a count is off or the two disagree. In
-the last ``make count`` every cell was ok, with 8, 10, 12, 16 and 22 devices
-in both netlists.
+in the schematic and in the extracted netlist of each central and row cell.
+It compares both with 2(N+2) for the C-elements and the multi-input
+H-trigger, with 4(N+1) for the H-triggers, and with the cell's own count of
+the cell table for a row cell (2 for ``hvst_inv_1``, 4 for ``hvst_buf_1``,
+``hvst_nand2_1`` and ``hvst_tie_1``). It flags any device with ``m`` or
+``ng`` above 1 and exits with status 1 when a count is off or the two
+disagree. In the last ``make count`` every cell was ok, with 8, 10, 12, 16,
+22, 2, 4, 4 and 4 devices in both netlists.
 
 After a change to a schematic, recipe or generator, ``make views`` must be run
 before the change is committed, because the rebuilt check of ``signoff``

@@ -23,7 +23,7 @@ Liberty at the three corners of the specification (`lib/`, from `make lib`) and 
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`):
 
     make          # GDS, LEF and Verilog of every cell, into build/
-    make check    # sizing check, unit tests and signoff run signoff/hvst.toml, with each stage's time
+    make check    # characterisation, sizing check, order bench, FO4 check, unit tests and signoff run signoff/hvst.toml, with each stage's time
     make sizing   # the full sweep of the weak inverters, outside CI (about 13 minutes on 8 cores)
 
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed `lef/hvst.lef`, `lib/` and `verilog/hvst.v`, and `make template` prints the row template's derivation. `make fo4` measures the FO4 delay and input capacitance of hvst_inv_1 at 3.3 V beside the kit's sg13g2_inv_1 at 1.2 V and writes `reports/fo4.csv`. `make density` gives each cell's area, Activ share and the Metal2 tracks it blocks, beside four cells of the kit, and `make trial` reruns the row-height trial of `doc/row_template.rst` (outside CI, about a minute on 4 cores). CI runs `.ci/run`, which installs what the machine lacks and calls `make check`.
