@@ -9,14 +9,16 @@ FLOW_HOME ?= /opt/orfs/flow
 # the cell table of hvst/cells.py, read with the system python before the venv exists
 CELLS := $(shell $(PYTHON) -m hvst.cells)
 CENTRAL := $(shell $(PYTHON) -m hvst.cells --role central)
+ROW := $(shell $(PYTHON) -m hvst.cells --role row)
 $(if $(CELLS),,$(error $(PYTHON) -m hvst.cells listed no cells))
 $(if $(CENTRAL),,$(error $(PYTHON) -m hvst.cells --role central listed no cells))
+$(if $(ROW),,$(error $(PYTHON) -m hvst.cells --role row listed no cells))
 PACKAGE := $(wildcard hvst/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block study study-check signoff check clean
+.PHONY: all venv gds views template density trial test extract count fo4 fo4-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block study study-check signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -53,10 +55,20 @@ lib: extract
 	$(PY) -m hvst.characterise
 
 extract: gds
-	signoff extract signoff/hvst.toml $(CENTRAL)
+	signoff extract signoff/hvst.toml $(CENTRAL) $(ROW)
 
 count: extract
-	$(PY) -m hvst.count $(CENTRAL)
+	$(PY) -m hvst.count $(CENTRAL) $(ROW)
+
+# FO4 delay and input capacitance of hvst_inv_1 beside the kit's sg13g2_inv_1, each
+# on its own extraction, and hvst_inv_1 against its typical Liberty
+fo4: gds
+	signoff extract signoff/hvst.toml hvst_inv_1 sg13g2_inv_1
+	$(PY) -m hvst.fo4 --command "make fo4"
+
+fo4-check: gds
+	signoff extract signoff/hvst.toml hvst_inv_1 sg13g2_inv_1
+	$(PY) -m hvst.fo4 --out build/fo4/fo4.csv --command "make fo4-check"
 
 template: $(VENV)/.done
 	$(PY) -m hvst.template
@@ -135,6 +147,7 @@ check: $(VENV)/.done
 	$(call stage,$(PY) -m hvst.characterise,characterisation)
 	$(call stage,$(MAKE) --no-print-directory sizing-check,sizing check)
 	$(call stage,$(MAKE) --no-print-directory orders-check,order bench)
+	$(call stage,$(MAKE) --no-print-directory fo4-check,FO4 against the typical Liberty)
 	$(call stage,$(MAKE) --no-print-directory datasheets-check,datasheets)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
