@@ -347,7 +347,9 @@ def inverter_sheet(tmp_path, function="!A"):
     found = []
     for corner, vdd in zip(CORNERS, (3.3, 3.0, 3.6)):
         path = tmp_path / f"hvst_{corner}.lib"
-        path.write_text(liberty.text(inverter_library(vdd, function)))
+        text = liberty.text(inverter_library(vdd, function or "!A"))
+        # the writer refuses a row cell without a function, so the reader's case is cut from its text
+        path.write_text(text if function else text.replace('function : "!A";', ""))
         condition = datasheet.corners.Condition("tt", vdd, 25, corner)
         found.append(datasheet.read_corner(liberty.parse(path), path, condition, "hvst_inv_1"))
     macro = datasheet.Macro("hvst_inv_1", 1.92, 6.72, "CORE", {"A": ("input", "signal"), "Y": ("output", "signal"),

@@ -209,8 +209,8 @@ def test_period_crosscheck_just_inside_and_past_its_band(library, edge, shift, o
 
 
 def test_a_cell_missing_from_the_liberty_fails():
-    with pytest.raises(ring_study.StudyError, match="hvst_nand2_1 stands 0 times"):
-        ring_study.read_cells(LIBERTY, ["hvst_nand2_1"])
+    with pytest.raises(ring_study.StudyError, match="hvst_nosuch_1 stands 0 times"):
+        ring_study.read_cells(LIBERTY, ["hvst_nosuch_1"])
 
 
 def test_a_garbled_liberty_fails(tmp_path):
