@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,7 +30,6 @@ class Inverter:
 INVERTERS = (Inverter("hv", "hvst_inv_1", 3.3, ("A", "Y", "VDD", "VSS")),
              Inverter("lv", "sg13g2_inv_1", 1.2, ("Y", "A", "VDD", "VSS")))
 QUANTITIES = ("fall", "rise", "slew_rise", "slew_fall", "charge_fall", "charge_rise")
-FIGURE = re.compile(r"^figure (\w+) (\S+)$")
 
 
 class Fo4Error(Exception):
@@ -59,15 +57,6 @@ class Result:
         return (self.capacitance_rise + self.capacitance_fall) / 2
 
 
-def ports(path, cell):
-    """The port order of a cell's subcircuit in a netlist."""
-    text = kit.read_text(path, Fo4Error, "extracted netlist")
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise Fo4Error(f"{path}: no subcircuit {cell}")
-    return tuple(match.group(1).split())
-
-
 def deck(extracted=EXTRACTED, bench=BENCH):
     lines = [f"* FO4 of hvst_inv_1 and sg13g2_inv_1 at {CONDITION.process}, {CONDITION.temp} C",
              corners.header(CONDITION.process), f".temp {CONDITION.temp}"]
@@ -75,7 +64,7 @@ def deck(extracted=EXTRACTED, bench=BENCH):
         path = (Path(extracted) / f"{inverter.cell}.spice").resolve()
         if not path.is_file():
             raise Fo4Error(f"{path} is missing (run signoff extract signoff/hvst.toml {inverter.cell})")
-        found = ports(path, inverter.cell)
+        found = ngspice.ports(path, inverter.cell)
         if found != inverter.ports:
             raise Fo4Error(f"{path}: ports {' '.join(found)}, the bench wires {' '.join(inverter.ports)}")
         lines.append(f".include {path}")
@@ -84,18 +73,7 @@ def deck(extracted=EXTRACTED, bench=BENCH):
 
 
 def figures(output, source):
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise Fo4Error(f"{source}: unreadable figure '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise Fo4Error(f"{source}: unreadable figure '{line.strip()}'")
-        found[match.group(1)] = value
+    found = ngspice.figures(output, source)
     missing = [f"{i.prefix}_{q}" for i in INVERTERS for q in QUANTITIES if f"{i.prefix}_{q}" not in found]
     if missing:
         raise Fo4Error(f"{source}: no figure {', '.join(missing)}")
@@ -110,33 +88,6 @@ def figures(output, source):
             value["slew_fall"] * 1e9, abs(value["charge_rise"]) / inverter.vdd * 1e15,
             abs(value["charge_fall"]) / inverter.vdd * 1e15)
     return results
-
-
-def interpolate(table, slew, load, label):
-    """The table's value at one slew and load, bilinear between grid points; outside the grid fails."""
-    for name, index, value in (("slew", table.slews, slew), ("load", table.loads, load)):
-        if not index[0] <= value <= index[-1]:
-            raise Fo4Error(f"{label}: {name} {value:.4g} lies outside the table ({index[0]:g} to {index[-1]:g})")
-
-    def bracket(index, value):
-        k = max(i for i in range(len(index) - 1) if index[i] <= value) if len(index) > 1 else 0
-        k = min(k, len(index) - 2)
-        return k, (value - index[k]) / (index[k + 1] - index[k])
-
-    i, u = bracket(table.slews, slew)
-    j, v = bracket(table.loads, load)
-    rows = table.values
-    return ((1 - u) * (1 - v) * rows[i][j] + (1 - u) * v * rows[i][j + 1]
-            + u * (1 - v) * rows[i + 1][j] + u * v * rows[i + 1][j + 1])
-
-
-def table_of(group, label):
-    slews = liberty.numbers(group, "index_1", label)
-    loads = liberty.numbers(group, "index_2", label)
-    values = liberty.numbers(group, "values", label)
-    if len(slews) != 1 or len(loads) != 1 or [len(row) for row in values] != [len(loads[0])] * len(slews[0]):
-        raise Fo4Error(f"{label}: its values do not fit index_1 and index_2")
-    return liberty.Table(tuple(slews[0]), tuple(loads[0]), tuple(map(tuple, values)))
 
 
 def liberty_fo4(path, result):
@@ -156,7 +107,7 @@ def liberty_fo4(path, result):
         label = f"{path}: {result.cell} {edge}"
         if len(tables) != 1:
             raise Fo4Error(f"{label} stands {len(tables)} times, not once")
-        delays.append(interpolate(table_of(tables[0], label), slew, load, label))
+        delays.append(liberty.interpolate(liberty.table(tables[0], label), slew, load, label))
     return sum(delays) / len(delays), load
 
 

@@ -353,3 +353,33 @@ def numbers(source, key, label):
         raise LibertyError(f"{label}: {key} is not a list of numbers") from None
     finite(f"{label}: {key}", [v for row in rows for v in row])
     return rows
+
+
+# reading tables back
+
+def table(group, label):
+    """A delay or slew table of a timing group, by its index_1 (slew) and index_2 (load)."""
+    slews = numbers(group, "index_1", label)
+    loads = numbers(group, "index_2", label)
+    values = numbers(group, "values", label)
+    if len(slews) != 1 or len(loads) != 1 or [len(row) for row in values] != [len(loads[0])] * len(slews[0]):
+        raise LibertyError(f"{label}: its values do not fit index_1 and index_2")
+    return Table(tuple(slews[0]), tuple(loads[0]), tuple(map(tuple, values)))
+
+
+def interpolate(values, slew, load, label):
+    """The table's value at one slew and load, bilinear between grid points; outside the grid fails."""
+    for name, index, value in (("slew", values.slews, slew), ("load", values.loads, load)):
+        if not index[0] <= value <= index[-1]:
+            raise LibertyError(f"{label}: {name} {value:.4g} lies outside the table ({index[0]:g} to {index[-1]:g})")
+
+    def bracket(index, value):
+        k = max(i for i in range(len(index) - 1) if index[i] <= value) if len(index) > 1 else 0
+        k = min(k, len(index) - 2)
+        return k, (value - index[k]) / (index[k + 1] - index[k])
+
+    i, u = bracket(values.slews, slew)
+    j, v = bracket(values.loads, load)
+    rows = values.values
+    return ((1 - u) * (1 - v) * rows[i][j] + (1 - u) * v * rows[i][j + 1]
+            + u * (1 - v) * rows[i + 1][j] + u * v * rows[i + 1][j + 1])

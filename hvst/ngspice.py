@@ -12,6 +12,7 @@ from hvst import kit
 # the kit's .spiceinit alone lets ngspice run two busy threads, so parallel
 # workers would share cores; every run folder pins ngspice to one
 ONE_THREAD = "set num_threads=1"
+FIGURE = re.compile(r"^figure (\w+) (\S+)$")
 
 
 class NgspiceError(Exception):
@@ -62,6 +63,32 @@ def values(output, name, source):
                 raise NgspiceError(f"{source}: unreadable figure '{line.strip()}'")
             found.append(value)
     return found
+
+
+def figures(output, source):
+    """The figures that a bench echoes as 'figure NAME VALUE', by name; an unreadable value fails."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise NgspiceError(f"{source}: unreadable figure '{line.strip()}'")
+        found[match.group(1)] = value
+    return found
+
+
+def ports(path, cell):
+    """The port order of a cell's subcircuit in a netlist."""
+    text = kit.read_text(path, NgspiceError, "netlist")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise NgspiceError(f"{path}: no subcircuit {cell}")
+    return tuple(match.group(1).split())
 
 
 def workers():

@@ -3,10 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from hvst import fo4, liberty
+from hvst import fo4, liberty, ngspice
 
 REPO = Path(__file__).resolve().parents[1]
-TABLE = liberty.Table((0.1, 0.2), (0.01, 0.03), ((0.10, 0.20), (0.14, 0.30)))
 QUANTITIES = {"fall": 1.3e-10, "rise": 1.7e-10, "slew_rise": 1.8e-10, "slew_fall": 1.5e-10,
               "charge_fall": -1.98e-14, "charge_rise": 1.98e-14}
 
@@ -35,7 +34,7 @@ def test_missing_figure_fails(missing):
 @pytest.mark.parametrize("value", ["$&hv_rise", "nan", "inf"])
 def test_garbled_figure_fails(value):
     text = output().replace("figure hv_rise 1.7e-10", f"figure hv_rise {value}")
-    with pytest.raises(fo4.Fo4Error, match="unreadable figure 'figure hv_rise"):
+    with pytest.raises(ngspice.NgspiceError, match="unreadable figure 'figure hv_rise"):
         fo4.figures(text, "fo4.sp")
 
 
@@ -43,20 +42,6 @@ def test_delay_not_above_zero_fails():
     text = output().replace("figure lv_fall 1.3e-10", "figure lv_fall -1e-12")
     with pytest.raises(fo4.Fo4Error, match="sg13g2_inv_1 has a delay or slew that is not above zero"):
         fo4.figures(text, "fo4.sp")
-
-
-@pytest.mark.parametrize("slew, load, value", [
-    (0.1, 0.01, 0.10), (0.2, 0.03, 0.30), (0.15, 0.01, 0.12), (0.1, 0.02, 0.15), (0.15, 0.02, 0.185),
-])
-def test_interpolation_is_bilinear(slew, load, value):
-    assert fo4.interpolate(TABLE, slew, load, "t") == pytest.approx(value)
-
-
-@pytest.mark.parametrize("slew, load, name", [(0.099, 0.02, "slew"), (0.201, 0.02, "slew"),
-                                             (0.15, 0.0099, "load"), (0.15, 0.0301, "load")])
-def test_point_outside_the_table_fails(slew, load, name):
-    with pytest.raises(fo4.Fo4Error, match=f"t: {name} .* lies outside the table"):
-        fo4.interpolate(TABLE, slew, load, "t")
 
 
 @pytest.mark.parametrize("bench, table, ok", [
@@ -121,7 +106,7 @@ def test_missing_or_garbled_liberty_fails(tmp_path):
 
 
 def test_load_past_the_table_fails(tmp_path):
-    with pytest.raises(fo4.Fo4Error, match="load .* lies outside the table"):
+    with pytest.raises(liberty.LibertyError, match="load .* lies outside the table"):
         fo4.liberty_fo4(cell_library(tmp_path), result(capacitance=8.0))
 
 
@@ -146,5 +131,5 @@ def test_deck_refuses_another_port_order_and_a_missing_netlist(tmp_path):
     with pytest.raises(fo4.Fo4Error, match="ports A Y VDD VSS, the bench wires Y A VDD VSS"):
         fo4.deck(tmp_path, REPO / "benches/fo4.sp")
     (tmp_path / "sg13g2_inv_1.spice").write_text("* nothing here\n")
-    with pytest.raises(fo4.Fo4Error, match="no subcircuit sg13g2_inv_1"):
+    with pytest.raises(ngspice.NgspiceError, match="no subcircuit sg13g2_inv_1"):
         fo4.deck(tmp_path, REPO / "benches/fo4.sp")

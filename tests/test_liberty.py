@@ -681,3 +681,20 @@ def test_committed_libraries_give_each_row_cell_its_sense_and_function(path):
 
 def test_the_three_corners_are_committed():
     assert [path.stem for path in COMMITTED] == ["hvst_fast_3p60V_m40C", "hvst_slow_3p00V_125C", "hvst_typ_3p30V_25C"]
+
+
+TABLE = liberty.Table((0.1, 0.2), (0.01, 0.03), ((0.10, 0.20), (0.14, 0.30)))
+
+
+@pytest.mark.parametrize("slew, load, value", [
+    (0.1, 0.01, 0.10), (0.2, 0.03, 0.30), (0.15, 0.01, 0.12), (0.1, 0.02, 0.15), (0.15, 0.02, 0.185),
+])
+def test_interpolation_is_bilinear(slew, load, value):
+    assert liberty.interpolate(TABLE, slew, load, "t") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("slew, load, name", [(0.099, 0.02, "slew"), (0.201, 0.02, "slew"),
+                                             (0.15, 0.0099, "load"), (0.15, 0.0301, "load")])
+def test_point_outside_the_table_fails(slew, load, name):
+    with pytest.raises(liberty.LibertyError, match=f"t: {name} .* lies outside the table"):
+        liberty.interpolate(TABLE, slew, load, "t")

@@ -45,3 +45,24 @@ def test_run_one_hv_device(tmp_path):
     out = ngspice.run(deck, folder)
     value = float(next(line for line in out.splitlines() if line.startswith("id = ")).split("=")[1])
     assert 50e-6 < value < 2e-3
+
+
+def test_figures_read_back_by_name():
+    found = ngspice.figures("noise\nfigure hv_rise 1.5E-10\n figure lv_fall -2e-3 \nfigure bad line x\n", "b")
+    assert found == {"hv_rise": 1.5e-10, "lv_fall": -2e-3}
+
+
+@pytest.mark.parametrize("value", ["$&hv_rise", "nan", "inf", "1.5e-10x"])
+def test_garbled_figure_fails(value):
+    with pytest.raises(ngspice.NgspiceError, match=f"b: unreadable figure 'figure hv_rise"):
+        ngspice.figures(f"figure hv_rise {value}\n", "b")
+
+
+def test_ports_in_netlist_order(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* x\n.SUBCKT other A Y\n.ends\n.subckt sg13g2_nand2_1 Y A B VDD VSS\n.ends\n")
+    assert ngspice.ports(path, "sg13g2_nand2_1") == ("Y", "A", "B", "VDD", "VSS")
+    with pytest.raises(ngspice.NgspiceError, match="no subcircuit hvst_nand2_1"):
+        ngspice.ports(path, "hvst_nand2_1")
+    with pytest.raises(ngspice.NgspiceError, match="cannot read netlist"):
+        ngspice.ports(tmp_path / "none.spice", "hvst_nand2_1")
