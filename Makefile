@@ -18,7 +18,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count fo4 fo4-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block study study-check signoff check clean
+.PHONY: all venv gds views template density trial test extract count fo4 fo4-check context context-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block study study-check signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -69,6 +69,17 @@ fo4: gds
 fo4-check: gds
 	signoff extract signoff/hvst.toml hvst_inv_1 sg13g2_inv_1
 	$(PY) -m hvst.fo4 --out build/fo4/fo4.csv --command "make fo4-check"
+
+# the context row: hvst_nand2_1 at 3.3 V beside the kit's sg13g2_nand2_1 at 1.2 V,
+# each on its own extraction, and the rerun against the committed table
+context: gds
+	signoff extract signoff/hvst.toml hvst_nand2_1 sg13g2_nand2_1
+	$(PY) -m hvst.context --command "make context"
+
+context-check: gds
+	signoff extract signoff/hvst.toml hvst_nand2_1 sg13g2_nand2_1
+	$(PY) -m hvst.context --folder build/context --out build/context/context.csv --compare reports/context.csv \
+		--command "make context-check"
 
 template: $(VENV)/.done
 	$(PY) -m hvst.template
