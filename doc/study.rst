@@ -200,3 +200,139 @@ table. It prints each difference and fails where one is more than 1%, and
 where a row is missing from either table. The ratios of the GM ring's period
 to the C and G rings' periods are printed beside the paper's speed-up of 1.1
 to 1.6, and the transistor ratios beside them. Neither is required.
+
+Context row
+-----------
+
+The context row sets ``hvst_nand2_1`` at 3.3 V beside the kit's
+``sg13g2_nand2_1`` at 1.2 V, so that the ring figures can be read against a
+gate of the kit's core library. It is context only, and no topology is ranked
+against it.
+
+**Bench.** ``benches/context.sp`` runs both cells in one ngspice deck at tt
+and 25 C, each on its netlist from ``signoff extract``, with the kit's lv and
+hv models (``hvst.corners.header``). Each cell is driven from a 50 ps ramp
+through two shaping stages of its own kind, so its input edge is that of a
+copy of itself. The cell under test drives the A inputs of four copies of
+itself, as does each shaping stage, and B of every copy is held at the rail.
+The cell under test alone is supplied by its own source, so the charge and the
+peak current are its own. An edge is named by the output. ``make context``
+(``python -m hvst.context``) writes ``reports/context.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - delay
+     - from the input's 50% crossing to the output's 50% crossing
+   * - charge of an edge
+     - the charge drawn from the cell's VDD over the 5 ns after the input
+       edge, negative where charge is returned
+   * - peak current of an edge
+     - the largest current drawn from the cell's VDD in the same window
+   * - energy per transition
+     - VDD times the mean of the two edges' charge
+   * - load
+     - the charge into the four A inputs over the swing, as the mean of both
+       edges
+
+**Figures.** The run ``make context`` at commit
+``8dab6c2f080b354b2756cc8604c27f91fa47ad51`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - ``hvst_nand2_1``
+     - ``sg13g2_nand2_1``
+   * - supply
+     - V
+     - 3.3
+     - 1.2
+   * - rise delay
+     - ps
+     - 203.9
+     - 91.4
+   * - fall delay
+     - ps
+     - 191.7
+     - 99.57
+   * - energy per transition
+     - fJ
+     - 165.6
+     - 11.8
+   * - rise peak current
+     - uA
+     - 310.2
+     - 141.7
+   * - rise charge
+     - fC
+     - 100.3
+     - 19.89
+   * - fall peak current
+     - uA
+     - 16.24
+     - 5.07
+   * - fall charge
+     - fC
+     - 0.0822
+     - -0.22
+   * - input slew, rising (20% to 80%)
+     - ps
+     - 210.4
+     - 91.22
+   * - input slew, falling (20% to 80%)
+     - ps
+     - 229.1
+     - 109.9
+   * - load of four copies
+     - fF
+     - 24.5
+     - 13.23
+
+The falling output draws almost nothing from VDD, because its charge goes to
+VSS. The small charge of ``sg13g2_nand2_1`` that is returned to VDD on that
+edge is coupled from its input through its gate overlap.
+
+**Cross-checks.** ``hvst_nand2_1`` is checked, and the run fails outside the
+band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 15 15
+
+   * - Figure
+     - Estimate
+     - Band
+     - Ratio in the run
+   * - rise and fall delay
+     - the typical Liberty (``lib/hvst_typ_3p30V_25C.lib``), arc from A, at
+       the bench's input slews and load
+     - 0.9 to 1.1
+     - 1.023 and 0.961
+   * - rise charge
+     - Magic's capacitance on Y, and four times Magic's capacitance on A and
+       the gate area on A times the oxide capacitance, times VDD (99.69 fC)
+     - 0.8 to 1.6
+     - 1.006
+
+The two edges of ``hvst_nand2_1`` are within 6% of each other, so the delay
+check catches a factor of two but not an exchanged edge. The charge check
+catches both, because the falling edge draws about a thousandth of the rising
+edge's charge. The kit's Liberty (``sg13g2_stdcell_typ_1p20V_25C.lib``)
+gives 94.57 ps and 112.2 ps for ``sg13g2_nand2_1`` at the same point, against
+91.4 ps and 99.57 ps in the bench. That comparison is printed and not
+checked, because the kit's tables were not characterised on this extraction.
+
+At four times the Liberty's capacitance of A (17.31 fF), instead of the
+bench's load, the delays of ``hvst_nand2_1`` are 1.23 and 1.19 times the
+table's. The capacitance of A in the typical Liberty (4.33 fF) is 0.71 times
+the bench's charge over swing of one copy (6.1 fF), whereas ``hvst_inv_1``,
+whose input has the same devices, is given 5.99 fF.
+
+**Check.** ``make context-check`` reruns the bench into
+``build/context/context.csv`` and compares every figure with the committed
+table. It prints each difference and fails where one is more than 1%, and
+where a row or a figure is missing from either table.
