@@ -293,8 +293,8 @@ peak current are its own. An edge is named by the output. ``make context``
      - 13.23
 
 The falling output draws almost nothing from VDD, because its charge goes to
-VSS. The small charge of ``sg13g2_nand2_1`` that is returned to VDD on that
-edge is coupled from its input through its gate overlap.
+VSS. On that edge ``sg13g2_nand2_1`` returns a small charge to VDD, which
+stands as a negative figure.
 
 **Cross-checks.** ``hvst_nand2_1`` is checked, and the run fails outside the
 band.
@@ -318,7 +318,7 @@ band.
      - 0.8 to 1.6
      - 1.006
 
-The two edges of ``hvst_nand2_1`` are within 6% of each other, so the delay
+The two delays of ``hvst_nand2_1`` are within 7% of each other, so the delay
 check catches a factor of two but not an exchanged edge. The charge check
 catches both, because the falling edge draws about a thousandth of the rising
 edge's charge. The kit's Liberty (``sg13g2_stdcell_typ_1p20V_25C.lib``)
