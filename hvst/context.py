@@ -94,7 +94,7 @@ def deck(extracted=EXTRACTED, bench=BENCH):
 
 
 def figures(output, source):
-    """Each cell's result from the bench's figure lines, in seconds, coulombs and amperes."""
+    """Each cell's result from the bench's figure lines, which are in seconds, coulombs and amperes."""
     found = ngspice.figures(output, source)
     missing = [f"{n.prefix}_{q}" for n in NANDS for q in QUANTITIES if f"{n.prefix}_{q}" not in found]
     if missing:
@@ -122,8 +122,9 @@ def figures(output, source):
 # liberty
 
 def liberty_delays(path, result, pin=PIN, fanout=FANOUT):
-    """Rise and fall delays in ps from a cell's Liberty at the bench's input slews and load, and fanout times
-    the Liberty's capacitance of pin in fF.
+    """Rise and fall delays in ps by a cell's Liberty, and fanout times its capacitance of pin in fF.
+
+    The delays are taken at the bench's input slews and at the bench's load.
     """
     if not Path(path).is_file():
         raise ContextError(f"{path} is missing")
@@ -173,8 +174,11 @@ def delay_crosscheck(result, expected, band=LIBERTY_BAND):
 
 
 def rising_capacitance(netlist, cell, oxide, output="Y", pin=PIN, fanout=FANOUT):
-    """The capacitance in fF that the cell's rising output charges in the bench: Magic's capacitance on its
-    output, and fanout times Magic's capacitance on pin and the gate area on it times the oxide capacitance.
+    """The capacitance in fF that the cell's rising output charges in the bench.
+
+    That is Magic's capacitance on the output, and fanout times the sum of
+    Magic's capacitance on pin and the gate area on pin times the oxide
+    capacitance, as hvst.ring_study counts a net.
     """
     circuit = schematic.read(netlist, cell)
     found = {}
