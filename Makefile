@@ -160,6 +160,7 @@ check: $(VENV)/.done
 	$(call stage,$(MAKE) --no-print-directory orders-check,order bench)
 	$(call stage,$(MAKE) --no-print-directory fo4-check,FO4 against the typical Liberty)
 	$(call stage,$(MAKE) --no-print-directory datasheets-check,datasheets)
+	$(call stage,$(MAKE) --no-print-directory context-check,context row)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
 
