@@ -18,7 +18,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count fo4 fo4-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block study study-check signoff check clean
+.PHONY: all venv gds views template density trial test extract count fo4 fo4-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block antennas block-picture study study-check signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -110,8 +110,29 @@ ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CU
 flow/rings/rings.v: $(CELLS:%=cells/%.spice) $(PACKAGE) $(VENV)/.done
 	$(PY) -m hvst.rings write $@
 
+# ORFS does not see a change of the cells' views, so every run starts afresh
 block: gds flow/rings/rings.v $(VENV)/.done
-	$(call stage,$(ORFS) finish && $(PY) -m hvst.rings check $(BLOCK_RESULTS)/6_final.v,rings block)
+	rm -rf $(addprefix $(BLOCK_WORK)/,objects logs reports results)
+	$(call stage,$(ORFS) finish && $(PY) -m hvst.rings check $(BLOCK_RESULTS)/6_final.v \
+		&& $(MAKE) --no-print-directory antennas,rings block)
+
+# the routed block's antennas, by OpenROAD's check_antennas and by the kit's
+# KLayout deck; the old reports are removed first, so a run that writes none fails
+BLOCK_ANTENNAS := $(BLOCK_WORK)/antennas
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+antennas: $(VENV)/.done
+	rm -rf $(BLOCK_ANTENNAS) && mkdir -p $(BLOCK_ANTENNAS)
+	HVST_ANTENNA_ODB=$(BLOCK_RESULTS)/6_final.odb HVST_ANTENNA_REPORT=$(BLOCK_ANTENNAS)/openroad.rpt \
+		openroad -no_init -no_splash -exit -log $(BLOCK_ANTENNAS)/openroad.log flow/rings/antennas.tcl > /dev/null
+	$(PY) -m hvst.antennas openroad $(BLOCK_ANTENNAS)/openroad.log $(BLOCK_ANTENNAS)/openroad.rpt
+	@$(PY) $(ANTENNA_DECK) --path=$(BLOCK_RESULTS)/6_final.gds --topcell=rings --antenna_only \
+		--run_dir=$(BLOCK_ANTENNAS)/klayout > $(BLOCK_ANTENNAS)/klayout.log 2>&1; status=$$?; \
+		$(PY) -m hvst.antennas klayout $(BLOCK_ANTENNAS)/klayout/6_final_rings_antenna.lyrdb && exit $$status
+
+# a picture of the routed block, drawn from its GDS in the kit's layer colours
+block-picture: $(VENV)/.done
+	$(PY) -m hvst.picture $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/rings.png
 
 # datasheets of every cell, with the supply runs and plots of the central cells
 datasheets: extract
@@ -123,7 +144,7 @@ datasheets-check: $(VENV)/.done
 
 # the ring study on the routed block: Magic's flat extraction, then each ring
 # cut, run and cross-checked, and the comparison table
-RINGS_GDS := build/rings/6_final.gds
+RINGS_GDS := $(BLOCK_RESULTS)/6_final.gds
 
 build/rings/rings.spice: $(RINGS_GDS) flow/extract_block.tcl $(PACKAGE) $(VENV)/.done
 	$(PY) -m hvst.ring_study extract --gds $(RINGS_GDS) --out $@
@@ -150,6 +171,7 @@ check: $(VENV)/.done
 	$(call stage,$(MAKE) --no-print-directory fo4-check,FO4 against the typical Liberty)
 	$(call stage,$(MAKE) --no-print-directory datasheets-check,datasheets)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
+	@$(MAKE) --no-print-directory block
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
 
 clean:

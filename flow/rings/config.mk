@@ -12,13 +12,16 @@ export SYNTH_NETLIST_FILES = $(HVST_ROOT)/flow/rings/rings.v
 export SDC_FILE = $(HVST_ROOT)/flow/rings/rings.sdc
 export POST_SYNTH_TCL = $(HVST_ROOT)/flow/rings/dont_touch.tcl
 
-# a core of 24 rows by 345 sites (165.60 by 161.28 um): the central cells
-# fill 40% of it, taps and row cells about 6% more, which leaves Metal2 over
-# hvst_gm9_1 to the router; the margin of 13.44 um is two rows, which the
-# floorplan requires, and a whole number of both track pitches
-export DIE_AREA = 0 0 192.48 188.16
-export CORE_AREA = 13.44 13.44 179.04 174.72
+# a core of 22 rows by 313 sites (150.24 by 147.84 um), the plan's size;
+# the cells and taps fill 53% of it, and every pin of hvst_gm9_1 keeps an
+# access point; the margin of 13.44 um is a whole number of both track pitches
+export DIE_AREA = 0 0 177.12 174.72
+export CORE_AREA = 13.44 13.44 163.68 161.28
 export PLACE_DENSITY = 0.6
+
+# the one tie cell drives both constant outputs; repair_tie_fanout would
+# replace it by a copy for each port
+export SKIP_REPAIR_TIE_FANOUT = 1
 
 # the block has no clock tree
 export SKIP_CTS_REPAIR_TIMING = 1
