@@ -183,8 +183,8 @@ unit test fails when the two differ.
 Today the GDS of the six built cells, the LEF, the Liberty at three corners
 (:doc:`characterisation`), the Verilog and the reports of the sizing study and
 the order bench are built, and ``make extract`` writes the extracted netlists
-of the five central cells. The platform and the routed block are not built
-yet. ``signoff``
+of the five central cells. ``make block`` places and routes the block
+``rings`` on the project's ORFS platform (:doc:`rings_block`). ``signoff``
 extracts the cells again for its own checks. Committed views must equal the
 rebuilt ones, and generated files say so in their first line and name their
 generator.
@@ -211,9 +211,10 @@ Icarus Verilog.
 Building and checking
 ---------------------
 
-The kit must lie under ``$PDK_ROOT`` (default ``/opt/pdk``), and ``signoff``,
-``ngspice``, ``magic``, ``netgen``, ``klayout`` and ``iverilog`` must be on
-the path. The Makefile sets up its own Python environment in ``build/venv``.
+The kit must lie under ``$PDK_ROOT`` (default ``/opt/pdk``) and ORFS under
+``$FLOW_HOME`` (default ``/opt/orfs/flow``), and ``signoff``, ``ngspice``,
+``magic``, ``netgen``, ``klayout``, ``iverilog``, ``openroad`` and ``yosys``
+must be on the path. The Makefile sets up its own Python environment in ``build/venv``.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +259,11 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
    * - ``make datasheets-check``
      - compares the committed datasheets with the text generated from the
        committed views and reports
+   * - ``make block``
+     - places and routes the block ``rings`` into ``build/rings`` and checks
+       its final netlist and antennas (:doc:`rings_block`)
+   * - ``make block-picture``
+     - draws ``build/rings/rings.png`` from the routed block's GDS
    * - ``make check``
      - runs the stages below and prints each stage's time
    * - ``make signoff``
@@ -269,12 +275,13 @@ the path. The Makefile sets up its own Python environment in ``build/venv``.
    * - ``make clean``
      - removes ``build/``
 
-``make check`` runs nine stages. The times below were printed by
+``make check`` runs ten stages. The times below were printed by
 ``taskset -c 0-4 make check`` at commit ``08bcf82`` on 5 cores, in a work
 tree whose views were already built, where the whole run took 526 s. The
 FO4 and datasheets stages came after that run; ``make fo4-check`` alone
 took 10 s, and ``taskset -c 7 make datasheets-check`` alone at commit
-5a74820 took 3 s.
+5a74820 took 3 s. The rings block stage took 67 s in ``taskset -c 4-7 make
+block`` at commit 25dc65e (:doc:`rings_block`).
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +314,9 @@ took 10 s, and ``taskset -c 7 make datasheets-check`` alone at commit
    * - unit tests
      - ``pytest`` on ``tests/`` (945 tests)
      - 25 s
+   * - rings block
+     - ``make block`` (:doc:`rings_block`)
+     - 67 s
    * - signoff run
      - ``signoff run signoff/hvst.toml``
      - 131 s
@@ -469,6 +479,7 @@ and indication trees for a dual-rail adder.
    row_template
    generator
    study
+   rings_block
    sizing
    orders
    characterisation

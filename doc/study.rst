@@ -88,7 +88,8 @@ Method
 ~~~~~~
 
 The rings are measured by ``make study`` (``python -m hvst.ring_study run``),
-which needs the routed block ``build/rings/6_final.gds``.
+which needs the routed block ``build/rings/results/hvst/rings/base/6_final.gds``
+(:doc:`rings_block`).
 
 **Extraction.** ``flow/extract_block.tcl`` reads the GDS into Magic with the
 kit's ``ihp-sg13g2.magicrc``, after ``gds readonly true`` so that the drawn

@@ -11,7 +11,7 @@ from pathlib import Path
 from hvst import cells, corners, cut, kit, liberty, ngspice, report, rings, schematic
 
 TOP = "rings"
-GDS = Path("build/rings/6_final.gds")
+GDS = Path("build/rings/results/hvst/rings/base/6_final.gds")
 FOLDER = Path("build/rings")
 EXTRACTION = FOLDER / "rings.spice"
 SCRIPT = Path("flow/extract_block.tcl")

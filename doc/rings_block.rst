@@ -1,0 +1,286 @@
+Rings block
+===========
+
+The block ``rings`` holds the three rings of the study (:doc:`study`), one
+open segment per topology with its load segment, and the tie cell, so it uses
+every cell of the library. OpenROAD places and routes it through ORFS on the
+project's own platform (``flow/platform``), from the structural netlist
+``flow/rings/rings.v``, into ``build/rings``. ``signoff`` judges the routed
+block under ``[routed]``, and the ring study extracts it.
+
+Platform
+--------
+
+The platform reads the kit's technology LEF
+(``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef``) and the
+project's LEF, Liberty and cell GDS from the repository. Nothing of ORFS's
+stock ihp-sg13g2 platform is copied. The layer RC is ORFS's
+``platforms/ihp-sg13g2/setRC.tcl``, named by ``LAYER_PARASITICS_FILE``.
+ORFS's detailed placement sources ``setRC.tcl`` from the platform folder
+whatever that variable says, so the platform's ``setRC.tcl`` only reads the
+file that the variable names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - File
+     - Contents
+   * - ``config.mk``
+     - libraries, the cells the flow may insert, ``DONT_USE_CELLS``, routing
+       layers Metal2 to Metal5, the scripts below
+   * - ``make_tracks.tcl``
+     - tracks at the technology LEF's pitches and offsets: Metal2 and Metal4
+       vertical at 0.48 um from x = 0, Metal1, Metal3 and Metal5 horizontal
+       at 0.42 um from y = 0; a layer missing from the LEF or running the
+       other way stops the floorplan
+   * - ``pdn.tcl``
+     - Metal1 followpins as wide as the tap cell's supply pins (0.44 um),
+       Metal4 straps of 1.2 um in pairs 1.2 um apart at a pitch of 38.4 um
+       from x = 9.6 um, vias from Metal1 to Metal4
+   * - ``tapcell.tcl``
+     - ``hvst_tap_1`` every 20 um (the lesser of LU.a and LU.b, read from
+       the kit's rule table) and as the end cap of every row
+   * - ``global_connect.tcl``
+     - VDD and VSS pins to the nets VDD and VSS
+   * - ``setRC.tcl``
+     - reads ``LAYER_PARASITICS_FILE``
+   * - ``hvst.lyt``
+     - KLayout technology for the GDS merge, naming the kit's
+       ``sg13g2.map`` under ``$PDK_ROOT``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Role in the flow
+     - Cell
+   * - tie high and tie low
+     - ``hvst_tie_1`` (HI, LO)
+   * - least buffer, ABC driver
+     - ``hvst_buf_1`` (A, X)
+   * - filler
+     - ``hvst_fill_1``
+   * - tap and end cap
+     - ``hvst_tap_1``
+   * - never inserted
+     - the five central cells, which share one function
+
+Block
+-----
+
+``python -m hvst.rings write`` writes the netlist from the cell table and the
+schematics. It holds 265 instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Instances
+   * - ring C, G, GM
+     - ten segments (9, 9 and 3 cells), one ``hvst_nand2_1`` on the ring's
+       enable (``c_en``, ``g_en``, ``gm_en``), ``hvst_inv_1`` and
+       ``hvst_buf_1`` to the output pin (``c_out``, ``g_out``, ``gm_out``)
+   * - open segment C, G, GM
+     - one segment on 16 input pins (``c_open_i1`` to ``c_open_i16``), its
+       load segment, ``hvst_buf_1`` to ``c_open_out``
+   * - tie
+     - one ``hvst_tie_1`` on the outputs ``hi`` and ``lo``
+
+Every ring and open-segment instance and net carries the prefix ``c_``,
+``g_`` or ``gm_``, and ``flow/rings/dont_touch.tcl`` marks them all
+``dont_touch`` after the netlist is read. The tie is kept as one instance
+driving both outputs, so ``repair_tie_fanout`` is skipped
+(``SKIP_REPAIR_TIE_FANOUT``). The block has no clock. The SDC gives the ports
+a virtual clock of 20 ns as a reference, and CTS finds no clock net to
+build.
+
+After the flow, ``python -m hvst.rings check`` compares ``6_final.v`` with
+the written netlist. It fails when a written instance is missing or has
+another cell, or when a ring net gained or lost a pin, which an inserted
+buffer or a resized cell would cause.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - die
+     - 177.12 x 174.72 um
+   * - core
+     - 150.24 x 147.84 um, 22 rows of 313 sites, from (13.44, 13.44) um
+   * - pins
+     - on Metal2 and Metal3, placed by ORFS
+   * - place density
+     - 0.6
+
+The core is the plan's size of about 150 um. The margin of 13.44 um is a
+whole number of both track pitches. At this size the detailed router finishes
+without a violation, and every pin of every cell, those of ``hvst_gm9_1``
+included, has an access point (``#stdCellPinNoAp = 0`` in the detailed
+route log).
+
+Results
+-------
+
+The figures below come from the run ``taskset -c 4-7 make block`` at commit
+``25dc65e`` (NUM_CORES = 4), from ORFS's logs and reports in ``build/rings``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Cells
+     - C ring and open
+     - G ring and open
+     - GM ring and open
+     - Row cells
+     - Taps
+     - Fillers
+   * - count
+     - 72 ``hvst_c3_1``, 36 ``hvst_c2_1``
+     - 72 ``hvst_g3_1``, 36 ``hvst_g2_1``
+     - 24 ``hvst_gm9_1``, 12 ``hvst_g2_1``
+     - 3 ``hvst_nand2_1``, 3 ``hvst_inv_1``, 6 ``hvst_buf_1``, 1
+       ``hvst_tie_1``
+     - 128 ``hvst_tap_1`` (84 taps, 44 end caps)
+     - 3,220 ``hvst_fill_1``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - cell area without fillers, and utilisation of the core
+     - 11,825 um², 53% (49.5% before the taps)
+   * - half-perimeter wirelength after detailed placement
+     - 4,571 um
+   * - wirelength of the global route
+     - 8,308 um
+   * - wirelength of the detailed route
+     - 4,924 um (Metal2 2,448, Metal3 2,464, Metal4 11)
+   * - vias
+     - 622
+   * - detailed router's violations per iteration
+     - 102, 15, 3, 0
+   * - detailed router's violations at the end
+     - 0
+
+Antennas
+--------
+
+``signoff`` runs no antenna rules, so ``make block`` checks the routed block
+twice and fails on a violation or on a report that is missing or cannot be
+read (``python -m hvst.antennas``).
+
+- OpenROAD's ``check_antennas -verbose`` on ``6_final.odb``
+  (``flow/rings/antennas.tcl``) must count no net and no pin violation, and
+  every ratio of its report must lie within the required ratio printed under
+  it. The LEF gives every input pin its ``ANTENNAGATEAREA`` and every output
+  its ``ANTENNADIFFAREA``.
+- The kit's deck (``run_drc.py --antenna_only``, which runs ``antenna.drc``)
+  on ``6_final.gds`` must leave no item in its report database.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result of ``taskset -c 4-7 make block`` at ``25dc65e``
+   * - ``check_antennas``
+     - 0 net and 0 pin violations over 7,680 ratios; the ratio nearest its
+       limit is the cumulative area ratio of ``gm_open_i8`` at
+       ``gm_open_u1/I9`` on Metal3, 5.7 against 200
+   * - kit deck
+     - 0 errors in 31 rules, 8.8 s
+
+The reader's tests use reports of the kit's deck on a gate with GatPoly over
+field oxide at 201 and 199 times its area (Ant.a allows 200), in
+``tests/cases/antenna``.
+
+Sign-off
+--------
+
+``signoff run signoff/hvst.toml --only routed``, run on the same block,
+passed routed: every row cell is used as now drawn, KLayout's DRC found no
+violation, and LVS matched 3,310 devices over 3,613 instances. The flow's
+own ``make lvs`` is not used.
+
+Run times
+---------
+
+ORFS printed these step times in the run ``taskset -c 4-7 make block`` at
+``25dc65e``. The stage as a whole took 67 s of wall time on 4 cores and
+74 s of processor time (60 s user, 14 s system), or 1.2 core-minutes. Most
+of the rest is ORFS's make and script start-up at each step, and the two
+antenna checks (about 11 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Time (s)
+     - Peak memory (MB)
+   * - synthesis (netlist read)
+     - 0
+     - 90
+   * - floorplan, taps, PDN
+     - 0
+     - 110
+   * - global placement
+     - 0
+     - 184
+   * - detailed placement
+     - 0
+     - 93
+   * - CTS (no clock)
+     - 2
+     - 114
+   * - global route
+     - 2
+     - 187
+   * - detailed route
+     - 5
+     - 587
+   * - fillers
+     - 0
+     - 93
+   * - GDS merge
+     - 3
+     - 375
+   * - final report
+     - 2
+     - 216
+   * - total
+     - 14
+     - 587
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - Effect
+   * - ``make block``
+     - writes the netlist if its sources changed, runs ORFS afresh into
+       ``build/rings``, checks the final netlist and runs ``make antennas``
+   * - ``make antennas``
+     - both antenna checks on the last routed block, into
+       ``build/rings/antennas``
+   * - ``make block-picture``
+     - draws ``build/rings/rings.png`` from ``6_final.gds`` with KLayout in
+       the kit's layer colours (``python -m hvst.picture``)
+
+ORFS does not see a change of the cells' LEF, Liberty or GDS, so ``make
+block`` removes the flow's results, logs and reports before each run. ORFS
+lies under ``FLOW_HOME`` (default ``/opt/orfs/flow``).
