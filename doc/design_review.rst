@@ -87,11 +87,15 @@ First design review
        0.42 um.
      - Pins at x = 0.48k inside the cell. The platform makes its own tracks
        at the pitches and offsets of the technology LEF.
-     - Partly. ``tests/test_layout.py`` checks that every Metal2 pin lies on
+     - ``tests/test_layout.py`` checks that every Metal2 pin lies on
        x = 0.48k inside the cell for all six built cells, ``hvst_gm9_1``
        included. The lef check of ``signoff run`` passes for all six, but it
-       judges size, site, rails and the pins' nets, not their x. Open for the
-       platform's tracks (``plan:views:platform``).
+       judges size, site, rails and the pins' nets, not their x. The
+       platform's tracks follow the technology LEF
+       (``flow/platform/make_tracks.tcl``), and ``tests/test_platform.py``
+       compares them with the LEF. In the routed block every pin of
+       ``hvst_gm9_1`` has an access point, and the detailed router leaves no
+       violation (:doc:`rings_block`).
    * - R7
      - The sizing bisection had no bracket check, and at W 0.3 um no L makes
        the weak pMOS fail. A bisection by count would then return its end
@@ -122,7 +126,8 @@ First design review
 The design review also raised one risk without a failing case. ORFS's repair
 steps could buffer the fanout-16 nets of the rings, which would change the
 topologies under comparison. Ring instances and nets are therefore marked
-``dont_touch``. This is open with the rings block (``plan:study:rings``).
+``dont_touch``, and ``make block`` fails when the final netlist shows a
+cell inserted on a ring net or a ring instance changed (:doc:`rings_block`).
 
 Second design review
 --------------------
