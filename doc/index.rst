@@ -280,8 +280,8 @@ must be on the path. The Makefile sets up its own Python environment in ``build/
 tree whose views were already built, where the whole run took 526 s. The
 FO4 and datasheets stages came after that run; ``make fo4-check`` alone
 took 10 s, and ``taskset -c 7 make datasheets-check`` alone at commit
-5a74820 took 3 s. The rings block stage took 67 s in ``taskset -c 4-7 make
-block`` at commit 25dc65e (:doc:`rings_block`).
+5a74820 took 3 s. The rings block stage took 55 s in ``make block`` on 8
+cores at commit 3e41d7e (:doc:`rings_block`).
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +316,7 @@ block`` at commit 25dc65e (:doc:`rings_block`).
      - 25 s
    * - rings block
      - ``make block`` (:doc:`rings_block`)
-     - 67 s
+     - 55 s
    * - signoff run
      - ``signoff run signoff/hvst.toml``
      - 131 s
@@ -445,7 +445,9 @@ these results.
      - nothing to judge, no goal has a bound
    * - routed
      - a routed block using every row cell
-     - open (``hvst:routed``)
+     - passes in ``signoff run signoff/hvst.toml`` at commit 3e41d7e after
+       ``make block``, no DRC violation and 3,310 devices matched in LVS
+       (:doc:`rings_block`)
    * - liberty
      - the Liberty files
      - passes at the three corners, OpenSTA and Yosys read them, and the

@@ -208,18 +208,23 @@ Sign-off
 --------
 
 ``signoff run signoff/hvst.toml --only routed``, run on the same block,
-passed routed: every row cell is used as now drawn, KLayout's DRC found no
-violation, and LVS matched 3,310 devices over 3,613 instances. The flow's
-own ``make lvs`` is not used.
+passed routed. Every row cell is used as now drawn, KLayout's DRC found no
+violation, and LVS matched 3,310 devices over 3,613 instances. The whole
+``signoff run signoff/hvst.toml``, run after ``make block`` on 8 cores at
+commit ``3e41d7e``, ended in ``SIGNOFF PASS`` with routed passing in 28 s.
+The flow's own ``make lvs`` is not used.
 
 Run times
 ---------
 
 ORFS printed these step times in the run ``taskset -c 4-7 make block`` at
 ``25dc65e``. The stage as a whole took 67 s of wall time on 4 cores and
-74 s of processor time (60 s user, 14 s system), or 1.2 core-minutes. Most
-of the rest is ORFS's make and script start-up at each step, and the two
-antenna checks (about 11 s).
+74 s of processor time (60 s user, 14 s system), or 1.2 core-minutes. The
+run ``make block`` on 8 cores at ``3e41d7e`` took 55 s of wall time and 69 s
+of processor time, with the same wirelength, vias and router iterations.
+Besides the steps below, the time goes to ORFS's make and script start-up at
+each step and to the two antenna checks (about 11 s), so more cores shorten
+the stage little.
 
 .. list-table::
    :header-rows: 1
