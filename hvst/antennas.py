@@ -50,7 +50,7 @@ class Result:
         return sum(self.errors.values())
 
 
-def number(text, path, what):
+def parse_float(text, path, what):
     try:
         return float(text)
     except ValueError:
@@ -106,31 +106,31 @@ def openroad_ratios(path):
     ratios = []
     place = {"Net": None, "Pin": None, "Layer": None}
     pending = None
-    for number_, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         heading = HEADING.match(line)
         ratio = RATIO.match(line)
         required = REQUIRED.match(line)
         if pending is not None and not required:
-            raise AntennaError(f"{path}:{number_}: a {pending[0].lower()} area ratio without its required ratio")
+            raise AntennaError(f"{path}:{line_number}: a {pending[0].lower()} area ratio without its required ratio")
         if heading:
             place[heading.group(1)] = heading.group(2)
             if heading.group(1) == "Net":
                 place["Pin"] = place["Layer"] = None
         elif ratio:
             if None in place.values():
-                raise AntennaError(f"{path}:{number_}: a ratio outside a net, pin and layer")
-            pending = (ratio.group(1), number(ratio.group(2), f"{path}:{number_}", "ratio"))
+                raise AntennaError(f"{path}:{line_number}: a ratio outside a net, pin and layer")
+            pending = (ratio.group(1), parse_float(ratio.group(2), f"{path}:{line_number}", "ratio"))
         elif required:
             if pending is None:
-                raise AntennaError(f"{path}:{number_}: a required ratio without its ratio")
-            value = number(required.group(1), f"{path}:{number_}", "required ratio")
+                raise AntennaError(f"{path}:{line_number}: a required ratio without its ratio")
+            value = parse_float(required.group(1), f"{path}:{line_number}", "required ratio")
             ratios.append(Ratio(place["Net"], place["Pin"].split()[0], place["Layer"],
                                 required.group(2).strip(), pending[1], value, bool(required.group(3))))
             pending = None
         else:
-            raise AntennaError(f"{path}:{number_}: cannot read '{line.strip()[:80]}'")
+            raise AntennaError(f"{path}:{line_number}: cannot read '{line.strip()[:80]}'")
     if pending is not None:
         raise AntennaError(f"{path}: the report ends inside a ratio")
     if not ratios:

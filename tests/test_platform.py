@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -178,3 +179,13 @@ def test_klayout_technology_names_the_kits_layer_map():
 def test_tap_distance_command_prints_the_rule(capsys):
     assert platform.main(["tap-distance"]) == 0
     assert capsys.readouterr().out == "20\n"
+
+
+def test_layer_rc_is_orfs_file_by_reference():
+    config = (REPO / "flow/platform/config.mk").read_text()
+    named = re.search(r"^export LAYER_PARASITICS_FILE \?= (\S+)$", config, re.M).group(1)
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    path = Path(named.replace("$(FLOW_HOME)", str(flow_home)))
+    assert path.is_file()
+    assert "set_layer_rc -layer Metal2" in path.read_text()
+    assert (REPO / "flow/platform/setRC.tcl").read_text().splitlines()[-1] == "source $::env(LAYER_PARASITICS_FILE)"
