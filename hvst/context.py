@@ -79,18 +79,9 @@ def liberty_path(nand, pdk_root=None):
 
 
 def deck(extracted=EXTRACTED, bench=BENCH):
-    lines = [f"* context row: hvst_nand2_1 and sg13g2_nand2_1 at {CONDITION.process}, {CONDITION.temp} C",
-             corners.header(CONDITION.process), f".temp {CONDITION.temp}"]
-    for nand in NANDS:
-        path = (Path(extracted) / f"{nand.cell}.spice").resolve()
-        if not path.is_file():
-            raise ContextError(f"{path} is missing (run signoff extract signoff/hvst.toml {nand.cell})")
-        found = ngspice.ports(path, nand.cell)
-        if found != nand.ports:
-            raise ContextError(f"{path}: ports {' '.join(found)}, the bench wires {' '.join(nand.ports)}")
-        lines.append(f".include {path}")
-    lines.append(ngspice.body(kit.read_text(bench, ContextError, "bench"), str(bench)))
-    return "\n".join(lines) + "\n.end\n"
+    return ngspice.extracted_deck(f"context row: hvst_nand2_1 and sg13g2_nand2_1 at {CONDITION.process}, "
+                                  f"{CONDITION.temp} C", CONDITION, [(n.cell, n.ports) for n in NANDS], bench,
+                                  ContextError, extracted)
 
 
 def figures(output, source):

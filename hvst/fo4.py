@@ -58,18 +58,8 @@ class Result:
 
 
 def deck(extracted=EXTRACTED, bench=BENCH):
-    lines = [f"* FO4 of hvst_inv_1 and sg13g2_inv_1 at {CONDITION.process}, {CONDITION.temp} C",
-             corners.header(CONDITION.process), f".temp {CONDITION.temp}"]
-    for inverter in INVERTERS:
-        path = (Path(extracted) / f"{inverter.cell}.spice").resolve()
-        if not path.is_file():
-            raise Fo4Error(f"{path} is missing (run signoff extract signoff/hvst.toml {inverter.cell})")
-        found = ngspice.ports(path, inverter.cell)
-        if found != inverter.ports:
-            raise Fo4Error(f"{path}: ports {' '.join(found)}, the bench wires {' '.join(inverter.ports)}")
-        lines.append(f".include {path}")
-    lines.append(ngspice.body(kit.read_text(bench, Fo4Error, "bench"), str(bench)))
-    return "\n".join(lines) + "\n.end\n"
+    return ngspice.extracted_deck(f"FO4 of hvst_inv_1 and sg13g2_inv_1 at {CONDITION.process}, {CONDITION.temp} C",
+                                  CONDITION, [(i.cell, i.ports) for i in INVERTERS], bench, Fo4Error, extracted)
 
 
 def figures(output, source):

@@ -7,7 +7,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from hvst import kit
+from hvst import corners, kit
 
 # the kit's .spiceinit alone lets ngspice run two busy threads, so parallel
 # workers would share cores; every run folder pins ngspice to one
@@ -89,6 +89,21 @@ def ports(path, cell):
     if not match:
         raise NgspiceError(f"{path}: no subcircuit {cell}")
     return tuple(match.group(1).split())
+
+
+def extracted_deck(title, condition, cells, bench, error, extracted="build/extracted"):
+    """The bench after signoff's model header and the netlist that signoff extract wrote of each (cell, ports)."""
+    lines = [f"* {title}", corners.header(condition.process), f".temp {condition.temp}"]
+    for cell, wired in cells:
+        path = (Path(extracted) / f"{cell}.spice").resolve()
+        if not path.is_file():
+            raise error(f"{path} is missing (run signoff extract signoff/hvst.toml {cell})")
+        found = ports(path, cell)
+        if found != wired:
+            raise error(f"{path}: ports {' '.join(found)}, the bench wires {' '.join(wired)}")
+        lines.append(f".include {path}")
+    lines.append(body(kit.read_text(bench, error, "bench"), str(bench)))
+    return "\n".join(lines) + "\n.end\n"
 
 
 def workers():
