@@ -259,3 +259,10 @@ def test_pin_missing_from_the_extraction_is_refused(gds_folder, monkeypatch):
     path = gds_folder / "hvst_c2_1.gds"
     with pytest.raises(lef.LefError, match=re.escape(f"{path}: pin I1 of hvst_c2_1 has no net in the extraction")):
         lef.library(["hvst_c2_1"], gds_folder, REPO / "cells", template.load())
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:template:central_area in signoff/pending")
+def test_central_cells_take_at_most_225_square_micrometres():
+    found = macros((REPO / "lef/hvst.lef").read_text())
+    area = sum(found[name]["size"][0] * found[name]["size"][1] for name in cells.names("central"))
+    assert area <= 225.0
