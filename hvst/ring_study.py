@@ -1,28 +1,25 @@
 import argparse
 import math
-import os
-import shutil
-import subprocess
 import sys
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from hvst import cells, corners, cut, kit, liberty, ngspice, report, rings, schematic
+from hvst import cells, corners, cut, kit, liberty, ngspice, report, rings, schematic, supply
+from hvst.supply import (SupplyError as StudyError, charge, crossings, deciding_arc, extract, lookup,
+                         net_capacitance, peak, read_cells, read_waveform, switched_capacitance)
 
 TOP = "rings"
 GDS = Path("build/rings/results/hvst/rings/base/6_final.gds")
 FOLDER = Path("build/rings")
 EXTRACTION = FOLDER / "rings.spice"
-SCRIPT = Path("flow/extract_block.tcl")
-MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 REPORT = Path("reports/ring_table.csv")
 TYPICAL = "typ_3p30V_25C"
 LIBERTY = Path("lib/hvst_typ_3p30V_25C.lib")
 
 # block pins of flow/rings/rings.v, which Magic keeps as the names of their nets
 RINGS = {"C": ("c_en", "c_out"), "G": ("g_en", "g_out"), "GM": ("gm_en", "gm_out")}
-TIES = {"hi": "VDD", "lo": "VSS"}
+TIES = supply.TIES
 NAMES = ("C", "G", "GM")
 
 SEGMENTS = rings.SEGMENTS
@@ -55,89 +52,7 @@ PAPER_SPEEDUP = (1.1, 1.6)
 COLUMNS = ("figure", "unit", *NAMES, "paper")
 
 
-class StudyError(Exception):
-    pass
-
-
-# extraction
-
-def extract(gds, top, out, pdk_root=None):
-    """The flat netlist of a routed GDS with parasitic capacitance, by flow/extract_block.tcl."""
-    if shutil.which("magic") is None:
-        raise StudyError("magic is not on PATH")
-    gds = Path(gds)
-    if not gds.is_file():
-        raise StudyError(f"{gds}: no GDS to extract")
-    rc = kit.root(pdk_root=pdk_root) / MAGICRC
-    if not rc.is_file():
-        raise StudyError(f"{rc}: no magicrc in the kit")
-    out = Path(out).resolve()
-    out.unlink(missing_ok=True)
-    env = dict(os.environ, EXTRACT_GDS=str(gds.resolve()), EXTRACT_TOP=top, EXTRACT_OUT=str(out))
-    script = (Path(__file__).resolve().parents[1] / SCRIPT)
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], env=env,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    problems = [line for line in (done.stdout + done.stderr).splitlines() if "extract_block: error" in line]
-    if done.returncode != 0 or problems:
-        raise StudyError(f"magic exit {done.returncode}: {' '.join(problems) or done.stderr.strip()[-400:]}")
-    if not out.is_file():
-        raise StudyError(f"magic wrote no {out}")
-    circuit = cut.read(out)
-    (out.parent / "extract.log").write_text(done.stdout + done.stderr)
-    return circuit
-
-
 # measurement
-
-def read_waveform(path, output="out"):
-    """Time in ns, the output in V and the current drawn from VDD in A, from wrdata of the output and i(vdd)."""
-    text = kit.read_text(path, StudyError, "waveform")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    heading = ["time", f"v({output.lower()})", "i(vdd)"]
-    if not lines or [word.lower() for word in lines[0]] != heading:
-        raise StudyError(f"{path}: no heading '{' '.join(heading)}'")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise StudyError(f"{path}: line {number} is not three numbers") from None
-        if len(values) != 3 or not all(math.isfinite(value) for value in values):
-            raise StudyError(f"{path}: line {number} is not three numbers")
-        rows.append(values)
-    if len(rows) < 2:
-        raise StudyError(f"{path}: fewer than two time points")
-    times = [row[0] * 1e9 for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise StudyError(f"{path}: time does not increase")
-    return times, [row[1] for row in rows], [-row[2] for row in rows]
-
-
-def crossings(times, values, level, rising, start=-math.inf):
-    """Times after start at which values pass level in one direction, interpolated."""
-    found = []
-    for (t1, v1), (t2, v2) in zip(zip(times, values), zip(times[1:], values[1:])):
-        if t2 <= start:
-            continue
-        passed = v1 < level <= v2 if rising else v1 > level >= v2
-        if passed:
-            time = t1 + (level - v1) * (t2 - t1) / (v2 - v1)
-            if time > start:
-                found.append(time)
-    return found
-
-
-def integral(times, values, start, end):
-    """The trapezoid integral from start to end, with the end points interpolated."""
-    def at(time):
-        for (t1, v1), (t2, v2) in zip(zip(times, values), zip(times[1:], values[1:])):
-            if t1 <= time <= t2:
-                return v1 + (v2 - v1) * (time - t1) / (t2 - t1)
-        raise StudyError(f"no sample at {time:g} ns")
-
-    points = [(start, at(start))] + [(t, v) for t, v in zip(times, values) if start < t < end] + [(end, at(end))]
-    return sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
-
 
 @dataclass
 class Edges:
@@ -187,12 +102,11 @@ def figures(times, out, current, vdd, start=ENABLE_AT):
     """Period in ns, energy per cycle in pJ, and for each edge the mean charge in pC and the largest peak in uA."""
     edges = oscillation(times, out, vdd, start)
     first, last = edges.rises[STARTUP], edges.rises[-1]
-    charge = integral(times, current, first, last) * 1e-9 * 1e12 / PERIODS
-    found = {"period": edges.period, "energy": charge * vdd}
+    found = {"period": edges.period, "energy": charge(times, current, first, last) / PERIODS * vdd}
     for edge in ("rise", "fall"):
         windows = edges.windows(edge)
-        charges = [integral(times, current, a, b) * 1e-9 * 1e12 for a, b in windows]
-        peaks = [max(i for t, i in zip(times, current) if a <= t <= b) * 1e6 for a, b in windows]
+        charges = [charge(times, current, a, b) for a, b in windows]
+        peaks = [peak(times, current, a, b) * 1e6 for a, b in windows]
         found[f"{edge}_charge"] = sum(charges) / len(charges)
         found[f"{edge}_peak"] = max(peaks)
     return found, edges
@@ -204,19 +118,12 @@ def deck(name, netlist, ports, condition, stop, nets):
     """A ring's run: its cut netlist from the enable's rise, then the crossing time of each net after r1."""
     vdd = condition.vdd
     enable, output = RINGS[name]
-    lines = [f"* ring {name} at {condition.name}", corners.models(condition.process), f".temp {condition.temp}",
-             f".include {Path(netlist).resolve()}", f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0",
-             f"Ven {enable} 0 PWL(0 0 {ENABLE_AT:g}n 0 {ENABLE_AT + EDGE:g}n {vdd:g})"]
-    for tie in (port for port in ports if port in TIES):
-        lines.append(f"Vtie_{tie} {tie} {TIES[tie]} 0")
-    lines += [f"XRING {' '.join(ports)} ring_{name}", "", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=8", f"tran {STEP * 1000:g}p {stop:.4f}n 0 {STEP * 1000:g}p",
-              f"wrdata ring.txt v({output}) i(Vdd)",
-              f"meas tran first_rise when v({output})={vdd / 2:g} rise={STARTUP + 1} td={ENABLE_AT:g}n"]
-    for k, net in enumerate(nets):
-        lines.append(f"meas tran net_{k} when v(xring.{net})={vdd / 2:g} rise=1 td=$&first_rise")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    source = f"Ven {enable} 0 PWL(0 0 {ENABLE_AT:g}n 0 {ENABLE_AT + EDGE:g}n {vdd:g})"
+    measures = [f"meas tran first_rise when v({output})={vdd / 2:g} rise={STARTUP + 1} td={ENABLE_AT:g}n"]
+    measures += [f"meas tran net_{k} when v(xring.{net})={vdd / 2:g} rise=1 td=$&first_rise"
+                 for k, net in enumerate(nets)]
+    return supply.deck(f"ring {name} at {condition.name}", netlist, ("XRING", f"ring_{name}"), ports, condition, [source],
+                       stop, STEP, ["ring.txt", f"v({output})", "i(Vdd)"], measures)
 
 
 def net_rises(output, nets, source):
@@ -247,18 +154,6 @@ def crosscheck(label, measured, expected, band, unit, detail=""):
             f"{expected:.4g} {unit}"]
 
 
-def net_capacitance(circuit, oxide):
-    """Capacitance of each net in F: Magic's capacitors on it, to any other net, and the gates on it."""
-    found = {}
-    for device in circuit.devices.values():
-        if device.kind == "capacitor":
-            for net in set(device.nets):
-                found[net] = found.get(net, 0.0) + device.params["value"]
-        elif device.kind in ("nmos", "pmos"):
-            found[device.gate] = found.get(device.gate, 0.0) + device.w * device.l * oxide
-    return found
-
-
 def switched(rises, edges):
     """The nets that rise in the rising and in the falling half-period of the counted period after r1."""
     start, middle, end = edges.rises[STARTUP], edges.falls[0], edges.rises[STARTUP + 1]
@@ -275,7 +170,7 @@ def energy_crosscheck(name, energy, capacitance, nets, vdd):
     or twice the estimate (one edge counted, or a cycle counted twice) is
     outside it.
     """
-    total = sum(capacitance.get(net, 0.0) for net in nets)
+    total = switched_capacitance(capacitance, nets)
     return crosscheck(f"ring {name} energy per cycle", energy, total * vdd ** 2 * 1e12, ENERGY_BAND, "pJ",
                       f", {len(nets)} nets of {total * 1e15:.2f} fF times {vdd:g} V squared")
 
@@ -289,114 +184,12 @@ def charge_crosscheck(name, edge, charge, capacitance, nets, vdd):
     capacitances more than a factor of two apart, as the segment outputs and
     the cells' inner nodes are.
     """
-    total = sum(capacitance.get(net, 0.0) for net in nets)
+    total = switched_capacitance(capacitance, nets)
     return crosscheck(f"ring {name} {edge} charge", charge, total * vdd * 1e12, CHARGE_BAND, "pC",
                       f", {len(nets)} rising nets of {total * 1e15:.2f} fF times {vdd:g} V")
 
 
-# liberty
-
-@dataclass(frozen=True)
-class Arc:
-    pin: str
-    edge: str
-    sense: str
-    when: str
-    delay: liberty.Table
-    transition: liberty.Table
-
-
-@dataclass
-class LibertyCell:
-    name: str
-    area: float
-    pins: dict
-    arcs: list
-
-
-def table(group, label):
-    slews, loads = (liberty.numbers(group, key, label) for key in ("index_1", "index_2"))
-    values = liberty.numbers(group, "values", label)
-    if len(slews) != 1 or len(loads) != 1 or [len(row) for row in values] != [len(loads[0])] * len(slews[0]):
-        raise StudyError(f"{label}: its values do not fit index_1 and index_2")
-    return liberty.Table(slews[0], loads[0], tuple(values))
-
-
-def read_cells(path, names):
-    """Area, input capacitance in pF and delay arcs of the named cells of a Liberty file."""
-    library = liberty.parse(path)
-    found = {}
-    for name in names:
-        groups = library.get_groups("cell", name)
-        if len(groups) != 1:
-            raise StudyError(f"{path}: {name} stands {len(groups)} times, not once")
-        group = groups[0]
-        try:
-            area = float(group["area"])
-        except (KeyError, TypeError, ValueError):
-            raise StudyError(f"{path}: {name} has no area") from None
-        pins, arcs = {}, []
-        for pin in group.get_groups("pin"):
-            pin_name = str(pin.args[0]).strip('"')
-            if str(pin["direction"]) == "input":
-                try:
-                    pins[pin_name] = float(pin["capacitance"])
-                except (KeyError, TypeError, ValueError):
-                    raise StudyError(f"{path}: {name} pin {pin_name} has no capacitance") from None
-            for timing in pin.get_groups("timing"):
-                related = str(timing["related_pin"]).strip('"')
-                when = str(timing["when"]).strip('"') if timing["when"] is not None else ""
-                sense = str(timing["timing_sense"])
-                for edge, (delay, transition, _) in liberty.EDGES.items():
-                    delays, transitions = timing.get_groups(delay), timing.get_groups(transition)
-                    if len(delays) == 1 and len(transitions) == 1:
-                        label = f"{path}: {name} {edge} from {related}"
-                        arcs.append(Arc(related, edge, sense, when, table(delays[0], label),
-                                        table(transitions[0], label)))
-        if not pins or not arcs:
-            raise StudyError(f"{path}: {name} has no input pin or no delay arc")
-        found[name] = LibertyCell(name, area, pins, arcs)
-    return found
-
-
-def lookup(values, slew, load, label):
-    """Bilinear interpolation inside the table; a point outside it is refused."""
-    slews, loads = values.slews, values.loads
-    if not slews[0] <= slew <= slews[-1] or not loads[0] <= load <= loads[-1]:
-        raise StudyError(f"{label}: slew {slew:.4g} ns and load {load:.4g} pF lie outside the table "
-                         f"({slews[0]:g} to {slews[-1]:g} ns, {loads[0]:g} to {loads[-1]:g} pF)")
-    i = max(k for k in range(len(slews) - 1) if slews[k] <= slew) if len(slews) > 1 else 0
-    j = max(k for k in range(len(loads) - 1) if loads[k] <= load) if len(loads) > 1 else 0
-    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    y = (load - loads[j]) / (loads[j + 1] - loads[j])
-    grid = values.values
-    return ((1 - x) * (1 - y) * grid[i][j] + x * (1 - y) * grid[i + 1][j]
-            + (1 - x) * y * grid[i][j + 1] + x * y * grid[i + 1][j + 1])
-
-
-def deciding_arc(cell, edge):
-    """The arc of the first input by which the output takes edge when every other input is already there.
-
-    A positive-unate arc is taken with the other inputs at the new level, as
-    the last input of a ring segment; of the arcs of an inverting cell the
-    slowest side state is taken.
-    """
-    pin = sorted(cell.pins)[0]
-    arcs = [arc for arc in cell.arcs if arc.pin == pin and arc.edge == edge]
-    if not arcs:
-        raise StudyError(f"{cell.name}: no {edge} arc from {pin}")
-    if len(arcs) == 1:
-        return arcs[0]
-    if arcs[0].sense == "positive_unate":
-        level = "" if edge == "rise" else "!"
-        others = {f"{level}{other}" for other in cell.pins if other != pin}
-        chosen = [arc for arc in arcs if set(term.strip() for term in arc.when.split("&")) == others]
-        if len(chosen) != 1:
-            raise StudyError(f"{cell.name}: {len(chosen)} {edge} arcs from {pin} with the other inputs at the "
-                             f"new level, not one")
-        return chosen[0]
-    return max(arcs, key=lambda arc: lookup(arc.delay, arc.delay.slews[0], arc.delay.loads[0], cell.name))
-
+# ring stages
 
 @dataclass(frozen=True)
 class Stage:

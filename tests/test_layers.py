@@ -6,7 +6,7 @@ import pytest
 PACKAGE = Path(__file__).resolve().parents[1] / "hvst"
 STUDIES = ("sizing", "hold", "orders", "characterise", "datasheet", "ring_study", "fo4", "context")
 LOWER = ("cells", "kit", "liberty", "schematic", "template", "ngspice", "corners", "report", "sizing_table", "phases",
-         "cut")
+         "cut", "supply")
 
 
 def imported(path):

@@ -95,28 +95,6 @@ def test_every_period_swings_to_both_rails(low, ok):
             ring_study.figures(times, out, current, VDD)
 
 
-def test_waveform_is_read_with_current_drawn_positive(tmp_path):
-    path = tmp_path / "ring.txt"
-    path.write_text(" time v(out) i(vdd)\n 0 0 -1e-5\n 2e-11 0.5 -2e-5\n")
-    times, out, current = ring_study.read_waveform(path)
-    assert times == pytest.approx([0.0, 0.02]) and out == [0.0, 0.5] and current == [1e-5, 2e-5]
-
-
-@pytest.mark.parametrize("text, message", [(None, "cannot read"), ("time v(y) i(vdd)\n0 0 0\n1 0 0\n", "heading"),
-                                           ("", "heading")])
-def test_a_missing_or_headless_waveform_fails(tmp_path, text, message):
-    path = tmp_path / "ring.txt"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(ring_study.StudyError, match=message):
-        ring_study.read_waveform(path)
-
-
-def test_a_garbled_waveform_fails(cases):
-    with pytest.raises(ring_study.StudyError, match="line 4 is not three numbers"):
-        ring_study.read_waveform(cases / "rings/waveform_garbled.txt")
-
-
 # cross-checks
 
 @pytest.mark.parametrize("check, band", [("energy", ring_study.ENERGY_BAND), ("charge", ring_study.CHARGE_BAND)])
@@ -146,13 +124,6 @@ def test_a_swapped_edge_fails_the_charge_crosscheck():
     assert ring_study.charge_crosscheck("C", "fall", rise_charge, capacitance, falling, VDD) != []
 
 
-def test_net_capacitance_sums_magic_and_gates(cases):
-    circuit = cut.read(cases / "rings/block.spice")
-    found = ring_study.net_capacitance(circuit, 4e-15)
-    # C0, C2, C12 and the gates of X2, X3 (2 and 1 um by 0.45 um) on a_10_20#
-    assert found["a_10_20#"] == pytest.approx((1.5 + 0.05 + 0.0) * 1e-15 + 1.35 * 4e-15)
-
-
 def test_switched_nets_by_half_period():
     edges = ring_study.Edges([1, 3, 5, 7, 9, 11, 13], [4, 6, 8, 10, 12])
     rising, falling = ring_study.switched({"a": 3.0, "b": 3.99, "c": 4.0, "d": 4.99, "e": 5.0}, edges)
@@ -170,19 +141,6 @@ def library():
     if not LIBERTY.is_file():
         pytest.fail(f"{LIBERTY} is missing")
     return ring_study.read_cells(LIBERTY, ["hvst_c2_1", "hvst_c3_1", "hvst_g2_1", "hvst_g3_1", "hvst_gm9_1"])
-
-
-def test_lookup_is_exact_on_the_grid_and_refuses_points_outside(library):
-    arc = ring_study.deciding_arc(library["hvst_c2_1"], "rise")
-    table = arc.delay
-    assert ring_study.lookup(table, table.slews[1], table.loads[2], "x") == pytest.approx(table.values[1][2])
-    middle = ring_study.lookup(table, (table.slews[1] + table.slews[2]) / 2, table.loads[2], "x")
-    assert middle == pytest.approx((table.values[1][2] + table.values[2][2]) / 2)
-    assert ring_study.lookup(table, table.slews[-1], table.loads[-1], "x") == pytest.approx(table.values[-1][-1])
-    with pytest.raises(ring_study.StudyError, match="outside the table"):
-        ring_study.lookup(table, table.slews[-1] * 1.001, table.loads[0], "x")
-    with pytest.raises(ring_study.StudyError, match="outside the table"):
-        ring_study.lookup(table, table.slews[0], table.loads[-1] * 1.001, "x")
 
 
 @pytest.mark.parametrize("cell, edge, when", [("hvst_c2_1", "rise", "I2"), ("hvst_c2_1", "fall", "!I2"),
@@ -206,18 +164,6 @@ def test_period_crosscheck_just_inside_and_past_its_band(library, edge, shift, o
     expected = ring_study.liberty_period(stages, library)
     measured = expected * ring_study.PERIOD_BAND[edge] * shift
     assert (ring_study.period_crosscheck("C", measured, stages, library) == []) == ok
-
-
-def test_a_cell_missing_from_the_liberty_fails():
-    with pytest.raises(ring_study.StudyError, match="hvst_nosuch_1 stands 0 times"):
-        ring_study.read_cells(LIBERTY, ["hvst_nosuch_1"])
-
-
-def test_a_garbled_liberty_fails(tmp_path):
-    path = tmp_path / "garbled.lib"
-    path.write_text("library (x) { cell (hvst_c2_1) { area : 1;\n")
-    with pytest.raises(Exception, match="cannot read"):
-        ring_study.read_cells(path, ["hvst_c2_1"])
 
 
 @pytest.mark.parametrize("name, cells, transistors", [("C", 9, 84), ("G", 9, 132), ("GM", 3, 56)])
@@ -332,42 +278,6 @@ def test_net_rises_reads_the_nets_that_rose():
 
 
 # extraction
-
-def test_extraction_of_a_cell_names_its_hv_devices():
-    gds = REPO / "build/gds/hvst_c2_1.gds"
-    if not gds.is_file():
-        pytest.fail(f"{gds} is missing; run make gds")
-    out = REPO / "build/tests/extract_block/hvst_c2_1.spice"
-    circuit = ring_study.extract(gds, "hvst_c2_1", out)
-    models = sorted(d.kind for d in circuit.mos())
-    assert models == ["nmos"] * 4 + ["pmos"] * 4
-    assert "sg13_hv_nmos" in out.read_text() and "sg13_hv_pmos" in out.read_text()
-    capacitors = [d for d in circuit.devices.values() if d.kind == "capacitor"]
-    assert len(capacitors) > 10 and sum(c.params["value"] for c in capacitors) > 1e-15
-    assert {"I1", "I2", "Y", "VDD", "VSS"} <= set(circuit.ports)
-
-
-def test_extraction_of_a_missing_gds_fails():
-    with pytest.raises(ring_study.StudyError, match="no GDS"):
-        ring_study.extract(REPO / "build/gds/hvst_nosuch_1.gds", "hvst_nosuch_1",
-                           REPO / "build/tests/extract_block/nosuch.spice")
-
-
-def test_extraction_of_a_missing_top_cell_fails():
-    gds = REPO / "build/gds/hvst_c2_1.gds"
-    if not gds.is_file():
-        pytest.fail(f"{gds} is missing; run make gds")
-    with pytest.raises(ring_study.StudyError, match="holds no cell rings"):
-        ring_study.extract(gds, "rings", REPO / "build/tests/extract_block/rings.spice")
-
-
-def test_extraction_of_a_garbled_gds_fails(tmp_path):
-    gds = REPO / "build/tests/extract_block/garbled.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58not a gds stream")
-    with pytest.raises(ring_study.StudyError):
-        ring_study.extract(gds, "rings", REPO / "build/tests/extract_block/garbled.spice")
-
 
 def test_the_command_fails_without_an_extraction(tmp_path, capsys):
     status = ring_study.main(["run", "--extraction", str(tmp_path / "rings.spice"), "--folder", str(tmp_path)])
