@@ -161,7 +161,7 @@ build/rings/rings.spice: $(RINGS_GDS) flow/extract_block.tcl $(PACKAGE) $(VENV)/
 	$(PY) -m hvst.ring_study extract --gds $(RINGS_GDS) --out $@
 
 study: build/rings/rings.spice
-	$(PY) -m hvst.ring_study run --command "make study"
+	$(PY) -m hvst.ring_study run --plot doc/ring_current.png --command "make study"
 
 study-check: build/rings/rings.spice
 	$(PY) -m hvst.ring_study run --out build/rings/ring_table.csv --compare reports/ring_table.csv \
@@ -184,6 +184,7 @@ check: $(VENV)/.done
 	$(call stage,$(MAKE) --no-print-directory context-check,context row)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	@$(MAKE) --no-print-directory block
+	$(call stage,$(MAKE) --no-print-directory study-check,ring study)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
 
 clean:

@@ -5,6 +5,9 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
 from hvst import cells, corners, cut, kit, liberty, ngspice, report, rings, schematic, supply
 from hvst.supply import (SupplyError as StudyError, charge, crossings, deciding_arc, extract, lookup,
                          net_capacitance, peak, read_cells, read_waveform, switched_capacitance)
@@ -26,7 +29,6 @@ SEGMENTS = rings.SEGMENTS
 SIGNALS = rings.SIGNALS
 # cells of one segment, and the path of one signal through its tree
 SEGMENT_CELLS = {name: dict(Counter(cell for level in tree for cell in level)) for name, tree in rings.TREES.items()}
-FIRST_LEVEL = {name: dict(Counter(tree[0])) for name, tree in rings.TREES.items()}
 PATHS = {name: tuple(level[0] for level in tree) for name, tree in rings.TREES.items()}
 NAND, INVERTER = "hvst_nand2_1", "hvst_inv_1"
 
@@ -41,6 +43,10 @@ RAIL_SHARE = 0.1
 
 # cross-check bands, measured over expected; see doc/study.rst
 PERIOD_BAND = (0.7, 1.4)
+
+# a segment input net can load the NAND past the table's largest load, where
+# the delay is taken linearly in load, up to this many times that load
+REACH = 1.5
 ENERGY_BAND = (0.8, 1.6)
 CHARGE_BAND = (0.8, 1.6)
 
@@ -48,8 +54,14 @@ CHARGE_BAND = (0.8, 1.6)
 SPAN = (STARTUP + PERIODS + 2) * PERIOD_BAND[1]
 
 COMPARE_SHARE = 0.01
+PLOT = Path("doc/ring_current.png")
+PLOT_LIMIT = 100_000
 PAPER_SPEEDUP = (1.1, 1.6)
-COLUMNS = ("figure", "unit", *NAMES, "paper")
+CONTEXT = Path("reports/context.csv")
+CONTEXT_CELLS = ("hvst_nand2_1", "sg13g2_nand2_1")
+CONTEXT_ROWS = (("supply", "V"), ("rise_delay", "ps"), ("fall_delay", "ps"), ("energy", "fJ"), ("rise_peak", "uA"),
+                ("rise_charge", "fC"), ("fall_peak", "uA"), ("fall_charge", "fC"))
+COLUMNS = ("figure", "unit", *NAMES, *CONTEXT_CELLS, "paper")
 
 
 # measurement
@@ -62,7 +74,7 @@ class Edges:
 
     @property
     def period(self):
-        return (self.rises[-1] - self.rises[STARTUP]) / PERIODS
+        return (self.rises[-1] - self.rises[STARTUP]) / (len(self.rises) - 1 - STARTUP)
 
     def windows(self, edge):
         """The half-periods of one edge: from its crossing to the next crossing of the other way."""
@@ -72,14 +84,14 @@ class Edges:
         return list(zip(self.falls, measured[1:]))
 
 
-def oscillation(times, out, vdd, start=ENABLE_AT):
-    """The output's crossings of vdd/2, which must count a start-up period and five periods after start."""
+def oscillation(times, out, vdd, start=ENABLE_AT, periods=PERIODS):
+    """The output's crossings of vdd/2, which must count a start-up period and the periods after start."""
     half = vdd / 2
-    needed = STARTUP + PERIODS + 1
+    needed = STARTUP + periods + 1
     rises = crossings(times, out, half, True, start)
     if len(rises) < needed:
         raise StudyError(f"the output crossed {half:g} V rising {len(rises)} times after {start:g} ns, not the "
-                         f"{needed} of a start-up period and {PERIODS} periods: the ring does not oscillate "
+                         f"{needed} of a start-up period and {periods} periods: the ring does not oscillate "
                          f"within its count")
     rises = rises[:needed]
     falls_all = crossings(times, out, half, False, rises[STARTUP])
@@ -98,11 +110,11 @@ def oscillation(times, out, vdd, start=ENABLE_AT):
     return Edges(rises, falls)
 
 
-def figures(times, out, current, vdd, start=ENABLE_AT):
+def figures(times, out, current, vdd, start=ENABLE_AT, periods=PERIODS):
     """Period in ns, energy per cycle in pJ, and for each edge the mean charge in pC and the largest peak in uA."""
-    edges = oscillation(times, out, vdd, start)
+    edges = oscillation(times, out, vdd, start, periods)
     first, last = edges.rises[STARTUP], edges.rises[-1]
-    found = {"period": edges.period, "energy": charge(times, current, first, last) / PERIODS * vdd}
+    found = {"period": edges.period, "energy": charge(times, current, first, last) / periods * vdd}
     for edge in ("rise", "fall"):
         windows = edges.windows(edge)
         charges = [charge(times, current, a, b) for a, b in windows]
@@ -114,16 +126,28 @@ def figures(times, out, current, vdd, start=ENABLE_AT):
 
 # decks
 
+def enable_source(enable, vdd):
+    return f"Ven {enable} 0 PWL(0 0 {ENABLE_AT:g}n 0 {ENABLE_AT + EDGE:g}n {vdd:g})"
+
+
+def counted(output, vdd, periods=PERIODS):
+    """The stops of a run: the output's first rise after the enable, then a fall and a rise a period."""
+    half = vdd / 2
+    return [f"v({output}) > {half:g}"] + [f"v({output}) {way} {half:g}" for _ in range(STARTUP + periods)
+                                          for way in ("<", ">")]
+
+
 def deck(name, netlist, ports, condition, stop, nets):
     """A ring's run: its cut netlist from the enable's rise, then the crossing time of each net after r1."""
     vdd = condition.vdd
     enable, output = RINGS[name]
-    source = f"Ven {enable} 0 PWL(0 0 {ENABLE_AT:g}n 0 {ENABLE_AT + EDGE:g}n {vdd:g})"
+    source = enable_source(enable, vdd)
     measures = [f"meas tran first_rise when v({output})={vdd / 2:g} rise={STARTUP + 1} td={ENABLE_AT:g}n"]
     measures += [f"meas tran net_{k} when v(xring.{net})={vdd / 2:g} rise=1 td=$&first_rise"
                  for k, net in enumerate(nets)]
-    return supply.deck(f"ring {name} at {condition.name}", netlist, ("XRING", f"ring_{name}"), ports, condition, [source],
-                       stop, STEP, ["ring.txt", f"v({output})", "i(Vdd)"], measures)
+    until = counted(output, vdd)
+    return supply.deck(f"ring {name} at {condition.name}", netlist, ("XRING", f"ring_{name}"), ports, condition,
+                       [source], stop, STEP, ["ring.txt", f"v({output})", "i(Vdd)"], measures, until)
 
 
 def net_rises(output, nets, source):
@@ -197,21 +221,26 @@ class Stage:
     load: float
 
 
-def ring_stages(name, library, segment_wiring, inner_wiring):
-    """The cells around a ring, each with its load in pF: input pins from the Liberty and the given wiring."""
+def ring_stages(name, library, segment_load, segment_wiring, inner_wiring):
+    """The cells around a ring, each with its load in pF.
+
+    A segment input net takes its load from the extraction, because its 16
+    pins switch together and the Liberty's pin capacitance, measured with the
+    other inputs low, leaves out their Miller charge. The inner nets and the
+    last segment's output take the Liberty's pins and the given wiring.
+    """
     def pins(cell, count):
         capacitance = library[cell].pins
         return count * sum(capacitance.values()) / len(capacitance)
 
-    first_level = sum(count * sum(library[cell].pins.values()) for cell, count in FIRST_LEVEL[name].items())
     path = PATHS[name]
-    stages = [Stage(NAND, first_level + segment_wiring)]
+    stages = [Stage(NAND, segment_load)]
     for segment in range(SEGMENTS):
         for level, cell in enumerate(path):
             if level + 1 < len(path):
                 stages.append(Stage(cell, pins(path[level + 1], 1) + inner_wiring))
             elif segment + 1 < SEGMENTS:
-                stages.append(Stage(cell, first_level + segment_wiring))
+                stages.append(Stage(cell, segment_load))
             else:
                 stages.append(Stage(cell, pins(NAND, 1) + pins(INVERTER, 1) + segment_wiring))
     return stages
@@ -235,8 +264,8 @@ def liberty_period(stages, library, laps=2):
                 arc = deciding_arc(cell, edge)
                 incoming = edge if arc.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
                 label = f"{cell.name} {edge}"
-                delay = lookup(arc.delay, slew[incoming], stage.load, label)
-                found[edge] = lookup(arc.transition, slew[incoming], stage.load, label)
+                delay = lookup(arc.delay, slew[incoming], stage.load, label, REACH)
+                found[edge] = lookup(arc.transition, slew[incoming], stage.load, label, REACH)
                 total += delay
             slew = found
     return total
@@ -255,11 +284,12 @@ def period_crosscheck(name, period, stages, library):
                       f", twice the Liberty delays of {len(stages)} cells")
 
 
-def wiring(circuit, count=SEGMENTS + 1):
-    """Magic's capacitance in pF on the ring's nets that carry the most gates, and the median of one-pin nets.
+def loads(circuit, oxide, count=SEGMENTS):
+    """Loads in pF from the extraction: a segment input net whole and as wiring, and the wiring of an inner net.
 
-    The segment inputs are the count nets with the most gates; a net with two
-    gates carries one input pin of a cell, which in a tree is an inner net.
+    The segment inputs are the count nets with the most gates, and their load
+    is Magic's capacitance and the gate area on them. A net with two gates
+    carries one input pin of a cell, which in a tree is an inner net.
     """
     gates, magic = {}, {}
     for device in circuit.devices.values():
@@ -268,11 +298,13 @@ def wiring(circuit, count=SEGMENTS + 1):
                 magic[net] = magic.get(net, 0.0) + device.params["value"]
         elif device.kind in ("nmos", "pmos"):
             gates[device.gate] = gates.get(device.gate, 0) + 1
-    ranked = sorted(gates, key=lambda net: -gates[net])[:count]
+    ranked = sorted(gates, key=lambda net: (-gates[net], net))[:count]
     single = sorted(magic.get(net, 0.0) for net, number in gates.items() if number == 2)
     if len(ranked) < count or not single:
         raise StudyError(f"{circuit.source}: too few gate nets to find the segment and inner wiring")
-    return (sum(magic.get(net, 0.0) for net in ranked) / count * 1e12, single[len(single) // 2] * 1e12)
+    whole = net_capacitance(circuit, oxide)
+    return (sum(whole[net] for net in ranked) / count * 1e12, sum(magic.get(net, 0.0) for net in ranked) / count * 1e12,
+            single[len(single) // 2] * 1e12)
 
 
 # table
@@ -305,19 +337,64 @@ def ratios(rings):
             "transistors_over_G": rings["GM"]["transistors"] / rings["G"]["transistors"]}
 
 
-def table_lines(rings, command, condition):
-    """The comparison table, rings side by side, with the stamp and the conditions first."""
+def read_context(path=CONTEXT):
+    """The context row's figures from the committed context table, and the command and commit that made it."""
+    text = kit.read_text(path, StudyError, "context table")
+    lines = text.splitlines()
+    stamp = {}
+    for line in lines:
+        for key in ("command", "commit"):
+            if line.startswith(f"# {key}: "):
+                stamp[key] = line[len(f"# {key}: "):].strip()
+    if set(stamp) != {"command", "commit"} or not all(stamp.values()):
+        raise StudyError(f"{path}: no command or commit line")
+    rows = [line.split(",") for line in lines if line.strip() and not line.startswith("#")]
+    if not rows or rows[0][2:4] != list(CONTEXT_CELLS):
+        raise StudyError(f"{path}: no heading with {' and '.join(CONTEXT_CELLS)}")
+    found = {}
+    for fields in rows[1:]:
+        if len(fields) != len(rows[0]):
+            raise StudyError(f"{path}: row '{','.join(fields)}' has {len(fields)} fields, not {len(rows[0])}")
+        found[fields[0]] = (fields[1], fields[2:4])
+    figures = {}
+    for key, unit in CONTEXT_ROWS:
+        if key not in found:
+            raise StudyError(f"{path}: no row {key}")
+        if found[key][0] != unit:
+            raise StudyError(f"{path}: row {key} is in '{found[key][0]}', not {unit}")
+        values = []
+        for cell, field in zip(CONTEXT_CELLS, found[key][1]):
+            try:
+                value = float(field)
+            except ValueError:
+                raise StudyError(f"{path}: row {key}, column {cell}: '{field}' is not a number") from None
+            if not math.isfinite(value):
+                raise StudyError(f"{path}: row {key}, column {cell} is not finite")
+            values.append(value)
+        figures[key] = values
+    return figures, stamp["command"], stamp["commit"]
+
+
+def table_lines(rings, command, condition, context):
+    """The comparison table, rings side by side, with the stamp and the conditions first, and the context row last."""
+    figures, context_command, context_commit = context
     lines = report.stamp("python -m hvst.ring_study", command)
     lines.append(f"# {condition.process}, {condition.vdd:g} V, {condition.temp} C; steps of {STEP * 1000:g} ps; "
                  f"{PERIODS} periods after {STARTUP} of start-up; per segment: cells, transistors, area; "
                  f"each edge's half-period runs from the output's crossing to its next crossing")
+    lines.append(f"# context rows: {' at its supply beside '.join(CONTEXT_CELLS)}, from {CONTEXT} "
+                 f"({context_command} at commit {context_commit}); context only, nothing is ranked against them "
+                 f"and they are in no ratio")
     lines.append(",".join(COLUMNS))
+    blank = [""] * len(CONTEXT_CELLS)
     for key, unit, form in ROWS:
-        lines.append(",".join([key, unit, *(form.format(rings[name][key]) for name in NAMES), ""]))
+        lines.append(",".join([key, unit, *(form.format(rings[name][key]) for name in NAMES), *blank, ""]))
     found = ratios(rings)
     for key, _, paper in RATIOS:
         text = f"{paper[0]:g} to {paper[1]:g}" if paper else ""
-        lines.append(",".join([key, "", "", "", f"{found[key]:.4f}", text]))
+        lines.append(",".join([key, "", "", "", f"{found[key]:.4f}", *blank, text]))
+    for key, unit in CONTEXT_ROWS:
+        lines.append(",".join([f"context_{key}", unit, "", "", "", *(f"{v:.4g}" for v in figures[key]), ""]))
     return "\n".join(lines) + "\n"
 
 
@@ -333,7 +410,7 @@ def read_table(path):
         if len(fields) != len(COLUMNS):
             raise StudyError(f"{path}: row '{line}' has {len(fields)} fields, not {len(COLUMNS)}")
         values = {}
-        for column, field in zip(NAMES, fields[2:5]):
+        for column, field in zip(COLUMNS[2:-1], fields[2:-1]):
             if field == "":
                 continue
             try:
@@ -344,6 +421,7 @@ def read_table(path):
                 raise StudyError(f"{path}: row {fields[0]}, column {column} is not finite")
         found[fields[0]] = values
     expected = [key for key, _, _ in ROWS] + [key for key, _, _ in RATIOS]
+    expected += [f"context_{key}" for key, _ in CONTEXT_ROWS]
     missing = [key for key in expected if key not in found]
     if missing:
         raise StudyError(f"{path}: no row {', '.join(missing)}")
@@ -386,6 +464,30 @@ def paper_notes(found):
     return notes
 
 
+# plot
+
+def plot(traces, path):
+    """Each ring's current from VDD over its first measured period, from the output's rise, as a PNG."""
+    figure = Figure(figsize=(6.4, 3.2))
+    FigureCanvasAgg(figure)
+    axis = figure.add_subplot(1, 1, 1)
+    for name, (times, current, edges) in traces.items():
+        start, end = edges.rises[STARTUP], edges.rises[STARTUP + 1]
+        window = [(t - start, i * 1e6) for t, i in zip(times, current) if start <= t <= end]
+        axis.plot(*zip(*window), linewidth=0.6, label=f"ring {name}")
+    axis.set_xlabel("time from the output's rise (ns)", fontsize=8)
+    axis.set_ylabel("current from VDD (uA)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    size = Path(path).stat().st_size
+    if size >= PLOT_LIMIT:
+        raise StudyError(f"{path}: {size} bytes, not under {PLOT_LIMIT}")
+
+
 # runs
 
 def run_ring(name, netlist, ports, renamed, condition, estimate, folder):
@@ -402,6 +504,33 @@ def run_ring(name, netlist, ports, renamed, condition, estimate, folder):
     return circuit, found, edges, net_rises(output, nets, str(path))
 
 
+def whole(args):
+    """The whole block with one ring enabled, beside that ring's cut over the same periods."""
+    condition = corners.corner(TYPICAL)
+    block = cut.read(args.extraction)
+    name = args.ring
+    enable, output = RINGS[name]
+    sources = [enable_source(enable, condition.vdd)]
+    sources += [f"Vlow_{net} {net} 0 0" for net in block.ports if net not in (*cut.SUPPLIES, *TIES, enable)
+                and not net.endswith("out")]
+    work = ngspice.run_folder(Path(args.folder) / f"whole_{name}")
+    path = work / "whole.sp"
+    path.write_text(supply.deck(f"block {TOP} with ring {name} enabled at {condition.name}", args.extraction,
+                                ("XBLOCK", block.name), list(block.ports), condition, sources,
+                                args.stop, STEP, ["whole.txt", f"v({output})", "i(Vdd)"],
+                                until=counted(output, condition.vdd, args.periods)))
+    (work / "whole.txt").unlink(missing_ok=True)
+    (work / "whole.log").write_text(ngspice.run(path, work))
+    times, out, current = read_waveform(work / "whole.txt", output)
+    found, _ = figures(times, out, current, condition.vdd, periods=args.periods)
+    times, out, current = read_waveform(Path(args.folder) / f"ring_{name}" / "ring.txt", output)
+    cut_found, _ = figures(times, out, current, condition.vdd, periods=args.periods)
+    for key in ("period", "energy", "rise_peak", "rise_charge", "fall_peak", "fall_charge"):
+        difference = (cut_found[key] - found[key]) / found[key]
+        print(f"whole {key}: block {found[key]:.5g}, cut {cut_found[key]:.5g}, cut {100 * difference:+.2f}%")
+    return 0
+
+
 def study(args):
     condition = corners.corner(TYPICAL)
     block = cut.read(args.extraction)
@@ -413,34 +542,58 @@ def study(args):
     library = read_cells(args.liberty, sorted({c for n in NAMES for c in SEGMENT_CELLS[n]} | {NAND, INVERTER}))
     oxide = kit.oxide_capacitance()
 
-    rings, failures = {}, []
+    runs = {}
     for name in NAMES:
         ring = result.rings[name]
         ports = [renamed[name][net] for net in cut.ports(result, name)]
         netlist = Path(args.folder) / f"ring_{name}.spice"
-        circuit = schematic.read(netlist, f"ring_{name}")
-        stages = ring_stages(name, library, *wiring(circuit))
+        stages = ring_stages(name, library, *loads(schematic.read(netlist, f"ring_{name}"), oxide))
         estimate = liberty_period(stages, library)
         print(f"study: ring {name}, {len(ring.devices)} MOS devices, {len(ring.capacitors) + len(ring.grounded)} "
               f"capacitors, {cut.other_rings(ring) * 1e15:.3f} fF to other rings and "
               f"{ring.coupling(None) * 1e15:.3f} fF to the rest grounded; Liberty period {estimate:.3f} ns",
               flush=True)
-        circuit, found, edges, rises = run_ring(name, netlist, ports, renamed[name], condition, estimate,
-                                                args.folder)
+        runs[name] = (netlist, ports, stages, estimate)
+
+    def one(name):
+        netlist, ports, _, estimate = runs[name]
+        return run_ring(name, netlist, ports, renamed[name], condition, estimate, args.folder)
+
+    def progress(name, outcome, done, total):
+        state = "failed" if isinstance(outcome, Exception) else f"period {outcome[1]['period']:.3f} ns"
+        print(f"study: ring {name} run, {state} ({done} of {total})", flush=True)
+
+    outcomes = dict(zip(NAMES, ngspice.pool(list(NAMES), one, (StudyError, ngspice.NgspiceError), progress)))
+    for outcome in outcomes.values():
+        if isinstance(outcome, Exception):
+            raise outcome
+
+    rings, failures = {}, []
+    for name in NAMES:
+        ring = result.rings[name]
+        circuit, found, edges, rises = outcomes[name]
         found.update(segment_figures(name, library))
         found["coupling"] = cut.other_rings(ring) * 1e15
         rings[name] = found
 
         capacitance = net_capacitance(circuit, oxide)
         rising, falling = switched(rises, edges)
-        failures += period_crosscheck(name, found["period"], stages, library)
+        failures += period_crosscheck(name, found["period"], runs[name][2], library)
         failures += energy_crosscheck(name, found["energy"], capacitance, rising | falling, condition.vdd)
         failures += charge_crosscheck(name, "rise", found["rise_charge"], capacitance, rising, condition.vdd)
         failures += charge_crosscheck(name, "fall", found["fall_charge"], capacitance, falling, condition.vdd)
 
+    if args.plot:
+        traces = {}
+        for name in NAMES:
+            times, _, current = read_waveform(Path(args.folder) / f"ring_{name}" / "ring.txt", RINGS[name][1])
+            traces[name] = (times, current, outcomes[name][2])
+        plot(traces, args.plot)
+        print(f"study: drew {args.plot}")
+
     for note in paper_notes(ratios(rings)):
         print(f"study: {note}")
-    text = table_lines(rings, args.command, condition)
+    text = table_lines(rings, args.command, condition, read_context(args.context))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(f"study: wrote {args.out}")
@@ -464,7 +617,15 @@ def main(argv=None):
     step.add_argument("--folder", default=str(FOLDER))
     step.add_argument("--out", default=str(REPORT))
     step.add_argument("--compare", help="a committed table to compare the rerun with")
+    step.add_argument("--context", default=str(CONTEXT))
+    step.add_argument("--plot", help="a PNG of each ring's supply current over one period")
     step.add_argument("--command", default="make study")
+    step = commands.add_parser("whole", help="the whole block with one ring enabled, beside that ring's cut")
+    step.add_argument("--ring", choices=NAMES, default="C")
+    step.add_argument("--periods", type=int, default=1)
+    step.add_argument("--stop", type=float, default=400.0, help="the longest run in ns")
+    step.add_argument("--extraction", default=str(EXTRACTION))
+    step.add_argument("--folder", default=str(FOLDER))
     args = parser.parse_args(argv)
     try:
         if args.step == "extract":
@@ -472,6 +633,8 @@ def main(argv=None):
             capacitors = [d for d in circuit.devices.values() if d.kind == "capacitor"]
             print(f"extract: {args.out}, {len(circuit.mos())} MOS devices and {len(capacitors)} capacitors")
             return 0
+        if args.step == "whole":
+            return whole(args)
         return study(args)
     except (StudyError, cut.CutError, corners.CornerError, ngspice.NgspiceError, kit.KitError,
             schematic.SchematicError, liberty.LibertyError) as error:

@@ -111,18 +111,32 @@ def charge(times, current, start, end):
 
 # decks
 
-def deck(title, netlist, instance, ports, condition, sources, stop, step, probes, measures=()):
+def deck(title, netlist, instance, ports, condition, sources, stop, step, probes, measures=(), until=(), options=()):
     """A run of one cut subcircuit, instance (name and subcircuit), with its supplies, tie outputs and sources.
 
-    The transient writes the probes to the file named first, and the measures follow it.
+    The transient ends at stop, or earlier at the last of the conditions in
+    until, which are met one after another. It writes the probes to the file
+    named first, and the measures follow.
     """
     lines = [f"* {title}", corners.models(condition.process), f".temp {condition.temp}",
              f".include {Path(netlist).resolve()}", f"Vdd VDD 0 {condition.vdd:g}", "Vss VSS 0 0"]
     lines += [f"Vtie_{tie} {tie} {TIES[tie]} 0" for tie in ports if tie in TIES]
     lines += list(sources)
     lines += [f"{instance[0]} {' '.join(ports)} {instance[1]}", "", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=8", f"tran {step * 1000:g}p {stop:.4f}n 0 {step * 1000:g}p",
-              f"wrdata {probes[0]} {' '.join(probes[1:])}"]
+              "set wr_vecnames", "option numdgt=8", *options]
+    tran = f"tran {step * 1000:g}p {stop:.4f}n 0 {step * 1000:g}p"
+
+    # a breakpoint stays until deleted, so each one is deleted before the next is set
+    for number, condition_text in enumerate(until):
+        if number:
+            lines += ["delete all", f"stop when {condition_text}", "resume"]
+        else:
+            lines += [f"stop when {condition_text}", tran]
+    if until:
+        lines.append("delete all")
+    else:
+        lines.append(tran)
+    lines.append(f"wrdata {probes[0]} {' '.join(probes[1:])}")
     lines += list(measures)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -212,12 +226,15 @@ def read_cells(path, names):
     return found
 
 
-def lookup(values, slew, load, label):
-    """Bilinear interpolation inside the table; a point outside it is refused."""
+def lookup(values, slew, load, label, reach=1.0):
+    """Bilinear interpolation inside the table, and linear in load up to reach times its largest load.
+
+    A point outside that is refused.
+    """
     slews, loads = values.slews, values.loads
-    if not slews[0] <= slew <= slews[-1] or not loads[0] <= load <= loads[-1]:
+    if not slews[0] <= slew <= slews[-1] or not loads[0] <= load <= reach * loads[-1]:
         raise SupplyError(f"{label}: slew {slew:.4g} ns and load {load:.4g} pF lie outside the table "
-                         f"({slews[0]:g} to {slews[-1]:g} ns, {loads[0]:g} to {loads[-1]:g} pF)")
+                          f"({slews[0]:g} to {slews[-1]:g} ns, {loads[0]:g} to {reach * loads[-1]:g} pF)")
     i = max(k for k in range(len(slews) - 1) if slews[k] <= slew) if len(slews) > 1 else 0
     j = max(k for k in range(len(loads) - 1) if loads[k] <= load) if len(loads) > 1 else 0
     x = (slew - slews[i]) / (slews[i + 1] - slews[i])

@@ -154,3 +154,31 @@ def test_extraction_of_a_garbled_gds_fails(tmp_path):
         supply.extract(gds, "rings", REPO / "build/tests/extract_block/garbled.spice")
 
 
+
+
+@pytest.mark.parametrize("share, ok", [(1.499, True), (1.501, False)])
+def test_lookup_reaches_past_the_largest_load_linearly_up_to_its_limit(library, share, ok):
+    table = supply.deciding_arc(library["hvst_c2_1"], "rise").delay
+    slew, last, before = table.slews[0], table.loads[-1], table.loads[-2]
+    load = share * last
+    if not ok:
+        with pytest.raises(supply.SupplyError, match="outside the table"):
+            supply.lookup(table, slew, load, "x", reach=1.5)
+        return
+    slope = (table.values[0][-1] - table.values[0][-2]) / (last - before)
+    expected = table.values[0][-1] + slope * (load - last)
+    assert supply.lookup(table, slew, load, "x", reach=1.5) == pytest.approx(expected)
+    with pytest.raises(supply.SupplyError, match="outside the table"):
+        supply.lookup(table, slew, load, "x")
+
+
+def test_deck_stops_at_each_condition_in_turn(tmp_path):
+    text = supply.deck("ring", tmp_path / "cut.spice", ("XRING", "ring_C"), ["a", "y", "VDD", "VSS"],
+                       corners.Condition("tt", 3.3, 25), [], 100.0, 0.02, ["ring.txt", "v(y)"],
+                       until=["v(y) > 1.65", "v(y) < 1.65", "v(y) > 1.65"], options=["option klu"])
+    lines = text.splitlines()
+    control = lines[lines.index(".control"):]
+    assert control[4:7] == ["option klu", "stop when v(y) > 1.65", "tran 20p 100.0000n 0 20p"]
+    assert control[7:13] == ["delete all", "stop when v(y) < 1.65", "resume", "delete all", "stop when v(y) > 1.65",
+                             "resume"]
+    assert control[13:15] == ["delete all", "wrdata ring.txt v(y)"]
