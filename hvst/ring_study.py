@@ -32,10 +32,12 @@ SEGMENT_CELLS = {name: dict(Counter(cell for level in tree for cell in level)) f
 PATHS = {name: tuple(level[0] for level in tree) for name, tree in rings.TREES.items()}
 NAND, INVERTER = "hvst_nand2_1", "hvst_inv_1"
 
-# the run: enable after a settled operating point, steps of 20 ps, and a
-# start-up period and five periods counted on the output's rising crossings
+# the run: VDD ramped from 0 V with the enable low, the enable raised once
+# every segment holds 1, steps of 20 ps, and a start-up period and five
+# periods counted on the output's rising crossings
 STEP = 0.02
-ENABLE_AT = 0.5
+RAMP = 1.0
+ENABLE_AT = 30.0
 EDGE = 0.1
 STARTUP = 1
 PERIODS = 5
@@ -130,11 +132,11 @@ def enable_source(enable, vdd):
     return f"Ven {enable} 0 PWL(0 0 {ENABLE_AT:g}n 0 {ENABLE_AT + EDGE:g}n {vdd:g})"
 
 
-def counted(output, vdd, periods=PERIODS):
-    """The stops of a run: the output's first rise after the enable, then a fall and a rise a period."""
+def counted(enable, output, vdd, periods=PERIODS):
+    """The stops of a run: the enable's rise, the output's first rise after it, then a fall and a rise a period."""
     half = vdd / 2
-    return [f"v({output}) > {half:g}"] + [f"v({output}) {way} {half:g}" for _ in range(STARTUP + periods)
-                                          for way in ("<", ">")]
+    return [f"v({enable}) > {half:g}", f"v({output}) > {half:g}"] + [
+        f"v({output}) {way} {half:g}" for _ in range(STARTUP + periods) for way in ("<", ">")]
 
 
 def deck(name, netlist, ports, condition, stop, nets):
@@ -145,9 +147,9 @@ def deck(name, netlist, ports, condition, stop, nets):
     measures = [f"meas tran first_rise when v({output})={vdd / 2:g} rise={STARTUP + 1} td={ENABLE_AT:g}n"]
     measures += [f"meas tran net_{k} when v(xring.{net})={vdd / 2:g} rise=1 td=$&first_rise"
                  for k, net in enumerate(nets)]
-    until = counted(output, vdd)
+    until = counted(enable, output, vdd)
     return supply.deck(f"ring {name} at {condition.name}", netlist, ("XRING", f"ring_{name}"), ports, condition,
-                       [source], stop, STEP, ["ring.txt", f"v({output})", "i(Vdd)"], measures, until)
+                       [source], stop, STEP, ["ring.txt", f"v({output})", "i(Vdd)"], measures, until, ramp=RAMP)
 
 
 def net_rises(output, nets, source):
@@ -518,7 +520,7 @@ def whole(args):
     path.write_text(supply.deck(f"block {TOP} with ring {name} enabled at {condition.name}", args.extraction,
                                 ("XBLOCK", block.name), list(block.ports), condition, sources,
                                 args.stop, STEP, ["whole.txt", f"v({output})", "i(Vdd)"],
-                                until=counted(output, condition.vdd, args.periods)))
+                                until=counted(enable, output, condition.vdd, args.periods), ramp=RAMP))
     (work / "whole.txt").unlink(missing_ok=True)
     (work / "whole.log").write_text(ngspice.run(path, work))
     times, out, current = read_waveform(work / "whole.txt", output)

@@ -111,20 +111,25 @@ def charge(times, current, start, end):
 
 # decks
 
-def deck(title, netlist, instance, ports, condition, sources, stop, step, probes, measures=(), until=(), options=()):
+def deck(title, netlist, instance, ports, condition, sources, stop, step, probes, measures=(), until=(), options=(),
+         ramp=None):
     """A run of one cut subcircuit, instance (name and subcircuit), with its supplies, tie outputs and sources.
 
     The transient ends at stop, or earlier at the last of the conditions in
     until, which are met one after another. It writes the probes to the file
-    named first, and the measures follow.
+    named first, and the measures follow. With ramp, VDD rises from 0 V over
+    ramp ns and the transient starts from 0 V on every node, without an
+    operating point.
     """
     lines = [f"* {title}", corners.models(condition.process), f".temp {condition.temp}",
-             f".include {Path(netlist).resolve()}", f"Vdd VDD 0 {condition.vdd:g}", "Vss VSS 0 0"]
+             f".include {Path(netlist).resolve()}",
+             f"Vdd VDD 0 PWL(0 0 {ramp:g}n {condition.vdd:g})" if ramp else f"Vdd VDD 0 {condition.vdd:g}",
+             "Vss VSS 0 0"]
     lines += [f"Vtie_{tie} {tie} {TIES[tie]} 0" for tie in ports if tie in TIES]
     lines += list(sources)
     lines += [f"{instance[0]} {' '.join(ports)} {instance[1]}", "", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=8", *options]
-    tran = f"tran {step * 1000:g}p {stop:.4f}n 0 {step * 1000:g}p"
+    tran = f"tran {step * 1000:g}p {stop:.4f}n 0 {step * 1000:g}p" + (" uic" if ramp else "")
 
     # a breakpoint stays until deleted, so each one is deleted before the next is set
     for number, condition_text in enumerate(until):

@@ -46,7 +46,7 @@ def wave(periods=8, start=1.0, rise_peaks=None, low=0.0):
 
 
 def test_figures_of_a_known_wave():
-    found, edges = ring_study.figures(*wave(), VDD)
+    found, edges = ring_study.figures(*wave(), VDD, start=0.5)
     assert found["period"] == pytest.approx(PERIOD)
     assert found["rise_charge"] == pytest.approx(0.010)
     assert found["fall_charge"] == pytest.approx(0.012)
@@ -59,12 +59,12 @@ def test_figures_of_a_known_wave():
 
 @pytest.mark.parametrize("peaks", [{1: 140e-6, 3: 120e-6}, {1: 120e-6, 3: 140e-6}])
 def test_peak_is_the_largest_of_the_counted_periods(peaks):
-    found, _ = ring_study.figures(*wave(rise_peaks=peaks), VDD)
+    found, _ = ring_study.figures(*wave(rise_peaks=peaks), VDD, start=0.5)
     assert found["rise_peak"] == pytest.approx(140.0)
 
 
 def test_start_up_period_is_not_counted():
-    found, _ = ring_study.figures(*wave(rise_peaks={0: 500e-6}), VDD)
+    found, _ = ring_study.figures(*wave(rise_peaks={0: 500e-6}), VDD, start=0.5)
     assert found["rise_peak"] == pytest.approx(100.0)
 
 
@@ -73,26 +73,26 @@ def test_the_count_needs_a_start_up_and_five_periods(periods, ok):
     times, out, current = wave(periods=periods)
     out = [VDD if t >= 1.0 + periods * PERIOD else v for t, v in zip(times, out)]
     if ok:
-        ring_study.figures(times, out, current, VDD)
+        ring_study.figures(times, out, current, VDD, start=0.5)
     else:
         with pytest.raises(ring_study.StudyError, match="does not oscillate"):
-            ring_study.figures(times, out, current, VDD)
+            ring_study.figures(times, out, current, VDD, start=0.5)
 
 
 def test_a_wave_that_stops_fails():
     times, out, current = wave(periods=3)
     with pytest.raises(ring_study.StudyError, match="3 times"):
-        ring_study.figures(times, out, current, VDD)
+        ring_study.figures(times, out, current, VDD, start=0.5)
 
 
 @pytest.mark.parametrize("low, ok", [(0.1 * VDD - 0.01, True), (0.1 * VDD + 0.01, False)])
 def test_every_period_swings_to_both_rails(low, ok):
     times, out, current = wave(low=low)
     if ok:
-        ring_study.figures(times, out, current, VDD)
+        ring_study.figures(times, out, current, VDD, start=0.5)
     else:
         with pytest.raises(ring_study.StudyError, match="swings"):
-            ring_study.figures(times, out, current, VDD)
+            ring_study.figures(times, out, current, VDD, start=0.5)
 
 
 # cross-checks
@@ -274,10 +274,12 @@ def test_deck_counts_on_the_output_and_steps_by_20_ps(tmp_path):
                            50.0, ["n1", "n2"])
     lines = text.splitlines()
     assert lines[0] == "* ring C at tt_3p30V_25C"
-    assert "tran 20p 50.0000n 0 20p" in lines
+    assert "tran 20p 50.0000n 0 20p uic" in lines
     assert "Vtie_hi hi VDD 0" in lines
     assert "XRING c_en c_out VDD VSS hi ring_C" in lines
-    assert "meas tran first_rise when v(c_out)=1.65 rise=2 td=0.5n" in lines
+    assert "meas tran first_rise when v(c_out)=1.65 rise=2 td=30n" in lines
+    assert "Vdd VDD 0 PWL(0 0 1n 3.3)" in lines
+    assert "stop when v(c_en) > 1.65" in lines
     assert "meas tran net_1 when v(xring.n2)=1.65 rise=1 td=$&first_rise" in lines
 
 
@@ -349,7 +351,8 @@ def test_the_context_row_is_in_no_ratio():
 # stops by count
 
 def test_the_run_stops_at_the_seventh_rise_of_the_output():
-    until = ring_study.counted("c_out", VDD)
-    assert until[0] == "v(c_out) > 1.65"
+    until = ring_study.counted("c_en", "c_out", VDD)
+    assert until[:2] == ["v(c_en) > 1.65", "v(c_out) > 1.65"]
+    until = until[1:]
     assert until.count("v(c_out) > 1.65") == 7 and until.count("v(c_out) < 1.65") == 6
     assert all(a != b for a, b in zip(until, until[1:]))
