@@ -1,9 +1,9 @@
 Study
 =====
 
-Of the study described on this page the sizing study and the order bench are
-built. The ring study is not built yet and stands as rows in
-``signoff/pending``.
+Of the study described on this page the sizing study, the order bench, the
+ring study and the context row are built. The segments with spread inputs
+stand as a row in ``signoff/pending``.
 
 The study asks which of three indication topologies, a tree of C-elements, a
 tree of H-triggers, or multi-input H-triggers, disturbs the supply least for
@@ -135,11 +135,15 @@ the rest must add up to the block's, in number and in capacitance, or the
 study stops.
 
 **Runs.** Each cut is run in ngspice at ``typ_3p30V_25C`` (tt, 3.3 V,
-25 C) with a maximum step of 20 ps. The enable rises at 0.5 ns, after an
-operating point at which every segment holds 1. The run lasts 11.2 times the
-Liberty estimate of the period (the check below), which holds a start-up
-period and five periods at the upper edge of that check's band. The output's
-rising crossings of VDD/2 are counted after the enable. The first period is
+25 C) with a maximum step of 20 ps, one ring on each core. The operating point
+of the G and GM rings does not converge (NaN node voltages, with the default
+solver and with KLU), so every run starts from 0 V on every node (``uic``).
+VDD rises over 1 ns with the enable low, every segment settles to 1, and the
+enable rises at 30 ns. The output's rising crossings of VDD/2 are counted
+after the enable, and ngspice stops at the seventh by breakpoints
+(``stop when``). The run's longest length is 11.2 times the Liberty estimate
+of the period (the check below), which holds a start-up period and five
+periods at the upper edge of that check's band. The first period is
 start-up, and the next five are measured. A ring whose output does not cross
 seven times, or does not come within 10% of both rails in every measured
 period, fails. The figures are:
@@ -172,8 +176,10 @@ the same quantity, and the study fails outside the band.
      - Band
    * - period
      - the rise and fall delays of every cell around the ring, from the
-       typical Liberty at the slews carried from cell to cell and at loads of
-       the fanout's input capacitance and Magic's wiring capacitance
+       typical Liberty at the slews carried from cell to cell, at the
+       extracted capacitance of a segment input net (Magic's and the gate
+       area's) and, on the inner nets, at the fanout's Liberty pin capacitance
+       and Magic's wiring capacitance
      - 0.7 to 1.4
    * - energy per cycle
      - the capacitance of every net that switches, times VDD squared
@@ -194,6 +200,13 @@ excludes a factor of two, so a figure counted over one edge instead of two,
 or twice, fails. A swapped edge fails the charge check where the two edges
 charge capacitances more than a factor of two apart.
 
+A segment input net takes its load from the extraction because its 16 pins
+switch together, and the Liberty pin capacitance is measured with the other
+inputs low, without Miller charge. That load (about 160 fF) lies past the
+largest load of the ``hvst_nand2_1`` table (150 fF), so delay and slew are
+taken linearly in load up to 1.5 times the largest load, and a point past
+that is refused.
+
 **Table and CI.** ``reports/ring_table.csv`` begins with the command and
 commit that made it. ``make study-check`` reruns the study into
 ``build/rings/ring_table.csv`` and compares every figure with the committed
@@ -201,6 +214,162 @@ table. It prints each difference and fails where one is more than 1%, and
 where a row is missing from either table. The ratios of the GM ring's period
 to the C and G rings' periods are printed beside the paper's speed-up of 1.1
 to 1.6, and the transistor ratios beside them. Neither is required.
+
+``make check`` runs ``make study-check`` after ``make block`` as the stage
+``ring study``, which prints its own time. The run ``make study`` at commit
+``a82a7c6`` took 11.7 minutes on 3 cores and 21.7 core-minutes of CPU, past
+the 15 core-minutes that the plan gives the stage. Ring G alone took about
+9 minutes.
+
+Ring results
+~~~~~~~~~~~~
+
+The run ``make study`` at commit ``a82a7c6e47da9f27dff9306ebb4a55eccae290c3``
+gave ``reports/ring_table.csv``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - C
+     - G
+     - GM
+   * - cells per segment
+     -
+     - 9
+     - 9
+     - 3
+   * - transistors per segment
+     -
+     - 84
+     - 132
+     - 56
+   * - area per segment
+     - um2
+     - 299.98
+     - 416.10
+     - 183.86
+   * - period
+     - ns
+     - 36.31
+     - 40.48
+     - 35.95
+   * - energy per cycle
+     - pJ
+     - 66.09
+     - 70.57
+     - 36.33
+   * - rise peak current
+     - uA
+     - 1324
+     - 1221
+     - 620
+   * - rise charge
+     - pC
+     - 8.141
+     - 10.58
+     - 5.303
+   * - fall peak current
+     - uA
+     - 1373
+     - 1349
+     - 690
+   * - fall charge
+     - pC
+     - 11.89
+     - 10.80
+     - 5.707
+   * - coupling to other rings
+     - fF
+     - 0.952
+     - 1.062
+     - 0.376
+
+An edge is named by the ring's output, which is the last segment's output
+inverted by ``hvst_inv_1`` and buffered, so the rise half-period is the one in
+which the segments rise. The GM ring's period is 1.01 times shorter than the C
+ring's and 1.13 times shorter than the G ring's, against the paper's speed-up
+of 1.1 to 1.6, which is compared and not required. A GM segment has 0.67 times
+the transistors of a C segment and 0.42 times those of a G segment.
+
+The context rows of the table are copied from ``reports/context.csv`` (``make
+context`` at commit ``8dab6c2f080b354b2756cc8604c27f91fa47ad51``) and are
+given under `Context row`_. They stand in no ratio and no ranking.
+
+.. figure:: ring_current.png
+
+   Current drawn from VDD by each ring over its first measured period, from
+   the output's rise (``make study`` at commit ``a82a7c6``).
+
+**Ranking.** At the speed that each topology gives, GM draws the least from
+the supply: about half the peak current of C and G on both edges, and about
+half their charge per edge, at a period equal to C's and 11% shorter than
+G's. C and G draw about the same peak current. C draws less charge than G on
+the rising edge and more on the falling edge, and 6% less energy per cycle,
+at a period 10% shorter.
+
+**Cross-checks in the run.** The period checks pass. Four of the energy and
+charge checks fail, and ``make study`` fails with them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - C
+     - G
+     - GM
+   * - period over twice the Liberty delays (0.7 to 1.4)
+     - 1.234
+     - 1.218
+     - 1.370
+   * - energy per cycle over switched capacitance times VDD squared (0.8 to 1.6)
+     - 2.050
+     - 1.522
+     - 1.432
+   * - rise charge over rising capacitance times VDD (0.8 to 1.6)
+     - 1.114
+     - 0.958
+     - 0.871
+   * - fall charge over rising capacitance times VDD (0.8 to 1.6)
+     - 4.821
+     - 3.588
+     - 3.558
+
+The bands of the energy and charge checks were set on the reasoning that the
+charge drawn from VDD is mostly the charge of the switched capacitance. The
+runs show that this does not hold on the falling half-period. There the nets
+that rise are the cells' inner nodes, which the pMOS stacks pull up against
+the weak inverters that hold them, and the segments' inputs fall slowly
+because each segment input net carries 16 pins. The order bench shows the
+same at the cell level (``reports/orders.csv``, ``make orders`` at commit
+``3cf2ac4``): with all inputs together and 10 fF on Y, ``hvst_c2_1`` draws
+0.076 pC when Y falls, when only its inner node is charged, against 0.051 pC
+when Y rises and charges the 10 fF. The estimates therefore leave out a charge
+of the same order as the capacitive one, and the bands were wrong by
+reasoning. They are not widened. The estimate of the falling edge needs the
+cells' own charge per edge from the order bench at the ring's slews, which is
+not built.
+
+Error of the cut
+~~~~~~~~~~~~~~~~
+
+``python -m hvst.ring_study whole --ring C --periods 1`` runs the whole block
+with ``c_en`` high and every other input low, and sets its period and charge
+beside the cut's. The run on the block's 3,310 MOS devices started from an
+operating point, which did not converge after 6.4 minutes on one core. The
+power-up start that the ring runs use was not run on the whole block, so the
+error of the cut is not measured. The cut grounds 0.95 fF of coupling to the
+other rings and 3.13 fF to the rest of the block for ring C, against about
+2,960 fF switched in a cycle.
+
+What the rings cannot show
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All 16 inputs of a ring segment are driven by one net, so they switch
+together, and the fight of a multi-input H-trigger while its inputs disagree
+never flows for long. The runs with spread inputs on the block's open
+segments come with the next issue (``plan:study:segment_spread``).
 
 Context row
 -----------
