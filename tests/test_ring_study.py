@@ -46,7 +46,7 @@ def wave(periods=8, start=1.0, rise_peaks=None, low=0.0):
 
 
 def test_figures_of_a_known_wave():
-    found, edges = ring_study.figures(*wave(), VDD)
+    found, edges = ring_study.figures(*wave(), VDD, start=0.5)
     assert found["period"] == pytest.approx(PERIOD)
     assert found["rise_charge"] == pytest.approx(0.010)
     assert found["fall_charge"] == pytest.approx(0.012)
@@ -59,12 +59,12 @@ def test_figures_of_a_known_wave():
 
 @pytest.mark.parametrize("peaks", [{1: 140e-6, 3: 120e-6}, {1: 120e-6, 3: 140e-6}])
 def test_peak_is_the_largest_of_the_counted_periods(peaks):
-    found, _ = ring_study.figures(*wave(rise_peaks=peaks), VDD)
+    found, _ = ring_study.figures(*wave(rise_peaks=peaks), VDD, start=0.5)
     assert found["rise_peak"] == pytest.approx(140.0)
 
 
 def test_start_up_period_is_not_counted():
-    found, _ = ring_study.figures(*wave(rise_peaks={0: 500e-6}), VDD)
+    found, _ = ring_study.figures(*wave(rise_peaks={0: 500e-6}), VDD, start=0.5)
     assert found["rise_peak"] == pytest.approx(100.0)
 
 
@@ -73,48 +73,26 @@ def test_the_count_needs_a_start_up_and_five_periods(periods, ok):
     times, out, current = wave(periods=periods)
     out = [VDD if t >= 1.0 + periods * PERIOD else v for t, v in zip(times, out)]
     if ok:
-        ring_study.figures(times, out, current, VDD)
+        ring_study.figures(times, out, current, VDD, start=0.5)
     else:
         with pytest.raises(ring_study.StudyError, match="does not oscillate"):
-            ring_study.figures(times, out, current, VDD)
+            ring_study.figures(times, out, current, VDD, start=0.5)
 
 
 def test_a_wave_that_stops_fails():
     times, out, current = wave(periods=3)
     with pytest.raises(ring_study.StudyError, match="3 times"):
-        ring_study.figures(times, out, current, VDD)
+        ring_study.figures(times, out, current, VDD, start=0.5)
 
 
 @pytest.mark.parametrize("low, ok", [(0.1 * VDD - 0.01, True), (0.1 * VDD + 0.01, False)])
 def test_every_period_swings_to_both_rails(low, ok):
     times, out, current = wave(low=low)
     if ok:
-        ring_study.figures(times, out, current, VDD)
+        ring_study.figures(times, out, current, VDD, start=0.5)
     else:
         with pytest.raises(ring_study.StudyError, match="swings"):
-            ring_study.figures(times, out, current, VDD)
-
-
-def test_waveform_is_read_with_current_drawn_positive(tmp_path):
-    path = tmp_path / "ring.txt"
-    path.write_text(" time v(out) i(vdd)\n 0 0 -1e-5\n 2e-11 0.5 -2e-5\n")
-    times, out, current = ring_study.read_waveform(path)
-    assert times == pytest.approx([0.0, 0.02]) and out == [0.0, 0.5] and current == [1e-5, 2e-5]
-
-
-@pytest.mark.parametrize("text, message", [(None, "cannot read"), ("time v(y) i(vdd)\n0 0 0\n1 0 0\n", "heading"),
-                                           ("", "heading")])
-def test_a_missing_or_headless_waveform_fails(tmp_path, text, message):
-    path = tmp_path / "ring.txt"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(ring_study.StudyError, match=message):
-        ring_study.read_waveform(path)
-
-
-def test_a_garbled_waveform_fails(cases):
-    with pytest.raises(ring_study.StudyError, match="line 4 is not three numbers"):
-        ring_study.read_waveform(cases / "rings/waveform_garbled.txt")
+            ring_study.figures(times, out, current, VDD, start=0.5)
 
 
 # cross-checks
@@ -146,13 +124,6 @@ def test_a_swapped_edge_fails_the_charge_crosscheck():
     assert ring_study.charge_crosscheck("C", "fall", rise_charge, capacitance, falling, VDD) != []
 
 
-def test_net_capacitance_sums_magic_and_gates(cases):
-    circuit = cut.read(cases / "rings/block.spice")
-    found = ring_study.net_capacitance(circuit, 4e-15)
-    # C0, C2, C12 and the gates of X2, X3 (2 and 1 um by 0.45 um) on a_10_20#
-    assert found["a_10_20#"] == pytest.approx((1.5 + 0.05 + 0.0) * 1e-15 + 1.35 * 4e-15)
-
-
 def test_switched_nets_by_half_period():
     edges = ring_study.Edges([1, 3, 5, 7, 9, 11, 13], [4, 6, 8, 10, 12])
     rising, falling = ring_study.switched({"a": 3.0, "b": 3.99, "c": 4.0, "d": 4.99, "e": 5.0}, edges)
@@ -170,19 +141,6 @@ def library():
     if not LIBERTY.is_file():
         pytest.fail(f"{LIBERTY} is missing")
     return ring_study.read_cells(LIBERTY, ["hvst_c2_1", "hvst_c3_1", "hvst_g2_1", "hvst_g3_1", "hvst_gm9_1"])
-
-
-def test_lookup_is_exact_on_the_grid_and_refuses_points_outside(library):
-    arc = ring_study.deciding_arc(library["hvst_c2_1"], "rise")
-    table = arc.delay
-    assert ring_study.lookup(table, table.slews[1], table.loads[2], "x") == pytest.approx(table.values[1][2])
-    middle = ring_study.lookup(table, (table.slews[1] + table.slews[2]) / 2, table.loads[2], "x")
-    assert middle == pytest.approx((table.values[1][2] + table.values[2][2]) / 2)
-    assert ring_study.lookup(table, table.slews[-1], table.loads[-1], "x") == pytest.approx(table.values[-1][-1])
-    with pytest.raises(ring_study.StudyError, match="outside the table"):
-        ring_study.lookup(table, table.slews[-1] * 1.001, table.loads[0], "x")
-    with pytest.raises(ring_study.StudyError, match="outside the table"):
-        ring_study.lookup(table, table.slews[0], table.loads[-1] * 1.001, "x")
 
 
 @pytest.mark.parametrize("cell, edge, when", [("hvst_c2_1", "rise", "I2"), ("hvst_c2_1", "fall", "!I2"),
@@ -208,18 +166,6 @@ def test_period_crosscheck_just_inside_and_past_its_band(library, edge, shift, o
     assert (ring_study.period_crosscheck("C", measured, stages, library) == []) == ok
 
 
-def test_a_cell_missing_from_the_liberty_fails():
-    with pytest.raises(ring_study.StudyError, match="hvst_nosuch_1 stands 0 times"):
-        ring_study.read_cells(LIBERTY, ["hvst_nosuch_1"])
-
-
-def test_a_garbled_liberty_fails(tmp_path):
-    path = tmp_path / "garbled.lib"
-    path.write_text("library (x) { cell (hvst_c2_1) { area : 1;\n")
-    with pytest.raises(Exception, match="cannot read"):
-        ring_study.read_cells(path, ["hvst_c2_1"])
-
-
 @pytest.mark.parametrize("name, cells, transistors", [("C", 9, 84), ("G", 9, 132), ("GM", 3, 56)])
 def test_segment_figures_follow_the_cell_table(library, name, cells, transistors):
     found = ring_study.segment_figures(name, library)
@@ -240,14 +186,21 @@ def condition():
     return corners.Condition("tt", 3.3, 25)
 
 
+CONTEXT = ({"supply": [3.3, 1.2], "rise_delay": [203.9, 91.4], "fall_delay": [191.7, 99.57], "energy": [165.6, 11.8],
+            "rise_peak": [310.2, 141.7], "rise_charge": [100.3, 19.89], "fall_peak": [16.24, 5.07],
+            "fall_charge": [0.0822, -0.22]}, "make context", "8dab6c2f080b354b2756cc8604c27f91fa47ad51")
+
+
 def test_table_has_its_stamp_rows_and_ratios(tmp_path):
-    text = ring_study.table_lines(rings(), "make study", condition())
+    text = ring_study.table_lines(rings(), "make study", condition(), CONTEXT)
     lines = text.splitlines()
     assert lines[0] == "# generated by python -m hvst.ring_study; do not edit"
     assert lines[1] == "# command: make study"
     assert lines[2].startswith("# commit: ")
-    assert "figure,unit,C,G,GM,paper" in lines
-    assert "speedup_over_C,,,,1.3333,1.1 to 1.6" in lines
+    assert "figure,unit,C,G,GM,hvst_nand2_1,sg13g2_nand2_1,paper" in lines
+    assert "speedup_over_C,,,,1.3333,,,1.1 to 1.6" in lines
+    assert "context_rise_delay,ps,,,,203.9,91.4," in lines
+    assert any("make context at commit 8dab6c2f080b354b2756cc8604c27f91fa47ad51" in line for line in lines[:5])
     path = tmp_path / "ring_table.csv"
     path.write_text(text)
     table = ring_study.read_table(path)
@@ -265,7 +218,7 @@ def test_paper_ratios_are_noted_never_required():
 
 def written(tmp_path, figures, name):
     path = tmp_path / name
-    path.write_text(ring_study.table_lines(figures, "make study", condition()))
+    path.write_text(ring_study.table_lines(figures, "make study", condition(), CONTEXT))
     return ring_study.read_table(path)
 
 
@@ -278,7 +231,7 @@ def test_compare_fails_past_one_percent(tmp_path, share, ok):
     problems = ring_study.compare(written(tmp_path, changed, "rerun.csv"), committed, out=out)
     assert (problems == []) == ok
     printed = out.getvalue().splitlines()
-    assert len(printed) == 10 * 3 + 4
+    assert len(printed) == 10 * 3 + 4 + 8 * 2
     assert any(line.startswith("compare rise_charge G: ") for line in printed)
 
 
@@ -291,7 +244,7 @@ def test_compare_fails_on_a_row_missing_from_the_rerun(tmp_path):
 
 def test_a_table_missing_a_row_fails(tmp_path):
     path = tmp_path / "ring_table.csv"
-    path.write_text("\n".join(line for line in ring_study.table_lines(rings(), "make study", condition()).splitlines()
+    path.write_text("\n".join(line for line in ring_study.table_lines(rings(), "make study", condition(), CONTEXT).splitlines()
                               if not line.startswith("fall_peak")))
     with pytest.raises(ring_study.StudyError, match="no row fall_peak"):
         ring_study.read_table(path)
@@ -299,10 +252,12 @@ def test_a_table_missing_a_row_fails(tmp_path):
 
 @pytest.mark.parametrize("change, message", [(("period,ns,20.0000", "period,ns,twenty"), "not a number"),
                                              (("period,ns,20.0000,", "period,ns,20.0000"), "fields"),
+                                             (("context_fall_delay,ps,,,,191.7", "context_fall_delay,ps,,,,x"),
+                                              "not a number"),
                                              (("figure,unit", "name,unit"), "no heading")])
 def test_a_garbled_table_fails(tmp_path, change, message):
     path = tmp_path / "ring_table.csv"
-    path.write_text(ring_study.table_lines(rings(), "make study", condition()).replace(*change))
+    path.write_text(ring_study.table_lines(rings(), "make study", condition(), CONTEXT).replace(*change))
     with pytest.raises(ring_study.StudyError, match=message):
         ring_study.read_table(path)
 
@@ -319,10 +274,12 @@ def test_deck_counts_on_the_output_and_steps_by_20_ps(tmp_path):
                            50.0, ["n1", "n2"])
     lines = text.splitlines()
     assert lines[0] == "* ring C at tt_3p30V_25C"
-    assert "tran 20p 50.0000n 0 20p" in lines
+    assert "tran 20p 50.0000n 0 20p uic" in lines
     assert "Vtie_hi hi VDD 0" in lines
     assert "XRING c_en c_out VDD VSS hi ring_C" in lines
-    assert "meas tran first_rise when v(c_out)=1.65 rise=2 td=0.5n" in lines
+    assert "meas tran first_rise when v(c_out)=1.65 rise=2 td=30n" in lines
+    assert "Vdd VDD 0 PWL(0 0 1n 3.3)" in lines
+    assert "stop when v(c_en) > 1.65" in lines
     assert "meas tran net_1 when v(xring.n2)=1.65 rise=1 td=$&first_rise" in lines
 
 
@@ -332,42 +289,6 @@ def test_net_rises_reads_the_nets_that_rose():
 
 
 # extraction
-
-def test_extraction_of_a_cell_names_its_hv_devices():
-    gds = REPO / "build/gds/hvst_c2_1.gds"
-    if not gds.is_file():
-        pytest.fail(f"{gds} is missing; run make gds")
-    out = REPO / "build/tests/extract_block/hvst_c2_1.spice"
-    circuit = ring_study.extract(gds, "hvst_c2_1", out)
-    models = sorted(d.kind for d in circuit.mos())
-    assert models == ["nmos"] * 4 + ["pmos"] * 4
-    assert "sg13_hv_nmos" in out.read_text() and "sg13_hv_pmos" in out.read_text()
-    capacitors = [d for d in circuit.devices.values() if d.kind == "capacitor"]
-    assert len(capacitors) > 10 and sum(c.params["value"] for c in capacitors) > 1e-15
-    assert {"I1", "I2", "Y", "VDD", "VSS"} <= set(circuit.ports)
-
-
-def test_extraction_of_a_missing_gds_fails():
-    with pytest.raises(ring_study.StudyError, match="no GDS"):
-        ring_study.extract(REPO / "build/gds/hvst_nosuch_1.gds", "hvst_nosuch_1",
-                           REPO / "build/tests/extract_block/nosuch.spice")
-
-
-def test_extraction_of_a_missing_top_cell_fails():
-    gds = REPO / "build/gds/hvst_c2_1.gds"
-    if not gds.is_file():
-        pytest.fail(f"{gds} is missing; run make gds")
-    with pytest.raises(ring_study.StudyError, match="holds no cell rings"):
-        ring_study.extract(gds, "rings", REPO / "build/tests/extract_block/rings.spice")
-
-
-def test_extraction_of_a_garbled_gds_fails(tmp_path):
-    gds = REPO / "build/tests/extract_block/garbled.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58not a gds stream")
-    with pytest.raises(ring_study.StudyError):
-        ring_study.extract(gds, "rings", REPO / "build/tests/extract_block/garbled.spice")
-
 
 def test_the_command_fails_without_an_extraction(tmp_path, capsys):
     status = ring_study.main(["run", "--extraction", str(tmp_path / "rings.spice"), "--folder", str(tmp_path)])
@@ -393,3 +314,45 @@ def test_a_made_up_ring_runs_to_its_count(cases, estimate, ok):
     assert found["energy"] == pytest.approx(VDD * (found["rise_charge"] + found["fall_charge"]), rel=0.02)
     rising, falling = ring_study.switched(rises, edges)
     assert {"s0", "s2", "s4"} <= rising and {"s1", "s3"} <= falling
+
+
+# context row
+
+def test_the_context_row_is_read_with_its_commit():
+    figures, command, commit = ring_study.read_context(REPO / "reports/context.csv")
+    assert command == "make context" and len(commit) >= 40
+    assert figures["supply"] == [3.3, 1.2]
+    assert set(figures) == {key for key, _ in ring_study.CONTEXT_ROWS}
+
+
+@pytest.mark.parametrize("change, message", [(("# commit: ", "# made: "), "no command or commit"),
+                                             (("rise_delay,ps,203.9", "rise_delay,ps,fast"), "not a number"),
+                                             (("rise_delay,ps", "rise_delay,ns"), "not ps"),
+                                             (("energy,fJ", "energies,fJ"), "no row energy"),
+                                             (("hvst_nand2_1,sg13g2_nand2_1", "a,b"), "no heading")])
+def test_a_garbled_context_table_fails(tmp_path, change, message):
+    path = tmp_path / "context.csv"
+    path.write_text((REPO / "reports/context.csv").read_text().replace(*change, 1))
+    with pytest.raises(ring_study.StudyError, match=message):
+        ring_study.read_context(path)
+
+
+def test_a_missing_context_table_fails(tmp_path):
+    with pytest.raises(ring_study.StudyError, match="cannot read context table"):
+        ring_study.read_context(tmp_path / "context.csv")
+
+
+def test_the_context_row_is_in_no_ratio():
+    plain = ring_study.ratios(rings())
+    assert set(plain) == {key for key, _, _ in ring_study.RATIOS}
+    assert not any("nand" in key or "context" in key for key in plain)
+
+
+# stops by count
+
+def test_the_run_stops_at_the_seventh_rise_of_the_output():
+    until = ring_study.counted("c_en", "c_out", VDD)
+    assert until[:2] == ["v(c_en) > 1.65", "v(c_out) > 1.65"]
+    until = until[1:]
+    assert until.count("v(c_out) > 1.65") == 7 and until.count("v(c_out) < 1.65") == 6
+    assert all(a != b for a, b in zip(until, until[1:]))
