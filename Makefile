@@ -18,7 +18,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count fo4 fo4-check context context-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block antennas block-picture study study-check signoff check clean
+.PHONY: all venv gds views template density trial test extract count fo4 fo4-check context context-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block antennas block-picture study study-check segments segments-check signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -167,6 +167,15 @@ study-check: build/rings/rings.spice
 	$(PY) -m hvst.ring_study run --out build/rings/ring_table.csv --compare reports/ring_table.csv \
 		--command "make study-check"
 
+# the open segments of the block with spread inputs, cut from the same extraction,
+# and the rerun against the committed table
+segments: build/rings/rings.spice
+	$(PY) -m hvst.segments --command "make segments"
+
+segments-check: build/rings/rings.spice
+	$(PY) -m hvst.segments --folder build/segments --out build/segments/segments.csv \
+		--plot build/segments/segments_supply.png --compare reports/segments.csv --command "make segments-check"
+
 test: $(VENV)/.done
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 
@@ -184,6 +193,7 @@ check: $(VENV)/.done
 	$(call stage,$(MAKE) --no-print-directory context-check,context row)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	@$(MAKE) --no-print-directory block
+	$(call stage,$(MAKE) --no-print-directory segments-check,segments)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
 
 clean:

@@ -221,3 +221,197 @@ def write(result, folder, source):
         body, renamed[name] = text(result, name, source)
         (folder / f"ring_{name}.spice").write_text(body)
     return renamed
+
+
+# open segments
+
+OWN_SUPPLY = "VDD_SEGMENT"
+OWN_OUTPUT = "segment_y"
+
+
+@dataclass
+class Open:
+    """An open segment's part of the block: from its inputs to the end net that it must reach.
+
+    own names the MOS devices of the segment itself, up to its output net;
+    the rest of the part is its load. driven holds the nets that the segment
+    drives, its output among them.
+    """
+    name: str
+    inputs: tuple
+    end: str
+    nets: set = field(default_factory=set)
+    devices: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+    grounded: list = field(default_factory=list)
+    output: str = ""
+    own: set = field(default_factory=set)
+    driven: set = field(default_factory=set)
+
+    def coupling(self, other):
+        return sum(capacitor.params["value"] for capacitor, owner in self.grounded if owner == other)
+
+
+def walk(devices, starts, stops):
+    """Nets and devices of a device list connected to any of starts through device terminals."""
+    touching = {}
+    for device in devices:
+        for net in set(device.nets) - stops:
+            touching.setdefault(net, []).append(device)
+    nets, found = set(starts), {}
+    queue = list(starts)
+    while queue:
+        net = queue.pop()
+        for device in touching.get(net, []):
+            if device.name in found:
+                continue
+            found[device.name] = device
+            for other in set(device.nets) - stops - nets:
+                nets.add(other)
+                queue.append(other)
+    return nets, list(found.values())
+
+
+def split_open(circuit, segments, supplies=SUPPLIES, ties=()):
+    """Each open segment of segments (name to its input nets and end net) cut from the block by connectivity.
+
+    The walk starts at every input and stops at the supplies and tie outputs,
+    as for the rings. Capacitors are taken and grounded as split does.
+    """
+    stops = set(supplies) | set(ties)
+    nets = {net for device in circuit.devices.values() for net in device.nets}
+    for net in sorted(stops - nets):
+        raise CutError(f"{circuit.source}: no net {net} among the supplies and tie outputs")
+
+    found = {}
+    for name, (inputs, end) in segments.items():
+        if not inputs:
+            raise CutError(f"open segment {name} has no input")
+        for role, net in [("input", net) for net in inputs] + [("end", end)]:
+            if net not in nets:
+                raise CutError(f"{circuit.source}: open segment {name}: no {role} net {net}")
+            if net in stops:
+                raise CutError(f"open segment {name}: its {role} net {net} is a supply or a tie output")
+        part = Open(name, tuple(inputs), end)
+        part.nets, part.devices = walk(circuit.mos(), inputs, stops)
+        if end not in part.nets:
+            raise CutError(f"open segment {name}: end {end} is not connected to its inputs")
+        found[name] = part
+
+    owner = {}
+    for part in found.values():
+        for net in part.nets:
+            if net in owner:
+                raise CutError(f"open segment {part.name} touches net {net} of open segment {owner[net]}, which "
+                               f"is neither a supply nor a tie output")
+            owner[net] = part.name
+
+    result = Split(circuit, found, tuple(sorted(stops)))
+    taken = {device.name for part in found.values() for device in part.devices}
+    result.rest = [device for device in circuit.mos() if device.name not in taken]
+    for capacitor in (d for d in circuit.devices.values() if d.kind == "capacitor"):
+        first, second = (owner.get(net) for net in capacitor.nets)
+        if first is None and second is None:
+            result.rest.append(capacitor)
+        elif first is None or second is None:
+            part = found[first or second]
+            outside = next(net for net in capacitor.nets if net not in part.nets)
+            if outside in stops:
+                part.capacitors.append(capacitor)
+            else:
+                part.grounded.append((capacitor, None))
+        elif first == second:
+            found[first].capacitors.append(capacitor)
+        else:
+            found[first].grounded.append((capacitor, second))
+            found[second].grounded.append((capacitor, first))
+            result.shared.append(capacitor)
+    return result
+
+
+def own_output(part, count, stops):
+    """The net that ends the segment itself: alone it parts the inputs from the end, with count MOS devices before it.
+
+    The segment's output drives its load's inputs, so it is the only such net
+    behind which the segment's own transistors, and no more, stand.
+    """
+    candidates = sorted(part.nets - set(part.inputs) - {part.end} - stops)
+    found = []
+    for net in candidates:
+        nets, devices = walk(part.devices, part.inputs, stops | {net})
+        if part.end not in nets and len(devices) == count:
+            found.append((net, nets, devices))
+    if len(found) != 1:
+        names = ", ".join(net for net, _, _ in found) or "none"
+        raise CutError(f"open segment {part.name}: {len(found)} nets part its inputs from {part.end} behind exactly "
+                       f"{count} MOS devices, not one ({names})")
+    net, nets, devices = found[0]
+    part.output = net
+    part.own = {device.name for device in devices}
+    part.driven = (nets - set(part.inputs)) | {net}
+    return net
+
+
+def open_ports(result, name):
+    """The ports of an open segment's cut: its inputs, its output, the end, the supplies and the tie outputs it touches."""
+    part = result.rings[name]
+    touched = {net for device in part.devices + part.capacitors for net in device.nets}
+    touched |= {net for capacitor, _ in part.grounded for net in capacitor.nets}
+    ties = [net for net in result.stops if net not in SUPPLIES and net in touched]
+    return list(part.inputs) + [OWN_OUTPUT, part.end, *SUPPLIES, OWN_SUPPLY] + ties
+
+
+def own_supply(device, part):
+    """True where a capacitor to VDD is charged by the segment itself, from a net that it drives."""
+    nets = set(device.nets)
+    return "VDD" in nets and len(nets) == 2 and bool(nets & part.driven)
+
+
+def open_text(result, name, source):
+    """The cut netlist of one open segment as a .subckt named open_NAME.
+
+    The segment's own devices, and its capacitors between VDD and the nets it
+    drives, take their VDD from OWN_SUPPLY, so the current of the segment is
+    told apart from that of its load.
+    """
+    part = result.rings[name]
+    if not part.output:
+        raise CutError(f"open segment {name}: its own output is not found yet")
+    outer = open_ports(result, name)
+    nets = part.nets | {net for net in outer if net not in (OWN_OUTPUT, OWN_SUPPLY)}
+    nets |= {net for capacitor in part.capacitors for net in capacitor.nets}
+    renamed = names(nets - {part.output}, [net for net in outer if net not in (OWN_OUTPUT, OWN_SUPPLY)])
+    if OWN_OUTPUT in renamed.values() or OWN_SUPPLY in renamed.values():
+        raise CutError(f"open segment {name}: a net of the block is named {OWN_OUTPUT} or {OWN_SUPPLY}")
+    renamed[part.output] = OWN_OUTPUT
+
+    def supplied(device, own):
+        return " ".join(OWN_SUPPLY if own and net == "VDD" else renamed[net] for net in device.nets)
+
+    lines = [f"* open segment {name} cut from {source}, inputs {' '.join(part.inputs)}, end {part.end}",
+             f"* own output {part.output} as {OWN_OUTPUT}; {len(part.own)} own MOS devices on {OWN_SUPPLY}",
+             f"* coupling to other open segments, grounded: {other_rings(part) * 1e15:.4f} fF",
+             f"* coupling to the rest of the block, grounded: {part.coupling(None) * 1e15:.4f} fF"]
+    lines += [f"* net {renamed[net]} {net}" for net in sorted(nets | {part.output}) if renamed[net] != net]
+    lines.append(f".subckt open_{name} {' '.join(outer)}")
+    for device in part.devices:
+        model = kit.DEVICES[device.kind]
+        params = " ".join(f"{key}={value(number)}" for key, number in device.params.items())
+        lines.append(f"{device.name} {supplied(device, device.name in part.own)} {model} {params}")
+    for capacitor in part.capacitors:
+        lines.append(f"{capacitor.name} {supplied(capacitor, own_supply(capacitor, part))} "
+                     f"{value(capacitor.params['value'])}")
+    for capacitor, _ in part.grounded:
+        inside = next(net for net in capacitor.nets if net in part.nets)
+        lines.append(f"{capacitor.name} {renamed[inside]} 0 {value(capacitor.params['value'])}")
+    lines += [".ends", ""]
+    return "\n".join(lines), renamed
+
+
+def write_open(result, folder, source):
+    """Every open segment's cut netlist as open_NAME.spice in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in result.rings:
+        body, _ = open_text(result, name, source)
+        (folder / f"open_{name}.spice").write_text(body)
