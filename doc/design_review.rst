@@ -150,8 +150,13 @@ A second design review of the changed architecture raised two cases.
        charge of one extracted 16-input segment with stated input spreads, IN
        first and IN last. The conclusion draws on both the ring figures and
        the segment figures.
-     - Not built yet (``plan:study:segment_spread``). The case held for
-       one cell, as described below.
+     - ``make segments`` runs the three open segments of the block with
+       inputs 0.2 and 1 ns apart, IN first and IN last, and with all inputs
+       together (:doc:`study`). With IN first the GM segment draws the most
+       charge per edge of the three above a spacing of 0.116 ns at tt. The
+       conclusion drawing on the ring figures waits for the ring table
+       (``plan:study:rings``). The case held for one cell, as described
+       below.
    * - 2
      - No gating check holds ``hvst_gm9_1`` to the bound set at fs and sf, so
        a weak device just past that bound passes ``gm9_hold`` at tt, ss and

@@ -337,3 +337,330 @@ whose input has the same devices, is given 5.99 fF.
 ``build/context/context.csv`` and compares every figure with the committed
 table. It prints each difference and fails where one is more than 1%, and
 where a row or a figure is missing from either table.
+
+Segments with spread inputs
+---------------------------
+
+In a ring all 16 inputs of a segment switch together, so the fight between
+the weak inverter of ``hvst_gm9_1`` and its holding path never lasts. In real
+completion detection the inputs arrive spread out, and IN can come first.
+Beside the rings, the block ``rings`` therefore holds one open segment per
+topology. Its 16 inputs are block pins, and its output drives a second segment
+of the same topology, so it sees a ring segment's load. The second segment's
+output reaches a block pin through ``hvst_buf_1``. In the open GM segment
+each ``hvst_gm9_1`` has IN on the net of its own I8, so IN takes signals 8
+and 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Inputs
+     - End
+     - Own transistors
+   * - C
+     - ``c_open_i1`` to ``c_open_i16``
+     - ``c_open_out``
+     - 84
+   * - G
+     - ``g_open_i1`` to ``g_open_i16``
+     - ``g_open_out``
+     - 132
+   * - GM
+     - ``gm_open_i1`` to ``gm_open_i16``
+     - ``gm_open_out``
+     - 56
+
+Method
+~~~~~~
+
+The segments are measured by ``make segments`` (``python -m hvst.segments``)
+on the same extraction as the rings, ``build/rings/rings.spice``.
+
+**Cut.** ``hvst.cut`` cuts each open segment from the flat netlist as it cuts
+a ring, with the walk starting at all 16 inputs. It must reach the end pin,
+and capacitors to nets outside the cut are grounded. The segment's own output
+is found as the one net that alone parts the inputs from the end with exactly
+the segment's own transistors before it, because the load segment's 16 inputs
+all hang on that net. The segment's own devices, and its capacitors between
+VDD and the nets that it drives, take their VDD from a supply of their own
+(``VDD_SEGMENT``), while the load segment and the buffer have a second one.
+The charge and the peak current are those of the segment's own supply, which
+carries the segment's share of a ring: its inner nets, and its output with the
+wiring and the gates of the next segment.
+
+**Runs.** ngspice runs each cut at ``typ_3p30V_25C`` and at
+``slow_3p00V_125C`` of the limits file with a maximum step of 20 ps. Every
+input moves with a 100 ps edge. The inputs rise from the operating point with
+all of them low and then fall, in three orders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - Arrival of the signals, by number
+     - Spacing
+   * - together
+     - all 16 at once
+     - none
+   * - IN first
+     - 8 and 16, then 1 to 7 and 9 to 15
+     - 0.2 ns and 1 ns
+   * - IN last
+     - 1 to 7 and 9 to 15, then 8 and 16
+     - 0.2 ns and 1 ns
+
+The C and G segments take the same order by signal number. One ngspice run
+covers one segment, corner and spacing, 18 runs in all. A phase lasts from its
+first input to 10 ns after its last input's edge has ended. The run fails
+when the segment's output leaves its old rail by more than 10% of VDD before
+the last input moves, when it does not cross VDD/2 exactly once in the
+phase's direction and never back, or when it is not within 10% of its new
+rail at the end of the phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - delay
+     - from the last input's 50% point to the 50% crossing of the segment's
+       output
+   * - charge
+     - the charge drawn from the segment's own supply over the phase
+   * - peak current
+     - the largest current drawn from the segment's own supply in the phase
+   * - charge per edge
+     - the mean of the rising and the falling phase's charge
+
+**Figures.** The run ``make segments`` at commit
+``e3645b048f6a777faf726a76136f89ee947533b2`` gave at ``typ_3p30V_25C`` (rising / falling):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Order
+     - Spacing (ns)
+     - Delay (ns)
+     - Charge (pC)
+     - Peak (uA)
+   * - C
+     - together
+     - 0
+     - 1.305 / 1.806
+     - 0.731 / 1.043
+     - 1286 / 2244
+   * - C
+     - IN first
+     - 0.2
+     - 1.139 / 1.612
+     - 0.664 / 1.036
+     - 446 / 636
+   * - C
+     - IN last
+     - 0.2
+     - 1.112 / 1.613
+     - 0.658 / 1.035
+     - 544 / 604
+   * - C
+     - IN first
+     - 1
+     - 1.137 / 1.618
+     - 0.655 / 1.040
+     - 446 / 338
+   * - C
+     - IN last
+     - 1
+     - 1.109 / 1.618
+     - 0.652 / 1.040
+     - 444 / 431
+   * - G
+     - together
+     - 0
+     - 1.713 / 1.707
+     - 0.899 / 1.020
+     - 946 / 2898
+   * - G
+     - IN first
+     - 0.2
+     - 1.549 / 1.557
+     - 0.847 / 1.028
+     - 441 / 633
+   * - G
+     - IN last
+     - 0.2
+     - 1.516 / 1.541
+     - 0.840 / 1.022
+     - 520 / 634
+   * - G
+     - IN first
+     - 1
+     - 1.547 / 1.565
+     - 0.838 / 1.037
+     - 438 / 360
+   * - G
+     - IN last
+     - 1
+     - 1.518 / 1.561
+     - 0.837 / 1.034
+     - 433 / 382
+   * - GM
+     - together
+     - 0
+     - 1.802 / 1.358
+     - 0.496 / 0.572
+     - 437 / 1183
+   * - GM
+     - IN first
+     - 0.2
+     - 1.567 / 1.198
+     - 0.964 / 1.252
+     - 442 / 544
+   * - GM
+     - IN last
+     - 0.2
+     - 1.678 / 1.276
+     - 0.479 / 0.569
+     - 442 / 563
+   * - GM
+     - IN first
+     - 1
+     - 1.514 / 1.192
+     - 2.990 / 4.078
+     - 442 / 506
+   * - GM
+     - IN last
+     - 1
+     - 1.698 / 1.304
+     - 0.483 / 0.579
+     - 442 / 445
+
+The figures at ``slow_3p00V_125C`` are in ``reports/segments.csv``. With IN
+first the GM segment draws the fight current of each ``hvst_gm9_1`` from the
+edge of its IN until the last of its own inputs arrives, 8 spacings for the
+first cell and 14 for the second. Its charge therefore grows by about 2.5 pC
+rising and 3.5 pC falling for every nanosecond of spacing. The C and G
+segments draw within 2% of the same charge in either order and at either
+spacing, and up to 11% more on the rising edge with all inputs together. GM
+with IN last draws within 4% of its charge with all inputs together. All inputs
+together give the largest peak in every segment, because the whole first
+level switches at once (2244 uA in C, 2898 uA in G and 1183 uA in GM, all
+falling). With spread inputs the three segments peak between 338 and 636 uA.
+
+.. image:: segments_supply.png
+
+The plot, drawn by the same run, shows the current of the three segments'
+own supplies at ``typ_3p30V_25C`` with the inputs 1 ns apart, IN first and
+then IN last, each rising and then falling. The steps of the GM curve with IN
+first are the fight current of one cell and then of both. The negative
+spikes come from rising inputs, which push charge back into VDD through
+their capacitance to it.
+
+**Cross-checks.** Two figures are compared with a second estimate, at
+``typ_3p30V_25C``, and the run fails outside the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 12 26
+
+   * - Figure
+     - Estimate
+     - Band
+     - Ratio in the run
+   * - GM charge with IN first less that with IN last, both edges, both
+       spacings
+     - the static fight current of ``hvst_gm9_1`` in ``reports/orders.csv``
+       (116 uA rising, 161 uA falling), times the time from each cell's IN
+       to its last input, summed over both cells (22 spacings)
+     - 0.8 to 1.25
+     - 0.951 and 0.965 at 0.2 ns, 0.982 and 0.988 at 1 ns (rising and
+       falling)
+   * - charge of each segment with all inputs together, both edges
+     - the ring's charge per edge in ``reports/ring_table.csv``, over its 10
+       segments
+     - 0.7 to 1.3
+     - not run, because ``reports/ring_table.csv`` is not made yet
+       (``plan:study:rings``), so the study fails
+
+The fight check holds the cut, the own supply and the arrival times to the
+order bench, and it is broken by a fight counted in one cell only. The ring's
+share is larger than the segment's charge, because it also carries a tenth
+of the NAND, the inverter and the buffer, and because its inputs come from a
+cell that drives 16 inputs rather than from 100 ps ramps. Both bands exclude a
+factor of two.
+
+**Check.** ``make segments-check`` reruns the study into
+``build/segments/segments.csv`` and compares every figure with the committed
+table. It prints each difference and fails where one is more than 1%, and
+where a row is missing from either table. It runs as the stage "segments" of
+``make check``, after the block.
+
+Answer
+------
+
+The question is which topology disturbs the supply least for the speed it
+gives. Speed is given by the period of each ring and by the delay of each
+segment from its last input, and the supply disturbance by the charge per
+edge and the peak current. No figure of merit combines them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Topology
+     - Ring period (ns)
+     - Ring charge per edge (pC)
+     - Ring peak (uA)
+     - Segment delay, together (ns)
+     - Segment charge per edge, together (pC)
+     - Segment peak, together (uA)
+   * - C
+     - [ring table pending]
+     - [ring table pending]
+     - [ring table pending]
+     - 1.305 / 1.806
+     - 0.887
+     - 2244
+   * - G
+     - [ring table pending]
+     - [ring table pending]
+     - [ring table pending]
+     - 1.713 / 1.707
+     - 0.960
+     - 2898
+   * - GM
+     - [ring table pending]
+     - [ring table pending]
+     - [ring table pending]
+     - 1.802 / 1.358
+     - 0.534
+     - 1183
+
+The ring columns are to be filled from ``reports/ring_table.csv`` once the
+ring study has made it. The segment columns are those of ``make segments`` at
+commit ``e3645b048f6a777faf726a76136f89ee947533b2``, at ``typ_3p30V_25C``, with delays rising / falling and
+the peak the larger of the two edges.
+
+With all inputs together, as in the rings, the GM segment draws the least
+charge per edge (0.534 pC against 0.887 pC for C and 0.960 pC for G) and the
+lowest peak (1183 uA against 2244 uA and 2898 uA), at a mean delay of the two
+edges of 1.58 ns against 1.56 ns for C and 1.71 ns for G. With IN last it stays the least at both spacings (0.524 pC at 0.2 ns
+and 0.531 pC at 1 ns, against 0.85 pC for C and 0.93 to 0.94 pC for G).
+
+With IN first the ranking changes. ``make segments`` interpolates each
+segment's charge per edge in the spacing, a straight line between the runs
+because the fight time grows with the spacing. GM's charge meets that of C at
+a spacing of 0.116 ns and that of G at 0.143 ns at ``typ_3p30V_25C``, and at
+0.174 ns and 0.216 ns at ``slow_3p00V_125C``. At 0.116 ns, IN leads the last
+input of its cell by 0.93 ns in the first ``hvst_gm9_1`` and by 1.6 ns in
+the second. Past that spacing GM draws the most: 1.108 pC per edge at
+0.2 ns and 3.534 pC at 1 ns, while C stays at 0.85 pC and G at 0.94 pC. The
+peak does not follow, because the fight current of both cells (232 uA rising,
+322 uA falling) stays below the switching peaks, so with spread inputs GM
+peaks between 442 and 563 uA and C and G between 338 and 636 uA.
+
+GM therefore disturbs the supply least, at about the speed of C and faster
+than G, wherever IN arrives with or after the other inputs of its cell. Once
+IN leads them at a spacing of more than 0.116 ns at ``typ_3p30V_25C`` it
+draws the most charge of the three, while its peak stays within the range
+of the other two.

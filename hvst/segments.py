@@ -525,11 +525,13 @@ def study(args):
                   f"{', '.join(f'{n} {per_edge(table, n, typical.name, name, spacing):.4f} pC' for n in ranked)}")
             if spacing == 0:
                 break
-    for other in NAMES:
-        if other != "GM":
-            point = crossover(table, typical.name, "GM", other)
-            text = "none up to the widest spacing" if point is None else f"{point:.3f} ns"
-            print(f"answer: IN first, GM meets {other} in charge per edge at a spacing of {text}")
+    for condition in chosen:
+        for other in NAMES:
+            if other != "GM":
+                point = crossover(table, condition.name, "GM", other)
+                text = "none up to the widest spacing" if point is None else f"{point:.3f} ns"
+                print(f"answer: IN first at {condition.name}, GM meets {other} in charge per edge at a spacing "
+                      f"of {text}")
     failures = []
     timings = {}
     for spacing in SPACINGS:
