@@ -434,7 +434,7 @@ rail at the end of the phase.
      - the mean of the rising and the falling phase's charge
 
 **Figures.** The run ``make segments`` at commit
-``e3645b048f6a777faf726a76136f89ee947533b2`` gave at ``typ_3p30V_25C`` (rising / falling):
+``5afbab9c77637b7f87df7193afecb61c21a27bb9`` gave at ``typ_3p30V_25C`` (rising / falling):
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +638,7 @@ edge and the peak current. No figure of merit combines them.
 
 The ring columns are to be filled from ``reports/ring_table.csv`` once the
 ring study has made it. The segment columns are those of ``make segments`` at
-commit ``e3645b048f6a777faf726a76136f89ee947533b2``, at ``typ_3p30V_25C``, with delays rising / falling and
+commit ``5afbab9c77637b7f87df7193afecb61c21a27bb9``, at ``typ_3p30V_25C``, with delays rising / falling and
 the peak the larger of the two edges.
 
 With all inputs together, as in the rings, the GM segment draws the least
