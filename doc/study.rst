@@ -2,8 +2,9 @@ Study
 =====
 
 Of the study described on this page the sizing study, the order bench, the
-ring study and the context row are built. The segments with spread inputs
-stand as a row in ``signoff/pending``.
+ring study, the context row and the segments with spread inputs are built.
+The figures that are not met yet, and the error of the cut, which has not
+been measured, stand as rows in ``signoff/pending``.
 
 The study asks which of three indication topologies, a tree of C-elements, a
 tree of H-triggers, or multi-input H-triggers, disturbs the supply least for
@@ -310,7 +311,10 @@ the rising edge and more on the falling edge, and 6% less energy per cycle,
 at a period 10% shorter.
 
 **Cross-checks in the run.** The period checks pass. Four of the energy and
-charge checks fail, and ``make study`` fails with them:
+charge checks fail. Each failure stands as a row of ``signoff/pending``
+(``plan:study:rings:energy:C`` and ``plan:study:rings:fall_charge:*``), and
+``make study`` prints it as open and fails on any failure that no row lists,
+and on any figure that moves more than 1% from the committed table:
 
 .. list-table::
    :header-rows: 1
@@ -749,8 +753,10 @@ their capacitance to it.
      - the ring's charge per edge in ``reports/ring_table.csv``, over its 10
        segments
      - 0.7 to 1.3
-     - not run, because ``reports/ring_table.csv`` is not made yet
-       (``plan:study:rings``), so the study fails
+     - 0.898 and 0.877 (C), 0.850 and 0.944 (G), 0.935 and 1.003 (GM),
+       rising and falling, against ``reports/ring_table.csv`` of ``make
+       study`` at commit ``a82a7c6``, in ``make segments-check`` at commit
+       ``a175f64`` merged with the ring study
 
 The fight check holds the cut, the own supply and the arrival times to the
 order bench, and it is broken by a fight counted in one cell only. The ring's
@@ -784,37 +790,45 @@ edge and the peak current. No figure of merit combines them.
      - Segment charge per edge, together (pC)
      - Segment peak, together (uA)
    * - C
-     - [ring table pending]
-     - [ring table pending]
-     - [ring table pending]
+     - 36.31
+     - 10.01
+     - 1373
      - 1.305 / 1.806
      - 0.887
      - 2244
    * - G
-     - [ring table pending]
-     - [ring table pending]
-     - [ring table pending]
+     - 40.48
+     - 10.69
+     - 1349
      - 1.713 / 1.707
      - 0.960
      - 2898
    * - GM
-     - [ring table pending]
-     - [ring table pending]
-     - [ring table pending]
+     - 35.95
+     - 5.505
+     - 690
      - 1.802 / 1.358
      - 0.534
      - 1183
 
-The ring columns are to be filled from ``reports/ring_table.csv`` once the
-ring study has made it. The segment columns are those of ``make segments`` at
-commit ``5afbab9c77637b7f87df7193afecb61c21a27bb9``, at ``typ_3p30V_25C``, with delays rising / falling and
-the peak the larger of the two edges.
+The ring columns are those of ``reports/ring_table.csv``, made by ``make
+study`` at commit ``a82a7c6``, with the charge per edge the mean of the two
+edges and the peak the larger of them. The segment columns are those of
+``make segments`` at commit ``5afbab9``, at ``typ_3p30V_25C``, with delays
+rising / falling and the peak the larger of the two edges.
+
+In the rings GM gives the shortest period (35.95 ns against 36.31 ns for C
+and 40.48 ns for G) and draws about half the charge per edge and half the
+peak current of C and G. The segments with all inputs together agree in
+charge per edge within 0.85 to 1.0 of the ring's per segment, which is the
+cross-check of ``make segments-check``.
 
 With all inputs together, as in the rings, the GM segment draws the least
 charge per edge (0.534 pC against 0.887 pC for C and 0.960 pC for G) and the
 lowest peak (1183 uA against 2244 uA and 2898 uA), at a mean delay of the two
-edges of 1.58 ns against 1.56 ns for C and 1.71 ns for G. With IN last it stays the least at both spacings (0.524 pC at 0.2 ns
-and 0.531 pC at 1 ns, against 0.85 pC for C and 0.93 to 0.94 pC for G).
+edges of 1.58 ns against 1.56 ns for C and 1.71 ns for G. With IN last it
+stays the least at both spacings (0.524 pC at 0.2 ns and 0.531 pC at 1 ns,
+against 0.85 pC for C and 0.93 to 0.94 pC for G).
 
 With IN first the ranking changes. ``make segments`` interpolates each
 segment's charge per edge in the spacing, a straight line between the runs

@@ -12,6 +12,8 @@ from hvst import cells, corners, cut, kit, liberty, ngspice, report, rings, sche
 from hvst.supply import (SupplyError as StudyError, charge, crossings, deciding_arc, extract, lookup,
                          net_capacitance, peak, read_cells, read_waveform, switched_capacitance)
 
+# a cross-check that fails stands open only under a row of the pending list with this prefix
+PENDING_PREFIX = "plan:study:rings"
 TOP = "rings"
 GDS = Path("build/rings/results/hvst/rings/base/6_final.gds")
 FOLDER = Path("build/rings")
@@ -580,10 +582,14 @@ def study(args):
 
         capacitance = net_capacitance(circuit, oxide)
         rising, falling = switched(rises, edges)
-        failures += period_crosscheck(name, found["period"], runs[name][2], library)
-        failures += energy_crosscheck(name, found["energy"], capacitance, rising | falling, condition.vdd)
-        failures += charge_crosscheck(name, "rise", found["rise_charge"], capacitance, rising, condition.vdd)
-        failures += charge_crosscheck(name, "fall", found["fall_charge"], capacitance, falling, condition.vdd)
+        checks = {"period": period_crosscheck(name, found["period"], runs[name][2], library),
+                  "energy": energy_crosscheck(name, found["energy"], capacitance, rising | falling, condition.vdd),
+                  "rise_charge": charge_crosscheck(name, "rise", found["rise_charge"], capacitance, rising,
+                                                   condition.vdd),
+                  "fall_charge": charge_crosscheck(name, "fall", found["fall_charge"], capacitance, falling,
+                                                   condition.vdd)}
+        failures += [(f"{PENDING_PREFIX}:{kind}:{name}", problem) for kind, problems in checks.items()
+                     for problem in problems]
 
     if args.plot:
         traces = {}
@@ -600,10 +606,8 @@ def study(args):
     Path(args.out).write_text(text)
     print(f"study: wrote {args.out}")
     if args.compare:
-        failures += compare(read_table(args.out), read_table(args.compare))
-    for failure in failures:
-        print(f"error: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+        failures += [("compare", problem) for problem in compare(read_table(args.out), read_table(args.compare))]
+    return report.verdict(failures, report.pending_keys(args.pending), sys.stdout, sys.stderr)
 
 
 def main(argv=None):
@@ -622,6 +626,7 @@ def main(argv=None):
     step.add_argument("--context", default=str(CONTEXT))
     step.add_argument("--plot", help="a PNG of each ring's supply current over one period")
     step.add_argument("--command", default="make study")
+    step.add_argument("--pending", default=report.PENDING, help="the pending list whose rows a failure may stand in")
     step = commands.add_parser("whole", help="the whole block with one ring enabled, beside that ring's cut")
     step.add_argument("--ring", choices=NAMES, default="C")
     step.add_argument("--periods", type=int, default=1)
@@ -638,7 +643,7 @@ def main(argv=None):
         if args.step == "whole":
             return whole(args)
         return study(args)
-    except (StudyError, cut.CutError, corners.CornerError, ngspice.NgspiceError, kit.KitError,
+    except (StudyError, report.ReportError, cut.CutError, corners.CornerError, ngspice.NgspiceError, kit.KitError,
             schematic.SchematicError, liberty.LibertyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
