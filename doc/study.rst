@@ -756,7 +756,7 @@ their capacitance to it.
      - 0.898 and 0.877 (C), 0.850 and 0.944 (G), 0.935 and 1.003 (GM),
        rising and falling, against ``reports/ring_table.csv`` of ``make
        study`` at commit ``a82a7c6``, in ``make segments-check`` at commit
-       ``a175f64`` merged with the ring study
+       ``6f0eb42``
 
 The fight check holds the cut, the own supply and the arrival times to the
 order bench, and it is broken by a fight counted in one cell only. The ring's
