@@ -23,15 +23,17 @@ Liberty at the three corners of the specification (`lib/`, from `make lib`) and 
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`):
 
     make          # GDS, LEF and Verilog of every cell, into build/
-    make check    # characterisation, sizing check, order bench, FO4 check, unit tests, the rings block and signoff run signoff/hvst.toml, with each stage's time
+    make check    # characterisation, sizing check, order bench, FO4, datasheet and context checks, unit tests, the rings block, the ring and segment studies and signoff run signoff/hvst.toml, with each stage's time
     make sizing   # the full sweep of the weak inverters, outside CI (about 13 minutes on 8 cores)
 
 `make block` places and routes the rings block (`flow/rings`) with ORFS (under `$FLOW_HOME`, default `/opt/orfs/flow`) on the project's platform (`flow/platform`) into `build/rings`. It fails if the flow inserted a cell on a ring net or changed a ring instance, or if OpenROAD's `check_antennas` or the kit's antenna deck finds a violation on the routed block. Its netlist `flow/rings/rings.v` is written by `python -m hvst.rings write`, `make block-picture` draws the routed block into `build/rings/rings.png`, and `make check` runs the block before `signoff run`, whose routed check judges it. The block, its floorplan and its results are described in `doc/rings_block.rst`.
+
+`make study` extracts the routed block with Magic, cuts each ring from it, runs the three rings at 3.3 V and writes `reports/ring_table.csv`; `make segments` runs the block's open segments with spread inputs into `reports/segments.csv`; `make context` runs hvst_nand2_1 at 3.3 V beside the kit's sg13g2_nand2_1 at 1.2 V into `reports/context.csv`. Each has a `-check` target that reruns it and compares every figure with the committed file, which `make check` calls. The study and its answer are in `doc/study.rst`.
 
 `make datasheets` writes the datasheet of every cell into `doc/datasheets/` from the committed views and reports, and `make datasheets-check` compares the committed pages with the generated text. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed `lef/hvst.lef`, `lib/` and `verilog/hvst.v`, and `make template` prints the row template's derivation. `make fo4` measures the FO4 delay and input capacitance of hvst_inv_1 at 3.3 V beside the kit's sg13g2_inv_1 at 1.2 V and writes `reports/fo4.csv`. `make density` gives each cell's area, Activ share and the Metal2 tracks it blocks, beside four cells of the kit, and `make trial` reruns the row-height trial of `doc/row_template.rst` (outside CI, about a minute on 4 cores). CI runs `.ci/run`, which installs what the machine lacks and calls `make check`.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. `signoff run signoff/hvst.toml` judges the cells (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows, rebuilt views) and the routed rings block (DRC and LVS). Its last line gives the verdict, and only `SIGNOFF PASS` is signed off. Until then the run ends in `SIGNOFF OPEN`, and every item that is not met yet, and every part of the plan that is not built yet, stands as a row in `signoff/pending`, which CI prints.
+The project needs the machine's `signoff` command. `signoff run signoff/hvst.toml` judges the cells (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows, rebuilt views) and the routed rings block (DRC and LVS). Its last line gives the verdict, and only `SIGNOFF PASS` is signed off. A check that fails stands open (`SIGNOFF OPEN`) only under a row of `signoff/pending`. The same list holds every figure of the plan that the project's own checks find not met yet and every part of the plan that is not built yet, and CI prints it. No release is cut while it holds a row.
 
 The reference manual is in `doc/`.
