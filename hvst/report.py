@@ -1,4 +1,5 @@
 import fnmatch
+import math
 import subprocess
 
 
@@ -61,3 +62,32 @@ def verdict(failures, keys, out, errors):
     for key, message in rest:
         print(f"error: {message}", file=errors)
     return 1 if rest else 0
+
+
+def compare(new, committed, share, out, columns=None, label=str):
+    """Every figure of a rerun beside the committed table; the problems past share of the committed value.
+
+    A table maps a row's key to its figures by column; columns limits the
+    comparison to those, and otherwise a column in one table alone is a problem.
+    """
+    problems = []
+    for key, values in committed.items():
+        name = label(key)
+        if key not in new:
+            problems.append(f"the rerun has no row {name}")
+            continue
+        for column in columns or values:
+            if column not in new[key]:
+                problems.append(f"the rerun has no {name} of {column}")
+                continue
+            value, old = new[key][column], values[column]
+            difference = (value - old) / abs(old) if old else (0.0 if value == 0 else math.inf)
+            print(f"compare {name} {column}: {value:.6g} against {old:.6g} committed, {100 * difference:+.3f}%",
+                  file=out)
+            if abs(difference) > share:
+                problems.append(f"{name} of {column} is {value:.6g}, {100 * difference:+.3f}% from the committed "
+                                f"{old:.6g}, past {100 * share:g}%")
+        if columns is None:
+            problems += [f"the committed table has no {name} of {column}" for column in new[key] if column not in values]
+    problems += [f"the committed table has no row {label(key)}" for key in new if key not in committed]
+    return problems

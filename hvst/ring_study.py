@@ -433,27 +433,7 @@ def read_table(path):
 
 
 def compare(new, committed, share=COMPARE_SHARE, out=sys.stdout):
-    """Every figure of a rerun beside the committed table; the problems past share of the committed value."""
-    problems = []
-    for key, values in committed.items():
-        if key not in new:
-            problems.append(f"the rerun has no row {key}")
-            continue
-        for column, old in values.items():
-            if column not in new[key]:
-                problems.append(f"the rerun has no {key} of {column}")
-                continue
-            value = new[key][column]
-            difference = (value - old) / abs(old) if old else (0.0 if value == 0 else math.inf)
-            print(f"compare {key} {column}: {value:.6g} against {old:.6g} committed, {100 * difference:+.3f}%",
-                  file=out)
-            if abs(difference) > share:
-                problems.append(f"{key} of {column} is {value:.6g}, {100 * difference:+.3f}% from the committed "
-                                f"{old:.6g}, past {100 * share:g}%")
-    for key in new:
-        if key not in committed:
-            problems.append(f"the committed table has no row {key}")
-    return problems
+    return report.compare(new, committed, share, out)
 
 
 def paper_notes(found):

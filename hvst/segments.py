@@ -244,26 +244,7 @@ def read_table(path):
 
 
 def compare(new, committed, share=COMPARE_SHARE, out=None):
-    """Every figure of a rerun beside the committed table; the problems past share of the committed value."""
-    out = out or sys.stdout
-    problems = []
-    for name, row in committed.items():
-        label = " ".join(name)
-        if name not in new:
-            problems.append(f"the rerun has no row {label}")
-            continue
-        for column in FIGURES:
-            value, old = new[name][column], row[column]
-            difference = (value - old) / abs(old) if old else (0.0 if value == 0 else math.inf)
-            print(f"compare {label} {column}: {value:.6g} against {old:.6g} committed, {100 * difference:+.3f}%",
-                  file=out)
-            if abs(difference) > share:
-                problems.append(f"{label} {column} is {value:.6g}, {100 * difference:+.3f}% from the committed "
-                                f"{old:.6g}, past {100 * share:g}%")
-    for name in new:
-        if name not in committed:
-            problems.append(f"the committed table has no row {' '.join(name)}")
-    return problems
+    return report.compare(new, committed, share, out or sys.stdout, FIGURES, " ".join)
 
 
 # cross-checks
