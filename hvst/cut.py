@@ -101,28 +101,37 @@ def split(circuit, rings, supplies=SUPPLIES, ties=()):
             raise CutError(f"ring {name}: output {output} is not connected to enable {enable}")
         found[name] = ring
 
+    return assign(circuit, found, stops, "ring")
+
+
+def assign(circuit, found, stops, kind):
+    """The split of the block into the parts found, each holding its own nets, and every capacitor placed.
+
+    A capacitor to a supply or a tie output stays with its part, one to a net
+    of no part is grounded, and one between two parts is grounded in both.
+    """
     owner = {}
-    for ring in found.values():
-        for net in ring.nets:
+    for part in found.values():
+        for net in part.nets:
             if net in owner:
-                raise CutError(f"ring {ring.name} touches net {net} of ring {owner[net]}, which is neither a "
+                raise CutError(f"{kind} {part.name} touches net {net} of {kind} {owner[net]}, which is neither a "
                                f"supply nor a tie output")
-            owner[net] = ring.name
+            owner[net] = part.name
 
     result = Split(circuit, found, tuple(sorted(stops)))
-    taken = {device.name for ring in found.values() for device in ring.devices}
+    taken = {device.name for part in found.values() for device in part.devices}
     result.rest = [device for device in circuit.mos() if device.name not in taken]
     for capacitor in (d for d in circuit.devices.values() if d.kind == "capacitor"):
         first, second = (owner.get(net) for net in capacitor.nets)
         if first is None and second is None:
             result.rest.append(capacitor)
         elif first is None or second is None:
-            ring = found[first or second]
-            outside = next(net for net in capacitor.nets if net not in ring.nets)
+            part = found[first or second]
+            outside = next(net for net in capacitor.nets if net not in part.nets)
             if outside in stops:
-                ring.capacitors.append(capacitor)
+                part.capacitors.append(capacitor)
             else:
-                ring.grounded.append((capacitor, None))
+                part.grounded.append((capacitor, None))
         elif first == second:
             found[first].capacitors.append(capacitor)
         else:
@@ -298,35 +307,7 @@ def split_open(circuit, segments, supplies=SUPPLIES, ties=()):
             raise CutError(f"open segment {name}: end {end} is not connected to its inputs")
         found[name] = part
 
-    owner = {}
-    for part in found.values():
-        for net in part.nets:
-            if net in owner:
-                raise CutError(f"open segment {part.name} touches net {net} of open segment {owner[net]}, which "
-                               f"is neither a supply nor a tie output")
-            owner[net] = part.name
-
-    result = Split(circuit, found, tuple(sorted(stops)))
-    taken = {device.name for part in found.values() for device in part.devices}
-    result.rest = [device for device in circuit.mos() if device.name not in taken]
-    for capacitor in (d for d in circuit.devices.values() if d.kind == "capacitor"):
-        first, second = (owner.get(net) for net in capacitor.nets)
-        if first is None and second is None:
-            result.rest.append(capacitor)
-        elif first is None or second is None:
-            part = found[first or second]
-            outside = next(net for net in capacitor.nets if net not in part.nets)
-            if outside in stops:
-                part.capacitors.append(capacitor)
-            else:
-                part.grounded.append((capacitor, None))
-        elif first == second:
-            found[first].capacitors.append(capacitor)
-        else:
-            found[first].grounded.append((capacitor, second))
-            found[second].grounded.append((capacitor, first))
-            result.shared.append(capacitor)
-    return result
+    return assign(circuit, found, stops, "open segment")
 
 
 def own_output(part, count, stops):
