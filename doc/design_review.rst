@@ -67,11 +67,10 @@ First design review
      - Budgets for 8 and 2 cores (44 and 92 minutes), with each stage's time
        printed. The full sizing sweep and the whole-block ring run leave CI.
        One ngspice process runs all table points of an arc.
-     - Partly. ``make check`` prints each stage's time (the last figures are
-       in :doc:`index`). Most budget stages do not exist yet:
-       characterisation (``plan:views:liberty``), the sizing check
-       (``plan:study:sizing``), the order bench (``plan:study:order_bench``),
-       the rings block and the ring study (``plan:study:rings``).
+     - ``make check`` prints each stage's time, and every stage of the
+       budget now runs in it (the last figures are in :doc:`index`). The
+       ring study stage is over its budget of 15 core-minutes
+       (``plan:study:rings:budget``).
    * - R5
      - A transient of the whole rings block (about 2,750 hv devices) at the
        20 ps step that the peak current needs takes 12 to 30 minutes a run.
@@ -79,7 +78,12 @@ First design review
        extraction by connectivity, with coupling to the other rings grounded
        and its total reported. The step is 20 ps, and a run lasts one
        start-up period and five periods, counted.
-     - Open (``plan:study:rings``).
+     - ``make study`` cuts each ring by connectivity (``hvst/cut.py``,
+       ``tests/test_cut.py``), grounds and reports the coupling to the other
+       rings (0.4 to 1.1 fF), and runs each ring with 20 ps steps for one
+       start-up period and five periods counted on its output
+       (:doc:`study`). The whole-block run that measures the error of the
+       cut has not run to its end (``plan:study:rings:cut_error``).
    * - R6
      - Metal2 pins at x = 0.24 + 0.48k sit between the routing tracks of the
        kit's technology LEF (pitch 0.48 um, offset 0), so each pin blocks two
@@ -154,9 +158,8 @@ A second design review of the changed architecture raised two cases.
        inputs 0.2 and 1 ns apart, IN first and IN last, and with all inputs
        together (:doc:`study`). With IN first the GM segment draws the most
        charge per edge of the three above a spacing of 0.116 ns at tt. The
-       conclusion drawing on the ring figures waits for the ring table
-       (``plan:study:rings``). The case held for one cell, as described
-       below.
+       answer in :doc:`study` draws on the ring table and the segment table.
+       The case held for one cell, as described below.
    * - 2
      - No gating check holds ``hvst_gm9_1`` to the bound set at fs and sf, so
        a weak device just past that bound passes ``gm9_hold`` at tt, ss and

@@ -32,7 +32,7 @@ described with its results in :doc:`orders`.
 Rings
 -----
 
-The block ``rings`` (``plan:study:rings``) holds three ring oscillators in
+The block ``rings`` holds three ring oscillators in
 the form of *Advanced Indication of the Self-Timed Circuits*, section IV. Each
 ring has ten identical segments and one ``hvst_nand2_1`` with its own enable.
 Each segment combines 16 signals, all driven by the previous segment's
@@ -76,14 +76,14 @@ transistors and area per segment, period, energy per cycle, and peak current
 and charge per edge. The paper's ratios (a speed-up of 1.1 to 1.6 and the
 lower complexity) are compared against and never required. A context row sets
 the kit's ``sg13g2_nand2_1`` at 1.2 V beside ``hvst_nand2_1`` at 3.3 V in the
-same bench (``plan:study:context_row``).
+same bench (`Context row`_).
 
 In the rings all inputs of a segment switch together, so the short-circuit
 fight of a multi-input H-trigger never flows there. The table therefore also
 gives, for all three topologies, the peak current and charge of one extracted
 16-input segment run with stated input spreads, IN first and IN last
-(``plan:study:segment_spread``). The conclusion is drawn from both the ring
-figures and the segment figures.
+(`Segments with spread inputs`_). The conclusion is drawn from both the ring
+figures and the segment figures (`Answer`_).
 
 Method
 ~~~~~~
@@ -373,7 +373,7 @@ What the rings cannot show
 All 16 inputs of a ring segment are driven by one net, so they switch
 together, and the fight of a multi-input H-trigger while its inputs disagree
 never flows for long. The runs with spread inputs on the block's open
-segments come with the next issue (``plan:study:segment_spread``).
+segments show it (`Segments with spread inputs`_).
 
 Context row
 -----------
