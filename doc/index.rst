@@ -275,13 +275,11 @@ must be on the path. The Makefile sets up its own Python environment in ``build/
    * - ``make clean``
      - removes ``build/``
 
-``make check`` runs ten stages. The times below were printed by
-``taskset -c 0-4 make check`` at commit ``08bcf82`` on 5 cores, in a work
-tree whose views were already built, where the whole run took 526 s. The
-FO4 and datasheets stages came after that run; ``make fo4-check`` alone
-took 10 s, and ``taskset -c 7 make datasheets-check`` alone at commit
-5a74820 took 3 s. The rings block stage took 55 s in ``make block`` on 8
-cores at commit 3e41d7e (:doc:`rings_block`).
+``make check`` runs thirteen stages. The times below were printed by
+``.ci/run`` in a fresh clone of commit ``8ea41d3`` on 8 cores, with an empty
+HOME, where the whole run took 1,413 s including the installation of the
+Python environment. The ring study's three rings run on one core each, and
+ring G alone takes most of the stage.
 
 .. list-table::
    :header-rows: 1
@@ -292,34 +290,43 @@ cores at commit 3e41d7e (:doc:`rings_block`).
      - Time
    * - views of 11 cells
      - ``make all``
-     - 1 s
+     - 5 s
    * - extraction and transistor count
      - ``make count``
-     - 3 s
+     - 2 s
    * - characterisation
      - ``python -m hvst.characterise`` (:doc:`characterisation`)
-     - 300 s
+     - 179 s
    * - sizing check
      - ``make sizing-check`` (:doc:`sizing`)
-     - 19 s
+     - 12 s
    * - order bench
      - ``make orders-check`` (:doc:`orders`)
-     - 47 s
+     - 42 s
    * - FO4 against the typical Liberty
      - ``make fo4-check`` (:doc:`cells`)
-     - 10 s
+     - 9 s
    * - datasheets
      - ``make datasheets-check``
-     - 3 s
+     - 2 s
+   * - context row
+     - ``make context-check`` (:doc:`study`)
+     - 14 s
    * - unit tests
-     - ``pytest`` on ``tests/`` (945 tests)
-     - 25 s
+     - ``pytest`` on ``tests/``
+     - 51 s
    * - rings block
      - ``make block`` (:doc:`rings_block`)
-     - 55 s
+     - 70 s
+   * - ring study
+     - ``make study-check`` (:doc:`study`)
+     - 843 s
+   * - segments
+     - ``make segments-check`` (:doc:`study`)
+     - 60 s
    * - signoff run
      - ``signoff run signoff/hvst.toml``
-     - 131 s
+     - 85 s
 
 Each cell has a datasheet in ``doc/datasheets/`` (:doc:`datasheets/index`),
 written by ``python -m hvst.datasheet`` from the cell table, the committed

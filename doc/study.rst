@@ -359,13 +359,47 @@ Error of the cut
 ~~~~~~~~~~~~~~~~
 
 ``python -m hvst.ring_study whole --ring C --periods 1`` runs the whole block
-with ``c_en`` high and every other input low, and sets its period and charge
-beside the cut's. The run on the block's 3,310 MOS devices started from an
-operating point, which did not converge after 6.4 minutes on one core. The
-power-up start that the ring runs use was not run on the whole block, so the
-error of the cut is not measured. The cut grounds 0.95 fF of coupling to the
-other rings and 3.13 fF to the rest of the block for ring C, against about
-2,960 fF switched in a cycle.
+with ``c_en`` high and every other input low, from the same power-up start as
+the ring runs, and sets its figures beside those of the cut's run over the
+same first period. It is not part of CI. The run at commit ``8ea41d3``, on
+the block's 3,310 MOS devices, took 20.9 minutes on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of ring C
+     - Whole block
+     - Cut
+     - Cut against block
+   * - period (ns)
+     - 36.308
+     - 36.309
+     - +0.00%
+   * - energy per cycle (pJ)
+     - 66.099
+     - 66.088
+     - -0.02%
+   * - rise peak (uA)
+     - 1323.1
+     - 1323.2
+     - +0.01%
+   * - rise charge (pC)
+     - 8.1395
+     - 8.1411
+     - +0.02%
+   * - fall peak (uA)
+     - 1371.4
+     - 1371.1
+     - -0.03%
+   * - fall charge (pC)
+     - 11.890
+     - 11.886
+     - -0.04%
+
+The cut grounds 0.95 fF of coupling to the other rings and 3.13 fF to the
+rest of the block for ring C, against about 2,960 fF switched in a cycle, so
+an error of a few hundredths of a percent is what the grounded coupling
+leaves. The G and GM rings were not run whole.
 
 What the rings cannot show
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
