@@ -220,7 +220,10 @@ to 1.6, and the transistor ratios beside them. Neither is required.
 ``ring study``, which prints its own time. The run ``make study`` at commit
 ``a82a7c6`` took 11.7 minutes on 3 cores and 21.7 core-minutes of CPU, past
 the 15 core-minutes that the plan gives the stage. Ring G alone took about
-9 minutes.
+9 minutes. ``time make study-check`` at commit ``df8321d``, on a machine
+busy with other runs, used 25.7 core-minutes of CPU, and the stage took
+843 s in CI on a fresh clone of commit ``0df9eb0``
+(``plan:study:rings:budget``).
 
 Ring results
 ~~~~~~~~~~~~
