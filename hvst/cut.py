@@ -58,21 +58,7 @@ def read(path):
 
 def reach(circuit, start, stops):
     """Nets and MOS devices connected to start through device terminals, not passing the stop nets."""
-    touching = {}
-    for device in circuit.mos():
-        for net in set(device.nets) - stops:
-            touching.setdefault(net, []).append(device)
-    nets, devices, queue = {start}, {}, [start]
-    while queue:
-        net = queue.pop()
-        for device in touching.get(net, []):
-            if device.name in devices:
-                continue
-            devices[device.name] = device
-            for other in set(device.nets) - stops - nets:
-                nets.add(other)
-                queue.append(other)
-    return nets, list(devices.values())
+    return walk(circuit.mos(), [start], stops)
 
 
 def split(circuit, rings, supplies=SUPPLIES, ties=()):

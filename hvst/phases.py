@@ -1,8 +1,8 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from hvst import corners, kit, ngspice
+from hvst.supply import SupplyError, read_waveform as read_output_waveform
 
 STEP = 1.0
 EDGE = 0.1
@@ -104,25 +104,11 @@ def deck(cell, condition, netlist, cell_inputs, phases, step):
 
 
 def read_waveform(path):
-    text = kit.read_text(path, OrdersError, "waveform")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or [word.lower() for word in lines[0]] != ["time", "v(y)", "i(vdd)"]:
-        raise OrdersError(f"{path}: no heading 'time v(y) i(vdd)'")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise OrdersError(f"{path}: line {number} is not three numbers") from None
-        if len(values) != 3 or not all(math.isfinite(value) for value in values):
-            raise OrdersError(f"{path}: line {number} is not three numbers")
-        rows.append(values)
-    if len(rows) < 2:
-        raise OrdersError(f"{path}: fewer than two time points")
-    times = [row[0] * 1e9 for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise OrdersError(f"{path}: time does not increase")
-    return times, [row[1] for row in rows], [-row[2] for row in rows]
+    """Time in ns, Y in V and the current drawn from VDD in A, from the bench's wrdata."""
+    try:
+        return read_output_waveform(path, "Y")
+    except SupplyError as error:
+        raise OrdersError(str(error)) from None
 
 
 # supply figures
