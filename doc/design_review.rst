@@ -353,3 +353,90 @@ Later changes
 Each later change of the architecture gets a design review, given only the
 requirements and the architecture as changed, and its result is a row on
 this page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - ID
+     - Finding
+     - Fix
+     - Test or run
+   * - C1
+     - The ring study's second figures for energy per cycle and charge per
+       edge were the switched capacitance times VDD squared and the
+       capacitance that the edge charges times VDD. In the half-period in
+       which the segments fall, only the cells' inner nodes rise, while the
+       crowbar current of 16 inputs ramping together and the keepers' fight
+       carry most of the charge, so CV is a lower bound there and no
+       estimate. The review was given the requirements, the architecture
+       and this change, and accepted it with the changes below.
+     - Energy, charge and peak current are compared with a chain of
+       segments run on the cells' own extracted netlists with the block's
+       routing as lumped capacitance (:doc:`study`). This departs from the
+       ring study's requirement, which names CV as the second figure. The CV
+       part is printed beside each run and judged nowhere.
+     - ``tests/test_chain.py``, ``tests/test_ring_study.py``; ``make
+       study`` (:doc:`study`)
+   * - C2
+     - A band of 0.9 to 1.1 alone lets a swapped edge of ring C pass when the
+       ring's smaller edge reads about 1.05 times the chain.
+     - The ratio of the ring's rise to fall charge is also held to the
+       chain's, in the same band. Where the two edges differ by more than
+       the band, as in ring C, a swap breaks it.
+     - ``tests/test_ring_study.py``: equal figures pass and the same
+       figures with the edges exchanged fail, in both orders of the edges
+   * - C3
+     - The last segment drives the NAND and the inverter, and the first is
+       driven by the NAND, so ten times a middle segment misstates both.
+     - The chain's last and first segments have supplies of their own, and
+       the estimate is last, first, NAND, output stage and 8 times the
+       middle segment.
+     - ``tests/test_chain.py``: the estimate of a made-up run by hand
+   * - C4
+     - The NAND's edge and the first segment's crowbar straddle the output's
+       edge, so giving them to a half-period by the ring's logic misplaces
+       them.
+     - Every supply of the chain is integrated between the chain's own
+       output crossings, behind the same inverter and buffer as the ring's
+       output.
+     - the NAND's charge splits 0.25 and 0.07 pC (C) between the two
+       half-periods in ``make study``
+   * - C5
+     - The chain grounds coupling between consecutive segment nets.
+     - Coupling between segment nets and from inner nets to other segments'
+       nets is 4.1 and 1.2 fF over ring GM, against 145 fF from inner nets to
+       their own segment's input, which the cut's cells keep. The routing
+       taken for each kind of net is the median net's, less what the cells'
+       own netlists hold on its pins.
+     - ``tests/test_ring_study.py``: the routing of a made-up netlist by
+       hand, and a cell holding more than Magic fails
+   * - C6
+     - An error in the integration and windowing would pass both figures if
+       they shared it.
+     - The chain is integrated by ngspice's own ``meas``, the ring by
+       ``hvst.supply``, whose tests integrate known pulses. A one-sided CV
+       check was not added, because the gate area times the oxide
+       capacitance overstates the gate's charge: ring GM's rising
+       half-period draws 0.72 times its CV.
+     - ``tests/test_ring_study.py``: figures of a known wave
+   * - C7
+     - The block's netlist lacked ``pre_layout=0``, so the models added
+       overlap and fringe capacitance that the extraction holds.
+     - ``hvst.supply.post_layout`` writes it on every MOS line, and reading
+       a block netlist without it fails.
+     - ``tests/test_supply.py``, ``tests/test_cut.py``. Before the repair,
+       a segment cut from the block ran 19% slower and drew 27% more charge
+       on its falling edge than the same segment from the cells' netlists.
+       After it, ring C's period fell from 36.31 to 28.46 ns, and every ring
+       figure is within 0.94 to 1.07 of the chain (:doc:`study`).
+   * - C8
+     - Peak current had no second figure.
+     - The peak of the chain's summed supply current in each half-period.
+     - ``make study``
+   * - C9
+     - The ring study's CI stage takes more CPU than its 15 core-minutes.
+     - Measured by part after the repair. A larger ``trtol`` (14 and 30)
+       saved no time, because the model evaluation sets it. The stage stays
+       open.
+     - ``plan:study:rings:budget`` in ``signoff/pending``

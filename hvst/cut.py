@@ -53,6 +53,10 @@ def read(path):
     for device in circuit.devices.values():
         if device.kind not in KINDS:
             raise CutError(f"{path}: {device.name} is a {device.kind}, not an hv MOS device or a capacitor")
+        # the models take the extraction's overlap and fringe capacitance only with pre_layout=0
+        if device.kind != "capacitor" and device.params.get("pre_layout") != 0:
+            raise CutError(f"{path}: {device.name} has no pre_layout=0, so its model would add the overlap and "
+                           f"fringe capacitance that the extraction already holds")
     return circuit
 
 

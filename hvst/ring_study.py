@@ -8,7 +8,7 @@ from pathlib import Path
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from hvst import cells, corners, cut, kit, liberty, ngspice, report, rings, schematic, supply
+from hvst import cells, chain, corners, cut, kit, liberty, ngspice, report, rings, schematic, supply
 from hvst.supply import (SupplyError as StudyError, charge, crossings, deciding_arc, extract, lookup,
                          net_capacitance, peak, read_cells, read_waveform, switched_capacitance)
 
@@ -51,8 +51,13 @@ PERIOD_BAND = (0.7, 1.4)
 # a segment input net can load the NAND past the table's largest load, where
 # the delay is taken linearly in load, up to this many times that load
 REACH = 1.5
-ENERGY_BAND = (0.8, 1.6)
-CHARGE_BAND = (0.8, 1.6)
+
+# energy, charge and peak against the chain of segments, which runs the same
+# cells and loads; the two edges of a ring differ by 17% and more
+CHAIN_BAND = (0.9, 1.1)
+CHAIN_FIGURES = (("energy", "energy per cycle", "pJ"), ("rise_charge", "rise charge", "pC"),
+                 ("fall_charge", "fall charge", "pC"), ("rise_peak", "rise peak", "uA"),
+                 ("fall_peak", "fall peak", "uA"))
 
 # the run is long enough for the count at the period band's upper edge
 SPAN = (STARTUP + PERIODS + 2) * PERIOD_BAND[1]
@@ -150,8 +155,12 @@ def deck(name, netlist, ports, condition, stop, nets):
     measures += [f"meas tran net_{k} when v(xring.{net})={vdd / 2:g} rise=1 td=$&first_rise"
                  for k, net in enumerate(nets)]
     until = counted(enable, output, vdd)
+
+    # only the vectors that are written or measured are kept, which holds a run's memory to a tenth
+    saved = " ".join([f"v({enable})", f"v({output})", "i(Vdd)", *(f"v(xring.{net})" for net in nets)])
     return supply.deck(f"ring {name} at {condition.name}", netlist, ("XRING", f"ring_{name}"), ports, condition,
-                       [source], stop, STEP, ["ring.txt", f"v({output})", "i(Vdd)"], measures, until, ramp=RAMP)
+                       [source], stop, STEP, ["ring.txt", f"v({output})", "i(Vdd)"], measures, until,
+                       [f"save {saved}"], ramp=RAMP)
 
 
 def net_rises(output, nets, source):
@@ -189,32 +198,33 @@ def switched(rises, edges):
             {net for net, t in rises.items() if middle <= t < end})
 
 
-def energy_crosscheck(name, energy, capacitance, nets, vdd):
-    """Energy per cycle against the capacitance of every net that switches, times VDD squared.
+def capacitance_part(name, capacitance, rising, falling, vdd):
+    """The part of each edge's charge that charges the nets rising in it, printed beside the chain's figures.
 
-    Each switching net is charged once a cycle, so the two agree but for the
-    short-circuit charge and the junctions that Magic leaves to the models,
-    which add. The band of 0.8 to 1.6 takes those, and an energy that is half
-    or twice the estimate (one edge counted, or a cycle counted twice) is
-    outside it.
+    The cells' crowbar and keeper currents come on top, so this is no estimate
+    of the whole charge, and nothing is judged on it.
     """
-    total = switched_capacitance(capacitance, nets)
-    return crosscheck(f"ring {name} energy per cycle", energy, total * vdd ** 2 * 1e12, ENERGY_BAND, "pJ",
-                      f", {len(nets)} nets of {total * 1e15:.2f} fF times {vdd:g} V squared")
+    for edge, nets in (("rise", rising), ("fall", falling)):
+        total = switched_capacitance(capacitance, nets)
+        print(f"capacitance ring {name} {edge}: {len(nets)} rising nets of {total * 1e15:.2f} fF, "
+              f"{total * vdd * 1e12:.4g} pC at {vdd:g} V")
 
 
-def charge_crosscheck(name, edge, charge, capacitance, nets, vdd):
-    """Charge of an edge against the capacitance of the nets that rise in its half-period, times VDD.
+def chain_crosschecks(name, found, estimate):
+    """Energy, charge and peak of each edge against the chain, and the ratio of the edges against the chain's.
 
-    Only a rising net draws its charge from VDD. The band of 0.8 to 1.6 takes
-    the short-circuit charge; it is broken by a charge twice or half the
-    estimate, and by the other edge's figure wherever the two edges charge
-    capacitances more than a factor of two apart, as the segment outputs and
-    the cells' inner nodes are.
+    A factor of two is far outside the band. A swapped edge moves the ratio of
+    the edges by the square of their difference, 1.36 times or more here.
     """
-    total = switched_capacitance(capacitance, nets)
-    return crosscheck(f"ring {name} {edge} charge", charge, total * vdd * 1e12, CHARGE_BAND, "pC",
-                      f", {len(nets)} rising nets of {total * 1e15:.2f} fF times {vdd:g} V")
+    checks = {}
+    for key, label, unit in CHAIN_FIGURES:
+        checks[key] = crosscheck(f"ring {name} {label}", found[key], getattr(estimate, key), CHAIN_BAND, unit,
+                                 ", by the chain of segments")
+    measured = found["rise_charge"] / found["fall_charge"]
+    expected = estimate.rise_charge / estimate.fall_charge
+    checks["edges"] = crosscheck(f"ring {name} rise over fall charge", measured, expected, CHAIN_BAND, "",
+                                 ", by the chain of segments")
+    return checks
 
 
 # ring stages
@@ -288,12 +298,15 @@ def period_crosscheck(name, period, stages, library):
                       f", twice the Liberty delays of {len(stages)} cells")
 
 
-def loads(circuit, oxide, count=SEGMENTS):
-    """Loads in pF from the extraction: a segment input net whole and as wiring, and the wiring of an inner net.
+def loads(circuit, oxide, topology, extracted=chain.EXTRACTED, count=SEGMENTS):
+    """Loads in pF from the extraction: a segment input net whole, and the routing of a segment input and an inner net.
 
-    The segment inputs are the count nets with the most gates, and their load
-    is Magic's capacitance and the gate area on them. A net with two gates
-    carries one input pin of a cell, which in a tree is an inner net.
+    The segment inputs are the count nets with the most gates, and their whole
+    load is Magic's capacitance and the gate area on them. An inner net joins
+    one cell's output to one input of the next level, so it carries the gates
+    of those two pins. Routing is Magic's capacitance of a net less what the
+    cells' own netlists hold on the pins it joins, for the median net of each
+    kind.
     """
     gates, magic = {}, {}
     for device in circuit.devices.values():
@@ -303,12 +316,23 @@ def loads(circuit, oxide, count=SEGMENTS):
         elif device.kind in ("nmos", "pmos"):
             gates[device.gate] = gates.get(device.gate, 0) + 1
     ranked = sorted(gates, key=lambda net: (-gates[net], net))[:count]
-    single = sorted(magic.get(net, 0.0) for net, number in gates.items() if number == 2)
-    if len(ranked) < count or not single:
-        raise StudyError(f"{circuit.source}: too few gate nets to find the segment and inner wiring")
+    try:
+        segment_pins, inner_nets = chain.tree_nets(topology)
+        own_segment = chain.own_on_net(segment_pins, extracted)
+        own_inner = [chain.own_on_net(pins, extracted) for pins in inner_nets]
+        counts = {sum(chain.own_gates(cell, pin, extracted) for cell, pin, _ in pins) for pins in inner_nets}
+    except (chain.ChainError, rings.RingError) as error:
+        raise StudyError(str(error)) from None
+    inner = sorted(magic.get(net, 0.0) for net, number in gates.items() if number in counts and net not in ranked)
+    if len(ranked) < count or not inner:
+        raise StudyError(f"{circuit.source}: too few gate nets to find the segment inputs and the inner nets")
     whole = net_capacitance(circuit, oxide)
-    return (sum(whole[net] for net in ranked) / count * 1e12, sum(magic.get(net, 0.0) for net in ranked) / count * 1e12,
-            single[len(single) // 2] * 1e12)
+    routing = (sorted(magic.get(net, 0.0) for net in ranked)[count // 2] * 1e12 - own_segment,
+               inner[len(inner) // 2] * 1e12 - sum(own_inner) / len(own_inner))
+    if min(routing) < 0:
+        raise StudyError(f"{circuit.source}: the cells' own capacitance exceeds Magic's on a net, so the routing of "
+                         f"a segment input or an inner net is {routing[0] * 1e3:.3g} or {routing[1] * 1e3:.3g} fF")
+    return (sum(whole[net] for net in ranked) / count * 1e12, *routing)
 
 
 # table
@@ -531,26 +555,38 @@ def study(args):
         ring = result.rings[name]
         ports = [renamed[name][net] for net in cut.ports(result, name)]
         netlist = Path(args.folder) / f"ring_{name}.spice"
-        stages = ring_stages(name, library, *loads(schematic.read(netlist, f"ring_{name}"), oxide))
+        found = loads(schematic.read(netlist, f"ring_{name}"), oxide, name, args.extracted)
+        stages = ring_stages(name, library, *found)
         estimate = liberty_period(stages, library)
         print(f"study: ring {name}, {len(ring.devices)} MOS devices, {len(ring.capacitors) + len(ring.grounded)} "
               f"capacitors, {cut.other_rings(ring) * 1e15:.3f} fF to other rings and "
               f"{ring.coupling(None) * 1e15:.3f} fF to the rest grounded; Liberty period {estimate:.3f} ns",
               flush=True)
-        runs[name] = (netlist, ports, stages, estimate)
+        runs[name] = (netlist, ports, stages, estimate, found)
 
-    def one(name):
-        netlist, ports, _, estimate = runs[name]
+    def one(job):
+        kind, name = job
+        netlist, ports, _, estimate, found = runs[name]
+        if kind == "chain":
+            return chain.run(name, condition, chain.Loads(*found), args.folder, args.extracted)
         return run_ring(name, netlist, ports, renamed[name], condition, estimate, args.folder)
 
-    def progress(name, outcome, done, total):
-        state = "failed" if isinstance(outcome, Exception) else f"period {outcome[1]['period']:.3f} ns"
-        print(f"study: ring {name} run, {state} ({done} of {total})", flush=True)
+    def progress(job, outcome, done, total):
+        if isinstance(outcome, Exception):
+            state = "failed"
+        elif job[0] == "chain":
+            state = f"rise {outcome.rise_charge:.4g} pC, fall {outcome.fall_charge:.4g} pC"
+        else:
+            state = f"period {outcome[1]['period']:.3f} ns"
+        print(f"study: {job[0]} {job[1]} run, {state} ({done} of {total})", flush=True)
 
-    outcomes = dict(zip(NAMES, ngspice.pool(list(NAMES), one, (StudyError, ngspice.NgspiceError), progress)))
-    for outcome in outcomes.values():
+    jobs = [("ring", name) for name in NAMES] + [("chain", name) for name in NAMES]
+    results = ngspice.pool(jobs, one, (StudyError, ngspice.NgspiceError, chain.ChainError), progress)
+    for outcome in results:
         if isinstance(outcome, Exception):
             raise outcome
+    outcomes = {name: outcome for (kind, name), outcome in zip(jobs, results) if kind == "ring"}
+    chains = {name: outcome for (kind, name), outcome in zip(jobs, results) if kind == "chain"}
 
     rings, failures = {}, []
     for name in NAMES:
@@ -560,14 +596,9 @@ def study(args):
         found["coupling"] = cut.other_rings(ring) * 1e15
         rings[name] = found
 
-        capacitance = net_capacitance(circuit, oxide)
-        rising, falling = switched(rises, edges)
-        checks = {"period": period_crosscheck(name, found["period"], runs[name][2], library),
-                  "energy": energy_crosscheck(name, found["energy"], capacitance, rising | falling, condition.vdd),
-                  "rise_charge": charge_crosscheck(name, "rise", found["rise_charge"], capacitance, rising,
-                                                   condition.vdd),
-                  "fall_charge": charge_crosscheck(name, "fall", found["fall_charge"], capacitance, falling,
-                                                   condition.vdd)}
+        capacitance_part(name, net_capacitance(circuit, oxide), *switched(rises, edges), condition.vdd)
+        checks = {"period": period_crosscheck(name, found["period"], runs[name][2], library)}
+        checks.update(chain_crosschecks(name, found, chains[name]))
         failures += [(f"{PENDING_PREFIX}:{kind}:{name}", problem) for kind, problems in checks.items()
                      for problem in problems]
 
@@ -600,6 +631,7 @@ def main(argv=None):
     step = commands.add_parser("run", help="cut, run and cross-check every ring, and write the table")
     step.add_argument("--extraction", default=str(EXTRACTION))
     step.add_argument("--liberty", default=str(LIBERTY))
+    step.add_argument("--extracted", default=str(chain.EXTRACTED), help="the cells' netlists from signoff extract")
     step.add_argument("--folder", default=str(FOLDER))
     step.add_argument("--out", default=str(REPORT))
     step.add_argument("--compare", help="a committed table to compare the rerun with")
@@ -624,7 +656,7 @@ def main(argv=None):
             return whole(args)
         return study(args)
     except (StudyError, report.ReportError, cut.CutError, corners.CornerError, ngspice.NgspiceError, kit.KitError,
-            schematic.SchematicError, liberty.LibertyError) as error:
+            schematic.SchematicError, liberty.LibertyError, chain.ChainError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

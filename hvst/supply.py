@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -10,6 +11,13 @@ from hvst import corners, cut, kit, liberty
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 SCRIPT = Path("flow/extract_block.tcl")
 TIES = {"hi": "VDD", "lo": "VSS"}
+
+# Magic writes each MOS device in the kit models' pre-layout terms, in which
+# the model adds gate overlap and fringe capacitance that the extraction
+# already holds; the block's netlist takes the post-layout terms, as
+# signoff's extraction of each cell does
+POST_LAYOUT = "pre_layout=0"
+MOS_MODEL = re.compile(r"sg13_(hv|lv)_[np]mos")
 
 
 class SupplyError(Exception):
@@ -39,9 +47,35 @@ def extract(gds, top, out, pdk_root=None):
         raise SupplyError(f"magic exit {done.returncode}: {' '.join(problems) or done.stderr.strip()[-400:]}")
     if not out.is_file():
         raise SupplyError(f"magic wrote no {out}")
+    out.write_text(post_layout(out.read_text(), out))
     circuit = cut.read(out)
     (out.parent / "extract.log").write_text(done.stdout + done.stderr)
     return circuit
+
+
+def post_layout(text, source):
+    """The netlist with pre_layout=0 on every MOS device line.
+
+    A device line that continues on a + line, or that gives pre_layout
+    another value, fails, and so does a netlist without a MOS device line.
+    """
+    lines = text.splitlines()
+    found = 0
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or not any(MOS_MODEL.fullmatch(w) for w in words if "=" not in w):
+            continue
+        if number + 1 < len(lines) and lines[number + 1].startswith("+"):
+            raise SupplyError(f"{source}: line {number + 1}: the line of {words[0]} continues on the next")
+        given = [w for w in words if w.lower().startswith("pre_layout=")]
+        if given and given != [POST_LAYOUT]:
+            raise SupplyError(f"{source}: line {number + 1}: {words[0]} has {' '.join(given)}, not {POST_LAYOUT}")
+        if not given:
+            lines[number] = f"{line.rstrip()} {POST_LAYOUT}"
+        found += 1
+    if not found:
+        raise SupplyError(f"{source}: no MOS device line")
+    return "\n".join(lines) + "\n"
 
 
 # measurement

@@ -103,3 +103,11 @@ def test_written_cut_is_a_subcircuit_with_coupling_to_ground(block, tmp_path):
     assert inner == "n1" and circuit.devices["X0"].nets == (inner, "c_en", "VDD", "VDD")
     assert circuit.devices["X0"].w == 2.0 and circuit.devices["X0"].l == 0.45
     assert "* net n1 a_10_20#" in (tmp_path / "ring_C.spice").read_text()
+
+
+@pytest.mark.parametrize("setting", ["", " pre_layout=1"])
+def test_an_extraction_in_pre_layout_terms_fails(cases, tmp_path, setting):
+    path = tmp_path / "block.spice"
+    path.write_text((cases / "rings/block.spice").read_text().replace(" pre_layout=0", setting, 1))
+    with pytest.raises(cut.CutError, match="X0 has no pre_layout=0"):
+        cut.read(path)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hvst import corners, cut, kit, ring_study
+from hvst import chain, corners, cut, kit, ring_study
 
 REPO = Path(__file__).resolve().parents[1]
 VDD = 3.3
@@ -97,31 +97,37 @@ def test_every_period_swings_to_both_rails(low, ok):
 
 # cross-checks
 
-@pytest.mark.parametrize("check, band", [("energy", ring_study.ENERGY_BAND), ("charge", ring_study.CHARGE_BAND)])
+def estimate(rise_charge=7.6, fall_charge=9.3, rise_peak=1400.0, fall_peak=1300.0):
+    return chain.Estimate(rise_charge, fall_charge, (rise_charge + fall_charge) * VDD, rise_peak, fall_peak, {})
+
+
+def ring_figures(found):
+    return {"energy": found.energy, "rise_charge": found.rise_charge, "fall_charge": found.fall_charge,
+            "rise_peak": found.rise_peak, "fall_peak": found.fall_peak}
+
+
+@pytest.mark.parametrize("key", [key for key, _, _ in ring_study.CHAIN_FIGURES])
 @pytest.mark.parametrize("edge, shift, ok", [(0, 1.001, True), (0, 0.999, False), (1, 0.999, True), (1, 1.001, False)])
-def test_capacitance_crosschecks_just_inside_and_past_their_bands(check, band, edge, shift, ok):
-    capacitance = {"a": 10e-15, "b": 30e-15, "c": 1e-15}
-    nets = {"a", "b"}
-    expected = 40e-15 * VDD ** (2 if check == "energy" else 1) * 1e12
-    measured = expected * band[edge] * shift
-    if check == "energy":
-        problems = ring_study.energy_crosscheck("C", measured, capacitance, nets, VDD)
-    else:
-        problems = ring_study.charge_crosscheck("C", "rise", measured, capacitance, nets, VDD)
-    assert (problems == []) == ok
+def test_chain_crosschecks_just_inside_and_past_their_band(key, edge, shift, ok):
+    expected = estimate()
+    found = ring_figures(expected)
+    found[key] *= ring_study.CHAIN_BAND[edge] * shift
+    checks = ring_study.chain_crosschecks("C", found, expected)
+    assert (checks[key] == []) == ok
 
 
 def test_bands_break_on_a_factor_of_two():
-    for band in (ring_study.PERIOD_BAND, ring_study.ENERGY_BAND, ring_study.CHARGE_BAND):
+    for band in (ring_study.PERIOD_BAND, ring_study.CHAIN_BAND):
         assert band[0] > 0.5 and band[1] < 2.0
 
 
-def test_a_swapped_edge_fails_the_charge_crosscheck():
-    capacitance = {"y": 30e-15, "x": 8e-15}
-    rising, falling = {"y"}, {"x"}
-    rise_charge = 30e-15 * VDD * 1e12 * 1.1
-    assert ring_study.charge_crosscheck("C", "rise", rise_charge, capacitance, rising, VDD) == []
-    assert ring_study.charge_crosscheck("C", "fall", rise_charge, capacitance, falling, VDD) != []
+@pytest.mark.parametrize("rise, fall", [(7.6, 9.3), (9.3, 7.6)])
+def test_a_swapped_edge_fails_the_ratio_of_the_edges(rise, fall):
+    expected = estimate(rise, fall)
+    found = ring_figures(expected)
+    assert all(problems == [] for problems in ring_study.chain_crosschecks("C", found, expected).values())
+    found["rise_charge"], found["fall_charge"] = found["fall_charge"], found["rise_charge"]
+    assert ring_study.chain_crosschecks("C", found, expected)["edges"] != []
 
 
 def test_switched_nets_by_half_period():
@@ -356,3 +362,37 @@ def test_the_run_stops_at_the_seventh_rise_of_the_output():
     until = until[1:]
     assert until.count("v(c_out) > 1.65") == 7 and until.count("v(c_out) < 1.65") == 6
     assert all(a != b for a, b in zip(until, until[1:]))
+
+
+# loads of the chain and the Liberty walk
+
+@pytest.fixture
+def made(cases):
+    from hvst import schematic
+    return schematic.read(cases / "chain/loads.spice", "ring_made")
+
+
+def test_routing_is_magic_less_the_cells_own(made, monkeypatch):
+    monkeypatch.setattr(chain, "tree_nets", lambda topology: ([("c", "I1", ())], [[("c", "Y", ())]]))
+    monkeypatch.setattr(chain, "own_on_net", lambda pins, extracted: 0.02e-3 if pins[0][1] == "I1" else 1e-3)
+    monkeypatch.setattr(chain, "own_gates", lambda cell, pin, extracted: 4)
+    whole, segment, inner = ring_study.loads(made, 4e-15, "C", count=2)
+
+    # the median of the inputs' 21 and 30 fF is the second, less 0.02 fF; the inner nets' 5 fF less 1 fF
+    assert segment == pytest.approx(30e-3 - 0.02e-3)
+    assert inner == pytest.approx(5e-3 - 1e-3)
+    assert whole == pytest.approx((21e-3 + 30e-3) / 2 + 3 * 0.9 * 4e-3 + 3 * 0.45 * 4e-3)
+
+
+def test_cells_holding_more_than_magic_fail(made, monkeypatch):
+    monkeypatch.setattr(chain, "tree_nets", lambda topology: ([("c", "I1", ())], [[("c", "Y", ())]]))
+    monkeypatch.setattr(chain, "own_on_net", lambda pins, extracted: 31e-3 if pins[0][1] == "I1" else 1e-3)
+    monkeypatch.setattr(chain, "own_gates", lambda cell, pin, extracted: 4)
+    with pytest.raises(ring_study.StudyError, match="exceeds Magic's"):
+        ring_study.loads(made, 4e-15, "C", count=2)
+
+
+def test_too_few_gate_nets_fail(made, monkeypatch):
+    monkeypatch.setattr(chain, "own_gates", lambda cell, pin, extracted: 5)
+    with pytest.raises(ring_study.StudyError, match="too few gate nets"):
+        ring_study.loads(made, 4e-15, "C", count=2)

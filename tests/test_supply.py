@@ -182,3 +182,42 @@ def test_deck_stops_at_each_condition_in_turn(tmp_path):
     assert control[7:13] == ["delete all", "stop when v(y) < 1.65", "resume", "delete all", "stop when v(y) > 1.65",
                              "resume"]
     assert control[13:15] == ["delete all", "wrdata ring.txt v(y)"]
+
+
+# post-layout terms
+
+MAGIC = """* made-up netlist as Magic writes it
+.subckt top a y VDD VSS
+X0 y a VDD VDD sg13_hv_pmos ad=0.3p pd=2.4u as=0.3p ps=2.4u w=2u l=0.45u
+X1 y a VSS VSS sg13_hv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.45u
+C0 y VSS 1.5f
+.ends
+"""
+
+
+def test_post_layout_terms_go_on_every_mos_line_and_nowhere_else():
+    text = supply.post_layout(MAGIC, "top.spice")
+    lines = text.splitlines()
+    assert lines[2].endswith("l=0.45u pre_layout=0") and lines[3].endswith("l=0.45u pre_layout=0")
+    assert lines[4] == "C0 y VSS 1.5f"
+    assert supply.post_layout(text, "top.spice") == text
+
+
+@pytest.mark.parametrize("change, message", [
+    (("l=0.45u\nX1", "l=0.45u pre_layout=1\nX1"), "X0 has pre_layout=1"),
+    (("w=2u l=0.45u\n", "w=2u\n+ l=0.45u\n"), "the line of X0 continues"),
+    (("sg13_hv_pmos", "sg13_hv_xmos"), None),
+])
+def test_post_layout_terms_refuse_what_they_cannot_set(change, message):
+    text = MAGIC.replace(*change)
+    if message is None:
+        # a device of no kit MOS model is left as it is
+        assert "xmos ad=0.3p pd=2.4u as=0.3p ps=2.4u w=2u l=0.45u\n" in supply.post_layout(text, "top.spice")
+        return
+    with pytest.raises(supply.SupplyError, match=message):
+        supply.post_layout(text, "top.spice")
+
+
+def test_post_layout_terms_need_a_mos_line():
+    with pytest.raises(supply.SupplyError, match="no MOS device line"):
+        supply.post_layout("* nothing\n.subckt top a\nC0 a 0 1f\n.ends\n", "top.spice")
