@@ -32,10 +32,10 @@ class ChainError(Exception):
 
 @dataclass(frozen=True)
 class Loads:
-    """Wiring and load in pF, from the ring's extraction."""
+    """A segment input net's whole load, and the routing of a segment input net and of an inner net, in pF."""
     segment: float
-    segment_wiring: float
-    inner_wiring: float
+    segment_routing: float
+    inner_routing: float
 
 
 @dataclass
@@ -109,14 +109,14 @@ def instance_line(instance, supply, extracted):
 
 
 def segment_lines(name, topology, source, output, supply, loads, extracted):
-    """A segment on its own supply, its inner nets loaded with the inner wiring."""
+    """A segment on its own supply, its inner nets loaded with the inner routing."""
     try:
         segment = rings.segment(name, topology, [source] * rings.SIGNALS, output)
     except rings.RingError as error:
         raise ChainError(str(error)) from None
     lines = [instance_line(instance, supply, extracted) for instance in segment.instances]
     inner = sorted({net for instance in segment.instances for net in instance.pins.values()} - {source, output})
-    lines += [f"C{net} {net} 0 {loads.inner_wiring:.6g}p" for net in inner]
+    lines += [f"C{net} {net} 0 {loads.inner_routing:.6g}p" for net in inner]
     return lines
 
 
@@ -142,22 +142,22 @@ def deck(topology, condition, loads, extracted=EXTRACTED):
 
     # the ring's last segment drives the NAND and the output stage, the NAND drives the first segment
     lines += segment_lines("drive", topology, "in", "drive_y", SUPPLIES["drive"], loads, extracted)
-    lines.append(f"Cdrive_y drive_y 0 {loads.segment_wiring:.6g}p")
+    lines.append(f"Cdrive_y drive_y 0 {loads.segment_routing:.6g}p")
     lines += segment_lines(LAST, topology, "drive_y", "last_y", SUPPLIES[LAST], loads, extracted)
-    lines += [f"Clast_y last_y 0 {loads.segment_wiring:.6g}p",
+    lines += [f"Clast_y last_y 0 {loads.segment_routing:.6g}p",
               instance_line(rings.Instance("nand", NAND, {"A": SUPPLIES["nand"], "B": "last_y", "Y": "nand_y"}),
                             SUPPLIES["nand"], extracted),
-              f"Cnand_y nand_y 0 {loads.segment_wiring:.6g}p",
+              f"Cnand_y nand_y 0 {loads.segment_routing:.6g}p",
               instance_line(rings.Instance("inverter", INVERTER, {"A": "last_y", "Y": "inverter_y"}),
                             SUPPLIES["output"], extracted),
-              f"Cinverter_y inverter_y 0 {loads.inner_wiring:.6g}p",
+              f"Cinverter_y inverter_y 0 {loads.inner_routing:.6g}p",
               instance_line(rings.Instance("buffer", BUFFER, {"A": "inverter_y", "X": "out"}), SUPPLIES["output"],
                             extracted),
-              f"Cout out 0 {loads.inner_wiring:.6g}p"]
+              f"Cout out 0 {loads.inner_routing:.6g}p"]
     lines += segment_lines(FIRST, topology, "nand_y", "first_y", SUPPLIES[FIRST], loads, extracted)
-    lines.append(f"Cfirst_y first_y 0 {loads.segment_wiring:.6g}p")
+    lines.append(f"Cfirst_y first_y 0 {loads.segment_routing:.6g}p")
     lines += segment_lines(MIDDLE, topology, "first_y", "middle_y", SUPPLIES[MIDDLE], loads, extracted)
-    lines.append(f"Cmiddle_y middle_y 0 {loads.segment_wiring:.6g}p")
+    lines.append(f"Cmiddle_y middle_y 0 {loads.segment_routing:.6g}p")
     lines += segment_lines("tail", topology, "middle_y", "tail_y", SUPPLIES["tail"], loads, extracted)
     lines.append(f"Ctail_y tail_y 0 {loads.segment:.6g}p")
 

@@ -235,13 +235,13 @@ class Stage:
     load: float
 
 
-def ring_stages(name, library, segment_load, segment_wiring, inner_wiring):
+def ring_stages(name, library, segment_load, segment_routing, inner_routing):
     """The cells around a ring, each with its load in pF.
 
     A segment input net takes its load from the extraction, because its 16
     pins switch together and the Liberty's pin capacitance, measured with the
     other inputs low, leaves out their Miller charge. The inner nets and the
-    last segment's output take the Liberty's pins and the given wiring.
+    last segment's output take the Liberty's pins and the given routing.
     """
     def pins(cell, count):
         capacitance = library[cell].pins
@@ -252,11 +252,11 @@ def ring_stages(name, library, segment_load, segment_wiring, inner_wiring):
     for segment in range(SEGMENTS):
         for level, cell in enumerate(path):
             if level + 1 < len(path):
-                stages.append(Stage(cell, pins(path[level + 1], 1) + inner_wiring))
+                stages.append(Stage(cell, pins(path[level + 1], 1) + inner_routing))
             elif segment + 1 < SEGMENTS:
                 stages.append(Stage(cell, segment_load))
             else:
-                stages.append(Stage(cell, pins(NAND, 1) + pins(INVERTER, 1) + segment_wiring))
+                stages.append(Stage(cell, pins(NAND, 1) + pins(INVERTER, 1) + segment_routing))
     return stages
 
 
@@ -602,6 +602,14 @@ def study(args):
         failures += [(f"{PENDING_PREFIX}:{kind}:{name}", problem) for kind, problems in checks.items()
                      for problem in problems]
 
+    # the table is stamped before the plot is drawn, so a redrawn plot leaves its commit clean
+    for note in paper_notes(ratios(rings)):
+        print(f"study: {note}")
+    text = table_lines(rings, args.command, condition, read_context(args.context))
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(f"study: wrote {args.out}")
+
     if args.plot:
         traces = {}
         for name in NAMES:
@@ -609,13 +617,6 @@ def study(args):
             traces[name] = (times, current, outcomes[name][2])
         plot(traces, args.plot)
         print(f"study: drew {args.plot}")
-
-    for note in paper_notes(ratios(rings)):
-        print(f"study: {note}")
-    text = table_lines(rings, args.command, condition, read_context(args.context))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    print(f"study: wrote {args.out}")
     if args.compare:
         failures += [("compare", problem) for problem in compare(read_table(args.out), read_table(args.compare))]
     return report.verdict(failures, report.pending_keys(args.pending), sys.stdout, sys.stderr)
