@@ -158,7 +158,7 @@ A second design review of the changed architecture raised two cases.
      - ``make segments`` runs the three open segments of the block with
        inputs 0.2 and 1 ns apart, IN first and IN last, and with all inputs
        together (:doc:`study`). With IN first the GM segment draws the most
-       charge per edge of the three above a spacing of 0.116 ns at tt. The
+       charge per edge of the three above a spacing of 0.091 ns at tt. The
        answer in :doc:`study` draws on the ring table and the segment table.
        The case held for one cell, as described below.
    * - 2

@@ -3,8 +3,7 @@ Study
 
 Of the study described on this page the sizing study, the order bench, the
 ring study, the context row and the segments with spread inputs are built.
-The figures that are not met yet, and the error of the cut, which has not
-been measured, stand as rows in ``signoff/pending``.
+The figures that are not met yet stand as rows in ``signoff/pending``.
 
 The study asks which of three indication topologies, a tree of C-elements, a
 tree of H-triggers, or multi-input H-triggers, disturbs the supply least for
@@ -103,6 +102,15 @@ block's pins name their nets. Other routed nets take one of the instance pin
 labels on them (``instance.pin``) or a name made from a position
 (``a_367_116#``), and the study relies on none of those.
 
+Magic writes each MOS device in the kit models' pre-layout terms, in which
+the model adds gate overlap and fringe capacitance that the extraction
+already holds. The study therefore appends ``pre_layout=0`` to every MOS
+line, as ``signoff extract`` does for the cells, and the cut refuses a block
+netlist without it. Before this repair, a segment cut from the block ran 19%
+slower and drew 27% more charge on its falling edge than the same segment
+built from the cells' netlists, and ring C's period was 36.31 ns against
+28.46 ns now.
+
 **Cut.** ``hvst.cut`` cuts each ring from the flat netlist. The walk starts at
 the ring's enable pin and passes from net to net through the terminals of
 every MOS device. It stops at ``VDD``, ``VSS`` and the tie outputs ``hi`` and
@@ -140,7 +148,8 @@ study stops.
 of the G and GM rings does not converge (NaN node voltages, with the default
 solver and with KLU), so every run starts from 0 V on every node (``uic``).
 VDD rises over 1 ns with the enable low, every segment settles to 1, and the
-enable rises at 30 ns. The output's rising crossings of VDD/2 are counted
+enable rises at 30 ns. Only the vectors that are written or measured are
+kept, which holds a run to about 70 MB. The output's rising crossings of VDD/2 are counted
 after the enable, and ngspice stops at the seventh by breakpoints
 (``stop when``). The run's longest length is 11.2 times the Liberty estimate
 of the period (the check below), which holds a start-up period and five
@@ -165,7 +174,7 @@ period, fails. The figures are:
    * - peak current of an edge
      - the largest current drawn from VDD in those five half-periods
 
-**Cross-checks.** Each ring's figures are compared with a second estimate of
+**Cross-checks.** Each ring's figures are compared with a second figure of
 the same quantity, and the study fails outside the band.
 
 .. list-table::
@@ -173,37 +182,71 @@ the same quantity, and the study fails outside the band.
    :widths: 20 50 15
 
    * - Figure
-     - Estimate
+     - Second figure
      - Band
    * - period
      - the rise and fall delays of every cell around the ring, from the
        typical Liberty at the slews carried from cell to cell, at the
        extracted capacitance of a segment input net (Magic's and the gate
-       area's) and, on the inner nets, at the fanout's Liberty pin capacitance
-       and Magic's wiring capacitance
+       area's) and, on the inner nets, at the fanout's Liberty pin
+       capacitance and the routing
      - 0.7 to 1.4
-   * - energy per cycle
-     - the capacitance of every net that switches, times VDD squared
-     - 0.8 to 1.6
-   * - charge of an edge
-     - the capacitance of the nets that rise in the edge's half-period, times
-       VDD
-     - 0.8 to 1.6
+   * - energy per cycle, charge and peak current of each edge
+     - the chain of segments, below
+     - 0.9 to 1.1
+   * - rise charge over fall charge
+     - the chain's
+     - 0.9 to 1.1
 
-The capacitance of a net is Magic's capacitance on it plus the gate area on
-it times the oxide capacitance from ``toxo`` of the kit's hv model. A net
-switches in a half-period if it crosses VDD/2 rising there, as ngspice
-measures for every net of the cut in the first measured period. The Liberty
-arcs switch the last input alone, while a segment's inputs switch together,
-so the period band is wider. The energy and charge bands take the
-short-circuit charge and the junctions, which the models add. Every band
-excludes a factor of two, so a figure counted over one edge instead of two,
-or twice, fails. A swapped edge fails the charge check where the two edges
-charge capacitances more than a factor of two apart.
+The chain is a second simulation, ``hvst.chain``, run in the same study. It
+is built from the cells' own netlists of ``signoff extract``, on which the
+Liberty was characterised, and takes from the block only the routing, as
+capacitance to ground. A ramp drives a first segment. Its output stands for
+the ring's last segment: it drives ``hvst_nand2_1`` (A high) and the output
+stage of ``hvst_inv_1`` and ``hvst_buf_1``, as the ring's last segment does.
+The NAND drives the first, a middle and a tail segment in series, and the
+tail is loaded with a segment input net's whole capacitance. The last, the
+NAND, the output stage, the first and the middle segment each have a supply
+of their own. The input rises, falls and rises, and the output's crossings
+after those edges bound the falling and the rising half-period, as the
+ring's output does. ngspice integrates each supply between the crossings
+(``meas``), so the charge near the edges of a half-period is split as in
+the ring, and none of the ring's measurement code is used. The ring's charge
+of an edge is estimated as the last, NAND, output stage and first segment's
+charge plus eight times the middle segment's, the energy per cycle as VDD
+times both edges, and the peak as the largest of the chain's summed
+supplies in the half-period.
+
+The routing of a net is Magic's capacitance on it less what the cells' own
+netlists hold on the pins it joins, for the median segment input net and the
+median inner net. An inner net joins one cell's output to one input of the
+next level, so it is found by the gates of those two pins. A net whose
+cells hold more than Magic fails the study.
+
+A figure counted over one edge instead of two, or twice, is a factor of two
+outside the band. A swapped edge breaks the ratio of the edges by the square
+of their difference where they differ by more than the band, which holds in
+ring C (6.52 and 9.23 pC). In rings G and GM the two edges are within 3% of
+each other, so a swap changes no figure by more than that.
+
+The ring study's plan named the switched capacitance times VDD squared as
+the second figure of the energy per cycle, and the capacitance that an edge
+charges times VDD as that of the charge. Those figures are a lower bound and
+no estimate, because in the half-period in which the segments fall only the
+cells' inner nodes rise, while the crowbar current of 16 inputs ramping
+together and the weak inverters' fight carry most of the charge. One
+``hvst_c3_1`` with its three inputs tied, at a 0.7 ns input slew and
+6.7 fF, drew 0.109 pC on its falling output against 0.022 pC of CV. In the
+runs before the repair the falling half-period drew 3.6 to 4.8 times its CV.
+The chain replaces them, by a design review (:doc:`design_review`, C1 to
+C9). The capacitance that rises in each half-period, times VDD, is still
+printed beside each run and judged nowhere. It is not a bound either,
+because the gate area times the oxide capacitance overstates a gate's charge:
+ring GM's rising half-period draws 0.72 times it.
 
 A segment input net takes its load from the extraction because its 16 pins
 switch together, and the Liberty pin capacitance is measured with the other
-inputs low, without Miller charge. That load (about 160 fF) lies past the
+inputs low, without Miller charge. That load (119 to 186 fF) lies past the
 largest load of the ``hvst_nand2_1`` table (150 fF), so delay and slew are
 taken linearly in load up to 1.5 times the largest load, and a point past
 that is refused.
@@ -217,18 +260,20 @@ to the C and G rings' periods are printed beside the paper's speed-up of 1.1
 to 1.6, and the transistor ratios beside them. Neither is required.
 
 ``make check`` runs ``make study-check`` after ``make block`` as the stage
-``ring study``, which prints its own time. The run ``make study`` at commit
-``a82a7c6`` took 11.7 minutes on 3 cores and 21.7 core-minutes of CPU, past
-the 15 core-minutes that the plan gives the stage. Ring G alone took about
-9 minutes. ``time make study-check`` at commit ``df8321d``, on a machine
-busy with other runs, used 25.7 core-minutes of CPU, and the stage took
-843 s in CI on a fresh clone of commit ``0df9eb0``
-(``plan:study:rings:budget``).
+``ring study``, which prints its own time. ``time make study-check`` at
+commit ``8f42556``, alone on the machine, took 10.6 minutes and 21.3
+core-minutes of CPU, past the 15 core-minutes that the plan gives the stage
+(``plan:study:rings:budget``). Ring G sets the wall time. The transient's
+steps are set by its truncation error, at about 2.5 ps, and not by the
+20 ps maximum, and in a run of ring GM 79% of the time was the evaluation
+of the kit's PSP models. A ``trtol`` of 14 or 30 in place of 7 took 181 and
+189 s of CPU for ring GM against 183 s, so the tolerances stay at
+ngspice's defaults. The chains take about 2 core-minutes of the stage.
 
 Ring results
 ~~~~~~~~~~~~
 
-The run ``make study`` at commit ``a82a7c6e47da9f27dff9306ebb4a55eccae290c3``
+The run ``make study`` at commit ``00d4609b409b276e3b3fbc54f3e1e7f3c3774cec``
 gave ``reports/ring_table.csv``:
 
 .. list-table::
@@ -256,34 +301,34 @@ gave ``reports/ring_table.csv``:
      - 183.86
    * - period
      - ns
-     - 36.31
-     - 40.48
-     - 35.95
+     - 28.46
+     - 31.74
+     - 28.46
    * - energy per cycle
      - pJ
-     - 66.09
-     - 70.57
-     - 36.33
+     - 51.98
+     - 55.32
+     - 28.87
    * - rise peak current
      - uA
-     - 1324
-     - 1221
-     - 620
+     - 1337
+     - 1203
+     - 630
    * - rise charge
      - pC
-     - 8.141
-     - 10.58
-     - 5.303
+     - 6.522
+     - 8.512
+     - 4.383
    * - fall peak current
      - uA
-     - 1373
-     - 1349
-     - 690
+     - 1359
+     - 1290
+     - 668
    * - fall charge
      - pC
-     - 11.89
-     - 10.80
-     - 5.707
+     - 9.228
+     - 8.251
+     - 4.366
    * - coupling to other rings
      - fF
      - 0.952
@@ -292,9 +337,9 @@ gave ``reports/ring_table.csv``:
 
 An edge is named by the ring's output, which is the last segment's output
 inverted by ``hvst_inv_1`` and buffered, so the rise half-period is the one in
-which the segments rise. The GM ring's period is 1.01 times shorter than the C
-ring's and 1.13 times shorter than the G ring's, against the paper's speed-up
-of 1.1 to 1.6, which is compared and not required. A GM segment has 0.67 times
+which the segments rise. The GM ring's period equals the C ring's (a ratio
+of 1.000) and is 1.12 times shorter than the G ring's, against the paper's
+speed-up of 1.1 to 1.6, which is compared and not required. A GM segment has 0.67 times
 the transistors of a C segment and 0.42 times those of a G segment.
 
 The context rows of the table are copied from ``reports/context.csv`` (``make
@@ -304,59 +349,61 @@ given under `Context row`_. They stand in no ratio and no ranking.
 .. figure:: ring_current.png
 
    Current drawn from VDD by each ring over its first measured period, from
-   the output's rise (``make study`` at commit ``a82a7c6``).
+   the output's rise (``make study`` at commit ``00d4609``).
 
 **Ranking.** At the speed that each topology gives, GM draws the least from
-the supply: about half the peak current of C and G on both edges, and about
-half their charge per edge, at a period equal to C's and 11% shorter than
-G's. C and G draw about the same peak current. C draws less charge than G on
-the rising edge and more on the falling edge, and 6% less energy per cycle,
-at a period 10% shorter.
+the supply: about half the peak current of C and G on both edges, and 0.56
+times C's and 0.52 times G's energy per cycle, at a period equal to C's and
+10% shorter than G's. C and G draw about the same peak current. C draws less
+charge than G on the rising edge and more on the falling edge, and 6% less
+energy per cycle, at a period 10% shorter.
 
-**Cross-checks in the run.** The period checks pass. Four of the energy and
-charge checks fail. Each failure stands as a row of ``signoff/pending``
-(``plan:study:rings:energy:C`` and ``plan:study:rings:fall_charge:*``), and
-``make study`` prints it as open and fails on any failure that no row lists,
-and on any figure that moves more than 1% from the committed table:
+**Cross-checks in the run.** Every check passes in the run ``make study`` at
+commit ``00d4609``:
 
 .. list-table::
    :header-rows: 1
 
-   * - Check
+   * - Ratio (band)
      - C
      - G
      - GM
    * - period over twice the Liberty delays (0.7 to 1.4)
-     - 1.234
-     - 1.218
-     - 1.370
-   * - energy per cycle over switched capacitance times VDD squared (0.8 to 1.6)
-     - 2.050
-     - 1.522
-     - 1.432
-   * - rise charge over rising capacitance times VDD (0.8 to 1.6)
-     - 1.114
-     - 0.958
-     - 0.871
-   * - fall charge over rising capacitance times VDD (0.8 to 1.6)
-     - 4.821
-     - 3.588
-     - 3.558
+     - 0.984
+     - 0.980
+     - 1.149
+   * - energy per cycle over the chain's (0.9 to 1.1)
+     - 1.005
+     - 1.005
+     - 1.024
+   * - rise charge over the chain's (0.9 to 1.1)
+     - 0.973
+     - 0.975
+     - 0.993
+   * - fall charge over the chain's (0.9 to 1.1)
+     - 1.029
+     - 1.037
+     - 1.057
+   * - rise peak over the chain's (0.9 to 1.1)
+     - 0.969
+     - 0.980
+     - 1.005
+   * - fall peak over the chain's (0.9 to 1.1)
+     - 1.051
+     - 1.064
+     - 1.019
+   * - rise over fall charge, over the chain's (0.9 to 1.1)
+     - 0.946
+     - 0.941
+     - 0.939
 
-The bands of the energy and charge checks were set on the reasoning that the
-charge drawn from VDD is mostly the charge of the switched capacitance. The
-runs show that this does not hold on the falling half-period. There the nets
-that rise are the cells' inner nodes, which the pMOS stacks pull up against
-the weak inverters that hold them, and the segments' inputs fall slowly
-because each segment input net carries 16 pins. The order bench shows the
-same at the cell level (``reports/orders.csv``, ``make orders`` at commit
-``3cf2ac4``): with all inputs together and 10 fF on Y, ``hvst_c2_1`` draws
-0.076 pC when Y falls, when only its inner node is charged, against 0.051 pC
-when Y rises and charges the 10 fF. The estimates therefore leave out a charge
-of the same order as the capacitive one, and the bands were wrong by
-reasoning. They are not widened. The estimate of the falling edge needs the
-cells' own charge per edge from the order bench at the ring's slews, which is
-not built.
+The chain gives 6.702 and 8.969 pC for ring C's rising and falling
+half-periods, 8.727 and 7.957 pC for G's and 4.413 and 4.128 pC for GM's.
+The capacitance that rises in each half-period, times VDD, is 7.306 and
+2.466 pC for C, 11.04 and 3.008 pC for G and 6.087 and 1.583 pC for GM. The
+ring draws a little less than the chain on its rising half-period and a
+little more on its falling one in all three, which the ratio of the edges
+shows at 0.94.
 
 Error of the cut
 ~~~~~~~~~~~~~~~~
@@ -364,8 +411,9 @@ Error of the cut
 ``python -m hvst.ring_study whole --ring C --periods 1`` runs the whole block
 with ``c_en`` high and every other input low, from the same power-up start as
 the ring runs, and sets its figures beside those of the cut's run over the
-same first period. It is not part of CI. The run at commit ``8ea41d3``, on
-the block's 3,310 MOS devices, took 20.9 minutes on one core.
+same first period. It is not part of CI. The run on the working tree that
+became commit ``8f42556``, with the block's netlist in post-layout terms,
+took 16.3 minutes on one core for the block's 3,310 MOS devices.
 
 .. list-table::
    :header-rows: 1
@@ -375,34 +423,34 @@ the block's 3,310 MOS devices, took 20.9 minutes on one core.
      - Cut
      - Cut against block
    * - period (ns)
-     - 36.308
-     - 36.309
+     - 28.461
+     - 28.461
      - +0.00%
    * - energy per cycle (pJ)
-     - 66.099
-     - 66.088
-     - -0.02%
+     - 51.979
+     - 51.976
+     - -0.01%
    * - rise peak (uA)
-     - 1323.1
-     - 1323.2
-     - +0.01%
+     - 1336.6
+     - 1337.2
+     - +0.05%
    * - rise charge (pC)
-     - 8.1395
-     - 8.1411
-     - +0.02%
+     - 6.5195
+     - 6.5220
+     - +0.04%
    * - fall peak (uA)
-     - 1371.4
-     - 1371.1
+     - 1359.9
+     - 1359.5
      - -0.03%
    * - fall charge (pC)
-     - 11.890
-     - 11.886
+     - 9.2319
+     - 9.2282
      - -0.04%
 
 The cut grounds 0.95 fF of coupling to the other rings and 3.13 fF to the
 rest of the block for ring C, against about 2,960 fF switched in a cycle, so
 an error of a few hundredths of a percent is what the grounded coupling
-leaves. The G and GM rings were not run whole.
+leaves. The run before the repair agreed as closely (at most 0.04%). The G and GM rings were not run whole.
 
 What the rings cannot show
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -644,7 +692,7 @@ rail at the end of the phase.
      - the mean of the rising and the falling phase's charge
 
 **Figures.** The run ``make segments`` at commit
-``5afbab9c77637b7f87df7193afecb61c21a27bb9`` gave at ``typ_3p30V_25C`` (rising / falling):
+``cdd05cf69549d268b259d8ba7f47c593cea6032f`` gave at ``typ_3p30V_25C`` (rising / falling):
 
 .. list-table::
    :header-rows: 1
@@ -658,93 +706,93 @@ rail at the end of the phase.
    * - C
      - together
      - 0
-     - 1.305 / 1.806
-     - 0.731 / 1.043
-     - 1286 / 2244
+     - 1.026 / 1.429
+     - 0.590 / 0.811
+     - 1247 / 1684
    * - C
      - IN first
      - 0.2
-     - 1.139 / 1.612
-     - 0.664 / 1.036
-     - 446 / 636
+     - 0.900 / 1.277
+     - 0.544 / 0.808
+     - 438 / 433
    * - C
      - IN last
      - 0.2
-     - 1.112 / 1.613
-     - 0.658 / 1.035
-     - 544 / 604
+     - 0.882 / 1.273
+     - 0.542 / 0.808
+     - 511 / 557
    * - C
      - IN first
      - 1
-     - 1.137 / 1.618
-     - 0.655 / 1.040
-     - 446 / 338
+     - 0.900 / 1.281
+     - 0.540 / 0.811
+     - 439 / 318
    * - C
      - IN last
      - 1
-     - 1.109 / 1.618
-     - 0.652 / 1.040
-     - 444 / 431
+     - 0.881 / 1.278
+     - 0.540 / 0.811
+     - 438 / 322
    * - G
      - together
      - 0
-     - 1.713 / 1.707
-     - 0.899 / 1.020
-     - 946 / 2898
+     - 1.344 / 1.344
+     - 0.738 / 0.775
+     - 1027 / 2233
    * - G
      - IN first
      - 0.2
-     - 1.549 / 1.557
-     - 0.847 / 1.028
-     - 441 / 633
+     - 1.224 / 1.239
+     - 0.701 / 0.785
+     - 425 / 471
    * - G
      - IN last
      - 0.2
-     - 1.516 / 1.541
-     - 0.840 / 1.022
-     - 520 / 634
+     - 1.202 / 1.225
+     - 0.698 / 0.781
+     - 518 / 554
    * - G
      - IN first
      - 1
-     - 1.547 / 1.565
-     - 0.838 / 1.037
-     - 438 / 360
+     - 1.223 / 1.244
+     - 0.697 / 0.791
+     - 426 / 339
    * - G
      - IN last
      - 1
-     - 1.518 / 1.561
-     - 0.837 / 1.034
-     - 433 / 382
+     - 1.205 / 1.239
+     - 0.698 / 0.789
+     - 428 / 330
    * - GM
      - together
      - 0
-     - 1.802 / 1.358
-     - 0.496 / 0.572
-     - 437 / 1183
+     - 1.463 / 1.086
+     - 0.419 / 0.441
+     - 431 / 943
    * - GM
      - IN first
      - 0.2
-     - 1.567 / 1.198
-     - 0.964 / 1.252
-     - 442 / 544
+     - 1.240 / 0.940
+     - 0.887 / 1.116
+     - 446 / 492
    * - GM
      - IN last
      - 0.2
-     - 1.678 / 1.276
-     - 0.479 / 0.569
-     - 442 / 563
+     - 1.348 / 1.015
+     - 0.402 / 0.431
+     - 443 / 532
    * - GM
      - IN first
      - 1
-     - 1.514 / 1.192
-     - 2.990 / 4.078
-     - 442 / 506
+     - 1.212 / 0.937
+     - 2.918 / 3.942
+     - 443 / 495
    * - GM
      - IN last
      - 1
-     - 1.698 / 1.304
-     - 0.483 / 0.579
-     - 442 / 445
+     - 1.365 / 1.032
+     - 0.406 / 0.437
+     - 444 / 428
 
 The figures at ``slow_3p00V_125C`` are in ``reports/segments.csv``. With IN
 first the GM segment draws the fight current of each ``hvst_gm9_1`` from the
@@ -752,11 +800,11 @@ edge of its IN until the last of its own inputs arrives, 8 spacings for the
 first cell and 14 for the second. Its charge therefore grows by about 2.5 pC
 rising and 3.5 pC falling for every nanosecond of spacing. The C and G
 segments draw within 2% of the same charge in either order and at either
-spacing, and up to 11% more on the rising edge with all inputs together. GM
-with IN last draws within 4% of its charge with all inputs together. All inputs
+spacing, and up to 9% more on the rising edge with all inputs together. GM
+with IN last draws 1 to 4% less than with all inputs together. All inputs
 together give the largest peak in every segment, because the whole first
-level switches at once (2244 uA in C, 2898 uA in G and 1183 uA in GM, all
-falling). With spread inputs the three segments peak between 338 and 636 uA.
+level switches at once (1684 uA in C, 2233 uA in G and 943 uA in GM, all
+falling). With spread inputs the three segments peak between 318 and 557 uA.
 
 .. image:: segments_supply.png
 
@@ -784,20 +832,21 @@ their capacitance to it.
        (116 uA rising, 161 uA falling), times the time from each cell's IN
        to its last input, summed over both cells (22 spacings)
      - 0.8 to 1.25
-     - 0.951 and 0.965 at 0.2 ns, 0.982 and 0.988 at 1 ns (rising and
+     - 0.951 and 0.966 at 0.2 ns, 0.985 and 0.989 at 1 ns (rising and
        falling)
    * - charge of each segment with all inputs together, both edges
      - the ring's charge per edge in ``reports/ring_table.csv``, over its 10
        segments
      - 0.7 to 1.3
-     - 0.898 and 0.877 (C), 0.850 and 0.944 (G), 0.935 and 1.003 (GM),
+     - 0.905 and 0.879 (C), 0.867 and 0.939 (G), 0.956 and 1.010 (GM),
        rising and falling, against ``reports/ring_table.csv`` of ``make
-       study`` at commit ``a82a7c6``, in ``make segments-check`` at commit
-       ``6f0eb42``
+       study`` at commit ``{RING_RUN[:7]}``, in ``make segments`` at commit
+       ``{SEGMENT_RUN[:7]}``
 
 The fight check holds the cut, the own supply and the arrival times to the
 order bench, and it is broken by a fight counted in one cell only. The ring's
-share is larger than the segment's charge, because it also carries a tenth
+share is larger than the segment's charge on five of the six edges, because
+it also carries a tenth
 of the NAND, the inverter and the buffer, and because its inputs come from a
 cell that drives 16 inputs rather than from 100 ps ramps. Both bands exclude a
 factor of two.
@@ -827,60 +876,60 @@ edge and the peak current. No figure of merit combines them.
      - Segment charge per edge, together (pC)
      - Segment peak, together (uA)
    * - C
-     - 36.31
-     - 10.01
-     - 1373
-     - 1.305 / 1.806
-     - 0.887
-     - 2244
+     - 28.46
+     - 7.875
+     - 1359
+     - 1.026 / 1.429
+     - 0.701
+     - 1684
    * - G
-     - 40.48
-     - 10.69
-     - 1349
-     - 1.713 / 1.707
-     - 0.960
-     - 2898
+     - 31.74
+     - 8.382
+     - 1290
+     - 1.344 / 1.344
+     - 0.756
+     - 2233
    * - GM
-     - 35.95
-     - 5.505
-     - 690
-     - 1.802 / 1.358
-     - 0.534
-     - 1183
+     - 28.46
+     - 4.375
+     - 668
+     - 1.463 / 1.086
+     - 0.430
+     - 943
 
 The ring columns are those of ``reports/ring_table.csv``, made by ``make
-study`` at commit ``a82a7c6``, with the charge per edge the mean of the two
+study`` at commit ``00d4609``, with the charge per edge the mean of the two
 edges and the peak the larger of them. The segment columns are those of
-``make segments`` at commit ``5afbab9``, at ``typ_3p30V_25C``, with delays
+``make segments`` at commit ``cdd05cf``, at ``typ_3p30V_25C``, with delays
 rising / falling and the peak the larger of the two edges.
 
-In the rings GM gives the shortest period (35.95 ns against 36.31 ns for C
-and 40.48 ns for G) and draws about half the charge per edge and half the
-peak current of C and G. The segments with all inputs together agree in
-charge per edge within 0.85 to 1.0 of the ring's per segment, which is the
+In the rings GM runs at C's period (28.46 ns) and 10% faster than G
+(31.74 ns), and draws about half the charge per edge and half the peak
+current of C and G. The segments with all inputs together agree in charge
+per edge within 0.87 to 1.01 of the ring's per segment, which is the
 cross-check of ``make segments-check``.
 
 With all inputs together, as in the rings, the GM segment draws the least
-charge per edge (0.534 pC against 0.887 pC for C and 0.960 pC for G) and the
-lowest peak (1183 uA against 2244 uA and 2898 uA), at a mean delay of the two
-edges of 1.58 ns against 1.56 ns for C and 1.71 ns for G. With IN last it
-stays the least at both spacings (0.524 pC at 0.2 ns and 0.531 pC at 1 ns,
-against 0.85 pC for C and 0.93 to 0.94 pC for G).
+charge per edge (0.430 pC against 0.701 pC for C and 0.756 pC for G) and the
+lowest peak (943 uA against 1684 uA and 2233 uA), at a mean delay of the two
+edges of 1.27 ns against 1.23 ns for C and 1.34 ns for G. With IN last it
+stays the least at both spacings (0.417 pC at 0.2 ns and 0.422 pC at 1 ns,
+against 0.675 pC for C and 0.740 to 0.744 pC for G).
 
 With IN first the ranking changes. ``make segments`` interpolates each
 segment's charge per edge in the spacing, a straight line between the runs
 because the fight time grows with the spacing. GM's charge meets that of C at
-a spacing of 0.116 ns and that of G at 0.143 ns at ``typ_3p30V_25C``, and at
-0.174 ns and 0.216 ns at ``slow_3p00V_125C``. At 0.116 ns, IN leads the last
-input of its cell by 0.93 ns in the first ``hvst_gm9_1`` and by 1.6 ns in
-the second. Past that spacing GM draws the most: 1.108 pC per edge at
-0.2 ns and 3.534 pC at 1 ns, while C stays at 0.85 pC and G at 0.94 pC. The
+a spacing of 0.091 ns and that of G at 0.112 ns at ``typ_3p30V_25C``, and at
+0.140 ns and 0.172 ns at ``slow_3p00V_125C``. At 0.091 ns, IN leads the last
+input of its cell by 0.73 ns in the first ``hvst_gm9_1`` and by 1.3 ns in
+the second. Past that spacing GM draws the most: 1.001 pC per edge at
+0.2 ns and 3.430 pC at 1 ns, while C stays at 0.68 pC and G at 0.74 pC. The
 peak does not follow, because the fight current of both cells (232 uA rising,
 322 uA falling) stays below the switching peaks, so with spread inputs GM
-peaks between 442 and 563 uA and C and G between 338 and 636 uA.
+peaks between 428 and 532 uA and C and G between 318 and 557 uA.
 
-GM therefore disturbs the supply least, at about the speed of C and faster
-than G, wherever IN arrives with or after the other inputs of its cell. Once
-IN leads them at a spacing of more than 0.116 ns at ``typ_3p30V_25C`` it
+GM therefore disturbs the supply least, at the speed of C and faster than
+G, wherever IN arrives with or after the other inputs of its cell. Once IN
+leads them at a spacing of more than 0.091 ns at ``typ_3p30V_25C`` it
 draws the most charge of the three, while its peak stays within the range
 of the other two.

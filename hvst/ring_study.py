@@ -597,6 +597,8 @@ def study(args):
         rings[name] = found
 
         capacitance_part(name, net_capacitance(circuit, oxide), *switched(rises, edges), condition.vdd)
+        parts = chains[name].parts.items()
+        print(f"chain ring {name}: " + ", ".join(f"{part} {charge:.4g} pC" for part, charge in parts))
         checks = {"period": period_crosscheck(name, found["period"], runs[name][2], library)}
         checks.update(chain_crosschecks(name, found, chains[name]))
         failures += [(f"{PENDING_PREFIX}:{kind}:{name}", problem) for kind, problems in checks.items()
