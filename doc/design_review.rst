@@ -404,9 +404,10 @@ this page.
        half-periods in ``make study``
    * - C5
      - The chain grounds coupling between consecutive segment nets.
-     - Coupling between segment nets and from inner nets to other segments'
-       nets is 4.1 and 1.2 fF over ring GM, against 145 fF from inner nets to
-       their own segment's input, which the cut's cells keep. The routing
+     - In a one-off count on ring GM's cut, not kept in the project,
+       coupling between segment nets and from inner nets to other segments'
+       nets was 4.1 and 1.2 fF, against 145 fF from inner nets to their own
+       segment's input, which the chain's cells keep. The routing
        taken for each kind of net is the median net's, less what the cells'
        own netlists hold on its pins.
      - ``tests/test_ring_study.py``: the routing of a made-up netlist by
@@ -426,8 +427,9 @@ this page.
      - ``hvst.supply.post_layout`` writes it on every MOS line, and reading
        a block netlist without it fails.
      - ``tests/test_supply.py``, ``tests/test_cut.py``. Before the repair,
-       a segment cut from the block ran 19% slower and drew 27% more charge
-       on its falling edge than the same segment from the cells' netlists.
+       in one-off runs not kept in the project, a segment cut from the block
+       ran 19% slower and drew 27% more charge on its falling edge than the
+       same segment from the cells' netlists.
        After it, ring C's period fell from 36.31 to 28.46 ns, and every ring
        figure is within 0.94 to 1.07 of the chain (:doc:`study`).
    * - C8
@@ -436,7 +438,7 @@ this page.
      - ``make study``
    * - C9
      - The ring study's CI stage takes more CPU than its 15 core-minutes.
-     - Measured by part after the repair. A larger ``trtol`` (14 and 30)
-       saved no time, because the model evaluation sets it. The stage stays
-       open.
+     - Measured after the repair. In one-off runs of ring GM not kept in
+       the project, a larger ``trtol`` (14 and 30) saved no time, and the
+       kit's PSP models took 79% of a run. The stage stays open.
      - ``plan:study:rings:budget`` in ``signoff/pending``

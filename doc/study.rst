@@ -106,10 +106,11 @@ Magic writes each MOS device in the kit models' pre-layout terms, in which
 the model adds gate overlap and fringe capacitance that the extraction
 already holds. The study therefore appends ``pre_layout=0`` to every MOS
 line, as ``signoff extract`` does for the cells, and the cut refuses a block
-netlist without it. Before this repair, a segment cut from the block ran 19%
-slower and drew 27% more charge on its falling edge than the same segment
-built from the cells' netlists, and ring C's period was 36.31 ns against
-28.46 ns now.
+netlist without it. Before this repair, in one-off ngspice runs that are not
+kept in the project, a segment cut from the block ran 19% slower and drew
+27% more charge on its falling edge than the same segment built from the
+cells' netlists. Ring C's period was 36.31 ns against 28.46 ns now
+(``make study`` at commits ``a82a7c6`` and ``00d4609``).
 
 **Cut.** ``hvst.cut`` cuts each ring from the flat netlist. The walk starts at
 the ring's enable pin and passes from net to net through the terminals of
@@ -201,9 +202,10 @@ the same quantity, and the study fails outside the band.
 The chain is a second simulation, ``hvst.chain``, run in the same study. It
 is built from the cells' own netlists of ``signoff extract``, on which the
 Liberty was characterised, and takes from the block only the routing, as
-capacitance to ground. A ramp drives a first segment. Its output stands for
-the ring's last segment: it drives ``hvst_nand2_1`` (A high) and the output
-stage of ``hvst_inv_1`` and ``hvst_buf_1``, as the ring's last segment does.
+capacitance to ground. A ramp drives a driving segment, which drives the
+segment that stands for the ring's last. Its output drives ``hvst_nand2_1``
+(A high) and the output stage of ``hvst_inv_1`` and ``hvst_buf_1``, as the
+ring's last segment does.
 The NAND drives the first, a middle and a tail segment in series, and the
 tail is loaded with a segment input net's whole capacitance. The last, the
 NAND, the output stage, the first and the middle segment each have a supply
@@ -234,10 +236,11 @@ the second figure of the energy per cycle, and the capacitance that an edge
 charges times VDD as that of the charge. Those figures are a lower bound and
 no estimate, because in the half-period in which the segments fall only the
 cells' inner nodes rise, while the crowbar current of 16 inputs ramping
-together and the weak inverters' fight carry most of the charge. One
-``hvst_c3_1`` with its three inputs tied, at a 0.7 ns input slew and
-6.7 fF, drew 0.109 pC on its falling output against 0.022 pC of CV. In the
-runs before the repair the falling half-period drew 3.6 to 4.8 times its CV.
+together and the weak inverters' fight carry most of the charge. In a
+one-off ngspice run that is not kept in the project, one extracted
+``hvst_c3_1`` with its three inputs tied, at a 0.7 ns input slew and 6.7 fF,
+drew 0.109 pC on its falling output against 0.022 pC of CV. In the ring runs
+before the repair the falling half-period drew 3.6 to 4.8 times its CV.
 The chain replaces them, by a design review (:doc:`design_review`, C1 to
 C9). The capacitance that rises in each half-period, times VDD, is still
 printed beside each run and judged nowhere. It is not a bound either,
@@ -265,9 +268,10 @@ commit ``8f42556``, alone on the machine, took 10.6 minutes and 21.3
 core-minutes of CPU, past the 15 core-minutes that the plan gives the stage
 (``plan:study:rings:budget``). Ring G sets the wall time. The transient's
 steps are set by its truncation error, at about 2.5 ps, and not by the
-20 ps maximum, and in a run of ring GM 79% of the time was the evaluation
-of the kit's PSP models. A ``trtol`` of 14 or 30 in place of 7 took 181 and
-189 s of CPU for ring GM against 183 s, so the tolerances stay at
+20 ps maximum. In one-off runs of ring GM's deck that are not kept in the
+project, ngspice's ``rusage`` gave 79% of the time to the evaluation of the
+kit's PSP models (before the repair), and a ``trtol`` of 14 or 30 in place
+of 7 took 181 and 189 s of CPU against 183 s, so the tolerances stay at
 ngspice's defaults. The chains take about 2 core-minutes of the stage.
 
 Ring results
