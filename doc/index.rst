@@ -276,10 +276,10 @@ must be on the path. The Makefile sets up its own Python environment in ``build/
      - removes ``build/``
 
 ``make check`` runs thirteen stages. The times below were printed by
-``.ci/run`` in a fresh clone of commit ``8ea41d3`` on 8 cores, with an empty
-HOME, where the whole run took 1,413 s including the installation of the
-Python environment. The ring study's three rings run on one core each, and
-ring G alone takes most of the stage.
+``.ci/run`` in a fresh clone of commit ``aff815e`` on 8 cores, with an empty
+HOME, where the whole run took 1,297 s including the installation of the
+Python environment. The ring study's three rings and their chains run on one
+core each, and ring G alone takes most of the stage.
 
 .. list-table::
    :header-rows: 1
@@ -293,40 +293,40 @@ ring G alone takes most of the stage.
      - 5 s
    * - extraction and transistor count
      - ``make count``
-     - 2 s
+     - 3 s
    * - characterisation
      - ``python -m hvst.characterise`` (:doc:`characterisation`)
-     - 179 s
+     - 158 s
    * - sizing check
      - ``make sizing-check`` (:doc:`sizing`)
-     - 12 s
+     - 10 s
    * - order bench
      - ``make orders-check`` (:doc:`orders`)
-     - 42 s
+     - 37 s
    * - FO4 against the typical Liberty
      - ``make fo4-check`` (:doc:`cells`)
-     - 9 s
+     - 8 s
    * - datasheets
      - ``make datasheets-check``
      - 2 s
    * - context row
      - ``make context-check`` (:doc:`study`)
-     - 14 s
+     - 13 s
    * - unit tests
      - ``pytest`` on ``tests/``
-     - 51 s
+     - 57 s
    * - rings block
      - ``make block`` (:doc:`rings_block`)
-     - 70 s
+     - 65 s
    * - ring study
      - ``make study-check`` (:doc:`study`)
-     - 843 s
+     - 709 s
    * - segments
      - ``make segments-check`` (:doc:`study`)
-     - 60 s
+     - 75 s
    * - signoff run
      - ``signoff run signoff/hvst.toml``
-     - 85 s
+     - 119 s
 
 Each cell has a datasheet in ``doc/datasheets/`` (:doc:`datasheets/index`),
 written by ``python -m hvst.datasheet`` from the cell table, the committed
