@@ -53,7 +53,7 @@ PERIOD_BAND = (0.7, 1.4)
 REACH = 1.5
 
 # energy, charge and peak against the chain of segments, which runs the same
-# cells and loads; the two edges of a ring differ by 17% and more
+# cells with the block's routing
 CHAIN_BAND = (0.9, 1.1)
 CHAIN_FIGURES = (("energy", "energy per cycle", "pJ"), ("rise_charge", "rise charge", "pC"),
                  ("fall_charge", "fall charge", "pC"), ("rise_peak", "rise peak", "uA"),
@@ -214,7 +214,8 @@ def chain_crosschecks(name, found, estimate):
     """Energy, charge and peak of each edge against the chain, and the ratio of the edges against the chain's.
 
     A factor of two is far outside the band. A swapped edge moves the ratio of
-    the edges by the square of their difference, 1.36 times or more here.
+    the edges by the square of their difference, which breaks the band where
+    the two edges differ by more than it.
     """
     checks = {}
     for key, label, unit in CHAIN_FIGURES:
@@ -598,7 +599,7 @@ def study(args):
 
         capacitance_part(name, net_capacitance(circuit, oxide), *switched(rises, edges), condition.vdd)
         parts = chains[name].parts.items()
-        print(f"chain ring {name}: " + ", ".join(f"{part} {charge:.4g} pC" for part, charge in parts))
+        print(f"chain ring {name}: " + ", ".join(f"{part} {value:.4g} pC" for part, value in parts))
         checks = {"period": period_crosscheck(name, found["period"], runs[name][2], library)}
         checks.update(chain_crosschecks(name, found, chains[name]))
         failures += [(f"{PENDING_PREFIX}:{kind}:{name}", problem) for kind, problems in checks.items()
