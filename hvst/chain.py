@@ -5,7 +5,7 @@ from pathlib import Path
 
 from hvst import corners, ngspice, rings, schematic
 
-EXTRACTED = Path("build/extracted")
+EXTRACTED = ngspice.EXTRACTED
 NAND, INVERTER, BUFFER = rings.NAND, rings.INVERTER, rings.BUFFER
 
 # the input starts low and rises, falls and rises; the output's edges after
@@ -49,13 +49,16 @@ class Estimate:
     parts: dict
 
 
-def own_capacitance(cell, tied=(), extracted=EXTRACTED):
-    """Capacitance in pF that a cell's own netlist holds on each port; one between two tied ports is shorted."""
-    path = Path(extracted) / f"{cell}.spice"
+def cell_netlist(cell, extracted=EXTRACTED):
     try:
-        circuit = schematic.read(path, cell)
+        return schematic.read(Path(extracted) / f"{cell}.spice", cell)
     except schematic.SchematicError as error:
         raise ChainError(str(error)) from None
+
+
+def own_capacitance(cell, tied=(), extracted=EXTRACTED):
+    """Capacitance in pF that a cell's own netlist holds on each port; one between two tied ports is shorted."""
+    circuit = cell_netlist(cell, extracted)
     found = {port: 0.0 for port in circuit.ports}
     for device in circuit.devices.values():
         if device.kind != "capacitor" or set(device.nets) <= set(tied):
@@ -67,11 +70,7 @@ def own_capacitance(cell, tied=(), extracted=EXTRACTED):
 
 def own_gates(cell, pin, extracted=EXTRACTED):
     """The MOS gates on a port of a cell's own netlist."""
-    try:
-        circuit = schematic.read(Path(extracted) / f"{cell}.spice", cell)
-    except schematic.SchematicError as error:
-        raise ChainError(str(error)) from None
-    return sum(1 for device in circuit.mos() if device.gate == pin)
+    return sum(1 for device in cell_netlist(cell, extracted).mos() if device.gate == pin)
 
 
 def tree_nets(topology):

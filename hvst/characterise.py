@@ -32,7 +32,7 @@ ARC_BENCH = Path("benches/arc.sp")
 SENSES = {"not": "negative_unate", "buf": "positive_unate", "nand": "negative_unate"}
 # the level at which a side input lets the arc's input through
 NONCONTROLLING = {"nand": 1}
-EXTRACTED = Path("build/extracted")
+EXTRACTED = ngspice.EXTRACTED
 LEF = Path("lef/hvst.lef")
 OUT = "build/lib/hvst_{corner}.lib"
 POINT = re.compile(r"^point (\d+) (\d+) delay (\S+) slew (\S+) charge (\S+) base (\S+)$")

@@ -7,7 +7,7 @@ from pathlib import Path
 from hvst import corners, kit, liberty, ngspice, report, schematic
 
 BENCH = Path("benches/context.sp")
-EXTRACTED = Path("build/extracted")
+EXTRACTED = ngspice.EXTRACTED
 OUT = Path("reports/context.csv")
 FOLDER = Path("build/context")
 CONDITION = corners.Condition("tt", 3.3, 25)

@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hvst import cells, schematic
+from hvst import cells, ngspice, schematic
 
 KINDS = set(schematic.MOS.values()) | set(schematic.TIES.values()) | set(schematic.PASSIVES.values())
 MULTIPLIERS = ("m", "ng")
@@ -72,7 +72,7 @@ def flags(mos, label):
     return found
 
 
-def check(cell, schematics="cells", extracted="build/extracted"):
+def check(cell, schematics="cells", extracted=ngspice.EXTRACTED):
     row = Row(cell)
     entry = cells.find(cell)
     counted = ", ".join(cells.counted())
@@ -119,7 +119,7 @@ def main(argv=None):
                                      description="Compare the MOS device count of each cell with its topology.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--schematics", default="cells", metavar="DIR")
-    parser.add_argument("--extracted", default="build/extracted", metavar="DIR")
+    parser.add_argument("--extracted", default=str(ngspice.EXTRACTED), metavar="DIR")
     args = parser.parse_args(argv)
 
     rows = [check(cell, args.schematics, args.extracted) for cell in args.cells]

@@ -7,7 +7,7 @@ from pathlib import Path
 from hvst import corners, kit, liberty, ngspice, report
 
 BENCH = Path("benches/fo4.sp")
-EXTRACTED = Path("build/extracted")
+EXTRACTED = ngspice.EXTRACTED
 TYPICAL = Path("lib/hvst_typ_3p30V_25C.lib")
 OUT = Path("reports/fo4.csv")
 FOLDER = Path("build/fo4")

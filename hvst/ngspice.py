@@ -14,6 +14,9 @@ from hvst import corners, kit
 ONE_THREAD = "set num_threads=1"
 FIGURE = re.compile(r"^figure (\w+) (\S+)$")
 
+# the cells' netlists that signoff extract writes
+EXTRACTED = Path("build/extracted")
+
 
 class NgspiceError(Exception):
     pass
@@ -91,7 +94,7 @@ def ports(path, cell):
     return tuple(match.group(1).split())
 
 
-def extracted_deck(title, condition, cells, bench, error, extracted="build/extracted"):
+def extracted_deck(title, condition, cells, bench, error, extracted=EXTRACTED):
     """The bench after signoff's model header and the netlist that signoff extract wrote of each (cell, ports)."""
     lines = [f"* {title}", corners.header(condition.process), f".temp {condition.temp}"]
     for cell, wired in cells:

@@ -47,10 +47,9 @@ def extract(gds, top, out, pdk_root=None):
         raise SupplyError(f"magic exit {done.returncode}: {' '.join(problems) or done.stderr.strip()[-400:]}")
     if not out.is_file():
         raise SupplyError(f"magic wrote no {out}")
-    out.write_text(post_layout(out.read_text(), out))
-    circuit = cut.read(out)
     (out.parent / "extract.log").write_text(done.stdout + done.stderr)
-    return circuit
+    out.write_text(post_layout(out.read_text(), out))
+    return cut.read(out)
 
 
 def post_layout(text, source):

@@ -81,8 +81,8 @@ def test_a_missing_or_garbled_figure_fails(output, change, message):
         chain.measured(output.replace(*change), "run")
 
 
-def test_estimate_counts_the_middle_segment_for_all_but_two():
-    found = chain.measured((Path(__file__).parent / "cases/chain/output.txt").read_text(), "run")
+def test_estimate_counts_the_middle_segment_for_all_but_two(output):
+    found = chain.measured(output, "run")
     result = chain.estimate(found, 3.3)
 
     # 0.24 + 0.37 + 0.04 + 0.62 + 8 x 0.56 pC, and 0.42 + 0.10 + 0.09 + 0.37 + 8 x 0.41 pC

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hvst import chain, corners, cut, kit, ring_study
+from hvst import chain, corners, cut, kit, ring_study, schematic
 
 REPO = Path(__file__).resolve().parents[1]
 VDD = 3.3
@@ -368,7 +368,6 @@ def test_the_run_stops_at_the_seventh_rise_of_the_output():
 
 @pytest.fixture
 def made(cases):
-    from hvst import schematic
     return schematic.read(cases / "chain/loads.spice", "ring_made")
 
 
