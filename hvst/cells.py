@@ -75,6 +75,23 @@ def inputs(name, folder="cells"):
     return list(signals(ports(name, folder))[0])
 
 
+def fights(name, names, levels, stored):
+    """Whether a static state draws fight current: IN of a multi-input H-trigger disagrees with the stored Y
+    while one of the other inputs still agrees with it, so the weak inverter pulls against the holding path.
+
+    names gives the inputs in port order, with IN last; levels maps each to 0 or 1.
+    """
+    entry = find(name)
+    if entry is None:
+        raise ValueError(f"{name} is not in the cell table")
+    if entry.topology != "GM":
+        return False
+    *others, weak = names
+    if set(levels) != set(names) or any(levels[pin] not in (0, 1) for pin in names) or stored not in (0, 1):
+        raise ValueError(f"{name}: a state needs a level of 0 or 1 on each of {' '.join(names)} and on Y")
+    return levels[weak] != stored and any(levels[pin] == stored for pin in others)
+
+
 def counted():
     """The cells whose MOS devices the count check compares."""
     return tuple(cell.name for cell in CELLS if cell.formula is not None or cell.transistors is not None)

@@ -213,3 +213,43 @@ def test_makefile_stops_on_an_empty_list():
 def test_signals_split_the_ports_in_order():
     assert cells.signals(["I2", "I1", "Y", "VDD", "VSS"]) == (("I2", "I1"), ("Y",))
     assert cells.signals(["HI", "LO", "VDD", "VSS"]) == ((), ("HI", "LO"))
+
+
+GM9 = [f"I{k}" for k in range(1, 10)]
+
+
+def gm9_levels(ones):
+    return {pin: int(pin in ones) for pin in GM9}
+
+
+@pytest.mark.parametrize("ones, stored, expected", [
+    ({"I1"}, 1, True),
+    (set(GM9[:8]), 1, True),
+    (set(), 1, False),
+    ({"I9"}, 1, False),
+    (set(GM9), 1, False),
+    ({"I9"}, 0, True),
+    (set(GM9[:8]), 0, False),
+    (set(GM9) - {"I1"}, 0, True),
+])
+def test_fight_is_in_against_y_while_another_input_holds(ones, stored, expected):
+    assert cells.fights("hvst_gm9_1", GM9, gm9_levels(ones), stored) is expected
+
+
+def test_no_fight_outside_the_multi_input_triggers():
+    assert not cells.fights("hvst_c3_1", ["I1", "I2", "I3"], {"I1": 1, "I2": 0, "I3": 0}, 1)
+
+
+@pytest.mark.parametrize("levels, stored", [
+    ({pin: 1 for pin in GM9[:8]}, 1),
+    ({**gm9_levels(set()), "I9": 2}, 1),
+    (gm9_levels(set()), None),
+])
+def test_fight_refuses_a_garbled_state(levels, stored):
+    with pytest.raises(ValueError):
+        cells.fights("hvst_gm9_1", GM9, levels, stored)
+
+
+def test_fight_refuses_a_cell_outside_the_table():
+    with pytest.raises(ValueError, match="nokit_c2"):
+        cells.fights("nokit_c2", ["I1", "I2"], {"I1": 0, "I2": 1}, 0)
