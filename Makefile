@@ -15,6 +15,8 @@ $(if $(CENTRAL),,$(error $(PYTHON) -m hvst.cells --role central listed no cells)
 $(if $(ROW),,$(error $(PYTHON) -m hvst.cells --role row listed no cells))
 PACKAGE := $(wildcard hvst/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACT := signoff extract signoff/hvst.toml $(CENTRAL) $(ROW)
+EXTRACTED := $(CENTRAL:%=build/extracted/%.spice) $(ROW:%=build/extracted/%.spice)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -55,7 +57,11 @@ lib: extract
 	$(PY) -m hvst.characterise
 
 extract: gds
-	signoff extract signoff/hvst.toml $(CENTRAL) $(ROW)
+	$(EXTRACT)
+
+# the netlists that the unit tests read, extracted again only when a view or the configuration changes
+$(EXTRACTED) &: $(GDS) signoff/hvst.toml
+	$(EXTRACT)
 
 count: extract
 	$(PY) -m hvst.count $(CENTRAL) $(ROW)
@@ -176,7 +182,7 @@ segments-check: build/rings/rings.spice
 	$(PY) -m hvst.segments --folder build/segments --out build/segments/segments.csv \
 		--plot build/segments/segments_supply.png --compare reports/segments.csv --command "make segments-check"
 
-test: $(VENV)/.done
+test: $(VENV)/.done $(EXTRACTED)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 
 signoff: all

@@ -203,6 +203,16 @@ def test_makefile_takes_the_table():
     assert f"-m hvst.lef build/lef/hvst.lef {' '.join(cells.names())}" in done.stdout.splitlines()[-1]
 
 
+def test_make_test_extracts_the_cells_that_the_tests_read_first():
+    done = make("-B", "test", f"PYTHON={sys.executable}")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    extract = f"signoff extract signoff/hvst.toml {' '.join(cells.names('central') + cells.names('row'))}"
+    assert lines.count(extract) == 1
+    tests = [number for number, line in enumerate(lines) if "-m pytest -q tests" in line]
+    assert len(tests) == 1 and lines.index(extract) < tests[0]
+
+
 def test_makefile_stops_on_an_empty_list():
     done = make("PYTHON=false")
     assert done.returncode == 2
