@@ -15,8 +15,6 @@ CONDITION = corners.Condition("tt", 3.3, 25)
 FANOUT = 4
 # the project's inverter against its own typical Liberty
 LIMIT = 0.10
-# IHP's thick-oxide library against its lv inverter, as context only
-IHP_RATIOS = {"fo4": 2.66, "capacitance": 2.20}
 
 
 @dataclass(frozen=True)
@@ -116,16 +114,15 @@ def rows(results, table_fo4, load):
     hv, lv = results["hv"], results["lv"]
     share = deviation(hv.fo4, table_fo4)
     return [
-        "quantity,hvst_inv_1,sg13g2_inv_1,ratio,ihp_ratio",
-        f"supply_V,{hv.vdd:g},{lv.vdd:g},,",
-        f"fo4_ps,{hv.fo4 * 1e3:.1f},{lv.fo4 * 1e3:.1f},{hv.fo4 / lv.fo4:.2f},{IHP_RATIOS['fo4']:.2f}",
-        f"rise_ps,{hv.rise * 1e3:.1f},{lv.rise * 1e3:.1f},{hv.rise / lv.rise:.2f},",
-        f"fall_ps,{hv.fall * 1e3:.1f},{lv.fall * 1e3:.1f},{hv.fall / lv.fall:.2f},",
-        f"input_fF,{hv.capacitance:.2f},{lv.capacitance:.2f},{hv.capacitance / lv.capacitance:.2f},"
-        f"{IHP_RATIOS['capacitance']:.2f}",
-        f"liberty_fo4_ps,{table_fo4 * 1e3:.1f},,,",
-        f"liberty_load_fF,{load * 1e3:.2f},,,",
-        f"bench_against_liberty_pct,{share * 100:.1f},,,",
+        "quantity,hvst_inv_1,sg13g2_inv_1,ratio",
+        f"supply_V,{hv.vdd:g},{lv.vdd:g},",
+        f"fo4_ps,{hv.fo4 * 1e3:.1f},{lv.fo4 * 1e3:.1f},{hv.fo4 / lv.fo4:.2f}",
+        f"rise_ps,{hv.rise * 1e3:.1f},{lv.rise * 1e3:.1f},{hv.rise / lv.rise:.2f}",
+        f"fall_ps,{hv.fall * 1e3:.1f},{lv.fall * 1e3:.1f},{hv.fall / lv.fall:.2f}",
+        f"input_fF,{hv.capacitance:.2f},{lv.capacitance:.2f},{hv.capacitance / lv.capacitance:.2f}",
+        f"liberty_fo4_ps,{table_fo4 * 1e3:.1f},,",
+        f"liberty_load_fF,{load * 1e3:.2f},,",
+        f"bench_against_liberty_pct,{share * 100:.1f},,",
     ]
 
 

@@ -133,3 +133,17 @@ def test_deck_refuses_another_port_order_and_a_missing_netlist(tmp_path):
     (tmp_path / "sg13g2_inv_1.spice").write_text("* nothing here\n")
     with pytest.raises(ngspice.NgspiceError, match="no subcircuit sg13g2_inv_1"):
         fo4.deck(tmp_path, REPO / "benches/fo4.sp")
+
+
+def test_rows_give_hv_over_lv_and_only_measured_columns():
+    hv = fo4.Result("hvst_inv_1", 3.3, 0.168, 0.134, 0.18, 0.15, 6.0, 6.2)
+    lv = fo4.Result("sg13g2_inv_1", 1.2, 0.064, 0.068, 0.09, 0.11, 3.0, 3.2)
+    lines = fo4.rows({"hv": hv, "lv": lv}, 0.15, 0.0244)
+    assert lines[0] == "quantity,hvst_inv_1,sg13g2_inv_1,ratio"
+    assert all(line.count(",") == 3 for line in lines)
+    table = {line.split(",")[0]: line.split(",")[1:] for line in lines[1:]}
+    assert table["fo4_ps"] == ["151.0", "66.0", "2.29"]
+    assert table["rise_ps"] == ["168.0", "64.0", "2.62"]
+    assert table["fall_ps"] == ["134.0", "68.0", "1.97"]
+    assert table["input_fF"] == ["6.10", "3.10", "1.97"]
+    assert table["bench_against_liberty_pct"] == ["0.7", "", ""]
