@@ -939,43 +939,38 @@ swing, so it includes the load's Miller charge as the chain sees it.
 
 ``make fo4`` extracts both cells, runs the bench through ``python -m
 hvst.fo4`` and writes ``reports/fo4.csv``. The figures below are those of
-``make fo4`` at commit ``f044a2a``.
+``make fo4`` at commit ``c8c8286``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 31 23 23 23
 
    * - Quantity
      - ``hvst_inv_1``, 3.3 V
      - ``sg13g2_inv_1``, 1.2 V
      - Ratio
-     - IHP's thick-oxide library
    * - FO4 delay (ps)
      - 150.7
      - 66.2
      - 2.28
-     - 2.66
    * - rising delay (ps)
      - 167.9
      - 63.9
      - 2.63
-     -
    * - falling delay (ps)
      - 133.5
      - 68.5
      - 1.95
-     -
    * - input capacitance (fF)
      - 5.99
      - 3.10
      - 1.94
-     - 2.20
 
-The last column gives the ratios of IHP's own thick-oxide library against
-the lv inverter, as context only. Both of the project's ratios lie below
-them. The two inverters differ in drawn size as well as in oxide
+The two inverters differ in drawn size as well as in oxide
 (``hvst_inv_1`` 1.0 and 2.0 um at 0.45 um, ``sg13g2_inv_1`` 0.74 and
-1.12 um at 0.13 um), so the ratios compare cells, not devices.
+1.12 um at 0.13 um), so the ratios compare cells, not devices. The kit's
+libraries give no FO4 delay or input capacitance of a thick-oxide inverter
+to set beside them (``sg13g2_io`` characterises pad cells only).
 
 The same FO4 delay is also read from the typical Liberty of ``hvst_inv_1``,
 as a second figure of the same quantity. ``cell_rise`` is read at the slew
