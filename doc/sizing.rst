@@ -148,7 +148,7 @@ because the generator centres each gate in its column.
      - W / L (um)
      - Bound L/W
      - Margin
-     - Width (sites), before and after
+     - Width (sites), before sizing and now
    * - ``hvst_c2_1``
      - ``XMNW``
      - 0.3 / 0.53
@@ -178,7 +178,7 @@ because the generator centres each gate in its column.
      - 0.3 / 0.69
      - 1.52
      - 1.513
-     - 24, now 23
+     - 24, now 22
    * - ``hvst_gm9_1``
      - ``XMPW``
      - 0.635 / 0.4
@@ -201,8 +201,12 @@ no cost in width. In one-off runs on the schematic netlist at tt, 3.3 V,
 25 C, with all nine inputs switching together, 10 fF on Y and the weak nMOS
 at 0.3 / 0.685 um, Y fell 0.90 ns after the inputs with a weak pMOS of
 0.3 / 0.4 um, 1.31 ns with one of 0.3 / 0.685 um (lengthened to the column)
-and 0.55 ns with one of 0.64 / 0.4 um. The weak column takes 0.69 of 11.04 um
-(6%, before 1.3 of 11.52 um).
+and 0.55 ns with one of 0.64 / 0.4 um. The weak column takes 0.69 of 10.56 um
+(7%, before 1.3 of 11.52 um).
+
+The widths now are those of ``lef/hvst.lef`` on the 16-track row. Sizing
+left ``hvst_gm9_1`` 23 sites wide on the 18-track row, and the move to 16
+tracks took one more site from it (:doc:`row_template`).
 
 The H-triggers (``hvst_g2_1``, ``hvst_g3_1``) need no such bound. Their
 keeper holds ``x`` through the feedback device in series with the keeper
