@@ -1,14 +1,12 @@
 Study
 =====
 
-Of the study described on this page the sizing study, the order bench, the
-ring study, the context row and the segments with spread inputs are built.
-The figures that are not met yet stand as rows in ``signoff/pending``.
-
 The study asks which of three indication topologies, a tree of C-elements, a
 tree of H-triggers, or multi-input H-triggers, disturbs the supply least for
 the speed it gives on the 3.3 V devices, measured after extraction. It
 follows *Advanced Indication of the Self-Timed Circuits*, sections III and IV.
+Figures of the study that are not met yet stand as rows in
+``signoff/pending``.
 
 Sizing
 ------
@@ -228,7 +226,7 @@ cells hold more than Magic fails the study.
 A figure counted over one edge instead of two, or twice, is a factor of two
 outside the band. A swapped edge breaks the ratio of the edges by the square
 of their difference where they differ by more than the band, which holds in
-ring C (6.52 and 9.23 pC). In rings G and GM the two edges are within 3% of
+ring C (6.52 and 9.23 pC). In rings G and GM the two edges are within 3.2% of
 each other, so a swap changes no figure by more than that.
 
 The ring study's plan named the switched capacitance times VDD squared as
@@ -844,8 +842,8 @@ their capacitance to it.
      - 0.7 to 1.3
      - 0.905 and 0.879 (C), 0.867 and 0.939 (G), 0.956 and 1.010 (GM),
        rising and falling, against ``reports/ring_table.csv`` of ``make
-       study`` at commit ``{RING_RUN[:7]}``, in ``make segments`` at commit
-       ``{SEGMENT_RUN[:7]}``
+       study`` at commit ``00d4609``, in ``make segments`` at commit
+       ``cdd05cf``
 
 The fight check holds the cut, the own supply and the arrival times to the
 order bench, and it is broken by a fight counted in one cell only. The ring's
@@ -895,7 +893,7 @@ edge and the peak current. No figure of merit combines them.
      - 2233
    * - GM
      - 28.46
-     - 4.375
+     - 4.374
      - 668
      - 1.463 / 1.086
      - 0.430
@@ -907,8 +905,8 @@ edges and the peak the larger of them. The segment columns are those of
 ``make segments`` at commit ``cdd05cf``, at ``typ_3p30V_25C``, with delays
 rising / falling and the peak the larger of the two edges.
 
-In the rings GM runs at C's period (28.46 ns) and 10% faster than G
-(31.74 ns), and draws about half the charge per edge and half the peak
+In the rings GM runs at C's period (28.46 ns) and at a period 10% shorter
+than G's (31.74 ns), and draws about half the charge per edge and half the peak
 current of C and G. The segments with all inputs together agree in charge
 per edge within 0.87 to 1.01 of the ring's per segment, which is the
 cross-check of ``make segments-check``.
@@ -917,8 +915,8 @@ With all inputs together, as in the rings, the GM segment draws the least
 charge per edge (0.430 pC against 0.701 pC for C and 0.756 pC for G) and the
 lowest peak (943 uA against 1684 uA and 2233 uA), at a mean delay of the two
 edges of 1.27 ns against 1.23 ns for C and 1.34 ns for G. With IN last it
-stays the least at both spacings (0.417 pC at 0.2 ns and 0.422 pC at 1 ns,
-against 0.675 pC for C and 0.740 to 0.744 pC for G).
+stays the least at both spacings (0.417 pC at 0.2 ns and 0.421 pC at 1 ns,
+against 0.675 pC for C and 0.740 to 0.743 pC for G).
 
 With IN first the ranking changes. ``make segments`` interpolates each
 segment's charge per edge in the spacing, a straight line between the runs
