@@ -63,17 +63,20 @@ First design review
        own simulations.
    * - R4
      - CI had no budget for 2 cores, where the stages came to about 117
-       minutes against CI's limit of 120.
+       minutes, almost twice CI's limit of 60 minutes for the whole of
+       ``make check``.
      - Budgets for 8 and 2 cores (44 and 92 minutes), with each stage's time
-       printed. The full sizing sweep and the whole-block ring run leave CI.
-       One ngspice process runs all table points of an arc.
+       printed. CI runs on 8 cores. The full sizing sweep and the
+       whole-block ring run leave CI. One ngspice process runs all table
+       points of an arc.
      - ``make check`` prints each stage's time, and every stage of the
        budget now runs in it (the last figures are in :doc:`index`). The
        ring study stage is over its budget of 15 core-minutes
        (``plan:study:rings:budget``).
    * - R5
-     - A transient of the whole rings block (about 2,750 hv devices) at the
-       20 ps step that the peak current needs takes 12 to 30 minutes a run.
+     - A transient of the whole rings block (3,310 hv devices as built, 2,750
+       of them in the three rings) at the 20 ps step that the peak current
+       needs takes 12 to 30 minutes a run.
      - Each ring is simulated on its own netlist, cut from the block's
        extraction by connectivity, with coupling to the other rings grounded
        and its total reported. The step is 20 ps, and a run lasts one
@@ -93,9 +96,10 @@ First design review
      - Pins at x = 0.48k inside the cell. The platform makes its own tracks
        at the pitches and offsets of the technology LEF.
      - ``tests/test_layout.py`` checks that every Metal2 pin lies on
-       x = 0.48k inside the cell for all six built cells, ``hvst_gm9_1``
-       included. The lef check of ``signoff run`` passes for all six, but it
-       judges size, site, rails and the pins' nets, not their x. The
+       x = 0.48k inside the cell for every cell of the cell table (eleven),
+       ``hvst_gm9_1`` included. The lef check of ``signoff run`` passes for
+       all eleven, but it judges size, site, rails and the pins' nets, not
+       their x. The
        platform's tracks follow the technology LEF
        (``flow/platform/make_tracks.tcl``), and ``tests/test_platform.py``
        compares them with the LEF. In the routed block every pin of

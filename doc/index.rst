@@ -176,14 +176,14 @@ unit test fails when the two differ.
      - ``build/rings``
      - no
    * - reports
-     - study runs
-     - ``build/reports``
+     - study runs (``make sizing``, ``orders``, ``fo4``, ``context``,
+       ``study``, ``segments``), and their ``-check`` reruns
+     - ``reports/``, the reruns into ``build/``
      - ``reports/*.csv``, short
 
-Today the GDS of the six built cells, the LEF, the Liberty at three corners
-(:doc:`characterisation`), the Verilog and the reports of the sizing study and
-the order bench are built, and ``make extract`` writes the extracted netlists
-of the five central cells. ``make block`` places and routes the block
+The GDS, the LEF, the Liberty and the Verilog hold all eleven cells of the
+cell table, and ``make extract`` writes the extracted netlists of the five
+central and four row cells. ``make block`` places and routes the block
 ``rings`` on the project's ORFS platform (:doc:`rings_block`). ``signoff``
 extracts the cells again for its own checks. Committed views must equal the
 rebuilt ones, and generated files say so in their first line and name their
@@ -231,10 +231,11 @@ must be on the path. The Makefile sets up its own Python environment in ``build/
    * - ``make template``
      - prints every coordinate of the row template with its derivation
    * - ``make extract``
-     - builds the GDS and extracts the central cells with ``signoff
-       extract`` into ``build/extracted/``
+     - builds the GDS and extracts the central and row cells with
+       ``signoff extract`` into ``build/extracted/``
    * - ``make count``
-     - extracts the central cells and runs the transistor-count check
+     - extracts the central and row cells and runs the transistor-count
+       check
    * - ``make sizing``
      - runs the full sizing sweep (about 13 minutes on 8 cores) into
        ``reports/sizing.csv`` and ``reports/sizing_summary.csv``
@@ -269,7 +270,9 @@ must be on the path. The Makefile sets up its own Python environment in ``build/
    * - ``make signoff``
      - builds the views and runs ``signoff run signoff/hvst.toml``
    * - ``make test``
-     - runs the unit tests only
+     - extracts the central and row cells where their GDS or
+       ``signoff/hvst.toml`` is newer than the netlists, which some unit
+       tests read, and runs the unit tests
    * - ``make venv``
      - makes the Python environment alone
    * - ``make clean``
@@ -350,8 +353,9 @@ H-trigger, with 4(N+1) for the H-triggers, and with the cell's own count of
 the cell table for a row cell (2 for ``hvst_inv_1``, 4 for ``hvst_buf_1``,
 ``hvst_nand2_1`` and ``hvst_tie_1``). It flags any device with ``m`` or
 ``ng`` above 1 and exits with status 1 when a count is off or the two
-disagree. In the last ``make count`` every cell was ok, with 8, 10, 12, 16,
-22, 2, 4, 4 and 4 devices in both netlists.
+disagree. In ``make count`` as the stage "extraction and transistor count"
+of ``make check`` on commit ``ffc1fe2``, every cell was ok, with 8, 10, 12,
+16, 22, 2, 4, 4 and 4 devices in both netlists.
 
 After a change to a schematic, recipe or generator, ``make views`` must be run
 before the change is committed, because the rebuilt check of ``signoff``
@@ -401,8 +405,10 @@ and at 125 C. The rows ``c2_switch``, ``c3_switch``, ``gm9_hold`` and ``gm9_hold
 their benches, limits and measured figures are given in :doc:`cells`.
 ``gm9_hold_k`` runs its own two conditions in place of the corners.
 
-The last ``signoff run`` in a fresh clone ended in ``SIGNOFF OPEN``, with
-these results.
+The last ``signoff run signoff/hvst.toml`` was the stage "signoff run" of
+``make check`` on commit ``ffc1fe2``, after ``make block``, and it ended in
+``SIGNOFF PASS``, with 14 checks passed and goals not applicable. Its results
+were these.
 
 .. list-table::
    :header-rows: 1
@@ -410,35 +416,36 @@ these results.
 
    * - Check
      - Judges
-     - Last run
+     - Result
    * - lock
      - the locked files are unchanged and the locked limits file is included
-     - passes, the locked limits file equals its copy beside the project
+     - passes, the locked limits file is unchanged and included
    * - drc
      - each layout against the kit's rules, row cells between taps
-     - passes, no violation in the six cells
+     - passes, no violation in the eleven cells
    * - abutment
      - row cells side by side in every pair and flip, in rows sharing rails
-     - passes, no violation on the side-by-side junctions of every pair and
-       flip
+     - passes, no violation on 253 side-by-side junctions in 20 rows
    * - lvs
      - each layout against its schematic
-     - passes
+     - passes, 22 items, the devices and ports of every cell and their order
+       against the LEF
    * - pex
      - the extracted netlist that the other checks simulate
-     - passes
+     - passes, 11 items
    * - lef
      - each LEF abstract against its layout
-     - passes
+     - passes, 33 items
    * - original
      - no cell equals a kit cell
-     - passes
+     - passes, each of the nine cells with devices differs from all 168 kit
+       cells, and the tap and the filler are not compared
    * - logic
      - each cell's transistors against its Verilog model in ngspice
-     - passes, 31 items, ``hvst_gm9_1`` on a sample of its input vectors
+     - passes, 61 items, ``hvst_gm9_1`` on a sample of its input vectors
    * - rebuilt
      - committed LEF, Verilog and Liberty equal the rebuilt ones
-     - passes
+     - passes, 5 items
    * - spec
      - the specification rows after extraction
      - passes, all four rows met
@@ -452,16 +459,15 @@ these results.
      - nothing to judge, no goal has a bound
    * - routed
      - a routed block using every row cell
-     - passes in ``signoff run signoff/hvst.toml`` at commit 3e41d7e after
-       ``make block``, no DRC violation and 3,310 devices matched in LVS
-       (:doc:`rings_block`)
+     - passes on the block of ``make block``, every cell used as now drawn,
+       no DRC violation and 3,310 devices matched in LVS (:doc:`rings_block`)
    * - liberty
      - the Liberty files
-     - passes at the three corners, OpenSTA and Yosys read them, and the
-       Verilog delays come from them
+     - passes, 173 items at the three corners, OpenSTA and Yosys read them
    * - arcs
      - Liberty figures against fresh ngspice runs
-     - passes, 363 items
+     - passes, 466 items, with no arc in ``hvst_tap_1``, ``hvst_tie_1`` and
+       ``hvst_fill_1``
 
 The abutment check also places cells above and below each other, each cell
 against itself and against a sample of the others.

@@ -304,7 +304,8 @@ merges.
 Height trial
 ------------
 
-The row height was chosen by drawing all six cells at 14, 15 and 16 tracks
+The row height was chosen by drawing the six cells of the library at that
+time (``hvst_tap_1`` and the five central cells) at 14, 15 and 16 tracks
 with the generator and running the drawn checks of ``signoff`` on each height
 in a scratch configuration under ``build/trial/``, outside the committed
 configuration. The 18-track row of the cells as they were before (commit
@@ -563,7 +564,10 @@ The slot widths are those of :doc:`generator`, and the sides are 0.18 um
 
 At commit ``0e5490c``, ``make all`` and ``signoff run signoff/hvst.toml
 --only drc,abutment,lvs,pex,lef,original,routed`` passed drc, abutment (78
-side-by-side junctions in 13 rows), lvs, pex, lef and original on the
-16-track cells, with routed open as in ``signoff/pending``. ``signoff run
+side-by-side junctions in 13 rows), lvs, pex, lef and original on those six
+cells at 16 tracks. Routed was open, because no block had been routed yet,
+and stood in ``signoff/pending`` as ``hvst:routed``. The row cells were
+drawn on the 16-track row afterwards, and the rings block now passes routed
+(:doc:`rings_block`). ``signoff run
 signoff/hvst.toml --only faults`` passed too, with each of the three faults
 of ``hvst_gm9_1`` caught.
