@@ -229,12 +229,13 @@ of their difference where they differ by more than the band, which holds in
 ring C (6.52 and 9.23 pC). In rings G and GM the two edges are within 3.2% of
 each other, so a swap changes no figure by more than that.
 
-The ring study's plan named the switched capacitance times VDD squared as
-the second figure of the energy per cycle, and the capacitance that an edge
-charges times VDD as that of the charge. Those figures are a lower bound and
-no estimate, because in the half-period in which the segments fall only the
-cells' inner nodes rise, while the crowbar current of 16 inputs ramping
-together and the weak inverters' fight carry most of the charge. In a
+The ring study was first designed with the switched capacitance times VDD
+squared as the second figure of the energy per cycle, and the capacitance
+that an edge charges times VDD as that of the charge. Those figures are a
+lower bound and no estimate, because in the half-period in which the
+segments fall only the cells' inner nodes rise, while the crowbar current of
+16 inputs ramping together and the weak inverters' fight carry most of the
+charge. In a
 one-off ngspice run that is not kept in the project, one extracted
 ``hvst_c3_1`` with its three inputs tied, at a 0.7 ns input slew and 6.7 fF,
 drew 0.109 pC on its falling output against 0.022 pC of CV. In the ring runs
@@ -263,7 +264,7 @@ to 1.6, and the transistor ratios beside them. Neither is required.
 ``make check`` runs ``make study-check`` after ``make block`` as the stage
 ``ring study``, which prints its own time. ``time make study-check`` at
 commit ``8f42556``, alone on the machine, took 10.6 minutes and 21.3
-core-minutes of CPU, past the 15 core-minutes that the plan gives the stage
+core-minutes of CPU, past the stage's budget of 15 core-minutes
 (``plan:study:rings:budget``). Ring G sets the wall time. The transient's
 steps are set by its truncation error, at about 2.5 ps, and not by the
 20 ps maximum. In one-off runs of ring GM's deck that are not kept in the

@@ -34,6 +34,6 @@ On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`):
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. `signoff run signoff/hvst.toml` judges the cells (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows, rebuilt views) and the routed rings block (DRC and LVS). Its last line gives the verdict, and only `SIGNOFF PASS` is signed off. A check that fails stands open (`SIGNOFF OPEN`) only under a row of `signoff/pending`. The same list holds every figure of the plan that the project's own checks find not met yet and every part of the plan that is not built yet, and CI prints it. No release is cut while it holds a row.
+The project needs the machine's `signoff` command. `signoff run signoff/hvst.toml` judges the cells (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows, rebuilt views) and the routed rings block (DRC and LVS). Its last line gives the verdict, and only `SIGNOFF PASS` is signed off. A check that fails stands open (`SIGNOFF OPEN`) only under a row of `signoff/pending`. The same list holds every figure that the project's own checks find not met yet and every part of the library and study that is not built yet, and CI prints it. No release is cut while it holds a row.
 
 The reference manual is in `doc/`.
