@@ -1032,18 +1032,19 @@ both polarities of both conditions.
    * - ``gm9_hold``
      - ``hold.sp``
      - at most 10%
-     - 1.26 to 2.85%
-     - 1.49 to 2.85%
+     - 1.31 to 3.02%
+     - 1.57 to 3.02%
    * - ``gm9_hold_k``
      - ``hold.sp`` through ``hvst.hold``
      - at most 10%
-     - 1.68 to 2.19%
+     - 1.77 to 2.32%
      - not run, since the command sets its own conditions
 
 The first column of figures is the range of the values of each row in the
-last run of ``signoff run signoff/hvst.toml`` in the work tree (12 values a
-row, where ``gm9_hold_k`` repeats its two conditions once for each corner). The second is the range of the four
-values of each row in the runs of ``signoff sim signoff/hvst.toml switch
---corner slow_3p00V_125C`` and ``signoff sim signoff/hvst.toml hold --corner
-slow_3p00V_125C``. In these runs the largest value of ``c2_switch``,
+last ``signoff run signoff/hvst.toml``, whose commit and verdict are given
+in :doc:`index` (12 values a row, where ``gm9_hold_k`` repeats its two
+conditions once for each corner). The second is the range of the four values
+of each row in the runs of ``signoff sim signoff/hvst.toml switch --corner
+slow_3p00V_125C`` and ``signoff sim signoff/hvst.toml hold --corner
+slow_3p00V_125C`` at commit ``0d425fa``. In these runs the largest value of ``c2_switch``,
 ``c3_switch`` and ``gm9_hold`` came from the slow corner at 125 C.
