@@ -939,43 +939,38 @@ swing, so it includes the load's Miller charge as the chain sees it.
 
 ``make fo4`` extracts both cells, runs the bench through ``python -m
 hvst.fo4`` and writes ``reports/fo4.csv``. The figures below are those of
-``make fo4`` at commit ``f044a2a``.
+``make fo4`` at commit ``c8c8286``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 31 23 23 23
 
    * - Quantity
      - ``hvst_inv_1``, 3.3 V
      - ``sg13g2_inv_1``, 1.2 V
      - Ratio
-     - IHP's thick-oxide library
    * - FO4 delay (ps)
      - 150.7
      - 66.2
      - 2.28
-     - 2.66
    * - rising delay (ps)
      - 167.9
      - 63.9
      - 2.63
-     -
    * - falling delay (ps)
      - 133.5
      - 68.5
      - 1.95
-     -
    * - input capacitance (fF)
      - 5.99
      - 3.10
      - 1.94
-     - 2.20
 
-The last column gives the ratios of IHP's own thick-oxide library against
-the lv inverter, as context only. Both of the project's ratios lie below
-them. The two inverters differ in drawn size as well as in oxide
+The two inverters differ in drawn size as well as in oxide
 (``hvst_inv_1`` 1.0 and 2.0 um at 0.45 um, ``sg13g2_inv_1`` 0.74 and
-1.12 um at 0.13 um), so the ratios compare cells, not devices.
+1.12 um at 0.13 um), so the ratios compare cells, not devices. The kit's
+libraries give no FO4 delay or input capacitance of a thick-oxide inverter
+to set beside them (``sg13g2_io`` characterises pad cells only).
 
 The same FO4 delay is also read from the typical Liberty of ``hvst_inv_1``,
 as a second figure of the same quantity. ``cell_rise`` is read at the slew
@@ -1037,18 +1032,19 @@ both polarities of both conditions.
    * - ``gm9_hold``
      - ``hold.sp``
      - at most 10%
-     - 1.26 to 2.85%
-     - 1.49 to 2.85%
+     - 1.31 to 3.02%
+     - 1.57 to 3.02%
    * - ``gm9_hold_k``
      - ``hold.sp`` through ``hvst.hold``
      - at most 10%
-     - 1.68 to 2.19%
+     - 1.77 to 2.32%
      - not run, since the command sets its own conditions
 
 The first column of figures is the range of the values of each row in the
-last run of ``signoff run signoff/hvst.toml`` in the work tree (12 values a
-row, where ``gm9_hold_k`` repeats its two conditions once for each corner). The second is the range of the four
-values of each row in the runs of ``signoff sim signoff/hvst.toml switch
---corner slow_3p00V_125C`` and ``signoff sim signoff/hvst.toml hold --corner
-slow_3p00V_125C``. In these runs the largest value of ``c2_switch``,
+last ``signoff run signoff/hvst.toml``, whose commit and verdict are given
+in :doc:`index` (12 values a row, where ``gm9_hold_k`` repeats its two
+conditions once for each corner). The second is the range of the four values
+of each row in the runs of ``signoff sim signoff/hvst.toml switch --corner
+slow_3p00V_125C`` and ``signoff sim signoff/hvst.toml hold --corner
+slow_3p00V_125C`` at commit ``0d425fa``. In these runs the largest value of ``c2_switch``,
 ``c3_switch`` and ``gm9_hold`` came from the slow corner at 125 C.
