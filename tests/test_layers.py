@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 PACKAGE = Path(__file__).resolve().parents[1] / "hvst"
-STUDIES = ("sizing", "hold", "orders", "characterise", "datasheet", "ring_study", "fo4", "context", "segments")
+STUDIES = ("sizing", "hold", "orders", "characterise", "datasheet", "ring_study", "fo4", "context", "segments",
+           "spec")
 LOWER = ("cells", "kit", "liberty", "schematic", "template", "ngspice", "corners", "report", "sizing_table", "phases",
          "cut", "supply")
 
