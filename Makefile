@@ -18,7 +18,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count fo4 fo4-check context context-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block antennas block-picture study study-check segments segments-check signoff check clean
+.PHONY: all venv gds views template density trial test extract count fo4 fo4-check context context-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check spec-report lib block antennas block-picture study study-check segments segments-check signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -146,8 +146,14 @@ block-picture: $(VENV)/.done
 	$(PY) -m hvst.picture $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/rings.png
 
 # datasheets of every cell, with the supply runs and plots of the central cells
+# and the footprints drawn from the LEF
 datasheets: extract
 	$(PY) -m hvst.datasheet
+
+# the figures of the specification's rows from the last signoff run into
+# reports/spec.csv; the run's committed inputs must equal this tree's files
+spec-report: $(VENV)/.done
+	$(PY) -m hvst.spec --run build/signoff/hvst/report.json --command "make spec-report"
 
 # the committed pages against the generated text, without a run
 datasheets-check: $(VENV)/.done

@@ -1,5 +1,7 @@
 import argparse
 import csv
+import hashlib
+import io
 import math
 import re
 import sys
@@ -8,6 +10,8 @@ from pathlib import Path
 
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
+from matplotlib.lines import Line2D
+from matplotlib.patches import Patch, Rectangle
 
 from hvst import cells, corners, kit, liberty, ngspice, phases, schematic, sizing_table
 
@@ -15,6 +19,12 @@ FOLDER = Path("doc/datasheets")
 LIBRARY = Path("lib")
 LEF = Path("lef/hvst.lef")
 ORDERS = Path("reports/orders.csv")
+LIBERTY_STAMP = Path("reports/liberty.csv")
+SPEC = Path("reports/spec.csv")
+NETLISTS = {"layout": "extracted"}
+SPEC_COLUMNS = ("row", "cell", "corner", "condition", "netlist", "value", "unit", "bound", "limit", "simulates_corner",
+                "status")
+LIBERTY_COLUMNS = ("corner", "file", "sha256")
 SIZING = sizing_table.REPORT
 SCHEMATICS = Path("cells")
 EXTRACTED = ngspice.EXTRACTED
@@ -36,6 +46,8 @@ COMMIT = re.compile(r"[0-9a-f]{7,40}( with uncommitted changes)?")
 # the figure is drawn at a fixed size and dpi without a time stamp, so a
 # rebuild from the same run gives the same bytes
 FIGURE_SIZE = (6.4, 2.8)
+FOOTPRINT_SIZE = (6.4, 4.0)
+LAYER_COLOURS = {"Metal1": "tab:blue", "Metal2": "tab:orange"}
 DPI = 100
 PLOT_LIMIT = 100_000
 CROSSCHECK_TOLERANCE = 0.02
@@ -146,7 +158,86 @@ def read_margins(path=SIZING, schematics=SCHEMATICS):
     return made, {(entry.cell, entry.polarity): entry for entry in entries}
 
 
+@dataclass(frozen=True)
+class SpecFigure:
+    row: str
+    cell: str
+    corner: str
+    condition: str
+    netlist: str
+    value: float
+    unit: str
+    bound: str
+    limit: float
+    simulates_corner: bool
+    status: str
+
+    @property
+    def margin(self):
+        """How far the value lies inside its limit, in the row's unit."""
+        return self.limit - self.value if self.bound == "max" else self.value - self.limit
+
+
+def read_spec(path=SPEC, limits=corners.LIMITS):
+    """The stamp and the run of the spec report, and its figures in file order."""
+    lines = kit.read_text(path, DatasheetError, "report").splitlines()
+    made = stamp(path, lines)
+    run = next((line[len("# figures of "):] for line in lines[:5] if line.startswith("# figures of ")), "")
+    match = re.match(r"(signoff run \S+) \((signoff \S+), verdict (\S+)\)", run)
+    if not match:
+        raise DatasheetError(f"{path}: its first lines name no signoff run")
+    made = {**made, "run": match.group(1), "signoff": match.group(2), "verdict": match.group(3)}
+    table = [line for line in lines if line.strip() and not line.startswith("#")]
+    if not table or tuple(table[0].split(",")) != SPEC_COLUMNS:
+        raise DatasheetError(f"{path}: no heading {','.join(SPEC_COLUMNS)}")
+    names = [corner.name for corner in corners.limits_corners(limits)]
+    found = []
+    for number, fields in enumerate(csv.reader(table[1:]), start=2):
+        where = f"{path}, row {number}"
+        if len(fields) != len(SPEC_COLUMNS):
+            raise DatasheetError(f"{where}: {len(fields)} fields, expected {len(SPEC_COLUMNS)}")
+        row, cell, corner, condition, netlist, value, unit, bound, limit, simulated, status = fields
+        if corner not in names:
+            raise DatasheetError(f"{where}: '{corner}' is no corner of the limits file")
+        if not row or not cell or not netlist or not unit or not re.fullmatch(r"[a-z]+", status):
+            raise DatasheetError(f"{where}: no row, cell, netlist, unit or status in '{','.join(fields)}'")
+        if bound not in ("max", "min") or simulated not in ("0", "1"):
+            raise DatasheetError(f"{where}: bound '{bound}' or simulates_corner '{simulated}' is garbled")
+        try:
+            numbers = [float(value), float(limit)]
+        except ValueError:
+            raise DatasheetError(f"{where}: unreadable figure in '{','.join(fields)}'") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise DatasheetError(f"{where}: unreadable figure in '{','.join(fields)}'")
+        found.append(SpecFigure(row, cell, corner, condition, netlist, numbers[0], unit, bound, numbers[1],
+                                simulated == "1", status))
+    if not found:
+        raise DatasheetError(f"{path}: no figure")
+    for row in dict.fromkeys(figure.row for figure in found):
+        kinds = {(f.cell, f.unit, f.bound, f.limit, f.simulates_corner, f.status) for f in found if f.row == row}
+        if len(kinds) != 1:
+            raise DatasheetError(f"{path}: the rows of {row} disagree on cell, unit, bound, limit or status")
+    return made, found
+
+
+def least_margin(figures):
+    """The figure nearest its limit; the first of equal ones."""
+    if not figures:
+        raise DatasheetError("no figure to take the least margin of")
+    found = figures[0]
+    for figure in figures[1:]:
+        if figure.margin < found.margin:
+            found = figure
+    return found
+
+
 # lef
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    rect: tuple
+
 
 @dataclass
 class Macro:
@@ -155,10 +246,94 @@ class Macro:
     height: float
     lef_class: str
     pins: dict = field(default_factory=dict)
+    # the shapes of each pin and of the obstructions, in um
+    shapes: dict = field(default_factory=dict)
+    obstructions: list = field(default_factory=list)
+    # ANTENNAGATEAREA and ANTENNADIFFAREA of each pin, each as (area in um², layer or None)
+    antenna: dict = field(default_factory=dict)
+
+
+def statements(lines):
+    """The statements of a LEF body, each as its words without the closing semicolon."""
+    found = []
+    for line in lines:
+        words = line.replace(";", " ; ").split()
+        if words:
+            found.append((words, line.strip()))
+    return found
+
+
+def geometry(lines, where):
+    """The rectangles of a PORT or OBS body, each on the LAYER named before it."""
+    shapes, layer = [], None
+    for words, line in statements(lines):
+        if words[0] == "LAYER" and len(words) == 3 and words[2] == ";":
+            layer = words[1]
+            continue
+        if words[0] != "RECT" or len(words) != 6 or words[5] != ";" or layer is None:
+            raise DatasheetError(f"{where}: cannot read '{line}'")
+        try:
+            x1, y1, x2, y2 = (float(word) for word in words[1:5])
+        except ValueError:
+            raise DatasheetError(f"{where}: cannot read '{line}'") from None
+        if not all(math.isfinite(v) for v in (x1, y1, x2, y2)) or x1 >= x2 or y1 >= y2:
+            raise DatasheetError(f"{where}: '{line}' is not a rectangle")
+        shapes.append(Shape(layer, (x1, y1, x2, y2)))
+    if not shapes:
+        raise DatasheetError(f"{where}: no RECT")
+    return shapes
+
+
+def antenna_area(words, line, where):
+    # ANTENNAGATEAREA value [LAYER name] ;
+    if words[-1] != ";" or len(words) not in (3, 5) or (len(words) == 5 and words[2] != "LAYER"):
+        raise DatasheetError(f"{where}: cannot read '{line}'")
+    try:
+        value = float(words[1])
+    except ValueError:
+        raise DatasheetError(f"{where}: cannot read '{line}'") from None
+    if not math.isfinite(value) or value <= 0:
+        raise DatasheetError(f"{where}: '{line}' is not an area above zero")
+    return value, words[3] if len(words) == 5 else None
+
+
+def read_pin(macro, pin, body, path):
+    where = f"{path}: pin {pin} of {macro.name}"
+    lines = body.splitlines()
+    found = {"DIRECTION": None, "USE": None}
+    shapes, areas = [], {"gate": [], "diff": []}
+    k = 0
+    while k < len(lines):
+        words = lines[k].replace(";", " ; ").split()
+        k += 1
+        if not words:
+            continue
+        line = lines[k - 1].strip()
+        if words == ["PORT"]:
+            end = next((j for j in range(k, len(lines)) if lines[j].split() == ["END"]), None)
+            if end is None:
+                raise DatasheetError(f"{where}: a PORT has no END")
+            shapes += geometry(lines[k:end], where)
+            k = end + 1
+        elif words[0] in found and len(words) == 3 and words[2] == ";":
+            found[words[0]] = words[1].lower()
+        elif words[0] == "SHAPE" and len(words) == 3 and words[2] == ";":
+            continue
+        elif words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            areas["gate" if words[0] == "ANTENNAGATEAREA" else "diff"].append(antenna_area(words, line, where))
+        else:
+            raise DatasheetError(f"{where}: cannot read '{line}'")
+    if not found["DIRECTION"] or not found["USE"]:
+        raise DatasheetError(f"{where} has no DIRECTION or USE")
+    if not shapes:
+        raise DatasheetError(f"{where} has no PORT")
+    macro.pins[pin] = (found["DIRECTION"], found["USE"])
+    macro.shapes[pin] = shapes
+    macro.antenna[pin] = areas
 
 
 def read_lef(path=LEF):
-    """The site width and the macros of a LEF file, each with its size, class and pins in order."""
+    """The site width and the macros of a LEF file, each with its size, class, pins in order and shapes."""
     text = kit.read_text(path, DatasheetError, "LEF")
     site = re.search(rf"^SITE {SITE}\s*$(.*?)^END {SITE}\s*$", text, re.M | re.S)
     size = site and re.search(r"^\s*SIZE (\S+) BY (\S+) ;", site.group(1), re.M)
@@ -174,11 +349,9 @@ def read_lef(path=LEF):
             raise DatasheetError(f"{path}: MACRO {name} has no SIZE or CLASS")
         macro = Macro(name, float(size.group(1)), float(size.group(2)), kind.group(1))
         for pin in re.finditer(r"^  PIN (\S+)\s*$(.*?)^  END \1\s*$", body, re.M | re.S):
-            direction = re.search(r"^\s*DIRECTION (\S+) ;", pin.group(2), re.M)
-            use = re.search(r"^\s*USE (\S+) ;", pin.group(2), re.M)
-            if not direction or not use:
-                raise DatasheetError(f"{path}: pin {pin.group(1)} of {name} has no DIRECTION or USE")
-            macro.pins[pin.group(1)] = (direction.group(1).lower(), use.group(1).lower())
+            read_pin(macro, pin.group(1), pin.group(2), path)
+        for obstruction in re.finditer(r"^  OBS\s*$(.*?)^  END\s*$", body, re.M | re.S):
+            macro.obstructions += geometry(obstruction.group(1).splitlines(), f"{path}: OBS of {name}")
         macros[name] = macro
     return site_width, macros
 
@@ -199,6 +372,11 @@ class Corner:
     timing: dict
     energy: dict
     point: tuple | None
+    # the whole delay and transition tables of each arc, as liberty.Table
+    tables: dict = field(default_factory=dict)
+    max_capacitance: dict = field(default_factory=dict)
+    max_transition: dict = field(default_factory=dict)
+    default_max_transition: float | None = None
 
 
 def middle(table, label):
@@ -253,8 +431,12 @@ def read_corner(library, path, corner, name):
     vdd = number_of(library, "nom_voltage", str(path))
     if not math.isclose(vdd, corner.vdd, abs_tol=1e-9):
         raise DatasheetError(f"{path}: nom_voltage {vdd:g} V differs from {corner.name} of the limits file")
+    temperature = number_of(library, "nom_temperature", str(path))
+    if temperature != corner.temp:
+        raise DatasheetError(f"{path}: nom_temperature {temperature:g} C differs from {corner.name} of the limits file")
 
-    pins, functions, timing, energy, points = {}, {}, {}, {}, set()
+    pins, functions, timing, energy, points, tables = {}, {}, {}, {}, set(), {}
+    limits = {"max_capacitance": {}, "max_transition": {}}
     for pin in cell.get_groups("pin"):
         pin_name = unquoted(pin.args[0])
         direction = unquoted(pin.get("direction"))
@@ -262,6 +444,9 @@ def read_corner(library, path, corner, name):
         if direction == "input":
             capacitance = number_of(pin, "capacitance", f"{label} pin {pin_name}")
         pins[pin_name] = (direction, capacitance)
+        for key, found in limits.items():
+            if pin.get(key) is not None:
+                found[pin_name] = number_of(pin, key, f"{label} pin {pin_name}")
         for key in ("function", "state_function"):
             if pin.get(key) is not None:
                 functions[pin_name] = (key, unquoted(pin.get(key)))
@@ -273,16 +458,17 @@ def read_corner(library, path, corner, name):
                 if arc.get("related_pin") is None:
                     raise DatasheetError(f"{label}: a {group_name} group of {pin_name} has no related_pin")
                 for related in unquoted(arc.get("related_pin")).split():
-                    for edge, tables in EDGES.items():
-                        read = []
+                    for edge, names in EDGES.items():
+                        read, whole = [], []
                         for kind in kinds:
-                            found = arc.get_groups(tables[kind])
+                            found = arc.get_groups(names[kind])
                             if len(found) > 1:
-                                raise DatasheetError(f"{label}: {related} to {pin_name} has {len(found)} {tables[kind]}")
+                                raise DatasheetError(f"{label}: {related} to {pin_name} has {len(found)} {names[kind]}")
                             if found:
-                                point, value = middle(found[0], f"{label}: {tables[kind]} of {related}")
+                                point, value = middle(found[0], f"{label}: {names[kind]} of {related}")
                                 points.add(point)
                                 read.append(value)
+                                whole.append(liberty.table(found[0], f"{label}: {names[kind]} of {related}"))
                         if not read:
                             continue
                         if len(read) != len(kinds):
@@ -293,6 +479,8 @@ def read_corner(library, path, corner, name):
                             raise DatasheetError(f"{label}: {group_name} of {related} {edge} when '{when}' stands "
                                                  "twice")
                         target[key] = tuple(read) if len(read) > 1 else read[0]
+                        if target is timing:
+                            tables[key] = tuple(whole)
 
     table = None
     groups = cell.get_groups("statetable")
@@ -316,8 +504,46 @@ def read_corner(library, path, corner, name):
 
     if len(points) > 1:
         raise DatasheetError(f"{label}: the tables do not share one middle point")
+    default = (number_of(library, "default_max_transition", str(path))
+               if library.get("default_max_transition") is not None else None)
     return Corner(corner.name, vdd, number_of(cell, "area", label), pins, functions, table, mean, leakage, timing,
-                  energy, points.pop() if points else None)
+                  energy, points.pop() if points else None, tables, limits["max_capacitance"],
+                  limits["max_transition"], default)
+
+
+def read_liberty_stamp(path=LIBERTY_STAMP, folder=LIBRARY):
+    """The run that made the Liberty files, whose recorded hashes must equal those of the files in folder."""
+    lines = kit.read_text(path, DatasheetError, "report").splitlines()
+    made = stamp(path, lines)
+    table = [line for line in lines if line.strip() and not line.startswith("#")]
+    if not table or tuple(table[0].split(",")) != LIBERTY_COLUMNS:
+        raise DatasheetError(f"{path}: no heading {','.join(LIBERTY_COLUMNS)}")
+    expected = [corner.name for corner in corners.limits_corners()]
+    found = {}
+    for number, fields in enumerate(csv.reader(table[1:]), start=2):
+        where = f"{path}, row {number}"
+        if len(fields) != len(LIBERTY_COLUMNS):
+            raise DatasheetError(f"{where}: {len(fields)} fields, expected {len(LIBERTY_COLUMNS)}")
+        corner, name, digest = fields
+        if corner not in expected:
+            raise DatasheetError(f"{where}: {corner} is no corner of the limits file")
+        if corner in found:
+            raise DatasheetError(f"{where}: {corner} stands twice")
+        if name != f"hvst_{corner}.lib" or not re.fullmatch(r"[0-9a-f]{64}", digest):
+            raise DatasheetError(f"{where}: '{','.join(fields)}' is not the file of {corner} and a sha256")
+        found[corner] = (name, digest)
+    for corner in expected:
+        if corner not in found:
+            raise DatasheetError(f"{path}: no row of {corner}")
+        name, digest = found[corner]
+        try:
+            actual = hashlib.sha256((Path(folder) / name).read_bytes()).hexdigest()
+        except OSError as error:
+            raise DatasheetError(f"{Path(folder) / name}: cannot read ({error.strerror})") from None
+        if actual != digest:
+            raise DatasheetError(f"{path}: the sha256 of {name} is {digest[:12]}..., the file's is {actual[:12]}... "
+                                 f"(a stale stamp, or a Liberty file that {made['command']} did not make)")
+    return made
 
 
 def read_libraries(names, folder=LIBRARY):
@@ -348,10 +574,27 @@ class Sheet:
     margins: list = field(default_factory=list)
     sizing_stamp: dict | None = None
     plot: str | None = None
+    subckt: schematic.Subckt | None = None
+    footprint: str | None = None
+    liberty_stamp: dict | None = None
+    spec: list = field(default_factory=list)
+    spec_stamp: dict | None = None
 
 
-def transistors(name, schematics=SCHEMATICS):
-    return len(schematic.read(Path(schematics) / f"{name}.spice", name).mos())
+def devices(subckt):
+    """The MOS devices and the well ties of a schematic, in its order; any other device fails."""
+    found = {"mos": [], "ties": []}
+    for device in subckt.devices.values():
+        if device.kind in ("nmos", "pmos"):
+            found["mos"].append(device)
+        elif device.kind in ("ntap", "ptap"):
+            if "w" not in device.params or "l" not in device.params:
+                raise DatasheetError(f"{subckt.source}: {device.name}: a well tie needs w and l")
+            found["ties"].append(device)
+        else:
+            raise DatasheetError(f"{subckt.source}: {device.name} is a {device.kind}, which the device table "
+                                 f"does not show")
+    return found
 
 
 def sites(macro, site_width):
@@ -393,9 +636,18 @@ def consistent(entry, macro, figures):
                              f"{len(first.leakage)} leakage states in the Liberty files")
 
 
-def sheets(table=cells.CELLS, folder=LIBRARY, lef=LEF, orders=ORDERS, sizing=SIZING, schematics=SCHEMATICS):
+def sheets(table=cells.CELLS, folder=LIBRARY, lef=LEF, orders=ORDERS, sizing=SIZING, schematics=SCHEMATICS,
+           liberty_stamp=LIBERTY_STAMP, spec=SPEC):
     site_width, macros = read_lef(lef)
     figures, generators = read_libraries([entry.name for entry in table], folder)
+    made = read_liberty_stamp(liberty_stamp, folder)
+    if set(generators.values()) != {made["generator"]}:
+        raise DatasheetError(f"{liberty_stamp} names {made['generator']}, the Liberty files "
+                             f"{' and '.join(sorted(set(generators.values())))}")
+    spec_stamp, spec_rows = read_spec(spec)
+    unknown = sorted({row.cell for row in spec_rows} - set(cells.names("central")))
+    if unknown:
+        raise DatasheetError(f"{spec}: rows of {', '.join(unknown)}, which is no central cell of the library")
     central = [entry for entry in table if entry.role == "central"]
     orders_stamp, order_rows = read_orders(orders) if central else (None, {})
     weak = {entry.name for entry in sizing_table.sized_cells()} & {entry.name for entry in table}
@@ -407,12 +659,16 @@ def sheets(table=cells.CELLS, folder=LIBRARY, lef=LEF, orders=ORDERS, sizing=SIZ
             raise DatasheetError(f"{lef}: no MACRO {entry.name}")
         macro = macros[entry.name]
         consistent(entry, macro, figures[entry.name])
-        count = transistors(entry.name, schematics)
+        subckt = schematic.read(Path(schematics) / f"{entry.name}.spice", entry.name)
+        count = len(devices(subckt)["mos"])
         if entry.formula and cells.FORMULAS[entry.formula](entry.inputs) != count:
             raise DatasheetError(f"{entry.name}: {count} transistors in its schematic, the formula {entry.formula} "
                                  f"gives {cells.FORMULAS[entry.formula](entry.inputs)}")
-        sheet = Sheet(entry, macro, site_width, count, figures[entry.name])
+        sheet = Sheet(entry, macro, site_width, count, figures[entry.name], subckt=subckt,
+                      footprint=f"{entry.name}_footprint.png", liberty_stamp=made)
         if entry.role == "central":
+            sheet.spec = [row for row in spec_rows if row.cell == entry.name]
+            sheet.spec_stamp = spec_stamp
             sheet.supply = supply_rows(order_rows, entry.name, orders)
             sheet.orders_stamp = orders_stamp
             sheet.plot = f"{entry.name}_supply.png"
@@ -501,6 +757,56 @@ def draw(found, folder=FOLDER, runs=RUNS, extracted=EXTRACTED, out=sys.stdout):
     return problems
 
 
+# footprint
+
+def footprint(macro, site_width):
+    """The PNG bytes of the cell's outline, site grid, rails and pin shapes, each pin shape labelled with its pin."""
+    count = sites(macro, site_width)
+    figure = Figure(figsize=FOOTPRINT_SIZE, dpi=DPI)
+    FigureCanvasAgg(figure)
+    axis = figure.subplots()
+    for k in range(count + 1):
+        axis.plot([k * site_width] * 2, [0, macro.height], color="0.55", linewidth=0.5, linestyle=":")
+    for shape in macro.obstructions:
+        x1, y1, x2, y2 = shape.rect
+        axis.add_patch(Rectangle((x1, y1), x2 - x1, y2 - y1, facecolor="0.88", edgecolor="0.6", linewidth=0.3))
+    layers = []
+    for pin, shapes in macro.shapes.items():
+        for shape in shapes:
+            if shape.layer not in LAYER_COLOURS:
+                raise DatasheetError(f"{LEF}: pin {pin} of {macro.name} is on {shape.layer}, which the drawing has "
+                                     f"no colour for")
+            if shape.layer not in layers:
+                layers.append(shape.layer)
+            x1, y1, x2, y2 = shape.rect
+            axis.add_patch(Rectangle((x1, y1), x2 - x1, y2 - y1, facecolor=LAYER_COLOURS[shape.layer], alpha=0.75,
+                                     edgecolor="black", linewidth=0.5))
+            rail = macro.pins[pin][1] in ("power", "ground")
+            axis.text((x1 + x2) / 2, (y1 + y2) / 2, pin, fontsize=7, ha="center", va="center",
+                      rotation=0 if rail or x2 - x1 >= y2 - y1 else 90,
+                      bbox={"boxstyle": "square,pad=0.1", "facecolor": "white", "edgecolor": "none", "alpha": 0.8})
+    axis.add_patch(Rectangle((0, 0), macro.width, macro.height, fill=False, edgecolor="black", linewidth=1.2))
+    handles = [Patch(facecolor=LAYER_COLOURS[layer], alpha=0.75, edgecolor="black", label=f"{layer} pin")
+               for layer in layers]
+    for layer in dict.fromkeys(shape.layer for shape in macro.obstructions):
+        handles.append(Patch(facecolor="0.88", edgecolor="0.6", label=f"{layer} obstruction"))
+    handles.append(Line2D([], [], color="0.55", linewidth=0.5, linestyle=":", label=f"site, {site_width:g} um"))
+    axis.legend(handles=handles, fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0)
+    axis.set_xlim(-0.3, macro.width + 0.3)
+    axis.set_ylim(-0.5, macro.height + 0.5)
+    axis.set_aspect("equal")
+    axis.set_title(f"{macro.name}, {macro.width:g} x {macro.height:g} um", fontsize=8)
+    axis.set_xlabel("x (um)", fontsize=7)
+    axis.set_ylabel("y (um)", fontsize=7)
+    axis.tick_params(labelsize=7)
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI, metadata={"Software": None})
+    if buffer.tell() >= PLOT_LIMIT:
+        raise DatasheetError(f"the footprint of {macro.name}: {buffer.tell()} bytes, not under {PLOT_LIMIT}")
+    return buffer.getvalue()
+
+
 # pages
 
 def list_table(heading, rows, widths):
@@ -528,6 +834,14 @@ def paragraph(text):
 
 def literal(text):
     return f"``{text}``"
+
+
+def short(commit):
+    return commit[:7] + (" with uncommitted changes" if commit.endswith(" with uncommitted changes") else "")
+
+
+def run(made):
+    return f"{literal(made['command'])} at commit {short(made['commit'])}"
 
 
 def corner_names(sheet):
@@ -585,7 +899,66 @@ def size_section(sheet):
         ["Area", f"{fixed(macro.width * macro.height, 4)} um²"],
         ["LEF class", literal(macro.lef_class)],
     ], [40, 60])
+    return lines + device_table(sheet)
+
+
+def quantity(params, key):
+    return f"{params[key]:g}" if key in params else ""
+
+
+def device_table(sheet):
+    found = devices(sheet.subckt)
+    source = literal(f"{SCHEMATICS}/{sheet.cell.name}.spice")
+    if not found["mos"] and not found["ties"]:
+        return paragraph(f"The schematic {source}, a committed source, has no devices.")
+    lines = []
+    if found["mos"]:
+        lines += paragraph(f"The transistors of the schematic {source}, a committed source, in its order. W and L "
+                           f"are in um, ng is the number of fingers and m the multiplier, where the schematic gives "
+                           f"them.")
+        rows = [[device.name, literal(kit.DEVICES[device.kind]), *device.nets, f"{device.w:g}", f"{device.l:g}",
+                 quantity(device.params, "ng"), quantity(device.params, "m")] for device in found["mos"]]
+        lines += list_table(["Instance", "Device", "Drain", "Gate", "Source", "Body", "W", "L", "ng", "m"], rows,
+                            [12, 18, 10, 10, 10, 10, 8, 8, 7, 7])
+    if found["ties"]:
+        lines += paragraph(f"The well ties of the schematic {source}, a committed source. W and L are in um.")
+        rows = [[device.name, literal(kit.DEVICES[device.kind]), " ".join(device.nets), f"{device.w:g}",
+                 f"{device.l:g}"] for device in found["ties"]]
+        lines += list_table(["Instance", "Device", "Nets", "W", "L"], rows, [20, 20, 30, 15, 15])
     return lines
+
+
+def footprint_section(sheet):
+    lines = title("Footprint", "-")
+    layers = list(dict.fromkeys(shape.layer for shape in sheet.macro.obstructions))
+    text = (f"The outline, the {sheet.site_width:g} um sites, the rails and the pin shapes of the macro in "
+            f"{literal(str(LEF))}, a committed view")
+    text += f", with the {' and '.join(layers)} obstructions in grey." if layers else "."
+    lines += paragraph(text + f" Each pin shape carries its pin's name. The drawing is made by {literal(COMMAND)} "
+                              f"from that file alone.")
+    return lines + [f".. image:: {sheet.footprint}", f"   :alt: footprint of {sheet.cell.name} from the LEF", ""]
+
+
+def operating_section(sheet):
+    lines = title("Operating conditions", "-")
+    lines += paragraph(f"The cell is characterised at the corners of the limits file {literal(str(corners.LIMITS))}, "
+                       f"the specification's part, and the Liberty file of each corner is made at its process, "
+                       f"supply and temperature.")
+    rows = [[condition.name, condition.process, f"{condition.vdd:g}", str(condition.temp)]
+            for condition in corners.limits_corners()]
+    return lines + list_table(["Corner", "Process", "VDD (V)", "Temperature (C)"], rows, [40, 20, 20, 20])
+
+
+def antenna_text(areas):
+    return ", ".join(f"{value:g}" + (f" ({layer})" if layer else "") for value, layer in areas) or "none"
+
+
+def antenna_table(sheet):
+    lines = paragraph(f"The antenna areas of each pin are those of {literal(str(LEF))} (ANTENNAGATEAREA and "
+                      f"ANTENNADIFFAREA), in um².")
+    rows = [[pin, antenna_text(areas["gate"]), antenna_text(areas["diff"])]
+            for pin, areas in sheet.macro.antenna.items()]
+    return lines + list_table(["Pin", "Gate area (um²)", "Diffusion area (um²)"], rows, [30, 35, 35])
 
 
 def pin_section(sheet):
@@ -593,10 +966,11 @@ def pin_section(sheet):
     names = corner_names(sheet)
     if not any(capacitance is not None for corner in sheet.corners for _, capacitance in corner.pins.values()):
         lines += paragraph("VDD and VSS are the Metal1 rails.")
-        return lines + list_table(["Pin", "Direction", "Use"], [[pin, *kind] for pin, kind in sheet.macro.pins.items()],
-                                  [30, 35, 35])
-    lines += paragraph("The capacitance of an input is the mean of its rise and fall capacitance in the Liberty "
-                       "file of each corner. VDD and VSS are the Metal1 rails.")
+        rows = [[pin, *kind] for pin, kind in sheet.macro.pins.items()]
+        return lines + list_table(["Pin", "Direction", "Use"], rows, [30, 35, 35]) + antenna_table(sheet)
+    lines += paragraph(f"The capacitance of an input is the mean of its rise and fall capacitance in the Liberty "
+                       f"file of each corner (made by {run(sheet.liberty_stamp)}). VDD and VSS are the Metal1 "
+                       f"rails.")
     rows = []
     for pin, (direction, use) in sheet.macro.pins.items():
         values = []
@@ -606,7 +980,7 @@ def pin_section(sheet):
         rows.append([pin, direction, use, *values])
     lines += list_table(["Pin", "Direction", "Use", *(f"{name} (fF)" for name in names)], rows,
                         [10, 14, 12, *([64 // len(names)] * len(names))])
-    return lines
+    return lines + antenna_table(sheet)
 
 
 def arc_label(key):
@@ -619,7 +993,8 @@ def timing_section(sheet):
     names = corner_names(sheet)
     rows, columns, slew, load = first.point
     lines = title("Timing", "-")
-    lines += paragraph(f"Delays and transitions are those of the Liberty tables at their middle point, input slew "
+    lines += paragraph(f"Delays and transitions are those of the Liberty tables (made by {run(sheet.liberty_stamp)}) "
+                       f"at their middle point, input slew "
                        f"{liberty.number(slew)} ns and load {liberty.number(load)} pF (row {(rows - 1) // 2 + 1} of "
                        f"{rows} and column {(columns - 1) // 2 + 1} of {columns}). Delays are taken at 50% of VDD "
                        f"and transitions from 20% to 80%.")
@@ -631,75 +1006,203 @@ def timing_section(sheet):
     return lines
 
 
+def typical(sheet):
+    found = [corner for corner in sheet.corners if corner.name == TYPICAL]
+    if len(found) != 1:
+        raise DatasheetError(f"{sheet.cell.name}: {len(found)} Liberty figures of the corner {TYPICAL}, not one")
+    return found[0]
+
+
+def slowest(timing):
+    """Of each output edge, the arc with the greatest delay at the middle point; the first of equal ones."""
+    found = {}
+    for key, (delay, _) in timing.items():
+        _, _, output, edge = key
+        if (output, edge) not in found or delay > timing[found[(output, edge)]][0]:
+            found[(output, edge)] = key
+    return list(found.values())
+
+
+def grid_table(table, heading):
+    rows = [[liberty.number(slew), *(fixed(value, 3) for value in values)]
+            for slew, values in zip(table.slews, table.values)]
+    return list_table([heading, *(liberty.number(load) for load in table.loads)], rows,
+                      [20, *([80 // len(table.loads)] * len(table.loads))])
+
+
+def slope_section(sheet):
+    corner = typical(sheet)
+    made = sheet.liberty_stamp
+    lines = title(f"Delay and transition at {corner.name}", "-")
+    if sheet.cell.role == "central":
+        keys = slowest(corner.timing)
+        choice = ("Each edge of Y is given from its slowest input, the one whose delay at the middle point is the "
+                  "greatest, because the last input to arrive sets the edge. The other arcs are in the tables "
+                  "above at the middle point.")
+    else:
+        keys = list(corner.timing)
+        choice = "Every arc of the cell is given."
+    lines += paragraph(f"The delay and transition tables of the Liberty file of {corner.name} "
+                       f"({literal(f'hvst_{corner.name}.lib')}, made by {run(made)}), by input slew (rows, ns) "
+                       f"and load (columns, pF). {choice}")
+    for key in keys:
+        related, when, output, edge = key
+        condition = f", when {literal(when)}" if when else ""
+        lines += title(f"{related} to {output} {'rising' if edge == 'rise' else 'falling'}", "~")
+        delay, transition = corner.tables[key]
+        lines += paragraph(f"Delay (ns) from {related} to {output} {edge}{condition}:")
+        lines += grid_table(delay, "Slew (ns)")
+        lines += paragraph(f"Transition of {output} (ns):")
+        lines += grid_table(transition, "Slew (ns)")
+    return lines
+
+
+def limit_section(sheet):
+    names = corner_names(sheet)
+    made = sheet.liberty_stamp
+    lines = title("Load and slew limits", "-")
+    signal = [pin for pin, (_, use) in sheet.macro.pins.items() if use == "signal"]
+    if not signal:
+        return lines + paragraph("The cell has no signal pins, so no load or slew limit applies to it.")
+    rows = []
+    for pin in signal:
+        direction = sheet.corners[0].pins[pin][0]
+        if direction == "output":
+            rows.append([pin, "max_capacitance (pF)",
+                         *(liberty.number(corner.max_capacitance[pin]) if pin in corner.max_capacitance
+                           else "not given" for corner in sheet.corners)])
+        if any(pin in corner.max_transition for corner in sheet.corners):
+            rows.append([pin, "max_transition (ns)",
+                         *(liberty.number(corner.max_transition[pin]) if pin in corner.max_transition
+                           else "not given" for corner in sheet.corners)])
+    rows.append(["other pins" if any(corner.max_transition for corner in sheet.corners) else "every pin",
+                 "default_max_transition (ns)",
+                 *(liberty.number(corner.default_max_transition) if corner.default_max_transition is not None
+                   else "not given" for corner in sheet.corners)])
+    own = sorted({pin for corner in sheet.corners for pin in corner.max_transition})
+    text = (f"The limits of the Liberty files (made by {run(made)}). "
+            + (f"Only {', '.join(own)} carry a max_transition of their own, and the library's "
+               f"default_max_transition holds for the other pins." if own else
+               "No pin carries a max_transition of its own, so the library's default_max_transition holds for "
+               "every pin."))
+    lines += paragraph(text)
+    return lines + list_table(["Pin", "Limit", *names], rows, [12, 28, *([60 // len(names)] * len(names))])
+
+
 def energy_section(sheet):
     first = sheet.corners[0]
     names = corner_names(sheet)
     lines = title("Energy", "-")
-    lines += paragraph("The internal energy of each arc is read from the internal power tables of the Liberty "
-                       "files at the same middle point. On a rising output it leaves out the load's C·VDD², and "
-                       "it leaves out the static current of the settled state (:doc:`../characterisation`).")
+    lines += paragraph(f"The internal energy of each arc is read from the internal power tables of the Liberty "
+                       f"files (made by {run(sheet.liberty_stamp)}) at the same middle point. On a rising output "
+                       f"it leaves out the load's C·VDD², and it leaves out the static current of the settled state "
+                       f"(:doc:`../characterisation`).")
     lines += list_table(["Pin", "When", "Output", *(f"{name} (pJ)" for name in names)],
                         [[*arc_label(key), *(fixed(corner.energy[key], 4) for corner in sheet.corners)]
                          for key in first.energy], [8, 34, 10, *([48 // len(names)] * len(names))])
     return lines
 
 
-def levels(when):
+def state(sheet, when):
+    """The input levels and the stored level of Y that a leakage state's when names.
+
+    A when without Y is a vector that sets Y, so the stored level is the one
+    that the statetable gives; a row cell stores none.
+    """
+    inputs, outputs = cells.signals(sheet.subckt.ports)
     found = {}
-    for term in when.split("&"):
-        term = term.strip()
-        if term:
-            found[term.lstrip("!")] = 0 if term.startswith("!") else 1
-    return found
+    for term in when.split("&") if when else []:
+        match = re.fullmatch(r"\s*(!?)([A-Za-z]\w*)\s*", term)
+        if not match or match.group(2) not in (*inputs, *outputs) or match.group(2) in found:
+            raise DatasheetError(f"{sheet.cell.name}: cannot read the leakage state '{when}'")
+        found[match.group(2)] = 0 if match.group(1) else 1
+    if any(pin not in found for pin in inputs):
+        raise DatasheetError(f"{sheet.cell.name}: the leakage state '{when}' does not name every input")
+    levels = {pin: found[pin] for pin in inputs}
+    stored = found.get(outputs[0]) if len(outputs) == 1 else None
+    table = sheet.corners[0].statetable
+    if stored is None and table is not None:
+        names, _, rows = table
+        following = {after for row, _, after in rows
+                     if all(level == "-" or (level == "H") == bool(levels[pin]) for pin, level in zip(names, row))}
+        stored = {"H": 1, "L": 0}.get(following.pop()) if len(following) == 1 else None
+    return levels, stored
 
 
 def fights(sheet, when):
-    """A state of the multi-input H-trigger in which IN disagrees with Y, so the weak inverter fights."""
-    if sheet.cell.topology != "GM":
-        return False
-    state = levels(when)
-    inputs = [pin for pin, (direction, _) in sheet.corners[0].pins.items() if direction == "input"]
-    return "Y" in state and inputs[-1] in state and state[inputs[-1]] != state["Y"]
+    """Whether the cell table's rule calls a leakage state a fight."""
+    inputs = list(cells.signals(sheet.subckt.ports)[0])
+    levels, stored = state(sheet, when)
+    try:
+        return cells.fights(sheet.cell.name, inputs, levels, stored)
+    except ValueError as error:
+        raise DatasheetError(f"{sheet.cell.name}: leakage state '{when}': {error}") from None
 
 
 def leakage_section(sheet):
     first = sheet.corners[0]
     names = corner_names(sheet)
+    made = sheet.liberty_stamp
+    inputs = [pin for pin, (direction, _) in first.pins.items() if direction == "input"]
     lines = title("Leakage", "-")
-    text = ("Each state is the power drawn from VDD at the operating point of a static state of the Liberty "
-            "files, and the current is that power over VDD. A mixed input vector is given once with Y low and once "
-            "with Y high.")
-    if sheet.cell.topology == "GM":
-        inputs = [pin for pin, (direction, _) in first.pins.items() if direction == "input"]
-        count = sum(fights(sheet, when) for when in first.leakage)
-        text += (f" In the {count} fight states IN ({inputs[-1]}) disagrees with Y while some of the other inputs "
-                 f"agree with it, and the weak inverter fights the holding path through the agreeing inputs and "
-                 f"the feedback device. That current flows until the last input arrives.")
+    text = (f"Each state is the power drawn from VDD at the operating point of a static state of the Liberty "
+            f"files (made by {run(made)}), and the current is that power over VDD.")
+    if sheet.cell.role == "central":
+        text += " A mixed input vector is given once with Y low and once with Y high."
+    elif inputs:
+        text += " Each state is one input vector."
+    else:
+        text += " The cell has no inputs, so it has a single state."
+    kinds = {when: fights(sheet, when) for when in first.leakage}
+    fighting = [when for when, fight in kinds.items() if fight]
+    if fighting:
+        text += (f" In the {len(fighting)} fight states IN ({inputs[-1]}) disagrees with Y while some of the other "
+                 f"inputs agree with it, and the weak inverter fights the holding path through the agreeing "
+                 f"inputs and the feedback device. That current flows until the last input arrives.")
     lines += paragraph(text)
     if first.mean_leakage is not None:
-        lines += paragraph("The mean over equally likely input vectors (``cell_leakage_power``) is "
+        lines += paragraph("The default leakage (``cell_leakage_power``), formed as :doc:`../characterisation` "
+                           "describes, is "
                            + ", ".join(f"{engineering(corner.mean_leakage * 1e-9, 'W')} at {corner.name}"
                                        for corner in sheet.corners) + ".")
+    if fighting:
+        spans = [span([corner.leakage[when] for when in fighting]) for corner in sheet.corners]
+        lines += paragraph(f"The fight states draw "
+                           + ", ".join(f"{engineering(least * 1e-9, 'W')} to {engineering(most * 1e-9, 'W')} at "
+                                       f"{corner.name}" for (least, most), corner in zip(spans, sheet.corners))
+                           + ".")
     rows = []
     for when in first.leakage:
         values = [f"{engineering(corner.leakage[when] * 1e-9, 'W')}, "
                   f"{engineering(corner.leakage[when] * 1e-9 / corner.vdd, 'A')}" for corner in sheet.corners]
-        rows.append([literal(when) if when else "any", "fight" if fights(sheet, when) else "leakage", *values])
+        rows.append([literal(when) if when else "any", "fight" if kinds[when] else "leakage", *values])
     lines += list_table(["When", "Kind", *(f"{name}, power and current" for name in names)], rows,
                         [34, 9, *([57 // len(names)] * len(names))])
     return lines
 
 
+def span(values):
+    """The least and the greatest of the values."""
+    if not values:
+        raise DatasheetError("no values to span")
+    return min(values), max(values)
+
+
 def supply_section(sheet):
     made = sheet.orders_stamp
     corner = corners.corner(TYPICAL)
+    inputs = cells.signals(sheet.subckt.ports)[0]
+    role = ", the input that drives the weak inverter" if sheet.cell.topology == "GM" else ""
     lines = title("Supply current", "-")
-    lines += paragraph(f"The order bench runs the extracted cell at {corner.process}, {corner.vdd:g} V and "
-                       f"{corner.temp} C with all inputs together, then with IN first and then with IN last, the "
-                       f"inputs {phases.STEP:g} ns apart, each rising and falling. The charge is the integral of the "
+    lines += paragraph(f"IN is the last input in port order ({inputs[-1]}){role}. The order bench runs the "
+                       f"extracted cell at {corner.process}, {corner.vdd:g} V and {corner.temp} C in three orders, "
+                       f"each with Y rising and then falling: all inputs together, IN first (IN, then "
+                       f"{' to '.join(dict.fromkeys((inputs[0], inputs[-2])))} in port order, "
+                       f"{phases.STEP:g} ns apart) and IN last ({inputs[0]} to {inputs[-1]} in port order, "
+                       f"{phases.STEP:g} ns apart). The charge is the integral of the "
                        f"current drawn from VDD from the first input to {phases.SWITCH_LIMIT:g} ns after the last, "
-                       f"and the peak is the largest current in that window. The figures are those of {literal(str(ORDERS))}, made by "
-                       f"{literal(made['command'])} at commit {made['commit'][:7]}.")
+                       f"and the peak is the largest current in that window. The figures are those of "
+                       f"{literal(str(ORDERS))}, made by {run(made)}.")
     rows = [[ORDER_NAMES[order], direction, fixed(row.charge, 4), fixed(row.peak, 1)]
             for (direction, order), row in sheet.supply.items()]
     lines += list_table(["Order", "Edge of Y", "Charge (pC)", "Peak (uA)"], rows, [34, 22, 22, 22])
@@ -723,9 +1226,9 @@ def sizing_section(sheet):
     made = sheet.sizing_stamp
     lines = title("Weak inverter", "-")
     lines += paragraph(f"The weak devices meet inequality (1) or (2) with the coefficients K derived by the sizing "
-                       f"study, {literal(str(SIZING))}, made by {literal(made['command'])} at commit "
-                       f"{made['commit'][:7]}. The bound is K times the sum of L/W of the opposing devices, and the "
-                       f"margin is the weak device's L/W over the bound, at least {sizing_table.MARGIN:g}.")
+                       f"study, {literal(str(SIZING))}, made by {run(made)}. The bound is K times the sum of L/W "
+                       f"of the opposing devices, and the margin is the weak device's L/W over the bound, at least "
+                       f"{sizing_table.MARGIN:g}.")
     rows = [[f"weak {entry.polarity}MOS", f"{entry.width:g} / {entry.length:g}", f"{entry.ratio:.4g}",
              f"{entry.k:.4g}", f"{entry.opposing_sum:.4g}", f"{entry.k * entry.opposing_sum:.4g}", f"{entry.value:.3f}"]
             for entry in sheet.margins]
@@ -734,38 +1237,86 @@ def sizing_section(sheet):
     return lines
 
 
-def sources(generators):
+def spec_section(sheet):
+    lines = title("Specification", "-")
+    if not sheet.spec:
+        return lines + paragraph(f"No row of the specification in {literal('signoff/hvst.toml')} measures "
+                                 f"{sheet.cell.name}, so the cell has no spec figure of its own.")
+    made = sheet.spec_stamp
+    netlists = sorted({NETLISTS.get(figure.netlist, figure.netlist) for figure in sheet.spec})
+    text = (f"The rows of the specification that measure {sheet.cell.name}, as {literal(made['run'])} "
+            f"({made['signoff']}, verdict {made['verdict']}) simulated them on the {' and '.join(netlists)} "
+            f"netlist. They are read into {literal(str(SPEC))} by {run(made)}. The margin is the distance of the "
+            f"worst value of each condition from the limit, in the row's unit.")
+    if any(figure.condition.startswith("temp=") for figure in sheet.spec):
+        text += " A condition temp=T runs the corner's process and supply at T C in place of its own temperature."
+    lines += paragraph(text)
+    for row in dict.fromkeys(figure.row for figure in sheet.spec):
+        figures = [figure for figure in sheet.spec if figure.row == row]
+        first = figures[0]
+        sense = "at most" if first.bound == "max" else "at least"
+        groups = {}
+        for figure in figures:
+            groups.setdefault((figure.corner, figure.condition), []).append(figure)
+        text = (f"{literal(row)} holds the figure {sense} {first.limit:g} {first.unit}, and signoff judged it "
+                f"{first.status}. Each run printed {len(next(iter(groups.values())))} values.")
+        if not first.simulates_corner:
+            text += (" Its bench simulates no corner of the limits file but sets its own conditions, and signoff ran "
+                     "it once under each corner's name.")
+        worst = least_margin(figures)
+        text += (f" The least margin is {worst.margin:.4g} {first.unit}, at {worst.corner} "
+                 f"{worst.condition}".rstrip() + ".")
+        lines += paragraph(text)
+        rows = [[corner, condition or ("the corner's" if first.simulates_corner else "the bench's own"),
+                 ", ".join(f"{f.value:.4g}" for f in group),
+                 f"{least_margin(group).margin:.4g}"] for (corner, condition), group in groups.items()]
+        lines += list_table(["Corner", "Condition", f"Values ({first.unit})", f"Margin ({first.unit})"], rows,
+                            [30, 20, 30, 20])
+    return lines
+
+
+def sources(generators, made):
     paths = [literal(str(path)) for path in generators]
     listed = ", ".join(paths[:-1]) + f" and {paths[-1]}" if len(paths) > 1 else paths[0]
-    makers = sorted(set(generators.values()))
-    return f"{listed}, written by {' and '.join(makers)}"
+    return (f"{listed}, written by {made['generator']} in the run {run(made)} (the sha256 of each file is recorded "
+            f"in {literal(str(LIBERTY_STAMP))})")
 
 
 def page(sheet, generators):
     entry = sheet.cell
-    lines = [f".. generated by {GENERATOR} ({COMMAND}) from the cell table, lib/, lef/hvst.lef, reports/ and "
-             "cells/; do not edit", "", *title(entry.name, "=")]
+    lines = [f".. generated by {GENERATOR} ({COMMAND}) from the cell table, lib/, lef/hvst.lef, reports/, cells/ "
+             f"and {corners.LIMITS}; do not edit", "", *title(entry.name, "=")]
     kind = describe(sheet) if entry.role == "physical" else f"{describe(sheet)}, a {entry.role} cell of hvst"
-    lines += paragraph(f"{entry.name} is a {kind}. Its figures are read from the Liberty files {sources(generators)}, "
-                       f"and its size and pins from {literal(str(LEF))}.")
-    lines += function_section(sheet) + size_section(sheet) + pin_section(sheet)
+    lines += paragraph(f"{entry.name} is a {kind}. Its figures are read from the Liberty files "
+                       f"{sources(generators, sheet.liberty_stamp)}, its size, pins and footprint from "
+                       f"{literal(str(LEF))} and its devices from {literal(f'{SCHEMATICS}/{entry.name}.spice')}.")
+    lines += function_section(sheet) + operating_section(sheet) + size_section(sheet) + footprint_section(sheet)
+    lines += pin_section(sheet)
     if sheet.corners[0].timing:
-        lines += timing_section(sheet) + energy_section(sheet)
+        lines += timing_section(sheet) + slope_section(sheet)
+    lines += limit_section(sheet)
+    if sheet.corners[0].energy:
+        lines += energy_section(sheet)
     if entry.role != "physical":
         lines += leakage_section(sheet)
     if sheet.supply:
         lines += supply_section(sheet)
     if sheet.margins:
         lines += sizing_section(sheet)
+    if entry.role == "central":
+        lines += spec_section(sheet)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def index(found):
-    lines = [f".. generated by {GENERATOR} ({COMMAND}) from the cell table, lib/ and lef/hvst.lef; do not edit", "",
+    lines = [f".. generated by {GENERATOR} ({COMMAND}) from the cell table, lib/, lef/hvst.lef and reports/; do not "
+             "edit", "",
              *title("Datasheets", "=")]
     lines += paragraph("Each cell of the library has a datasheet, generated from the committed Liberty files, "
-                       "the LEF, the schematics and the reports of the studies. The central cells' pages also "
-                       "give the order bench's supply figures, and those with a weak inverter its sizing margin.")
+                       "the LEF, the schematics, the limits file and the reports of the studies and of the "
+                       "sign-off. The central cells' pages also give the order bench's supply figures and the "
+                       "margins of their rows of the specification, and those with a weak inverter its sizing "
+                       "margin.")
     rows = [[f":doc:`{sheet.cell.name}`", describe(sheet), sheet.cell.role, str(sites(sheet.macro, sheet.site_width)),
              fixed(sheet.macro.width * sheet.macro.height, 4)] for sheet in found]
     lines += list_table(["Cell", "Function", "Role", "Sites", "Area (um²)"], rows, [18, 42, 12, 12, 16])
@@ -800,6 +1351,15 @@ def check(texts, folder=FOLDER, found=()):
                 problems.append(f"{path} is missing")
             elif path.stat().st_size >= PLOT_LIMIT:
                 problems.append(f"{path}: {path.stat().st_size} bytes, not under {PLOT_LIMIT}")
+        if sheet.footprint:
+            path = folder / sheet.footprint
+            if not path.is_file():
+                problems.append(f"{path} is missing")
+            elif path.read_bytes() != footprint(sheet.macro, sheet.site_width):
+                problems.append(f"{path} differs from the drawing of {LEF}")
+    pictures = {name for sheet in found for name in (sheet.plot, sheet.footprint) if name}
+    extra = sorted(p.name for p in folder.glob("*.png") if p.name not in pictures) if folder.is_dir() else []
+    problems += [f"{folder / name} belongs to no page" for name in extra]
     return problems
 
 
@@ -816,6 +1376,8 @@ def main(argv=None):
             problems = check(texts, args.folder, found)
         else:
             Path(args.folder).mkdir(parents=True, exist_ok=True)
+            for sheet in found:
+                (Path(args.folder) / sheet.footprint).write_bytes(footprint(sheet.macro, sheet.site_width))
             problems = draw(found, args.folder)
             for name, text in texts.items():
                 (Path(args.folder) / name).write_text(text)
