@@ -1246,8 +1246,9 @@ def spec_section(sheet):
     netlists = sorted({NETLISTS.get(figure.netlist, figure.netlist) for figure in sheet.spec})
     text = (f"The rows of the specification that measure {sheet.cell.name}, as {literal(made['run'])} "
             f"({made['signoff']}, verdict {made['verdict']}) simulated them on the {' and '.join(netlists)} "
-            f"netlist. They are read into {literal(str(SPEC))} by {run(made)}. The margin is the distance of the "
-            f"worst value of each condition from the limit, in the row's unit.")
+            f"netlist. They are read into {literal(str(SPEC))} by {run(made)}, whose sources equal the inputs of "
+            f"that run. The margin is the distance of the worst value of each condition from the limit, in the "
+            f"row's unit.")
     if any(figure.condition.startswith("temp=") for figure in sheet.spec):
         text += " A condition temp=T runs the corner's process and supply at T C in place of its own temperature."
     lines += paragraph(text)

@@ -211,8 +211,8 @@ def lines(run_path, values_path, config=CONFIG, command=COMMAND, root=Path("."),
     same_sources(run, run_path, root)
     values = read_values(values_path, rows, names)
     found = report.stamp(GENERATOR, command)
-    found += [f"# figures of {SIGNOFF} (signoff {run['version']}, verdict {run['verdict']}), read from {run_path} "
-              f"and {values_path}", ",".join(COLUMNS)]
+    found += [f"# figures of {SIGNOFF} (signoff {run['version']}, verdict {run['verdict']}) on the sources of this "
+              f"commit, read from {run_path} and {values_path}", ",".join(COLUMNS)]
     for row in rows.values():
         if not values[row.name]:
             raise SpecError(f"{values_path}: no value of {row.name}")

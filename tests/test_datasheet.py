@@ -771,3 +771,46 @@ def test_order_names_are_defined_where_first_used(generated):
         inputs = cells.inputs(name, REPO / "cells")
         definition = f"IN is the last input in port order ({inputs[-1]})"
         assert definition in text and text.index(definition) < text.index("IN first")
+
+
+# specification rows
+
+def test_spec_margins_come_from_the_spec_report(generated):
+    text = generated[1]["hvst_c2_1.rst"]
+    rows = table_after(text, "Specification")
+    report = [line.split(",") for line in (REPO / "reports/spec.csv").read_text().splitlines()
+              if line.startswith("c2_switch,")]
+    assert len(rows) - 1 == len(report) // 2 == 6
+    for corner, condition, values, margin in rows[1:]:
+        found = [float(fields[5]) for fields in report if fields[2:4] == [corner, condition]]
+        assert [float(v) for v in values.split(", ")] == [pytest.approx(v, rel=5e-4) for v in found]
+        assert float(margin) == pytest.approx(20 - max(found), rel=5e-4)
+    worst = max(float(fields[5]) for fields in report)
+    assert f"The least margin is {20 - worst:.4g} ns" in text.replace("\n", " ")
+
+
+def test_gm9_page_gives_both_of_its_rows(generated):
+    text = generated[1]["hvst_gm9_1.rst"].replace("\n", " ")
+    assert "``gm9_hold`` holds the figure at most 10 %" in text
+    assert "``gm9_hold_k`` holds the figure at most 10 %" in text
+    assert "Its bench simulates no corner of the limits file" in text
+
+
+@pytest.mark.parametrize("name", ["hvst_g2_1", "hvst_g3_1"])
+def test_cells_without_a_spec_row_say_so(generated, name):
+    text = generated[1][f"{name}.rst"].replace("\n", " ")
+    assert f"No row of the specification in ``signoff/hvst.toml`` measures {name}" in text
+    assert "Specification" not in generated[1]["hvst_inv_1.rst"]
+
+
+def test_spec_report_of_a_cell_outside_the_library_fails(inputs):
+    path = inputs / "reports/spec.csv"
+    path.write_text(path.read_text().replace(",hvst_c3_1,", ",hvst_c9_1,"))
+    with pytest.raises(datasheet.DatasheetError, match="rows of hvst_c9_1, which is no central cell"):
+        build(inputs)
+
+
+def test_missing_spec_report_fails(inputs):
+    (inputs / "reports/spec.csv").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="spec.csv: cannot read report"):
+        build(inputs)
