@@ -1,5 +1,6 @@
 import dataclasses
 import hashlib
+import json
 import re
 import shutil
 from pathlib import Path
@@ -531,6 +532,19 @@ def test_antenna_gate_area_is_the_gate_area_of_the_devices_on_the_pin(name, pin)
     assert macros[name].antenna[pin]["gate"] == [(pytest.approx(area, abs=5e-4), None)]
 
 
+@pytest.mark.parametrize("name, pin", [("hvst_c2_1", "Y"), ("hvst_nand2_1", "Y"), ("hvst_tie_1", "HI"),
+                                       ("hvst_tie_1", "LO")])
+def test_antenna_diffusion_area_is_the_drain_area_on_the_pin(kit_table, name, pin):
+    # hand calculation: each drain on the pin is W wide and reaches from the gate past its contact,
+    # Cnt.f + Cnt.a + Cnt.c of the kit's rules
+    rules = json.loads(kit_table.read_text())["drc_rules"]
+    length = rules["Cnt_f"] + rules["Cnt_a"] + rules["Cnt_c"]
+    _, macros = datasheet.read_lef(REPO / "lef/hvst.lef")
+    devices = schematic.read(REPO / f"cells/{name}.spice").mos()
+    width = sum(device.w for device in devices for net in (device.drain, device.source) if net == pin)
+    assert macros[name].antenna[pin]["diff"] == [(pytest.approx(width * length, abs=5e-4), None)]
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("    ANTENNAGATEAREA 0.461 ;", "    ANTENNAGATEAREA x ;",
      "pin I9 of hvst_gm9_1: cannot read 'ANTENNAGATEAREA x ;'"),
@@ -814,3 +828,9 @@ def test_missing_spec_report_fails(inputs):
     (inputs / "reports/spec.csv").unlink()
     with pytest.raises(datasheet.DatasheetError, match="spec.csv: cannot read report"):
         build(inputs)
+
+
+def test_run_of_a_tree_with_uncommitted_changes_says_so():
+    made = {"command": "make lib", "commit": "f00eb5e91a0f33f923c75079bebd595760c78b09 with uncommitted changes"}
+    assert datasheet.run(made) == "``make lib`` at commit f00eb5e with uncommitted changes"
+    assert datasheet.run({**made, "commit": made["commit"].split()[0]}) == "``make lib`` at commit f00eb5e"
