@@ -18,7 +18,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count fo4 fo4-check context context-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block antennas block-picture study study-check segments segments-check signoff check clean
+.PHONY: all venv gds views template density trial test extract count fo4 fo4-check context context-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check lib block antennas userblock rcx-check platform block-picture study study-check segments segments-check signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -116,30 +116,68 @@ orders-check: $(VENV)/.done
 BLOCK_WORK := $(CURDIR)/build/rings
 BLOCK_RESULTS := $(BLOCK_WORK)/results/hvst/rings/base
 ORFS := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/rings/config.mk \
-	WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(shell nproc) HVST_PYTHON=$(CURDIR)/$(PY)
+	WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(shell nproc)
 
 flow/rings/rings.v: $(CELLS:%=cells/%.spice) $(PACKAGE) $(VENV)/.done
 	$(PY) -m hvst.rings write $@
 
-# ORFS does not see a change of the cells' views, so every run starts afresh
+# ORFS does not see a change of the cells' views, so every run starts afresh;
+# the flow's logs and reports are read as well as its exit status
 block: gds flow/rings/rings.v $(VENV)/.done
 	rm -rf $(addprefix $(BLOCK_WORK)/,objects logs reports results)
-	$(call stage,$(ORFS) finish && $(PY) -m hvst.rings check $(BLOCK_RESULTS)/6_final.v \
-		&& $(MAKE) --no-print-directory antennas,rings block)
+	$(call stage,$(ORFS) finish && $(PY) -m hvst.orfs $(BLOCK_WORK) rings \
+		&& $(PY) -m hvst.rings check $(BLOCK_RESULTS)/6_final.v && $(MAKE) --no-print-directory antennas,rings block)
 
-# the routed block's antennas, by OpenROAD's check_antennas and by the kit's
-# KLayout deck; the old reports are removed first, so a run that writes none fails
+# a routed block's antennas, by OpenROAD's check_antennas and by the kit's
+# KLayout deck, the rings block unless ANTENNA_RESULTS, ANTENNA_TOP and
+# ANTENNA_DIR name another; the old reports are removed first, so a run that
+# writes none fails
 BLOCK_ANTENNAS := $(BLOCK_WORK)/antennas
 ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+ANTENNA_RESULTS ?= $(BLOCK_RESULTS)
+ANTENNA_TOP ?= rings
+ANTENNA_DIR ?= $(BLOCK_ANTENNAS)
 
 antennas: $(VENV)/.done
-	rm -rf $(BLOCK_ANTENNAS) && mkdir -p $(BLOCK_ANTENNAS)
-	HVST_ANTENNA_ODB=$(BLOCK_RESULTS)/6_final.odb HVST_ANTENNA_REPORT=$(BLOCK_ANTENNAS)/openroad.rpt \
-		openroad -no_init -no_splash -exit -log $(BLOCK_ANTENNAS)/openroad.log flow/rings/antennas.tcl > /dev/null
-	$(PY) -m hvst.antennas openroad $(BLOCK_ANTENNAS)/openroad.log $(BLOCK_ANTENNAS)/openroad.rpt
-	@$(PY) $(ANTENNA_DECK) --path=$(BLOCK_RESULTS)/6_final.gds --topcell=rings --antenna_only \
-		--run_dir=$(BLOCK_ANTENNAS)/klayout > $(BLOCK_ANTENNAS)/klayout.log 2>&1; status=$$?; \
-		$(PY) -m hvst.antennas klayout $(BLOCK_ANTENNAS)/klayout/6_final_rings_antenna.lyrdb && exit $$status
+	rm -rf $(ANTENNA_DIR) && mkdir -p $(ANTENNA_DIR)
+	HVST_ANTENNA_ODB=$(ANTENNA_RESULTS)/6_final.odb HVST_ANTENNA_REPORT=$(ANTENNA_DIR)/openroad.rpt \
+		openroad -no_init -no_splash -exit -log $(ANTENNA_DIR)/openroad.log flow/rings/antennas.tcl > /dev/null
+	$(PY) -m hvst.antennas openroad $(ANTENNA_DIR)/openroad.log $(ANTENNA_DIR)/openroad.rpt
+	@$(PY) $(ANTENNA_DECK) --path=$(ANTENNA_RESULTS)/6_final.gds --topcell=$(ANTENNA_TOP) --antenna_only \
+		--run_dir=$(ANTENNA_DIR)/klayout > $(ANTENNA_DIR)/klayout.log 2>&1; status=$$?; \
+		$(PY) -m hvst.antennas klayout $(ANTENNA_DIR)/klayout/6_final_$(ANTENNA_TOP)_antenna.lyrdb && exit $$status
+
+# a user's design on the platform (doc/using.rst), run by ORFS from a copy of
+# tests/cases/userblock outside the repository: in USERBLOCK_DIR if given and
+# kept, else in a fresh temporary folder that is removed when every check passes
+USERBLOCK_CASE := tests/cases/userblock
+ifneq ($(filter userblock,$(MAKECMDGOALS)),)
+ifeq ($(USERBLOCK_DIR),)
+USERBLOCK_DIR := $(shell mktemp -d "$${TMPDIR:-/tmp}/hvst-userblock.XXXXXX")
+USERBLOCK_TEMPORARY := 1
+endif
+endif
+
+userblock: gds $(VENV)/.done
+	rm -rf $(addprefix $(USERBLOCK_DIR)/,objects logs reports results antennas) && mkdir -p $(USERBLOCK_DIR)
+	cp $(USERBLOCK_CASE)/* $(USERBLOCK_DIR)/
+	$(call stage,$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(USERBLOCK_DIR)/config.mk \
+		WORK_HOME=$(USERBLOCK_DIR) HVST_HOME=$(CURDIR) NUM_CORES=$(shell nproc) finish \
+		&& $(PY) -m hvst.orfs $(USERBLOCK_DIR) userblock --written $(USERBLOCK_DIR)/userblock.v \
+		&& $(MAKE) --no-print-directory antennas ANTENNA_RESULTS=$(USERBLOCK_DIR)/results/hvst/userblock/base \
+			ANTENNA_TOP=userblock ANTENNA_DIR=$(USERBLOCK_DIR)/antennas,user block)
+	$(if $(USERBLOCK_TEMPORARY),rm -rf $(USERBLOCK_DIR),@echo "userblock: the run is kept in $(USERBLOCK_DIR)")
+
+# one routed net of the rings block, OpenRCX's SPEF against Magic's extraction
+rcx-check: build/rings/rings.spice extract
+	$(PY) -m hvst.rcx --spef $(BLOCK_RESULTS)/6_final.spef --magic build/rings/rings.spice
+
+# the platform's generated files: its cell lists and tap distance, the CDL of
+# the schematics and the blackbox Verilog of the central cells
+platform: $(VENV)/.done
+	$(PY) -m hvst.platform cells flow/platform/cells.mk
+	$(PY) -m hvst.cdl flow/platform/hvst.cdl
+	$(PY) -m hvst.verilog --blackbox flow/platform/hvst_central.v
 
 # a picture of the routed block, drawn from its GDS in the kit's layer colours
 block-picture: $(VENV)/.done
@@ -193,6 +231,8 @@ check: $(VENV)/.done
 	$(call stage,$(MAKE) --no-print-directory context-check,context row)
 	$(call stage,$(PY) -m pytest -q tests,unit tests)
 	@$(MAKE) --no-print-directory block
+	@$(MAKE) --no-print-directory userblock
+	$(call stage,$(MAKE) --no-print-directory rcx-check,RCX against Magic)
 	$(call stage,$(MAKE) --no-print-directory study-check,ring study)
 	$(call stage,$(MAKE) --no-print-directory segments-check,segments)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)

@@ -1,13 +1,11 @@
-# project root and the values read from the package
-HVST_ROOT := $(abspath $(PLATFORM_DIR)/../..)
-HVST_PYTHON ?= $(HVST_ROOT)/build/venv/bin/python
+# the repository holding this platform; the cell lists and the tap distance
+# are static, so loading the platform needs neither the project's Python nor
+# its environment
+HVST_ROOT ?= $(abspath $(PLATFORM_DIR)/../..)
 export PDK_ROOT ?= /opt/pdk
 
-HVST_CELLS := $(shell cd $(HVST_ROOT) && $(HVST_PYTHON) -m hvst.cells)
-$(if $(HVST_CELLS),,$(error $(HVST_PYTHON) -m hvst.cells listed no cells))
-HVST_TAP_DISTANCE := $(shell cd $(HVST_ROOT) && $(HVST_PYTHON) -m hvst.platform tap-distance)
-$(if $(HVST_TAP_DISTANCE),,$(error $(HVST_PYTHON) -m hvst.platform gave no tap distance))
-export HVST_TAP_DISTANCE
+include $(PLATFORM_DIR)/cells.mk
+export HVST_TAP_DISTANCE HVST_CENTRAL
 
 # libraries
 export TECH_LEF ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -16,23 +14,40 @@ export TYP_LIB_FILES ?= $(HVST_ROOT)/lib/hvst_typ_3p30V_25C.lib
 export SLOW_LIB_FILES ?= $(HVST_ROOT)/lib/hvst_slow_3p00V_125C.lib
 export FAST_LIB_FILES ?= $(HVST_ROOT)/lib/hvst_fast_3p60V_m40C.lib
 export LIB_FILES ?= $(TYP_LIB_FILES)
-export GDS_FILES ?= $(foreach cell,$(HVST_CELLS),$(HVST_ROOT)/build/gds/$(cell).gds)
 
-# layer RC of the kit's process, by reference to ORFS's ihp-sg13g2 files
+# the GDS is built, not committed: make gds in the repository writes it
+export GDS_FILES ?= $(foreach cell,$(HVST_CELLS),$(HVST_ROOT)/build/gds/$(cell).gds)
+HVST_MISSING_GDS := $(filter-out $(wildcard $(GDS_FILES)),$(GDS_FILES))
+$(if $(HVST_MISSING_GDS),$(error hvst platform: no $(firstword $(HVST_MISSING_GDS)); run make gds in $(HVST_ROOT) first))
+
+# layer RC of the kit's process, by reference to ORFS's ihp-sg13g2 files;
+# the cells use the kit's metal stack, so its OpenRCX rules serve the
+# extraction of a routed block
 export LAYER_PARASITICS_FILE ?= $(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl
+export RCX_RULES ?= $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+
+# sign-off views: the cells' schematics, and the kit's own DRC deck, which
+# reads the variables input and report (ORFS's make drc names others)
+export CDL_FILE ?= $(PLATFORM_DIR)/hvst.cdl
+export KLAYOUT_DRC_FILE ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc
 
 # cells the flow may insert
 export TIEHI_CELL_AND_PORT ?= hvst_tie_1 HI
 export TIELO_CELL_AND_PORT ?= hvst_tie_1 LO
 export MIN_BUF_CELL_AND_PORTS ?= hvst_buf_1 A X
 export ABC_DRIVER_CELL ?= hvst_buf_1
+# the load of a gate in synthesis: two inputs of hvst_inv_1 (6.0 fF each in
+# the typical Liberty), as ORFS's ihp-sg13g2 takes two of sg13g2_inv_1
+export ABC_LOAD_IN_FF ?= 12
 export FILL_CELLS ?= hvst_fill_1
 export TAP_CELL_NAME ?= hvst_tap_1
 
+# one hvst_tie_1 gives both HI and LO, and repair_tie_fanout would give every
+# load its own copy with one output unused, so ties stay as the netlist has them
+export SKIP_REPAIR_TIE_FANOUT ?= 1
+
 # the central cells share one function, so the resizer could swap one
 # topology for another; it may use none of them
-HVST_CENTRAL := $(shell cd $(HVST_ROOT) && $(HVST_PYTHON) -m hvst.cells --role central)
-$(if $(HVST_CENTRAL),,$(error $(HVST_PYTHON) -m hvst.cells --role central listed no cells))
 export DONT_USE_CELLS ?= $(HVST_CENTRAL)
 
 # floorplan

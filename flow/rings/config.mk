@@ -19,9 +19,5 @@ export DIE_AREA = 0 0 177.12 174.72
 export CORE_AREA = 13.44 13.44 163.68 161.28
 export PLACE_DENSITY = 0.6
 
-# the one tie cell drives both constant outputs; repair_tie_fanout would
-# replace it by a copy for each port
-export SKIP_REPAIR_TIE_FANOUT = 1
-
 # the block has no clock tree
 export SKIP_CTS_REPAIR_TIMING = 1

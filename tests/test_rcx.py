@@ -1,0 +1,140 @@
+import shutil
+
+import pytest
+
+from hvst import rcx
+
+# block.spef gives every judged net 5 fF from OpenRCX; block.spice gives each
+# its routing part plus the 0.75 fF that X of hvst_buf_1 holds alone
+
+
+@pytest.fixture
+def rcx_cases(cases):
+    return cases / "rcx"
+
+
+@pytest.fixture
+def both(rcx_cases):
+    return rcx.read_spef(rcx_cases / "block.spef"), rcx.capacitance(rcx_cases / "block.spice", "Magic netlist")[1]
+
+
+def judged(rcx_cases, both, net):
+    return rcx.compare(net, *both, rcx_cases / "cells")
+
+
+@pytest.mark.parametrize("net, routing", [("inside_high", 5.99), ("inside_low", 4.01)])
+def test_just_inside_the_tolerance_passes(net, routing, rcx_cases, both):
+    found = judged(rcx_cases, both, net)
+    assert found.rcx == pytest.approx(5.0)
+    assert found.cells == pytest.approx(0.75)
+    assert found.routing == pytest.approx(routing)
+    assert found.within()
+
+
+@pytest.mark.parametrize("net, routing", [("past_high", 6.01), ("past_low", 3.99)])
+def test_just_past_the_tolerance_fails(net, routing, rcx_cases, both):
+    found = judged(rcx_cases, both, net)
+    assert found.routing == pytest.approx(routing)
+    assert not found.within()
+
+
+def test_a_factor_of_two_either_way_fails(rcx_cases, both):
+    found = judged(rcx_cases, both, "inside_high")
+    for scale in (2.0, 0.5):
+        assert not rcx.Comparison(found.net, found.rcx * scale, found.magic, found.cells, found.pins).within()
+
+
+def test_tolerance_is_a_fifth():
+    assert rcx.TOLERANCE == 0.20
+
+
+def test_spef_reads_units_names_ports_and_cells(rcx_cases):
+    nets = rcx.read_spef(rcx_cases / "block.spef")
+    assert nets["past_high"].total == pytest.approx(5.0)
+    assert nets["past_high"].ports == ("past_high",)
+    assert nets["past_high"].pins == (("hvst_buf_1", "X"),)
+    assert nets["spef_only"].pins == (("hvst_buf_1", "X"), ("hvst_buf_1", "A"))
+
+
+def test_spef_in_femtofarad_reads_the_same(tmp_path, rcx_cases):
+    path = tmp_path / "ff.spef"
+    text = (rcx_cases / "block.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    path.write_text(text.replace("*D_NET *1 0.005", "*D_NET *1 5"))
+    assert rcx.read_spef(path)["inside_high"].total == pytest.approx(5.0)
+
+
+def test_magic_counts_coupling_on_both_nets(rcx_cases):
+    _, totals = rcx.capacitance(rcx_cases / "cells/hvst_buf_1.spice", "extraction")
+    assert totals["X"] == pytest.approx(0.75)
+    assert totals["a_n"] == pytest.approx(0.1)
+
+
+def test_the_longest_shared_route_is_judged_by_default(rcx_cases, both):
+    # spef_only has the most capacitance but no net of that name in Magic's netlist
+    assert rcx.longest(*both) == "past_low"
+
+
+def test_net_missing_from_the_spef_fails(rcx_cases, both):
+    with pytest.raises(rcx.RcxError, match="net magic_only is not in the SPEF"):
+        judged(rcx_cases, both, "magic_only")
+
+
+def test_net_missing_from_magic_fails(rcx_cases, both):
+    with pytest.raises(rcx.RcxError, match="net spef_only is not in Magic's netlist"):
+        judged(rcx_cases, both, "spef_only")
+
+
+def test_missing_cell_extraction_fails(tmp_path, rcx_cases, both):
+    with pytest.raises(rcx.RcxError, match="cannot read extraction of hvst_buf_1"):
+        rcx.compare("inside_high", *both, tmp_path)
+
+
+def test_garbled_spef_fails(rcx_cases):
+    with pytest.raises(rcx.RcxError, match="garbled net"):
+        rcx.read_spef(rcx_cases / "garbled.spef")
+
+
+def test_spef_without_unit_fails(tmp_path, rcx_cases):
+    path = tmp_path / "nounit.spef"
+    path.write_text((rcx_cases / "block.spef").read_text().replace("*C_UNIT 1 PF\n", ""))
+    with pytest.raises(rcx.RcxError, match="no \\*C_UNIT"):
+        rcx.read_spef(path)
+
+
+def test_magic_netlist_as_spef_fails(rcx_cases):
+    with pytest.raises(rcx.RcxError, match="not a SPEF"):
+        rcx.read_spef(rcx_cases / "block.spice")
+
+
+def test_garbled_magic_netlist_fails(rcx_cases):
+    with pytest.raises(rcx.RcxError, match="garbled Magic netlist.*has no .ends"):
+        rcx.capacitance(rcx_cases / "garbled.spice", "Magic netlist")
+
+
+def test_missing_spef_fails(tmp_path):
+    with pytest.raises(rcx.RcxError, match="cannot read SPEF"):
+        rcx.read_spef(tmp_path / "absent.spef")
+
+
+def command(rcx_cases, *extra):
+    return rcx.main(["--spef", str(rcx_cases / "block.spef"), "--magic", str(rcx_cases / "block.spice"),
+                     "--extracted", str(rcx_cases / "cells"), *extra])
+
+
+def test_command_passes_inside_and_fails_past(rcx_cases, capsys):
+    assert command(rcx_cases, "--net", "inside_high") == 0
+    assert "inside_high: OpenRCX 5.000 fF" in capsys.readouterr().out
+    assert command(rcx_cases, "--net", "past_high") == 1
+    assert "outside 1 +- 0.2" in capsys.readouterr().err
+
+
+def test_command_judges_the_longest_route_by_default(rcx_cases, capsys):
+    assert command(rcx_cases) == 1
+    assert "error: past_low:" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_garbled_file(tmp_path, rcx_cases, capsys):
+    shutil.copy(rcx_cases / "garbled.spice", tmp_path / "block.spice")
+    assert rcx.main(["--spef", str(rcx_cases / "block.spef"), "--magic", str(tmp_path / "block.spice"),
+                     "--extracted", str(rcx_cases / "cells")]) == 1
+    assert "has no .ends" in capsys.readouterr().err
