@@ -489,6 +489,7 @@ and indication trees for a dual-rail adder.
    generator
    study
    rings_block
+   using
    sizing
    orders
    characterisation

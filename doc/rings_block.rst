@@ -15,10 +15,13 @@ The platform reads the kit's technology LEF
 (``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef``) and the
 project's LEF, Liberty and cell GDS from the repository. Nothing of ORFS's
 stock ihp-sg13g2 platform is copied. The layer RC is ORFS's
-``platforms/ihp-sg13g2/setRC.tcl``, named by ``LAYER_PARASITICS_FILE``.
-ORFS's detailed placement sources ``setRC.tcl`` from the platform folder
-whatever that variable says, so the platform's ``setRC.tcl`` only reads the
-file that the variable names.
+``platforms/ihp-sg13g2/setRC.tcl``, named by ``LAYER_PARASITICS_FILE``, and
+the OpenRCX rules are ORFS's ``platforms/ihp-sg13g2/rcx_patterns.rules``,
+named by ``RCX_RULES`` (see Parasitic extraction below). ORFS's detailed
+placement sources ``setRC.tcl`` from the platform folder whatever that
+variable says, so the platform's ``setRC.tcl`` only reads the file that the
+variable names. How a user places and routes a block of their own with the
+platform is in :doc:`using`.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +30,22 @@ file that the variable names.
    * - File
      - Contents
    * - ``config.mk``
-     - libraries, the cells the flow may insert, ``DONT_USE_CELLS``, routing
-       layers Metal2 to Metal5, the scripts below
+     - libraries, the cells the flow may insert, ``DONT_USE_CELLS``,
+       ``SKIP_REPAIR_TIE_FANOUT``, routing layers Metal2 to Metal5, RCX
+       rules, CDL and DRC deck, the scripts below; it runs no command when
+       ORFS loads it
+   * - ``cells.mk``
+     - the cell lists and the tap distance, written by ``python -m
+       hvst.platform cells`` from the cell table and the kit's rule table
+   * - ``hvst.cdl``
+     - the cells' schematics as CDL (``CDL_FILE``), written by ``python -m
+       hvst.cdl``
+   * - ``hvst_central.v``
+     - the central cells as Yosys blackboxes, written by ``python -m
+       hvst.verilog --blackbox``
+   * - ``dont_touch_central.tcl``
+     - for a user's ``POST_SYNTH_TCL``: every central instance and the nets
+       on its pins ``dont_touch``
    * - ``make_tracks.tcl``
      - tracks at the technology LEF's pitches and offsets: Metal2 and Metal4
        vertical at 0.48 um from x = 0, Metal1, Metal3 and Metal5 horizontal
@@ -39,8 +56,8 @@ file that the variable names.
        Metal4 straps of 1.2 um in pairs 1.2 um apart at a pitch of 38.4 um
        from x = 9.6 um, vias from Metal1 to Metal4
    * - ``tapcell.tcl``
-     - ``hvst_tap_1`` every 20 um (the lesser of LU.a and LU.b, read from
-       the kit's rule table) and as the end cap of every row
+     - ``hvst_tap_1`` every 20 um (the lesser of LU.a and LU.b of the kit's
+       rule table, as ``cells.mk`` holds it) and as the end cap of every row
    * - ``global_connect.tcl``
      - VDD and VSS pins to the nets VDD and VSS
    * - ``setRC.tcl``
@@ -91,13 +108,18 @@ schematics. It holds 265 instances.
 Every ring and open-segment instance and net carries the prefix ``c_``,
 ``g_`` or ``gm_``, and ``flow/rings/dont_touch.tcl`` marks them all
 ``dont_touch`` after the netlist is read. The tie is kept as one instance
-driving both outputs, so ``repair_tie_fanout`` is skipped
-(``SKIP_REPAIR_TIE_FANOUT``). The block has no clock. The SDC gives the ports
+driving both outputs, because the platform skips ``repair_tie_fanout`` for
+every design (``SKIP_REPAIR_TIE_FANOUT``, :doc:`using`). The block has no
+clock. The SDC gives the ports
 a virtual clock of 20 ns as a reference, and CTS finds no clock net to
 build.
 
-After the flow, ``python -m hvst.rings check`` compares ``6_final.v`` with
-the written netlist. It fails when a written instance is missing or has
+After the flow, ``python -m hvst.orfs`` reads the run's logs and reports: it
+fails on an error line in a step log, a missing final ODB, DEF, GDS, Verilog
+or SPEF, a final report without OpenRCX, and any violation in the detailed
+router's report or left after its last iteration (:doc:`using`). Then
+``python -m hvst.rings check`` compares ``6_final.v`` with the written
+netlist. It fails when a written instance is missing or has
 another cell, or when a ring net gained or lost a pin, which an inserted
 buffer or a resized cell would cause.
 
@@ -204,6 +226,71 @@ The reader's tests use reports of the kit's deck on a gate with GatPoly over
 field oxide at 201 and 199 times its area (Ant.a allows 200), in
 ``tests/cases/antenna``.
 
+Parasitic extraction
+--------------------
+
+With ``RCX_RULES`` set, ORFS's final report extracts the routed block with
+OpenRCX into ``6_final.spef`` (317 nets), reads it for timing and analyses
+the IR drop of VDD and VSS on it. Before, it logged "OpenRCX is not enabled
+for this platform" and fell back to estimates from the global route. The
+rules are ORFS's for the kit's metal stack, seven metal layers as in the
+technology LEF, used where they lie.
+
+``python -m hvst.rcx`` compares one routed net's capacitance in that SPEF
+with Magic's flat extraction of the same block (``build/rings/rings.spice``,
+written by ``make build/rings/rings.spice``). It runs as ``make rcx-check``,
+the stage "RCX against Magic" of ``make check`` after the block.
+
+- The net is the one that both extractions name with the most OpenRCX
+  capacitance, the longest route they share. Only the block's pins carry
+  their names into Magic's netlist.
+- Magic's capacitance of a net holds the metal and poly of the pins inside
+  the cells on it, which OpenRCX leaves out. The capacitance that each pin
+  has in its cell's own Magic extraction (``build/extracted``, from
+  ``signoff extract``) is taken off Magic's figure, and the rest, the routing
+  part, is compared with OpenRCX's total. Coupling counts on both nets in
+  both extractions.
+- The routing part must lie within 20% of OpenRCX's total. The two
+  extractors model the same stack differently (Magic by the area, perimeter
+  and sidewall terms of the kit's Magic technology, OpenRCX by pattern
+  tables), and a library designer accepts a net's wire capacitance from both
+  when they agree within a fifth, where it loads a cell beside pin
+  capacitances of several fF. A factor of 2 either way, as a wrong unit, a
+  wrong stack or a layer taken for another would give, lies far outside.
+
+The reader's tests use ``tests/cases/rcx``: nets just inside and just past
+the tolerance on each side (routing parts of 5.99, 6.01, 4.01 and 3.99 fF
+against 5 fF), a net missing from either file, and a garbled SPEF and Magic
+netlist.
+
+.. list-table:: ``make rcx-check`` after ``taskset -c 4,5 make block``
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - net
+     - ``g_open_out``, from ``hvst_buf_1`` of the G load segment to its pin
+   * - OpenRCX
+     - 5.490 fF
+   * - Magic
+     - 5.630 fF, less 0.752 fF on X of ``hvst_buf_1`` alone, 4.878 fF
+   * - ratio of Magic's routing part to OpenRCX
+     - 0.889, within 1 ± 0.2
+
+The judged net agrees, but not every net does. ``make rcx-check`` prints the
+ratio over the other 58 nets that both name: 0.79 to 1.51, median 1.17.
+23 of the 59 lie outside the tolerance, 22 of them with Magic higher, and
+they are the open segments' input nets, which run side by side from the pins.
+OpenRCX puts 32% of their capacitance into coupling, against 3% on the 36
+nets within the tolerance. For Metal2 over the substrate, ORFS's rules give
+0.118 fF/um of coupling at a spacing of 0.21 um and none from 0.42 um,
+while Magic's sidewall term (40.981/(s − 0.033) aF/um) gives 0.17 fF/um at
+the 0.28 um between wires on neighbouring tracks. Where wires run close, the
+two extractors therefore differ by more than a library designer would
+accept. The check judges the one net, and its tolerance is not widened for
+the others.
+
 Sign-off
 --------
 
@@ -212,7 +299,8 @@ passed routed. Every row cell is used as now drawn, KLayout's DRC found no
 violation, and LVS matched 3,310 devices over 3,613 instances. The whole
 ``signoff run signoff/hvst.toml``, run after ``make block`` on 8 cores at
 commit ``3e41d7e``, ended in ``SIGNOFF PASS`` with routed passing in 28 s.
-The flow's own ``make lvs`` is not used.
+The flow's own ``make lvs`` is not used: with the kit's LVS deck it fails
+as installed, and the platform sets no ``KLAYOUT_LVS_FILE`` (:doc:`using`).
 
 Run times
 ---------
@@ -224,7 +312,13 @@ run ``make block`` on 8 cores at ``3e41d7e`` took 55 s of wall time and 69 s
 of processor time, with the same wirelength, vias and router iterations.
 Besides the steps below, the time goes to ORFS's make and script start-up at
 each step and to the two antenna checks (about 11 s), so more cores shorten
-the stage little.
+the stage little. ORFS loads the platform at each step. Until its cell lists
+were made static, each load ran the project's Python three times and took
+about 0.2 s; now it takes 3 ms. On cores 4 and 5 of a shared machine
+(NUM_CORES = 2), ``make block`` took 54 s before that change and 35 and 43 s
+in two runs after it, with ``6_final.def``, ``6_final.v`` and the placed and
+routed databases byte for byte the same and the GDS the same in KLayout's
+comparison.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +375,17 @@ Commands
        ``build/rings``, checks the final netlist and runs ``make antennas``
    * - ``make antennas``
      - both antenna checks on the last routed block, into
-       ``build/rings/antennas``
+       ``build/rings/antennas``, or on the block that ``ANTENNA_RESULTS``,
+       ``ANTENNA_TOP`` and ``ANTENNA_DIR`` name
+   * - ``make rcx-check``
+     - OpenRCX against Magic on one routed net of the block
+   * - ``make userblock``
+     - places and routes the test design of :doc:`using` from a folder
+       outside the repository and checks its reports and antennas
+   * - ``make platform``
+     - rewrites the platform's ``cells.mk``, ``hvst.cdl`` and
+       ``hvst_central.v``, which unit tests hold to the cell table and the
+       schematics
    * - ``make block-picture``
      - draws ``build/rings/rings.png`` from ``6_final.gds`` with KLayout in
        the kit's layer colours (``python -m hvst.picture``)
