@@ -495,6 +495,7 @@ and indication trees for a dual-rail adder.
    generator
    study
    rings_block
+   using
    sizing
    orders
    characterisation
