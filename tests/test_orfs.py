@@ -22,7 +22,7 @@ def finished(tmp_path, orfs_cases, design="userblock"):
     for name in orfs.RESULTS:
         (run.results / name).write_text("x\n")
     shutil.copy(USERBLOCK, run.results / "6_final.v")
-    shutil.copy(orfs_cases / "route_clean.log", run.logs / orfs.ROUTE_LOG)
+    shutil.copy(orfs_cases / "route_clean.txt", run.logs / orfs.ROUTE_LOG)
     shutil.copy(orfs_cases / "route_drc_clean.rpt", run.reports / orfs.ROUTE_REPORT)
     (run.logs / orfs.REPORT_LOG).write_text("[INFO RCX-0045] Extract 55 nets, 125 rsegs, 125 caps, 55 ccs\n")
     return run
@@ -69,19 +69,19 @@ def test_missing_route_report_fails(tmp_path, orfs_cases):
 
 
 def test_route_log_gives_the_last_iterations_count(orfs_cases):
-    assert orfs.route_log(orfs_cases / "route_clean.log") == 0
-    assert orfs.route_log(orfs_cases / "route_left.log") == 3
+    assert orfs.route_log(orfs_cases / "route_clean.txt") == 0
+    assert orfs.route_log(orfs_cases / "route_left.txt") == 3
 
 
 def test_violations_left_in_the_route_log_fail_the_run(tmp_path, orfs_cases):
     run = finished(tmp_path, orfs_cases)
-    shutil.copy(orfs_cases / "route_left.log", run.logs / orfs.ROUTE_LOG)
+    shutil.copy(orfs_cases / "route_left.txt", run.logs / orfs.ROUTE_LOG)
     assert orfs.check(run) == [f"{run.logs / orfs.ROUTE_LOG}: 3 violation(s) after the last iteration"]
 
 
 def test_unfinished_route_log_fails(orfs_cases):
     with pytest.raises(orfs.OrfsError, match="did not complete"):
-        orfs.route_log(orfs_cases / "route_unfinished.log")
+        orfs.route_log(orfs_cases / "route_unfinished.txt")
 
 
 def test_route_log_without_a_count_fails(tmp_path):
@@ -93,7 +93,7 @@ def test_route_log_without_a_count_fails(tmp_path):
 
 def test_error_in_a_step_log_fails_the_run(tmp_path, orfs_cases):
     run = finished(tmp_path, orfs_cases)
-    shutil.copy(orfs_cases / "step_error.log", run.logs / "5_2_route_extra.log")
+    shutil.copy(orfs_cases / "step_error.txt", run.logs / "5_2_route_extra.log")
     assert orfs.check(run) == ["5_2_route_extra.log: [ERROR DRT-0509] -bottom_routing_layer is deprecated. "
                                "Use set_routing_layers command instead."]
 

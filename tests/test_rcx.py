@@ -4,7 +4,7 @@ import pytest
 
 from hvst import rcx
 
-# block.spef gives every judged net 5 fF from OpenRCX; block.spice gives each
+# block_spef.txt, a SPEF, gives every judged net 5 fF from OpenRCX; block.spice gives each
 # its routing part plus the 0.75 fF that X of hvst_buf_1 holds alone
 
 
@@ -15,7 +15,7 @@ def rcx_cases(cases):
 
 @pytest.fixture
 def both(rcx_cases):
-    return rcx.read_spef(rcx_cases / "block.spef"), rcx.capacitance(rcx_cases / "block.spice", "Magic netlist")[1]
+    return rcx.read_spef(rcx_cases / "block_spef.txt"), rcx.capacitance(rcx_cases / "block.spice", "Magic netlist")[1]
 
 
 def judged(rcx_cases, both, net):
@@ -49,7 +49,7 @@ def test_tolerance_is_a_fifth():
 
 
 def test_spef_reads_units_names_ports_and_cells(rcx_cases):
-    nets = rcx.read_spef(rcx_cases / "block.spef")
+    nets = rcx.read_spef(rcx_cases / "block_spef.txt")
     assert nets["past_high"].total == pytest.approx(5.0)
     assert nets["past_high"].ports == ("past_high",)
     assert nets["past_high"].pins == (("hvst_buf_1", "X"),)
@@ -58,7 +58,7 @@ def test_spef_reads_units_names_ports_and_cells(rcx_cases):
 
 def test_spef_in_femtofarad_reads_the_same(tmp_path, rcx_cases):
     path = tmp_path / "ff.spef"
-    text = (rcx_cases / "block.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = (rcx_cases / "block_spef.txt").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     path.write_text(text.replace("*D_NET *1 0.005", "*D_NET *1 5"))
     assert rcx.read_spef(path)["inside_high"].total == pytest.approx(5.0)
 
@@ -91,12 +91,12 @@ def test_missing_cell_extraction_fails(tmp_path, rcx_cases, both):
 
 def test_garbled_spef_fails(rcx_cases):
     with pytest.raises(rcx.RcxError, match="garbled net"):
-        rcx.read_spef(rcx_cases / "garbled.spef")
+        rcx.read_spef(rcx_cases / "garbled_spef.txt")
 
 
 def test_spef_without_unit_fails(tmp_path, rcx_cases):
     path = tmp_path / "nounit.spef"
-    path.write_text((rcx_cases / "block.spef").read_text().replace("*C_UNIT 1 PF\n", ""))
+    path.write_text((rcx_cases / "block_spef.txt").read_text().replace("*C_UNIT 1 PF\n", ""))
     with pytest.raises(rcx.RcxError, match="no \\*C_UNIT"):
         rcx.read_spef(path)
 
@@ -117,7 +117,7 @@ def test_missing_spef_fails(tmp_path):
 
 
 def command(rcx_cases, *extra):
-    return rcx.main(["--spef", str(rcx_cases / "block.spef"), "--magic", str(rcx_cases / "block.spice"),
+    return rcx.main(["--spef", str(rcx_cases / "block_spef.txt"), "--magic", str(rcx_cases / "block.spice"),
                      "--extracted", str(rcx_cases / "cells"), *extra])
 
 
@@ -135,6 +135,6 @@ def test_command_judges_the_longest_route_by_default(rcx_cases, capsys):
 
 def test_command_fails_on_a_garbled_file(tmp_path, rcx_cases, capsys):
     shutil.copy(rcx_cases / "garbled.spice", tmp_path / "block.spice")
-    assert rcx.main(["--spef", str(rcx_cases / "block.spef"), "--magic", str(tmp_path / "block.spice"),
+    assert rcx.main(["--spef", str(rcx_cases / "block_spef.txt"), "--magic", str(tmp_path / "block.spice"),
                      "--extracted", str(rcx_cases / "cells")]) == 1
     assert "has no .ends" in capsys.readouterr().err

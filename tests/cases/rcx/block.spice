@@ -1,5 +1,5 @@
 * a routed block as Magic extracts it: each net's capacitance is its routing
-* part (against OpenRCX's 5 fF in block.spef) plus the 0.75 fF that X of
+* part (against OpenRCX's 5 fF in block_spef.txt) plus the 0.75 fF that X of
 * hvst_buf_1 holds in cells/hvst_buf_1.spice
 .subckt block inside_high past_high inside_low past_low magic_only VDD VSS
 X0 inside_high a_1# VSS VSS sg13_hv_nmos w=1u l=0.45u pre_layout=0
