@@ -288,8 +288,10 @@ nets within the tolerance. For Metal2 over the substrate, ORFS's rules give
 while Magic's sidewall term (40.981/(s − 0.033) aF/um) gives 0.17 fF/um at
 the 0.28 um between wires on neighbouring tracks. Where wires run close, the
 two extractors therefore differ by more than a library designer would
-accept. The check judges the one net, and its tolerance is not widened for
-the others.
+accept. The check judges every net that both name against the same
+tolerance. The judged net must hold it. Each other net outside it fails
+``make check`` unless it stands under the row ``plan:platform:rcx_nets`` of
+``signoff/pending``, where it is printed as open.
 
 Sign-off
 --------

@@ -5,13 +5,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from hvst import kit, ngspice, schematic
+from hvst import kit, ngspice, report, schematic
 
 # Magic's routing part of a net may differ from OpenRCX's total by this share
 # of OpenRCX's figure; a factor of 2 either way lies far outside it
 TOLERANCE = 0.20
 SPEF = Path("build/rings/results/hvst/rings/base/6_final.spef")
 MAGIC = Path("build/rings/rings.spice")
+# a net other than the judged one that lies outside the tolerance stands
+# open only under a row of this key with the net's name
+OTHER_KEY = "plan:platform:rcx_nets"
 UNITS = {"FF": 1.0, "PF": 1e3, "NF": 1e6, "F": 1e15}
 
 
@@ -168,26 +171,31 @@ def main(argv=None):
     parser.add_argument("--extracted", default=str(ngspice.EXTRACTED), help="the cells' own Magic extractions")
     parser.add_argument("--net", help="the net to judge; by default the longest route that both name")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE)
+    parser.add_argument("--pending", default=report.PENDING)
     args = parser.parse_args(argv)
     try:
         spef = read_spef(args.spef)
         _, magic = capacitance(args.magic, "Magic netlist")
         net = args.net or longest(spef, magic)
         found = compare(net, spef, magic, args.extracted)
-        others = []
-        for other in sorted(n for n in spef if n in magic and spef[n].pins and n != net):
-            others.append(compare(other, spef, magic, args.extracted).ratio)
-    except RcxError as error:
+        others = [compare(other, spef, magic, args.extracted)
+                  for other in sorted(n for n in spef if n in magic and spef[n].pins and n != net)]
+        keys = report.pending_keys(args.pending)
+    except (RcxError, report.ReportError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if others:
-        print(f"the other {len(others)} nets that both name: ratio {min(others):.2f} to {max(others):.2f}, "
-              f"median {statistics.median(others):.2f}")
+        ratios = [other.ratio for other in others]
+        print(f"the other {len(others)} nets that both name: ratio {min(ratios):.2f} to {max(ratios):.2f}, "
+              f"median {statistics.median(ratios):.2f}")
+    failures = [(f"{OTHER_KEY}:{other.net}", f"{describe(other)}, outside 1 +- {args.tolerance:g}")
+                for other in others if not other.within(args.tolerance)]
+    status = report.verdict(failures, keys, sys.stdout, sys.stderr)
     if not found.within(args.tolerance):
         print(f"error: {describe(found)}, outside 1 +- {args.tolerance:g}", file=sys.stderr)
         return 1
     print(f"{describe(found)}, within 1 +- {args.tolerance:g}")
-    return 0
+    return status
 
 
 if __name__ == "__main__":

@@ -116,25 +116,58 @@ def test_missing_spef_fails(tmp_path):
         rcx.read_spef(tmp_path / "absent.spef")
 
 
-def command(rcx_cases, *extra):
+def pending(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{row}   a reason\n" for row in rows))
+    return path
+
+
+def command(rcx_cases, rows, *extra):
     return rcx.main(["--spef", str(rcx_cases / "block_spef.txt"), "--magic", str(rcx_cases / "block.spice"),
-                     "--extracted", str(rcx_cases / "cells"), *extra])
+                     "--extracted", str(rcx_cases / "cells"), "--pending", str(rows), *extra])
 
 
-def test_command_passes_inside_and_fails_past(rcx_cases, capsys):
-    assert command(rcx_cases, "--net", "inside_high") == 0
+def test_command_passes_inside_and_fails_past(tmp_path, rcx_cases, capsys):
+    rows = pending(tmp_path, f"{rcx.OTHER_KEY}:*")
+    assert command(rcx_cases, rows, "--net", "inside_high") == 0
     assert "inside_high: OpenRCX 5.000 fF" in capsys.readouterr().out
-    assert command(rcx_cases, "--net", "past_high") == 1
-    assert "outside 1 +- 0.2" in capsys.readouterr().err
+    assert command(rcx_cases, rows, "--net", "past_high") == 1
+    assert "error: past_high: OpenRCX" in capsys.readouterr().err
 
 
-def test_command_judges_the_longest_route_by_default(rcx_cases, capsys):
-    assert command(rcx_cases) == 1
+def test_command_judges_the_longest_route_by_default(tmp_path, rcx_cases, capsys):
+    assert command(rcx_cases, pending(tmp_path, f"{rcx.OTHER_KEY}:*")) == 1
     assert "error: past_low:" in capsys.readouterr().err
+
+
+def test_other_net_outside_fails_unless_listed(tmp_path, rcx_cases, capsys):
+    assert command(rcx_cases, pending(tmp_path), "--net", "inside_high") == 1
+    assert "error: past_high:" in capsys.readouterr().err
+    assert command(rcx_cases, pending(tmp_path, f"{rcx.OTHER_KEY}:past_high"), "--net", "inside_high") == 1
+    printed = capsys.readouterr()
+    assert "open: past_high:" in printed.out and "error: past_low:" in printed.err
+
+
+def test_other_nets_listed_stand_open(tmp_path, rcx_cases, capsys):
+    rows = pending(tmp_path, f"{rcx.OTHER_KEY}:past_high", f"{rcx.OTHER_KEY}:past_low")
+    assert command(rcx_cases, rows, "--net", "inside_low") == 0
+    printed = capsys.readouterr().out
+    assert f"listed as {rcx.OTHER_KEY}:past_low" in printed and "inside_high" not in printed.split("open:")[-1]
+
+
+def test_judged_net_cannot_stand_open(tmp_path, rcx_cases, capsys):
+    rows = pending(tmp_path, "plan:platform:*", f"{rcx.OTHER_KEY}:*")
+    assert command(rcx_cases, rows, "--net", "past_low") == 1
+    assert "error: past_low:" in capsys.readouterr().err
+
+
+def test_missing_pending_list_fails(tmp_path, rcx_cases, capsys):
+    assert command(rcx_cases, tmp_path / "absent", "--net", "inside_high") == 1
+    assert "cannot read the pending list" in capsys.readouterr().err
 
 
 def test_command_fails_on_a_garbled_file(tmp_path, rcx_cases, capsys):
     shutil.copy(rcx_cases / "garbled.spice", tmp_path / "block.spice")
     assert rcx.main(["--spef", str(rcx_cases / "block_spef.txt"), "--magic", str(tmp_path / "block.spice"),
-                     "--extracted", str(rcx_cases / "cells")]) == 1
+                     "--extracted", str(rcx_cases / "cells"), "--pending", str(pending(tmp_path))]) == 1
     assert "has no .ends" in capsys.readouterr().err
