@@ -153,7 +153,7 @@ antennas: $(VENV)/.done
 		--run_dir=$(ANTENNA_DIR)/klayout > $(ANTENNA_DIR)/klayout.log 2>&1; status=$$?; \
 		$(PY) -m hvst.antennas klayout $(ANTENNA_DIR)/klayout/6_final_$(ANTENNA_TOP)_antenna.lyrdb && exit $$status
 
-# a user's design on the platform (doc/using.rst), run by ORFS from a copy of
+# a user's design on the platform (doc/using.rst), run by ORFS with its make drc from a copy of
 # tests/cases/userblock outside the repository: in USERBLOCK_DIR if given and
 # kept, else in a fresh temporary folder that is removed when every check passes
 USERBLOCK_CASE := tests/cases/userblock
@@ -168,8 +168,8 @@ userblock: gds $(VENV)/.done
 	rm -rf $(addprefix $(USERBLOCK_DIR)/,objects logs reports results antennas) && mkdir -p $(USERBLOCK_DIR)
 	cp $(USERBLOCK_CASE)/* $(USERBLOCK_DIR)/
 	$(call stage,$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(USERBLOCK_DIR)/config.mk \
-		WORK_HOME=$(USERBLOCK_DIR) HVST_HOME=$(CURDIR) NUM_CORES=$(shell nproc) finish \
-		&& $(PY) -m hvst.orfs $(USERBLOCK_DIR) userblock --written $(USERBLOCK_DIR)/userblock.v \
+		WORK_HOME=$(USERBLOCK_DIR) HVST_HOME=$(CURDIR) NUM_CORES=$(shell nproc) finish drc \
+		&& $(PY) -m hvst.orfs $(USERBLOCK_DIR) userblock --written $(USERBLOCK_DIR)/userblock.v --drc \
 		&& $(MAKE) --no-print-directory antennas ANTENNA_RESULTS=$(USERBLOCK_DIR)/results/hvst/userblock/base \
 			ANTENNA_TOP=userblock ANTENNA_DIR=$(USERBLOCK_DIR)/antennas,user block)
 	$(if $(USERBLOCK_TEMPORARY),rm -rf $(USERBLOCK_DIR),@echo "userblock: the run is kept in $(USERBLOCK_DIR)")

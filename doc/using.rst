@@ -83,7 +83,7 @@ test design's ``config.mk`` names the repository by ``HVST_HOME``, which
    * - ``CDL_FILE``
      - ``flow/platform/hvst.cdl``
    * - ``KLAYOUT_DRC_FILE``
-     - ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc``
+     - ``flow/platform/drc.drc``, the kit's ``ihp-sg13g2.drc`` under the names that ``make drc`` passes
    * - ``KLAYOUT_TECH_FILE``
      - ``flow/platform/hvst.lyt``
    * - ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
@@ -195,14 +195,13 @@ with ``*.PININFO``, MOS devices as M elements with the schematic's W, L,
 ``ng`` and ``m``, and the ties as calls of ``ntap1`` and ``ptap1``. ORFS's
 ``write_cdl`` takes it as its masters.
 
-``KLAYOUT_DRC_FILE`` is the kit's main deck. The deck reads its layout and
-report from the variables ``input`` and ``report``, and ORFS's ``make drc``
-passes ``in_gds`` and ``report_file``, so ``make drc`` stops with the deck's
-error "No cell name specified". The deck runs on a routed block as::
-
-   klayout -b -r $KLAYOUT_DRC_FILE -rd input=6_final.gds -rd report=drc.lyrdb
-
-On the rings block it took 15 s on 2 cores and left no item.
+``KLAYOUT_DRC_FILE`` is ``flow/platform/drc.drc``, which runs the kit's main
+deck (``ihp-sg13g2.drc`` under ``$PDK_ROOT``) on ORFS's final GDS. The deck
+reads its layout and report from the variables ``input`` and ``report``,
+while ``make drc`` passes ``in_gds`` and ``report_file``, so the file maps
+the two names and includes the deck unchanged. ``make drc`` writes
+``6_drc.lyrdb`` and ``6_drc_count.rpt`` in the block's reports. The test
+design runs it, and its report must hold the deck's rules and no item.
 
 LVS is ``signoff``'s. The kit's LVS deck reads its inputs from other
 variables than those that ORFS's ``make lvs`` passes, so on this machine

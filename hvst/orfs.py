@@ -1,6 +1,7 @@
 import argparse
 import re
 import sys
+import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +14,7 @@ RESULTS = ("6_final.odb", "6_final.def", "6_final.gds", "6_final.v", "6_final.sp
 ROUTE_LOG = "5_2_route.log"
 ROUTE_REPORT = "5_route_drc.rpt"
 REPORT_LOG = "6_report.log"
+DRC_REPORT = "6_drc.lyrdb"
 # a step's failure as OpenROAD, OpenSTA, Yosys and KLayout print it
 FAILURE = re.compile(r"^(\[ERROR [A-Z]+-\d+\]|Error: |ERROR: )", re.M)
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+)\.")
@@ -82,6 +84,26 @@ def route_log(path):
     return int(counts[-1])
 
 
+def drc_report(path):
+    """The items of a KLayout report database as (rule, cell); a report in which the deck ran no rule fails."""
+    text = kit.read_text(path, OrfsError, "DRC report")
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise OrfsError(f"{path}: garbled DRC report ({error})") from None
+    if root.tag != "report-database" or root.find("items") is None:
+        raise OrfsError(f"{path}: not a KLayout report database with items")
+    if not root.findall("categories/category"):
+        raise OrfsError(f"{path}: the deck ran no rule")
+    found = []
+    for item in root.iterfind("items/item"):
+        rule, cell = item.findtext("category"), item.findtext("cell")
+        if not rule:
+            raise OrfsError(f"{path}: an item names no rule")
+        found.append((rule.strip().strip("'"), (cell or "").strip()))
+    return found
+
+
 def failures(folder):
     """Lines of the step logs that report an error, as (log, line)."""
     logs = sorted(Path(folder).glob("*.log"))
@@ -118,8 +140,9 @@ def central_changes(written, final, central=None):
     return problems
 
 
-def check(run, written=None):
-    """Every problem of a finished run: a failed step, a missing result, a route violation, a changed central cell."""
+def check(run, written=None, drc=False):
+    """Every problem of a finished run: a failed step, a missing result, a route violation, a changed central cell,
+    and with drc an item of ORFS's make drc."""
     problems = [f"{log}: {line}" for log, line in failures(run.logs)]
     for name in RESULTS:
         path = run.results / name
@@ -133,6 +156,8 @@ def check(run, written=None):
     report = kit.read_text(run.logs / REPORT_LOG, OrfsError, "final report log")
     if NO_RCX in report:
         problems.append(f"{run.logs / REPORT_LOG}: {NO_RCX}")
+    if drc:
+        problems += [f"{run.reports / DRC_REPORT}: {rule} in {cell}" for rule, cell in drc_report(run.reports / DRC_REPORT)]
     if written is not None:
         problems += [f"{run.results / '6_final.v'}: {problem}"
                      for problem in central_changes(written, run.results / "6_final.v")]
@@ -144,10 +169,11 @@ def main(argv=None):
     parser.add_argument("work", help="the run's WORK_HOME")
     parser.add_argument("design", help="its DESIGN_NICKNAME")
     parser.add_argument("--written", help="the structural netlist whose central cells must stand as written")
+    parser.add_argument("--drc", action="store_true", help="also read the report of ORFS's make drc")
     args = parser.parse_args(argv)
     run = Run(Path(args.work), args.design)
     try:
-        problems = check(run, args.written)
+        problems = check(run, args.written, args.drc)
     except OrfsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -156,7 +182,7 @@ def main(argv=None):
     if problems:
         return 1
     print(f"{run.results}: every step ran, no route violation, the SPEF written"
-          + (", every central cell as written" if args.written else ""))
+          + (", no DRC item" if args.drc else "") + (", every central cell as written" if args.written else ""))
     return 0
 
 

@@ -174,3 +174,34 @@ def test_command_passes_a_clean_run(tmp_path, orfs_cases, capsys):
     finished(tmp_path, orfs_cases)
     assert orfs.main([str(tmp_path), "userblock", "--written", str(USERBLOCK)]) == 0
     assert "every central cell as written" in capsys.readouterr().out
+
+
+def test_drc_report_lists_each_item(orfs_cases):
+    assert orfs.drc_report(orfs_cases / "drc_clean.lyrdb") == []
+    assert orfs.drc_report(orfs_cases / "drc_one_item.lyrdb") == [("M1.b", "userblock")]
+
+
+def test_drc_item_fails_the_run(tmp_path, orfs_cases):
+    run = finished(tmp_path, orfs_cases)
+    shutil.copy(orfs_cases / "drc_one_item.lyrdb", run.reports / orfs.DRC_REPORT)
+    assert orfs.check(run, USERBLOCK) == []
+    assert orfs.check(run, USERBLOCK, drc=True) == [f"{run.reports / orfs.DRC_REPORT}: M1.b in userblock"]
+
+
+def test_clean_drc_report_passes_the_run(tmp_path, orfs_cases):
+    run = finished(tmp_path, orfs_cases)
+    shutil.copy(orfs_cases / "drc_clean.lyrdb", run.reports / orfs.DRC_REPORT)
+    assert orfs.check(run, USERBLOCK, drc=True) == []
+
+
+@pytest.mark.parametrize("case, message", [("drc_no_rules.lyrdb", "ran no rule"),
+                                           ("drc_garbled.lyrdb", "garbled DRC report"),
+                                           ("route_clean.txt", "garbled DRC report")])
+def test_unreadable_drc_report_fails(case, message, orfs_cases):
+    with pytest.raises(orfs.OrfsError, match=message):
+        orfs.drc_report(orfs_cases / case)
+
+
+def test_missing_drc_report_fails_the_run(tmp_path, orfs_cases):
+    with pytest.raises(orfs.OrfsError, match="cannot read DRC report"):
+        orfs.check(finished(tmp_path, orfs_cases), USERBLOCK, drc=True)

@@ -321,12 +321,16 @@ def test_cdl_is_the_platforms_own(flow_values):
     assert values["CDL_FILE"] == str(REPO / "flow/platform/hvst.cdl")
 
 
-def test_drc_deck_is_the_kits(flow_values):
+def test_drc_file_maps_orfs_names_onto_the_kits_deck(flow_values):
     _, values = flow_values
     path = Path(values["KLAYOUT_DRC_FILE"])
-    assert path.is_relative_to(kit.root() / "libs.tech/klayout")
-    # the deck reads its layout and report from input and report, not ORFS's in_gds and report_file
-    assert "source($input" in path.read_text() and "$report" in path.read_text()
+    assert path == REPO / "flow/platform/drc.drc"
+    text = path.read_text()
+    assert "$input = $in_gds" in text and "$report = $report_file" in text
+    included = re.search(r'^# %include \$\(env\("PDK_ROOT"\)\)/(\S+)$', text, re.M).group(1)
+    deck = kit.root().parent / included
+    assert deck.is_file() and deck.is_relative_to(kit.root() / "libs.tech/klayout")
+    assert "source($input" in deck.read_text() and "$report" in deck.read_text()
 
 
 def test_tie_fanout_is_settled_in_the_platform(flow_values):

@@ -26,10 +26,10 @@ $(if $(HVST_MISSING_GDS),$(error hvst platform: no $(firstword $(HVST_MISSING_GD
 export LAYER_PARASITICS_FILE ?= $(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl
 export RCX_RULES ?= $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
 
-# sign-off views: the cells' schematics, and the kit's own DRC deck, which
-# reads the variables input and report (ORFS's make drc names others)
+# sign-off views: the cells' schematics, and the kit's own DRC deck under
+# the names that ORFS's make drc passes
 export CDL_FILE ?= $(PLATFORM_DIR)/hvst.cdl
-export KLAYOUT_DRC_FILE ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc
+export KLAYOUT_DRC_FILE ?= $(PLATFORM_DIR)/drc.drc
 
 # cells the flow may insert
 export TIEHI_CELL_AND_PORT ?= hvst_tie_1 HI
