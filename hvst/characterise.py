@@ -1,12 +1,14 @@
 import argparse
+import hashlib
 import itertools
 import math
 import re
 import sys
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
-from hvst import cells, corners, kit, liberty, ngspice, schematic
+from hvst import cells, corners, kit, liberty, ngspice, report, schematic
 
 # input slew (20% to 80%, ns) and load (pF) of every table
 SLEWS = (0.05, 0.15, 0.4, 1.0, 2.5)
@@ -26,7 +28,13 @@ SETTLE = 5.0
 SETTLE_PER_PF = 30.0
 BASELINE = 0.5
 STEP = 0.01
-CAPACITANCE_SLEW = 0.4
+# the input capacitance is read at the middle slew and load (0.4 ns, 0.025 pF),
+# the point of the Verilog delays; the charge between two settled states does
+# not depend on the ramp or the load
+CAPACITANCE_POINT = (len(SLEWS) // 2, len(LOADS) // 2)
+# ngspice's absolute current tolerance in the leakage decks, 1000 times below
+# its default of 1 pA; a supply current under it is written as zero
+LEAKAGE_ABSTOL = 1e-15
 ARC_BENCH = Path("benches/arc.sp")
 # Liberty function and timing sense of a row cell, by its function in the cell table
 SENSES = {"not": "negative_unate", "buf": "positive_unate", "nand": "negative_unate"}
@@ -35,7 +43,8 @@ NONCONTROLLING = {"nand": 1}
 EXTRACTED = ngspice.EXTRACTED
 LEF = Path("lef/hvst.lef")
 OUT = "build/lib/hvst_{corner}.lib"
-POINT = re.compile(r"^point (\d+) (\d+) delay (\S+) slew (\S+) charge (\S+) base (\S+)$")
+STAMP = "liberty.csv"
+POINT = re.compile(r"^point (\d+) (\d+) delay (\S+) slew (\S+) charge (\S+) base (\S+) input (\S+)$")
 
 
 class CharacteriseError(Exception):
@@ -232,7 +241,8 @@ def arc_deck(cell, corner, netlist, cell_inputs, pin, edge, history="settled", s
                       f"meas tran slew TRIG v(Y) VAL={first:g} {direction}=1 TARG v(Y) VAL={second:g} {direction}=1",
                       f"meas tran charge INTEG i(Vdd) FROM={switch - 0.05:g}n TO={stop:.4f}n",
                       f"meas tran base AVG i(Vdd) FROM={stop - BASELINE:.4f}n TO={stop:.4f}n",
-                      f'echo "point {i} {j} delay $&delay slew $&slew charge $&charge base $&base"',
+                      f"meas tran input INTEG i(V{pin}) FROM={switch - 0.05:g}n TO={stop:.4f}n",
+                      f'echo "point {i} {j} delay $&delay slew $&slew charge $&charge base $&base input $&input"',
                       "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -246,7 +256,7 @@ def read_points(output, source, slews=SLEWS, loads=LOADS):
             continue
         i, j = int(match.group(1)), int(match.group(2))
         try:
-            values = [float(match.group(k)) for k in range(3, 7)]
+            values = [float(match.group(k)) for k in range(3, 8)]
         except ValueError:
             raise CharacteriseError(f"{source}: unreadable point '{line.strip()}'") from None
         if (i, j) in found:
@@ -271,7 +281,7 @@ def tables(points, edge, vdd, slews=SLEWS, loads=LOADS, switch=SWITCH_TIME):
         rows = ([], [], [])
         for j, load in enumerate(loads):
             window = (stop_time(slew, load, switch) - (switch - 0.05)) * 1e-9
-            d, s, charge, base = points[(i, j)]
+            d, s, charge, base, _ = points[(i, j)]
             supplied = -(charge - base * window) * vdd * 1e12
             if edge == "rise":
                 supplied -= load * vdd * vdd
@@ -284,28 +294,22 @@ def tables(points, edge, vdd, slews=SLEWS, loads=LOADS, switch=SWITCH_TIME):
     return tuple(liberty.Table(tuple(slews), tuple(loads), tuple(values)) for values in (delay, transition, energy))
 
 
-def capacitance_deck(cell, corner, netlist, cell_inputs):
-    """One copy of the cell for each input, which ramps up and down while the others stay low."""
-    vdd = corner.vdd
-    ramp = CAPACITANCE_SLEW / SLEW_SHARE
-    lines = preamble(f"input capacitance of {cell} at {corner.name}", corner, netlist)
-    lines += [f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0"]
-    for k, pin in enumerate(cell_inputs):
-        nets = [f"p{k}_{name}" for name in cell_inputs]
-        lines.append(f"X{k} {' '.join(nets)} y{k} VDD VSS {cell}")
-        lines.append(f"Cy{k} y{k} 0 10f")
-        for name, net in zip(cell_inputs, nets):
-            if name == pin:
-                lines.append(f"Vp{k} {net} 0 PWL(0 0 2n 0 {2 + ramp:.4f}n {vdd:g} 12n {vdd:g} {12 + ramp:.4f}n 0)")
-            else:
-                lines.append(f"Vs{k}_{name} {net} 0 0")
-    lines += [".control", f"tran {STEP}n 22n"]
-    for k in range(len(cell_inputs)):
-        lines += [f"meas tran rise{k} INTEG i(Vp{k}) FROM=1.9n TO=11.9n",
-                  f"meas tran fall{k} INTEG i(Vp{k}) FROM=11.9n TO=22n",
-                  f'echo "capacitance {k} rise $&rise{k} fall $&fall{k}"']
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def input_capacitance(points, pin_edge, vdd, label, point=CAPACITANCE_POINT):
+    """Charge over swing in pF that the input's source delivers in its arc, from the switch until Y settles.
+
+    pin_edge is the edge of the input, not of Y. A source that takes charge
+    back over its swing fails, as a swapped edge would.
+    """
+    if point not in points:
+        raise CharacteriseError(f"{label}: no input charge at the table point {point[0]} {point[1]}")
+    charge = points[point][4]
+
+    # ngspice's source current flows into its positive node, so a rising input draws a negative integral
+    delivered = -charge if pin_edge == "rise" else charge
+    if not math.isfinite(delivered) or delivered <= 0:
+        raise CharacteriseError(f"{label}: the input's source delivers {delivered:.4g} C over its {pin_edge} swing, "
+                                f"not a charge above zero")
+    return delivered / vdd * 1e12
 
 
 def indexed(output, pattern, source, what):
@@ -321,14 +325,6 @@ def indexed(output, pattern, source, what):
     return found
 
 
-def read_capacitance(output, cell_inputs, vdd, source):
-    found = {k: (abs(rise) / vdd * 1e12, abs(fall) / vdd * 1e12) for k, (rise, fall) in
-             indexed(output, r"^capacitance (\d+) rise (\S+) fall (\S+)$", source, "capacitance").items()}
-    if sorted(found) != list(range(len(cell_inputs))):
-        raise CharacteriseError(f"{source}: expected the capacitance of {len(cell_inputs)} inputs, found {len(found)}")
-    return {pin: found[k] for k, pin in enumerate(cell_inputs)}
-
-
 @dataclass(frozen=True)
 class State:
     """A static state: the input levels, the Y that the cell holds, and the input vectors that it stands for."""
@@ -336,6 +332,7 @@ class State:
     levels: dict
     stored: int
     weight: float
+    fight: bool = False
 
 
 def literal(name, level):
@@ -390,7 +387,9 @@ def leakage_states(cell, cell_inputs):
     found = cells.find(cell)
     if found is None:
         raise CharacteriseError(f"{cell} is not in the cell table")
-    return classes(cell_inputs) if found.topology == "GM" else every_vector(cell_inputs)
+    states = classes(cell_inputs) if found.topology == "GM" else every_vector(cell_inputs)
+    return [dataclasses.replace(state, fight=cells.fights(cell, cell_inputs, state.levels, state.stored))
+            for state in states]
 
 
 @dataclass(frozen=True)
@@ -414,6 +413,22 @@ def row_states(cell, cell_inputs, outputs):
     return found
 
 
+def floored(power, vdd, source, label, abstol=LEAKAGE_ABSTOL):
+    """A supply's power in W, zero where its current lies under ngspice's current tolerance.
+
+    A negative power past the tolerance fails, because a cell at rest cannot
+    return power to its supply.
+    """
+    if not math.isfinite(power):
+        raise CharacteriseError(f"{source}: the leakage of {label} is not a finite number")
+    if abs(power) < abstol * vdd:
+        return 0.0
+    if power < 0:
+        raise CharacteriseError(f"{source}: {label} returns {-power:.4g} W to its supply, more than the floor of "
+                                f"{abstol * vdd:.4g} W")
+    return power
+
+
 def row_leakage_deck(cell, corner, netlist, states, cell_inputs, outputs):
     """One copy of a row cell for each input vector, each on a supply of its own."""
     vdd = corner.vdd
@@ -424,7 +439,7 @@ def row_leakage_deck(cell, corner, netlist, states, cell_inputs, outputs):
         nets = [f"l{k}_{name}" for name in cell_inputs]
         lines.append(f"X{k} {' '.join(nets + [f'o{k}_{name}' for name in outputs])} vdd{k} VSS {cell}")
         lines += [f"Vl{k}_{name} {net} 0 {state.levels[name] * vdd:g}" for name, net in zip(cell_inputs, nets)]
-    lines += [".control", "op"]
+    lines += [f".option abstol={LEAKAGE_ABSTOL:g}", ".control", "op"]
     for k in range(len(states)):
         lines += [f"let leak{k} = -i(Vdd{k}) * {vdd:g}", f'echo "leakage {k} power $&leak{k}"']
         for m, name in enumerate(outputs):
@@ -454,7 +469,7 @@ def read_row_leakage(output, states, outputs, vdd, source):
             if abs(levels[(k, m)] - state.outputs[name] * vdd) > 0.1 * vdd:
                 raise CharacteriseError(f"{source}: {name} is at {levels[(k, m)]:.3g} V in leakage state "
                                         f"{state.when or 'alone'}, not at {state.outputs[name]}")
-        result.append(liberty.Leakage(state.when, power[k][0] * 1e9))
+        result.append(liberty.Leakage(state.when, floored(power[k][0], vdd, source, state.when or "the cell") * 1e9))
     return result
 
 
@@ -471,7 +486,7 @@ def leakage_deck(cell, corner, netlist, states, cell_inputs):
         lines += [f"Vl{k}_{name} {net} 0 {state.levels[name] * vdd:g}" for name, net in zip(cell_inputs, nets)]
         nodesets += [f"v(x{k}.x)={(1 - state.stored) * vdd:g}", f"v(y{k})={state.stored * vdd:g}"]
     lines.append(".nodeset " + " ".join(nodesets))
-    lines += [".control", "op"]
+    lines += [f".option abstol={LEAKAGE_ABSTOL:g}", ".control", "op"]
     for k in range(len(states)):
         lines += [f"let leak{k} = -i(Vdd{k}) * {vdd:g}", f"let out{k} = v(y{k})",
                   f'echo "leakage {k} power $&leak{k} y $&out{k}"']
@@ -490,7 +505,8 @@ def read_leakage(output, states, vdd, source):
         if abs(level - state.stored * vdd) > 0.1 * vdd:
             raise CharacteriseError(f"{source}: Y left its stored state in leakage state {state.when} "
                                     f"(Y at {level:.3g} V)")
-        result.append(liberty.Leakage(state.when, power * 1e9, state.weight))
+        result.append(liberty.Leakage(state.when, floored(power, vdd, source, state.when) * 1e9, state.weight,
+                                      state.fight))
     return result
 
 
@@ -512,19 +528,32 @@ def netlist_of(cell, extracted=EXTRACTED):
     return path
 
 
+@dataclass(frozen=True)
+class Measured:
+    """An arc's delay, transition and energy tables, the side-state history they come from, and the input's
+    charge over swing in pF."""
+    tables: tuple
+    history: str
+    capacitance: float
+
+
+def measured(points, job, vdd, sense, history, switch, source):
+    pin_edge = input_edge(job.edge, sense)
+    return Measured(tables(points, job.edge, vdd, switch=switch), history,
+                    input_capacitance(points, pin_edge, vdd, f"{source}, {job.pin} {pin_edge}"))
+
+
 def measure_row(job, folder, netlist):
-    """Arcs, capacitance and leakage of a row cell, whose side inputs stand at the level that lets the arc through."""
+    """Arcs and leakage of a row cell, whose side inputs stand at the level that lets the arc through."""
     entry = row_entry(job.cell)
     cell_inputs, outputs = cells.signals(cells.ports(job.cell))
     vdd = job.corner.vdd
     if job.kind == "arc":
-        text = arc_deck(job.cell, job.corner, netlist, cell_inputs, job.pin, job.edge, sense=SENSES[entry.function],
+        sense = SENSES[entry.function]
+        text = arc_deck(job.cell, job.corner, netlist, cell_inputs, job.pin, job.edge, sense=sense,
                         side=NONCONTROLLING.get(entry.function, 0))
         output, source = run_deck(job, text, folder)
-        return tables(read_points(output, source), job.edge, vdd), "settled"
-    if job.kind == "capacitance":
-        output, source = run_deck(job, capacitance_deck(job.cell, job.corner, netlist, cell_inputs), folder)
-        return read_capacitance(output, cell_inputs, vdd, source)
+        return measured(read_points(output, source), job, vdd, sense, "settled", SWITCH_TIME, source)
     states = row_states(job.cell, cell_inputs, outputs)
     text = row_leakage_deck(job.cell, job.corner, netlist, states, cell_inputs, outputs)
     output, source = run_deck(job, text, folder)
@@ -548,10 +577,8 @@ def measure(job, folder, extracted=EXTRACTED):
         chosen = slowest(delays)
         text = arc_deck(job.cell, job.corner, netlist, cell_inputs, job.pin, job.edge, chosen)
         output, source = run_deck(job, text, folder)
-        return tables(read_points(output, source), job.edge, vdd, switch=switch_time(chosen, cell_inputs)), chosen
-    if job.kind == "capacitance":
-        output, source = run_deck(job, capacitance_deck(job.cell, job.corner, netlist, cell_inputs), folder)
-        return read_capacitance(output, cell_inputs, vdd, source)
+        return measured(read_points(output, source), job, vdd, "positive_unate", chosen,
+                        switch_time(chosen, cell_inputs), source)
     states = leakage_states(job.cell, cell_inputs)
     output, source = run_deck(job, leakage_deck(job.cell, job.corner, netlist, states, cell_inputs), folder)
     return read_leakage(output, states, vdd, source)
@@ -565,8 +592,6 @@ def jobs_of(corner):
             continue
         cell_inputs = cells.inputs(cell.name)
         found += [Job(cell.name, corner, "arc", pin, edge) for pin in cell_inputs for edge in ("rise", "fall")]
-        if cell_inputs:
-            found.append(Job(cell.name, corner, "capacitance"))
         found.append(Job(cell.name, corner, "leakage"))
     return found
 
@@ -582,6 +607,16 @@ def areas(path=LEF):
     return found
 
 
+def pin_capacitance(cell, corner, results, cell_inputs, sense):
+    """Each input's rise and fall capacitance, from the arcs in which the input itself rises and falls."""
+    found = {}
+    for pin in cell_inputs:
+        by_edge = {input_edge(edge, sense): results[Job(cell, corner, "arc", pin, edge)].capacitance
+                   for edge in ("rise", "fall")}
+        found[pin] = (by_edge["rise"], by_edge["fall"])
+    return found
+
+
 def row_cell(entry, corner, results, area):
     cell_inputs, outputs = cells.signals(cells.ports(entry.name))
     leakage = results[Job(entry.name, corner, "leakage")]
@@ -590,14 +625,16 @@ def row_cell(entry, corner, results, area):
                             leakage=leakage)
     if len(outputs) != 1:
         raise CharacteriseError(f"{entry.name} has the outputs {' '.join(outputs)}, not one")
+    sense = SENSES[entry.function]
     arcs = []
     for pin in cell_inputs:
         for edge in ("rise", "fall"):
-            (delay, transition, energy), _ = results[Job(entry.name, corner, "arc", pin, edge)]
-            arcs.append(liberty.Arc(pin, edge, "", delay, transition, energy, SENSES[entry.function]))
+            delay, transition, energy = results[Job(entry.name, corner, "arc", pin, edge)].tables
+            arcs.append(liberty.Arc(pin, edge, "", delay, transition, energy, sense))
     return liberty.Cell(entry.name, area, tuple(cell_inputs), outputs[0],
                         function=function_text(entry.function, cell_inputs),
-                        capacitance=results[Job(entry.name, corner, "capacitance")], leakage=leakage, arcs=arcs)
+                        capacitance=pin_capacitance(entry.name, corner, results, cell_inputs, sense), leakage=leakage,
+                        arcs=arcs)
 
 
 def assemble(corner, results, lef=LEF):
@@ -616,10 +653,11 @@ def assemble(corner, results, lef=LEF):
         arcs = []
         for pin in cell_inputs:
             for edge in ("rise", "fall"):
-                (delay, transition, energy), _ = results[Job(cell.name, corner, "arc", pin, edge)]
+                delay, transition, energy = results[Job(cell.name, corner, "arc", pin, edge)].tables
                 arcs.append(liberty.Arc(pin, edge, when(cell_inputs, pin, edge), delay, transition, energy))
         library_cells.append(liberty.Cell(cell.name, area[cell.name], cell_inputs, "Y", statetable=True,
-                                          capacitance=results[Job(cell.name, corner, "capacitance")],
+                                          capacitance=pin_capacitance(cell.name, corner, results, cell_inputs,
+                                                                      "positive_unate"),
                                           leakage=results[Job(cell.name, corner, "leakage")], arcs=arcs))
     return liberty.Library(f"hvst_{corner.name}", corner.name, corner.process, corner.vdd, corner.temp,
                            library_cells)
@@ -631,7 +669,7 @@ def characterise(chosen, folder, extracted=EXTRACTED, out=sys.stdout):
     def progress(job, result, done, total):
         verdict = "failed" if isinstance(result, Exception) else "done"
         if job.kind == "arc" and not isinstance(result, Exception):
-            verdict += f", side state {result[1]}"
+            verdict += f", side state {result.history}"
         print(f"characterise: {job.name} {verdict} ({done} of {total} runs)", file=out, flush=True)
 
     found = ngspice.pool(jobs, lambda job: measure(job, folder, extracted),
@@ -643,11 +681,32 @@ def characterise(chosen, folder, extracted=EXTRACTED, out=sys.stdout):
     return results
 
 
+def stamp_lines(command, written):
+    """The stamp of a run: its command and commit, and each corner's Liberty file with the SHA-256 of its bytes."""
+    lines = report.stamp("python -m hvst.characterise", command) + ["corner,file,sha256"]
+    for name, path in written:
+        digest = hashlib.sha256(Path(path).read_bytes()).hexdigest()
+        lines.append(f"{name},{Path(path).name},{digest}")
+    return lines
+
+
+def write_stamp(command, written):
+    """The stamp beside the Liberty files, which must share one folder."""
+    folders = {Path(path).parent for _, path in written}
+    if len(folders) != 1:
+        raise CharacteriseError(f"the Liberty files lie in {len(folders)} folders, so no one stamp can stand beside "
+                                f"them")
+    path = folders.pop() / STAMP
+    path.write_text("\n".join(stamp_lines(command, written)) + "\n")
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hvst.characterise")
     parser.add_argument("--corner", action="append", help="a corner of the limits file (default: all)")
     parser.add_argument("--folder", default="build/characterise")
     parser.add_argument("--out", default=OUT, help="path of each Liberty file, with {corner}")
+    parser.add_argument("--command", default="python -m hvst.characterise")
     args = parser.parse_args(argv)
     try:
         chosen = corners.limits_corners()
@@ -657,11 +716,14 @@ def main(argv=None):
                 raise CharacteriseError(f"unknown corner {', '.join(unknown)}")
             chosen = [c for c in chosen if c.name in args.corner]
         results = characterise(chosen, args.folder)
+        written = []
         for corner in chosen:
             path = Path(args.out.format(corner=corner.name))
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(liberty.text(assemble(corner, results)))
+            written.append((corner.name, path))
             print(f"characterise: wrote {path}")
+        print(f"characterise: wrote {write_stamp(args.command, written)}")
     except (CharacteriseError, liberty.LibertyError, corners.CornerError, kit.KitError,
             schematic.SchematicError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -42,10 +42,12 @@ class Arc:
 
 @dataclass(frozen=True)
 class Leakage:
-    """Static power in one state, and its weight in input vectors (half a vector for each stored Y of a mixed one)."""
+    """Static power in one state, its weight in input vectors (half a vector for each stored Y of a mixed one),
+    and whether the weak inverter of a multi-input H-trigger fights the holding path in it."""
     when: str
     power: float
     weight: float = 1.0
+    fight: bool = False
 
 
 @dataclass
@@ -202,9 +204,13 @@ def largest_slew(library):
                for slew in table.slews)
 
 
-def leakage_mean(cell):
-    """The mean over equally likely input vectors, each state weighed by the vectors that it stands for."""
-    return sum(state.power * state.weight for state in cell.leakage) / sum(state.weight for state in cell.leakage)
+def default_leakage(cell):
+    """The mean over equally likely input vectors of the states without a fight, each weighed by the vectors
+    that it stands for; a cell whose every state is a fight has none."""
+    quiet = [state for state in cell.leakage if not state.fight]
+    if not quiet:
+        raise LibertyError(f"{cell.name}: every leakage state is a fight, so there is no default leakage")
+    return sum(state.power * state.weight for state in quiet) / sum(state.weight for state in quiet)
 
 
 def statetable_rows(inputs):
@@ -278,7 +284,7 @@ def cell_group(cell, shapes):
     for name, kind in SUPPLIES:
         body += block(f"pg_pin ({name})", [f"voltage_name : {name};", f"pg_type : {kind};"])
     if cell.leakage:
-        body.append(f"cell_leakage_power : {number(leakage_mean(cell))};")
+        body.append(f"cell_leakage_power : {number(default_leakage(cell))};")
     for state in cell.leakage:
         body += block("leakage_power ()", [*condition(state.when), f"value : {number(state.power)};"])
     if cell.output is not None:

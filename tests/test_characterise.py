@@ -1,4 +1,6 @@
+import hashlib
 import itertools
+import math
 import re
 from pathlib import Path
 
@@ -17,16 +19,18 @@ def points_output(skip=None, extra=""):
     for i in range(len(SLEWS)):
         for j in range(len(LOADS)):
             if (i, j) != skip:
-                lines.append(f"point {i} {j} delay {1e-10 * (1 + i + j)} slew 2e-10 charge -5e-14 base -1e-12")
+                lines.append(f"point {i} {j} delay {1e-10 * (1 + i + j)} slew 2e-10 charge -5e-14 base -1e-12 "
+                             f"input {-1.65e-14 * (1 + 0.01 * i)}")
     return "\n".join(lines) + "\n" + extra
 
 
 # measurements of the arc deck on made-up waveforms
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_delay_and_slew_at_exactly_the_thresholds(tmp_path, edge):
+def test_delay_slew_and_input_charge_at_exactly_the_thresholds(tmp_path, edge):
     # the pin crosses half of VDD at 3.5 ns, Y at 3.8 ns, and Y takes 0.3 ns
-    # from 20% to 80% (a ramp of 0.5 ns), so the deck must give 0.3 and 0.3 ns
+    # from 20% to 80% (a ramp of 0.5 ns), so the deck must give 0.3 and 0.3 ns;
+    # the pin's source charges 5 fF, so its charge over swing is 5 fF
     vdd = CORNER.vdd
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)
     deck = characterise.arc_deck("hvst_c2_1", CORNER, "/dev/null", ["I1", "I2"], "I1", edge, slews=(0.6,),
@@ -38,14 +42,17 @@ def test_delay_and_slew_at_exactly_the_thresholds(tmp_path, edge):
         "* made-up waveforms for the arc measurements",
         f"VI1 I1 0 PWL(0 {low} 3n {low} 4n {high})",
         f"VY Y 0 PWL(0 {low} 3.55n {low} 4.05n {high})",
-        "Vdd VDD 0 3.3", "R1 VDD 0 1k", control])
+        "CI1 I1 0 5f", "Vdd VDD 0 3.3", "R1 VDD 0 1k", control])
     folder = ngspice.run_folder(tmp_path / "run")
     path = folder / "arc.sp"
     path.write_text(text)
     found = characterise.read_points(ngspice.run(path, folder), str(path), (0.6,), (0.01,))
-    delay, slew, _, _ = found[(0, 0)]
+    delay, slew, _, _, _ = found[(0, 0)]
     assert delay == pytest.approx(0.3e-9, abs=1e-13)
     assert slew == pytest.approx(0.3e-9, abs=1e-13)
+    assert characterise.input_capacitance(found, edge, vdd, "arc.sp", (0, 0)) == pytest.approx(0.005, rel=1e-3)
+    with pytest.raises(characterise.CharacteriseError, match="not a charge above zero"):
+        characterise.input_capacitance(found, characterise.opposite(edge), vdd, "arc.sp", (0, 0))
 
 
 @pytest.mark.parametrize("first, second", [(0.51, 0.49), (0.49, 0.51)])
@@ -116,8 +123,10 @@ def test_missing_point_fails():
 
 
 @pytest.mark.parametrize("extra, message", [
-    ("point 0 0 delay 1e-10 slew 2e-10 charge -5e-14 base -1e-12\n", "stands twice"),
-    ("point 1 1 delay failed slew 2e-10 charge -5e-14 base -1e-12\n", "unreadable point"),
+    ("point 0 0 delay 1e-10 slew 2e-10 charge -5e-14 base -1e-12 input -1e-14\n", "stands twice"),
+    ("point 1 1 delay failed slew 2e-10 charge -5e-14 base -1e-12 input -1e-14\n", "unreadable point"),
+    ("point 1 1 delay 1e-10 slew 2e-10 charge -5e-14 base -1e-12 input $&input\n", "unreadable point"),
+    ("point 1 1 delay 1e-10 slew 2e-10 charge -5e-14 base -1e-12\n", "1 table points have no measurement"),
 ])
 def test_garbled_point_fails(extra, message):
     text = points_output(skip=(1, 1) if "1 1" in extra else None, extra=extra)
@@ -126,24 +135,66 @@ def test_garbled_point_fails(extra, message):
 
 
 def test_a_measure_that_failed_leaves_its_point_out():
-    text = points_output(skip=(0, 1)) + "point 0 1 delay $&delay slew 2e-10 charge -5e-14 base -1e-12\n"
+    text = points_output(skip=(0, 1)) + "point 0 1 delay $&delay slew 2e-10 charge -5e-14 base -1e-12 input -1e-14\n"
     with pytest.raises(characterise.CharacteriseError, match="unreadable point"):
         characterise.read_points(text, "arc.sp", SLEWS, LOADS)
 
 
-# capacitance and leakage
+# input capacitance
 
-def test_capacitance_is_charge_over_swing():
-    found = characterise.read_capacitance("capacitance 0 rise -1.65e-14 fall 1.32e-14\ncapacitance 1 rise -3.3e-15 "
-                                          "fall 3.3e-15\n", ["I1", "I2"], 3.3, "cap.sp")
-    assert found["I1"] == pytest.approx((0.005, 0.004))
-    assert found["I2"] == pytest.approx((0.001, 0.001))
+def test_input_capacitance_is_the_charge_over_swing_at_the_stated_point():
+    points = characterise.read_points(points_output(), "arc.sp", SLEWS, LOADS)
+    assert characterise.input_capacitance(points, "rise", 3.3, "arc.sp", (1, 0)) == pytest.approx(0.00505)
+    assert characterise.input_capacitance(points, "rise", 3.3, "arc.sp", (0, 1)) == pytest.approx(0.005)
+    assert characterise.CAPACITANCE_POINT == (2, 2)
+    assert (characterise.SLEWS[2], characterise.LOADS[2]) == (0.4, 0.025)
 
 
-def test_missing_capacitance_fails():
-    with pytest.raises(characterise.CharacteriseError, match="expected the capacitance of 2 inputs, found 1"):
-        characterise.read_capacitance("capacitance 0 rise -1e-14 fall 1e-14\n", ["I1", "I2"], 3.3, "cap.sp")
+@pytest.mark.parametrize("edge, charge", [("rise", 1.65e-14), ("fall", -1.65e-14), ("rise", 0.0)])
+def test_input_charge_against_the_edge_fails(edge, charge):
+    points = {(0, 0): (1e-10, 2e-10, -5e-14, -1e-12, charge)}
+    with pytest.raises(characterise.CharacteriseError, match=f"arc.sp: .* over its {edge} swing, not a charge above"):
+        characterise.input_capacitance(points, edge, 3.3, "arc.sp", (0, 0))
 
+
+def test_input_charge_missing_at_the_stated_point_fails():
+    points = {(0, 0): (1e-10, 2e-10, -5e-14, -1e-12, -1.65e-14)}
+    with pytest.raises(characterise.CharacteriseError, match="no input charge at the table point 2 2"):
+        characterise.input_capacitance(points, "rise", 3.3, "arc.sp")
+
+
+def arc_results(cell, pins, sense_values):
+    """Made-up arc results of one corner, each with the capacitance given by (pin, output edge)."""
+    return {characterise.Job(cell, CORNER, "arc", pin, edge): characterise.Measured((), "settled",
+                                                                                    sense_values[(pin, edge)])
+            for pin in pins for edge in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("rise, fall", [(0.006, 0.004), (0.004, 0.006)])
+def test_pin_capacitance_takes_the_input_edge_of_an_inverting_arc(rise, fall):
+    # the output falls as the input rises, so rise_capacitance comes from the output's fall arc
+    results = arc_results("hvst_nand2_1", ["A"], {("A", "fall"): rise, ("A", "rise"): fall})
+    found = characterise.pin_capacitance("hvst_nand2_1", CORNER, results, ["A"], "negative_unate")
+    assert found == {"A": (rise, fall)}
+
+
+@pytest.mark.parametrize("rise, fall", [(0.006, 0.004), (0.004, 0.006)])
+def test_pin_capacitance_takes_the_input_edge_of_a_non_inverting_arc(rise, fall):
+    results = arc_results("hvst_c2_1", ["I1", "I2"], {("I1", "rise"): rise, ("I1", "fall"): fall,
+                                                      ("I2", "rise"): 0.001, ("I2", "fall"): 0.002})
+    found = characterise.pin_capacitance("hvst_c2_1", CORNER, results, ["I1", "I2"], "positive_unate")
+    assert found == {"I1": (rise, fall), "I2": (0.001, 0.002)}
+
+
+def test_arc_deck_integrates_the_pin_source_from_the_switch_to_the_end():
+    deck = characterise.arc_deck("hvst_c2_1", CORNER, "/x/c2.spice", ["I1", "I2"], "I2", "rise", slews=(0.4,),
+                                 loads=(0.025,))
+    stop = characterise.stop_time(0.4, 0.025)
+    assert f"meas tran input INTEG i(VI2) FROM=0.95n TO={stop:.4f}n" in deck
+    assert deck.count("meas tran input ") == 1
+
+
+# leakage
 
 NINE = [f"I{i}" for i in range(1, 10)]
 
@@ -256,6 +307,59 @@ def test_garbled_leakage_fails():
         characterise.read_leakage(text, C2_STATES, 3.3, "leak.sp")
 
 
+@pytest.mark.parametrize("cell, count", [("hvst_gm9_1", 16), ("hvst_c3_1", 0), ("hvst_g3_1", 0)])
+def test_fight_states_are_those_of_the_cell_table(cell, count):
+    names = NINE if cell == "hvst_gm9_1" else ["I1", "I2", "I3"]
+    states = characterise.leakage_states(cell, names)
+    assert sum(state.fight for state in states) == count
+    for state in states:
+        assert state.fight == (state.levels[names[-1]] != state.stored and cell == "hvst_gm9_1"
+                               and any(state.levels[pin] == state.stored for pin in names[:-1]))
+
+
+def test_read_leakage_keeps_the_fight_of_each_state():
+    states = characterise.leakage_states("hvst_gm9_1", NINE)
+    text = leakage_output([3.3 * s.stored for s in states], [5e-4 if s.fight else 1e-12 for s in states])
+    found = characterise.read_leakage(text, states, 3.3, "leak.sp")
+    assert [s.fight for s in found] == [s.fight for s in states]
+    assert [s.power for s in found if s.fight] == [pytest.approx(5e5)] * 16
+
+
+FLOOR = characterise.LEAKAGE_ABSTOL * 3.3
+
+
+@pytest.mark.parametrize("power, written", [
+    (0.99 * FLOOR, 0.0), (-0.99 * FLOOR, 0.0), (1.01 * FLOOR, 1.01 * FLOOR), (-6.93e-17, 0.0), (6.97e-14, 6.97e-14),
+])
+def test_leakage_under_the_floor_is_zero(power, written):
+    assert characterise.floored(power, 3.3, "leak.sp", "A") == pytest.approx(written, abs=0)
+
+
+@pytest.mark.parametrize("power, message", [
+    (-1.01 * FLOOR, "A returns 3.333e-15 W to its supply, more than the floor of 3.3e-15 W"),
+    (math.nan, "the leakage of A is not a finite number"), (math.inf, "the leakage of A is not a finite number"),
+])
+def test_leakage_returned_past_the_floor_or_not_a_number_fails(power, message):
+    with pytest.raises(characterise.CharacteriseError, match=f"^leak.sp: {re.escape(message)}$"):
+        characterise.floored(power, 3.3, "leak.sp", "A")
+
+
+def test_tie_leakage_under_the_floor_is_written_as_zero():
+    found = characterise.read_row_leakage(tie_output(3.3, 0.0, "-6.92964E-17"), TIE_STATES, ["HI", "LO"], 3.3,
+                                          "tie.sp")
+    assert [(s.when, s.power) for s in found] == [("", 0.0)]
+    with pytest.raises(characterise.CharacteriseError, match="returns 6.93e-12 W to its supply"):
+        characterise.read_row_leakage(tie_output(3.3, 0.0, "-6.93e-12"), TIE_STATES, ["HI", "LO"], 3.3, "tie.sp")
+
+
+def test_leakage_decks_set_the_current_tolerance_of_the_floor():
+    states = characterise.leakage_states("hvst_c2_1", ["I1", "I2"])
+    deck = characterise.leakage_deck("hvst_c2_1", CORNER, "/x/c2.spice", states, ["I1", "I2"])
+    row = characterise.row_leakage_deck("hvst_tie_1", CORNER, "/x/tie.spice", TIE_STATES, [], ["HI", "LO"])
+    for text in (deck, row):
+        assert text.count(".option abstol=1e-15\n.control\nop\n") == 1
+
+
 # side-state probes
 
 def test_probes_read_both_moving_histories():
@@ -292,11 +396,6 @@ def test_missing_netlist_fails(tmp_path):
 def test_unknown_corner_is_refused(capsys):
     assert characterise.main(["--corner", "nokit_corner"]) == 1
     assert "unknown corner nokit_corner" in capsys.readouterr().err
-
-
-def test_garbled_capacitance_fails():
-    with pytest.raises(characterise.CharacteriseError, match="unreadable capacitance"):
-        characterise.read_capacitance("capacitance 0 rise $&rise0 fall 1e-14\n", ["I1"], 3.3, "cap.sp")
 
 
 # row cells
@@ -392,5 +491,49 @@ def test_row_jobs_cover_every_pin_and_edge_and_the_tie_has_leakage_only():
     assert sorted((job.cell, job.kind, job.pin, job.edge) for job in jobs) == [
         ("hvst_nand2_1", "arc", "A", "fall"), ("hvst_nand2_1", "arc", "A", "rise"),
         ("hvst_nand2_1", "arc", "B", "fall"), ("hvst_nand2_1", "arc", "B", "rise"),
-        ("hvst_nand2_1", "capacitance", "", ""), ("hvst_nand2_1", "leakage", "", ""),
+        ("hvst_nand2_1", "leakage", "", ""),
         ("hvst_tie_1", "leakage", "", "")]
+
+
+# stamp
+
+ABC = "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
+
+
+def test_stamp_names_the_command_commit_and_each_file_with_its_hash(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise.report, "commit", lambda: "0123456789abcdef0123456789abcdef01234567")
+    written = []
+    for name, content in (("typ_3p30V_25C", b"abc"), ("slow_3p00V_125C", b"")):
+        path = tmp_path / f"hvst_{name}.lib"
+        path.write_bytes(content)
+        written.append((name, path))
+    path = characterise.write_stamp("make lib", written)
+    assert path == tmp_path / "liberty.csv"
+    assert path.read_text().splitlines() == [
+        "# generated by python -m hvst.characterise; do not edit", "# command: make lib",
+        "# commit: 0123456789abcdef0123456789abcdef01234567", "corner,file,sha256",
+        f"typ_3p30V_25C,hvst_typ_3p30V_25C.lib,{ABC}",
+        "slow_3p00V_125C,hvst_slow_3p00V_125C.lib,e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855"]
+
+
+def test_stamp_of_files_in_two_folders_or_of_a_missing_file_fails(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    for folder in ("a", "b"):
+        (tmp_path / folder / "x.lib").write_text("x")
+    with pytest.raises(characterise.CharacteriseError, match="lie in 2 folders"):
+        characterise.write_stamp("make lib", [("typ", tmp_path / "a/x.lib"), ("slow", tmp_path / "b/x.lib")])
+    with pytest.raises(FileNotFoundError):
+        characterise.write_stamp("make lib", [("typ", tmp_path / "a/none.lib")])
+
+
+def test_committed_stamp_names_a_clean_commit_and_the_committed_files():
+    lines = (REPO / "reports/liberty.csv").read_text().splitlines()
+    assert lines[:2] == ["# generated by python -m hvst.characterise; do not edit", "# command: make lib"]
+    assert re.fullmatch(r"# commit: [0-9a-f]{40}", lines[2])
+    assert lines[3] == "corner,file,sha256"
+    rows = [line.split(",") for line in lines[4:]]
+    assert [row[0] for row in rows] == [corner.name for corner in corners.limits_corners()]
+    for name, file, digest in rows:
+        assert file == f"hvst_{name}.lib"
+        assert hashlib.sha256((REPO / "lib" / file).read_bytes()).hexdigest() == digest

@@ -402,6 +402,36 @@ def test_cell_leakage_is_the_mean_over_vectors(weights, mean):
     assert scalar(found, "cell_leakage_power") == pytest.approx(mean)
 
 
+def fight_cell(fight_power):
+    """A made-up hvst_gm9_1 whose two fight states draw fight_power and whose three other states differ."""
+    inputs = tuple(f"I{i}" for i in range(1, 10))
+    cell = muller_cell("hvst_gm9_1", 9)
+    low = [f"!{pin}" for pin in inputs]
+    states = [liberty.Leakage(" & ".join(low), 1e-3),
+              liberty.Leakage(" & ".join(inputs), 3e-3),
+              liberty.Leakage(" & ".join(["I1", *low[1:]] + ["!Y"]), 2e-3, 4.0),
+              liberty.Leakage(" & ".join([*inputs[:8], "!I9", "Y"]), fight_power, 0.5, True),
+              liberty.Leakage(" & ".join([*low[:8], "I9", "!Y"]), fight_power, 128.0, True)]
+    return dataclasses.replace(cell, leakage=states)
+
+
+@pytest.mark.parametrize("fight_power", [5.3e5, 1e-9])
+def test_default_leakage_leaves_out_the_fight_states_above_or_below_the_rest(fight_power):
+    cell = fight_cell(fight_power)
+    found = parse_liberty(liberty.text(made_up([cell]))).get_group("cell", "hvst_gm9_1")
+    assert scalar(found, "cell_leakage_power") == pytest.approx((1e-3 + 3e-3 + 4 * 2e-3) / 6, rel=1e-6)
+    written = [(unquoted(g.get_attribute("when")), scalar(g, "value")) for g in found.get_groups("leakage_power")]
+    assert written == [(state.when, pytest.approx(state.power, rel=1e-6)) for state in cell.leakage]
+
+
+def test_a_cell_whose_every_state_is_a_fight_has_no_default_leakage():
+    cell = fight_cell(5.3e5)
+    cell.leakage = [state for state in cell.leakage if state.fight]
+    with pytest.raises(liberty.LibertyError, match="^hvst_gm9_1: every leakage state is a fight, so there is no "
+                                                   "default leakage$"):
+        liberty.text(made_up([cell]))
+
+
 @pytest.mark.parametrize("pin, edge", [("I1", "rise"), ("I1", "fall"), ("I2", "rise"), ("I2", "fall")])
 def test_missing_arc_is_refused(pin, edge):
     cell = muller_cell("hvst_c2_1", 2)
