@@ -45,14 +45,17 @@ build/verilog/hvst.v: $(CELLS:%=cells/%.spice) $(wildcard lib/hvst_typ_3p30V_25C
 # from the committed typical Liberty, so it is copied first
 views: build/lef/hvst.lef
 	@if [ -z "$(wildcard build/lib/hvst_*.lib)" ]; then echo "error: no Liberty in build/lib to copy; run make lib first" >&2; exit 1; fi
+	@if [ ! -f build/lib/liberty.csv ]; then echo "error: no build/lib/liberty.csv beside the Liberty; run make lib first" >&2; exit 1; fi
 	cp build/lef/hvst.lef lef/hvst.lef
 	mkdir -p lib && cp build/lib/hvst_*.lib lib/
+	cp build/lib/liberty.csv reports/liberty.csv
 	$(MAKE) --no-print-directory build/verilog/hvst.v
 	cp build/verilog/hvst.v verilog/hvst.v
 
-# Liberty of every cell at the corners of the limits file, from the extracted netlists
+# Liberty of every cell at the corners of the limits file, from the extracted
+# netlists, and build/lib/liberty.csv with the run's commit and each file's hash
 lib: extract
-	$(PY) -m hvst.characterise
+	$(PY) -m hvst.characterise --command "make lib"
 
 extract: gds
 	signoff extract signoff/hvst.toml $(CENTRAL) $(ROW)
