@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hvst import context, ngspice
+from hvst import context, liberty, ngspice
 
 REPO = Path(__file__).resolve().parents[1]
 QUANTITIES = {"rise": 2.0e-10, "fall": 1.9e-10, "slew_rise": 2.1e-10, "slew_fall": 2.3e-10,
@@ -324,9 +324,15 @@ def test_committed_table_reads_back():
     assert text[1] == "# command: make context"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:views:pin_capacitance in signoff/pending")
 def test_liberty_input_capacitance_holds_the_load_that_the_bench_measures():
     table = {row[0]: row for row in csv.reader(line for line in (REPO / "reports/context.csv").read_text().splitlines()
                                                 if not line.startswith("#"))}
     bench, liberty_load = float(table["load"][2]), float(table["liberty_load"][2])
     assert abs(liberty_load / bench - 1) <= 0.10
+
+
+def test_committed_table_holds_the_committed_liberty_capacitance():
+    found = context.read_table(REPO / "reports/context.csv")
+    library = liberty.parse(REPO / "lib/hvst_typ_3p30V_25C.lib")
+    pin = library.get_group("cell", "hvst_nand2_1").get_group("pin", "A")
+    assert found["liberty_load"]["hvst_nand2_1"] == pytest.approx(4 * float(pin["capacitance"]) * 1e3, rel=5e-4)
