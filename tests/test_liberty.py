@@ -530,6 +530,41 @@ def test_opensta_reports_the_power_and_limits_of_one_cell(tmp_path):
     assert float(re.search(r"^max capacitance\s+(\S+)$", output, re.M).group(1)) == pytest.approx(max(LOADS), abs=0.005)
 
 
+NINE_INPUTS = """module one (i1, i2, i3, i4, i5, i6, i7, i8, i9, y);
+  input i1, i2, i3, i4, i5, i6, i7, i8, i9;
+  output y;
+  hvst_gm9_1 u1 (.I1(i1), .I2(i2), .I3(i3), .I4(i4), .I5(i5), .I6(i6), .I7(i7), .I8(i8), .I9(i9), .Y(y));
+endmodule
+"""
+
+
+def leakage_of_one(folder, cell):
+    """OpenSTA's leakage in W of one instance of the cell, every input at a duty of one half."""
+    (folder / "hvst.lib").write_text(liberty.text(made_up([cell])))
+    (folder / "one.v").write_text(NINE_INPUTS)
+    script = folder / "power.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {folder / 'hvst.lib'}", f"read_verilog {folder / 'one.v'}", "link_design one",
+        "create_clock -name clock -period 10", "set_input_delay 0 -clock clock [all_inputs]",
+        "set_output_delay 0 -clock clock [all_outputs]", "set_power_activity -input -activity 0.1", "report_power",
+        "exit", ""]))
+    done = subprocess.run([tool("sta"), "-no_init", "-no_splash", str(script)], capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0 and not re.search(r"Warning|Error", done.stdout + done.stderr), done.stdout
+    total = re.search(r"^Total\s+\S+\s+\S+\s+(\S+)", done.stdout, re.M)
+    assert total, done.stdout
+    return float(total.group(1))
+
+
+def test_opensta_charges_one_instance_the_default_and_not_the_fight(tmp_path):
+    # each fight state's when is one vector with Y, which OpenSTA matches a 2**-10 of the time
+    cell = fight_cell(5.3e5)
+    quiet = leakage_of_one(tmp_path, cell)
+    assert 0 < quiet < 5.3e-4 / 100
+    everything = dataclasses.replace(cell, leakage=[dataclasses.replace(s, fight=False) for s in cell.leakage])
+    assert leakage_of_one(tmp_path, everything) > 5.3e-4 / 2
+
+
 def test_opensta_power_fails_on_a_power_template_of_input_net_transition(tmp_path):
     text = liberty.text(made_up())
     wrong = re.sub(r"(power_lut_template \(\w+\) \{\n\s+variable_1 : )input_transition_time", r"\1input_net_transition",
