@@ -1,10 +1,10 @@
 import argparse
+import dataclasses
 import hashlib
 import itertools
 import math
 import re
 import sys
-import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
