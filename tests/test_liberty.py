@@ -402,6 +402,36 @@ def test_cell_leakage_is_the_mean_over_vectors(weights, mean):
     assert scalar(found, "cell_leakage_power") == pytest.approx(mean)
 
 
+def fight_cell(fight_power):
+    """A made-up hvst_gm9_1 whose two fight states draw fight_power and whose three other states differ."""
+    inputs = tuple(f"I{i}" for i in range(1, 10))
+    cell = muller_cell("hvst_gm9_1", 9)
+    low = [f"!{pin}" for pin in inputs]
+    states = [liberty.Leakage(" & ".join(low), 1e-3),
+              liberty.Leakage(" & ".join(inputs), 3e-3),
+              liberty.Leakage(" & ".join(["I1", *low[1:]] + ["!Y"]), 2e-3, 4.0),
+              liberty.Leakage(" & ".join([*inputs[:8], "!I9", "Y"]), fight_power, 0.5, True),
+              liberty.Leakage(" & ".join([*low[:8], "I9", "!Y"]), fight_power, 128.0, True)]
+    return dataclasses.replace(cell, leakage=states)
+
+
+@pytest.mark.parametrize("fight_power", [5.3e5, 1e-9])
+def test_default_leakage_leaves_out_the_fight_states_above_or_below_the_rest(fight_power):
+    cell = fight_cell(fight_power)
+    found = parse_liberty(liberty.text(made_up([cell]))).get_group("cell", "hvst_gm9_1")
+    assert scalar(found, "cell_leakage_power") == pytest.approx((1e-3 + 3e-3 + 4 * 2e-3) / 6, rel=1e-6)
+    written = [(unquoted(g.get_attribute("when")), scalar(g, "value")) for g in found.get_groups("leakage_power")]
+    assert written == [(state.when, pytest.approx(state.power, rel=1e-6)) for state in cell.leakage]
+
+
+def test_a_cell_whose_every_state_is_a_fight_has_no_default_leakage():
+    cell = fight_cell(5.3e5)
+    cell.leakage = [state for state in cell.leakage if state.fight]
+    with pytest.raises(liberty.LibertyError, match="^hvst_gm9_1: every leakage state is a fight, so there is no "
+                                                   "default leakage$"):
+        liberty.text(made_up([cell]))
+
+
 @pytest.mark.parametrize("pin, edge", [("I1", "rise"), ("I1", "fall"), ("I2", "rise"), ("I2", "fall")])
 def test_missing_arc_is_refused(pin, edge):
     cell = muller_cell("hvst_c2_1", 2)
@@ -498,6 +528,41 @@ def test_opensta_reports_the_power_and_limits_of_one_cell(tmp_path):
     assert internal > 0 and leakage > 0 and power > 0, output
     assert float(re.search(r"^max slew\s+(\S+)$", output, re.M).group(1)) == max(SLEWS)
     assert float(re.search(r"^max capacitance\s+(\S+)$", output, re.M).group(1)) == pytest.approx(max(LOADS), abs=0.005)
+
+
+NINE_INPUTS = """module one (i1, i2, i3, i4, i5, i6, i7, i8, i9, y);
+  input i1, i2, i3, i4, i5, i6, i7, i8, i9;
+  output y;
+  hvst_gm9_1 u1 (.I1(i1), .I2(i2), .I3(i3), .I4(i4), .I5(i5), .I6(i6), .I7(i7), .I8(i8), .I9(i9), .Y(y));
+endmodule
+"""
+
+
+def leakage_of_one(folder, cell):
+    """OpenSTA's leakage in W of one instance of the cell, every input at a duty of one half."""
+    (folder / "hvst.lib").write_text(liberty.text(made_up([cell])))
+    (folder / "one.v").write_text(NINE_INPUTS)
+    script = folder / "power.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {folder / 'hvst.lib'}", f"read_verilog {folder / 'one.v'}", "link_design one",
+        "create_clock -name clock -period 10", "set_input_delay 0 -clock clock [all_inputs]",
+        "set_output_delay 0 -clock clock [all_outputs]", "set_power_activity -input -activity 0.1", "report_power",
+        "exit", ""]))
+    done = subprocess.run([tool("sta"), "-no_init", "-no_splash", str(script)], capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0 and not re.search(r"Warning|Error", done.stdout + done.stderr), done.stdout
+    total = re.search(r"^Total\s+\S+\s+\S+\s+(\S+)", done.stdout, re.M)
+    assert total, done.stdout
+    return float(total.group(1))
+
+
+def test_opensta_charges_one_instance_the_default_and_not_the_fight(tmp_path):
+    # each fight state's when is one vector with Y, which OpenSTA matches a 2**-10 of the time
+    cell = fight_cell(5.3e5)
+    quiet = leakage_of_one(tmp_path, cell)
+    assert 0 < quiet < 5.3e-4 / 100
+    everything = dataclasses.replace(cell, leakage=[dataclasses.replace(s, fight=False) for s in cell.leakage])
+    assert leakage_of_one(tmp_path, everything) > 5.3e-4 / 2
 
 
 def test_opensta_power_fails_on_a_power_template_of_input_net_transition(tmp_path):
