@@ -262,7 +262,8 @@ agreed with the project within 4.2%, so the figures stand.
        mixed vector once for each stored Y, with Y in its ``when``. For
        ``hvst_gm9_1`` one vector stands for each class (Y, IN against Y or
        not, and how many of I1 to I8 agree with Y). ``cell_leakage_power``
-       is the mean over equally likely vectors (:doc:`characterisation`).
+       was first the mean over equally likely vectors. It is now that mean
+       over the states without fight current (:doc:`characterisation`).
      - ``tests/test_characterise.py`` and ``tests/test_liberty.py``; the
        arcs check of ``signoff run`` simulated the fight state at each
        corner and agreed within its factor

@@ -206,7 +206,8 @@ drives HI and LO through ``buf`` from constants.
 Each central and logic row cell has ``specify`` delays from the typical Liberty
 (:doc:`characterisation`). Yosys cannot read user-defined primitives, so the
 models serve simulation only. The unit tests run them in
-Icarus Verilog.
+Icarus Verilog. For synthesis, ``flow/platform/hvst_central.v`` holds a
+blackbox module of each central cell (:doc:`using`).
 
 Building and checking
 ---------------------
@@ -260,9 +261,22 @@ must be on the path. The Makefile sets up its own Python environment in ``build/
    * - ``make datasheets-check``
      - compares the committed datasheets with the text generated from the
        committed views and reports
+   * - ``make spec-report``
+     - writes the specification rows' figures of the last ``signoff run``
+       into ``reports/spec.csv``, for the datasheets
    * - ``make block``
      - places and routes the block ``rings`` into ``build/rings`` and checks
        its final netlist and antennas (:doc:`rings_block`)
+   * - ``make userblock``
+     - places and routes the test design of :doc:`using` with the platform
+       from a folder outside the repository, runs ORFS's ``make drc``, and
+       checks its reports and antennas
+   * - ``make rcx-check``
+     - compares OpenRCX's capacitance of the rings block's nets with Magic's
+       extraction (:doc:`rings_block`)
+   * - ``make platform``
+     - writes the platform's cell lists, CDL and blackbox Verilog into
+       ``flow/platform/``
    * - ``make block-picture``
      - draws ``build/rings/rings.png`` from the routed block's GDS
    * - ``make check``
@@ -340,8 +354,10 @@ one ngspice thread a run, and draws the plot of its page from that run. The
 run's charge and peak must lie within 2% of ``reports/orders.csv``. The
 stage "datasheets" of ``make check`` regenerates the text of every page and
 fails when it differs from the committed page, when a page is missing or
-belongs to no cell, or when a plot is missing or not under 100 kB. The plots
-themselves are not compared. A page cannot be generated when its cell is
+belongs to no cell, or when a plot is missing or not under 100 kB. Each
+footprint is redrawn from the LEF and compared byte for byte, which holds
+only with the matplotlib that ``pyproject.toml`` names. The supply plots are
+not compared. A page cannot be generated when its cell is
 missing from a Liberty file or the LEF, when a report lacks one of its rows,
 or when the first lines of ``reports/orders.csv`` or ``reports/sizing.csv``
 name no command or commit.
@@ -400,8 +416,8 @@ and is kept as a locked copy.
      - 3.6 V
      - -40 C
 
-Every specification row runs at the process and VDD of each corner, at -40 C
-and at 125 C. The rows ``c2_switch``, ``c3_switch``, ``gm9_hold`` and ``gm9_hold_k``,
+Every specification row runs at the process and VDD of each corner, at -40,
+25 and 125 C, so each corner is also run at its own temperature. The rows ``c2_switch``, ``c3_switch``, ``gm9_hold`` and ``gm9_hold_k``,
 their benches, limits and measured figures are given in :doc:`cells`.
 ``gm9_hold_k`` runs its own two conditions in place of the corners.
 

@@ -247,8 +247,8 @@ because the gate area times the oxide capacitance overstates a gate's charge:
 ring GM's rising half-period draws 0.72 times it.
 
 A segment input net takes its load from the extraction because its 16 pins
-switch together, and the Liberty pin capacitance is measured with the other
-inputs low, without Miller charge. That load (119 to 186 fF) lies past the
+switch together, while the Liberty's pin capacitance comes from arcs in
+which one input moves. That load (119 to 186 fF) lies past the
 largest load of the ``hvst_nand2_1`` table (150 fF), so delay and slew are
 taken linearly in load up to 1.5 times the largest load, and a point past
 that is refused.
@@ -500,7 +500,7 @@ peak current are its own. An edge is named by the output. ``make context``
        edges
 
 **Figures.** The run ``make context`` at commit
-``8dab6c2f080b354b2756cc8604c27f91fa47ad51`` gave:
+``fbfe14854dde8316776569c409db3fcbd06cb557`` gave:
 
 .. list-table::
    :header-rows: 1
@@ -588,11 +588,12 @@ gives 94.57 ps and 112.2 ps for ``sg13g2_nand2_1`` at the same point, against
 91.4 ps and 99.57 ps in the bench. That comparison is printed and not
 checked, because the kit's tables were not characterised on this extraction.
 
-At four times the Liberty's capacitance of A (17.31 fF), instead of the
-bench's load, the delays of ``hvst_nand2_1`` are 1.23 and 1.19 times the
-table's. The capacitance of A in the typical Liberty (4.33 fF) is 0.71 times
-the bench's charge over swing of one copy (6.1 fF), whereas ``hvst_inv_1``,
-whose input has the same devices, is given 5.99 fF.
+Four times the typical Liberty's capacitance of A (6.125 fF) is 24.5 fF,
+the bench's load of four copies, because both take the charge of an input
+that switches Y, Miller charge included (:doc:`characterisation`). The
+table's row ``liberty_load`` gives it, and ``tests/test_context.py`` holds
+the two within 10%. A of ``hvst_inv_1``, whose input has the same devices, is
+given 5.99 fF.
 
 **Check.** ``make context-check`` reruns the bench into
 ``build/context/context.csv`` and compares every figure with the committed

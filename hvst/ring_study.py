@@ -240,8 +240,8 @@ def ring_stages(name, library, segment_load, segment_routing, inner_routing):
     """The cells around a ring, each with its load in pF.
 
     A segment input net takes its load from the extraction, because its 16
-    pins switch together and the Liberty's pin capacitance, measured with the
-    other inputs low, leaves out their Miller charge. The inner nets and the
+    pins switch together and the Liberty's pin capacitance comes from arcs in
+    which one input moves. The inner nets and the
     last segment's output take the Liberty's pins and the given routing.
     """
     def pins(cell, count):
