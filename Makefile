@@ -20,7 +20,7 @@ EXTRACTED := $(CENTRAL:%=build/extracted/%.spice) $(ROW:%=build/extracted/%.spic
 
 stage = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds views template density trial test extract count fo4 fo4-check context context-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check spec-report lib block antennas userblock rcx-check platform block-picture study study-check segments segments-check signoff check clean
+.PHONY: all venv gds views template density trial test extract count fo4 fo4-check context context-check sizing sizing-summary sizing-check orders orders-check datasheets datasheets-check spec-report spec-check lib block antennas userblock rcx-check platform block-picture study study-check segments segments-check signoff check clean
 .DELETE_ON_ERROR:
 
 all: gds build/lef/hvst.lef build/verilog/hvst.v
@@ -202,6 +202,12 @@ datasheets: extract
 spec-report: $(VENV)/.done
 	$(PY) -m hvst.spec --run build/signoff/hvst/report.json --command "make spec-report"
 
+# the same figures of the signoff run that make check has just made, against
+# the committed report
+spec-check: $(VENV)/.done
+	$(PY) -m hvst.spec --run build/signoff/hvst/report.json --out build/spec/spec.csv --compare reports/spec.csv \
+		--command "make spec-check"
+
 # the committed pages against the generated text, without a run
 datasheets-check: $(VENV)/.done
 	$(PY) -m hvst.datasheet --check
@@ -251,6 +257,7 @@ check: $(VENV)/.done
 	$(call stage,$(MAKE) --no-print-directory study-check,ring study)
 	$(call stage,$(MAKE) --no-print-directory segments-check,segments)
 	$(call stage,signoff run signoff/hvst.toml,signoff run)
+	$(call stage,$(MAKE) --no-print-directory spec-check,spec figures of the datasheets)
 
 clean:
 	rm -rf build

@@ -264,6 +264,10 @@ must be on the path. The Makefile sets up its own Python environment in ``build/
    * - ``make spec-report``
      - writes the specification rows' figures of the last ``signoff run``
        into ``reports/spec.csv``, for the datasheets
+   * - ``make spec-check``
+     - reads the same figures of the last ``signoff run`` into
+       ``build/spec/spec.csv`` and fails where one is more than 1% from
+       ``reports/spec.csv``
    * - ``make block``
      - places and routes the block ``rings`` into ``build/rings`` and checks
        its final netlist and antennas (:doc:`rings_block`)

@@ -3,7 +3,6 @@ import csv
 import hashlib
 import json
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -24,10 +23,7 @@ VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 # the cell that each row of the specification measures
 CELLS = {"c2_switch": "hvst_c2_1", "c3_switch": "hvst_c3_1", "gm9_hold": "hvst_gm9_1", "gm9_hold_k": "hvst_gm9_1"}
 SENSES = {"max": "at most", "min": "at least"}
-SUMMARY = re.compile(r"(?P<worst>\S+) (?P<unit>\S+) \((?P<sense>at most|at least) (?P<limit>\S+)\) at (?P<where>.+?); "
-                     r"(?P<count>\d+) values from (?P<least>\S+) to (?P<greatest>\S+)")
-# the summary prints five significant digits
-PRINTED = 1e-4
+COMPARE_SHARE = 0.01
 
 
 class SpecError(Exception):
@@ -152,38 +148,15 @@ def complete(row, values, names, path):
         raise SpecError(f"{path}: {row.name} has {listed} values, not the same count at each")
 
 
-def agree(row, values, run, path):
-    """The run's summary of a row against its values: count, least, greatest, worst, limit and unit."""
+def status_of(row, run, path):
+    """The status that the run gives a row; the figures themselves are read from its values file."""
     items = [item for item in run["checks"]["spec"]["items"] if isinstance(item, dict) and item.get("name") == row.name]
     if len(items) != 1:
         raise SpecError(f"{path}: {len(items)} spec items of {row.name}, not one")
-    item = items[0]
-    match = SUMMARY.fullmatch(str(item.get("text", "")))
-    if not match or not item.get("status"):
-        raise SpecError(f"{path}: cannot read the spec item of {row.name} ('{item.get('text')}')")
-    figure = run["checks"]["spec"].get("figures", {}).get(f"spec.{row.name}", {})
-    worst = figure.get("value") if isinstance(figure, dict) else None
-    numbers = [value.value for value in values]
-    greatest, least = max(numbers), min(numbers)
-    expected = greatest if row.bound == "max" else least
-    problems = []
-    if int(match["count"]) != len(numbers):
-        problems.append(f"{match['count']} values in the report, {len(numbers)} in the values file")
-    for name, printed, own in (("least", match["least"], least), ("greatest", match["greatest"], greatest),
-                               ("worst", match["worst"], expected)):
-        if not math.isclose(finite(printed, path), own, rel_tol=PRINTED, abs_tol=1e-12):
-            problems.append(f"the {name} is {printed} in the report, {own:g} in the values file")
-    place = [value.value for value in values if f"{value.corner} {value.condition}".strip() == match["where"]]
-    if not any(math.isclose(value, expected, rel_tol=PRINTED, abs_tol=1e-12) for value in place):
-        problems.append(f"the worst is at {match['where']} in the report, and no value there is {expected:g}")
-    if not isinstance(worst, (int, float)) or not math.isclose(worst, expected, rel_tol=PRINTED, abs_tol=1e-12):
-        problems.append(f"the figure spec.{row.name} is {worst}, the worst of the values file {expected:g}")
-    if match["sense"] != SENSES[row.bound] or finite(match["limit"], path) != row.limit or match["unit"] != row.unit:
-        problems.append(f"the report's limit '{match['sense']} {match['limit']} {match['unit']}' is not the "
-                        f"configuration's {SENSES[row.bound]} {row.limit:g} {row.unit}")
-    if problems:
-        raise SpecError(f"{path}: {row.name}: {'; '.join(problems)}")
-    return item["status"]
+    status = items[0].get("status")
+    if not isinstance(status, str) or not status:
+        raise SpecError(f"{path}: the spec item of {row.name} has no status")
+    return status
 
 
 def same_sources(run, path, root=Path(".")):
@@ -217,12 +190,29 @@ def lines(run_path, values_path, config=CONFIG, command=COMMAND, root=Path("."),
         if not values[row.name]:
             raise SpecError(f"{values_path}: no value of {row.name}")
         complete(row, values[row.name], names, values_path)
-        status = agree(row, values[row.name], run, run_path)
+        status = status_of(row, run, run_path)
         for value in values[row.name]:
             found.append(",".join([row.name, row.cell, value.corner, value.condition, value.netlist, value.text,
                                    row.unit, row.bound, f"{row.limit:g}", "1" if row.simulates_corner else "0",
                                    status]))
     return "\n".join(found) + "\n"
+
+
+def figures(text, source):
+    """The values of a spec report by row, corner, condition and their order there."""
+    rows = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or tuple(rows[0].split(",")) != COLUMNS:
+        raise SpecError(f"{source}: no heading {','.join(COLUMNS)}")
+    found, seen = {}, {}
+    for number, fields in enumerate(csv.reader(rows[1:]), start=2):
+        if len(fields) != len(COLUMNS):
+            raise SpecError(f"{source}, row {number}: {len(fields)} fields, expected {len(COLUMNS)}")
+        place = tuple(fields[:4])
+        seen[place] = seen.get(place, 0) + 1
+        found[place + (seen[place],)] = {"value": finite(fields[5], f"{source}, row {number}")}
+    if not found:
+        raise SpecError(f"{source}: no figure")
+    return found
 
 
 def main(argv=None):
@@ -231,18 +221,33 @@ def main(argv=None):
     parser.add_argument("--run", default=str(RUN), help="report.json of signoff run")
     parser.add_argument("--values", help="values.csv of the run (default: spec/values.csv beside report.json)")
     parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--limits", default=str(corners.LIMITS))
     parser.add_argument("--out", default=str(REPORT))
     parser.add_argument("--command", default=COMMAND)
+    parser.add_argument("--compare", help="a committed spec report that every figure must match within 1%%")
     args = parser.parse_args(argv)
     values = Path(args.values) if args.values else Path(args.run).parent / VALUES
     try:
-        text = lines(Path(args.run), values, Path(args.config), args.command)
+        text = lines(Path(args.run), values, Path(args.config), args.command, limits=Path(args.limits))
     except (SpecError, corners.CornerError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     count = sum(1 for line in text.splitlines()[1:] if not line.startswith("#")) - 1
     print(f"spec: wrote {count} figures into {args.out}")
+    if args.compare:
+        try:
+            committed = figures(kit.read_text(args.compare, SpecError, "committed spec report"), args.compare)
+            problems = report.compare(figures(text, args.out), committed, COMPARE_SHARE, sys.stdout,
+                                      label=lambda key: " ".join(part for part in map(str, key) if part))
+        except SpecError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        for problem in problems:
+            print(f"error: {problem}", file=sys.stderr)
+        if problems:
+            return 1
     return 0
 
 

@@ -55,9 +55,8 @@ def test_missing_garbled_or_cornerless_value_fails(cases, values, message):
 
 @pytest.mark.parametrize("run, message", [
     ("report_figure_missing.json", "0 spec items of gm9_hold_k, not one"),
-    ("report_garbled_value.json", "the figure spec.c2_switch is 0.45x"),
 ])
-def test_missing_or_garbled_figure_of_the_report_fails(cases, run, message):
+def test_missing_row_of_the_report_fails(cases, run, message):
     with pytest.raises(spec.SpecError, match=message):
         generate(cases, run=run)
 
@@ -72,73 +71,16 @@ def spoilt_run(cases, tmp_path, change):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda run: run["checks"]["spec"]["items"][0].update(text="0.453229 ns (at most 20) at slow_3p00V_125C temp=125; "
-                                                               "9 values from 0.14856 to 0.45323"),
-     "9 values in the report, 8 in the values file"),
-    (lambda run: run["checks"]["spec"]["items"][0].update(text="0.453229 ns (at most 20) at slow_3p00V_125C temp=125; "
-                                                               "8 values from 0.14856 to 0.46323"),
-     "the greatest is 0.46323 in the report"),
-    (lambda run: run["checks"]["spec"]["items"][0].update(text="0.453229 ns (at most 25) at slow_3p00V_125C temp=125; "
-                                                               "8 values from 0.14856 to 0.45323"),
-     "limit 'at most 25 ns' is not the configuration's at most 20 ns"),
-    (lambda run: run["checks"]["spec"]["items"][0].update(text="0.453229 ns at worst"), "cannot read the spec item"),
+    (lambda run: run["checks"]["spec"]["items"][0].pop("status"), "the spec item of c2_switch has no status"),
     (lambda run: run["checks"].pop("spec"), "no spec check with items"),
     (lambda run: run["inputs"].update({"source.spice": "1" * 64}), "input source.spice of the run differs"),
     (lambda run: run["inputs"].update({"cells/hvst_c9_1.spice": "1" * 64}), "input cells/hvst_c9_1.spice of the run "
                                                                             "cannot be read"),
 ])
-def test_report_that_disagrees_with_its_values_or_sources_fails(cases, tmp_path, change, message):
+def test_report_without_a_status_or_with_other_sources_fails(cases, tmp_path, change, message):
     root = spoilt_run(cases, tmp_path, change)
     with pytest.raises(spec.SpecError, match=message):
         generate(root)
-
-
-def summary(worst, where, count, least, greatest, sense="at most", limit=20):
-    return {"checks": {"spec": {"items": [{"name": "c2_switch", "status": "pass", "text":
-                                           f"{worst} ns ({sense} {limit}) at {where}; {count} values from {least} to "
-                                           f"{greatest}"}],
-                                "figures": {"spec.c2_switch": {"value": worst}}}}}
-
-
-def values(*numbers):
-    return [spec.Value("c2_switch", "typ_3p30V_25C", f"temp={k}", "layout", str(number))
-            for k, number in enumerate(numbers)]
-
-
-@pytest.mark.parametrize("numbers", [(0.3, 0.5), (0.5, 0.3)])
-def test_worst_of_a_max_row_is_the_greatest_value_in_either_order(numbers):
-    row = spec.Row("c2_switch", "hvst_c2_1", "switch", "ns", "max", 20.0, True, ("temp=0", "temp=1"))
-    where = f"typ_3p30V_25C temp={numbers.index(0.5)}"
-    assert spec.agree(row, values(*numbers), summary(0.5, where, 2, 0.3, 0.5), "report.json") == "pass"
-    with pytest.raises(spec.SpecError, match="the worst is"):
-        spec.agree(row, values(*numbers), summary(0.3, where, 2, 0.3, 0.5), "report.json")
-
-
-@pytest.mark.parametrize("numbers", [(0.3, 0.5), (0.5, 0.3)])
-def test_worst_of_a_min_row_is_the_least_value_in_either_order(numbers):
-    row = spec.Row("c2_switch", "hvst_c2_1", "switch", "ns", "min", 0.1, True, ("temp=0", "temp=1"))
-    where = f"typ_3p30V_25C temp={numbers.index(0.3)}"
-    assert spec.agree(row, values(*numbers), summary(0.3, where, 2, 0.3, 0.5, "at least", 0.1), "r") == "pass"
-    with pytest.raises(spec.SpecError, match="the worst is 0.5 in the report"):
-        spec.agree(row, values(*numbers), summary(0.5, where, 2, 0.3, 0.5, "at least", 0.1), "r")
-
-
-def test_worst_at_another_place_than_the_report_names_fails():
-    row = spec.Row("c2_switch", "hvst_c2_1", "switch", "ns", "max", 20.0, True, ("temp=0", "temp=1"))
-    with pytest.raises(spec.SpecError, match="the worst is at typ_3p30V_25C temp=0 in the report"):
-        spec.agree(row, values(0.3, 0.5), summary(0.5, "typ_3p30V_25C temp=0", 2, 0.3, 0.5), "report.json")
-
-
-@pytest.mark.parametrize("printed, holds", [("0.50004", True), ("0.50006", False), ("0.49996", True),
-                                            ("0.49994", False)])
-def test_summary_agrees_to_its_five_printed_digits(printed, holds):
-    row = spec.Row("c2_switch", "hvst_c2_1", "switch", "ns", "max", 20.0, True, ("temp=0", "temp=1"))
-    run = summary(0.5, "typ_3p30V_25C temp=1", 2, 0.3, printed)
-    if holds:
-        spec.agree(row, values(0.3, 0.5), run, "report.json")
-    else:
-        with pytest.raises(spec.SpecError, match="the greatest is"):
-            spec.agree(row, values(0.3, 0.5), run, "report.json")
 
 
 def test_garbled_report_file_fails(cases, tmp_path):
@@ -212,3 +154,50 @@ def test_margin_just_past_the_limit_is_negative():
 def test_least_margin_of_nothing_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.least_margin([])
+
+
+def committed_report(cases, tmp_path, change=None):
+    text = generate(cases)
+    if change:
+        text = change(text)
+    path = tmp_path / "committed.csv"
+    path.write_text(text)
+    return path
+
+
+def rerun(cases, tmp_path, committed, capsys):
+    folder = cases / CASE
+    status = spec.main(["--run", str(folder / "report.json"), "--values", str(folder / "values.csv"),
+                        "--config", str(folder / "hvst.toml"), "--limits", str(folder / "limits.toml"),
+                        "--out", str(tmp_path / "rerun.csv"),
+                        "--compare", str(committed)])
+    return status, capsys.readouterr()
+
+
+@pytest.fixture
+def case_folder(cases, monkeypatch):
+    monkeypatch.chdir(cases / CASE)
+
+
+@pytest.mark.parametrize("share, holds", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_rerun_within_a_hundredth_of_the_committed_figure_passes(cases, tmp_path, capsys, case_folder, share, holds):
+    committed = f"{0.148558 / (1 + share):.7f}"
+    path = committed_report(cases, tmp_path, lambda text: text.replace(",0.148558,", f",{committed},", 1))
+    status, printed = rerun(cases, tmp_path, path, capsys)
+    assert status == (0 if holds else 1)
+    assert ("past 1%" in printed.err) is not holds
+
+
+def test_rerun_missing_a_committed_figure_fails(cases, tmp_path, capsys, case_folder):
+    path = committed_report(cases, tmp_path, lambda text: text + "c2_switch,hvst_c2_1,typ_3p30V_25C,temp=0,layout,"
+                                                                 "0.1,ns,max,20,1,pass\n")
+    status, printed = rerun(cases, tmp_path, path, capsys)
+    assert status == 1 and "the rerun has no row c2_switch hvst_c2_1 typ_3p30V_25C temp=0 1" in printed.err
+
+
+def test_garbled_committed_report_fails(cases, tmp_path, capsys, case_folder):
+    path = committed_report(cases, tmp_path, lambda text: text.replace(",0.148558,", ",0.14x558,", 1))
+    status, printed = rerun(cases, tmp_path, path, capsys)
+    assert status == 1 and "is not a number" in printed.err
+    status, printed = rerun(cases, tmp_path, tmp_path / "absent.csv", capsys)
+    assert status == 1 and "cannot read committed spec report" in printed.err
