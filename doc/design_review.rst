@@ -30,7 +30,7 @@ First design review
        corner's own critical L/W in ``reports/sizing.csv`` and states that
        factor in its first lines. The spec rows run at -40 and 125 C at every
        corner. The order bench also runs at the two conditions that set K.
-     - The spec rows run at -40 and 125 C at every corner
+     - The spec rows run at -40, 25 and 125 C at every corner
        (``signoff/hvst.toml``). The sweep of ``make sizing`` confirmed the
        finding: Kn is set at fs and Kp at sf, and the slow corner's K is 11
        to 24% lower (:doc:`sizing`). The fault ``gm9_weak_widened`` takes
@@ -351,6 +351,176 @@ The height trial then chose 16 tracks (:doc:`row_template`).
 The review also raised that a cell with no tap fails LU.a and LU.b on its
 own. This is no fault, because signoff's drc places each row cell between
 taps, so every cell is required to be clean between two taps rather than alone.
+
+Reading of the first release
+----------------------------
+
+The first release was read again on a fresh clone and used as a new user
+would use it: the platform was given a block that was not written here, the
+reports, pages and views were read against each other, and the datasheets
+were read as a library user reads them. Each finding below is fixed, and the
+fix has the test or run given beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - Item
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - ``flow/platform/config.mk`` ran ``python -m hvst.cells`` whenever ORFS
+       loaded it, so a user's flow needed ``build/venv``, and
+       ``PLATFORM_DIR`` had to lie inside the repository.
+     - The cell lists and the tap distance are in ``flow/platform/cells.mk``,
+       written by ``python -m hvst.platform cells`` and committed. The
+       platform runs no command when it is loaded, and stops with the name
+       of the first GDS that ``make`` has not built.
+     - ``tests/test_platform.py``: the file regenerated from the cell table
+       and compared, a changed table caught, the values read through ORFS
+       from a folder outside the repository with no environment
+   * - P2
+     - No ``RCX_RULES``, so OpenROAD logged "OpenRCX is not enabled for this
+       platform" and timing took global-route estimates.
+     - ``RCX_RULES`` names ORFS's rules for the kit's metal stack, and the
+       flow writes ``6_final.spef``. ``make rcx-check`` compares every net
+       that OpenRCX and Magic both name with Magic's routing part, within
+       20%. The longest shared route (``g_open_out``) agrees at 0.889. 23 of
+       59 nets do not, the open segments' inputs that run side by side, and
+       they stand open under ``plan:platform:rcx_nets``
+       (:doc:`rings_block`).
+     - ``tests/test_rcx.py``: a net just inside and just past each side of
+       the tolerance, a factor of two, a net missing from either file,
+       garbled files, a listed and an unlisted net outside, and the judged
+       net, which a row cannot list; the stage "RCX against Magic" of
+       ``make check``
+   * - P3
+     - No ``CDL_FILE`` and no ``KLAYOUT_DRC_FILE``. The kit's deck, once
+       named, stopped in ORFS's ``make drc`` with "No cell name specified",
+       because it reads ``input`` and ``report`` while ORFS passes
+       ``in_gds`` and ``report_file``.
+     - ``flow/platform/hvst.cdl`` is written by ``python -m hvst.cdl`` from
+       the schematics. ``flow/platform/drc.drc`` maps the two names and
+       includes the kit's deck unchanged. LVS stays with ``signoff``, because
+       the flow's ``make lvs`` fails as installed (:doc:`using`).
+     - ``tests/test_platform.py`` and ``tests/test_cdl.py``; ``make
+       userblock`` runs ``make drc``, whose report must hold the deck's
+       rules and no item (``tests/test_orfs.py``)
+   * - P4
+     - The platform mapped TIEHI and TIELO to the one ``hvst_tie_1``, while
+       ``SKIP_REPAIR_TIE_FANOUT`` was set only for the rings block.
+     - The platform sets it. ``repair_tie_fanout`` would give every load a
+       copy of the cell with one output unused.
+     - ``tests/test_platform.py``
+   * - P5
+     - The Verilog models are user-defined primitives, which Yosys cannot
+       read, so a user's synthesis could not instantiate a central cell.
+     - ``flow/platform/hvst_central.v`` holds a blackbox module of each
+       central cell, written by ``python -m hvst.verilog --blackbox``, and
+       ``flow/platform/dont_touch_central.tcl`` keeps their instances as
+       written. RTL synthesis through ORFS also needed ``ABC_LOAD_IN_FF``.
+     - ``tests/test_blackbox.py`` and ``tests/test_userblock.py``: Yosys reads
+       the file, keeps the cells through ``synth`` and refuses a wrong pin
+   * - P6
+     - No page told a user how to place and route a block of their own.
+     - :doc:`using`
+     - a page, no test
+   * - P7
+     - Nothing but the project's own block had been routed with the
+       platform in CI.
+     - ``tests/cases/userblock`` holds 34 row cells and one of each central
+       cell. ``make userblock`` runs it through ORFS from a folder outside
+       the repository and fails on an error in a step log, a missing
+       result, any route violation, an item of ``make drc``, an antenna
+       violation or a central cell changed by the flow.
+     - ``tests/test_orfs.py``; the stage "user block" of ``make check``
+   * - L1
+     - The pin capacitance was measured with the other inputs low, so Y did
+       not switch and no Miller charge was counted. A of ``hvst_nand2_1``
+       read 4.33 fF, while the context bench's four copies took 24.5 fF.
+     - ``rise_capacitance`` and ``fall_capacitance`` are the input source's
+       charge over the swing in the pin's own arcs, read at 0.4 ns and
+       0.025 pF. A of ``hvst_nand2_1`` is now 6.125 fF, and four times it is
+       the bench's 24.5 fF (:doc:`characterisation`).
+     - ``tests/test_characterise.py``; ``tests/test_context.py`` holds the
+       Liberty and the bench within 10%. The row
+       ``plan:views:pin_capacitance`` left ``signoff/pending``
+   * - L2
+     - ``cell_leakage_power`` of ``hvst_gm9_1`` was 227 uW, set by the fight
+       states, so ``report_power`` charged every instance that much.
+     - The default is the mean over the states without fight current,
+       which ``hvst.cells.fights`` names, and the fight states keep their
+       own groups. The datasheet gives them on a line of their own.
+     - ``tests/test_liberty.py`` and ``tests/test_cells.py``: fight states
+       far above and far below the rest, a cell with no state free of a
+       fight, and OpenSTA's ``report_power`` on one instance
+   * - L3
+     - ``hvst_tie_1`` published a leakage of -69.3 aW, below what the
+       operating point resolves.
+     - The leakage decks set ``abstol`` to 1 fA, and a figure under that
+       current times VDD is written as 0. A negative figure past it fails.
+     - ``tests/test_characterise.py``: 0.99 and 1.01 of the floor in both
+       signs, and a figure that is not a number
+   * - L4
+     - No record named the run that made the committed Liberty, and the
+       manual named three.
+     - ``python -m hvst.characterise`` writes ``liberty.csv`` beside the
+       Liberty, with the command, the commit and each file's sha256, and
+       ``make views`` copies it to ``reports/liberty.csv``. The manual and
+       the datasheets name that run, and a hash that does not match fails.
+     - ``tests/test_characterise.py`` and ``tests/test_datasheet.py``
+   * - B1
+     - After ``make``, ``make test`` failed on a fresh clone (6 failed and 6
+       errors, "build/extracted is missing").
+     - ``make test`` extracts the central and row cells first, where a GDS
+       or ``signoff/hvst.toml`` is newer than their netlists.
+     - ``tests/test_cells.py``; ``make && make test`` in a fresh clone
+   * - B2
+     - Fixtures of the platform's checks (route logs and SPEF files) were
+       hidden by ``.gitignore``, so a fresh clone lacked them.
+     - They are committed under names that end in ``.txt``.
+     - ``.ci/run`` on a fresh clone
+   * - D1
+     - :doc:`study` printed ``{RING_RUN[:7]}`` and ``{SEGMENT_RUN[:7]}`` as
+       text, opened with build status, and gave ratios worked from rounded
+       figures (4.375 for 4.374, 0.422 for 0.421, 0.744 for 0.743).
+     - The page names the runs, opens with the question, and every ratio is
+       worked from the reports.
+     - ``tests/test_study_page.py`` recomputes each quoted ratio, table row
+       and run from ``reports/``
+   * - D2
+     - :doc:`index`, this page, :doc:`row_template`, :doc:`sizing` and
+       :doc:`cells` held stale counts (six cells, five central cells, 23
+       sites of ``hvst_gm9_1``, a CI limit of 120 minutes, about 2,750
+       devices), a last signoff run without a commit, and a FO4 ratio of a
+       thick-oxide library without a source.
+     - The counts are those of the built cells, the last run is named by
+       commit and verdict, and the unsourced ratios are removed from
+       ``hvst/fo4.py`` and the pages.
+     - page edits, no test; ``tests/test_fo4.py`` for the FO4 columns
+   * - S1
+     - The datasheets lacked what a library user works from, and the row
+       cells' pages spoke of Y low and Y high, the tie's of input vectors it
+       has not got, and the page of ``hvst_c2_1`` of "IN first" undefined.
+     - Every page gives the footprint drawn from the LEF, the devices of the
+       schematic, delay and transition against load and slew at the typical
+       corner, the Liberty's limits, the operating range, the antenna areas,
+       the spec rows with their margins (from ``reports/spec.csv``, read from
+       the last signoff run) and the run of each figure.
+     - ``tests/test_datasheet.py`` and ``tests/test_spec.py``; the stages
+       "datasheets" and "spec figures of the datasheets" of ``make check``
+   * - S2
+     - ``at = {temp = [-40, 125]}`` takes the place of each corner's own
+       temperature, so tt was never run at its own 25 C.
+     - The spec rows run at -40, 25 and 125 C at every corner.
+     - the spec check of ``signoff run``, whose values hold each corner at
+       25 C
+   * - S3
+     - The footprints are compared byte for byte, which depends on the
+       version of matplotlib.
+     - ``pyproject.toml`` names the version.
+     - the stage "datasheets" of ``make check`` on a fresh clone
 
 Later changes
 -------------
