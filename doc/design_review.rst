@@ -482,8 +482,8 @@ fix has the test or run given beside it.
      - They are committed under names that end in ``.txt``.
      - ``.ci/run`` on a fresh clone
    * - D1
-     - :doc:`study` printed ``{RING_RUN[:7]}`` and ``{SEGMENT_RUN[:7]}`` as
-       text, opened with build status, and gave ratios worked from rounded
+     - :doc:`study` printed two unfilled Python format fields where it
+       should have named the ring and segment runs, opened with build status, and gave ratios worked from rounded
        figures (4.375 for 4.374, 0.422 for 0.421, 0.744 for 0.743).
      - The page names the runs, opens with the question, and every ratio is
        worked from the reports.
