@@ -23,8 +23,11 @@ Liberty at the three corners of the specification (`lib/`, from `make lib`) and 
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`):
 
     make          # GDS, LEF and Verilog of every cell, into build/
-    make check    # characterisation, sizing check, order bench, FO4, datasheet and context checks, unit tests, the rings block, the ring and segment studies and signoff run signoff/hvst.toml, with each stage's time
+    make check    # characterisation, sizing check, order bench, FO4, datasheet and context checks, unit tests, the rings block, the user block, the RCX check, the ring and segment studies, signoff run signoff/hvst.toml and the spec figures of the datasheets, with each stage's time
+    make test     # the unit tests, after extracting the cells that they read
     make sizing   # the full sweep of the weak inverters, outside CI (about 13 minutes on 8 cores)
+
+A user's own block is placed and routed with the project's ORFS platform, `flow/platform`, as `doc/using.rst` describes: `make` first builds the GDS, the user's configuration sets `PLATFORM_DIR` to `flow/platform`, and `flow/platform/hvst_central.v` gives Yosys a blackbox of each central cell. The platform holds static cell lists, OpenRCX rules for the kit's metal stack, a CDL of the schematics and the kit's DRC deck under the names that ORFS's `make drc` passes. `make userblock` runs a test design of the project's through ORFS from a folder outside the repository and fails on any route, DRC or antenna violation.
 
 `make block` places and routes the rings block (`flow/rings`) with ORFS (under `$FLOW_HOME`, default `/opt/orfs/flow`) on the project's platform (`flow/platform`) into `build/rings`. It fails if the flow inserted a cell on a ring net or changed a ring instance, or if OpenROAD's `check_antennas` or the kit's antenna deck finds a violation on the routed block. Its netlist `flow/rings/rings.v` is written by `python -m hvst.rings write`, `make block-picture` draws the routed block into `build/rings/rings.png`, and `make check` runs the block before `signoff run`, whose routed check judges it. The block, its floorplan and its results are described in `doc/rings_block.rst`.
 
