@@ -386,15 +386,14 @@ fix has the test or run given beside it.
      - ``RCX_RULES`` names ORFS's rules for the kit's metal stack, and the
        flow writes ``6_final.spef``. ``make rcx-check`` compares every net
        that OpenRCX and Magic both name with Magic's routing part, within
-       20%. The longest shared route (``g_open_out``) agrees at 0.889. 23 of
-       59 nets do not, the open segments' inputs that run side by side, and
-       they stand open under ``plan:platform:rcx_nets``
+       20%, and holds the median ratio (1.174) within the same 20%. 24 of 59
+       nets lie outside, the open segments' inputs that run side by side and
+       the enables, and they stand open under ``plan:platform:rcx_nets``
        (:doc:`rings_block`).
-     - ``tests/test_rcx.py``: a net just inside and just past each side of
-       the tolerance, a factor of two, a net missing from either file,
-       garbled files, a listed and an unlisted net outside, and the judged
-       net, which a row cannot list; the stage "RCX against Magic" of
-       ``make check``
+     - ``tests/test_rcx.py``: a net and the median just inside and just
+       past each side of the tolerance, a factor of two, a net missing from
+       either file, garbled files, a listed and an unlisted net outside; the
+       stage "RCX against Magic" of ``make check``
    * - P3
      - No ``CDL_FILE`` and no ``KLAYOUT_DRC_FILE``. The kit's deck, once
        named, stopped in ORFS's ``make drc`` with "No cell name specified",

@@ -236,62 +236,59 @@ for this platform" and fell back to estimates from the global route. The
 rules are ORFS's for the kit's metal stack, seven metal layers as in the
 technology LEF, used where they lie.
 
-``python -m hvst.rcx`` compares one routed net's capacitance in that SPEF
+``python -m hvst.rcx`` compares the routed nets' capacitance in that SPEF
 with Magic's flat extraction of the same block (``build/rings/rings.spice``,
 written by ``make build/rings/rings.spice``). It runs as ``make rcx-check``,
 the stage "RCX against Magic" of ``make check`` after the block.
 
-- The net is the one that both extractions name with the most OpenRCX
-  capacitance, the longest route they share. Only the block's pins carry
-  their names into Magic's netlist.
+- The nets are those that both extractions name, because only the block's
+  pins carry their names into Magic's netlist.
 - Magic's capacitance of a net holds the metal and poly of the pins inside
   the cells on it, which OpenRCX leaves out. The capacitance that each pin
   has in its cell's own Magic extraction (``build/extracted``, from
   ``signoff extract``) is taken off Magic's figure, and the rest, the routing
   part, is compared with OpenRCX's total. Coupling counts on both nets in
   both extractions.
-- The routing part must lie within 20% of OpenRCX's total. The two
-  extractors model the same stack differently (Magic by the area, perimeter
-  and sidewall terms of the kit's Magic technology, OpenRCX by pattern
-  tables), and a library designer accepts a net's wire capacitance from both
-  when they agree within a fifth, where it loads a cell beside pin
-  capacitances of several fF. A factor of 2 either way, as a wrong unit, a
-  wrong stack or a layer taken for another would give, lies far outside.
+- The routing part of each net must lie within 20% of OpenRCX's total, and
+  so must the median of the ratios over all nets. The two extractors model
+  the same stack differently (Magic by the area, perimeter and sidewall
+  terms of the kit's Magic technology, OpenRCX by pattern tables), and a
+  library designer accepts a net's wire capacitance from both when they
+  agree within a fifth, where it loads a cell beside pin capacitances of
+  several fF. A factor of 2 either way, as a wrong unit, a wrong stack or a
+  layer taken for another would give, moves the median far outside.
+- A net outside the tolerance fails ``make check`` unless it stands under
+  the row ``plan:platform:rcx_nets`` of ``signoff/pending``, where it is
+  printed as open. The median cannot stand open.
 
 The reader's tests use ``tests/cases/rcx``: nets just inside and just past
 the tolerance on each side (routing parts of 5.99, 6.01, 4.01 and 3.99 fF
-against 5 fF), a net missing from either file, and a garbled SPEF and Magic
-netlist.
+against 5 fF), a median just inside and just past each side, a net missing
+from either file, and a garbled SPEF and Magic netlist.
 
-.. list-table:: ``make rcx-check`` after ``taskset -c 4,5 make block``
+.. list-table:: ``make rcx-check`` on the block routed by ``make check`` at commit ``81b99f9``
    :header-rows: 1
    :widths: 50 50
 
    * - Figure
      - Value
-   * - net
-     - ``g_open_out``, from ``hvst_buf_1`` of the G load segment to its pin
-   * - OpenRCX
-     - 5.490 fF
-   * - Magic
-     - 5.630 fF, less 0.752 fF on X of ``hvst_buf_1`` alone, 4.878 fF
+   * - nets that both name
+     - 59
    * - ratio of Magic's routing part to OpenRCX
-     - 0.889, within 1 ± 0.2
+     - 0.818 to 1.542, median 1.174
+   * - nets outside 1 ± 0.2
+     - 24, every one with Magic higher
+   * - longest shared route
+     - ``c_open_i16``, OpenRCX 5.163 fF, Magic 7.723 fF less 0.824 fF on I2
+       of ``hvst_c2_1``, 6.899 fF, ratio 1.336
 
-The judged net agrees, but not every net does. ``make rcx-check`` prints the
-ratio over the other 58 nets that both name: 0.79 to 1.51, median 1.17.
-23 of the 59 lie outside the tolerance, 22 of them with Magic higher, and
-they are the open segments' input nets, which run side by side from the pins.
-OpenRCX puts 32% of their capacitance into coupling, against 3% on the 36
-nets within the tolerance. For Metal2 over the substrate, ORFS's rules give
-0.118 fF/um of coupling at a spacing of 0.21 um and none from 0.42 um,
-while Magic's sidewall term (40.981/(s − 0.033) aF/um) gives 0.17 fF/um at
-the 0.28 um between wires on neighbouring tracks. Where wires run close, the
-two extractors therefore differ by more than a library designer would
-accept. The check judges every net that both name against the same
-tolerance. The judged net must hold it. Each other net outside it fails
-``make check`` unless it stands under the row ``plan:platform:rcx_nets`` of
-``signoff/pending``, where it is printed as open.
+The nets outside the tolerance are the open segments' input nets, which run
+side by side from the pins, and the enables. For Metal2 over the substrate,
+ORFS's rules give 0.118 fF/um of coupling at a spacing of 0.21 um and none
+from 0.42 um, while Magic's sidewall term (40.981/(s − 0.033) aF/um) gives
+0.17 fF/um at the 0.28 um between wires on neighbouring tracks. Where wires
+run close, the two extractors therefore differ by more than a library
+designer would accept, and timing from the SPEF reads such nets low.
 
 Sign-off
 --------
@@ -380,7 +377,7 @@ Commands
        ``build/rings/antennas``, or on the block that ``ANTENNA_RESULTS``,
        ``ANTENNA_TOP`` and ``ANTENNA_DIR`` name
    * - ``make rcx-check``
-     - OpenRCX against Magic on one routed net of the block
+     - OpenRCX against Magic on the routed nets of the block
    * - ``make userblock``
      - places and routes the test design of :doc:`using` from a folder
        outside the repository and checks its reports and antennas

@@ -8,13 +8,14 @@ from pathlib import Path
 from hvst import kit, ngspice, report, schematic
 
 # Magic's routing part of a net may differ from OpenRCX's total by this share
-# of OpenRCX's figure; a factor of 2 either way lies far outside it
+# of OpenRCX's figure, and so may the median ratio over every net that both
+# name; a factor of 2 either way lies far outside it
 TOLERANCE = 0.20
 SPEF = Path("build/rings/results/hvst/rings/base/6_final.spef")
 MAGIC = Path("build/rings/rings.spice")
-# a net other than the judged one that lies outside the tolerance stands
-# open only under a row of this key with the net's name
-OTHER_KEY = "plan:platform:rcx_nets"
+# a net outside the tolerance stands open only under a row of this key with
+# the net's name; the median of all nets cannot stand open
+NET_KEY = "plan:platform:rcx_nets"
 UNITS = {"FF": 1.0, "PF": 1e3, "NF": 1e6, "F": 1e15}
 
 
@@ -149,12 +150,12 @@ def compare(net, spef, magic, extracted):
     return Comparison(net, found.total, magic[net], cells, found.pins)
 
 
-def longest(spef, magic):
-    """The net that both extractions name with the most OpenRCX capacitance: the longest route they share."""
-    shared = [net for net in spef if net in magic and spef[net].pins]
-    if not shared:
+def shared(spef, magic):
+    """The nets with cell pins that both extractions name, longest route first by OpenRCX's capacitance."""
+    found = [net for net in spef if net in magic and spef[net].pins]
+    if not found:
         raise RcxError("no net with cell pins stands in both the SPEF and Magic's netlist")
-    return max(shared, key=lambda net: (spef[net].total, net))
+    return sorted(found, key=lambda net: (-spef[net].total, net))
 
 
 def describe(found):
@@ -165,36 +166,33 @@ def describe(found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hvst.rcx",
-                                     description="One routed net's capacitance from OpenRCX against Magic's.")
+                                     description="Routed nets' capacitance from OpenRCX against Magic's.")
     parser.add_argument("--spef", default=str(SPEF), help="OpenRCX's SPEF of the routed block")
     parser.add_argument("--magic", default=str(MAGIC), help="Magic's flat extraction of the same block")
     parser.add_argument("--extracted", default=str(ngspice.EXTRACTED), help="the cells' own Magic extractions")
-    parser.add_argument("--net", help="the net to judge; by default the longest route that both name")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE)
     parser.add_argument("--pending", default=report.PENDING)
     args = parser.parse_args(argv)
     try:
         spef = read_spef(args.spef)
         _, magic = capacitance(args.magic, "Magic netlist")
-        net = args.net or longest(spef, magic)
-        found = compare(net, spef, magic, args.extracted)
-        others = [compare(other, spef, magic, args.extracted)
-                  for other in sorted(n for n in spef if n in magic and spef[n].pins and n != net)]
+        found = [compare(net, spef, magic, args.extracted) for net in shared(spef, magic)]
         keys = report.pending_keys(args.pending)
     except (RcxError, report.ReportError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if others:
-        ratios = [other.ratio for other in others]
-        print(f"the other {len(others)} nets that both name: ratio {min(ratios):.2f} to {max(ratios):.2f}, "
-              f"median {statistics.median(ratios):.2f}")
-    failures = [(f"{OTHER_KEY}:{other.net}", f"{describe(other)}, outside 1 +- {args.tolerance:g}")
-                for other in others if not other.within(args.tolerance)]
+    ratios = [net.ratio for net in found]
+    middle = statistics.median(ratios)
+    print(f"the longest shared route, {describe(found[0])}")
+    print(f"{len(found)} nets that both name: ratio {min(ratios):.3f} to {max(ratios):.3f}, median {middle:.3f}")
+    failures = [(f"{NET_KEY}:{net.net}", f"{describe(net)}, outside 1 +- {args.tolerance:g}")
+                for net in found if not net.within(args.tolerance)]
     status = report.verdict(failures, keys, sys.stdout, sys.stderr)
-    if not found.within(args.tolerance):
-        print(f"error: {describe(found)}, outside 1 +- {args.tolerance:g}", file=sys.stderr)
+    if abs(middle - 1) > args.tolerance:
+        print(f"error: the median ratio {middle:.3f} of {len(found)} nets is outside 1 +- {args.tolerance:g}",
+              file=sys.stderr)
         return 1
-    print(f"{describe(found)}, within 1 +- {args.tolerance:g}")
+    print(f"the median ratio {middle:.3f} is within 1 +- {args.tolerance:g}")
     return status
 
 

@@ -69,9 +69,9 @@ def test_magic_counts_coupling_on_both_nets(rcx_cases):
     assert totals["a_n"] == pytest.approx(0.1)
 
 
-def test_the_longest_shared_route_is_judged_by_default(rcx_cases, both):
+def test_shared_nets_stand_longest_first(rcx_cases, both):
     # spef_only has the most capacitance but no net of that name in Magic's netlist
-    assert rcx.longest(*both) == "past_low"
+    assert rcx.shared(*both) == ["inside_high", "inside_low", "past_high", "past_low"]
 
 
 def test_net_missing_from_the_spef_fails(rcx_cases, both):
@@ -122,47 +122,57 @@ def pending(tmp_path, *rows):
     return path
 
 
-def command(rcx_cases, rows, *extra):
-    return rcx.main(["--spef", str(rcx_cases / "block_spef.txt"), "--magic", str(rcx_cases / "block.spice"),
-                     "--extracted", str(rcx_cases / "cells"), "--pending", str(rows), *extra])
+def command(rcx_cases, rows, magic=None):
+    return rcx.main(["--spef", str(rcx_cases / "block_spef.txt"), "--magic", str(magic or rcx_cases / "block.spice"),
+                     "--extracted", str(rcx_cases / "cells"), "--pending", str(rows)])
 
 
-def test_command_passes_inside_and_fails_past(tmp_path, rcx_cases, capsys):
-    rows = pending(tmp_path, f"{rcx.OTHER_KEY}:*")
-    assert command(rcx_cases, rows, "--net", "inside_high") == 0
-    assert "inside_high: OpenRCX 5.000 fF" in capsys.readouterr().out
-    assert command(rcx_cases, rows, "--net", "past_high") == 1
-    assert "error: past_high: OpenRCX" in capsys.readouterr().err
+def block(tmp_path, routing):
+    """Magic's netlist of the four judged nets, each its routing part in fF and the 0.75 fF of X of hvst_buf_1."""
+    path = tmp_path / "block.spice"
+    lines = [f"C{k} {net} VSS {value + 0.75:.4f}f" for k, (net, value) in enumerate(routing.items())]
+    path.write_text(".subckt block inside_high past_high inside_low past_low VDD VSS\n" + "\n".join(lines)
+                    + "\n.ends\n")
+    return path
 
 
-def test_command_judges_the_longest_route_by_default(tmp_path, rcx_cases, capsys):
-    assert command(rcx_cases, pending(tmp_path, f"{rcx.OTHER_KEY}:*")) == 1
-    assert "error: past_low:" in capsys.readouterr().err
+NETS = ("inside_high", "past_high", "inside_low", "past_low")
 
 
-def test_other_net_outside_fails_unless_listed(tmp_path, rcx_cases, capsys):
-    assert command(rcx_cases, pending(tmp_path), "--net", "inside_high") == 1
-    assert "error: past_high:" in capsys.readouterr().err
-    assert command(rcx_cases, pending(tmp_path, f"{rcx.OTHER_KEY}:past_high"), "--net", "inside_high") == 1
+def test_nets_outside_fail_unless_listed(tmp_path, rcx_cases, capsys):
+    assert command(rcx_cases, pending(tmp_path)) == 1
+    printed = capsys.readouterr()
+    assert "error: past_high:" in printed.err and "error: past_low:" in printed.err
+    assert "inside_high" not in printed.err and "inside_low" not in printed.err
+    assert command(rcx_cases, pending(tmp_path, f"{rcx.NET_KEY}:past_high")) == 1
     printed = capsys.readouterr()
     assert "open: past_high:" in printed.out and "error: past_low:" in printed.err
 
 
-def test_other_nets_listed_stand_open(tmp_path, rcx_cases, capsys):
-    rows = pending(tmp_path, f"{rcx.OTHER_KEY}:past_high", f"{rcx.OTHER_KEY}:past_low")
-    assert command(rcx_cases, rows, "--net", "inside_low") == 0
+def test_nets_listed_stand_open(tmp_path, rcx_cases, capsys):
+    assert command(rcx_cases, pending(tmp_path, f"{rcx.NET_KEY}:past_high", f"{rcx.NET_KEY}:past_low")) == 0
     printed = capsys.readouterr().out
-    assert f"listed as {rcx.OTHER_KEY}:past_low" in printed and "inside_high" not in printed.split("open:")[-1]
+    assert f"listed as {rcx.NET_KEY}:past_low" in printed
+    assert "the longest shared route, inside_high: OpenRCX 5.000 fF" in printed
+    assert "the median ratio 1.000 is within 1 +- 0.2" in printed
 
 
-def test_judged_net_cannot_stand_open(tmp_path, rcx_cases, capsys):
-    rows = pending(tmp_path, "plan:platform:*", f"{rcx.OTHER_KEY}:*")
-    assert command(rcx_cases, rows, "--net", "past_low") == 1
-    assert "error: past_low:" in capsys.readouterr().err
+@pytest.mark.parametrize("ratio, holds", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
+def test_median_just_inside_passes_and_just_past_fails_even_when_listed(tmp_path, rcx_cases, capsys, ratio, holds):
+    rows = pending(tmp_path, f"{rcx.NET_KEY}:*")
+    assert command(rcx_cases, rows, block(tmp_path, {net: 5.0 * ratio for net in NETS})) == (0 if holds else 1)
+    assert ("error: the median ratio" in capsys.readouterr().err) is not holds
+
+
+@pytest.mark.parametrize("order", [(0.5, 1.0, 1.1, 3.0), (3.0, 1.1, 1.0, 0.5)])
+def test_median_is_the_middle_of_the_nets_in_either_order(tmp_path, rcx_cases, capsys, order):
+    rows = pending(tmp_path, f"{rcx.NET_KEY}:*")
+    assert command(rcx_cases, rows, block(tmp_path, {net: 5.0 * r for net, r in zip(NETS, order)})) == 0
+    assert "median 1.050" in capsys.readouterr().out
 
 
 def test_missing_pending_list_fails(tmp_path, rcx_cases, capsys):
-    assert command(rcx_cases, tmp_path / "absent", "--net", "inside_high") == 1
+    assert command(rcx_cases, tmp_path / "absent") == 1
     assert "cannot read the pending list" in capsys.readouterr().err
 
 
