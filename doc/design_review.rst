@@ -161,9 +161,11 @@ A second design review of the changed architecture raised two cases.
        the segment figures.
      - ``make segments`` runs the three open segments of the block with
        inputs 0.2 and 1 ns apart, IN first and IN last, and with all inputs
-       together (:doc:`study`). With IN first the GM segment draws the most
-       charge per edge of the three above a spacing of 0.091 ns at tt. The
-       answer in :doc:`study` draws on the ring table and the segment table.
+       together (:doc:`study`). With IN first the GM segment draws more
+       charge per edge than C above a spacing of 0.096 ns at tt, and the
+       most of the three above 0.115 ns (``make segments`` at commit
+       ``76158ba``). The answer in :doc:`study` draws on the ring table and
+       the segment table.
        The case held for one cell, as described below.
    * - 2
      - No gating check holds ``hvst_gm9_1`` to the bound set at fs and sf, so
@@ -483,7 +485,9 @@ fix has the test or run given beside it.
    * - D1
      - :doc:`study` printed two unfilled Python format fields where it
        should have named the ring and segment runs, opened with build status, and gave ratios worked from rounded
-       figures (4.375 for 4.374, 0.422 for 0.421, 0.744 for 0.743).
+       figures (4.375 for 4.374, 0.422 for 0.421, 0.744 for 0.743, from
+       ``make study`` at commit ``00d4609`` and ``make segments`` at commit
+       ``cdd05cf``).
      - The page names the runs, opens with the question, and every ratio is
        worked from the reports.
      - ``tests/test_study_page.py`` recomputes each quoted ratio, table row
@@ -605,7 +609,12 @@ this page.
        ran 19% slower and drew 27% more charge on its falling edge than the
        same segment from the cells' netlists.
        After it, ring C's period fell from 36.31 to 28.46 ns, and every ring
-       figure is within 0.94 to 1.07 of the chain (:doc:`study`).
+       figure was within 0.94 to 1.07 of the chain (``make study`` at
+       commits ``a82a7c6`` and ``00d4609``). On the block placed again after
+       the Liberty's pin capacitance took the Miller charge, ring G's fall
+       peak is 1.116 times the chain's, outside the band, and stands open as
+       ``plan:study:rings:fall_peak:G`` (``make study`` at commit
+       ``ec82ddb``, :doc:`study`).
    * - C8
      - Peak current had no second figure.
      - The peak of the chain's summed supply current in each half-period.

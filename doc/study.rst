@@ -107,8 +107,8 @@ line, as ``signoff extract`` does for the cells, and the cut refuses a block
 netlist without it. Before this repair, in one-off ngspice runs that are not
 kept in the project, a segment cut from the block ran 19% slower and drew
 27% more charge on its falling edge than the same segment built from the
-cells' netlists. Ring C's period was 36.31 ns against 28.46 ns now
-(``make study`` at commits ``a82a7c6`` and ``00d4609``).
+cells' netlists. Ring C's period was 36.31 ns before the repair and
+28.46 ns after it (``make study`` at commits ``a82a7c6`` and ``00d4609``).
 
 **Cut.** ``hvst.cut`` cuts each ring from the flat netlist. The walk starts at
 the ring's enable pin and passes from net to net through the terminals of
@@ -174,7 +174,10 @@ period, fails. The figures are:
      - the largest current drawn from VDD in those five half-periods
 
 **Cross-checks.** Each ring's figures are compared with a second figure of
-the same quantity, and the study fails outside the band.
+the same quantity, and the study fails outside the band. A check outside its
+band stands open instead only under its own row of ``signoff/pending``,
+which is named ``plan:study:rings:`` followed by the figure and the ring (for
+example ``plan:study:rings:fall_peak:G``).
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +229,7 @@ cells hold more than Magic fails the study.
 A figure counted over one edge instead of two, or twice, is a factor of two
 outside the band. A swapped edge breaks the ratio of the edges by the square
 of their difference where they differ by more than the band, which holds in
-ring C (6.52 and 9.23 pC). In rings G and GM the two edges are within 3.2% of
+ring C (6.48 and 9.17 pC). In rings G and GM the two edges are within 3.0% of
 each other, so a swap changes no figure by more than that.
 
 The ring study was first designed with the switched capacitance times VDD
@@ -244,12 +247,14 @@ The chain replaces them, by a design review (:doc:`design_review`, C1 to
 C9). The capacitance that rises in each half-period, times VDD, is still
 printed beside each run and judged nowhere. It is not a bound either,
 because the gate area times the oxide capacitance overstates a gate's charge:
-ring GM's rising half-period draws 0.72 times it.
+ring GM's rising half-period draws 0.72 times it (``make study`` at commit
+``ec82ddb``).
 
 A segment input net takes its load from the extraction because its 16 pins
 switch together, while the Liberty's pin capacitance comes from arcs in
-which one input moves. That load (119 to 186 fF) lies past the
-largest load of the ``hvst_nand2_1`` table (150 fF), so delay and slew are
+which one input moves. That load (118 to 185 fF in the extraction of
+``make study`` at commit ``ec82ddb``) reaches past the largest load of the
+``hvst_nand2_1`` table (150 fF), so delay and slew are
 taken linearly in load up to 1.5 times the largest load, and a point past
 that is refused.
 
@@ -276,7 +281,10 @@ ngspice's defaults. The chains take about 2 core-minutes of the stage.
 Ring results
 ~~~~~~~~~~~~
 
-The run ``make study`` at commit ``00d4609b409b276e3b3fbc54f3e1e7f3c3774cec``
+The block was placed and routed again after the typical Liberty's pin
+capacitance took the Miller charge (:doc:`characterisation`), because ORFS's
+placement is timing-driven, and the figures below are from that block. The
+run ``make study`` at commit ``ec82ddba1e4d30b16d28ee401e0098ab9e4567bf``
 gave ``reports/ring_table.csv``:
 
 .. list-table::
@@ -304,65 +312,73 @@ gave ``reports/ring_table.csv``:
      - 183.86
    * - period
      - ns
-     - 28.46
-     - 31.74
-     - 28.46
+     - 28.23
+     - 31.64
+     - 28.28
    * - energy per cycle
      - pJ
-     - 51.98
-     - 55.32
-     - 28.87
+     - 51.64
+     - 55.21
+     - 28.70
    * - rise peak current
      - uA
-     - 1337
-     - 1203
-     - 630
+     - 1349
+     - 1270
+     - 646
    * - rise charge
      - pC
-     - 6.522
-     - 8.512
-     - 4.383
+     - 6.476
+     - 8.486
+     - 4.351
    * - fall peak current
      - uA
      - 1359
-     - 1290
-     - 668
+     - 1355
+     - 688
    * - fall charge
      - pC
-     - 9.228
-     - 8.251
-     - 4.366
+     - 9.172
+     - 8.243
+     - 4.347
    * - coupling to other rings
      - fF
-     - 0.952
-     - 1.062
-     - 0.376
+     - 0.341
+     - 0.555
+     - 0.214
 
 An edge is named by the ring's output, which is the last segment's output
 inverted by ``hvst_inv_1`` and buffered, so the rise half-period is the one in
-which the segments rise. The GM ring's period equals the C ring's (a ratio
-of 1.000) and is 1.12 times shorter than the G ring's, against the paper's
-speed-up of 1.1 to 1.6, which is compared and not required. A GM segment has 0.67 times
+which the segments rise. The GM ring's period is 0.16% longer than the C
+ring's (a ratio of 0.998), so GM is not faster than C, and it is 1.12 times
+shorter than the G ring's. The paper's speed-up of 1.1 to 1.6 is compared and
+not required, and GM meets it against G only. A GM segment has 0.67 times
 the transistors of a C segment and 0.42 times those of a G segment.
 
 The context rows of the table are copied from ``reports/context.csv`` (``make
-context`` at commit ``8dab6c2f080b354b2756cc8604c27f91fa47ad51``) and are
+context`` at commit ``fbfe14854dde8316776569c409db3fcbd06cb557``) and are
 given under `Context row`_. They stand in no ratio and no ranking.
 
 .. figure:: ring_current.png
 
    Current drawn from VDD by each ring over its first measured period, from
-   the output's rise (``make study`` at commit ``00d4609``).
+   the output's rise (``make study`` at commit ``ec82ddb``).
 
 **Ranking.** At the speed that each topology gives, GM draws the least from
 the supply: about half the peak current of C and G on both edges, and 0.56
-times C's and 0.52 times G's energy per cycle, at a period equal to C's and
-10% shorter than G's. C and G draw about the same peak current. C draws less
-charge than G on the rising edge and more on the falling edge, and 6% less
-energy per cycle, at a period 10% shorter.
+times C's and 0.52 times G's energy per cycle, at a period 0.16% longer than
+C's and 11% shorter than G's. C and G draw about the same peak current,
+although ring G's fall peak lies outside its cross-check (below). C
+draws less charge than G on the rising edge and more on the falling edge, and
+6% less energy per cycle, at a period 11% shorter.
 
-**Cross-checks in the run.** Every check passes in the run ``make study`` at
-commit ``00d4609``:
+**Cross-checks in the run.** In the run ``make study`` at commit ``ec82ddb``
+20 of the 21 checks pass. Ring G's fall peak is 1355 uA against 1214 uA in
+the chain, a ratio of 1.116 outside the band of 0.9 to 1.1. The run ended
+with that error after it had written the table and the plot, and the check
+stands open under ``plan:study:rings:fall_peak:G`` in ``signoff/pending``.
+Ring G's peaks rose by 5.6% and 5.1% on the block placed again, against
+``make study`` at commit ``00d4609``, while its period, energy and charges
+moved by 1% or less.
 
 .. list-table::
    :header-rows: 1
@@ -372,41 +388,43 @@ commit ``00d4609``:
      - G
      - GM
    * - period over twice the Liberty delays (0.7 to 1.4)
-     - 0.984
-     - 0.980
-     - 1.149
+     - 0.970
+     - 0.965
+     - 1.130
    * - energy per cycle over the chain's (0.9 to 1.1)
-     - 1.005
-     - 1.005
-     - 1.024
+     - 1.001
+     - 1.010
+     - 1.023
    * - rise charge over the chain's (0.9 to 1.1)
-     - 0.973
-     - 0.975
-     - 0.993
+     - 0.970
+     - 0.985
+     - 0.994
    * - fall charge over the chain's (0.9 to 1.1)
-     - 1.029
+     - 1.024
      - 1.037
-     - 1.057
+     - 1.053
    * - rise peak over the chain's (0.9 to 1.1)
-     - 0.969
-     - 0.980
-     - 1.005
+     - 0.978
+     - 1.043
+     - 1.029
    * - fall peak over the chain's (0.9 to 1.1)
-     - 1.051
-     - 1.064
-     - 1.019
+     - 1.032
+     - 1.116, outside
+     - 1.033
    * - rise over fall charge, over the chain's (0.9 to 1.1)
-     - 0.946
-     - 0.941
-     - 0.939
+     - 0.948
+     - 0.950
+     - 0.943
 
-The chain gives 6.702 and 8.969 pC for ring C's rising and falling
-half-periods, 8.727 and 7.957 pC for G's and 4.413 and 4.128 pC for GM's.
-The capacitance that rises in each half-period, times VDD, is 7.306 and
-2.466 pC for C, 11.04 and 3.008 pC for G and 6.087 and 1.583 pC for GM. The
-ring draws a little less than the chain on its rising half-period and a
-little more on its falling one in all three, which the ratio of the edges
-shows at 0.94.
+The Liberty estimates of the period are 29.105 ns for C, 32.783 ns for G and
+25.022 ns for GM. The chain gives 6.674 and 8.959 pC for ring C's rising and
+falling half-periods, 8.62 and 7.95 pC for G's and 4.38 and 4.126 pC for
+GM's, and peaks of 1380 and 1317 uA for C, 1217 and 1214 uA for G and 627.7
+and 665.5 uA for GM. The capacitance that rises in each half-period, times
+VDD, is 7.241 and 2.465 pC for C, 10.98 and 3.009 pC for G and 6.068 and
+1.597 pC for GM. The ring draws a little less than the chain on its rising
+half-period and a little more on its falling one in all three, which the
+ratio of the edges shows at 0.94 to 0.95.
 
 Error of the cut
 ~~~~~~~~~~~~~~~~
@@ -416,7 +434,9 @@ with ``c_en`` high and every other input low, from the same power-up start as
 the ring runs, and sets its figures beside those of the cut's run over the
 same first period. It is not part of CI. The run on the working tree that
 became commit ``8f42556``, with the block's netlist in post-layout terms,
-took 16.3 minutes on one core for the block's 3,310 MOS devices.
+took 16.3 minutes on one core for the block's 3,310 MOS devices. It ran on
+the block as placed before the Liberty's pin capacitance took the Miller
+charge, and the block placed again has not been run whole.
 
 .. list-table::
    :header-rows: 1
@@ -453,7 +473,10 @@ took 16.3 minutes on one core for the block's 3,310 MOS devices.
 The cut grounds 0.95 fF of coupling to the other rings and 3.13 fF to the
 rest of the block for ring C, against about 2,960 fF switched in a cycle, so
 an error of a few hundredths of a percent is what the grounded coupling
-leaves. The run before the repair agreed as closely (at most 0.04%). The G and GM rings were not run whole.
+leaves. The run before the repair agreed as closely (at most 0.04%). The G
+and GM rings were not run whole. On the block placed again the cut of ring C
+grounds less, 0.341 fF to the other rings and 1.469 fF to the rest
+(``make study`` at commit ``ec82ddb``).
 
 What the rings cannot show
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -696,7 +719,7 @@ rail at the end of the phase.
      - the mean of the rising and the falling phase's charge
 
 **Figures.** The run ``make segments`` at commit
-``cdd05cf69549d268b259d8ba7f47c593cea6032f`` gave at ``typ_3p30V_25C`` (rising / falling):
+``76158bad6d3df6c9b8f3532f2e6bf5a8f8f45f71`` gave at ``typ_3p30V_25C`` (rising / falling):
 
 .. list-table::
    :header-rows: 1
@@ -710,93 +733,93 @@ rail at the end of the phase.
    * - C
      - together
      - 0
-     - 1.026 / 1.429
-     - 0.590 / 0.811
-     - 1247 / 1684
+     - 1.023 / 1.431
+     - 0.596 / 0.819
+     - 1267 / 1692
    * - C
      - IN first
      - 0.2
-     - 0.900 / 1.277
-     - 0.544 / 0.808
-     - 438 / 433
+     - 0.908 / 1.292
+     - 0.556 / 0.822
+     - 448 / 434
    * - C
      - IN last
      - 0.2
-     - 0.882 / 1.273
-     - 0.542 / 0.808
-     - 511 / 557
+     - 0.888 / 1.284
+     - 0.552 / 0.820
+     - 529 / 564
    * - C
      - IN first
      - 1
-     - 0.900 / 1.281
-     - 0.540 / 0.811
-     - 439 / 318
+     - 0.907 / 1.296
+     - 0.552 / 0.826
+     - 447 / 324
    * - C
      - IN last
      - 1
-     - 0.881 / 1.278
-     - 0.540 / 0.811
-     - 438 / 322
+     - 0.889 / 1.294
+     - 0.551 / 0.825
+     - 450 / 328
    * - G
      - together
      - 0
-     - 1.344 / 1.344
-     - 0.738 / 0.775
-     - 1027 / 2233
+     - 1.354 / 1.362
+     - 0.739 / 0.789
+     - 984 / 2241
    * - G
      - IN first
      - 0.2
-     - 1.224 / 1.239
-     - 0.701 / 0.785
-     - 425 / 471
+     - 1.225 / 1.242
+     - 0.701 / 0.796
+     - 427 / 469
    * - G
      - IN last
      - 0.2
-     - 1.202 / 1.225
-     - 0.698 / 0.781
-     - 518 / 554
+     - 1.203 / 1.228
+     - 0.701 / 0.795
+     - 534 / 547
    * - G
      - IN first
      - 1
-     - 1.223 / 1.244
-     - 0.697 / 0.791
-     - 426 / 339
+     - 1.224 / 1.248
+     - 0.697 / 0.803
+     - 427 / 338
    * - G
      - IN last
      - 1
-     - 1.205 / 1.239
-     - 0.698 / 0.789
-     - 428 / 330
+     - 1.206 / 1.242
+     - 0.701 / 0.804
+     - 428 / 331
    * - GM
      - together
      - 0
-     - 1.463 / 1.086
-     - 0.419 / 0.441
-     - 431 / 943
+     - 1.453 / 1.077
+     - 0.409 / 0.438
+     - 425 / 934
    * - GM
      - IN first
      - 0.2
-     - 1.240 / 0.940
-     - 0.887 / 1.116
-     - 446 / 492
+     - 1.230 / 0.929
+     - 0.879 / 1.116
+     - 438 / 491
    * - GM
      - IN last
      - 0.2
-     - 1.348 / 1.015
-     - 0.402 / 0.431
-     - 443 / 532
+     - 1.338 / 1.004
+     - 0.392 / 0.429
+     - 439 / 529
    * - GM
      - IN first
      - 1
-     - 1.212 / 0.937
-     - 2.918 / 3.942
-     - 443 / 495
+     - 1.201 / 0.926
+     - 2.911 / 3.941
+     - 439 / 495
    * - GM
      - IN last
      - 1
-     - 1.365 / 1.032
-     - 0.406 / 0.437
-     - 444 / 428
+     - 1.356 / 1.023
+     - 0.397 / 0.436
+     - 440 / 433
 
 The figures at ``slow_3p00V_125C`` are in ``reports/segments.csv``. With IN
 first the GM segment draws the fight current of each ``hvst_gm9_1`` from the
@@ -804,11 +827,11 @@ edge of its IN until the last of its own inputs arrives, 8 spacings for the
 first cell and 14 for the second. Its charge therefore grows by about 2.5 pC
 rising and 3.5 pC falling for every nanosecond of spacing. The C and G
 segments draw within 2% of the same charge in either order and at either
-spacing, and up to 9% more on the rising edge with all inputs together. GM
-with IN last draws 1 to 4% less than with all inputs together. All inputs
+spacing, and up to 8% more on the rising edge with all inputs together. GM
+with IN last draws 0.5 to 4% less than with all inputs together. All inputs
 together give the largest peak in every segment, because the whole first
-level switches at once (1684 uA in C, 2233 uA in G and 943 uA in GM, all
-falling). With spread inputs the three segments peak between 318 and 557 uA.
+level switches at once (1692 uA in C, 2241 uA in G and 934 uA in GM, all
+falling). With spread inputs the three segments peak between 324 and 564 uA.
 
 .. image:: segments_supply.png
 
@@ -836,16 +859,16 @@ their capacitance to it.
        (116 uA rising, 161 uA falling), times the time from each cell's IN
        to its last input, summed over both cells (22 spacings)
      - 0.8 to 1.25
-     - 0.951 and 0.966 at 0.2 ns, 0.985 and 0.989 at 1 ns (rising and
+     - 0.954 and 0.969 at 0.2 ns, 0.985 and 0.990 at 1 ns (rising and
        falling)
    * - charge of each segment with all inputs together, both edges
      - the ring's charge per edge in ``reports/ring_table.csv``, over its 10
        segments
      - 0.7 to 1.3
-     - 0.905 and 0.879 (C), 0.867 and 0.939 (G), 0.956 and 1.010 (GM),
+     - 0.920 and 0.893 (C), 0.871 and 0.957 (G), 0.941 and 1.008 (GM),
        rising and falling, against ``reports/ring_table.csv`` of ``make
-       study`` at commit ``00d4609``, in ``make segments`` at commit
-       ``cdd05cf``
+       study`` at commit ``ec82ddb``, in ``make segments`` at commit
+       ``76158ba``
 
 The fight check holds the cut, the own supply and the arrival times to the
 order bench, and it is broken by a fight counted in one cell only. The ring's
@@ -880,60 +903,65 @@ edge and the peak current. No figure of merit combines them.
      - Segment charge per edge, together (pC)
      - Segment peak, together (uA)
    * - C
-     - 28.46
-     - 7.875
+     - 28.23
+     - 7.824
      - 1359
-     - 1.026 / 1.429
-     - 0.701
-     - 1684
+     - 1.023 / 1.431
+     - 0.708
+     - 1692
    * - G
-     - 31.74
-     - 8.382
-     - 1290
-     - 1.344 / 1.344
-     - 0.756
-     - 2233
+     - 31.64
+     - 8.365
+     - 1355
+     - 1.354 / 1.362
+     - 0.764
+     - 2241
    * - GM
-     - 28.46
-     - 4.374
-     - 668
-     - 1.463 / 1.086
-     - 0.430
-     - 943
+     - 28.28
+     - 4.349
+     - 688
+     - 1.453 / 1.077
+     - 0.424
+     - 934
 
 The ring columns are those of ``reports/ring_table.csv``, made by ``make
-study`` at commit ``00d4609``, with the charge per edge the mean of the two
+study`` at commit ``ec82ddb``, with the charge per edge the mean of the two
 edges and the peak the larger of them. The segment columns are those of
-``make segments`` at commit ``cdd05cf``, at ``typ_3p30V_25C``, with delays
+``make segments`` at commit ``76158ba``, at ``typ_3p30V_25C``, with delays
 rising / falling and the peak the larger of the two edges.
 
-In the rings GM runs at C's period (28.46 ns) and at a period 10% shorter
-than G's (31.74 ns), and draws about half the charge per edge and half the peak
-current of C and G. The segments with all inputs together agree in charge
-per edge within 0.87 to 1.01 of the ring's per segment, which is the
-cross-check of ``make segments-check``.
+In the rings GM runs at a period 0.16% longer than C's (28.28 ns against
+28.23 ns) and 11% shorter than G's (31.64 ns), and draws about half the
+charge per edge and half the peak current of C and G. Ring G's fall peak
+lies outside its cross-check (1355 uA against 1214 uA in the chain, a ratio
+of 1.116), so the rings do not settle whether C or G peaks higher, while GM's
+peak is about half of either figure. The segments with all inputs together
+agree in charge per edge within 0.87 to 1.01 of the ring's per segment, which
+is the cross-check of ``make segments-check``.
 
 With all inputs together, as in the rings, the GM segment draws the least
-charge per edge (0.430 pC against 0.701 pC for C and 0.756 pC for G) and the
-lowest peak (943 uA against 1684 uA and 2233 uA), at a mean delay of the two
-edges of 1.27 ns against 1.23 ns for C and 1.34 ns for G. With IN last it
-stays the least at both spacings (0.417 pC at 0.2 ns and 0.421 pC at 1 ns,
-against 0.675 pC for C and 0.740 to 0.743 pC for G).
+charge per edge (0.424 pC against 0.708 pC for C and 0.764 pC for G) and the
+lowest peak (934 uA against 1692 uA and 2241 uA), at a mean delay of the two
+edges of 1.26 ns against 1.23 ns for C and 1.36 ns for G. With IN last it
+stays the least at both spacings (0.411 pC at 0.2 ns and 0.416 pC at 1 ns,
+against 0.686 to 0.688 pC for C and 0.748 to 0.752 pC for G).
 
 With IN first the ranking changes. ``make segments`` interpolates each
 segment's charge per edge in the spacing, a straight line between the runs
 because the fight time grows with the spacing. GM's charge meets that of C at
-a spacing of 0.091 ns and that of G at 0.112 ns at ``typ_3p30V_25C``, and at
-0.140 ns and 0.172 ns at ``slow_3p00V_125C``. At 0.091 ns, IN leads the last
-input of its cell by 0.73 ns in the first ``hvst_gm9_1`` and by 1.3 ns in
-the second. Past that spacing GM draws the most: 1.001 pC per edge at
-0.2 ns and 3.430 pC at 1 ns, while C stays at 0.68 pC and G at 0.74 pC. The
+a spacing of 0.096 ns and that of G at 0.115 ns at ``typ_3p30V_25C``, and at
+0.148 ns and 0.177 ns at ``slow_3p00V_125C``. At 0.096 ns, IN leads the last
+input of its cell by 0.77 ns in the first ``hvst_gm9_1`` and by 1.34 ns in
+the second. Between the two spacings GM draws more than C and less than G,
+and past the second it draws the most: 0.998 pC per edge at 0.2 ns and
+3.426 pC at 1 ns, while C stays at 0.69 pC and G at 0.75 pC. The
 peak does not follow, because the fight current of both cells (232 uA rising,
 322 uA falling) stays below the switching peaks, so with spread inputs GM
-peaks between 428 and 532 uA and C and G between 318 and 557 uA.
+peaks between 433 and 529 uA and C and G between 324 and 564 uA.
 
-GM therefore disturbs the supply least, at the speed of C and faster than
-G, wherever IN arrives with or after the other inputs of its cell. Once IN
-leads them at a spacing of more than 0.091 ns at ``typ_3p30V_25C`` it
-draws the most charge of the three, while its peak stays within the range
-of the other two.
+GM therefore disturbs the supply least wherever IN arrives with or after the
+other inputs of its cell, at about the speed of C (a ring period 0.16%
+longer) and faster than G. Once IN leads them at a spacing of more than
+0.096 ns at ``typ_3p30V_25C`` it draws more charge than C, and past 0.115 ns
+the most of the three, while its peak stays within the range of the other
+two.

@@ -10,8 +10,9 @@ PAGE = REPO / "doc/study.rst"
 RINGS = ("C", "G", "GM")
 TYPICAL = "typ_3p30V_25C"
 SLOW = "slow_3p00V_125C"
-# the time from each hvst_gm9_1's IN to its last input, in spacings, summed over both cells
-FIGHT_SPACINGS = 8 + 14
+# the time from each hvst_gm9_1's IN to its last input, in spacings
+CELL_SPACINGS = (8, 14)
+FIGHT_SPACINGS = sum(CELL_SPACINGS)
 
 
 def flat(text):
@@ -60,6 +61,12 @@ def context_table(path):
     return table
 
 
+def spread(values, places=3):
+    """One figure where the values agree to the places printed, else the range from the least to the most."""
+    printed = sorted({f"{value:.{places}f}" for value in values}, key=float)
+    return printed[0] if len(printed) == 1 else f"{printed[0]} to {printed[-1]}"
+
+
 def figure(rows, ring, corner, order, spacing, edge, name):
     row = rows.get((ring, corner, order, f"{spacing:g}", edge))
     if row is None:
@@ -83,8 +90,16 @@ def quoted(reports=REPO / "reports"):
     def per_edge(ring_name, order, spacing, corner=TYPICAL):
         return segments.per_edge(rows, ring_name, corner, order, spacing)
 
+    longer = (period["GM"] / period["C"] - 1) * 100
+    shorter = (1 - period["GM"] / period["G"]) * 100
     lines = [
         f"(a ratio of {period['C'] / period['GM']:.3f})",
+        f"The GM ring's period is {longer:.2f}% longer than the C ring's",
+        f"at a period {longer:.2f}% longer than C's and {shorter:.0f}% shorter than G's",
+        f"GM runs at a period {longer:.2f}% longer than C's ({period['GM']:.2f} ns against {period['C']:.2f} ns) "
+        f"and {shorter:.0f}% shorter than G's ({period['G']:.2f} ns)",
+        f"(a ring period {longer:.2f}% longer)",
+        f"ring C ({ring['rise_charge']['C']:.2f} and {ring['fall_charge']['C']:.2f} pC)",
         f"{period['G'] / period['GM']:.2f} times shorter than the G ring's",
         f"A GM segment has {56 / 84:.2f} times the transistors of a C segment and {56 / 132:.2f} times those",
         f"and {energy['GM'] / energy['C']:.2f} times C's and {energy['GM'] / energy['G']:.2f} times G's energy "
@@ -99,8 +114,9 @@ def quoted(reports=REPO / "reports"):
                                ("fall_charge", "pC", 3)):
         text = " - ".join(f"{ring[name][r]:.{places}f}" for r in RINGS)
         lines.append(f"- {unit} - {text}")
-    for name in ("rise_peak", "fall_peak"):
-        lines.append(f"- uA - {' - '.join(f'{ring[name][r]:.0f}' for r in RINGS)}")
+    for name, unit, places in (("rise_peak", "uA", 0), ("fall_peak", "uA", 0), ("area", "um2", 2),
+                               ("coupling", "fF", 3)):
+        lines.append(f"- {unit} - {' - '.join(f'{ring[name][r]:.{places}f}' for r in RINGS)}")
 
     together = {r: edge(r, TYPICAL, "together", 0.0, "charge_pC") for r in RINGS}
     shares = [together[r][i] / (ring[f"{e}_charge"][r] / 10) for r in RINGS for i, e in enumerate(("rise", "fall"))]
@@ -130,17 +146,32 @@ def quoted(reports=REPO / "reports"):
                  f"{mean_delay['G']:.2f} ns for G")
     lines.append(f"({per_edge('GM', 'together', 0.0):.3f} pC against {per_edge('C', 'together', 0.0):.3f} pC for "
                  f"C and {per_edge('G', 'together', 0.0):.3f} pC for G)")
-    last_g = sorted(per_edge("G", "in_last", s) for s in segments.SPACINGS)
-    last_c = {f"{per_edge('C', 'in_last', s):.3f}" for s in segments.SPACINGS}
-    if len(last_c) != 1:
-        raise ValueError("C with IN last differs between the spacings, and the page gives one figure")
+    last = {r: spread(per_edge(r, "in_last", s) for s in segments.SPACINGS) for r in ("C", "G")}
     lines.append(f"({per_edge('GM', 'in_last', 0.2):.3f} pC at 0.2 ns and {per_edge('GM', 'in_last', 1.0):.3f} pC "
-                 f"at 1 ns, against {last_c.pop()} pC for C and {last_g[0]:.3f} to {last_g[1]:.3f} pC for G)")
+                 f"at 1 ns, against {last['C']} pC for C and {last['G']} pC for G)")
     lines.append(f"{per_edge('GM', 'in_first', 0.2):.3f} pC per edge at 0.2 ns and "
                  f"{per_edge('GM', 'in_first', 1.0):.3f} pC at 1 ns")
     crossings = [segments.crossover(rows, corner, "GM", other) for corner in (TYPICAL, SLOW) for other in ("C", "G")]
     lines.append(f"a spacing of {crossings[0]:.3f} ns and that of G at {crossings[1]:.3f} ns at ``{TYPICAL}``, "
                  f"and at {crossings[2]:.3f} ns and {crossings[3]:.3f} ns at ``{SLOW}``")
+    lines.append(f"At {crossings[0]:.3f} ns, IN leads the last input of its cell by "
+                 f"{CELL_SPACINGS[0] * crossings[0]:.2f} ns in the first ``hvst_gm9_1`` and by "
+                 f"{CELL_SPACINGS[1] * crossings[0]:.2f} ns in the second")
+    first = {r: spread((per_edge(r, "in_first", s) for s in segments.SPACINGS), places=2) for r in ("C", "G")}
+    lines.append(f"while C stays at {first['C']} pC and G at {first['G']} pC")
+    lines.append(f"at a spacing of more than {crossings[0]:.3f} ns at ``{TYPICAL}`` it draws more charge than C, "
+                 f"and past {crossings[1]:.3f} ns the most of the three")
+    falling = {r: figure(rows, r, TYPICAL, "together", 0.0, "fall", "peak_uA") for r in RINGS}
+    lines.append(f"({falling['C']:.0f} uA in C, {falling['G']:.0f} uA in G and {falling['GM']:.0f} uA in GM, "
+                 f"all falling)")
+    spread_peaks = {r: [figure(rows, r, TYPICAL, order, s, e, "peak_uA") for order in ("in_first", "in_last")
+                        for s in segments.SPACINGS for e in ("rise", "fall")] for r in RINGS}
+    others = spread_peaks["C"] + spread_peaks["G"]
+    every_peak = others + spread_peaks["GM"]
+    lines.append(f"With spread inputs the three segments peak between {min(every_peak):.0f} and "
+                 f"{max(every_peak):.0f} uA")
+    lines.append(f"GM peaks between {min(spread_peaks['GM']):.0f} and {max(spread_peaks['GM']):.0f} uA and C and G "
+                 f"between {min(others):.0f} and {max(others):.0f} uA")
     lines.append(f"the fight current of both cells ({2 * fight['rise']:.0f} uA rising, "
                  f"{2 * fight['fall']:.0f} uA falling)")
 
@@ -211,5 +242,15 @@ def test_orders_without_the_fight_current_fail(tmp_path):
 
 
 def test_a_figure_off_by_its_last_digit_is_caught():
-    text = flat(PAGE.read_text()).replace("- 4.374 -", "- 4.375 -")
-    assert not all(line in text for line in quoted())
+    ring = ring_table(REPO / "reports/ring_table.csv")
+    printed = f"{(ring['rise_charge']['GM'] + ring['fall_charge']['GM']) / 2:.3f}"
+    wrong = f"{float(printed) + 0.001:.3f}"
+    page = flat(PAGE.read_text())
+    assert f"- {printed} -" in page
+    assert not all(line in page.replace(f"- {printed} -", f"- {wrong} -") for line in quoted())
+
+
+def test_spread_gives_one_figure_or_a_range():
+    assert spread([0.6751, 0.6749]) == "0.675"
+    assert spread([0.688, 0.686, 0.6871]) == "0.686 to 0.688"
+    assert spread([0.7485, 0.7499], places=2) == "0.75"
