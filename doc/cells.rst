@@ -1042,8 +1042,9 @@ both polarities of both conditions.
 
 The first column of figures is the range of the values of each row in the
 last ``signoff run signoff/hvst.toml``, whose commit and verdict are given
-in :doc:`index` (12 values a row, where ``gm9_hold_k`` repeats its two
-conditions once for each corner). The second is the range of the four values
+in :doc:`index` (18 values a row, two at each corner and temperature, and
+12 for ``gm9_hold_k``, which repeats its four values once for each corner).
+The datasheets give every value with its margin. The second is the range of the four values
 of each row in the runs of ``signoff sim signoff/hvst.toml switch --corner
 slow_3p00V_125C`` and ``signoff sim signoff/hvst.toml hold --corner
 slow_3p00V_125C`` at commit ``0d425fa``. In these runs the largest value of ``c2_switch``,
