@@ -3,6 +3,7 @@ import hashlib
 import json
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -794,7 +795,9 @@ def test_spec_margins_come_from_the_spec_report(generated):
     rows = table_after(text, "Specification")
     report = [line.split(",") for line in (REPO / "reports/spec.csv").read_text().splitlines()
               if line.startswith("c2_switch,")]
-    assert len(rows) - 1 == len(report) // 2 == 6
+    row = next(entry for entry in tomllib.loads((REPO / "signoff/hvst.toml").read_text())["spec"]
+               if entry["name"] == "c2_switch")
+    assert len(rows) - 1 == len(report) // 2 == 3 * len(row["at"]["temp"])
     for corner, condition, values, margin in rows[1:]:
         found = [float(fields[5]) for fields in report if fields[2:4] == [corner, condition]]
         assert [float(v) for v in values.split(", ")] == [pytest.approx(v, rel=5e-4) for v in found]
