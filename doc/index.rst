@@ -296,9 +296,9 @@ must be on the path. The Makefile sets up its own Python environment in ``build/
    * - ``make clean``
      - removes ``build/``
 
-``make check`` runs thirteen stages. The times below were printed by
-``.ci/run`` in a fresh clone of commit ``aff815e`` on 8 cores, with an empty
-HOME, where the whole run took 1,297 s including the installation of the
+``make check`` runs sixteen stages. The times below were printed by
+``.ci/run`` in a fresh clone of commit ``5eb5453`` on 8 cores, with an empty
+HOME, where the whole run took 951 s including the installation of the
 Python environment. The ring study's three rings and their chains run on one
 core each, and ring G alone takes most of the stage.
 
@@ -311,43 +311,52 @@ core each, and ring G alone takes most of the stage.
      - Time
    * - views of 11 cells
      - ``make all``
-     - 5 s
+     - 3 s
    * - extraction and transistor count
      - ``make count``
-     - 3 s
+     - 2 s
    * - characterisation
      - ``python -m hvst.characterise`` (:doc:`characterisation`)
-     - 158 s
+     - 138 s
    * - sizing check
      - ``make sizing-check`` (:doc:`sizing`)
-     - 10 s
+     - 8 s
    * - order bench
      - ``make orders-check`` (:doc:`orders`)
-     - 37 s
+     - 30 s
    * - FO4 against the typical Liberty
      - ``make fo4-check`` (:doc:`cells`)
-     - 8 s
+     - 5 s
    * - datasheets
      - ``make datasheets-check``
-     - 2 s
+     - 3 s
    * - context row
      - ``make context-check`` (:doc:`study`)
-     - 13 s
+     - 9 s
    * - unit tests
      - ``pytest`` on ``tests/``
-     - 57 s
+     - 54 s
    * - rings block
      - ``make block`` (:doc:`rings_block`)
-     - 65 s
+     - 33 s
+   * - user block
+     - ``make userblock`` (:doc:`using`)
+     - 34 s
+   * - RCX against Magic
+     - ``make rcx-check`` (:doc:`rings_block`)
+     - 4 s
    * - ring study
      - ``make study-check`` (:doc:`study`)
-     - 709 s
+     - 457 s
    * - segments
      - ``make segments-check`` (:doc:`study`)
-     - 75 s
+     - 45 s
    * - signoff run
      - ``signoff run signoff/hvst.toml``
-     - 119 s
+     - 96 s
+   * - spec figures of the datasheets
+     - ``make spec-check``
+     - 1 s
 
 Each cell has a datasheet in ``doc/datasheets/`` (:doc:`datasheets/index`),
 written by ``python -m hvst.datasheet`` from the cell table, the committed
@@ -426,7 +435,7 @@ their benches, limits and measured figures are given in :doc:`cells`.
 ``gm9_hold_k`` runs its own two conditions in place of the corners.
 
 The last ``signoff run signoff/hvst.toml`` was the stage "signoff run" of
-``make check`` on commit ``ffc1fe2``, after ``make block``, and it ended in
+``make check`` in the ``.ci/run`` of commit ``5eb5453`` above, after ``make block``, and it ended in
 ``SIGNOFF PASS``, with 14 checks passed and goals not applicable. Its results
 were these.
 
@@ -468,7 +477,8 @@ were these.
      - passes, 5 items
    * - spec
      - the specification rows after extraction
-     - passes, all four rows met
+     - passes, all four rows met, with 18 values a row and 12 for
+       ``gm9_hold_k``
    * - faults
      - each planted fault fails the check it names
      - passes, ``gm9_weak_gate_on_i1`` caught by lvs,
