@@ -184,7 +184,7 @@ rcx-check: build/rings/rings.spice extract
 # the platform's generated files: its cell lists and tap distance, the CDL of
 # the schematics and the blackbox Verilog of the central cells
 platform: $(VENV)/.done
-	$(PY) -m hvst.platform cells flow/platform/cells.mk
+	$(PY) -m hvst.platform flow/platform/cells.mk
 	$(PY) -m hvst.cdl flow/platform/hvst.cdl
 	$(PY) -m hvst.verilog --blackbox flow/platform/hvst_central.v
 

@@ -376,7 +376,7 @@ fix has the test or run given beside it.
        loaded it, so a user's flow needed ``build/venv``, and
        ``PLATFORM_DIR`` had to lie inside the repository.
      - The cell lists and the tap distance are in ``flow/platform/cells.mk``,
-       written by ``python -m hvst.platform cells`` and committed. The
+       written by ``python -m hvst.platform`` and committed. The
        platform runs no command when it is loaded, and stops with the name
        of the first GDS that ``make`` has not built.
      - ``tests/test_platform.py``: the file regenerated from the cell table

@@ -36,7 +36,7 @@ platform is in :doc:`using`.
        ORFS loads it
    * - ``cells.mk``
      - the cell lists and the tap distance, written by ``python -m
-       hvst.platform cells`` from the cell table and the kit's rule table
+       hvst.platform`` from the cell table and the kit's rule table
    * - ``hvst.cdl``
      - the cells' schematics as CDL (``CDL_FILE``), written by ``python -m
        hvst.cdl``
