@@ -177,7 +177,7 @@ userblock: gds $(VENV)/.done
 			ANTENNA_TOP=userblock ANTENNA_DIR=$(USERBLOCK_DIR)/antennas,user block)
 	$(if $(USERBLOCK_TEMPORARY),rm -rf $(USERBLOCK_DIR),@echo "userblock: the run is kept in $(USERBLOCK_DIR)")
 
-# one routed net of the rings block, OpenRCX's SPEF against Magic's extraction
+# the rings block's routed nets, OpenRCX's SPEF against Magic's extraction
 rcx-check: build/rings/rings.spice extract
 	$(PY) -m hvst.rcx --spef $(BLOCK_RESULTS)/6_final.spef --magic build/rings/rings.spice
 

@@ -187,7 +187,9 @@ The kit holds the same file as
 then extracts the routed block into ``6_final.spef`` and times it and
 analyses its IR drop on that, where without the rules it fell back to
 estimates from the global route. The extraction is compared with Magic's on
-the rings block (:doc:`rings_block`).
+the rings block (:doc:`rings_block`). Their median agrees within 20%, but on
+nets that run side by side on neighbouring Metal2 tracks OpenRCX reads up to
+about a third less than Magic, so timing from the SPEF is optimistic there.
 
 ``CDL_FILE`` is ``flow/platform/hvst.cdl``, the cells' schematics as CDL,
 written by ``python -m hvst.cdl`` from ``cells/*.spice``: each cell's ports
