@@ -748,3 +748,20 @@ run beside it.
        written yet.
      - ``tests/test_vectors.py``; open as ``hvst:arcs:hvst_gm16_1/*`` and
        ``hvst:arcs:hvst_gm27_1/*`` in ``signoff/pending``
+
+Findings in the manuals
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - The section Grid of :doc:`characterisation` put a ring segment's 16
+       inputs inside the tables. A G segment's exceed 0.15 pF.
+     - The range names C and GM segments, and the G violations.
+     - no test; a one-off OpenSTA run of ``report_check_types``
